@@ -1,0 +1,49 @@
+# coordsize.tcl -- the package: namespace cs and its parts.
+#
+# package require coordsize works from tclsh, from xschem in batch and from
+# Magic in batch; the layout procs are usable only inside Magic (they call
+# Magic's own commands), the others anywhere.
+
+package require Tcl 8.6
+
+namespace eval cs {
+    variable libdir [file dirname [file normalize [info script]]]
+    variable version 0.1
+}
+
+# cs::fail MSG -- stop with one line that names the bad value.
+proc cs::fail {msg} {
+    return -code error -errorcode {COORDSIZE} "coordsize: $msg"
+}
+
+# cs::write_atomic PATH TEXT -- write TEXT to PATH through a temporary name,
+# so that nothing is half written when a step fails.
+proc cs::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set tmp $path.tmp[pid]
+    set f [open $tmp w]
+    fconfigure $f -translation lf
+    puts -nonewline $f $text
+    close $f
+    file rename -force $tmp $path
+}
+
+# cs::root -- the project's root (the folder that holds lib/).
+proc cs::root {} {
+    variable libdir
+    return [file dirname [file dirname $libdir]]
+}
+
+foreach part {kit.tcl sizing.tcl} {
+    source [file join $cs::libdir $part]
+}
+foreach part [lsort [glob -nocomplain -directory $cs::libdir {[a-z]*.tcl}]] {
+    if {[file tail $part] in {coordsize.tcl kit.tcl sizing.tcl pkgIndex.tcl}} continue
+    source $part
+}
+foreach part [lsort [glob -nocomplain -directory [file join $cs::libdir layout] *.tcl]] {
+    source $part
+}
+unset -nocomplain part
+
+package provide coordsize $cs::version

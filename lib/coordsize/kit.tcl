@@ -1,0 +1,89 @@
+# kit.tcl -- every sky130 name the package uses, and nothing else kit-specific.
+#
+# Device names in sizing dicts are the kit's short names (nfet_01v8, ...);
+# this file maps them to the SPICE model, the xschem symbol, the Magic
+# device generator and the kit's minimum sizes.
+
+namespace eval cs::kit {
+    variable name sky130
+    variable variant sky130A
+    # short name -> class, polarity, SPICE model, xschem symbol, Magic generator, minima (um)
+    variable devices {
+        nfet_01v8 {class mos type nmos model sky130_fd_pr__nfet_01v8
+            symbol sky130_fd_pr/nfet_01v8.sym magic sky130_fd_pr__nfet_01v8
+            wmin 0.42 lmin 0.15}
+        nfet_01v8_lvt {class mos type nmos model sky130_fd_pr__nfet_01v8_lvt
+            symbol sky130_fd_pr/nfet_01v8_lvt.sym magic sky130_fd_pr__nfet_01v8_lvt
+            wmin 0.42 lmin 0.15}
+        pfet_01v8 {class mos type pmos model sky130_fd_pr__pfet_01v8
+            symbol sky130_fd_pr/pfet_01v8.sym magic sky130_fd_pr__pfet_01v8
+            wmin 0.42 lmin 0.15}
+        pfet_01v8_lvt {class mos type pmos model sky130_fd_pr__pfet_01v8_lvt
+            symbol sky130_fd_pr/pfet_01v8_lvt.sym magic sky130_fd_pr__pfet_01v8_lvt
+            wmin 0.42 lmin 0.35}
+        res_xhigh_po_0p35 {class res type poly model sky130_fd_pr__res_xhigh_po_0p35
+            symbol sky130_fd_pr/res_xhigh_po_0p35.sym magic sky130_fd_pr__res_xhigh_po_0p35
+            w 0.35 lmin 0.5 rsheet 2000}
+        res_xhigh_po_0p69 {class res type poly model sky130_fd_pr__res_xhigh_po_0p69
+            symbol sky130_fd_pr/res_xhigh_po_0p69.sym magic sky130_fd_pr__res_xhigh_po_0p69
+            w 0.69 lmin 0.5 rsheet 2000}
+        cap_mim_m3_1 {class cap type mim model sky130_fd_pr__cap_mim_m3_1
+            symbol sky130_fd_pr/cap_mim_m3_1.sym magic sky130_fd_pr__cap_mim_m3_1
+            wmin 2.0 lmin 2.0 carea 2.0}
+    }
+    # process corners that the combined model library holds
+    variable corners {tt ss ff sf fs}
+}
+
+# cs::kit::check KIT -- stop unless KIT is this kit.
+proc cs::kit::check {kit} {
+    variable name
+    if {$kit ne $name} {
+        cs::fail "unknown kit '$kit' (this package knows $name)"
+    }
+    return $kit
+}
+
+# cs::kit::pdk_root -- $PDK_ROOT, which must hold the kit.
+proc cs::kit::pdk_root {} {
+    variable variant
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        cs::fail "PDK_ROOT is not set"
+    }
+    set root $::env(PDK_ROOT)
+    if {![file isdirectory [file join $root $variant]]} {
+        cs::fail "PDK_ROOT '$root' holds no $variant"
+    }
+    return $root
+}
+
+# cs::kit::path WHAT -- a file of the kit: models, magicrc, magictech, xschemrc.
+proc cs::kit::path {what} {
+    variable variant
+    set tech [file join [pdk_root] $variant libs.tech]
+    switch -- $what {
+        models   {set p [file join $tech combined sky130.lib.spice]}
+        magicrc  {set p [file join $tech magic $variant.magicrc]}
+        xschemrc {set p [file join $tech xschem xschemrc]}
+        xschemlib {set p [file join $tech xschem]}
+        default  {cs::fail "unknown kit file '$what'"}
+    }
+    if {![file exists $p]} {cs::fail "kit file for '$what' is missing: $p"}
+    return $p
+}
+
+# cs::kit::device NAME -- the kit's facts for a device short name.
+proc cs::kit::device {dev} {
+    variable devices
+    if {![dict exists $devices $dev]} {
+        cs::fail "unknown device '$dev' for kit $cs::kit::name"
+    }
+    return [dict get $devices $dev]
+}
+
+# cs::kit::res_length DEV SQUARES -- drawn length (um) of a poly resistor of SQUARES squares.
+proc cs::kit::res_length {dev squares} {
+    set d [device $dev]
+    if {[dict get $d class] ne "res"} {cs::fail "device '$dev' is not a resistor"}
+    return [format %.2f [expr {$squares * [dict get $d w]}]]
+}

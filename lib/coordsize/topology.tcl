@@ -1,0 +1,130 @@
+# topology.tcl -- the comparator's circuit: cells, ports, devices and nets.
+#
+# One description that the xschem writer and the Magic layout generator both
+# read, so the schematic and the layout are drawn from the same connections
+# and the same sizing dict (its pin map included).
+#
+# A cell is a dict: name, ports (in order), instances (a list). An instance
+# is a dict: name, kind (device or cell), ref (device short name or cell
+# name), spec (the sizing entry, devices only), conns (terminal -> net).
+# MOS terminals are D G S B; resistor terminals are P M B (P the first end).
+
+namespace eval cs::topology {}
+
+# cs::topology::mos NAME SPEC D G S B -- one MOS instance.
+proc cs::topology::mos {name spec d g s b} {
+    return [dict create name $name kind device ref [dict get $spec dev] spec $spec \
+                conns [dict create D $d G $g S $s B $b]]
+}
+
+# cs::topology::res NAME SPEC P M B -- one poly resistor instance.
+proc cs::topology::res {name spec p m b} {
+    return [dict create name $name kind device ref [dict get $spec dev] spec $spec \
+                conns [dict create P $p M $m B $b]]
+}
+
+# cs::topology::sub NAME CELL CONNS -- one instance of a cell of this package.
+proc cs::topology::sub {name cell conns} {
+    return [dict create name $name kind cell ref $cell conns $conns]
+}
+
+# cs::topology::stage SIZING K -- gain stage K: a resistor-loaded NMOS pair,
+# tail mirrored from VBT; the last stage's freeze device MF steers the tail
+# current into OUTP while FRZ is high, holding the pre-decision state.
+proc cs::topology::stage {sz k} {
+    set s [dict get $sz stage$k]
+    set ports {VDD VSS INP INN OUTP OUTN VBT}
+    set inst [list \
+        [res RLP [dict get $s load] VDD OUTP VSS] \
+        [res RLN [dict get $s load] VDD OUTN VSS] \
+        [mos MPA [dict get $s pair] OUTN INP TAIL VSS] \
+        [mos MPB [dict get $s pair] OUTP INN TAIL VSS] \
+        [mos MT  [dict get $s tail] TAIL VBT VSS VSS]]
+    if {[dict exists $s freeze]} {
+        lappend ports FRZ
+        lappend inst [mos MF [dict get $s freeze] OUTP FRZ TAIL VSS]
+    }
+    return [dict create name cmp_stage$k ports $ports instances $inst]
+}
+
+# cs::topology::comparator SIZING -- the comparator top cell: four stages,
+# enable (tail gates switched between VBN and VSS), and the output: a PMOS
+# common-source stage on stage 4's OUTN with a mirrored sink, then two inverters.
+proc cs::topology::comparator {sz} {
+    set pm [dict get $sz pinmap]
+    set en [dict get $sz enable]
+    set o [dict get $sz output]
+    set inst {}
+    set prev [list [dict get $pm inp] [dict get $pm inn]]
+    foreach k {1 2 3 4} {
+        set conns [dict create VDD VDD VSS VSS INP [lindex $prev 0] INN [lindex $prev 1] \
+                       OUTP s${k}p OUTN s${k}n VBT vbt]
+        if {[dict exists $sz stage$k freeze]} {dict set conns FRZ FRZ}
+        lappend inst [sub XS$k cmp_stage$k $conns]
+        set prev [list s${k}p s${k}n]
+    }
+    lappend inst \
+        [mos MENP  [dict get $en invp]     enb EN  VDD VDD] \
+        [mos MENN  [dict get $en invn]     enb EN  VSS VSS] \
+        [mos MPASS [dict get $en pass]     VBN EN  vbt VSS] \
+        [mos MPD   [dict get $en pulldown] vbt enb VSS VSS] \
+        [mos MCS   [dict get $o csp]       dec s4n VDD VDD] \
+        [mos MSINK [dict get $o sink]      dec vbt VSS VSS] \
+        [mos MRST  [dict get $o reset]     dec enb VSS VSS] \
+        [mos MI1P  [dict get $o inv1p]     decb dec VDD VDD] \
+        [mos MI1N  [dict get $o inv1n]     decb dec VSS VSS] \
+        [mos MI2P  [dict get $o inv2p]     OUT decb VDD VDD] \
+        [mos MI2N  [dict get $o inv2n]     OUT decb VSS VSS]
+    return [dict create name comparator ports [dict get $sz ports] instances $inst]
+}
+
+# cs::topology::cells SIZING -- every cell of the comparator, leaves first.
+proc cs::topology::cells {sz} {
+    set cells {}
+    foreach k {1 2 3 4} {lappend cells [stage $sz $k]}
+    lappend cells [comparator $sz]
+    return $cells
+}
+
+# cs::topology::spice CELL -- the cell as a SPICE subcircuit (for sizing runs
+# and tests; the signed-off netlist is xschem's).
+proc cs::topology::spice {cell} {
+    set out ".subckt [dict get $cell name] [dict get $cell ports]\n"
+    foreach i [dict get $cell instances] {
+        set c [dict get $i conns]
+        if {[dict get $i kind] eq "cell"} {
+            set nets {}
+            foreach p [cell_ports [dict get $i ref]] {lappend nets [dict get $c $p]}
+            append out "X[dict get $i name] $nets [dict get $i ref]\n"
+            continue
+        }
+        set kd [cs::kit::device [dict get $i ref]]
+        if {[dict get $kd class] eq "res"} {
+            set nets [list [dict get $c P] [dict get $c M] [dict get $c B]]
+        } else {
+            set nets [list [dict get $c D] [dict get $c G] [dict get $c S] [dict get $c B]]
+        }
+        append out "X[dict get $i name] $nets [dict get $kd model] [cs::sizing::spice_params [dict get $i spec]]\n"
+    }
+    append out ".ends [dict get $cell name]\n"
+    return $out
+}
+
+# cs::topology::cell_ports NAME -- port order of a cell of this package
+# (set by cs::topology::spice_all for the cells it has written).
+proc cs::topology::cell_ports {name} {
+    variable ports
+    if {![info exists ports($name)]} {cs::fail "cell '$name' has no port list yet"}
+    return $ports($name)
+}
+
+# cs::topology::spice_all SIZING -- every cell as SPICE, leaves first.
+proc cs::topology::spice_all {sz} {
+    variable ports
+    set out {}
+    foreach cell [cells $sz] {
+        set ports([dict get $cell name]) [dict get $cell ports]
+        append out [spice $cell]
+    }
+    return $out
+}
