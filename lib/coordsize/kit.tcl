@@ -15,6 +15,9 @@ namespace eval cs::kit {
         nfet_01v8_lvt {class mos type nmos model sky130_fd_pr__nfet_01v8_lvt
             symbol sky130_fd_pr/nfet_01v8_lvt.sym magic sky130_fd_pr__nfet_01v8_lvt
             wmin 0.42 lmin 0.15}
+        nfet_03v3_nvt {class mos type nmos model sky130_fd_pr__nfet_03v3_nvt
+            symbol sky130_fd_pr/nfet_03v3_nvt.sym magic sky130_fd_pr__nfet_03v3_nvt
+            wmin 0.42 lmin 0.5}
         pfet_01v8 {class mos type pmos model sky130_fd_pr__pfet_01v8
             symbol sky130_fd_pr/pfet_01v8.sym magic sky130_fd_pr__pfet_01v8
             wmin 0.42 lmin 0.15}

@@ -1,0 +1,388 @@
+# bench.tcl -- ngspice decks and their measurement blocks.
+#
+# A deck is put together from text blocks, one proc each: models, the device
+# under test with its bias, the stimulus, the transient run, and measurement
+# blocks (.control code run after the transient) that each print
+# "name = value" lines. A block first checks that every vector it reads
+# exists and otherwise prints no value and quits ngspice with exit code 1.
+# Control-code vectors of the blocks are named cb_* so that they never clash
+# with a printed figure.
+#
+# The comparator bench: INN at vref, INP a ramp of 0.1 V/ns from vref-0.3 V
+# to vref+0.3 V, OUT loaded with 5 fF, VBN from a diode-connected NMOS of
+# the dict's vbn_ref size fed with kx * ibias_ua from an ideal source on its
+# own supply (vddref), so that I(vdd) is the comparator's current alone.
+
+namespace eval cs::bench {
+    variable vdd 1.8
+    # comparator bench: INN levels (V), ramp slope (V/ns) and half span (V)
+    variable vrefs {0.74 0.9 1.29}
+    variable slew_v_per_ns 0.1
+    variable span_v 0.3
+    # the ramp starts at t_ramp_ns; the run ends tail_ns after the ramp
+    variable t_ramp_ns 1.0
+    variable tail_ns 2.0
+    # an OUT rise later than window_ns after the crossing is no edge
+    variable window_ns 3.0
+    # idd_on averages from 0 to guard_ns before the crossing;
+    # idd_off averages over the last off_ns of the run
+    variable guard_ns 1.0
+    variable off_ns 1.0
+    variable cload_ff 5
+    # bias-current factor span of the reference
+    variable kx_span {0.8 1.65}
+    variable tstep_ns 0.01
+    variable reltol 1e-4
+    # an initial node voltage further than this outside 0 .. vdd is not physical
+    variable op_margin_v 0.3
+    variable modes {ramp freeze disable}
+}
+
+# cs::bench::num WHAT VALUE -- VALUE if it is a number, else stop.
+proc cs::bench::num {what value} {
+    if {![string is double -strict $value]} {cs::fail "$what is not a number: '$value'"}
+    return $value
+}
+
+# cs::bench::fmt X -- a number as the decks write it (fixed, byte-stable).
+proc cs::bench::fmt {x} {
+    return [format %.6g $x]
+}
+
+# cs::bench::spiceinit -- the .spiceinit that a run folder needs for sky130:
+# BSIM nf-vs-W compatibility (hsa) and no model check on load.
+proc cs::bench::spiceinit {} {
+    return "set ngbehavior=hsa\nset ng_nomodcheck\n"
+}
+
+# cs::bench::models CORNER TEMP -- the kit's models at a process corner,
+# the temperature and the simulator options.
+proc cs::bench::models {corner temp} {
+    variable reltol
+    if {$corner ni $cs::kit::corners} {
+        cs::fail "unknown corner '$corner' (the kit has $cs::kit::corners)"
+    }
+    num temp $temp
+    # noopiter: the operating point from gmin stepping, not a direct Newton
+    # start, which can land on a root with a poly resistor far outside the
+    # supply (seen: 97 V at tt 27 C, kx 1.65)
+    return ".lib \"[cs::kit::path models]\" $corner\n.temp [fmt $temp]\n.options reltol=$reltol method=gear noopiter\n"
+}
+
+# cs::bench::ramp VREF -- the comparator ramp: a dict of its start, crossing
+# and end times (ns), its low and high levels (V) and the run's stop time (ns).
+proc cs::bench::ramp {vref} {
+    variable slew_v_per_ns
+    variable span_v
+    variable t_ramp_ns
+    variable tail_ns
+    variable vdd
+    num vref $vref
+    if {$vref - $span_v < 0 || $vref + $span_v > $vdd} {
+        cs::fail "vref $vref puts the ramp outside 0 .. $vdd V"
+    }
+    set half [expr {$span_v / $slew_v_per_ns}]
+    set t0 $t_ramp_ns
+    set tx [expr {$t0 + $half}]
+    set t1 [expr {$t0 + 2 * $half}]
+    return [dict create t0 $t0 tx $tx t1 $t1 tstop [expr {$t1 + $tail_ns}] \
+                vlo [expr {$vref - $span_v}] vhi [expr {$vref + $span_v}]]
+}
+
+# cs::bench::comparator_dut NETLIST SIZING KX -- the comparator from NETLIST
+# (a file holding .subckt comparator), its supply vdd, the VBN reference on
+# its own supply vddref, and the OUT load.
+proc cs::bench::comparator_dut {netlist sz kx} {
+    variable vdd
+    variable kx_span
+    variable cload_ff
+    num kx $kx
+    lassign $kx_span lo hi
+    if {$kx < $lo - 1e-9 || $kx > $hi + 1e-9} {
+        cs::fail "kx $kx is outside the bias span $lo .. $hi"
+    }
+    if {![file readable $netlist]} {cs::fail "netlist '$netlist' is missing"}
+    set ref [dict get $sz vbn_ref]
+    set kd [cs::kit::device [dict get $ref dev]]
+    if {[dict get $kd type] ne "nmos"} {cs::fail "vbn_ref '[dict get $ref dev]' is not an NMOS"}
+    set ib [expr {[dict get $sz ibias_ua] * $kx}]
+    set out "* device under test\n"
+    append out ".include \"[file normalize $netlist]\"\n"
+    append out "vdd vdd 0 [fmt $vdd]\n"
+    append out "xdut vdd 0 inp inn vbn en frz out comparator\n"
+    append out "cload out 0 ${cload_ff}f\n"
+    append out "* VBN reference: diode-connected NMOS fed with [fmt $ib] uA (kx [fmt $kx])\n"
+    append out "vddref vddref 0 [fmt $vdd]\n"
+    append out "iref vddref vbn [fmt $ib]u\n"
+    append out "xmref vbn vbn 0 0 [dict get $kd model] [cs::sizing::spice_params $ref]\n"
+    return $out
+}
+
+# cs::bench::comparator_stimulus VREF MODE -- INN, the INP ramp, EN and FRZ.
+# ramp: EN high, FRZ low; freeze: FRZ high all run; disable: EN low.
+proc cs::bench::comparator_stimulus {vref mode} {
+    variable vdd
+    variable modes
+    if {$mode ni $modes} {cs::fail "unknown comparator bench mode '$mode' (modes: $modes)"}
+    set r [ramp $vref]
+    set en [expr {$mode eq "disable" ? 0 : $vdd}]
+    set frz [expr {$mode eq "freeze" ? $vdd : 0}]
+    set out "* stimulus: vref [fmt $vref] V, mode $mode\n"
+    append out "vinn inn 0 [fmt $vref]\n"
+    append out [format "vinp inp 0 pwl(0 %s %sn %s %sn %s)\n" \
+                    [fmt [dict get $r vlo]] [fmt [dict get $r t0]] [fmt [dict get $r vlo]] \
+                    [fmt [dict get $r t1]] [fmt [dict get $r vhi]]]
+    append out "ven en 0 [fmt $en]\n"
+    append out "vfrz frz 0 [fmt $frz]\n"
+    return $out
+}
+
+# cs::bench::tran TSTOP_NS -- start of the .control code: one thread, the
+# transient to TSTOP_NS, and a check that it reached TSTOP_NS.
+proc cs::bench::tran {tstop} {
+    variable tstep_ns
+    num tstop $tstop
+    set ts [fmt [expr {$tstop * 1e-9}]]
+    return [string map [list @STEP@ [fmt $tstep_ns] @STOP@ [fmt $tstop] @TS@ $ts] {.control
+set num_threads=1
+tran @STEP@n @STOP@n
+if length(time) > 0
+  let cb_tend = time[length(time)-1]
+else
+  echo "error: the transient made no time vector"
+  quit 1
+end
+if cb_tend lt @TS@ * (1 - 1e-6)
+  echo "error: the transient stopped before @STOP@ ns"
+  quit 1
+end
+}]
+}
+
+# cs::bench::done -- end of the .control code and of the deck.
+proc cs::bench::done {} {
+    return "quit 0\n.endc\n.end\n"
+}
+
+# cs::bench::need VECTOR ... -- control code that quits ngspice with exit
+# code 1, printing no value, unless every VECTOR (v(net), i(source)) exists.
+proc cs::bench::need {args} {
+    set out ""
+    foreach v $args {
+        append out "if length($v) > 0\nelse\n  echo \"error: no vector $v\"\n  quit 1\nend\n"
+    }
+    return $out
+}
+
+# cs::bench::crossing INP INN -- control code: cb_tx, the time (s) at which
+# v(INP) first rises through v(INN); quits 1 if it never does.
+proc cs::bench::crossing {inp inn} {
+    return [string map [list @P@ $inp @N@ $inn] {let cb_d = v(@P@) - v(@N@)
+meas tran cb_tx when cb_d=0 rise=1
+if length(cb_tx) > 0
+else
+  echo "error: v(@P@) never rises through v(@N@)"
+  quit 1
+end
+}]
+}
+
+# cs::bench::meas_delay ?INP INN OUT? -- comp_sense and comp_delay_ns.
+# comp_delay_ns: from v(INP) rising through v(INN) to v(OUT) rising through
+# VDD/2, in ns; an edge later than window_ns, or none, prints window_ns.
+# comp_sense = -1 if OUT is above VDD/2 at or before the crossing, or falls
+# through VDD/2 after it (and the delay prints window_ns); else 1.
+proc cs::bench::meas_delay {{inp inp} {inn inn} {out out}} {
+    variable vdd
+    variable window_ns
+    set code "* comp_delay_ns, comp_sense\n"
+    append code [need v($inp) v($inn) v($out)]
+    append code [crossing $inp $inn]
+    append code [string map [list @O@ $out @H@ [fmt [expr {$vdd / 2}]] @W@ [fmt $window_ns]] {let cb_pre = vecmax((time le cb_tx) * (v(@O@) gt @H@))
+meas tran cb_tfall when v(@O@)=@H@ fall=1 from=$&cb_tx
+meas tran cb_trise when v(@O@)=@H@ rise=1 from=$&cb_tx
+let comp_sense = 1
+if cb_pre gt 0
+  let comp_sense = -1
+end
+if length(cb_tfall) > 0
+  let comp_sense = -1
+end
+let comp_delay_ns = @W@
+if comp_sense gt 0
+  if length(cb_trise) > 0
+    let cb_dl = (cb_trise - cb_tx) * 1e9
+    if cb_dl le @W@
+      let comp_delay_ns = cb_dl
+    end
+  end
+end
+print comp_sense
+print comp_delay_ns
+}]
+    return $code
+}
+
+# cs::bench::meas_freeze ?FRZ OUT? -- frz_edge: 1 if v(OUT) is above VDD/2
+# at any time point at which v(FRZ) is above VDD/2, else 0.
+proc cs::bench::meas_freeze {{frz frz} {out out}} {
+    variable vdd
+    set code "* frz_edge\n"
+    append code [need v($frz) v($out)]
+    append code [string map [list @F@ $frz @O@ $out @H@ [fmt [expr {$vdd / 2}]]] {let cb_fo = vecmax((v(@F@) gt @H@) * (v(@O@) gt @H@))
+let frz_edge = 0
+if cb_fo gt 0
+  let frz_edge = 1
+end
+print frz_edge
+}]
+    return $code
+}
+
+# cs::bench::average VEC FROM TO RESULT -- control code: RESULT, the time
+# average of VEC between the times held in vectors FROM and TO, from its
+# trapezoidal integral (exact for a piecewise-linear VEC; ngspice-45's
+# "meas avg" is off by half a time step here). Quits 1 if it finds none.
+proc cs::bench::average {vec from to result} {
+    return [string map [list @V@ $vec @F@ $from @T@ $to @R@ $result] {let @R@_q = integ(@V@)
+meas tran @R@_q0 find @R@_q at=$&@F@
+meas tran @R@_q1 find @R@_q at=$&@T@
+if length(@R@_q0) > 0
+  if length(@R@_q1) > 0
+    let @R@ = (@R@_q1 - @R@_q0) / (@T@ - @F@)
+  end
+end
+if length(@R@) > 0
+else
+  echo "error: no average of @V@"
+  quit 1
+end
+}]
+}
+
+# cs::bench::meas_idd_on ?SUPPLY INP INN? -- idd_on_ua: -I(SUPPLY) in uA,
+# averaged from 0 to guard_ns before v(INP) rises through v(INN).
+proc cs::bench::meas_idd_on {{supply vdd} {inp inp} {inn inn}} {
+    variable guard_ns
+    set code "* idd_on_ua\n"
+    append code [need i($supply) v($inp) v($inn)]
+    append code [crossing $inp $inn]
+    append code [string map [list @S@ $supply @G@ [fmt [expr {$guard_ns * 1e-9}]] @GN@ [fmt $guard_ns]] {let cb_ton = cb_tx - @G@
+if cb_ton le 0
+  echo "error: the crossing comes before @GN@ ns"
+  quit 1
+end
+let cb_idd = -1 * i(@S@)
+let cb_t0 = 0
+}]
+    append code [average cb_idd cb_t0 cb_ton cb_idd_on]
+    append code "let idd_on_ua = cb_idd_on * 1e6\nprint idd_on_ua\n"
+    return $code
+}
+
+# cs::bench::meas_idd_off ?SUPPLY? -- idd_off_ua: -I(SUPPLY) in uA, averaged
+# over the last off_ns of the run.
+proc cs::bench::meas_idd_off {{supply vdd}} {
+    variable off_ns
+    set code "* idd_off_ua\n"
+    append code [need i($supply)]
+    append code [string map [list @S@ $supply @G@ [fmt [expr {$off_ns * 1e-9}]] @GN@ [fmt $off_ns]] {let cb_toff = cb_tend - @G@
+if cb_toff le 0
+  echo "error: the run is shorter than @GN@ ns"
+  quit 1
+end
+let cb_idd = -1 * i(@S@)
+}]
+    append code [average cb_idd cb_toff cb_tend cb_idd_off]
+    append code "let idd_off_ua = cb_idd_off * 1e6\nprint idd_off_ua\n"
+    return $code
+}
+
+# cs::bench::comparator_figures MODE -- the names a comparator deck of MODE prints.
+proc cs::bench::comparator_figures {mode} {
+    switch -- $mode {
+        ramp    {return {comp_sense comp_delay_ns idd_on_ua}}
+        freeze  {return {frz_edge}}
+        disable {return {idd_off_ua}}
+        default {cs::fail "unknown comparator bench mode '$mode'"}
+    }
+}
+
+# cs::bench::comparator_deck NETLIST SIZING CORNER TEMP KX VREF MODE -- the
+# whole comparator deck of one mode at one vref.
+proc cs::bench::comparator_deck {netlist sz corner temp kx vref mode} {
+    num temp $temp
+    num kx $kx
+    set r [ramp $vref]
+    set deck "* comparator $mode, vref [fmt $vref] V, $corner [fmt $temp] C, kx [fmt $kx]\n"
+    append deck [models $corner $temp]
+    append deck [comparator_dut $netlist $sz $kx]
+    append deck [comparator_stimulus $vref $mode]
+    append deck [tran [dict get $r tstop]]
+    switch -- $mode {
+        ramp    {append deck [meas_delay] [meas_idd_on]}
+        freeze  {append deck [meas_freeze]}
+        disable {append deck [meas_idd_off]}
+    }
+    append deck [done]
+    return $deck
+}
+
+# cs::bench::values TEXT -- dict of every "name = value" line in an ngspice
+# log (the value as printed, a number or not).
+proc cs::bench::values {text} {
+    set d [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            dict set d [string tolower $name] $value
+        }
+    }
+    return $d
+}
+
+# cs::bench::figure VALUES NAME -- the number printed as NAME; stop if it
+# is missing or not a number.
+proc cs::bench::figure {vals name} {
+    if {![dict exists $vals $name]} {cs::fail "no value printed for $name"}
+    set v [dict get $vals $name]
+    if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+        cs::fail "unparsed value for $name: '$v'"
+    }
+    return [expr {double($v)}]
+}
+
+# cs::bench::op_problems TEXT -- "node = value" for each node voltage of the
+# log's initial transient solution that lies more than op_margin_v outside
+# 0 .. vdd (a root of the models that no circuit reaches, such as a poly
+# resistor driven into its negative-resistance region), or one line if the
+# log holds no such table.
+proc cs::bench::op_problems {text} {
+    variable vdd
+    variable op_margin_v
+    set lines [split $text \n]
+    set i [lsearch -exact $lines "Initial Transient Solution"]
+    if {$i < 0} {return [list "no initial transient solution in the log"]}
+    set bad {}
+    foreach line [lrange $lines [expr {$i + 1}] end] {
+        if {[string match "No. of Data Rows*" [string trim $line]]} break
+        if {[llength $line] != 2} continue
+        lassign $line node v
+        if {[string match *#branch $node] || ![string is double -strict $v]} continue
+        if {$v < -$op_margin_v || $v > $vdd + $op_margin_v} {lappend bad "$node = $v"}
+    }
+    return $bad
+}
+
+# cs::bench::log_errors TEXT -- the lines of an ngspice log that void a run:
+# errors other than a measure that found nothing, aborted runs, lines that
+# ngspice ignored.
+proc cs::bench::log_errors {text} {
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error:\s*measure\s} $line]} continue
+        if {[regexp {^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    return $bad
+}

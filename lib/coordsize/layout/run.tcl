@@ -1,0 +1,75 @@
+# run.tcl -- the layout generator run from tclsh: Magic in batch draws the cells.
+
+# cs::layout::run SIZEFILE ?OUTDIR? -- validate the sizing file (and that
+# its sizes fall on the layout grid), then run
+# Magic in batch (the kit's magicrc) on a script that loads this package and
+# calls cs::layout::write_cells; OUTDIR (default build/mag under the project
+# root) gets CELL.mag for every cell, the generators' device cells, the
+# script (write_cells.tcl) and Magic's log (magic.log). Returns the paths of
+# the cells' .mag files. Stops with one line when the sizing is bad (nothing
+# written), when magic is missing or exits non-zero, or when a cell's .mag
+# was not written by this run.
+proc cs::layout::run {sizefile {outdir {}}} {
+    set sz [check [cs::sizing::read $sizefile]]
+    set cells {}
+    foreach cell [cs::topology::cells $sz] {lappend cells [dict get $cell name]}
+    if {[auto_execok magic] eq ""} {cs::fail "magic is not on PATH"}
+    set rc [cs::kit::path magicrc]
+    if {$outdir eq ""} {set outdir [file join [cs::root] build mag]}
+    set outdir [file normalize $outdir]
+    set sizefile [file normalize $sizefile]
+    set lib [file join [cs::root] lib]
+
+    set script [file join $outdir write_cells.tcl]
+    set log [file join $outdir magic.log]
+    cs::write_atomic $script [join [list \
+        "# written by cs::layout::run: draw the comparator's cells" \
+        [list lappend auto_path $lib] \
+        "if {\[catch {" \
+        "    package require coordsize" \
+        "    set written \[cs::layout::write_cells \[cs::sizing::read [list $sizefile]\] [list $outdir]\]" \
+        "    puts \"LAYOUT-WROTE \[llength \$written\] files\"" \
+        "} msg\]} {" \
+        "    puts \"LAYOUT-ERROR \[lindex \[split \$msg \\n\] 0\]\"" \
+        "    exit 1" \
+        "}" \
+        "quit -noprompt" \
+        ""] \n]
+    set start [clock seconds]
+    set tmp $log.tmp[pid]
+    set status 0
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& $tmp} err opts]} {
+        set code [dict get $opts -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set status "exit [lindex $code 2]"}
+            CHILDKILLED {set status "killed by [lindex $code 2]"}
+            default {
+                file delete -force $tmp
+                cs::fail "magic could not be started: [lindex [split $err \n] 0]"
+            }
+        }
+    }
+    file rename -force $tmp $log
+    foreach stale [glob -nocomplain -types d -directory $outdir .staging*] {file delete -force $stale}
+    set f [open $log r]
+    set text [read $f]
+    close $f
+    if {$status ne "0"} {
+        set why [lindex [regexp -inline -line {^LAYOUT-ERROR (.*)$} $text] 1]
+        if {$why eq ""} {set why "no message"}
+        regsub {^coordsize: } $why {} why
+        cs::fail "magic stopped ($status): $why; see $log"
+    }
+    if {![regexp -line {^LAYOUT-WROTE } $text]} {
+        cs::fail "magic ended without drawing the cells; see $log"
+    }
+    set paths {}
+    foreach c $cells {
+        set p [file join $outdir $c.mag]
+        if {![file exists $p] || [file mtime $p] < $start} {
+            cs::fail "magic did not write $p; see $log"
+        }
+        lappend paths $p
+    }
+    return $paths
+}
