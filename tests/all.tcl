@@ -8,76 +8,97 @@
 #   tclsh tests/all.tcl ?PATTERN ...?     (patterns match test file names)
 
 package require tcltest 2.5
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-lappend auto_path [file join $root lib]
 
-# listed misses: "test-name  reason" a line
-set misses [dict create]
-set mf [file join $here misses]
-if {[file exists $mf]} {
-    set f [open $mf]
+# The runner keeps its state in its own namespace: test bodies run at
+# global level and may set any global name.
+namespace eval ::testrun {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable misses [dict create]
+    variable failed {}
+    variable total 0 passed 0 skipped 0 seen 0
+}
+lappend auto_path [file join $::testrun::root lib]
+
+# testrun::read_misses -- tests/misses as a dict: test name -> reason.
+proc ::testrun::read_misses {} {
+    variable here
+    set m [dict create]
+    set path [file join $here misses]
+    if {![file exists $path]} {return $m}
+    set f [open $path]
     foreach line [split [read $f] \n] {
         if {[regexp {^\s*(#|$)} $line]} continue
-        regexp {^(\S+)\s*(.*)$} $line -> name why
-        dict set misses $name $why
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> name why]} {
+            error "tests/misses: a listed miss needs a reason: '$line'"
+        }
+        dict set m $name $why
     }
     close $f
+    return $m
 }
 
-set log [file join [pwd] build tests tcltest.out]
-file mkdir [file dirname $log]
-file delete -force $log
-tcltest::configure -singleproc 1 -testdir $here -outfile $log -errfile $log -verbose {error}
-if {$argc > 0} {tcltest::configure -file $argv}
-
-# Count results per test as tcltest reports them.
-set failed {}
-proc tcltest::ReportToMaster {args} {}
-set files [lsort [glob -directory $here *.test]]
-if {$argc > 0} {
+# testrun::files PATTERNS -- the test files to run.
+proc ::testrun::files {patterns} {
+    variable here
+    set all [lsort [glob -directory $here *.test]]
+    if {[llength $patterns] == 0} {return $all}
     set keep {}
-    foreach f $files {
-        foreach p $argv {if {[string match $p [file tail $f]]} {lappend keep $f; break}}
+    foreach f $all {
+        foreach p $patterns {if {[string match $p [file tail $f]]} {lappend keep $f; break}}
     }
-    set files $keep
+    return $keep
 }
-set total 0; set passed 0; set skipped 0
-foreach f $files {
-    puts "== [file tail $f]"
-    if {[catch {uplevel #0 [list source $f]} msg]} {
-        puts "ERROR sourcing [file tail $f]: $msg"
-        lappend failed "[file tail $f](source)"
+
+# testrun::tally TEXT NFILES -- counts and failed names from tcltest's output.
+proc ::testrun::tally {text nfiles} {
+    variable failed; variable total; variable passed; variable skipped; variable seen
+    foreach line [split $text \n] {
+        if {[regexp {^==== (\S+) .*FAILED} $line -> name]} {lappend failed $name}
+        if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> t p s x]} {
+            incr total $t; incr passed $p; incr skipped $s; incr seen
+        }
     }
-}
-# tcltest's summary line of each file, and its failed tests
-set out [open $log r]; set text [read $out]; close $out
-set files_seen 0
-foreach line [split $text \n] {
-    if {[regexp {^==== (\S+) .*FAILED} $line -> name]} {lappend failed $name}
-    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> t p s x]} {
-        incr total $t; incr passed $p; incr skipped $s; incr files_seen
+    if {$seen != $nfiles} {
+        puts "ERROR: $nfiles test files, $seen summaries"
+        lappend failed "summary-missing"
     }
 }
-if {$files_seen != [llength $files]} {
-    puts "ERROR: [llength $files] test files, $files_seen summaries"
-    lappend failed "summary-missing"
+
+set ::testrun::misses [::testrun::read_misses]
+set ::testrun::log [file join [pwd] build tests tcltest.[pid].out]
+file mkdir [file dirname $::testrun::log]
+tcltest::configure -singleproc 1 -testdir $::testrun::here \
+    -outfile $::testrun::log -errfile $::testrun::log -verbose {error}
+proc tcltest::ReportToMaster {args} {}
+
+set ::testrun::list [::testrun::files $argv]
+foreach ::testrun::f $::testrun::list {
+    puts "== [file tail $::testrun::f]"
+    if {[catch {uplevel #0 [list source $::testrun::f]} ::testrun::msg]} {
+        puts "ERROR sourcing [file tail $::testrun::f]: $::testrun::msg"
+        lappend ::testrun::failed "[file tail $::testrun::f](source)"
+    }
 }
-puts -nonewline $text
-set listed {}
-set real {}
-foreach name [lsort -unique $failed] {
-    if {[dict exists $misses $name]} {lappend listed $name} else {lappend real $name}
+
+namespace eval ::testrun {
+    set fh [open $log r]; set text [read $fh]; close $fh
+    file delete $log
+    puts -nonewline $text
+    tally $text [llength $list]
+    set listed {}; set real {}
+    foreach name [lsort -unique $failed] {
+        if {[dict exists $misses $name]} {lappend listed $name} else {lappend real $name}
+    }
+    foreach name $listed {puts "listed miss: $name -- [dict get $misses $name]"}
+    dict for {name why} $misses {
+        if {$name ni $listed} {puts "listed miss that did not fail (drop it from tests/misses): $name"}
+    }
+    foreach name $real {puts "FAILED: $name"}
+    if {$skipped > 0} {puts "skipped: $skipped (a skip is a failure here)"}
+    set nfail [expr {[llength $real] + $skipped}]
+    if {$total == 0} {puts "no test ran"; set nfail 1}
+    # passed excludes listed misses; they are counted on their own line above
+    puts "$passed passed, $nfail failed"
+    exit [expr {$nfail > 0}]
 }
-foreach name $listed {puts "listed miss: $name -- [dict get $misses $name]"}
-dict for {name why} $misses {
-    if {$name ni $listed} {puts "listed miss that did not fail (drop it from tests/misses): $name"}
-}
-foreach name $real {puts "FAILED: $name"}
-if {$skipped > 0} {
-    puts "skipped: $skipped (a skip is a failure here)"
-}
-set nfail [expr {[llength $real] + ($skipped > 0 ? $skipped : 0)}]
-if {$total == 0} {puts "no test ran"; set nfail 1}
-puts "[expr {$passed}] passed, $nfail failed"
-exit [expr {$nfail > 0 || $total == 0}]

@@ -51,4 +51,9 @@ test sizing-7 {a garbled number is refused} -body {
     bad_dict {dict set d stage3 load sq 1O}
 } -result {coordsize: stage3 load sq is not a number: '1O'}
 
+test package-1 {package require coordsize works from a fresh tclsh} -body {
+    set lib [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+    exec tclsh << "lappend auto_path [list $lib]; puts \[package require coordsize\]"
+} -result 0.1
+
 cleanupTests

@@ -21,6 +21,9 @@ namespace eval cs::kit {
         pfet_01v8 {class mos type pmos model sky130_fd_pr__pfet_01v8
             symbol sky130_fd_pr/pfet_01v8.sym magic sky130_fd_pr__pfet_01v8
             wmin 0.42 lmin 0.15}
+        pfet_01v8_hvt {class mos type pmos model sky130_fd_pr__pfet_01v8_hvt
+            symbol sky130_fd_pr/pfet_01v8_hvt.sym magic sky130_fd_pr__pfet_01v8_hvt
+            wmin 0.42 lmin 0.15}
         pfet_01v8_lvt {class mos type pmos model sky130_fd_pr__pfet_01v8_lvt
             symbol sky130_fd_pr/pfet_01v8_lvt.sym magic sky130_fd_pr__pfet_01v8_lvt
             wmin 0.42 lmin 0.35}

@@ -12,8 +12,8 @@ namespace eval cs::sizing {
         stage1 {pair tail load}
         stage2 {pair tail load}
         stage3 {pair tail load}
-        stage4 {pair tail load freeze}
-        enable {pass pulldown invp invn}
+        stage4 {pair tail load clamp freeze}
+        enable {pass pulldown invp invn frz_invp frz_invn}
         output {csp sink reset inv1p inv1n inv2p inv2n}
     }
     variable comparator_ports {VDD VSS INP INN VBN EN FRZ OUT}

@@ -29,8 +29,12 @@ proc cs::topology::sub {name cell conns} {
 }
 
 # cs::topology::stage SIZING K -- gain stage K: a resistor-loaded NMOS pair,
-# tail mirrored from VBT; the last stage's freeze device MF steers the tail
-# current into OUTP while FRZ is high, holding the pre-decision state.
+# tail mirrored from VBT. The last stage's loads are each shunted by a
+# diode-connected PMOS clamp (MCLP, MCLN) that bounds its swing at any bias
+# current, so its pair leaves the pre-decision state only on its input; the
+# output PMOS mirrors MCLN. Its freeze device MF (the paper's M6)
+# is a PMOS clamp that holds OUTN at VDD while FRZB is low, so the output
+# stays in its pre-decision state whatever the earlier stages do.
 proc cs::topology::stage {sz k} {
     set s [dict get $sz stage$k]
     set ports {VDD VSS INP INN OUTP OUTN VBT}
@@ -40,16 +44,21 @@ proc cs::topology::stage {sz k} {
         [mos MPA [dict get $s pair] OUTN INP TAIL VSS] \
         [mos MPB [dict get $s pair] OUTP INN TAIL VSS] \
         [mos MT  [dict get $s tail] TAIL VBT VSS VSS]]
+    if {[dict exists $s clamp]} {
+        lappend inst [mos MCLP [dict get $s clamp] OUTP OUTP VDD VDD] \
+                     [mos MCLN [dict get $s clamp] OUTN OUTN VDD VDD]
+    }
     if {[dict exists $s freeze]} {
-        lappend ports FRZ
-        lappend inst [mos MF [dict get $s freeze] OUTP FRZ TAIL VSS]
+        lappend ports FRZB
+        lappend inst [mos MF [dict get $s freeze] OUTN FRZB VDD VDD]
     }
     return [dict create name cmp_stage$k ports $ports instances $inst]
 }
 
 # cs::topology::comparator SIZING -- the comparator top cell: four stages,
-# enable (tail gates switched between VBN and VSS), and the output: a PMOS
-# common-source stage on stage 4's OUTN with a mirrored sink, then two inverters.
+# enable (tail gates switched between VBN and VSS), FRZ inverted to stage 4's
+# FRZB, and the output: a PMOS common-source stage on stage 4's OUTN with a
+# mirrored sink, then two inverters.
 proc cs::topology::comparator {sz} {
     set pm [dict get $sz pinmap]
     set en [dict get $sz enable]
@@ -59,7 +68,7 @@ proc cs::topology::comparator {sz} {
     foreach k {1 2 3 4} {
         set conns [dict create VDD VDD VSS VSS INP [lindex $prev 0] INN [lindex $prev 1] \
                        OUTP s${k}p OUTN s${k}n VBT vbt]
-        if {[dict exists $sz stage$k freeze]} {dict set conns FRZ FRZ}
+        if {[dict exists $sz stage$k freeze]} {dict set conns FRZB frzb}
         lappend inst [sub XS$k cmp_stage$k $conns]
         set prev [list s${k}p s${k}n]
     }
@@ -68,6 +77,8 @@ proc cs::topology::comparator {sz} {
         [mos MENN  [dict get $en invn]     enb EN  VSS VSS] \
         [mos MPASS [dict get $en pass]     VBN EN  vbt VSS] \
         [mos MPD   [dict get $en pulldown] vbt enb VSS VSS] \
+        [mos MFZP  [dict get $en frz_invp] frzb FRZ VDD VDD] \
+        [mos MFZN  [dict get $en frz_invn] frzb FRZ VSS VSS] \
         [mos MCS   [dict get $o csp]       dec s4n VDD VDD] \
         [mos MSINK [dict get $o sink]      dec vbt VSS VSS] \
         [mos MRST  [dict get $o reset]     dec enb VSS VSS] \

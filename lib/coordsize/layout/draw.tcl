@@ -1,37 +1,54 @@
 # draw.tcl -- the comparator's cells drawn in Magic from the topology and the sizing dict.
 #
-# Floorplan of every cell: one row of items on a baseline (y = 0), left to
-# right; an item is a device drawn by the kit's Magic generator with its own
-# guard ring, or an instance of a cell drawn before. The guard rings' lower
-# sides lie on the baseline, where a metal1 rail of the ring's net (VSS for
-# the p-taps, VDD for the n-taps in n-well) joins them. Above the row runs a
-# channel of horizontal metal3 tracks, one net each (nets whose spans do not
-# overlap share a row of the channel, left-edge first). Every terminal rises
-# to its net's track on its own vertical metal2 riser:
-#   - source and drain contact columns, and a resistor's upper head, straight up;
-#   - gate contacts, and a resistor's lower head, by a metal1 bar out through
-#     the side of the guard ring to a riser beside the device;
-#   - each rail by a riser at its left end;
-#   - each port of a cell placed here by a riser from its track in that cell's
-#     port columns (right end of the cell, one column per port, port order).
-# Each port of a cell is labelled on its own track in its port column.
+# Floorplan of every cell: two bands of items, band 0 on the baseline y = 0
+# and band 1 on a second baseline Y1 above the tallest item (one Y1 for all
+# cells, so that the bands of a cell and of the cells placed in it line up).
+# Which band an instance takes and its place along the band come from the
+# signal flow (plan.tcl): slow instances first, then each driver followed
+# by its loads, so that each signal net joins neighbours. An item is a
+# device drawn by the kit's Magic generator with its own guard ring, or a
+# cell drawn before (it spans both bands). A guard ring's lower side lies
+# on its band's baseline, where a metal1 rail of the ring's net joins the
+# rings of a run of devices.
+#
+# Wiring: in each band, every net has one horizontal metal3 track, only as
+# long as its connections, in the row of the band (rows 0.65 um apart from
+# the baseline up) where its vertical metal2 risers are shortest; rows may
+# pass over the items. Nets are given rows signal nets first, each group
+# in the order of track length, short first; a slow net takes a row next
+# to a signal track only where no other row is free. Connections:
+#   - a source or drain contact column, or a resistor's upper head: via1
+#     anywhere along it, straight under or over the track;
+#   - a MOS gate, or a resistor's lower head: a metal1 bar out through the
+#     left side of the guard ring to the item's side riser;
+#   - a rail: a riser at the left end of its run;
+#   - a port of a cell placed here: a riser at that port's column, from the
+#     cell's own track.
+# Ports, and nets with tracks in both bands, get a column in the cell's
+# left margin (inputs) or right margin (outputs; other nets on the side
+# nearer their connections); the column's metal2 joins the net's tracks,
+# and a port is labelled on its track there.
 #
 # The procs that draw call Magic's commands, so they run only inside Magic.
 # Lengths are integer drawing units (du) of 0.005 um.
 
 namespace eval cs::layout {
-    variable gap 140      ;# between the outlines of row neighbours, 0.7 um
+    variable gap 140      ;# between the outlines of band neighbours, 0.7 um
     variable wellgap 280  ;# the same where either holds an n-well (n-well spacing 1.27 um), 1.4 um
     variable side 70      ;# an item's outline to its side riser, 0.35 um
-    variable col 90       ;# riser column pitch (rail riser, port columns), 0.45 um
+    variable col 90       ;# pitch of riser columns (rail riser, margin columns), 0.45 um
     variable riser 28     ;# half width of a metal2 riser (0.28 um)
     variable track 34     ;# half height of a metal3 track (0.34 um)
-    variable pitch 130    ;# channel row pitch (0.65 um; 0.31 um between tracks)
+    variable pitch 130    ;# track row pitch (0.65 um; 0.31 um between tracks)
     variable rail 26      ;# half height of a metal1 rail (0.26 um)
-    variable above 60     ;# highest item outline to the channel's first track edge (0.3 um)
+    variable ybase 110    ;# a band's baseline to its first track row (0.55 um)
+    variable bandgap 280  ;# band 0's highest item to band 1's lowest, 1.4 um
+    variable clear 150    ;# band 0's highest track row below Y1, 0.75 um
     variable reach 50     ;# a track runs this far past its outermost riser
-    variable space3 80    ;# least gap between two tracks in one channel row (m3 needs 0.3 um)
+    variable edgerow 1    ;# the row of every band that signal ports run in to the cell's edge
+    variable space3 80    ;# least gap between two tracks in one row (m3 needs 0.3 um)
     variable staging {}   ;# folder the .mag files are written to before they are moved
+    variable y1band 0     ;# Y1, band 1's baseline (du), set by write_cells
     variable mags         ;# gencell name -> its geometry (mag_read)
     variable infos        ;# cell name -> what a parent needs to place it
 }
@@ -62,6 +79,26 @@ proc cs::layout::via2 {x y} {
     fill via2 [expr {$x-28}] [expr {$y-28}] [expr {$x+28}] [expr {$y+28}]
     fill m2 [expr {$x-28}] [expr {$y-38}] [expr {$x+28}] [expr {$y+38}]
     fill m3 [expr {$x-38}] [expr {$y-33}] [expr {$x+38}] [expr {$y+33}]
+}
+
+# cs::layout::riser X YS1 DIR YT -- a metal2 riser at X from via1s at the
+# heights YS1 (their metal1 pads along DIR) to a via2 at YT (no via2 when
+# YT is empty).
+proc cs::layout::riser {x ys1 dir yt} {
+    variable riser
+    set lo {}
+    set hi {}
+    foreach y $ys1 {
+        via1 $x $y $dir v
+        lappend lo [expr {$y - 36}]
+        lappend hi [expr {$y + 36}]
+    }
+    if {$yt ne ""} {
+        via2 $x $yt
+        lappend lo [expr {$yt - 38}]
+        lappend hi [expr {$yt + 38}]
+    }
+    fill m2 [expr {$x - $riser}] [tcl::mathfunc::min {*}$lo] [expr {$x + $riser}] [tcl::mathfunc::max {*}$hi]
 }
 
 # ---- devices ----
@@ -125,8 +162,10 @@ proc cs::layout::check {sz} {
 # cs::layout::tag VALUE -- VALUE for a cell name ("1.00" -> "1p00").
 proc cs::layout::tag {v} {string map {. p} $v}
 
-# cs::layout::device_items INST -- one row item per unit of the instance's m
-# (each with its own guard ring); nf fingers of width W/nf in one generator cell.
+# cs::layout::device_items INST -- one item per unit of the instance's m
+# (each with its own guard ring); nf fingers of width W/nf in one generator
+# cell. Item frame: outline's left edge at x = 0, guard ring's lower side
+# on y = 0.
 proc cs::layout::device_items {inst} {
     set spec [dict get $inst spec]
     set dev [dict get $inst ref]
@@ -134,14 +173,14 @@ proc cs::layout::device_items {inst} {
     set c [dict get $inst conns]
     set gen [dict get $kd magic]
     set m [dict get $spec m]
+    set body [dict get $c B]
     switch -- [dict get $kd class] {
         mos {
             set nf [dict get $spec nf]
             set w [dim "[dict get $inst name] W/nf" [expr {double([dict get $spec W]) / $nf}]]
             set l [dim "[dict get $inst name] L" [dict get $spec L]]
-            lassign [gencell $gen [list w $w l $l nf $nf m 1 guard 1 viagb 100] \
+            lassign [gencell $gen [list w $w l $l nf $nf m 1 guard 1 viagb 100 topc 0] \
                          w[tag $w]_l[tag $l]_nf$nf] g mag
-            set body [dict get $c B]
             if {[dict get $kd type] eq "nmos" && $body ne "VSS"} {
                 cs::fail "[dict get $inst name]: an NMOS body is the p-substrate, VSS, not '$body'"
             }
@@ -150,7 +189,6 @@ proc cs::layout::device_items {inst} {
         res {
             set l [cs::kit::res_length $dev [dict get $spec sq]]
             lassign [gencell $gen [list l $l m 1 nx 1 guard 1 viagb 100] l[tag $l]] g mag
-            set body [dict get $c B]
             if {$body ne "VSS"} {
                 cs::fail "[dict get $inst name]: a poly resistor's guard ring is the p-substrate, VSS, not '$body'"
             }
@@ -158,7 +196,6 @@ proc cs::layout::device_items {inst} {
         }
         default {cs::fail "[dict get $inst name]: no layout for device class [dict get $kd class]"}
     }
-    # item frame: outline's left edge at x = 0, guard ring's lower side on y = 0
     lassign [outline $mag] x1 y1 x2 y2
     set fixed [dict get $mag fixed]
     if {$fixed eq ""} {cs::fail "generator cell $g has no guard ring (FIXED_BBOX)"}
@@ -171,16 +208,16 @@ proc cs::layout::device_items {inst} {
         set iname [dict get $inst name]
         if {$m > 1} {append iname _$k}
         lappend items [dict create kind device name $iname cell $g ox $ox oy $oy \
-            well [expr {[rects $mag nwell] ne ""}] \
-            w [expr {$x2 - $x1}] y1 [expr {$y1 + $oy}] y2 [expr {$y2 + $oy}] \
-            pins $moved rails [list [list $body 0 [expr {$x2 - $x1}]]]]
+            well [expr {[rects $mag nwell] ne ""}] body $body \
+            w [expr {$x2 - $x1}] y1 [expr {$y1 + $oy}] y2 [expr {$y2 + $oy}] pins $moved]
     }
     return $items
 }
 
-# cs::layout::mos_pins MAG CONNS -- source/drain columns (left to right drain,
-# source, drain, ... as the generator alternates them) rise straight up; gate
-# contacts leave by the side.
+# cs::layout::mos_pins MAG CONNS -- the contact columns (sources on the even
+# columns from the left, drains on the odd ones: with an even nf the drain
+# takes the inner, fewer columns) as up pins; the gate as one side pin with
+# one group of contacts per poly piece (any contact of a group will do).
 proc cs::layout::mos_pins {mag c} {
     variable m1_layers
     set m1 [groups [rects $mag $m1_layers]]
@@ -193,47 +230,79 @@ proc cs::layout::mos_pins {mag c} {
     set i 0
     foreach b $cols {
         lassign $b x1 y1 x2 y2
-        set net [dict get $c [expr {$i % 2 == 0 ? "D" : "S"}]]
-        lappend pins [list up $net [expr {($x1 + $x2) / 2}] [expr {$y2 - 36}]]
+        set net [dict get $c [expr {$i % 2 == 0 ? "S" : "D"}]]
+        lappend pins [dict create kind up net $net x [expr {($x1 + $x2) / 2}] \
+                          ylo [expr {$y1 + 36}] yhi [expr {$y2 - 36}]]
         incr i
     }
-    foreach b $gates {
-        lassign $b x1 y1 x2 y2
-        lappend pins [list side [dict get $c G] $x1 $y1 $y2]
+    set groups {}
+    foreach piece [groups [rects $mag {poly polycont nmos pmos nmoslvt pmoslvt}]] {
+        set alts {}
+        foreach b [holding $gates [list $piece]] {
+            lassign $b x1 y1 x2 y2
+            set yc [expr {($y1 + $y2) / 2}]
+            lappend alts [list $x1 $x2 $yc $yc [expr {($y2 - $y1) / 2}]]
+        }
+        if {$alts ne ""} {lappend groups $alts}
     }
+    lappend pins [dict create kind side net [dict get $c G] groups $groups]
     return $pins
 }
 
-# cs::layout::res_pins MAG CONNS -- the upper head (P) rises straight up, the
-# lower head (M) leaves by the side.
+# cs::layout::res_pins MAG CONNS -- the upper head (P) as an up pin, the
+# lower head (M) as a side pin whose bar may meet it anywhere along it.
 proc cs::layout::res_pins {mag c} {
     variable m1_layers
     set heads [holding [groups [rects $mag $m1_layers]] [rects $mag xpolycontact]]
     if {[llength $heads] != 2} {cs::fail "resistor cell has [llength $heads] heads, not 2"}
     set heads [lsort -integer -index 1 $heads]
     lassign [lindex $heads 1] x1 y1 x2 y2
-    set top [list up [dict get $c P] [expr {($x1 + $x2) / 2}] [expr {$y2 - 36}]]
+    set top [dict create kind up net [dict get $c P] x [expr {($x1 + $x2) / 2}] \
+                 ylo [expr {$y1 + 36}] yhi [expr {$y2 - 36}]]
     lassign [lindex $heads 0] x1 y1 x2 y2
-    set bottom [list side [dict get $c M] $x1 [expr {$y1 + 40}] [expr {$y1 + 100}]]
+    set bottom [dict create kind side net [dict get $c M] \
+                    groups [list [list [list $x1 $x2 [expr {$y1 + 26}] [expr {$y2 - 26}] 26]]]]
     return [list $top $bottom]
 }
 
 # cs::layout::shift_pin PIN DX DY -- PIN moved by DX DY.
 proc cs::layout::shift_pin {p dx dy} {
-    switch -- [lindex $p 0] {
-        up - port {
-            lassign $p kind net x y
-            return [list $kind $net [expr {$x + $dx}] [expr {$y + $dy}]]
+    switch -- [dict get $p kind] {
+        up {
+            dict set p x [expr {[dict get $p x] + $dx}]
+            dict set p ylo [expr {[dict get $p ylo] + $dy}]
+            dict set p yhi [expr {[dict get $p yhi] + $dy}]
         }
         side {
-            lassign $p kind net x y1 y2
-            return [list $kind $net [expr {$x + $dx}] [expr {$y1 + $dy}] [expr {$y2 + $dy}]]
+            set gs {}
+            foreach alts [dict get $p groups] {
+                set moved {}
+                foreach a $alts {
+                    lassign $a x1 x2 ylo yhi h
+                    lappend moved [list [expr {$x1 + $dx}] [expr {$x2 + $dx}] \
+                                       [expr {$ylo + $dy}] [expr {$yhi + $dy}] $h]
+                }
+                lappend gs $moved
+            }
+            dict set p groups $gs
+            if {[dict exists $p sx]} {dict set p sx [expr {[dict get $p sx] + $dx}]}
         }
+        rail - column {
+            dict set p x [expr {[dict get $p x] + $dx}]
+        }
+        port - edge {
+            dict set p x [expr {[dict get $p x] + $dx}]
+            set ys {}
+            dict for {b y} [dict get $p ys] {dict set ys $b [expr {$y + $dy}]}
+            dict set p ys $ys
+        }
+        default {cs::fail "unknown pin kind '[dict get $p kind]'"}
     }
-    cs::fail "unknown pin kind '[lindex $p 0]'"
+    return $p
 }
 
-# cs::layout::cell_item INST -- a row item for an instance of a cell drawn before.
+# cs::layout::cell_item INST -- an item for an instance of a cell drawn before:
+# its ports as pins on the parent's nets, its tracks as obstacles.
 proc cs::layout::cell_item {inst} {
     variable infos
     set ref [dict get $inst ref]
@@ -243,232 +312,556 @@ proc cs::layout::cell_item {inst} {
     set pins {}
     dict for {port at} [dict get $info ports] {
         if {![dict exists $c $port]} {cs::fail "[dict get $inst name]: port $port of $ref is not connected"}
-        lappend pins [list port [dict get $c $port] {*}$at]
+        lappend pins [dict create kind [dict get $at kind] net [dict get $c $port] \
+                          x [dict get $at x] ys [dict get $at ys]]
     }
-    set rails {}
-    foreach r [dict get $info rails] {
-        lassign $r net x1 x2
-        if {![dict exists $c $net]} {cs::fail "[dict get $inst name]: rail $net of $ref is not a port"}
-        lappend rails [list [dict get $c $net] $x1 $x2]
+    set tracks {}
+    foreach t [dict get $info tracks] {
+        lassign $t b y lo hi net
+        set pnet [expr {[dict exists $c $net] ? [dict get $c $net] : ""}]
+        lappend tracks [list $b $y $lo $hi $pnet]
     }
     return [dict create kind cell name [dict get $inst name] cell $ref ox 0 oy 0 \
-                well [dict get $info well] \
+                well [dict get $info well] body {} \
                 w [dict get $info w] y1 [dict get $info y1] y2 [dict get $info y2] \
-                pins $pins rails $rails]
+                pins $pins tracks $tracks]
 }
 
 # ---- one cell ----
 
-# cs::layout::draw_cell CELL -- draw the topology cell CELL, save it to the
-# staging folder and keep what a parent needs to place it.
-proc cs::layout::draw_cell {cell} {
+# cs::layout::order ITEMS -- items by rank; within a rank, in topology order,
+# except that an item whose n-well state matches the last one placed in its
+# band goes first (fewer breaks of a rail and fewer well gaps).
+proc cs::layout::order {items} {
+    set ranks [lsort -integer -unique [lmap it $items {dict get $it rank}]]
+    set out {}
+    set lastwell [dict create 0 -1 1 -1]
+    foreach r $ranks {
+        set group [lmap it $items {expr {[dict get $it rank] == $r ? $it : [continue]}}]
+        while {[llength $group]} {
+            set pick 0
+            for {set i 0} {$i < [llength $group]} {incr i} {
+                set it [lindex $group $i]
+                if {[dict get $it kind] eq "cell" ||
+                    [dict get $it well] == [dict get $lastwell [dict get $it band]]} {
+                    set pick $i
+                    break
+                }
+            }
+            set it [lindex $group $pick]
+            set group [lreplace $group $pick $pick]
+            lappend out $it
+            if {[dict get $it kind] eq "cell"} {
+                dict set lastwell 0 [dict get $it well]
+                dict set lastwell 1 [dict get $it well]
+            } else {
+                dict set lastwell [dict get $it band] [dict get $it well]
+            }
+        }
+    }
+    return $out
+}
+
+# cs::layout::place ITEMS -- x of every item along its band, from x = 0
+# (the cell's first column after its left margin): {placed rails railpins right}
+# with placed a list of {item left}, rails {band net x1 x2}, railpins the
+# rail risers as pins (band-relative y 0), right the bands' right end.
+proc cs::layout::place {items} {
     variable gap
     variable wellgap
     variable side
     variable col
-    variable riser
+    set x {0 0}
+    set prev {{} {}}
+    set seg {{} {}}
+    set placed {}
+    set rails {}
+    set railpins {}
+    foreach it $items {
+        if {[dict get $it kind] eq "cell"} {
+            set left 0
+            foreach b {0 1} {
+                set p [lindex $prev $b]
+                set l [lindex $x $b]
+                if {$p ne ""} {
+                    incr l [expr {[dict get $p well] || [dict get $it well] ? $wellgap : $gap}]
+                }
+                set left [expr {max($left, $l)}]
+            }
+            foreach b {0 1} {
+                lset x $b [expr {$left + [dict get $it w]}]
+                lset prev $b $it
+                lset seg $b {}
+            }
+            lappend placed [list $it $left]
+            continue
+        }
+        set b [dict get $it band]
+        set p [lindex $prev $b]
+        set body [dict get $it body]
+        set newseg [expr {$body ne [lindex $seg $b]}]
+        if {$p eq ""} {
+            set left [expr {[lindex $x $b] + $side + $col}]
+        } elseif {$newseg} {
+            set left [expr {[lindex $x $b] + max($side + 2 * $col, $wellgap)}]
+        } else {
+            set left [expr {[lindex $x $b] + ([dict get $p well] || [dict get $it well] ? $wellgap : $gap)}]
+        }
+        set right [expr {$left + [dict get $it w]}]
+        if {$newseg} {
+            set rx [expr {$left - $side - $col}]
+            lappend railpins [dict create kind rail net $body band $b x $rx]
+            lappend rails [list $b $body [expr {$rx - 40}] $right]
+        } else {
+            set k [expr {[llength $rails] - 1}]
+            while {[lindex $rails $k 0] != $b} {incr k -1}
+            lset rails $k 3 $right
+        }
+        lset x $b $right
+        lset prev $b $it
+        lset seg $b $body
+        lappend placed [list $it $left]
+    }
+    return [list $placed $rails $railpins [tcl::mathfunc::max {*}$x]]
+}
+
+# cs::layout::pin_x PIN -- the x of the pin's riser.
+proc cs::layout::pin_x {p} {
+    if {[dict get $p kind] eq "side"} {return [dict get $p sx]}
+    return [dict get $p x]
+}
+
+# cs::layout::clamp Y LO HI -- Y moved into [LO, HI].
+proc cs::layout::clamp {y lo hi} {
+    return [expr {$y < $lo ? $lo : ($y > $hi ? $hi : $y)}]
+}
+
+# cs::layout::bars PIN Y -- for a side pin and a track at Y: one bar
+# {x1 x2 y h} per poly piece, at the contact of the piece nearest to Y.
+proc cs::layout::bars {p y} {
+    set out {}
+    foreach alts [dict get $p groups] {
+        set best {}
+        foreach a $alts {
+            lassign $a x1 x2 ylo yhi h
+            set yb [clamp $y $ylo $yhi]
+            set d [expr {abs($yb - $y)}]
+            if {$best eq "" || $d < [lindex $best 0]} {set best [list $d $x1 $x2 $yb $h]}
+        }
+        lappend out [lrange $best 1 end]
+    }
+    return $out
+}
+
+# cs::layout::pin_cost PIN BAND Y -- metal2 length the pin needs to reach a
+# track at Y in BAND.
+proc cs::layout::pin_cost {p b y} {
+    switch -- [dict get $p kind] {
+        up {return [expr {abs([clamp $y [dict get $p ylo] [dict get $p yhi]] - $y)}]}
+        side {
+            set ys {}
+            foreach bar [bars $p $y] {lappend ys [lindex $bar 2]}
+            lappend ys $y
+            return [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+        }
+        rail {return [expr {abs($y - [dict get $p y])}]}
+        port {return [expr {abs($y - [dict get $p ys $b])}]}
+        edge {return [expr {$y == [dict get $p ys $b] ? 0 : 1000000}]}
+        column {return 0}
+    }
+    cs::fail "unknown pin kind '[dict get $p kind]'"
+}
+
+# cs::layout::row_free USED OBST Y LO HI NET -- 1 if a track of NET over
+# [LO, HI] at Y keeps clear of the tracks USED in its row ({lo hi}) and of
+# the obstacles OBST ({y lo hi net}, tracks of cells placed here).
+proc cs::layout::row_free {used obst y lo hi net} {
+    variable space3
+    variable track
+    foreach u $used {
+        lassign $u ulo uhi
+        if {$lo < $uhi + $space3 && $ulo < $hi + $space3} {return 0}
+    }
+    foreach o $obst {
+        lassign $o oy olo ohi onet
+        if {$onet ne "" && $onet eq $net} continue
+        if {abs($oy - $y) >= 2 * $track + 60} continue
+        if {$lo < $ohi + $space3 && $olo < $hi + $space3} {return 0}
+    }
+    return 1
+}
+
+# cs::layout::beside TRACKS Y LO HI -- 1 if one of TRACKS ({y lo hi}) lies
+# in the row next to Y and overlaps [LO, HI].
+proc cs::layout::beside {tracks y lo hi} {
+    variable pitch
+    foreach t $tracks {
+        lassign $t ty tlo thi
+        if {abs($ty - $y) <= $pitch && $ty != $y && $lo < $thi && $tlo < $hi} {return 1}
+    }
+    return 0
+}
+
+# cs::layout::draw_cell CELL PLAN -- draw the topology cell CELL as PLAN
+# (cs::layout::plan) lays it out, save it to the staging folder and keep
+# what a parent needs to place it.
+proc cs::layout::draw_cell {cell plan} {
+    variable side
+    variable col
     variable track
     variable pitch
     variable rail
-    variable above
+    variable ybase
+    variable clear
     variable reach
-    variable space3
     variable staging
     variable infos
+    variable y1band
     set name [dict get $cell name]
     set ports [dict get $cell ports]
     if {[cellname list exists $name]} {cs::fail "cell '$name' is already in this Magic session"}
+    set pl [dict get $plan $name]
+    set Y [list 0 $y1band]
 
-    # items, grouped by their rail's net in order of first appearance (stable)
+    # items in flow order, placed along their bands
     set items {}
     foreach inst [dict get $cell instances] {
+        set at [dict get $pl insts [dict get $inst name]]
         if {[dict get $inst kind] eq "cell"} {
-            lappend items [cell_item $inst]
+            set its [list [cell_item $inst]]
         } else {
-            lappend items {*}[device_items $inst]
+            set its [device_items $inst]
+        }
+        foreach it $its {
+            dict set it rank [dict get $at rank]
+            dict set it band [expr {[dict get $it kind] eq "cell" ? "both" : [dict get $at band]}]
+            lappend items $it
         }
     }
-    set railnets {}
-    foreach it $items {
-        set n [lindex [dict get $it rails] 0 0]
-        if {$n ni $railnets} {lappend railnets $n}
-    }
-    set sorted {}
-    foreach n $railnets {
-        foreach it $items {
-            if {[lindex [dict get $it rails] 0 0] eq $n} {lappend sorted $it}
+    lassign [place [order $items]] placed rails railpins right
+
+    # pins in cell coordinates: net -> list of {band pin}
+    set pins [dict create]
+    set nets {}
+    set obst {{} {}}
+    foreach pi $placed {
+        lassign $pi it left
+        if {[dict get $it kind] eq "cell"} {
+            foreach p [dict get $it pins] {
+                set p [shift_pin $p $left 0]
+                dict lappend pins [dict get $p net] [list {} $p]
+                if {[dict get $p net] ni $nets} {lappend nets [dict get $p net]}
+            }
+            foreach t [dict get $it tracks] {
+                lassign $t b y lo hi pnet
+                lset obst $b [linsert [lindex $obst $b] end \
+                                  [list $y [expr {$lo + $left}] [expr {$hi + $left}] $pnet]]
+            }
+            continue
         }
+        set b [dict get $it band]
+        foreach p [dict get $it pins] {
+            set p [shift_pin $p $left [lindex $Y $b]]
+            if {[dict get $p kind] eq "side"} {dict set p sx [expr {$left - $side}]}
+            dict lappend pins [dict get $p net] [list $b $p]
+            if {[dict get $p net] ni $nets} {lappend nets [dict get $p net]}
+        }
+    }
+    foreach p $railpins {
+        set b [dict get $p band]
+        dict set p y [lindex $Y $b]
+        dict lappend pins [dict get $p net] [list $b $p]
+        if {[dict get $p net] ni $nets} {lappend nets [dict get $p net]}
+    }
+    foreach p $ports {
+        if {![dict exists $pins $p]} {cs::fail "$name: port $p is connected to nothing"}
     }
 
-    # place along the row: pins in cell coordinates, riser x for each
-    set x 0
-    set prev {}
-    set prevwell 0
-    set placed {}       ;# {item left}
-    set risers {}       ;# {net x ylow kind} kind: up side rail port
-    set bars {}         ;# metal1 side bars {x1 riserx y1 y2}
-    set segments {}     ;# rail segments {net x1 x2}
-    foreach it $sorted {
-        set rails [dict get $it rails]
-        set first [lindex $rails 0 0]
-        if {$placed eq ""} {
-            set x [expr {70 + $col}]
-        } elseif {$first eq $prev} {
-            set x [expr {$x + ($prevwell || [dict get $it well] ? $wellgap : $gap)}]
-        } else {
-            set x [expr {max($x + $side + $col + $col, $x + $wellgap)}]
+    # bands of each net: those of its device pins and of single-band ports
+    set bands [dict create]
+    foreach n $nets {
+        set bs {}
+        foreach bp [dict get $pins $n] {
+            lassign $bp b p
+            if {$b eq ""} {
+                set pb [dict keys [dict get $p ys]]
+                if {[llength $pb] == 1} {set b [lindex $pb 0]}
+            }
+            if {$b ne "" && $b ni $bs} {lappend bs $b}
         }
-        if {$first ne $prev} {
-            set rx [expr {$x - $col}]
-            lappend risers [list $first $rx 0 rail]
-            lappend segments [list $first [expr {$rx - 40}] [expr {$rx - 40}]]
+        if {$bs eq ""} {
+            foreach bp [dict get $pins $n] {
+                lassign $bp b p
+                foreach pb [dict keys [dict get $p ys]] {if {$pb ni $bs} {lappend bs $pb}}
+            }
+            set bs [lindex [lsort -integer $bs] 0]
         }
-        set left $x
-        lappend placed [list $it $left]
-        set right [expr {$left + [dict get $it w]}]
-        foreach r $rails {
-            lassign $r net x1 x2
-            lassign [lindex $segments end] snet sx1 sx2
-            if {$net ne $snet} {cs::fail "$name: [dict get $it name] changes rail net inside the row"}
-            lset segments end [list $snet $sx1 [expr {max($sx2, $left + $x2)}]]
-        }
-        set prev [lindex $rails end 0]
-        set prevwell [dict get $it well]
-        set sx [expr {$right + $side}]
-        set sidenet {}
-        set sidey {}
-        foreach p [dict get $it pins] {
-            set p [shift_pin $p $left 0]
-            switch -- [lindex $p 0] {
-                up   {lappend risers [list [lindex $p 1] [lindex $p 2] [lindex $p 3] up]}
-                port {lappend risers [list [lindex $p 1] [lindex $p 2] [lindex $p 3] port]}
-                side {
-                    lassign $p kind net x1 y1 y2
-                    if {$sidenet ne "" && $sidenet ne $net} {
-                        cs::fail "$name: [dict get $it name] has two nets ($sidenet $net) leaving by the side"
-                    }
-                    set sidenet $net
-                    lappend bars [list $x1 $sx $y1 $y2]
-                    lappend sidey [expr {($y1 + $y2) / 2}]
+        dict set bands $n [lsort -integer $bs]
+    }
+    # a port pin of a placed cell attaches in the first of the net's bands it has
+    set fixed [dict create]
+    dict for {n bps} $pins {
+        set out {}
+        foreach bp $bps {
+            lassign $bp b p
+            if {$b eq ""} {
+                foreach nb [dict get $bands $n] {
+                    if {[dict exists $p ys $nb]} {set b $nb; break}
                 }
             }
+            lappend out [list $b $p]
         }
-        if {$sidenet ne ""} {
-            lappend risers [list $sidenet $sx [tcl::mathfunc::min {*}$sidey] side]
-        }
-        set x $right
+        dict set fixed $n $out
     }
-    # port columns
-    set portx [dict create]
-    set x [expr {$x + $side + $col}]
-    foreach p $ports {
-        dict set portx $p $x
-        set x [expr {$x + $col}]
-    }
-    set width [expr {$x - $col + 70}]
+    set pins $fixed
 
-    # channel rows by the left-edge rule; nets ordered ports first, then as met
-    set nets $ports
-    foreach r $risers {
-        if {[lindex $r 0] ni $nets} {lappend nets [lindex $r 0]}
+    # signal ports in one band run to the cell's edge (inputs left, outputs
+    # right) in row edgerow; other ports, and nets with tracks in both bands,
+    # get margin columns
+    set edge [dict create]
+    foreach n $ports {
+        if {[llength [dict get $bands $n]] != 1} continue
+        if {[dict exists $pl inputs $n]} {dict set edge $n left}
+        if {[dict exists $pl outputs $n]} {dict set edge $n right}
     }
-    set span [dict create]
+    set colnets {}
+    foreach n $ports {if {![dict exists $edge $n]} {lappend colnets $n}}
     foreach n $nets {
-        set xs {}
-        foreach r $risers {if {[lindex $r 0] eq $n} {lappend xs [lindex $r 1]}}
-        if {[dict exists $portx $n]} {lappend xs [dict get $portx $n]}
-        if {$xs eq ""} {cs::fail "$name: port $n is connected to nothing"}
-        set lo [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
-        set hi [expr {max([tcl::mathfunc::max {*}$xs] + $reach, $lo + 160)}]
-        dict set span $n [list $lo $hi]
+        if {$n ni $colnets && [llength [dict get $bands $n]] > 1} {lappend colnets $n}
     }
-    set order [lsort -command [list cs::layout::by_span $span $nets] $nets]
-    set rowend {}
-    set row [dict create]
-    foreach n $order {
-        lassign [dict get $span $n] lo hi
-        set r 0
-        while {$r < [llength $rowend] && $lo - [lindex $rowend $r] < $space3} {incr r}
-        if {$r == [llength $rowend]} {lappend rowend $hi} else {lset rowend $r $hi}
-        dict set row $n $r
+    set leftcols {}
+    set rightcols {}
+    foreach n $colnets {
+        if {[dict exists $pl inputs $n]} {
+            set s left
+        } elseif {[dict exists $pl outputs $n]} {
+            set s right
+        } else {
+            set sum 0.0
+            foreach bp [dict get $pins $n] {set sum [expr {$sum + [pin_x [lindex $bp 1]]}]}
+            set mean [expr {$sum / [llength [dict get $pins $n]]}]
+            set s [expr {$mean < $right / 2.0 ? "left" : "right"}]
+        }
+        if {$s eq "left"} {lappend leftcols $n} else {lappend rightcols $n}
     }
-    set top 0
-    set bottom [expr {-$rail}]
-    foreach pl $placed {
-        set top [expr {max($top, [dict get [lindex $pl 0] y2])}]
-        set bottom [expr {min($bottom, [dict get [lindex $pl 0] y1])}]
+    # ports outermost on both sides
+    set rightcols [concat [lmap n $rightcols {expr {$n in $ports ? [continue] : $n}}] \
+                       [lmap n $rightcols {expr {$n in $ports ? $n : [continue]}}]]
+    set xs [expr {70 + [llength $leftcols] * $col}]
+    set colx [dict create]
+    set i 0
+    foreach n $leftcols {dict set colx $n [expr {70 + $i * $col}]; incr i}
+    set i 0
+    foreach n $rightcols {incr i; dict set colx $n [expr {$xs + $right + $i * $col}]}
+    set width [expr {$xs + $right + [llength $rightcols] * $col + 70}]
+    # everything else moves right by the left margin
+    set moved {}
+    foreach pi $placed {lappend moved [list [lindex $pi 0] [expr {[lindex $pi 1] + $xs}]]}
+    set placed $moved
+    set rails [lmap r $rails {lassign $r b n x1 x2; list $b $n [expr {$x1 + $xs}] [expr {$x2 + $xs}]}]
+    dict for {n bps} $pins {
+        dict set pins $n [lmap bp $bps {list [lindex $bp 0] [shift_pin [lindex $bp 1] $xs 0]}]
     }
-    set y0 [expr {$top + $above + $track}]
-    set ytrack [dict create]
-    foreach n $nets {dict set ytrack $n [expr {$y0 + [dict get $row $n] * $pitch}]}
-    set ytop [expr {$y0 + ([llength $rowend] - 1) * $pitch + $track}]
+    foreach b {0 1} {
+        lset obst $b [lmap o [lindex $obst $b] {
+            lassign $o y lo hi pn; list $y [expr {$lo + $xs}] [expr {$hi + $xs}] $pn}]
+    }
+
+    # tracks: per band, nets in order of span, each in its cheapest free row
+    set tracks [dict create]   ;# {net band} -> {y lo hi}
+    foreach b {0 1} {
+        set todo {}
+        foreach n $nets {
+            if {$b ni [dict get $bands $n]} continue
+            set bps [lmap bp [dict get $pins $n] {expr {[lindex $bp 0] == $b ? [lindex $bp 1] : [continue]}}]
+            set force {}
+            foreach p $bps {
+                if {[dict get $p kind] eq "edge"} {lappend force [dict get $p ys $b]}
+            }
+            if {[dict exists $colx $n]} {
+                lappend bps [dict create kind column net $n x [dict get $colx $n]]
+            } elseif {[dict exists $edge $n]} {
+                set ex [expr {[dict get $edge $n] eq "left" ? $reach : $width - $reach}]
+                lappend bps [dict create kind column net $n x $ex]
+                lappend force [expr {[lindex $Y $b] + $ybase + $edgerow * $pitch}]
+            } elseif {[llength $bps] < 2} {
+                continue
+            }
+            if {[llength [lsort -unique $force]] > 1} {
+                cs::fail "$name: net $n meets cell edges in different rows ([lsort -unique $force])"
+            }
+            set xs_ [lmap p $bps {pin_x $p}]
+            set lo [expr {[tcl::mathfunc::min {*}$xs_] - $reach}]
+            set hi [expr {max([tcl::mathfunc::max {*}$xs_] + $reach, $lo + 160)}]
+            set slow [expr {$n ni [dict get $pl signal]}]
+            set key [expr {($force eq "" ? 1000000 : 0) + $slow * 1000000 + $hi - $lo}]
+            lappend todo [list $key [llength $todo] $n $lo $hi $bps [lindex $force 0]]
+        }
+        set used [dict create]
+        set fast [lmap o [lindex $obst $b] {
+            expr {[lindex $o 3] in [dict get $pl signal] ? [lrange $o 0 2] : [continue]}}]
+        foreach t [lsort -integer -index 0 [lsort -integer -index 1 $todo]] {
+            lassign $t len k n lo hi bps force
+            set slow [expr {$n ni [dict get $pl signal]}]
+            set best {}
+            for {set r 0} {$r < 200} {incr r} {
+                set y [expr {[lindex $Y $b] + $ybase + $r * $pitch}]
+                if {$b == 0 && $y > $y1band - $clear} break
+                if {$force ne "" && $y != $force} continue
+                set u [expr {[dict exists $used $r] ? [dict get $used $r] : {}}]
+                if {![row_free $u [lindex $obst $b] $y $lo $hi $n]} continue
+                set cost 0
+                foreach p $bps {incr cost [pin_cost $p $b $y]}
+                # a slow net keeps a row away from signal tracks when it can
+                set near [expr {$slow && [beside $fast $y $lo $hi]}]
+                if {$best eq "" || $near < [lindex $best 0] ||
+                    ($near == [lindex $best 0] && $cost < [lindex $best 1])} {
+                    set best [list $near $cost $r $y]
+                }
+                if {!$near && $cost == 0} break
+            }
+            if {$best eq ""} {
+                if {$force ne ""} {cs::fail "$name: row [expr {$force - [lindex $Y $b]}] of band $b is not free for net $n, which meets a cell edge there"}
+                cs::fail "$name: no free track row in band $b for net $n"
+            }
+            lassign $best near cost r y
+            dict lappend used $r [list $lo $hi]
+            if {!$slow} {lappend fast [list $y $lo $hi]}
+            dict set tracks [list $n $b] [list $y $lo $hi $bps]
+            if {[info exists ::env(CS_LAYOUT_DEBUG)]} {puts "TRACK $name $n band $b y $y x $lo..$hi cost $cost pins [lmap p $bps {list [dict get $p kind] [pin_x $p]}]"}
+        }
+    }
 
     # draw
     cellname create $name
     load $name
-    foreach pl $placed {
-        lassign $pl it left
-        box values [um [expr {$left + [dict get $it ox]}]] [um [dict get $it oy]] \
-            [um [expr {$left + [dict get $it ox]}]] [um [dict get $it oy]]
-        getcell [dict get $it cell] child 0 0 parent \
-            [um [expr {$left + [dict get $it ox]}]] [um [dict get $it oy]]
+    foreach pi $placed {
+        lassign $pi it left
+        set b [dict get $it band]
+        set yb [expr {$b eq "both" ? 0 : [lindex $Y $b]}]
+        set x [expr {$left + [dict get $it ox]}]
+        set y [expr {$yb + [dict get $it oy]}]
+        box values [um $x] [um $y] [um $x] [um $y]
+        getcell [dict get $it cell] child 0 0 parent [um $x] [um $y]
         identify [dict get $it name]
     }
-    foreach s $segments {
-        lassign $s net x1 x2
-        fill m1 $x1 -$rail $x2 $rail
+    foreach r $rails {
+        lassign $r b net x1 x2
+        set yb [lindex $Y $b]
+        fill m1 $x1 [expr {$yb - $rail}] $x2 [expr {$yb + $rail}]
     }
-    foreach b $bars {
-        lassign $b x1 sx y1 y2
-        fill m1 $x1 $y1 [expr {$sx + 26}] $y2
-        via1 $sx [expr {($y1 + $y2) / 2}] h v
-    }
-    foreach r $risers {
-        lassign $r net rx ylow kind
-        set yt [dict get $ytrack $net]
-        switch -- $kind {
-            up   {via1 $rx $ylow v v; set yb [expr {$ylow - 36}]}
-            rail {via1 $rx $ylow h v; set yb [expr {$ylow - 36}]}
-            side {set yb [expr {$ylow - 36}]}
-            port {via2 $rx $ylow; set yb [expr {$ylow - 38}]}
-        }
-        fill m2 [expr {$rx - $riser}] $yb [expr {$rx + $riser}] [expr {$yt + 38}]
-        via2 $rx $yt
-    }
-    dict for {n s} $span {
-        lassign $s lo hi
-        set yt [dict get $ytrack $n]
+    set infotracks {}
+    dict for {nb t} $tracks {
+        lassign $nb n b
+        lassign $t yt lo hi bps
         fill m3 $lo [expr {$yt - $track}] $hi [expr {$yt + $track}]
+        lappend infotracks [list $b $yt $lo $hi $n]
+        foreach p $bps {
+            switch -- [dict get $p kind] {
+                up {riser [dict get $p x] [list [clamp $yt [dict get $p ylo] [dict get $p yhi]]] v $yt}
+                rail {riser [dict get $p x] [list [dict get $p y]] h $yt}
+                side {
+                    set sx [dict get $p sx]
+                    set ys {}
+                    foreach bar [bars $p $yt] {
+                        lassign $bar x1 x2 yb h
+                        fill m1 [expr {min($x1, $sx - 26)}] [expr {$yb - $h}] \
+                            [expr {max($x2, $sx + 26)}] [expr {$yb + $h}]
+                        lappend ys $yb
+                    }
+                    riser $sx $ys h $yt
+                }
+                port {
+                    set ya [dict get $p ys $b]
+                    if {$ya != $yt} {
+                        via2 [dict get $p x] $ya
+                        riser [dict get $p x] {} v $yt
+                        fill m2 [expr {[dict get $p x] - 28}] [expr {min($ya, $yt) - 38}] \
+                            [expr {[dict get $p x] + 28}] [expr {max($ya, $yt) + 38}]
+                    }
+                }
+                column - edge {}
+            }
+        }
+    }
+    # columns join a net's tracks in both bands
+    set portat [dict create]
+    dict for {n s} $edge {
+        set b [lindex [dict get $bands $n] 0]
+        set yt [lindex [dict get $tracks [list $n $b]] 0]
+        dict set portat $n [dict create kind edge x [expr {$s eq "left" ? 0 : $width}] ys [list $b $yt]]
+    }
+    dict for {n x} $colx {
+        set ys {}
+        dict set portat $n [dict create kind port x $x ys {}]
+        foreach b [dict get $bands $n] {
+            if {![dict exists $tracks [list $n $b]]} continue
+            set yt [lindex [dict get $tracks [list $n $b]] 0]
+            lappend ys $yt
+            dict set portat $n ys $b $yt
+        }
+        if {[llength $ys] > 1} {
+            foreach y $ys {via2 $x $y}
+            fill m2 [expr {$x - 28}] [expr {[tcl::mathfunc::min {*}$ys] - 38}] \
+                [expr {$x + 28}] [expr {[tcl::mathfunc::max {*}$ys] + 38}]
+        }
     }
     set i 0
-    set portat [dict create]
     foreach p $ports {
         incr i
-        set px [dict get $portx $p]
-        set py [dict get $ytrack $p]
+        set at [dict get $portat $p]
+        if {[dict size [dict get $at ys]] == 0} {cs::fail "$name: port $p has no track"}
+        set px [dict get $at x]
+        if {[dict get $at kind] eq "edge"} {set px [expr {$px == 0 ? 40 : $px - 40}]}
+        set py [lindex [dict values [dict get $at ys]] 0]
         box values [um $px] [um $py] [um $px] [um $py]
         label $p c metal3
         port make $i
-        dict set portat $p [list $px $py]
     }
     select clear
     cellname filepath $name $staging
     writeall force $name
+
+    # what a parent needs
+    set bottom [expr {-$rail}]
+    set top 0
     set well 0
-    foreach pl $placed {if {[dict get [lindex $pl 0] well]} {set well 1}}
-    set infos($name) [dict create w $width y1 $bottom y2 $ytop ports $portat rails $segments well $well]
+    foreach pi $placed {
+        lassign $pi it left
+        set b [dict get $it band]
+        set yb [expr {$b eq "both" ? 0 : [lindex $Y $b]}]
+        set bottom [expr {min($bottom, $yb + [dict get $it y1])}]
+        set top [expr {max($top, $yb + [dict get $it y2])}]
+        if {[dict get $it well]} {set well 1}
+    }
+    foreach t $infotracks {set top [expr {max($top, [lindex $t 1] + $track)}]}
+    set portinfo [dict create]
+    foreach p $ports {dict set portinfo $p [dict get $portat $p]}
+    set infos($name) [dict create w $width y1 $bottom y2 $top ports $portinfo \
+                          tracks $infotracks well $well]
     return $infos($name)
 }
 
-# cs::layout::by_span SPAN NETS A B -- left-edge order: by a span's left end,
-# then by the net's place in NETS.
-proc cs::layout::by_span {span nets a b} {
-    set d [expr {[lindex [dict get $span $a] 0] - [lindex [dict get $span $b] 0]}]
-    if {$d != 0} {return [expr {$d < 0 ? -1 : 1}]}
-    return [expr {[lsearch -exact $nets $a] - [lsearch -exact $nets $b]}]
-}
-
 # ---- all cells ----
+
+# cs::layout::band_height SIZING -- Y1 for band 1: the tallest device item
+# of any cell plus bandgap above its lowest (generator cells drawn here).
+proc cs::layout::band_height {sz} {
+    variable bandgap
+    set top 0
+    set bottom 0
+    foreach cell [cs::topology::cells $sz] {
+        foreach inst [dict get $cell instances] {
+            if {[dict get $inst kind] ne "device"} continue
+            foreach it [device_items $inst] {
+                set top [expr {max($top, [dict get $it y2])}]
+                set bottom [expr {min($bottom, [dict get $it y1])}]
+            }
+        }
+    }
+    set y [expr {$top - $bottom + $bandgap}]
+    return [expr {$y + ($y % 2)}]
+}
 
 # cs::layout::write_cells SIZING ?OUTDIR? -- draw every cell of the comparator
 # (leaves first) in Magic and write OUTDIR/CELL.mag and the generators' device
@@ -479,8 +872,10 @@ proc cs::layout::write_cells {sz {outdir {}}} {
     variable staging
     variable mags
     variable infos
+    variable y1band
     if {[info commands ::getcell] eq ""} {cs::fail "cs::layout::write_cells runs inside Magic"}
     check [cs::sizing::validate $sz]
+    set plan [plan $sz]
     if {$outdir eq ""} {set outdir [file join [cs::root] build mag]}
     set outdir [file normalize $outdir]
     file mkdir $outdir
@@ -490,7 +885,8 @@ proc cs::layout::write_cells {sz {outdir {}}} {
     array unset mags
     array unset infos
     if {[catch {
-        foreach cell [cs::topology::cells $sz] {draw_cell $cell}
+        set y1band [band_height $sz]
+        foreach cell [cs::topology::cells $sz] {draw_cell $cell $plan}
     } msg opts]} {
         file delete -force $staging
         return -options $opts $msg

@@ -1,0 +1,27 @@
+# The project's review table
+
+One row per finding of the design review of the plan (R1 to R11), with the
+test or run in this project that shows it fixed, or the part that will
+bring it. A row says "open: comes with PART" until that part lands.
+
+| id | finding (short) | test or run that shows it fixed |
+|---|---|---|
+| R1 | `.dc` finds the bias operating point with no start-up; bias_no_zero could not fail | open: comes with the bias cell (cs::size constgm) and its slow supply-sweep test, then the dcsweep bench |
+| R2 | sampled rows judged at one corner only | open: comes with the stage benches (`signoff run` then lists 19 corner values per binding row and 10 samples per mc_ row; the rows are in the locked limits already) |
+| R3 | supply current over 350 uA at ss_125_rclow | comparator part: `make check-comparator` prints idd_on_ua, about 97 uA at tt 27 C and 150 to 165 uA with the bias current x1.65 (docs/comparator.md); the stage's supply_current row and `make check-predictions` are open: come with the stage and cs::size |
+| R4 | bias_startup took 90 % of a late value; a bias at zero passed | open: comes with the startup bench and its measurement test |
+| R5 | swapped_inputs overwritten by `make views` or only caught by LVS; a missing event gave no value | comparator part, covered now: the swapped_inputs fault patches the pin map in tests/cases/comparator.size, the one source of schematic and layout; its `[[fault]]` rebuilds the views and `make check-comparator` must print "wrong sense". The delay measure prints the 3 ns window when no edge comes (tests/bench.test, bench-delay cases); a missing vector prints nothing and exits non-zero (bench-missing cases). Stage part (spec:rc_ratio from an edge count) open: comes with the osc bench |
+| R6 | probed nets were inner nets of core and bias | open: comes with the stage schematic (bias and core ports) |
+| R7 | input pair and tail out of saturation at VREF 0.74 V, delay worst when cold | comparator headroom covered now: `make check-headroom` (checks/comparator_headroom.tcl) prints every pair's and tail's V_DS - V_DSsat and the V_GS + V_DSsat <= VREF - 50 mV margin at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65, and fails on a device out of saturation; the lvt pair is in the dict. comp_delay at the cold corners: open: comes with the osc bench |
+| R8 | committed views could not go stale-checked | covered now: generators write only under build/; `make update-views` copies; `[[rebuilt]]` in signoff/stage.toml pairs xschem/*.sch and xschem/*.sym with build/xschem/, judged by `signoff run` in every CI run |
+| R9 | CI time | the seconds of `make views`, of each signoff check and of the whole CI run for this landing are in its closing note; the comparator test prints seconds per deck |
+| R10 | a wildcard pending row hid a met item | at this landing signoff/pending holds the locked rows whose parts are not built; todo:fault-swapped-inputs was dropped when its fault landed |
+| R11 | restart stops placed from the typical period | open: comes with the restart bench |
+
+## Second review of the plan (cases from reading, none simulated by the reviewer)
+
+| case | where | state here |
+|---|---|---|
+| 1: freezing only the last comparator stage lets stages 1 to 3 settle during a stop, so the edge after restart comes early; the bench's stop at t_d/2 hides it | comparator freeze, restart_shift | comparator built with the freeze on stage 4 only (as the plan says); the restart bench is not built yet. Its description for the restart bench: add stops at 0.1, 0.3, 0.7 and 0.9 t_d after both ramps' crossings, and keep the delay ahead of the freeze point below 3 % of T at every corner or freeze earlier stages too |
+| 2: frequency from an edge count over four periods is too coarse for rc_ratio | osc bench | not built yet. Rule for the osc bench: f from the interpolated times of the first and last same-direction CLK edges over the whole periods between them; the edge count only prints f = 0 when too few edges come |
+| 3: alterparam and a reload draw a new mismatch sample for the second restart pass | restart bench | not built yet. Rule for the restart bench: keep the circuit loaded and change the EN source's PWL with `alter`; fail a run whose free period before stop 0 differs from pass 1 by over 0.1 % |
