@@ -30,7 +30,7 @@ test bench-deck-1 {models, temperature, options and one thread} -body {
 test bench-deck-2 {the DUT, its load and the VBN reference on its own supply} -body {
     set d [deck_of ramp 0.9 1.65]
     list [lines_like $d {^xdut}] [lines_like $d {^cload}] [lines_like $d {^(vdd|vddref|iref|xmref) }]
-} -result {{{xdut vdd 0 inp inn vbn en frz out comparator}} {{cload out 0 5f}} {{vdd vdd 0 1.8} {vddref vddref 0 1.8} {iref vddref vbn 33u} {xmref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 m=1}}}
+} -result [list {{xdut vdd 0 inp inn vbn en frz out comparator}} {{cload out 0 5f}} [list {vdd vdd 0 1.8} {vddref vddref 0 1.8} {iref vddref vbn 33u} "xmref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 [cs::sizing::spice_params [dict get [cs::sizing::read [file join [cs::root] tests cases comparator.size]] vbn_ref]]"]]
 
 test bench-deck-3 {the INP ramp: 0.1 V/ns from vref-0.3 to vref+0.3, the run 2 ns past it} -body {
     set d [deck_of ramp 1.29]
@@ -353,5 +353,10 @@ test bench-topology-2 {the printed delay against the written waveform and the ra
     list [dict get $j problem] [expr {abs($tx - 4.0) < 0.001}] [expr {abs($dl - $printed) < 0.001}] \
         [expr {$printed > 0.05 && $printed < 3.0}]
 } -result {{} 1 1 1}
+
+test bench-log-errors-1 {an Error or Fatal line voids a run; a failed measure alone does not} -body {
+    list [cs::bench::log_errors "Error: unknown subckt: x1"] [cs::bench::log_errors "Fatal error in x"] \
+         [cs::bench::log_errors "error: measure cb_tx failed"] [cs::bench::log_errors "Errors are none"]
+} -result {{{Error: unknown subckt: x1}} {{Fatal error in x}} {} {}}
 
 cleanupTests

@@ -1,4 +1,5 @@
-# layout.test -- the Magic layout generator: the package in Magic, bad input, the five cells.
+# layout.test -- the Magic layout generator: the package in Magic, bad input, the five
+# cells and where their signal ports meet, and the floorplan's plan.
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 package require coordsize
@@ -78,15 +79,99 @@ test layout-6 {a magic that exits non-zero stops the run in one line} -setup {
     unset -nocomplain ::auto_execs(magic)
 } -result {{coordsize: magic stopped (exit 3): broken on purpose; see OUT/magic.log} {}}
 
+# the layout of comparator.size, drawn once for the tests that read it
+proc layout_out {} {
+    set out [file join $::work comparator]
+    if {![info exists ::layout_paths]} {
+        file delete -force $out
+        set ::layout_paths [cs::layout::run [file join $::cases comparator.size] $out]
+    }
+    return $::layout_paths
+}
+
 test layout-7 {the layout of comparator.size writes all five cells} -body {
-    set out [file join $work comparator]
-    file delete -force $out
-    set paths [cs::layout::run [file join $cases comparator.size] $out]
     set found {}
-    foreach p $paths {
+    foreach p [layout_out] {
         if {[file size $p] > 0} {lappend found [file rootname [file tail $p]]}
     }
     set found
 } -result {cmp_stage1 cmp_stage2 cmp_stage3 cmp_stage4 comparator}
+
+# labels PATH -- the port labels of a .mag: name -> {x y} in du
+proc labels {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set out [dict create]
+    foreach {- x y name} [regexp -all -inline -line {^rlabel metal3 (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)$} $text] {
+        dict set out $name [list $x $y]
+    }
+    return $out
+}
+test layout-8 {each stage's outputs leave at its right edge in the rows the next stage's inputs enter at its left edge} -body {
+    set dir [file dirname [lindex [layout_out] 0]]
+    set bad {}
+    foreach k {1 2 3} {
+        set a [labels [file join $dir cmp_stage$k.mag]]
+        set b [labels [file join $dir cmp_stage[expr {$k + 1}].mag]]
+        foreach {out in} {OUTP INP OUTN INN} {
+            if {[lindex [dict get $a $out] 1] != [lindex [dict get $b $in] 1]
+                || [lindex [dict get $b $in] 0] != 45} {
+                lappend bad "stage$k $out [dict get $a $out] / stage[expr {$k + 1}] $in [dict get $b $in]"
+            }
+        }
+    }
+    set bad
+} -result {}
+
+# ---- the floorplan's plan (plain Tcl) ----
+
+set sz [cs::sizing::read [file join $cases comparator.size]]
+test layout-plan-1 {the signal enters each stage in the bands the stage before leaves it} -body {
+    set p [cs::layout::plan $sz]
+    lmap c {cmp_stage1 cmp_stage2 cmp_stage3 cmp_stage4 comparator} {
+        list $c [dict get $p $c inputs] [dict get $p $c outputs]
+    }
+} -result {{cmp_stage1 {INP 0 INN 1} {OUTP 1 OUTN 0}} {cmp_stage2 {INP 1 INN 0} {OUTP 0 OUTN 1}} {cmp_stage3 {INP 0 INN 1} {OUTP 1 OUTN 0}} {cmp_stage4 {INP 1 INN 0} {OUTP 0 OUTN 1}} {comparator {INP 0 INN 1} {OUT 1}}}
+
+test layout-plan-2 {a stage's pair drives, its loads follow in the band of their net, the tail is slow} -body {
+    set p [dict get [cs::layout::plan $sz] cmp_stage1 insts]
+    lmap i {MT MPA MPB RLN RLP} {list $i [dict get $p $i rank] [dict get $p $i band]}
+} -result {{MT -1 0} {MPA 0 0} {MPB 0 1} {RLN 1 0} {RLP 1 1}}
+
+test layout-plan-3 {the comparator places its stages in signal order, enable and freeze first} -body {
+    set p [dict get [cs::layout::plan $sz] comparator insts]
+    lmap i {MENP MPASS XS1 XS2 XS3 XS4 MCS MSINK MI1P MI2N} {dict get $p $i rank}
+} -result {-1 -1 0 2 4 6 8 9 10 12}
+
+test layout-plan-4 {a pinmap that names no port stops in one line} -body {
+    set d $sz
+    dict set d pinmap {inp INX inn INN}
+    catch {cs::layout::plan $d} m
+    set m
+} -result {coordsize: pinmap inp names 'INX', which is not a port of comparator}
+
+test layout-order-1 {within a rank an item with the n-well state of the last one goes first} -body {
+    set items {}
+    foreach {n r w} {A 0 1 B 1 0 C 1 1 D 1 0} {
+        lappend items [dict create name $n rank $r well $w band 0 kind device]
+    }
+    lmap it [cs::layout::order $items] {dict get $it name}
+} -result {A C B D}
+
+test layout-row-1 {a track 0.4 um from another in its row fits, 0.395 um does not} -body {
+    list [cs::layout::row_free {{0 100}} {} 240 180 400 n] [cs::layout::row_free {{0 100}} {} 240 179 400 n]
+} -result {1 0}
+
+test layout-row-2 {a placed cell's track is an obstacle unless it is the same net} -body {
+    set obst {{240 0 100 s1p}}
+    list [cs::layout::row_free {} $obst 240 50 400 s1n] [cs::layout::row_free {} $obst 240 50 400 s1p] \
+        [cs::layout::row_free {} $obst 370 50 400 s1n]
+} -result {0 1 1}
+
+test layout-row-3 {a track in the next row beside a span is found, one two rows away or apart along x is not} -body {
+    set t {{240 0 500}}
+    list [cs::layout::beside $t 370 100 200] [cs::layout::beside $t 500 100 200] [cs::layout::beside $t 370 500 900]
+} -result {1 0 0}
 
 cleanupTests

@@ -146,7 +146,7 @@ proc netlist_ports {text} {
 # net and with a device left out.
 proc spoilt {want got} {
     set a [dict get $got cmp_stage1 devices XMT]
-    set w [dict replace $a params [dict replace [dict get $a params] W 2.01]]
+    set w [dict replace $a params [dict replace [dict get $a params] W [expr {[dict get $a params W] + 0.01}]]]
     set n [dict replace $a nets {VBT TAIL VSS VSS}]
     list [same_cells $want [dict set got cmp_stage1 devices XMT $w]] \
         [same_cells $want [dict set got cmp_stage1 devices XMT $n]] \
@@ -162,8 +162,10 @@ test xschem-5 {the netlist carries m=, never mult=} -body {
 } -result {0 1}
 
 test xschem-6 {the comparison sees a changed size, a swapped net and a missing device} -body {
-    spoilt [spice_cells [cs::topology::spice_all $sizing]] [spice_cells [slurp $netlist]]
-} -result {{cmp_stage1 XMT: W=2.01, not 2} {cmp_stage1 XMT: net VBT, not TAIL} {cmp_stage1: devices XMPA XMPB XRLN XRLP, not XMPA XMPB XMT XRLN XRLP}}
+    set w0 [dict get $sizing stage1 tail W]
+    set got [spoilt [spice_cells [cs::topology::spice_all $sizing]] [spice_cells [slurp $netlist]]]
+    expr {$got eq [list "cmp_stage1 XMT: W=[expr {$w0 + 0.01}], not $w0" {cmp_stage1 XMT: net VBT, not TAIL} {cmp_stage1: devices XMPA XMPB XRLN XRLP, not XMPA XMPB XMT XRLN XRLP}] ? "ok" : $got}
+} -result ok
 
 test xschem-7 {writing twice gives the same bytes} -body {
     lmap a $written b [cs::xschem::write_cells $sizing [file join $work again]] {

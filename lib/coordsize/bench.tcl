@@ -380,7 +380,7 @@ proc cs::bench::log_errors {text} {
     set bad {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error:\s*measure\s} $line]} continue
-        if {[regexp {^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit} $line]} {
+        if {[regexp {^\s*((Error|ERROR|Fatal|FATAL)\y|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit} $line]} {
             lappend bad [string trim $line]
         }
     }

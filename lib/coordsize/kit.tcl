@@ -93,3 +93,10 @@ proc cs::kit::res_length {dev squares} {
     if {[dict get $d class] ne "res"} {cs::fail "device '$dev' is not a resistor"}
     return [format %.2f [expr {$squares * [dict get $d w]}]]
 }
+
+# cs::kit::mos_inner MODEL -- the name of the one MOS inside the kit's model
+# subcircuit MODEL (sky130: m<model>), for operating-point probes such as
+# @m.xdut.x1.msky130_fd_pr__nfet_01v8[gm] on a schematic netlist.
+proc cs::kit::mos_inner {model} {
+    return m$model
+}

@@ -1,33 +1,41 @@
 # draw.tcl -- the comparator's cells drawn in Magic from the topology and the sizing dict.
 #
 # Floorplan of every cell: two bands of items, band 0 on the baseline y = 0
-# and band 1 on a second baseline Y1 above the tallest item (one Y1 for all
-# cells, so that the bands of a cell and of the cells placed in it line up).
-# Which band an instance takes and its place along the band come from the
-# signal flow (plan.tcl): slow instances first, then each driver followed
-# by its loads, so that each signal net joins neighbours. An item is a
-# device drawn by the kit's Magic generator with its own guard ring, or a
-# cell drawn before (it spans both bands). A guard ring's lower side lies
-# on its band's baseline, where a metal1 rail of the ring's net joins the
-# rings of a run of devices.
+# and band 1 on a second baseline Y1 above the tallest device (one Y1 for
+# all cells, so that the bands of a cell and of the cells placed in it line
+# up). Which band an instance takes, and its place along the band, come from
+# the signal flow (plan.tcl): slow instances first, then each driver
+# followed by its loads, so that a signal net joins neighbours; the
+# comparator's two inputs start in the two bands, and each gain stage is
+# placed right after the one that drives it. An item is a device drawn by
+# the kit's Magic generator with its own guard ring, or a cell drawn before
+# (it spans both bands). A guard ring's lower side lies on its band's
+# baseline, where a metal1 rail of the ring's net joins the rings of a run
+# of devices.
 #
 # Wiring: in each band, every net has one horizontal metal3 track, only as
 # long as its connections, in the row of the band (rows 0.65 um apart from
-# the baseline up) where its vertical metal2 risers are shortest; rows may
-# pass over the items. Nets are given rows signal nets first, each group
-# in the order of track length, short first; a slow net takes a row next
-# to a signal track only where no other row is free. Connections:
+# 0.55 um above the baseline; rows may pass over the items) where its
+# vertical metal2 risers are shortest. Signal nets (those the flow reaches)
+# get rows first, each group short tracks first; a slow net takes a row
+# next to a signal track only where no other row is free, a signal net
+# only where any other row would cost it two more rows of riser.
+# Connections:
 #   - a source or drain contact column, or a resistor's upper head: via1
-#     anywhere along it, straight under or over the track;
+#     anywhere along its metal1, straight under or over the track;
 #   - a MOS gate, or a resistor's lower head: a metal1 bar out through the
-#     left side of the guard ring to the item's side riser;
+#     left side of the guard ring to the item's side riser (one bar per poly
+#     piece, at its contact nearest the track);
 #   - a rail: a riser at the left end of its run;
-#   - a port of a cell placed here: a riser at that port's column, from the
-#     cell's own track.
-# Ports, and nets with tracks in both bands, get a column in the cell's
-# left margin (inputs) or right margin (outputs; other nets on the side
-# nearer their connections); the column's metal2 joins the net's tracks,
-# and a port is labelled on its track there.
+#   - a port of a cell placed here: its track in that cell reaches the
+#     cell's edge or a column of that cell (below).
+# A cell's signal ports run their tracks in row 1 of their band out to the
+# cell's left edge (inputs) or right edge (outputs), so that a stage's
+# output meets the next stage's input track end to end, with no riser.
+# Other ports, and nets with tracks in both bands, get a column in the
+# cell's left or right margin (the side nearer their connections) whose
+# metal2 joins the net's tracks; the cell placing it joins such a port by
+# a riser in that column. Ports are labelled on their tracks.
 #
 # The procs that draw call Magic's commands, so they run only inside Magic.
 # Lengths are integer drawing units (du) of 0.005 um.
@@ -164,8 +172,10 @@ proc cs::layout::tag {v} {string map {. p} $v}
 
 # cs::layout::device_items INST -- one item per unit of the instance's m
 # (each with its own guard ring); nf fingers of width W/nf in one generator
-# cell. Item frame: outline's left edge at x = 0, guard ring's lower side
-# on y = 0.
+# cell, gate contacts at the bottom only where the generator allows it
+# (topc 0) and metal1 over 30 % of each contact column (viasrc, viadrn:
+# less source-drain coupling on the signal nets). Item frame: outline's
+# left edge at x = 0, guard ring's lower side on y = 0.
 proc cs::layout::device_items {inst} {
     set spec [dict get $inst spec]
     set dev [dict get $inst ref]
@@ -179,7 +189,7 @@ proc cs::layout::device_items {inst} {
             set nf [dict get $spec nf]
             set w [dim "[dict get $inst name] W/nf" [expr {double([dict get $spec W]) / $nf}]]
             set l [dim "[dict get $inst name] L" [dict get $spec L]]
-            lassign [gencell $gen [list w $w l $l nf $nf m 1 guard 1 viagb 100 topc 0] \
+            lassign [gencell $gen [list w $w l $l nf $nf m 1 guard 1 viagb 100 topc 0 viasrc 30 viadrn 30] \
                          w[tag $w]_l[tag $l]_nf$nf] g mag
             if {[dict get $kd type] eq "nmos" && $body ne "VSS"} {
                 cs::fail "[dict get $inst name]: an NMOS body is the p-substrate, VSS, not '$body'"
@@ -506,6 +516,7 @@ proc cs::layout::beside {tracks y lo hi} {
 # (cs::layout::plan) lays it out, save it to the staging folder and keep
 # what a parent needs to place it.
 proc cs::layout::draw_cell {cell plan} {
+    variable edgerow
     variable side
     variable col
     variable track
@@ -667,8 +678,10 @@ proc cs::layout::draw_cell {cell plan} {
             lassign $o y lo hi pn; list $y [expr {$lo + $xs}] [expr {$hi + $xs}] $pn}]
     }
 
-    # tracks: per band, nets in order of span, each in its cheapest free row
-    set tracks [dict create]   ;# {net band} -> {y lo hi}
+    # tracks: per band, nets that meet a cell edge (their row is set), then
+    # signal nets, then the others, each group short first, each net in its
+    # cheapest free row
+    set tracks [dict create]   ;# {net band} -> {y lo hi pins}
     foreach b {0 1} {
         set todo {}
         foreach n $nets {
@@ -712,11 +725,17 @@ proc cs::layout::draw_cell {cell plan} {
                 if {![row_free $u [lindex $obst $b] $y $lo $hi $n]} continue
                 set cost 0
                 foreach p $bps {incr cost [pin_cost $p $b $y]}
-                # a slow net keeps a row away from signal tracks when it can
-                set near [expr {$slow && [beside $fast $y $lo $hi]}]
-                if {$best eq "" || $near < [lindex $best 0] ||
-                    ($near == [lindex $best 0] && $cost < [lindex $best 1])} {
-                    set best [list $near $cost $r $y]
+                # a slow net keeps a row away from signal tracks when it can;
+                # a signal net when that costs it less than two rows of riser
+                set near [beside $fast $y $lo $hi]
+                if {$slow} {
+                    set score [list $near $cost]
+                } else {
+                    set score [list 0 [expr {$cost + $near * 2 * $pitch}]]
+                }
+                if {$best eq "" || [lindex $score 0] < [lindex $best 0] ||
+                    ([lindex $score 0] == [lindex $best 0] && [lindex $score 1] < [lindex $best 1])} {
+                    set best [list {*}$score $r $y]
                 }
                 if {!$near && $cost == 0} break
             }
@@ -724,11 +743,10 @@ proc cs::layout::draw_cell {cell plan} {
                 if {$force ne ""} {cs::fail "$name: row [expr {$force - [lindex $Y $b]}] of band $b is not free for net $n, which meets a cell edge there"}
                 cs::fail "$name: no free track row in band $b for net $n"
             }
-            lassign $best near cost r y
+            lassign $best near score r y
             dict lappend used $r [list $lo $hi]
             if {!$slow} {lappend fast [list $y $lo $hi]}
             dict set tracks [list $n $b] [list $y $lo $hi $bps]
-            if {[info exists ::env(CS_LAYOUT_DEBUG)]} {puts "TRACK $name $n band $b y $y x $lo..$hi cost $cost pins [lmap p $bps {list [dict get $p kind] [pin_x $p]}]"}
         }
     }
 
@@ -811,8 +829,9 @@ proc cs::layout::draw_cell {cell plan} {
         incr i
         set at [dict get $portat $p]
         if {[dict size [dict get $at ys]] == 0} {cs::fail "$name: port $p has no track"}
+        # on the track, clear of the column's via2
         set px [dict get $at x]
-        if {[dict get $at kind] eq "edge"} {set px [expr {$px == 0 ? 40 : $px - 40}]}
+        if {$px < $width / 2} {incr px 45} else {incr px -45}
         set py [lindex [dict values [dict get $at ys]] 0]
         box values [um $px] [um $py] [um $px] [um $py]
         label $p c metal3

@@ -1,0 +1,263 @@
+# comparator_headroom.tcl -- the comparator's headroom and gain check
+# (design review R7, architecture risk 8): runs the cs::bench headroom deck
+# at each bias factor kx and each vref on one SCHEMATIC netlist, each ngspice
+# run in its own folder, and prints a table, one row per kx and vref: the
+# per-stage gains (dB, against their targets), the least saturation margin
+# V_DS - V_DSsat of the pairs and tails and which device has it, the R7
+# margin vref - 50 mV - (V_GS(pair) + V_DSsat(tail)) of stage 1, and the
+# supply current at balance.
+# Exit status 1 when any pair or tail device has a negative saturation
+# margin at any row (stage 1 at every vref, the later stages at every kx),
+# or when a deck cannot run (no ngspice, a crash, an error in its log, a
+# stage node far outside the supply, a missing or unparsed value, a
+# time-out). The gains and the R7 margin are printed only (sizing targets).
+#
+#   tclsh checks/comparator_headroom.tcl -netlist PATH ?-corner tt? ?-temp 27?
+#       ?-kx {0.8 1.0 1.65}? ?-vrefs {0.74 0.9 1.29}?
+#       ?-sizing tests/cases/comparator.size?
+#       ?-outdir build/bench/headroom_CORNER_TEMP? ?-j 4? ?-timeout 600?
+#
+# Relative paths are from the current folder; the defaults are in the project.
+# Sourced (by tests), it only defines its procs. The runner is
+# checks/comparator_test.tcl's (cmptest::run_all).
+
+set hrcheck_root [file dirname [file dirname [file normalize [info script]]]]
+if {[lsearch $auto_path [file join $hrcheck_root lib]] < 0} {
+    lappend auto_path [file join $hrcheck_root lib]
+}
+package require coordsize
+if {[info commands ::cmptest::run_all] eq ""} {
+    source [file join $hrcheck_root checks comparator_test.tcl]
+}
+
+namespace eval hrcheck {
+    variable root $::hrcheck_root
+    variable kxs {0.8 1.0 1.65}
+    # Stage 1 is judged at every vref up to this bias factor; above it only
+    # printed. VREF = I * R_th rises with the bias current (architecture,
+    # section 1): a bias current x1.65 comes with VREF near 1.29 V, never
+    # with 0.74 V, while the later stages see every kx at any VREF.
+    variable stage1_kx_max 1.0
+}
+
+# hrcheck::options ARGS -- the options as a dict, defaults filled in; stop
+# with one line on an unknown option, a missing value or a bad value.
+proc hrcheck::options {args} {
+    variable kxs
+    set o [dict create netlist "" corner tt temp 27 kx $kxs vrefs $cs::bench::vrefs \
+               sizing [file join $hrcheck::root tests cases comparator.size] outdir "" j 4 timeout 600]
+    if {[llength $args] % 2} {cs::fail "comparator_headroom: option '[lindex $args end]' has no value"}
+    foreach {k v} $args {
+        set name [string range $k 1 end]
+        if {[string index $k 0] ne "-" || ![dict exists $o $name]} {
+            cs::fail "comparator_headroom: unknown option '$k'"
+        }
+        dict set o $name $v
+    }
+    if {[dict get $o netlist] eq ""} {cs::fail "comparator_headroom: -netlist is required"}
+    if {![file readable [dict get $o netlist]]} {
+        cs::fail "comparator_headroom: netlist '[dict get $o netlist]' is missing"
+    }
+    foreach k {j timeout} {
+        set v [dict get $o $k]
+        if {![string is integer -strict $v] || $v < 1} {
+            cs::fail "comparator_headroom: -$k must be a positive integer: '$v'"
+        }
+    }
+    foreach k {kx vrefs} {
+        if {[catch {llength [dict get $o $k]} n] || $n < 1} {
+            cs::fail "comparator_headroom: -$k must be a list of numbers: '[dict get $o $k]'"
+        }
+    }
+    if {[dict get $o outdir] eq ""} {
+        dict set o outdir [file join $hrcheck::root build bench \
+                               [format headroom_%s_%s [dict get $o corner] [dict get $o temp]]]
+    }
+    set out [file normalize [dict get $o outdir]]
+    set build [file normalize [file join $hrcheck::root build]]
+    if {[string first $build/ $out/] != 0 || $out eq $build} {
+        cs::fail "comparator_headroom: -outdir '[dict get $o outdir]' is not inside build/"
+    }
+    dict set o outdir $out
+    return $o
+}
+
+# hrcheck::jobs OPTS -- one job per kx and vref: a dict of kx, vref, its
+# folder, its deck text and the figures it prints.
+proc hrcheck::jobs {o} {
+    set sz [cs::sizing::read [dict get $o sizing]]
+    set figures [cs::bench::headroom_figures $sz]
+    set jobs {}
+    foreach kx [dict get $o kx] {
+        foreach vref [dict get $o vrefs] {
+            set deck [cs::bench::headroom_deck [dict get $o netlist] $sz [dict get $o corner] \
+                          [dict get $o temp] $kx $vref]
+            lappend jobs [dict create kx $kx vref $vref deck $deck figures $figures \
+                              dir [file join [dict get $o outdir] kx${kx}_v$vref]]
+        }
+    }
+    return $jobs
+}
+
+# hrcheck::result JOB -- JOB with its figures parsed: values (name ->
+# number) and problem, the first reason why the run gives no result ("" if
+# none): no normal exit, a non-zero exit code, an error line in the log, a
+# missing or unparsed value.
+proc hrcheck::result {job} {
+    set vals [dict create]
+    set problem [dict get $job problem]
+    if {$problem eq "" && [dict get $job rc] != 0} {
+        set problem "ngspice exit code [dict get $job rc]"
+    }
+    if {$problem eq ""} {
+        set text "[dict get $job out]\n[dict get $job err]"
+        set errs [cs::bench::log_errors $text]
+        # cs::bench::log_errors misses lines that start with "Error" (its \b
+        # is a backspace in a Tcl regexp): those are matched here as well
+        lappend errs {*}[lsearch -all -inline -regexp [split $text \n] {^\s*(Error|ERROR|Fatal|FATAL)\y}]
+        if {[llength $errs]} {set problem "ngspice: [string trim [lindex $errs 0]]"}
+    }
+    if {$problem eq ""} {
+        set printed [cs::bench::values [dict get $job out]]
+        foreach name [dict get $job figures] {
+            if {[catch {cs::bench::figure $printed $name} v]} {
+                set problem [string map {"coordsize: " ""} $v]
+                break
+            }
+            dict set vals $name $v
+        }
+    }
+    dict set job values $vals
+    dict set job problem $problem
+    return $job
+}
+
+# hrcheck::margins VALUES -- the saturation margins of VALUES: a list of
+# {device margin}, device as "K.DEV" (stage K's instance DEV), in the
+# order printed.
+proc hrcheck::margins {vals} {
+    set out {}
+    dict for {name v} $vals {
+        if {[regexp {^sat_margin_(\d+)_(\w+)$} $name -> k dev]} {
+            lappend out [list $k.[string toupper $dev] $v]
+        }
+    }
+    return $out
+}
+
+# hrcheck::least VALUES -- {device margin} of the least saturation margin
+# (the first of equal ones), or {} if VALUES holds none.
+proc hrcheck::least {vals} {
+    set best {}
+    foreach m [margins $vals] {
+        if {$best eq {} || [lindex $m 1] < [lindex $best 1]} {set best $m}
+    }
+    return $best
+}
+
+# hrcheck::judge JOBS -- the failure lines of the parsed JOBS, in job order.
+proc hrcheck::judge {jobs} {
+    set fails {}
+    foreach job $jobs {
+        set at "kx [dict get $job kx] vref [dict get $job vref]"
+        if {[dict get $job problem] ne ""} {
+            lappend fails "$at: cannot run: [dict get $job problem]"
+            continue
+        }
+        set ms [margins [dict get $job values]]
+        if {![llength $ms]} {
+            lappend fails "$at: no saturation margin printed"
+            continue
+        }
+        foreach m $ms {
+            lassign $m dev v
+            lassign [split $dev .] k name
+            if {$k == 1 && [dict get $job kx] > $hrcheck::stage1_kx_max} continue
+            if {$v < 0} {
+                lappend fails [format "%s: stage %s %s is out of saturation: V_DS - V_DSsat = %.4f V" \
+                                   $at $k $name $v]
+            }
+        }
+    }
+    return $fails
+}
+
+# hrcheck::shown VALUES NAME FORMAT -- the value NAME in FORMAT, or "-".
+proc hrcheck::shown {vals name fmt} {
+    if {![dict exists $vals $name]} {return -}
+    return [format $fmt [dict get $vals $name]]
+}
+
+# hrcheck::table JOBS -- the parsed JOBS as a text table, "-" where a deck
+# gave no value.
+proc hrcheck::table {jobs} {
+    set fmt "%-5s %-5s %7s %7s %7s %7s %10s %-7s %9s %8s %7s"
+    set head [list kx vref]
+    foreach k {1 2 3 4} t $cs::bench::headroom_gain_target_db {lappend head "g${k}/$t"}
+    lappend head min_sat_V device r7_V idd_uA seconds
+    set out "gains in dB against their targets (gK/target); margins in V\n"
+    append out [format $fmt {*}$head]\n
+    foreach job $jobs {
+        set v [dict get $job values]
+        set row [list [dict get $job kx] [dict get $job vref]]
+        foreach k {1 2 3 4} {lappend row [shown $v gain_db_$k %.2f]}
+        set m [least $v]
+        if {[llength $m]} {
+            lappend row [format %.4f [lindex $m 1]] [lindex $m 0]
+        } else {
+            lappend row - -
+        }
+        lappend row [shown $v r7_margin %.4f] [shown $v idd_bal_ua %.1f]
+        lappend row [format %.1f [dict get $job seconds]]
+        append out [format $fmt {*}$row]\n
+    }
+    return $out
+}
+
+# hrcheck::r7_notes JOBS -- one line for each parsed job whose R7 margin
+# is negative (a sizing target, printed, not judged).
+proc hrcheck::r7_notes {jobs} {
+    set out {}
+    foreach job $jobs {
+        set v [dict get $job values]
+        if {![dict exists $v r7_margin] || [dict get $v r7_margin] >= 0} continue
+        lappend out [format "R7 not met (sizing target, not judged): kx %s vref %s: V_GS(pair) + V_DSsat(tail) = %.4f + %.4f = %.4f V > vref - %g mV = %.4f V (margin %.4f V)" \
+                         [dict get $job kx] [dict get $job vref] [dict get $v r7_vgs_pair] [dict get $v r7_vdsat_tail] \
+                         [expr {[dict get $v r7_vgs_pair] + [dict get $v r7_vdsat_tail]}] \
+                         [expr {$cs::bench::headroom_r7_guard_v * 1000}] \
+                         [expr {[dict get $job vref] - $cs::bench::headroom_r7_guard_v}] [dict get $v r7_margin]]
+    }
+    return $out
+}
+
+# hrcheck::main ARGS -- run, print, and return the exit status.
+proc hrcheck::main {argv} {
+    if {[catch {
+        set o [options {*}$argv]
+        set jobs [jobs $o]
+    } msg]} {
+        puts stderr $msg
+        return 2
+    }
+    puts [format "comparator_headroom: %s, %s %s C, kx {%s}, vrefs {%s}, %d decks, -j %d" \
+              [dict get $o netlist] [dict get $o corner] [dict get $o temp] [dict get $o kx] \
+              [dict get $o vrefs] [llength $jobs] [dict get $o j]]
+    set t0 [clock milliseconds]
+    set jobs [lmap job [cmptest::run_all $jobs [dict get $o j] [dict get $o timeout]] {result $job}]
+    puts -nonewline [table $jobs]
+    foreach line [r7_notes $jobs] {puts $line}
+    set fails [judge $jobs]
+    foreach f $fails {puts "FAIL: $f"}
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {[llength $fails]} {
+        puts [format "comparator_headroom: FAIL, %d of %d decks failed (%.1f s)" \
+                  [llength [lsort -unique [lmap f $fails {lindex [split $f :] 0}]]] [llength $jobs] $wall]
+        return 1
+    }
+    puts [format "comparator_headroom: PASS, %d decks (%.1f s)" [llength $jobs] $wall]
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [hrcheck::main $argv]
+}
