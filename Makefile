@@ -7,7 +7,7 @@ TCLSH ?= tclsh
 J ?= 2
 
 .PHONY: stage check views update-views check-comparator check-comparator-extracted \
-        signoff test lock clean pending
+        check-headroom comparator-corners signoff test lock clean pending
 
 stage views:
 	$(TCLSH) designs/stage.tcl
@@ -31,6 +31,29 @@ check-comparator-extracted:
 	$(TCLSH) checks/comparator_test.tcl -netlist build/extracted/comparator.spice \
 	    -outdir build/bench/comparator_extracted -j $(J)
 
+# saturation margins and stage gains on xschem's netlist at tt 27 C
+check-headroom:
+	$(TCLSH) checks/comparator_headroom.tcl -netlist build/netlist/comparator.spice \
+	    -outdir build/bench/headroom_tt_27 -j $(J)
+
+# a characterisation run, not part of `make test`: the comparator test and the
+# headroom check on xschem's netlist at each process corner at -40, 27 and
+# 125 C with the bias current x0.8, x1.0 and x1.65; tables in
+# build/bench/corners/*.txt (docs/comparator.md quotes them)
+CORNERS ?= tt ss ff sf fs
+TEMPS ?= -40 27 125
+comparator-corners:
+	mkdir -p build/bench/corners
+	for p in $(CORNERS); do for t in $(TEMPS); do for k in 0.8 1.0 1.65; do \
+	  $(TCLSH) checks/comparator_test.tcl -netlist build/netlist/comparator.spice -corner $$p -temp $$t -kx $$k \
+	    -outdir build/bench/corners/test_$${p}_$${t}_$$k -j $(J) > build/bench/corners/test_$${p}_$${t}_$$k.txt 2>&1; \
+	  echo "$$p $$t $$k: $$(tail -1 build/bench/corners/test_$${p}_$${t}_$$k.txt)"; \
+	done; \
+	  $(TCLSH) checks/comparator_headroom.tcl -netlist build/netlist/comparator.spice -corner $$p -temp $$t \
+	    -outdir build/bench/corners/headroom_$${p}_$${t} -j $(J) > build/bench/corners/headroom_$${p}_$${t}.txt 2>&1; \
+	  echo "$$p $$t headroom: $$(tail -1 build/bench/corners/headroom_$${p}_$${t}.txt)"; \
+	done; done
+
 signoff:
 	signoff run signoff/stage.toml
 
@@ -38,7 +61,7 @@ pending:
 	@echo "== signoff/pending: unmet figures and unbuilt parts =="
 	@cat signoff/pending
 
-test: check views check-comparator check-comparator-extracted signoff pending
+test: check views check-comparator check-comparator-extracted check-headroom signoff pending
 
 # the only place that names the shared lock
 lock:

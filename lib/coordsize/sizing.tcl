@@ -14,7 +14,7 @@ namespace eval cs::sizing {
         stage3 {pair tail load}
         stage4 {pair tail load clamp freeze}
         enable {pass pulldown invp invn frz_invp frz_invn}
-        output {csp sink reset inv1p inv1n inv2p inv2n}
+        output {csp sink reset nand_p nand_n inv2p inv2n}
     }
     variable comparator_ports {VDD VSS INP INN VBN EN FRZ OUT}
 }

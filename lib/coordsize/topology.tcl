@@ -58,7 +58,8 @@ proc cs::topology::stage {sz k} {
 # cs::topology::comparator SIZING -- the comparator top cell: four stages,
 # enable (tail gates switched between VBN and VSS), FRZ inverted to stage 4's
 # FRZB, and the output: a PMOS common-source stage on stage 4's OUTN with a
-# mirrored sink, then two inverters.
+# mirrored sink into dec, then NAND(dec, frzb) and an inverter, so that OUT
+# also stays low while frozen when a decision had passed stage 4 before FRZ rose.
 proc cs::topology::comparator {sz} {
     set pm [dict get $sz pinmap]
     set en [dict get $sz enable]
@@ -82,8 +83,10 @@ proc cs::topology::comparator {sz} {
         [mos MCS   [dict get $o csp]       dec s4n VDD VDD] \
         [mos MSINK [dict get $o sink]      dec vbt VSS VSS] \
         [mos MRST  [dict get $o reset]     dec enb VSS VSS] \
-        [mos MI1P  [dict get $o inv1p]     decb dec VDD VDD] \
-        [mos MI1N  [dict get $o inv1n]     decb dec VSS VSS] \
+        [mos MI1P  [dict get $o nand_p]    decb dec  VDD VDD] \
+        [mos MI1Q  [dict get $o nand_p]    decb frzb VDD VDD] \
+        [mos MI1N  [dict get $o nand_n]    decb dec  nand VSS] \
+        [mos MI1M  [dict get $o nand_n]    nand frzb VSS VSS] \
         [mos MI2P  [dict get $o inv2p]     OUT decb VDD VDD] \
         [mos MI2N  [dict get $o inv2n]     OUT decb VSS VSS]
     return [dict create name comparator ports [dict get $sz ports] instances $inst]
