@@ -19,7 +19,8 @@
 #
 # Relative paths are from the current folder; the defaults are in the project.
 # Sourced (by tests), it only defines its procs. The runner is
-# checks/comparator_test.tcl's (cmptest::run_all).
+# checks/comparator_test.tcl's (cmptest::run_all), and so is the summary
+# line (cmptest::verdict).
 
 set hrcheck_root [file dirname [file dirname [file normalize [info script]]]]
 if {[lsearch $auto_path [file join $hrcheck_root lib]] < 0} {
@@ -44,42 +45,10 @@ namespace eval hrcheck {
 # with one line on an unknown option, a missing value or a bad value.
 proc hrcheck::options {args} {
     variable kxs
-    set o [dict create netlist "" corner tt temp 27 kx $kxs vrefs $cs::bench::vrefs \
-               sizing [file join $hrcheck::root tests cases comparator.size] outdir "" j 4 timeout 600]
-    if {[llength $args] % 2} {cs::fail "comparator_headroom: option '[lindex $args end]' has no value"}
-    foreach {k v} $args {
-        set name [string range $k 1 end]
-        if {[string index $k 0] ne "-" || ![dict exists $o $name]} {
-            cs::fail "comparator_headroom: unknown option '$k'"
-        }
-        dict set o $name $v
-    }
-    if {[dict get $o netlist] eq ""} {cs::fail "comparator_headroom: -netlist is required"}
-    if {![file readable [dict get $o netlist]]} {
-        cs::fail "comparator_headroom: netlist '[dict get $o netlist]' is missing"
-    }
-    foreach k {j timeout} {
-        set v [dict get $o $k]
-        if {![string is integer -strict $v] || $v < 1} {
-            cs::fail "comparator_headroom: -$k must be a positive integer: '$v'"
-        }
-    }
-    foreach k {kx vrefs} {
-        if {[catch {llength [dict get $o $k]} n] || $n < 1} {
-            cs::fail "comparator_headroom: -$k must be a list of numbers: '[dict get $o $k]'"
-        }
-    }
-    if {[dict get $o outdir] eq ""} {
-        dict set o outdir [file join $hrcheck::root build bench \
-                               [format headroom_%s_%s [dict get $o corner] [dict get $o temp]]]
-    }
-    set out [file normalize [dict get $o outdir]]
-    set build [file normalize [file join $hrcheck::root build]]
-    if {[string first $build/ $out/] != 0 || $out eq $build} {
-        cs::fail "comparator_headroom: -outdir '[dict get $o outdir]' is not inside build/"
-    }
-    dict set o outdir $out
-    return $o
+    return [cs::bench::check_options comparator_headroom \
+                [dict create netlist "" corner tt temp 27 kx $kxs vrefs $cs::bench::vrefs \
+                     sizing [file join $hrcheck::root tests cases comparator.size] outdir "" j 4 timeout 600] \
+                $args {headroom_%s_%s corner temp} {kx vrefs}]
 }
 
 # hrcheck::jobs OPTS -- one job per kx and vref: a dict of kx, vref, its
@@ -112,8 +81,8 @@ proc hrcheck::result {job} {
     if {$problem eq ""} {
         set text "[dict get $job out]\n[dict get $job err]"
         set errs [cs::bench::log_errors $text]
-        # cs::bench::log_errors misses lines that start with "Error" (its \b
-        # is a backspace in a Tcl regexp): those are matched here as well
+        # every Error or Fatal line voids a headroom run, a failed measure too
+        # (log_errors lets "Error: measure" through for the comparator test)
         lappend errs {*}[lsearch -all -inline -regexp [split $text \n] {^\s*(Error|ERROR|Fatal|FATAL)\y}]
         if {[llength $errs]} {set problem "ngspice: [string trim [lindex $errs 0]]"}
     }
@@ -246,16 +215,7 @@ proc hrcheck::main {argv} {
     set jobs [lmap job [cmptest::run_all $jobs [dict get $o j] [dict get $o timeout]] {result $job}]
     puts -nonewline [table $jobs]
     foreach line [r7_notes $jobs] {puts $line}
-    set fails [judge $jobs]
-    foreach f $fails {puts "FAIL: $f"}
-    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
-    if {[llength $fails]} {
-        puts [format "comparator_headroom: FAIL, %d of %d decks failed (%.1f s)" \
-                  [llength [lsort -unique [lmap f $fails {lindex [split $f :] 0}]]] [llength $jobs] $wall]
-        return 1
-    }
-    puts [format "comparator_headroom: PASS, %d decks (%.1f s)" [llength $jobs] $wall]
-    return 0
+    return [cmptest::verdict comparator_headroom [judge $jobs] [llength $jobs] $t0]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

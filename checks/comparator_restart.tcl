@@ -33,27 +33,11 @@ namespace eval cmprestart {
 # with one line on an unknown option, a missing value or a bad value.
 proc cmprestart::options {args} {
     variable root
-    set o [dict create netlist "" corner tt temp 27 kx 1.0 \
-               sizing [file join $root tests cases comparator.size] outdir "" j 4 timeout 600 \
-               vrefs $cs::bench::vrefs fractions $cmprestart::fractions]
-    if {[llength $args] % 2} {cs::fail "comparator_restart: option '[lindex $args end]' has no value"}
-    foreach {k v} $args {
-        set name [string range $k 1 end]
-        if {[string index $k 0] ne "-" || ![dict exists $o $name]} {
-            cs::fail "comparator_restart: unknown option '$k'"
-        }
-        dict set o $name $v
-    }
-    if {[dict get $o netlist] eq ""} {cs::fail "comparator_restart: -netlist is required"}
-    if {![file readable [dict get $o netlist]]} {
-        cs::fail "comparator_restart: netlist '[dict get $o netlist]' is missing"
-    }
-    foreach k {j timeout} {
-        set v [dict get $o $k]
-        if {![string is integer -strict $v] || $v < 1} {
-            cs::fail "comparator_restart: -$k must be a positive integer: '$v'"
-        }
-    }
+    set o [cs::bench::check_options comparator_restart \
+               [dict create netlist "" corner tt temp 27 kx 1.0 \
+                    sizing [file join $root tests cases comparator.size] outdir "" j 4 timeout 600 \
+                    vrefs $cs::bench::vrefs fractions $cmprestart::fractions] \
+               $args {restart_%s_%s_kx%s corner temp kx}]
     if {[llength [dict get $o fractions]] == 0} {cs::fail "comparator_restart: -fractions is empty"}
     foreach f [dict get $o fractions] {
         if {![string is double -strict $f] || $f < 0 || $f >= 1} {
@@ -61,16 +45,6 @@ proc cmprestart::options {args} {
         }
     }
     if {[llength [dict get $o vrefs]] == 0} {cs::fail "comparator_restart: -vrefs is empty"}
-    if {[dict get $o outdir] eq ""} {
-        dict set o outdir [file join $root build bench [format restart_%s_%s_kx%s \
-                               [dict get $o corner] [dict get $o temp] [dict get $o kx]]]
-    }
-    set out [file normalize [dict get $o outdir]]
-    set build [file normalize [file join $root build]]
-    if {[string first $build/ $out/] != 0 || $out eq $build} {
-        cs::fail "comparator_restart: -outdir '[dict get $o outdir]' is not inside build/"
-    }
-    dict set o outdir $out
     # the period also checks the corner and the temperature
     dict set o period [cs::bench::freeze_period [dict get $o corner] [dict get $o temp]]
     return $o

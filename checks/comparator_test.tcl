@@ -31,40 +31,19 @@ namespace eval cmptest {
 # cmptest::options ARGS -- the options as a dict, defaults filled in; stop
 # with one line on an unknown option, a missing value or a bad value.
 proc cmptest::options {args} {
-    set o [dict create netlist "" corner tt temp 27 kx 1.0 \
-               sizing [file join $cmptest::root tests cases comparator.size] outdir "" j 4 timeout 600 \
-               vrefs $cs::bench::vrefs modes $cs::bench::modes]
-    if {[llength $args] % 2} {cs::fail "comparator_test: option '[lindex $args end]' has no value"}
-    foreach {k v} $args {
-        set name [string range $k 1 end]
-        if {[string index $k 0] ne "-" || ![dict exists $o $name]} {
-            cs::fail "comparator_test: unknown option '$k'"
-        }
-        dict set o $name $v
-    }
-    if {[dict get $o netlist] eq ""} {cs::fail "comparator_test: -netlist is required"}
-    if {![file readable [dict get $o netlist]]} {
-        cs::fail "comparator_test: netlist '[dict get $o netlist]' is missing"
-    }
-    foreach k {j timeout} {
-        set v [dict get $o $k]
-        if {![string is integer -strict $v] || $v < 1} {
-            cs::fail "comparator_test: -$k must be a positive integer: '$v'"
+    set o [cs::bench::check_options comparator_test \
+               [dict create netlist "" corner tt temp 27 kx 1.0 \
+                    sizing [file join $cmptest::root tests cases comparator.size] outdir "" j 4 timeout 600 \
+                    vrefs $cs::bench::vrefs modes $cs::bench::modes] \
+               $args {comparator_%s_%s_kx%s corner temp kx}]
+    foreach k {vrefs modes} {
+        if {[catch {llength [dict get $o $k]} n] || $n < 1} {
+            cs::fail "comparator_test: -$k is empty: no deck would run"
         }
     }
     foreach m [dict get $o modes] {
         if {$m ni $cs::bench::modes} {cs::fail "comparator_test: unknown mode '$m'"}
     }
-    if {[dict get $o outdir] eq ""} {
-        dict set o outdir [file join $cmptest::root build bench [format comparator_%s_%s_kx%s \
-                               [dict get $o corner] [dict get $o temp] [dict get $o kx]]]
-    }
-    set out [file normalize [dict get $o outdir]]
-    set build [file normalize [file join $cmptest::root build]]
-    if {[string first $build/ $out/] != 0 || $out eq $build} {
-        cs::fail "comparator_test: -outdir '[dict get $o outdir]' is not inside build/"
-    }
-    dict set o outdir $out
     return $o
 }
 
@@ -282,6 +261,22 @@ proc cmptest::table {jobs} {
     return $out
 }
 
+# cmptest::verdict CHECK FAILS NDECKS T0 -- print each of the failure lines
+# FAILS (each "where: what") and the summary line of CHECK, with the
+# seconds since T0 (clock milliseconds); returns the exit status, 1 on any
+# failure, else 0.
+proc cmptest::verdict {check fails ndecks t0} {
+    foreach f $fails {puts "FAIL: $f"}
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {[llength $fails]} {
+        puts [format "%s: FAIL, %d of %d decks failed (%.1f s)" $check \
+                  [llength [lsort -unique [lmap f $fails {lindex [split $f :] 0}]]] $ndecks $wall]
+        return 1
+    }
+    puts [format "%s: PASS, %d decks (%.1f s)" $check $ndecks $wall]
+    return 0
+}
+
 # cmptest::main ARGS -- run, print, and return the exit status.
 proc cmptest::main {argv} {
     if {[catch {
@@ -297,16 +292,7 @@ proc cmptest::main {argv} {
     set t0 [clock milliseconds]
     set jobs [lmap job [run_all $jobs [dict get $o j] [dict get $o timeout]] {result $job}]
     puts -nonewline [table $jobs]
-    set fails [judge $jobs]
-    foreach f $fails {puts "FAIL: $f"}
-    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
-    if {[llength $fails]} {
-        puts [format "comparator_test: FAIL, %d of %d decks failed (%.1f s)" \
-                  [llength [lsort -unique [lmap f $fails {lindex [split $f :] 0}]]] [llength $jobs] $wall]
-        return 1
-    }
-    puts [format "comparator_test: PASS, %d decks (%.1f s)" [llength $jobs] $wall]
-    return 0
+    return [verdict comparator_test [judge $jobs] [llength $jobs] $t0]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

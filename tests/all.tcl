@@ -91,8 +91,11 @@ namespace eval ::testrun {
         if {[dict exists $misses $name]} {lappend listed $name} else {lappend real $name}
     }
     foreach name $listed {puts "listed miss: $name -- [dict get $misses $name]"}
-    dict for {name why} $misses {
-        if {$name ni $listed} {puts "listed miss that did not fail (drop it from tests/misses): $name"}
+    # a listed miss that passed can only be told on a whole run
+    if {[llength $::argv] == 0} {
+        dict for {name why} $misses {
+            if {$name ni $listed} {puts "listed miss that did not fail (drop it from tests/misses): $name"}
+        }
     }
     foreach name $real {puts "FAILED: $name"}
     if {$skipped > 0} {puts "skipped: $skipped (a skip is a failure here)"}

@@ -354,6 +354,19 @@ test bench-topology-2 {the printed delay against the written waveform and the ra
         [expr {$printed > 0.05 && $printed < 3.0}]
 } -result {{} 1 1 1}
 
+test bench-run-6 {an empty list of vrefs or modes stops in one line rather than pass with no deck} -body {
+    set r {}
+    foreach args {{-vrefs ""} {-modes ""}} {
+        set c [catch {exec tclsh [file join $::root checks comparator_test.tcl] \
+                          -netlist tests/cases/comparator.size {*}$args 2>@1} m o]
+        lappend r [lindex [dict get $o -errorcode] 2] [lindex [split $m \n] 0]
+    }
+    join $r \n
+} -result {2
+coordsize: comparator_test: -vrefs is empty: no deck would run
+2
+coordsize: comparator_test: -modes is empty: no deck would run}
+
 test bench-log-errors-1 {an Error or Fatal line voids a run; a failed measure alone does not} -body {
     list [cs::bench::log_errors "Error: unknown subckt: x1"] [cs::bench::log_errors "Fatal error in x"] \
          [cs::bench::log_errors "error: measure cb_tx failed"] [cs::bench::log_errors "Errors are none"]

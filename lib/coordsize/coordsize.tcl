@@ -28,6 +28,16 @@ proc cs::write_atomic {path text} {
     file rename -force $tmp $path
 }
 
+# cs::read_text PATH WHAT -- the text of the file PATH; stop with
+# "WHAT 'PATH' is missing" when it cannot be read.
+proc cs::read_text {path what} {
+    if {![file readable $path]} {cs::fail "$what '$path' is missing"}
+    set f [open $path r]
+    set text [::read $f]
+    close $f
+    return $text
+}
+
 # cs::root -- the project's root (the folder that holds lib/).
 proc cs::root {} {
     variable libdir

@@ -21,10 +21,7 @@ namespace eval cs::sizing {
 
 # cs::sizing::read PATH -- the validated sizing dict in PATH.
 proc cs::sizing::read {path} {
-    if {![file readable $path]} {cs::fail "sizing file '$path' is missing"}
-    set f [open $path r]
-    set text [::read $f]
-    close $f
+    set text [cs::read_text $path "sizing file"]
     # drop comment lines; the rest is one Tcl dict
     set body {}
     foreach line [split $text \n] {

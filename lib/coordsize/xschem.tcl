@@ -261,10 +261,7 @@ proc cs::xschem::write_cells {sz outdir} {
 
 # cs::xschem::sym_ports PATH -- the pin names of an xschem symbol, in its order.
 proc cs::xschem::sym_ports {path} {
-    if {![file readable $path]} {cs::fail "symbol '$path' is missing"}
-    set f [open $path r]
-    set text [read $f]
-    close $f
+    set text [cs::read_text $path symbol]
     set ports {}
     foreach line [split $text \n] {
         if {[regexp {^B 5 \S+ \S+ \S+ \S+ \{(?:.*\s)?name=(\S+)} $line -> name]} {lappend ports $name}

@@ -15,10 +15,7 @@ namespace eval cs::layout {
 # with every rect {x1 y1 x2 y2} in du; fixed is the FIXED_BBOX property
 # (the generators' guard-ring centre line), empty when there is none.
 proc cs::layout::mag_read {path} {
-    if {![file readable $path]} {cs::fail "layout file '$path' is missing"}
-    set f [open $path r]
-    set text [read $f]
-    close $f
+    set text [cs::read_text $path "layout file"]
     set scale {}
     set layer {}
     set layers [dict create]

@@ -1,0 +1,53 @@
+# checkopts.tcl -- the option steps that the comparator checks
+# (checks/comparator_*.tcl) share. Each check keeps its own defaults, the
+# name of its default output folder and its own extra validation.
+
+namespace eval cs::bench {}
+
+# cs::bench::check_options CHECK DEFAULTS ARGS OUTNAME ?LISTKEYS? -- ARGS
+# (-name value ...) over the dict DEFAULTS, which must hold netlist, j,
+# timeout and outdir. Stops with one line that starts "CHECK: " on a
+# missing value, an unknown option, no -netlist or one that is not
+# readable, a -j or -timeout that is not a positive integer, an option
+# named in LISTKEYS that is not a list of one element or more, and an
+# -outdir that is not inside build/. An empty -outdir becomes
+# build/bench/NAME, NAME formatted from OUTNAME {FORMAT KEY ...} with the
+# options' values of each KEY. Returns the dict, outdir normalised.
+proc cs::bench::check_options {check defaults argv outname {listkeys {}}} {
+    set o $defaults
+    if {[llength $argv] % 2} {cs::fail "$check: option '[lindex $argv end]' has no value"}
+    foreach {k v} $argv {
+        set name [string range $k 1 end]
+        if {[string index $k 0] ne "-" || ![dict exists $o $name]} {
+            cs::fail "$check: unknown option '$k'"
+        }
+        dict set o $name $v
+    }
+    if {[dict get $o netlist] eq ""} {cs::fail "$check: -netlist is required"}
+    if {![file readable [dict get $o netlist]]} {
+        cs::fail "$check: netlist '[dict get $o netlist]' is missing"
+    }
+    foreach k {j timeout} {
+        set v [dict get $o $k]
+        if {![string is integer -strict $v] || $v < 1} {
+            cs::fail "$check: -$k must be a positive integer: '$v'"
+        }
+    }
+    foreach k $listkeys {
+        if {[catch {llength [dict get $o $k]} n] || $n < 1} {
+            cs::fail "$check: -$k must be a list of numbers: '[dict get $o $k]'"
+        }
+    }
+    if {[dict get $o outdir] eq ""} {
+        set keys [lrange $outname 1 end]
+        dict set o outdir [file join [cs::root] build bench \
+                               [format [lindex $outname 0] {*}[lmap k $keys {dict get $o $k}]]]
+    }
+    set out [file normalize [dict get $o outdir]]
+    set build [file normalize [file join [cs::root] build]]
+    if {[string first $build/ $out/] != 0 || $out eq $build} {
+        cs::fail "$check: -outdir '[dict get $o outdir]' is not inside build/"
+    }
+    dict set o outdir $out
+    return $o
+}

@@ -26,7 +26,7 @@ for the stage; signoff/pending lists every row and part not built or met.
 ## Set-up on a fresh machine
 
     make stage     # the main job: tclsh designs/stage.tcl (builds what exists)
-    make test      # the test command: check, views, comparator tests, signoff run, pending list
+    make test      # the test command: check, views, comparator tests, headroom, signoff run, pending list
 
 `.ci/run` installs tcllib when it is missing, makes `$HOME/.xschem`, and
 calls `make test`.
@@ -40,6 +40,8 @@ calls `make test`.
 | `update-views` | copies build/xschem/ over the committed xschem/ |
 | `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist |
 | `check-comparator-extracted` | the same on `signoff extract`'s netlist of the layout |
+| `check-headroom` | saturation margins of every pair and tail, and the stage gains, at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65 (tt 27 C) |
+| `comparator-corners` | characterisation, not in `make test`: the comparator test and the headroom check at every process corner, -40, 27 and 125 C, bias x0.8 to x1.65 |
 | `signoff` | `signoff run signoff/stage.toml` |
 | `test` | all of the above, then prints signoff/pending |
 | `lock` | copies the locked specification into the project |
@@ -53,7 +55,9 @@ calls `make test`.
                               layout/*.tcl (Magic)
     tests/cases/              the project's own inputs (comparator.size: the hand sizing)
     tests/faults/             deliberate test bugs, applied by signoff's fault check
-    checks/                   the project's own checks (comparator_test.tcl)
+    checks/                   the project's own checks: comparator_test.tcl (polarity, delay,
+                              freeze, enable), comparator_headroom.tcl (saturation, gains),
+                              comparator_restart.tcl (error of the first edge after a freeze)
     xschem/                   committed copies of the generated schematics and symbols
     signoff/                  stage.toml, the locked stage.limits.toml, pending
     docs/                     comparator.md (hand calculation and runs), review.md

@@ -10,7 +10,7 @@ below.
 
 ## Circuit
 
-    INP,INN -> stage1 -> stage2 -> stage3 -> stage4 -> output -> OUT
+    INP,INN -> stage1 -> stage2 -> stage3 -> stage4 -> dec -> NAND(dec, frzb) -> inverter -> OUT
                (lvt)                         (clamps, freeze)
 
 | part | devices | what it does |
@@ -20,7 +20,7 @@ below.
 | freeze (the paper's M6) | MF: pfet_01v8 from VDD to stage 4's OUTN, gate FRZB | while FRZ is high, OUTN is held at VDD: the pre-decision state, so no decision can complete |
 | enable | MPASS (VBN to vbt, gate EN), MPD (vbt to VSS, gate enb), inverter MENP/MENN | EN low: every tail gate at VSS, the comparator draws leakage only |
 | FRZ inverter | MFZP/MFZN | FRZ to frzb |
-| output | MCS (pfet_01v8, gate stage 4's OUTN) with sink MSINK (gate vbt) and reset MRST (gate enb) into `dec`; inverters MI1, MI2 | `dec` rises when OUTN drops by about a PMOS threshold; OUT follows `dec` |
+| output | MCS (pfet_01v8, gate stage 4's OUTN) with sink MSINK (gate vbt) and reset MRST (gate enb) into `dec`; NAND of dec and frzb (MI1P, MI1Q, MI1N, MI1M), inverter MI2 | `dec` rises when OUTN drops by about a PMOS threshold; OUT follows `dec` while FRZ is low, and stays low while FRZ is high even when a decision had passed stage 4 before FRZ rose |
 
 OUT rises when INP crosses above INN. The tails mirror the bias cell's
 VBN; until the bias cell exists the bench feeds VBN from an NMOS of the
@@ -52,27 +52,64 @@ simulated).
 
 ## ngspice against the hand values
 
-Run: `bash opinfo` style operating point at balance (INP = INN = 0.9 V),
-tt 27 C, on `cs::topology::spice_all` of the dict (the same devices as
-xschem's netlist), ngspice-45, one thread; gains from a 1 mV dc sweep; the
-delay and currents from `tclsh checks/comparator_test.tcl` at tt 27 C,
-kx 1.0 (the project's comparator test).
+Runs: `make check-headroom` (checks/comparator_headroom.tcl: an operating
+point at balance, INP = INN = VREF, and a 0.2 mV dc sweep for the gains) and
+`make check-comparator` (checks/comparator_test.tcl: a 0.1 V/ns ramp through
+VREF), both on xschem's netlist of the dict, tt 27 C, bias x1.0, ngspice-45,
+one thread a run; the figures below are from the tt 27 C tables of
+`make comparator-corners` on 2026-12-19 (build/bench/corners/).
 
 | figure | hand | ngspice | within a factor 2 |
 |---|---|---|---|
-| tail V_DSsat | 0.129 V | 0.128 V | yes |
-| stage 1 pair V_GS | 0.54 V | 0.551 V | yes |
-| stage 1 gm of a pair device | 200 uS | 210 uS | yes |
-| gain stage 1 / 2 / 3 / 4 | 10 / 10 / 10 / 20 dB | 10.4 / 10.5 / 10.6 / 13.4 dB | stage 4: no (x0.46) |
-| supply current, ramping, before the crossing | 102.5 uA | 97 uA | yes |
-| delay, ramp 0.1 V/ns at VREF 0.9 V | 0.86 ns | about 0.6 ns | yes |
+| tail V_DSsat (stage 1, VREF 0.74 V) | 0.129 V | 0.128 V | yes |
+| stage 1 pair V_GS (VREF 0.74 V) | 0.54 V | 0.538 V | yes |
+| R7 margin VREF - 50 mV - (V_GS + V_DSsat) at 0.74 V | 0.02 V | 0.024 V | yes |
+| stage 1 gm of a pair device (VREF 0.9 V) | 200 uS | 205 uS | yes |
+| gain stage 1 / 2 / 3 / 4 (VREF 0.9 V) | 10 / 10 / 10 / 20 dB | 10.3 / 10.5 / 10.6 / 14.4 dB | stage 4: no (x0.53) |
+| supply current, ramping, before the crossing | 102.5 uA | 97.4 to 99.6 uA | yes |
+| delay, ramp 0.1 V/ns at VREF 0.74 / 0.9 / 1.29 V | 0.86 ns | 0.61 / 0.61 / 0.61 ns | yes |
 
 Stage 4 falls short of its 20 dB: at balance its outputs sit
-I_D R_L = 0.84 V below VDD, which leaves its pair 0.28 V of V_DS, where r_o
-is far below the 4 R_L assumed, and the hvt clamps conduct about 1 uA each. The cascade's gain is 45 dB instead of 50 dB; at
-a ramp of 0.1 V/ns that costs a few ps. The shortfall is kept as a listed
-miss of the headroom test until `cs::size comparator` sizes stage 4 from the
-tables.
+I_D R_L = 0.84 V below VDD, which leaves its pair about 0.28 V of V_DS,
+where r_o is far below the 4 R_L assumed, and the hvt clamps conduct about
+1 uA each. Over the corners below the gains span 6.4 to 15.3 dB (stage 1),
+7.8 to 13.9 dB (stages 2, 3) and 9.6 to 16.8 dB (stage 4): gm/ID falls when
+hot and rises with the bias current. `cs::size comparator` (from the gm/ID
+tables) is where the stage gains are sized again.
+
+## Over the corners (schematic netlist)
+
+`make comparator-corners J=8` on 2026-12-19: the comparator test (three
+VREF, ramp, freeze and enable) and the headroom check at tt, ss, ff, sf, fs
+x {-40, 27, 125 C} x bias {x0.8, x1.0, x1.65}, 45 comparator tests and 15
+headroom checks, all PASS (tables in build/bench/corners/, about 15 minutes
+on 8 cores).
+
+| figure | least | greatest | where |
+|---|---|---|---|
+| delay, ramp 0.1 V/ns | 0.44 ns | 0.85 ns | ff -40 C x1.65; sf -40 C x0.8 |
+| supply current, ramping | 76 uA | 165 uA | ss -40 C x0.8; ff 125 C x1.65 |
+| supply current, EN low (leakage) | | 0.42 uA | ff 125 C (the test's limit is 1 uA) |
+| least saturation margin, judged devices | 0.0019 V | | stage 1 tail at VREF 0.74 V, ss -40 C, x1.0 |
+
+Stage 1 is judged at every VREF up to bias x1.0; at x1.65 its margins are
+printed only (VREF = I R_th rises with the bias current, so x1.65 comes with
+VREF near 1.29 V, not 0.74 V): there the stage 1 tail is out of saturation at
+VREF 0.74 V at ss -40, ss 27 and fs -40 C (down to -0.036 V). The R7 sizing
+target (V_GS + V_DSsat <= VREF - 50 mV at VREF 0.74 V) is not met at
+ss -40, ss 27, fs -40 and fs 27 C (x0.8, x1.0) and ss 125 C (x1.0), by up to
+0.048 V: printed by the headroom check, and left to `cs::size comparator`.
+
+## After extraction
+
+`make check-comparator-extracted` (signoff's extraction of the layout, C
+only) at tt 27 C, x1.0: the delay is 1.12 ns against 0.61 ns on the
+schematic (cycle of 2026-12-19, VREF 0.9 V), with the same sense, freeze and
+enable results. Each signal net carries 3 to 5 fF of wiring; the rest of the
+rise is the devices' drain areas, contacts and resistor heads that the
+schematic netlist does not carry. The stage's comp_delay limit is 1.5 ns and
+its plan budgets 1.0 ns at tt 27 C for comparator and latch together, so the
+sizing of `cs::size comparator` has to budget that capacitance.
 
 ## Risk 8: the IR drop moves with the bias current
 
@@ -89,8 +126,19 @@ the output PMOS turns on before a clamp limits the swing) and the PMOS clamp
 freeze are the fix; an lvt output PMOS was tried and leaked enough at
 125 C (ff, fs) to raise OUT under freeze.
 
-The runs behind this section are `tclsh checks/comparator_test.tcl` on the
-topology netlist at each of tt, ff, ss, sf, fs at -40, 27 (tt only) and
-125 C with kx 0.8, 1.0 and 1.65 and VREF 0.74 and 1.29 V; their table is
-in the closing note of the issue that built the comparator, and the
-headroom check prints the saturation margins.
+The runs behind this section were `tclsh checks/comparator_test.tcl` on the
+topology netlist of each candidate dict at tt, ss, ff, sf and fs, -40 and
+125 C (and tt 27 C), bias x0.8, x1.0 and x1.65, VREF 0.74 and 1.29 V; the
+final dict's runs are the corner table above.
+
+## Freeze and restart (a case of the second review)
+
+`tclsh checks/comparator_restart.tcl` stops the ramp and raises FRZ for
+50 ns at a fraction f of t_d after the crossing, and prints the error of the
+first edge after the release against the ungated remaining delay, in % of T
+(18.2 ns; 13.4 ns at ss 125 C). With the freeze on stage 4 alone, OUT rose
+during the stop at f = 0.9 at every corner run; gating OUT with FRZ fixed
+that at tt 27 C (worst 1.6 %) and ff -40 C x0.8 (2.1 %). At ss 125 C x1.65
+a stop 51 ps before the edge still lets OUT rise during the stop, and at
+ss -40 C x0.8 the edge at f = 0.9 is 0.56 ns (3.08 %) late: both are listed
+misses of tests/restart.test (runs of 2026-12-19, VREF 0.9 V).
