@@ -102,6 +102,9 @@ namespace eval ::testrun {
     set nfail [expr {[llength $real] + $skipped}]
     if {$total == 0} {puts "no test ran"; set nfail 1}
     # passed excludes listed misses; they are counted on their own line above
-    puts "$passed passed, $nfail failed"
+    set summary "$passed passed, $nfail failed"
+    file mkdir [file join $root build tests]
+    set fh [open [file join $root build tests summary.txt] w]; puts $fh $summary; close $fh
+    puts $summary
     exit [expr {$nfail > 0}]
 }

@@ -273,4 +273,14 @@ test headroom-topology-3 {stage-1 gain against gm(MPA) * (R_L || 1/gds(MPA)), wi
     expr {abs($sim / $hand - 1) <= 0.05}
 } -result 1
 
+# The topology's gain targets (10, 10, 10, 20 dB) at tt 27 C, x1.0, VREF 0.9 V,
+# each within 1 dB. Stage 4 reaches about 14.4 dB (docs/comparator.md): this
+# case fails and stays in as a listed miss until the stage is sized again.
+foreach {k target} {1 10 2 10 3 10 4 20} {
+    test headroom-gain-target-$k "stage $k gain within 1 dB of its $target dB target at tt 27 C" -body {
+        set g [cs::bench::figure [topo_values] gain_db_$k]
+        expr {abs($g - $target) <= 1.0 ? "ok" : [format "%.2f dB" $g]}
+    } -result ok
+}
+
 cleanupTests

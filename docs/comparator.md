@@ -75,7 +75,8 @@ where r_o is far below the 4 R_L assumed, and the hvt clamps conduct about
 1 uA each. Over the corners below the gains span 6.4 to 15.3 dB (stage 1),
 7.8 to 13.9 dB (stages 2, 3) and 9.6 to 16.8 dB (stage 4): gm/ID falls when
 hot and rises with the bias current. `cs::size comparator` (from the gm/ID
-tables) is where the stage gains are sized again.
+tables) is where the stage gains are sized again; until then the stage 4
+target is the listed miss headroom-gain-target-4 of tests/headroom.test.
 
 ## Over the corners (schematic netlist)
 
