@@ -2,8 +2,9 @@
 # (second review, case 1): deck text, the measurement block on PWL
 # stand-ins of known answer, checks/comparator_restart.tcl's judgement and
 # options, one run on the topology netlist at tt 27 C, and the case itself
-# at four corners (restart-case1-*: they assert the 3 % limit and fail
-# while the comparator misses it; the lead lists them in tests/misses).
+# at four corners (restart-case1-*: they assert the 3 % limit; those that
+# fail stay in as listed misses in tests/misses).
+
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 package require coordsize

@@ -8,7 +8,7 @@ bring it. A row says "open: comes with PART" until that part lands.
 |---|---|---|
 | R1 | `.dc` finds the bias operating point with no start-up; bias_no_zero could not fail | open: comes with the bias cell (cs::size constgm) and its slow supply-sweep test, then the dcsweep bench |
 | R2 | sampled rows judged at one corner only | open: comes with the stage benches (`signoff run` then lists 19 corner values per binding row and 10 samples per mc_ row; the rows are in the locked limits already) |
-| R3 | supply current over 350 uA at ss_125_rclow | comparator part: `make check-comparator` prints idd_on_ua, about 97 uA at tt 27 C and 150 to 165 uA with the bias current x1.65 (docs/comparator.md); the stage's supply_current row and `make check-predictions` are open: come with the stage and cs::size |
+| R3 | supply current over 350 uA at ss_125_rclow | comparator part: `make check-comparator` prints idd_on_ua, 97 to 100 uA at tt 27 C; over the corners of `make comparator-corners` 94 to 102 uA at bias x1.0 and 148 to 165 uA at x1.65 (docs/comparator.md); the stage's supply_current row and `make check-predictions` are open: come with the stage and cs::size |
 | R4 | bias_startup took 90 % of a late value; a bias at zero passed | open: comes with the startup bench and its measurement test |
 | R5 | swapped_inputs overwritten by `make views` or only caught by LVS; a missing event gave no value | comparator part, covered now: the swapped_inputs fault patches the pin map in tests/cases/comparator.size, the one source of schematic and layout; its `[[fault]]` rebuilds the views and `make check-comparator` must print "wrong sense". The delay measure prints the 3 ns window when no edge comes (tests/bench.test, bench-delay cases); a missing vector prints nothing and exits non-zero (bench-missing cases). Stage part (spec:rc_ratio from an edge count) open: comes with the osc bench |
 | R6 | probed nets were inner nets of core and bias | open: comes with the stage schematic (bias and core ports) |
