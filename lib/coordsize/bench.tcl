@@ -49,10 +49,9 @@ proc cs::bench::fmt {x} {
     return [format %.6g $x]
 }
 
-# cs::bench::spiceinit -- the .spiceinit that a run folder needs for sky130:
-# BSIM nf-vs-W compatibility (hsa) and no model check on load.
+# cs::bench::spiceinit -- the .spiceinit that a run folder needs (the kit's).
 proc cs::bench::spiceinit {} {
-    return "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    return [cs::kit::spiceinit]
 }
 
 # cs::bench::models CORNER TEMP -- the kit's models at a process corner,

@@ -115,8 +115,8 @@ proc cs::bench::headroom_stage_node {nets stage net} {
 }
 
 # cs::bench::headroom_probe NETS STAGE DEV PARAM -- the ngspice vector of a
-# device parameter: @m.<dut>.x<stage inst>.x<dev>.m<model>[PARAM]. Each
-# sky130 MOS model is a subcircuit whose one MOS is named M<model>.
+# device parameter: @m.<dut>.x<stage inst>.x<dev>.<inner>[PARAM], with the
+# inner MOS name from cs::kit::mos_inner.
 proc cs::bench::headroom_probe {nets stage dev param} {
     return [string tolower "@m.[dict get $nets {}].x[dict get $stage inst].x[dict get $dev name].[cs::kit::mos_inner [dict get $dev model]]\[$param\]"]
 }

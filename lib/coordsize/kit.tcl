@@ -100,3 +100,26 @@ proc cs::kit::res_length {dev squares} {
 proc cs::kit::mos_inner {model} {
     return m$model
 }
+
+# cs::kit::spiceinit -- the .spiceinit that an ngspice run folder needs for
+# sky130: BSIM nf-vs-W compatibility (hsa) and no model check on load.
+proc cs::kit::spiceinit {} {
+    return "set ngbehavior=hsa\nset ng_nomodcheck\n"
+}
+
+# cs::kit::magic_generator DEV WHAT -- the Magic Tcl proc of the kit's device
+# generator for DEV's Magic name: WHAT is draw or defaults.
+proc cs::kit::magic_generator {magicname what} {
+    return ::sky130::${magicname}_$what
+}
+
+# cs::kit::magic_library -- the library property of generator cells.
+proc cs::kit::magic_library {} {
+    return sky130
+}
+
+# cs::kit::res_lvs_format DEV -- an xschem lvs_format for a poly resistor of
+# the kit (its symbols print mult= and have no lvs_format): m= only.
+proc cs::kit::res_lvs_format {dev} {
+    return "@spiceprefix@name @pinlist [dict get [device $dev] model] L=@L m=@mult"
+}

@@ -125,7 +125,7 @@ proc cs::xschem::device_attrs {inst} {
         append a " L=[num [cs::kit::res_length $dev [dict get $spec sq]]]"
         # the kit's resistor symbols have no lvs_format and their format
         # prints mult=; this one prints m= only
-        append a " lvs_format=\"@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L m=@mult\""
+        append a " lvs_format=\"[cs::kit::res_lvs_format $dev]\""
     } else {
         append a " W=[num [dict get $spec W]] L=[num [dict get $spec L]] nf=[dict get $spec nf]"
     }

@@ -119,15 +119,16 @@ proc cs::layout::gencell {magicname params suffix} {
     variable mags
     set g ${magicname}_$suffix
     if {![info exists mags($g)]} {
-        if {[info commands ::sky130::${magicname}_draw] eq ""} {
-            cs::fail "the kit's Magic generator sky130::${magicname}_draw is not loaded"
+        set draw [cs::kit::magic_generator $magicname draw]
+        if {[info commands $draw] eq ""} {
+            cs::fail "the kit's Magic generator $draw is not loaded"
         }
-        set p [dict merge [sky130::${magicname}_defaults] $params]
+        set p [dict merge [[cs::kit::magic_generator $magicname defaults]] $params]
         if {![cellname list exists $g]} {
             cellname create $g
             pushstack $g
-            set bad [catch {sky130::${magicname}_draw $p} err]
-            property library sky130
+            set bad [catch {$draw $p} err]
+            property library [cs::kit::magic_library]
             property gencell $magicname
             property parameters $p
             popstack
