@@ -74,10 +74,7 @@ proc hrcheck::jobs {o} {
 # missing or unparsed value.
 proc hrcheck::result {job} {
     set vals [dict create]
-    set problem [dict get $job problem]
-    if {$problem eq "" && [dict get $job rc] != 0} {
-        set problem "ngspice exit code [dict get $job rc]"
-    }
+    set problem [cmptest::exit_problem $job]
     if {$problem eq ""} {
         set text "[dict get $job out]\n[dict get $job err]"
         set errs [cs::bench::log_errors $text]
@@ -87,14 +84,7 @@ proc hrcheck::result {job} {
         if {[llength $errs]} {set problem "ngspice: [string trim [lindex $errs 0]]"}
     }
     if {$problem eq ""} {
-        set printed [cs::bench::values [dict get $job out]]
-        foreach name [dict get $job figures] {
-            if {[catch {cs::bench::figure $printed $name} v]} {
-                set problem [string map {"coordsize: " ""} $v]
-                break
-            }
-            dict set vals $name $v
-        }
+        lassign [cmptest::parse_figures $job] vals problem
     }
     dict set job values $vals
     dict set job problem $problem

@@ -163,14 +163,35 @@ proc cmptest::finish {i rc problem} {
     incr run(left) -1
 }
 
-# cmptest::result JOB -- JOB with figures parsed: values (name -> number)
-# and problem, the first reason why the run gives no result ("" if none).
-proc cmptest::result {job} {
-    set vals [dict create]
+# cmptest::exit_problem JOB -- why JOB's run gives no result before its log
+# is read: the runner's problem, else a non-zero ngspice exit code, else "".
+proc cmptest::exit_problem {job} {
     set problem [dict get $job problem]
     if {$problem eq "" && [dict get $job rc] != 0} {
         set problem "ngspice exit code [dict get $job rc]"
     }
+    return $problem
+}
+
+# cmptest::parse_figures JOB -- {values problem}: JOB's figures as printed
+# (name -> number), and the first one missing or unparsed ("" if none).
+proc cmptest::parse_figures {job} {
+    set vals [dict create]
+    set printed [cs::bench::values [dict get $job out]]
+    foreach name [dict get $job figures] {
+        if {[catch {cs::bench::figure $printed $name} v]} {
+            return [list $vals [string map {"coordsize: " ""} $v]]
+        }
+        dict set vals $name $v
+    }
+    return [list $vals ""]
+}
+
+# cmptest::result JOB -- JOB with figures parsed: values (name -> number)
+# and problem, the first reason why the run gives no result ("" if none).
+proc cmptest::result {job} {
+    set vals [dict create]
+    set problem [exit_problem $job]
     if {$problem eq ""} {
         set errs [cs::bench::log_errors "[dict get $job out]\n[dict get $job err]"]
         if {[llength $errs]} {set problem "ngspice: [lindex $errs 0]"}
@@ -180,14 +201,7 @@ proc cmptest::result {job} {
         if {[llength $ops]} {set problem "nonphysical operating point: [lindex $ops 0] V"}
     }
     if {$problem eq ""} {
-        set printed [cs::bench::values [dict get $job out]]
-        foreach name [dict get $job figures] {
-            if {[catch {cs::bench::figure $printed $name} v]} {
-                set problem [string map {"coordsize: " ""} $v]
-                break
-            }
-            dict set vals $name $v
-        }
+        lassign [parse_figures $job] vals problem
     }
     if {$problem eq ""} {
         foreach {name allowed} {comp_sense {-1 1} frz_edge {0 1}} {
