@@ -2,6 +2,8 @@
 #   make stage    the main job (tclsh designs/stage.tcl): builds what exists
 #   make test     the README's test command: check, views, comparator tests,
 #                 signoff run, then the pending list
+# J: the ngspice runs started at once, by every target that runs ngspice
+# (make check too).
 SHELL := /bin/bash
 TCLSH ?= tclsh
 J ?= 2
@@ -13,7 +15,7 @@ stage views:
 	$(TCLSH) designs/stage.tcl
 
 check:
-	$(TCLSH) tests/all.tcl
+	$(TCLSH) tests/all.tcl -j $(J)
 
 # copy the generated views over the committed ones ([[rebuilt]] holds them equal)
 update-views: views

@@ -17,36 +17,33 @@
 #       ?-sizing tests/cases/comparator.size?
 #       ?-outdir build/bench/headroom_CORNER_TEMP? ?-j 4? ?-timeout 600?
 #
-# Relative paths are from the current folder; the defaults are in the project.
-# Sourced (by tests), it only defines its procs. The runner is
-# checks/comparator_test.tcl's (cmptest::run_all), and so is the summary
-# line (cmptest::verdict).
+#   tclsh checks/comparator_headroom.tcl -help      this text
+#
+# Relative paths are from the current folder; the defaults are in the
+# project. The bias factors, vrefs, gain targets and the R7 guard are the
+# package's bench conditions (lib/coordsize/conditions.tcl). Stage 1 is
+# judged at every vref only up to stage1_kx_max (x1.0): VREF = I R_th rises
+# with the bias current, so x1.65 comes with VREF near 1.29 V, never with
+# 0.74 V, while the later stages see every kx at any VREF. The decks run
+# through the package's runner (cs::ngspice). Exit status 2 on a bad option.
+# Sourced (by tests), it only defines its procs.
 
 set hrcheck_root [file dirname [file dirname [file normalize [info script]]]]
 if {[lsearch $auto_path [file join $hrcheck_root lib]] < 0} {
     lappend auto_path [file join $hrcheck_root lib]
 }
 package require coordsize
-if {[info commands ::cmptest::run_all] eq ""} {
-    source [file join $hrcheck_root checks comparator_test.tcl]
-}
 
 namespace eval hrcheck {
     variable root $::hrcheck_root
-    variable kxs {0.8 1.0 1.65}
-    # Stage 1 is judged at every vref up to this bias factor; above it only
-    # printed. VREF = I * R_th rises with the bias current (architecture,
-    # section 1): a bias current x1.65 comes with VREF near 1.29 V, never
-    # with 0.74 V, while the later stages see every kx at any VREF.
-    variable stage1_kx_max 1.0
+    variable script [file normalize [info script]]
 }
 
 # hrcheck::options ARGS -- the options as a dict, defaults filled in; stop
 # with one line on an unknown option, a missing value or a bad value.
 proc hrcheck::options {args} {
-    variable kxs
     return [cs::bench::check_options comparator_headroom \
-                [dict create netlist "" corner tt temp 27 kx $kxs vrefs $cs::bench::vrefs \
+                [dict create netlist "" corner tt temp 27 kx $cs::bench::kxs vrefs $cs::bench::vrefs \
                      sizing [file join $hrcheck::root tests cases comparator.size] outdir "" j 4 timeout 600] \
                 $args {headroom_%s_%s corner temp} {kx vrefs}]
 }
@@ -68,27 +65,12 @@ proc hrcheck::jobs {o} {
     return $jobs
 }
 
-# hrcheck::result JOB -- JOB with its figures parsed: values (name ->
-# number) and problem, the first reason why the run gives no result ("" if
-# none): no normal exit, a non-zero exit code, an error line in the log, a
-# missing or unparsed value.
+# hrcheck::result JOB -- JOB with its figures parsed (cs::ngspice::result):
+# values (name -> number) and problem, the first reason why the run gives
+# no result ("" if none): no normal exit, a non-zero exit code, an error
+# line in the log (a failed measure too), a missing or unparsed value.
 proc hrcheck::result {job} {
-    set vals [dict create]
-    set problem [cmptest::exit_problem $job]
-    if {$problem eq ""} {
-        set text "[dict get $job out]\n[dict get $job err]"
-        set errs [cs::bench::log_errors $text]
-        # every Error or Fatal line voids a headroom run, a failed measure too
-        # (log_errors lets "Error: measure" through for the comparator test)
-        lappend errs {*}[lsearch -all -inline -regexp [split $text \n] {^\s*(Error|ERROR|Fatal|FATAL)\y}]
-        if {[llength $errs]} {set problem "ngspice: [string trim [lindex $errs 0]]"}
-    }
-    if {$problem eq ""} {
-        lassign [cmptest::parse_figures $job] vals problem
-    }
-    dict set job values $vals
-    dict set job problem $problem
-    return $job
+    return [cs::ngspice::result $job -measures void]
 }
 
 # hrcheck::margins VALUES -- the saturation margins of VALUES: a list of
@@ -131,7 +113,7 @@ proc hrcheck::judge {jobs} {
         foreach m $ms {
             lassign $m dev v
             lassign [split $dev .] k name
-            if {$k == 1 && [dict get $job kx] > $hrcheck::stage1_kx_max} continue
+            if {$k == 1 && [dict get $job kx] > $cs::bench::stage1_kx_max} continue
             if {$v < 0} {
                 lappend fails [format "%s: stage %s %s is out of saturation: V_DS - V_DSsat = %.4f V" \
                                    $at $k $name $v]
@@ -191,6 +173,11 @@ proc hrcheck::r7_notes {jobs} {
 
 # hrcheck::main ARGS -- run, print, and return the exit status.
 proc hrcheck::main {argv} {
+    variable script
+    if {[cs::bench::wants_help $argv]} {
+        puts [cs::bench::check_usage $script]
+        return 0
+    }
     if {[catch {
         set o [options {*}$argv]
         set jobs [jobs $o]
@@ -202,10 +189,10 @@ proc hrcheck::main {argv} {
               [dict get $o netlist] [dict get $o corner] [dict get $o temp] [dict get $o kx] \
               [dict get $o vrefs] [llength $jobs] [dict get $o j]]
     set t0 [clock milliseconds]
-    set jobs [lmap job [cmptest::run_all $jobs [dict get $o j] [dict get $o timeout]] {result $job}]
+    set jobs [lmap job [cs::ngspice::run_all $jobs [dict get $o j] [dict get $o timeout]] {result $job}]
     puts -nonewline [table $jobs]
     foreach line [r7_notes $jobs] {puts $line}
-    return [cmptest::verdict comparator_headroom [judge $jobs] [llength $jobs] $t0]
+    return [cs::ngspice::verdict comparator_headroom [judge $jobs] [llength $jobs] $t0]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -4,8 +4,9 @@
 # from the crossing plus f t_d (cs::bench::freeze_deck), and prints how far
 # the first OUT edge after the release lies from its ungated position, in ns
 # and in % of the stage's period T at the corner. Prints a table. Exit
-# status 1 when any restart_err_pct is above the stage's restart_shift limit
-# (3 %), or a value is missing: an ungated deck with a wrong sense or no edge
+# status 1 when any restart_err_pct is above the specification's
+# restart_shift limit (restart_shift_pct of the bench conditions), or a value
+# is missing: an ungated deck with a wrong sense or no edge
 # within 3 ns, or a deck that cannot run (no ngspice, a crash, an error in its
 # log, an initial node voltage far outside the supply, a missing or unparsed
 # value, a time-out). Exit status 2 on a bad option.
@@ -15,18 +16,23 @@
 #       ?-outdir build/bench/restart_CORNER_TEMP_kxKX? ?-j 4? ?-timeout 600?
 #       ?-vrefs {0.74 0.9 1.29}? ?-fractions {0.1 0.3 0.5 0.7 0.9}?
 #
-# Relative paths are from the current folder; the defaults are in the project.
-# Sourced (by tests), it only defines its procs. The decks run through the
-# runner and parser of checks/comparator_test.tcl.
+#   tclsh checks/comparator_restart.tcl -help      this text
+#
+# Relative paths are from the current folder; the defaults are in the
+# project. The limit, the fractions, the stop and the periods are the
+# package's bench conditions (lib/coordsize/conditions.tcl); the decks run
+# through the package's runner (cs::ngspice).
+# Sourced (by tests), it only defines its procs.
 
 set cmprestart_root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $cmprestart_root checks comparator_test.tcl]
+if {[lsearch $auto_path [file join $cmprestart_root lib]] < 0} {
+    lappend auto_path [file join $cmprestart_root lib]
+}
+package require coordsize
 
 namespace eval cmprestart {
-    # the stage's restart_shift limit (signoff/stage.limits.toml), in % of T
-    variable max_pct 3.0
-    variable fractions {0.1 0.3 0.5 0.7 0.9}
     variable root $::cmprestart_root
+    variable script [file normalize [info script]]
 }
 
 # cmprestart::options ARGS -- the options as a dict, defaults filled in; stop
@@ -36,7 +42,7 @@ proc cmprestart::options {args} {
     set o [cs::bench::check_options comparator_restart \
                [dict create netlist "" corner tt temp 27 kx 1.0 \
                     sizing [file join $root tests cases comparator.size] outdir "" j 4 timeout 600 \
-                    vrefs $cs::bench::vrefs fractions $cmprestart::fractions] \
+                    vrefs $cs::bench::vrefs fractions $cs::bench::freeze_fractions] \
                $args {restart_%s_%s_kx%s corner temp kx}]
     if {[llength [dict get $o fractions]] == 0} {cs::fail "comparator_restart: -fractions is empty"}
     foreach f [dict get $o fractions] {
@@ -112,7 +118,7 @@ proc cmprestart::run {jobs j timeout} {
     }
     set done {}
     if {[llength $torun]} {
-        set done [lmap job [cmptest::run_all $torun $j $timeout] {result $job}]
+        set done [lmap job [cs::ngspice::run_all $torun $j $timeout] {result $job}]
     }
     set out {}
     set k 0
@@ -122,14 +128,12 @@ proc cmprestart::run {jobs j timeout} {
     return $out
 }
 
-# cmprestart::result JOB -- cmptest::result, and restart_edge_in_stop must be 0 or 1.
+# cmprestart::result JOB -- JOB with figures parsed (cs::ngspice::result),
+# as the comparator test reads its decks; restart_edge_in_stop and
+# comp_sense must be one of their values.
 proc cmprestart::result {job} {
-    set job [cmptest::result $job]
-    if {[dict get $job problem] eq "" && [dict exists $job values restart_edge_in_stop]
-        && [dict get $job values restart_edge_in_stop] ni {0.0 1.0}} {
-        dict set job problem "unparsed value for restart_edge_in_stop: [dict get $job values restart_edge_in_stop]"
-    }
-    return $job
+    return [cs::ngspice::result $job -supply [list $cs::bench::vdd $cs::bench::op_margin_v] \
+                -allowed {comp_sense {-1 1} restart_edge_in_stop {0 1}}]
 }
 
 # cmprestart::at JOB -- where a row is: "vref V f F" or "vref V ungated".
@@ -140,7 +144,7 @@ proc cmprestart::at {job} {
 
 # cmprestart::judge JOBS -- the failure lines of the parsed JOBS, in job order.
 proc cmprestart::judge {jobs} {
-    variable max_pct
+    set max_pct $cs::bench::restart_shift_pct
     set fails {}
     foreach job $jobs {
         if {[dict get $job mode] eq "ungated"} {
@@ -205,7 +209,12 @@ proc cmprestart::table {jobs} {
 
 # cmprestart::main ARGS -- run, print, and return the exit status.
 proc cmprestart::main {argv} {
-    variable max_pct
+    variable script
+    set max_pct $cs::bench::restart_shift_pct
+    if {[cs::bench::wants_help $argv]} {
+        puts [cs::bench::check_usage $script]
+        return 0
+    }
     if {[catch {
         set o [options {*}$argv]
         set sz [cs::sizing::read [dict get $o sizing]]

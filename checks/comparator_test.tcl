@@ -13,7 +13,12 @@
 #       ?-outdir build/bench/comparator_CORNER_TEMP_kxKX?
 #       ?-j 4? ?-timeout 600? ?-vrefs {0.74 0.9 1.29}? ?-modes {ramp freeze disable}?
 #
-# Relative paths are from the current folder; the defaults are in the project.
+#   tclsh checks/comparator_test.tcl -help      this text
+#
+# Relative paths are from the current folder; the defaults are in the
+# project. The bench conditions (vrefs, the delay window, the leakage limit)
+# are the package's table (lib/coordsize/conditions.tcl); the decks run
+# through the package's runner (cs::ngspice). Exit status 2 on a bad option.
 # Sourced (by tests), it only defines its procs.
 
 set cmptest_root [file dirname [file dirname [file normalize [info script]]]]
@@ -23,9 +28,8 @@ if {[lsearch $auto_path [file join $cmptest_root lib]] < 0} {
 package require coordsize
 
 namespace eval cmptest {
-    # idd_off above this (uA) is a leakage failure
-    variable leak_ua 1.0
     variable root $::cmptest_root
+    variable script [file normalize [info script]]
 }
 
 # cmptest::options ARGS -- the options as a dict, defaults filled in; stop
@@ -64,160 +68,18 @@ proc cmptest::jobs {o} {
     return $jobs
 }
 
-# cmptest::run_all JOBS J TIMEOUT -- run each job's deck with ngspice -b in
-# its own folder (emptied first, with the kit's .spiceinit), at most J at a
-# time; a run longer than TIMEOUT seconds is killed. Returns the jobs, each
-# with rc (exit code, or "" when it did not exit normally), out (stdout),
-# err (stderr), seconds, and problem ("" or why the run itself failed).
-proc cmptest::run_all {jobs j timeout} {
-    variable run
-    array unset run
-    set run(jobs) $jobs
-    set run(next) 0
-    set run(left) [llength $jobs]
-    set run(timeout) $timeout
-    for {set i 0} {$i < $j && $i < [llength $jobs]} {incr i} {start_next}
-    while {$run(left) > 0} {vwait cmptest::run(left)}
-    return $run(jobs)
-}
-
-# cmptest::start_next -- start the next waiting job, if any.
-proc cmptest::start_next {} {
-    variable run
-    set i $run(next)
-    if {$i >= [llength $run(jobs)]} return
-    incr run(next)
-    set job [lindex $run(jobs) $i]
-    set dir [dict get $job dir]
-    file delete -force $dir
-    file mkdir $dir
-    cs::write_atomic [file join $dir .spiceinit] [cs::bench::spiceinit]
-    cs::write_atomic [file join $dir deck.sp] [dict get $job deck]
-    set run($i,out) ""
-    set run($i,killed) 0
-    set run($i,t0) [clock milliseconds]
-    set here [pwd]
-    cd $dir
-    set bad [catch {open [list | ngspice -b deck.sp 2> stderr.log] r} ch]
-    cd $here
-    if {$bad} {
-        finish $i "" "cannot start ngspice: $ch"
-        return
-    }
-    fconfigure $ch -blocking 0 -translation auto
-    set run($i,timer) [after [expr {$run(timeout) * 1000}] [list cmptest::kill $i $ch]]
-    fileevent $ch readable [list cmptest::readable $i $ch]
-}
-
-# cmptest::kill I CHAN -- job I ran out of time: kill its ngspice.
-proc cmptest::kill {i ch} {
-    variable run
-    set run($i,killed) 1
-    catch {exec kill -9 {*}[pid $ch]}
-}
-
-# cmptest::readable I CHAN -- collect job I's output; at its end, its exit.
-proc cmptest::readable {i ch} {
-    variable run
-    append run($i,out) [read $ch]
-    if {![eof $ch]} return
-    after cancel $run($i,timer)
-    fconfigure $ch -blocking 1
-    set rc 0
-    set problem ""
-    if {[catch {close $ch} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        switch -- [lindex $ec 0] {
-            CHILDSTATUS {set rc [lindex $ec 2]}
-            CHILDKILLED {set rc ""; set problem "ngspice killed by [lindex $ec 2]"}
-            default     {set rc ""; set problem "ngspice: $msg"}
-        }
-    }
-    if {$run($i,killed)} {
-        set rc ""
-        set problem "time-out after $run(timeout) s"
-    }
-    finish $i $rc $problem
-}
-
-# cmptest::finish I RC PROBLEM -- record job I's end and start the next.
-proc cmptest::finish {i rc problem} {
-    variable run
-    set job [lindex $run(jobs) $i]
-    set dir [dict get $job dir]
-    set out [expr {[info exists run($i,out)] ? $run($i,out) : ""}]
-    set err ""
-    if {[file readable [file join $dir stderr.log]]} {
-        set f [open [file join $dir stderr.log]]
-        set err [read $f]
-        close $f
-    }
-    cs::write_atomic [file join $dir stdout.log] $out
-    dict set job rc $rc
-    dict set job out $out
-    dict set job err $err
-    dict set job seconds [expr {([clock milliseconds] - $run($i,t0)) / 1000.0}]
-    dict set job problem $problem
-    lset run(jobs) $i $job
-    start_next
-    incr run(left) -1
-}
-
-# cmptest::exit_problem JOB -- why JOB's run gives no result before its log
-# is read: the runner's problem, else a non-zero ngspice exit code, else "".
-proc cmptest::exit_problem {job} {
-    set problem [dict get $job problem]
-    if {$problem eq "" && [dict get $job rc] != 0} {
-        set problem "ngspice exit code [dict get $job rc]"
-    }
-    return $problem
-}
-
-# cmptest::parse_figures JOB -- {values problem}: JOB's figures as printed
-# (name -> number), and the first one missing or unparsed ("" if none).
-proc cmptest::parse_figures {job} {
-    set vals [dict create]
-    set printed [cs::bench::values [dict get $job out]]
-    foreach name [dict get $job figures] {
-        if {[catch {cs::bench::figure $printed $name} v]} {
-            return [list $vals [string map {"coordsize: " ""} $v]]
-        }
-        dict set vals $name $v
-    }
-    return [list $vals ""]
-}
-
-# cmptest::result JOB -- JOB with figures parsed: values (name -> number)
-# and problem, the first reason why the run gives no result ("" if none).
+# cmptest::result JOB -- JOB with figures parsed (cs::ngspice::result): a
+# run that exits non-zero, logs an error (a failed measure aside), starts
+# from a node far outside the supply, or prints a figure missing, unparsed
+# or (comp_sense, frz_edge) none of its values, gives a problem.
 proc cmptest::result {job} {
-    set vals [dict create]
-    set problem [exit_problem $job]
-    if {$problem eq ""} {
-        set errs [cs::bench::log_errors "[dict get $job out]\n[dict get $job err]"]
-        if {[llength $errs]} {set problem "ngspice: [lindex $errs 0]"}
-    }
-    if {$problem eq ""} {
-        set ops [cs::bench::op_problems [dict get $job out]]
-        if {[llength $ops]} {set problem "nonphysical operating point: [lindex $ops 0] V"}
-    }
-    if {$problem eq ""} {
-        lassign [parse_figures $job] vals problem
-    }
-    if {$problem eq ""} {
-        foreach {name allowed} {comp_sense {-1 1} frz_edge {0 1}} {
-            if {[dict exists $vals $name] && [dict get $vals $name] ni [lmap a $allowed {expr {double($a)}}]} {
-                set problem "unparsed value for $name: [dict get $vals $name]"
-            }
-        }
-    }
-    dict set job values $vals
-    dict set job problem $problem
-    return $job
+    return [cs::ngspice::result $job -supply [list $cs::bench::vdd $cs::bench::op_margin_v] \
+                -allowed {comp_sense {-1 1} frz_edge {0 1}}]
 }
 
 # cmptest::judge JOBS -- the failure lines of the parsed JOBS, in job order.
 proc cmptest::judge {jobs} {
-    variable leak_ua
+    set leak_ua $cs::bench::leak_ua
     set fails {}
     foreach job $jobs {
         set at "vref [dict get $job vref] [dict get $job mode]"
@@ -275,24 +137,13 @@ proc cmptest::table {jobs} {
     return $out
 }
 
-# cmptest::verdict CHECK FAILS NDECKS T0 -- print each of the failure lines
-# FAILS (each "where: what") and the summary line of CHECK, with the
-# seconds since T0 (clock milliseconds); returns the exit status, 1 on any
-# failure, else 0.
-proc cmptest::verdict {check fails ndecks t0} {
-    foreach f $fails {puts "FAIL: $f"}
-    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
-    if {[llength $fails]} {
-        puts [format "%s: FAIL, %d of %d decks failed (%.1f s)" $check \
-                  [llength [lsort -unique [lmap f $fails {lindex [split $f :] 0}]]] $ndecks $wall]
-        return 1
-    }
-    puts [format "%s: PASS, %d decks (%.1f s)" $check $ndecks $wall]
-    return 0
-}
-
 # cmptest::main ARGS -- run, print, and return the exit status.
 proc cmptest::main {argv} {
+    variable script
+    if {[cs::bench::wants_help $argv]} {
+        puts [cs::bench::check_usage $script]
+        return 0
+    }
     if {[catch {
         set o [options {*}$argv]
         set jobs [jobs $o]
@@ -304,9 +155,9 @@ proc cmptest::main {argv} {
               [dict get $o netlist] [dict get $o corner] [dict get $o temp] [dict get $o kx] \
               [llength $jobs] [dict get $o j]]
     set t0 [clock milliseconds]
-    set jobs [lmap job [run_all $jobs [dict get $o j] [dict get $o timeout]] {result $job}]
+    set jobs [lmap job [cs::ngspice::run_all $jobs [dict get $o j] [dict get $o timeout]] {result $job}]
     puts -nonewline [table $jobs]
-    return [verdict comparator_test [judge $jobs] [llength $jobs] $t0]
+    return [cs::ngspice::verdict comparator_test [judge $jobs] [llength $jobs] $t0]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

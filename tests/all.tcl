@@ -2,10 +2,15 @@
 #
 # The last line is "N passed, N failed"; the exit status is non-zero on any
 # failure. A test named in tests/misses (a case that fails and is kept in,
-# with its reason) is printed as a listed miss and does not fail the run.
-# A skipped test fails the run: nothing here may be skipped silently.
+# with its reason) is printed as a listed miss and does not fail the run:
+# its "FAILED" lines in tcltest's report say "(listed miss: not a failure
+# of this run)". A skipped test fails the run: nothing here may be skipped
+# silently. Each test file also runs alone (tclsh tests/NAME.test).
 #
-#   tclsh tests/all.tcl ?PATTERN ...?     (patterns match test file names)
+#   tclsh tests/all.tcl ?-j N? ?PATTERN ...?
+#
+# -j N: the ngspice runs a test may start at once (COORDSIZE_J for the
+# test files; make check passes J); PATTERNs match test file names.
 
 package require tcltest 2.5
 
@@ -19,6 +24,34 @@ namespace eval ::testrun {
     variable total 0 passed 0 skipped 0 seen 0
 }
 lappend auto_path [file join $::testrun::root lib]
+
+# testrun::options ARGV -- {jobs patterns}: -j N first, if given, then the
+# patterns; stops on a -j that is not a positive integer.
+proc ::testrun::options {argv} {
+    set jobs ""
+    if {[lindex $argv 0] eq "-j"} {
+        set jobs [lindex $argv 1]
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            puts stderr "tests/all.tcl: -j must be a positive integer: '$jobs'"
+            exit 2
+        }
+        set argv [lrange $argv 2 end]
+    }
+    return [list $jobs $argv]
+}
+
+# testrun::mark_misses TEXT MISSES -- TEXT with every "==== NAME ... FAILED"
+# line of a test named in MISSES marked as a listed miss.
+proc ::testrun::mark_misses {text misses} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^==== (\S+) .*FAILED$} $line -> name] && [dict exists $misses $name]} {
+            append line " (listed miss: not a failure of this run)"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
 
 # testrun::read_misses -- tests/misses as a dict: test name -> reason.
 proc ::testrun::read_misses {} {
@@ -65,6 +98,8 @@ proc ::testrun::tally {text nfiles} {
     }
 }
 
+lassign [::testrun::options $argv] ::testrun::jobs ::testrun::patterns
+if {$::testrun::jobs ne ""} {set ::env(COORDSIZE_J) $::testrun::jobs}
 set ::testrun::misses [::testrun::read_misses]
 set ::testrun::log [file join [pwd] build tests tcltest.[pid].out]
 file mkdir [file dirname $::testrun::log]
@@ -72,7 +107,7 @@ tcltest::configure -singleproc 1 -testdir $::testrun::here \
     -outfile $::testrun::log -errfile $::testrun::log -verbose {error}
 proc tcltest::ReportToMaster {args} {}
 
-set ::testrun::list [::testrun::files $argv]
+set ::testrun::list [::testrun::files $::testrun::patterns]
 foreach ::testrun::f $::testrun::list {
     puts "== [file tail $::testrun::f]"
     if {[catch {uplevel #0 [list source $::testrun::f]} ::testrun::msg]} {
@@ -84,7 +119,7 @@ foreach ::testrun::f $::testrun::list {
 namespace eval ::testrun {
     set fh [open $log r]; set text [read $fh]; close $fh
     file delete $log
-    puts -nonewline $text
+    puts -nonewline [mark_misses $text $misses]
     tally $text [llength $list]
     set listed {}; set real {}
     foreach name [lsort -unique $failed] {
@@ -92,7 +127,7 @@ namespace eval ::testrun {
     }
     foreach name $listed {puts "listed miss: $name -- [dict get $misses $name]"}
     # a listed miss that passed can only be told on a whole run
-    if {[llength $::argv] == 0} {
+    if {[llength $patterns] == 0} {
         dict for {name why} $misses {
             if {$name ni $listed} {puts "listed miss that did not fail (drop it from tests/misses): $name"}
         }

@@ -1,12 +1,11 @@
-# bench.test -- the comparator bench: deck text, the measurement blocks on
-# PWL stand-ins of known answer, checks/comparator_test.tcl's runner and
-# judgement, and one run on the topology netlist at tt 27 C.
-package require tcltest 2.5
-namespace import -force ::tcltest::*
-package require coordsize
+# bench.test -- the comparator bench (lib/coordsize/bench.tcl): deck text,
+# the measurement blocks on PWL stand-ins of known answer, and the printed
+# delay against the waveform on the topology netlist at tt 27 C. The
+# comparator test's judgement and options are in comparator_test.test.
+source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
+testsNeed coordsize
 set root [cs::root]
 set cases [file join $root tests cases]
-source [file join $root checks comparator_test.tcl]
 set sdir [file join $root build tests bench]
 
 # ---- deck text ----
@@ -17,9 +16,7 @@ proc deck_of {mode {vref 0.9} {kx 1.0}} {
     cs::write_atomic $nl [cs::topology::spice_all $sz]
     cs::bench::comparator_deck $nl $sz tt 27 $kx $vref $mode
 }
-proc lines_like {text pattern} {
-    lsearch -all -inline -regexp [split $text \n] $pattern
-}
+namespace import ::testutil::lines_like
 
 test bench-deck-1 {models, temperature, options and one thread} -body {
     set d [deck_of ramp]
@@ -74,28 +71,15 @@ coordsize: netlist 'nosuch.spice' is missing}
 # OUT and FRZ are PWL sources; an edge at T crosses VDD/2 at T exactly
 # (20 ps linear transition centred on T). vdd carries a known current.
 
-# pwl LEVEL0 {T LEVEL T LEVEL ...} -- a PWL source text switching at each T (ns)
-proc pwl {v0 steps} {
-    set s "pwl(0 $v0"
-    set v $v0
-    foreach {t v1} $steps {
-        append s [format " %.4fn %s %.4fn %s" [expr {$t - 0.01}] $v [expr {$t + 0.01}] $v1]
-        set v $v1
-    }
-    return "$s)"
-}
+namespace import ::testutil::pwl
 
-# standin NAME MODE SOURCES BLOCKS -- run a stand-in deck through the check's
-# runner and parser; returns the parsed job.
+# standin NAME MODE SOURCES BLOCKS ?FIGURES? -- a stand-in deck (testutil::standin)
+# parsed as the comparator bench's runs are.
 proc standin {name mode sources blocks {figures {}}} {
-    set deck "* stand-in $name\n"
-    # INP and INN of the comparator bench; EN and FRZ are left out
-    append deck [join [lsearch -all -inline -not -regexp [split [cs::bench::comparator_stimulus 0.9 ramp] \n] {^v(en|frz) }] \n]
-    append deck $sources
-    append deck [cs::bench::tran 9] {*}$blocks [cs::bench::done]
     if {$figures eq {}} {set figures [cs::bench::comparator_figures $mode]}
-    set job [dict create vref 0.9 mode $mode deck $deck dir [file join $::sdir $name] figures $figures]
-    return [cmptest::result [lindex [cmptest::run_all [list $job] 1 60] 0]]
+    set job [testutil::standin $::sdir $name $mode $sources $blocks $figures]
+    return [cs::ngspice::result $job -supply [list $cs::bench::vdd $cs::bench::op_margin_v] \
+                -allowed {comp_sense {-1 1} frz_edge {0 1}}]
 }
 proc ramp_standin {name out {supply "vdd vdd 0 1.8\nidd vdd 0 97u\n"}} {
     standin $name ramp "vout out 0 $out\n$supply" [list [cs::bench::meas_delay] [cs::bench::meas_idd_on]]
@@ -108,14 +92,12 @@ proc vals {job args} {
 
 test bench-delay-1 {an edge just inside the window: 2.999 ns, within 1 ps} -body {
     set j [ramp_standin delay1 [pwl 0 {6.999 1.8}]]
-    list [dict get $j problem] [vals $j comp_sense] \
-        [expr {abs([dict get $j values comp_delay_ns] - 2.999) < 0.001}] [cmptest::judge [list $j]]
-} -result {{} 1.0000 1 {}}
+    list [dict get $j problem] [vals $j comp_sense] [expr {abs([dict get $j values comp_delay_ns] - 2.999) < 0.001}]
+} -result {{} 1.0000 1}
 
-test bench-delay-2 {an edge just outside the window prints the window, judged no edge} -body {
-    set j [ramp_standin delay2 [pwl 0 {7.001 1.8}]]
-    list [vals $j comp_sense comp_delay_ns] [cmptest::judge [list $j]]
-} -result {{1.0000 3.0000} {{vref 0.9 ramp: no OUT edge within 3.0 ns of the crossing}}}
+test bench-delay-2 {an edge just outside the window prints the window} -body {
+    vals [ramp_standin delay2 [pwl 0 {7.001 1.8}]] comp_sense comp_delay_ns
+} -result {1.0000 3.0000}
 
 test bench-delay-3 {no edge at all prints the window} -body {
     set j [ramp_standin delay3 "0"]
@@ -128,9 +110,8 @@ test bench-delay-4 {a hand value: the edge at 4.437 ns is 0.437 ns after the cro
 } -result 1
 
 test bench-sense-1 {OUT high before the crossing and falling after it: wrong sense} -body {
-    set j [ramp_standin sense1 [pwl 1.8 {4.5 0}]]
-    list [vals $j comp_sense comp_delay_ns] [cmptest::judge [list $j]]
-} -result {{-1.0000 3.0000} {{vref 0.9 ramp: wrong sense (comp_sense = -1)}}}
+    vals [ramp_standin sense1 [pwl 1.8 {4.5 0}]] comp_sense comp_delay_ns
+} -result {-1.0000 3.0000}
 
 test bench-sense-2 {OUT rising just before the crossing: wrong sense} -body {
     vals [ramp_standin sense2 [pwl 0 {3.99 1.8}]] comp_sense comp_delay_ns
@@ -151,15 +132,13 @@ test bench-idd-1 {idd_on_ua is the supply current before the crossing, positive}
 proc freeze_standin {name frz out} {
     standin $name freeze "vfrz frz 0 $frz\nvout out 0 $out\n" [list [cs::bench::meas_freeze]]
 }
-test bench-freeze-1 {OUT rising while FRZ is high: frz_edge 1, judged a fail} -body {
-    set j [freeze_standin frz1 1.8 [pwl 0 {4.5 1.8}]]
-    list [vals $j frz_edge] [cmptest::judge [list $j]]
-} -result {1.0000 {{vref 0.9 freeze: OUT rose while FRZ was high}}}
+test bench-freeze-1 {OUT rising while FRZ is high: frz_edge 1} -body {
+    vals [freeze_standin frz1 1.8 [pwl 0 {4.5 1.8}]] frz_edge
+} -result 1.0000
 
 test bench-freeze-2 {OUT rising after FRZ fell: frz_edge 0} -body {
-    set j [freeze_standin frz2 [pwl 1.8 {4.2 0}] [pwl 0 {4.5 1.8}]]
-    list [vals $j frz_edge] [cmptest::judge [list $j]]
-} -result {0.0000 {}}
+    vals [freeze_standin frz2 [pwl 1.8 {4.2 0}] [pwl 0 {4.5 1.8}]] frz_edge
+} -result 0.0000
 
 test bench-freeze-3 {FRZ rising while OUT is high: frz_edge 1} -body {
     vals [freeze_standin frz3 [pwl 0 {5.0 1.8}] [pwl 0 {4.5 1.8}]] frz_edge
@@ -172,15 +151,9 @@ test bench-freeze-4 {OUT high the whole run under FRZ: frz_edge 1} -body {
 proc off_standin {name ua} {
     standin $name disable "vdd vdd 0 1.8\nidd vdd 0 ${ua}u\n" [list [cs::bench::meas_idd_off]]
 }
-test bench-leak-1 {idd_off just under the 1 uA limit passes} -body {
-    set j [off_standin leak1 0.999]
-    list [vals $j idd_off_ua] [cmptest::judge [list $j]]
-} -result {0.9990 {}}
-
-test bench-leak-2 {idd_off just over the 1 uA limit fails} -body {
-    set j [off_standin leak2 1.001]
-    list [vals $j idd_off_ua] [cmptest::judge [list $j]]
-} -result {1.0010 {{vref 0.9 disable: idd_off_ua = 1.001 is above the leakage limit of 1 uA}}}
+test bench-leak-1 {idd_off_ua reads the supply's current: 0.999 and 1.001 uA} -body {
+    list [vals [off_standin leak1 0.999] idd_off_ua] [vals [off_standin leak2 1.001] idd_off_ua]
+} -result {0.9990 1.0010}
 
 test bench-leak-3 {idd_off averages only the last 1 ns of the run: a 1 uA step at 8.9 ns gives 0.1 uA} -body {
     vals [standin leak3 disable "vdd vdd 0 1.8\nidd vdd 0 [pwl 0 {8.9 1u}]\n" [list [cs::bench::meas_idd_off]]] idd_off_ua
@@ -191,10 +164,10 @@ test bench-leak-3 {idd_off averages only the last 1 ns of the run: a 1 uA step a
 proc printed {job} {
     lsearch -all -inline -regexp [split [dict get $job out] \n] {^(comp_\w+|frz_edge|idd_\w+) = }
 }
-test bench-missing-1 {a probe of a net that does not exist} -body {
+test bench-missing-1 {a probe of a net that does not exist: exit 1, no value, the block's error named} -body {
     set j [standin miss1 ramp "vout out 0 0\nvdd vdd 0 1.8\n" [list [cs::bench::meas_delay inp inn outx]] {comp_sense}]
     list [dict get $j rc] [printed $j] [dict get $j problem]
-} -result {1 {} {ngspice exit code 1}}
+} -result {1 {} {ngspice exit code 1: error: no vector v(outx)}}
 
 test bench-missing-2 {a supply that does not exist} -body {
     set j [standin miss2 disable "vdd vdd 0 1.8\n" [list [cs::bench::meas_idd_off vddx]]]
@@ -208,109 +181,25 @@ test bench-missing-3 {a FRZ that does not exist} -body {
 
 test bench-missing-4 {INP that never crosses INN} -body {
     set j [standin miss4 ramp "vout out 0 0\nvdd vdd 0 1.8\n" [list [cs::bench::meas_delay inn inp out]] {comp_sense}]
-    list [dict get $j rc] [printed $j]
-} -result {1 {}}
-
-test bench-garbled-1 {a garbled netlist line: no value, non-zero exit} -body {
-    set j [ramp_standin garb1 "pwl(0 0 4.5n 0 4.6n l.8)"]
     list [dict get $j rc] [printed $j] [dict get $j problem]
-} -result {1 {} {ngspice exit code 1}}
+} -result {1 {} {ngspice exit code 1: error: v(inn) never rises through v(inp)}}
+
+test bench-garbled-1 {a garbled source value: no value, non-zero exit} -body {
+    set j [ramp_standin garb1 "pwl(0 0 4.5n 0 4.6n l.8)"]
+    list [dict get $j rc] [printed $j] [string match {ngspice exit code 1*} [dict get $j problem]]
+} -result {1 {} 1}
 
 test bench-garbled-2 {a netlist line that ngspice ignores with a warning fails the run} -body {
     set j [ramp_standin garb2 [pwl 0 {4.5 1.8}] "vdd vdd 0 1.8\nidd vdd 0 97u\nr1 out\n"]
     list [dict get $j rc] [dict get $j problem]
 } -result {0 {ngspice: Warning: 'r1 out' is not a valid resistor instance line, ignored!}}
 
-test bench-op-1 {a node far outside the supply at the operating point fails the run} -body {
-    set j [ramp_standin op1 [pwl 0 {4.5 1.8}] "vdd vdd 0 1.8\nidd vdd 0 97u\nvbig big 0 2.11\n"]
-    dict get $j problem
-} -result {nonphysical operating point: big = 2.11 V}
-
-test bench-op-2 {a node just inside the margin passes} -body {
-    set j [ramp_standin op2 [pwl 0 {4.5 1.8}] "vdd vdd 0 1.8\nidd vdd 0 97u\nvbig big 0 2.09\nvneg neg 0 -0.29\n"]
-    dict get $j problem
-} -result {}
-
-test bench-op-3 {a log without an operating point fails} -body {
-    cs::bench::op_problems "comp_sense = 1\n"
-} -result {{no initial transient solution in the log}}
-
-# ---- the check's runner and judgement ----
-
-proc fake {vref mode args} {
-    dict create vref $vref mode $mode problem "" values [dict create {*}$args]
-}
-test bench-judge-1 {a wrong sense is found first or last, in both orders} -body {
-    set good [fake 0.74 ramp comp_sense 1 comp_delay_ns 0.6 idd_on_ua 97]
-    set bad [fake 0.9 ramp comp_sense -1 comp_delay_ns 3.0 idd_on_ua 97]
-    list [cmptest::judge [list $good $bad]] [cmptest::judge [list $bad $good]]
-} -result {{{vref 0.9 ramp: wrong sense (comp_sense = -1)}} {{vref 0.9 ramp: wrong sense (comp_sense = -1)}}}
-
-test bench-judge-2 {a leak is found in both orders} -body {
-    set good [fake 0.74 disable idd_off_ua 0.5]
-    set bad [fake 1.29 disable idd_off_ua 1.2]
-    list [llength [cmptest::judge [list $good $bad]]] [llength [cmptest::judge [list $bad $good]]]
-} -result {1 1}
-
-test bench-run-1 {a missing figure line fails the run} -body {
+test bench-run-1 {a block that prints other figures: the first missing one fails the run} -body {
     set j [standin nofig ramp "vdd vdd 0 1.8\n" [list [cs::bench::meas_idd_off]]]
     dict get $j problem
 } -result {no value printed for comp_sense}
 
-test bench-run-2 {an unparsed value fails} -body {
-    set job [dict create rc 0 problem "" out "Initial Transient Solution\nout 0\nNo. of Data Rows : 9\ncomp_sense = 1.0\ncomp_delay_ns = nan\nidd_on_ua = 97\n" err "" figures {comp_sense comp_delay_ns idd_on_ua}]
-    dict get [cmptest::result $job] problem
-} -result {unparsed value for comp_delay_ns: 'nan'}
-
-test bench-run-3 {a deck that runs past the time-out fails} -body {
-    set job [dict create vref 0.9 mode ramp figures {comp_sense} dir [file join $::sdir slow] \
-                 deck "* slow\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1p 1m\n.endc\n.end\n"]
-    dict get [cmptest::result [lindex [cmptest::run_all [list $job] 1 1] 0]] problem
-} -result {time-out after 1 s}
-
-test bench-run-4 {no ngspice on PATH fails} -body {
-    set path $::env(PATH)
-    set ::env(PATH) [file join $::sdir nobin]
-    set job [dict create vref 0.9 mode ramp figures {comp_sense} dir [file join $::sdir nongspice] deck "* x\n.end\n"]
-    set r [catch {dict get [cmptest::result [lindex [cmptest::run_all [list $job] 1 10] 0]] problem} m]
-    set ::env(PATH) $path
-    list $r [string match {cannot start ngspice*} $m]
-} -result {0 1}
-
-test bench-run-5 {the script's bad options stop with one line and exit 2} -body {
-    set r {}
-    foreach args {{} {-netlist build/tests/bench/nosuch.spice} {-netlist tests/cases/comparator.size -corner}
-                  {-netlist tests/cases/comparator.size -bogus 1} {-netlist tests/cases/comparator.size -outdir tests}
-                  {-netlist tests/cases/comparator.size -j 0}} {
-        set c [catch {exec tclsh [file join $::root checks comparator_test.tcl] {*}$args 2>@1} m o]
-        lappend r [lindex [dict get $o -errorcode] 2] [lindex [split $m \n] 0]
-    }
-    join $r \n
-} -result {2
-coordsize: comparator_test: -netlist is required
-2
-coordsize: comparator_test: netlist 'build/tests/bench/nosuch.spice' is missing
-2
-coordsize: comparator_test: option '-corner' has no value
-2
-coordsize: comparator_test: unknown option '-bogus'
-2
-coordsize: comparator_test: -outdir 'tests' is not inside build/
-2
-coordsize: comparator_test: -j must be a positive integer: '0'}
-
 # ---- the topology netlist at tt 27 C ----
-
-test bench-topology-1 {the topology netlist: right sense at all three vrefs} -body {
-    set nl [file join $::sdir comparator.spice]
-    cs::write_atomic $nl [cs::topology::spice_all [cs::sizing::read [file join $::cases comparator.size]]]
-    set c [catch {exec tclsh [file join $::root checks comparator_test.tcl] -netlist $nl -corner tt -temp 27 \
-                      -kx 1.0 -modes ramp -j 3 -outdir [file join $::sdir topo]} out]
-    set rows [lsearch -all -inline -regexp [split $out \n] {^\d\.\d+ +ramp }]
-    list $c [lmap r $rows {lrange $r 0 2}] [llength [lsearch -all [split $out \n] *wrong*]]
-} -cleanup {
-    puts $out
-} -result {0 {{0.74 ramp 1} {0.9 ramp 1} {1.29 ramp 1}} 0}
 
 # wrcross FILE -- delay (ns) from the written data: first rise of inp-inn
 # through 0, then the first rise of out through 0.9 V, linear between points.
@@ -347,29 +236,11 @@ test bench-topology-2 {the printed delay against the written waveform and the ra
         "set wr_singlescale\nset wr_vecnames\nwrdata wave.txt v(inp) v(inn) v(out)\n" [cs::bench::done]
     set dir [file join $::sdir cross]
     set job [dict create vref 0.9 mode ramp figures {comp_sense comp_delay_ns} dir $dir deck $deck]
-    set j [cmptest::result [lindex [cmptest::run_all [list $job] 1 300] 0]]
+    set j [cs::ngspice::result [lindex [cs::ngspice::run_all [list $job] 1 300] 0]]
     lassign [wrcross [file join $dir wave.txt]] tx dl
     set printed [dict get $j values comp_delay_ns]
     list [dict get $j problem] [expr {abs($tx - 4.0) < 0.001}] [expr {abs($dl - $printed) < 0.001}] \
         [expr {$printed > 0.05 && $printed < 3.0}]
 } -result {{} 1 1 1}
-
-test bench-run-6 {an empty list of vrefs or modes stops in one line rather than pass with no deck} -body {
-    set r {}
-    foreach args {{-vrefs ""} {-modes ""}} {
-        set c [catch {exec tclsh [file join $::root checks comparator_test.tcl] \
-                          -netlist tests/cases/comparator.size {*}$args 2>@1} m o]
-        lappend r [lindex [dict get $o -errorcode] 2] [lindex [split $m \n] 0]
-    }
-    join $r \n
-} -result {2
-coordsize: comparator_test: -vrefs is empty: no deck would run
-2
-coordsize: comparator_test: -modes is empty: no deck would run}
-
-test bench-log-errors-1 {an Error or Fatal line voids a run; a failed measure alone does not} -body {
-    list [cs::bench::log_errors "Error: unknown subckt: x1"] [cs::bench::log_errors "Fatal error in x"] \
-         [cs::bench::log_errors "error: measure cb_tx failed"] [cs::bench::log_errors "Errors are none"]
-} -result {{{Error: unknown subckt: x1}} {{Fatal error in x}} {} {}}
 
 cleanupTests

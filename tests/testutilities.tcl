@@ -9,6 +9,7 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 namespace eval ::testutil {
+    namespace export pwl lines_like
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
 }
@@ -32,4 +33,56 @@ proc ::testutil::jobs {} {
         return $j
     }
     return 2
+}
+
+# testutil::pwl LEVEL0 {T LEVEL T LEVEL ...} -- the text of a PWL source
+# that starts at LEVEL0 and switches at each T (ns) to the next LEVEL, with
+# a 20 ps linear transition centred on T (so it crosses mid-level at T).
+proc ::testutil::pwl {v0 steps} {
+    set s "pwl(0 $v0"
+    set v $v0
+    foreach {t v1} $steps {
+        append s [format " %.4fn %s %.4fn %s" [expr {$t - 0.01}] $v [expr {$t + 0.01}] $v1]
+        set v $v1
+    }
+    return "$s)"
+}
+
+# testutil::lines_like TEXT PATTERN -- the lines of TEXT that match the regexp PATTERN.
+proc ::testutil::lines_like {text pattern} {
+    lsearch -all -inline -regexp [split $text \n] $pattern
+}
+
+# testutil::standin DIR NAME MODE SOURCES BLOCKS FIGURES -- run a stand-in
+# of the comparator bench through the package's runner, in DIR/NAME: INP
+# and INN of the comparator stimulus at vref 0.9 V (INP crosses INN at
+# 4 ns), the SOURCES given in place of the comparator (OUT, FRZ, the
+# supply as PWL or fixed sources), a 9 ns run and the measurement BLOCKS.
+# Returns the job as the runner leaves it (not parsed).
+proc ::testutil::standin {dir name mode sources blocks figures} {
+    set deck "* stand-in $name\n"
+    append deck [join [lsearch -all -inline -not -regexp \
+                           [split [cs::bench::comparator_stimulus 0.9 ramp] \n] {^v(en|frz) }] \n]
+    append deck $sources
+    append deck [cs::bench::tran 9] {*}$blocks [cs::bench::done]
+    set job [dict create vref 0.9 mode $mode deck $deck dir [file join $dir $name] figures $figures]
+    return [lindex [cs::ngspice::run_all [list $job] 1 60] 0]
+}
+
+# testutil::restart_standin DIR NAME OUT ?DROP? ?BLOCK? -- run a stand-in of
+# the gated freeze deck through the package's runner, in DIR/NAME: the gated
+# stimulus at vref 0.9 V, f 0.5, t_d 2.0 ns (lines matching the regexp DROP
+# left out; INP crosses INN at 4 ns, the stop is 5 .. 55 ns), OUT as the
+# source OUT, a 60 ns run and BLOCK (default: the restart measure with
+# T = 18.2 ns). Returns the job as the runner leaves it (not parsed).
+proc ::testutil::restart_standin {dir name out {drop {^ven }} {block ""}} {
+    set st [cs::bench::freeze_stimulus 0.9 0.5 2.0]
+    set deck "* stand-in $name\n"
+    append deck [join [lsearch -all -inline -not -regexp [split $st \n] $drop] \n]
+    append deck "vout out 0 $out\n"
+    if {$block eq ""} {set block [cs::bench::freeze_meas 0.5 2.0 18.2]}
+    append deck [cs::bench::tran 60] $block [cs::bench::done]
+    set job [dict create vref 0.9 mode gated f 0.5 td 2.0 deck $deck dir [file join $dir $name] \
+                 figures [cs::bench::freeze_figures gated]]
+    return [lindex [cs::ngspice::run_all [list $job] 1 60] 0]
 }

@@ -8,38 +8,22 @@
 # Control-code vectors of the blocks are named cb_* so that they never clash
 # with a printed figure.
 #
-# The comparator bench: INN at vref, INP a ramp of 0.1 V/ns from vref-0.3 V
-# to vref+0.3 V, OUT loaded with 5 fF, VBN from a diode-connected NMOS of
+# The comparator bench (its numbers are the conditions of conditions.tcl):
+# INN at vref, INP a ramp of slew_v_per_ns from vref - span_v to vref +
+# span_v, OUT loaded with cload_ff, VBN from a diode-connected NMOS of
 # the dict's vbn_ref size fed with kx * ibias_ua from an ideal source on its
 # own supply (vddref), so that I(vdd) is the comparator's current alone.
 
 namespace eval cs::bench {
-    variable vdd 1.8
-    # comparator bench: INN levels (V), ramp slope (V/ns) and half span (V)
-    variable vrefs {0.74 0.9 1.29}
-    variable slew_v_per_ns 0.1
-    variable span_v 0.3
-    # the ramp starts at t_ramp_ns; the run ends tail_ns after the ramp
-    variable t_ramp_ns 1.0
-    variable tail_ns 2.0
-    # an OUT rise later than window_ns after the crossing is no edge
-    variable window_ns 3.0
-    # idd_on averages from 0 to guard_ns before the crossing;
-    # idd_off averages over the last off_ns of the run
-    variable guard_ns 1.0
-    variable off_ns 1.0
-    variable cload_ff 5
-    # bias-current factor span of the reference
-    variable kx_span {0.8 1.65}
-    variable tstep_ns 0.01
-    variable reltol 1e-4
-    # an initial node voltage further than this outside 0 .. vdd is not physical
-    variable op_margin_v 0.3
+    namespace export check_number fmt spiceinit models ramp comparator_dut \
+        comparator_stimulus tran done need crossing meas_delay meas_freeze \
+        average meas_idd_on meas_idd_off comparator_figures comparator_deck
+    # the comparator bench's modes; its conditions are in conditions.tcl
     variable modes {ramp freeze disable}
 }
 
-# cs::bench::num WHAT VALUE -- VALUE if it is a number, else stop.
-proc cs::bench::num {what value} {
+# cs::bench::check_number WHAT VALUE -- VALUE if it is a number, else stop.
+proc cs::bench::check_number {what value} {
     if {![string is double -strict $value]} {cs::fail "$what is not a number: '$value'"}
     return $value
 }
@@ -61,7 +45,7 @@ proc cs::bench::models {corner temp} {
     if {$corner ni $cs::kit::corners} {
         cs::fail "unknown corner '$corner' (the kit has $cs::kit::corners)"
     }
-    num temp $temp
+    check_number temp $temp
     # noopiter: the operating point from gmin stepping, not a direct Newton
     # start, which can land on a root with a poly resistor far outside the
     # supply (seen: 97 V at tt 27 C, kx 1.65)
@@ -76,7 +60,7 @@ proc cs::bench::ramp {vref} {
     variable t_ramp_ns
     variable tail_ns
     variable vdd
-    num vref $vref
+    check_number vref $vref
     if {$vref - $span_v < 0 || $vref + $span_v > $vdd} {
         cs::fail "vref $vref puts the ramp outside 0 .. $vdd V"
     }
@@ -95,7 +79,7 @@ proc cs::bench::comparator_dut {netlist sz kx} {
     variable vdd
     variable kx_span
     variable cload_ff
-    num kx $kx
+    check_number kx $kx
     lassign $kx_span lo hi
     if {$kx < $lo - 1e-9 || $kx > $hi + 1e-9} {
         cs::fail "kx $kx is outside the bias span $lo .. $hi"
@@ -140,7 +124,7 @@ proc cs::bench::comparator_stimulus {vref mode} {
 # transient to TSTOP_NS, and a check that it reached TSTOP_NS.
 proc cs::bench::tran {tstop} {
     variable tstep_ns
-    num tstop $tstop
+    check_number tstop $tstop
     set ts [fmt [expr {$tstop * 1e-9}]]
     return [string map [list @STEP@ [fmt $tstep_ns] @STOP@ [fmt $tstop] @TS@ $ts] {.control
 set num_threads=1
@@ -310,8 +294,8 @@ proc cs::bench::comparator_figures {mode} {
 # cs::bench::comparator_deck NETLIST SIZING CORNER TEMP KX VREF MODE -- the
 # whole comparator deck of one mode at one vref.
 proc cs::bench::comparator_deck {netlist sz corner temp kx vref mode} {
-    num temp $temp
-    num kx $kx
+    check_number temp $temp
+    check_number kx $kx
     set r [ramp $vref]
     set deck "* comparator $mode, vref [fmt $vref] V, $corner [fmt $temp] C, kx [fmt $kx]\n"
     append deck [models $corner $temp]
@@ -325,63 +309,4 @@ proc cs::bench::comparator_deck {netlist sz corner temp kx vref mode} {
     }
     append deck [done]
     return $deck
-}
-
-# cs::bench::values TEXT -- dict of every "name = value" line in an ngspice
-# log (the value as printed, a number or not).
-proc cs::bench::values {text} {
-    set d [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line -> name value]} {
-            dict set d [string tolower $name] $value
-        }
-    }
-    return $d
-}
-
-# cs::bench::figure VALUES NAME -- the number printed as NAME; stop if it
-# is missing or not a number.
-proc cs::bench::figure {vals name} {
-    if {![dict exists $vals $name]} {cs::fail "no value printed for $name"}
-    set v [dict get $vals $name]
-    if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
-        cs::fail "unparsed value for $name: '$v'"
-    }
-    return [expr {double($v)}]
-}
-
-# cs::bench::op_problems TEXT -- "node = value" for each node voltage of the
-# log's initial transient solution that lies more than op_margin_v outside
-# 0 .. vdd (a root of the models that no circuit reaches, such as a poly
-# resistor driven into its negative-resistance region), or one line if the
-# log holds no such table.
-proc cs::bench::op_problems {text} {
-    variable vdd
-    variable op_margin_v
-    set lines [split $text \n]
-    set i [lsearch -exact $lines "Initial Transient Solution"]
-    if {$i < 0} {return [list "no initial transient solution in the log"]}
-    set bad {}
-    foreach line [lrange $lines [expr {$i + 1}] end] {
-        if {[string match "No. of Data Rows*" [string trim $line]]} break
-        if {[llength $line] != 2} continue
-        lassign $line node v
-        if {[string match *#branch $node] || ![string is double -strict $v]} continue
-        if {$v < -$op_margin_v || $v > $vdd + $op_margin_v} {lappend bad "$node = $v"}
-    }
-    return $bad
-}
-
-# cs::bench::log_errors TEXT -- the lines of an ngspice log that void a run:
-# errors other than a measure that found nothing, aborted runs, lines that
-# ngspice ignored.
-proc cs::bench::log_errors {text} {
-    set bad {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error:\s*measure\s} $line]} continue
-        if {[regexp {^\s*((Error|ERROR|Fatal|FATAL)\y|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit} $line]} {
-            lappend bad [string trim $line]
-        }
-    }
-    return $bad
 }

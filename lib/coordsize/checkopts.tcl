@@ -2,7 +2,9 @@
 # (checks/comparator_*.tcl) share. Each check keeps its own defaults, the
 # name of its default output folder and its own extra validation.
 
-namespace eval cs::bench {}
+namespace eval cs::bench {
+    namespace export check_options wants_help check_usage
+}
 
 # cs::bench::check_options CHECK DEFAULTS ARGS OUTNAME ?LISTKEYS? -- ARGS
 # (-name value ...) over the dict DEFAULTS, which must hold netlist, j,
@@ -50,4 +52,26 @@ proc cs::bench::check_options {check defaults argv outname {listkeys {}}} {
     }
     dict set o outdir $out
     return $o
+}
+
+# cs::bench::wants_help ARGS -- 1 if ARGS asks for the usage text (-help,
+# --help or -h anywhere), else 0.
+proc cs::bench::wants_help {argv} {
+    foreach a $argv {
+        if {$a in {-help --help -h}} {return 1}
+    }
+    return 0
+}
+
+# cs::bench::check_usage SCRIPT -- the usage text of a check: the comment
+# block that opens SCRIPT, without its "# " marks.
+proc cs::bench::check_usage {script} {
+    set text [cs::read_text $script "check script"]
+    set out {}
+    foreach line [split $text \n] {
+        if {![regexp {^#( |$)(.*)$} $line -> - body]} break
+        lappend out $body
+    }
+    if {![llength $out]} {cs::fail "check script '$script' opens with no usage comment"}
+    return [join $out \n]
 }

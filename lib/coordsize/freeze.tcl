@@ -22,17 +22,9 @@
 # bench.tcl.
 
 namespace eval cs::bench {
-    # the stop: its length and the FRZ edges' transition time (ns)
-    variable freeze_hold_ns 50.0
-    variable freeze_tr_ns 0.02
-    # an OUT rise later than this after the release is no edge (ns)
-    variable freeze_window_ns 3.0
-    # the stage's period T (ns) for restart_err_pct, by corner_temp: 13.4 ns
-    # at ss 125 C (low R, the shortest period), else the typical 18.2 ns
-    # (55 MHz). Both are the plan's figures; T is not simulated here (the
-    # stage is not built), so the other corners use the typical T.
-    variable freeze_periods {ss_125 13.4}
-    variable freeze_period_typ_ns 18.2
+    namespace export freeze_period freeze_times freeze_stimulus freeze_meas freeze_figures freeze_deck
+    # its conditions (freeze_hold_ns, freeze_tr_ns, freeze_window_ns,
+    # freeze_periods, freeze_period_typ_ns) are in conditions.tcl
 }
 
 # cs::bench::freeze_period CORNER TEMP -- T (ns) used for restart_err_pct.
@@ -42,7 +34,7 @@ proc cs::bench::freeze_period {corner temp} {
     if {$corner ni $cs::kit::corners} {
         cs::fail "unknown corner '$corner' (the kit has $cs::kit::corners)"
     }
-    num temp $temp
+    check_number temp $temp
     set key ${corner}_[expr {$temp == round($temp) ? int(round($temp)) : $temp}]
     if {[dict exists $freeze_periods $key]} {return [dict get $freeze_periods $key]}
     return $freeze_period_typ_ns
@@ -59,8 +51,8 @@ proc cs::bench::freeze_times {vref {f ""} {td ""}} {
     set r [ramp $vref]
     dict set r tstop [expr {[dict get $r t1] + $freeze_hold_ns + $freeze_window_ns}]
     if {$f eq "" && $td eq ""} {return $r}
-    num fraction $f
-    num t_d $td
+    check_number fraction $f
+    check_number t_d $td
     if {$f < 0 || $f >= 1} {cs::fail "fraction $f is outside 0 <= f < 1"}
     if {$td <= 0 || $td >= $freeze_window_ns} {
         cs::fail "t_d $td ns is outside 0 .. $freeze_window_ns ns"
@@ -110,9 +102,9 @@ proc cs::bench::freeze_stimulus {vref {f ""} {td ""}} {
 proc cs::bench::freeze_meas {f td period {inp inp} {inn inn} {out out} {frz frz}} {
     variable vdd
     variable freeze_window_ns
-    num fraction $f
-    num t_d $td
-    num period $period
+    check_number fraction $f
+    check_number t_d $td
+    check_number period $period
     if {$period <= 0} {cs::fail "period $period ns is not positive"}
     set code "* restart_err_ns, restart_err_pct, restart_edge_in_stop\n"
     append code [need v($inp) v($inn) v($out) v($frz)]
@@ -158,8 +150,8 @@ proc cs::bench::freeze_figures {mode} {
 # ungated deck (no F, TD: prints comp_sense, comp_delay_ns) or the gated deck
 # with its stop at fraction F of the ungated delay TD (ns).
 proc cs::bench::freeze_deck {netlist sz corner temp kx vref {f ""} {td ""}} {
-    num temp $temp
-    num kx $kx
+    check_number temp $temp
+    check_number kx $kx
     if {($f eq "") != ($td eq "")} {cs::fail "freeze deck: give both the fraction and t_d, or neither"}
     set r [freeze_times $vref $f $td]
     set mode [expr {$f eq "" ? "ungated" : "gated"}]

@@ -18,12 +18,9 @@
 # far outside the supply prints no further value and quits with exit code 1.
 
 namespace eval cs::bench {
-    # half span and step (V) of the INP sweep for the gains
-    variable headroom_step_v 1e-4
-    # R7: V_GS(pair) + V_DSsat(tail) <= vref - headroom_r7_guard_v
-    variable headroom_r7_guard_v 0.05
-    # per-stage differential gain targets (dB), stage 1 first
-    variable headroom_gain_target_db {10 10 10 20}
+    namespace export headroom_stages headroom_devices headroom_figures headroom_deck
+    # its conditions (headroom_step_v, headroom_r7_guard_v,
+    # headroom_gain_target_db, vdd, op_margin_v) are in conditions.tcl
 }
 
 # cs::bench::headroom_stages SIZING -- the gain stages, in order: a list of
@@ -145,7 +142,7 @@ proc cs::bench::headroom_figures {sz} {
 proc cs::bench::headroom_stimulus {vref} {
     variable vdd
     variable headroom_step_v
-    num vref $vref
+    check_number vref $vref
     if {$vref - $headroom_step_v <= 0 || $vref + $headroom_step_v >= $vdd} {
         cs::fail "vref $vref puts the sweep outside 0 .. $vdd V"
     }
@@ -165,7 +162,7 @@ proc cs::bench::headroom_op {nets sz vref} {
     variable vdd
     variable op_margin_v
     variable headroom_r7_guard_v
-    num vref $vref
+    check_number vref $vref
     set stages [headroom_stages $sz]
     set code "* operating point at balance\nop\n"
     set nodes {}
@@ -235,7 +232,7 @@ print idd_bal_ua
 # is not positive is no value.
 proc cs::bench::headroom_gains {nets sz vref} {
     variable headroom_step_v
-    num vref $vref
+    check_number vref $vref
     set h $headroom_step_v
     set code "* stage gains from a dc sweep of INP around vref\n"
     append code "dc vinp [fmt [expr {$vref - $h}]] [fmt [expr {$vref + $h}]] [fmt $h]\n"
@@ -283,9 +280,9 @@ end
 # cs::bench::headroom_deck NETLIST SIZING CORNER TEMP KX VREF -- the whole
 # headroom and gain deck at one point.
 proc cs::bench::headroom_deck {netlist sz corner temp kx vref} {
-    num temp $temp
-    num kx $kx
-    num vref $vref
+    check_number temp $temp
+    check_number kx $kx
+    check_number vref $vref
     set dut [comparator_dut $netlist $sz $kx]
     set nets [headroom_dut_nets $dut $sz]
     set deck "* comparator headroom and gain, vref [fmt $vref] V, $corner [fmt $temp] C, kx [fmt $kx]\n"

@@ -9,7 +9,9 @@
 # name), spec (the sizing entry, devices only), conns (terminal -> net).
 # MOS terminals are D G S B; resistor terminals are P M B (P the first end).
 
-namespace eval cs::topology {}
+namespace eval cs::topology {
+    namespace export mos res sub stage comparator cells spice spice_all cell_ports
+}
 
 # cs::topology::mos NAME SPEC D G S B -- one MOS instance.
 proc cs::topology::mos {name spec d g s b} {

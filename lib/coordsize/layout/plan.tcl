@@ -16,7 +16,9 @@
 # it drives its outputs (right side). Supply nets (every net on a device's
 # body terminal) carry no signal.
 
-namespace eval cs::layout {}
+namespace eval cs::layout {
+    namespace export run write_cells plan check mag_read
+}
 
 # cs::layout::plan SIZING -- dict: cell name -> {insts {NAME {rank R band B}}
 # inputs {PORT BAND} outputs {PORT BAND} signal {NET ...}}, for every cell

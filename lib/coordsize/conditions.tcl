@@ -1,0 +1,103 @@
+# conditions.tcl -- the comparator benches' conditions and budgets, in one
+# table: each line is a name, its value, its unit and where the value comes
+# from: a specification row by name (signoff/stage.limits.toml, the locked
+# specification), the plan (the architecture document, section and budget),
+# or the bench itself (a choice of the bench, with its reason). Every
+# comparator deck and check reads these names (as cs::bench variables);
+# none of them carries a number of its own. tests/conditions.test holds the
+# specification's values against the locked file.
+
+namespace eval cs::bench {
+    namespace export condition condition_source conditions_table
+    # name  value  unit  source
+    variable conditions {
+        vdd 1.8 V
+            {specification: vdd of every corner}
+        vrefs {0.74 0.9 1.29} V
+            {plan, section 1 budgets: VREF over the corners, 0.74 V (ff_m40_rchigh) to 1.29 V (ss_125_rclow); 0.9 V the typical threshold (-vth 0.9)}
+        slew_v_per_ns 0.1 V/ns
+            {plan, section 1: the ramp m I / C, VREF 0.9 V over the half-period 9.09 ns, until cs::size relaxosc sets it}
+        span_v 0.3 V
+            {bench: the ramp runs from vref - 0.3 V to vref + 0.3 V, 3 ns each side of the crossing}
+        t_ramp_ns 1.0 ns
+            {bench: the ramp starts 1 ns into the run, after the operating point}
+        tail_ns 2.0 ns
+            {bench: the run goes on 2 ns past the ramp's end}
+        window_ns 3.0 ns
+            {bench: an OUT rise later than 3 ns after the crossing is no edge; twice the specification row comp_delay (max 1.5 ns)}
+        guard_ns 1.0 ns
+            {bench: idd_on averages from 0 to 1 ns before the crossing}
+        off_ns 1.0 ns
+            {bench: idd_off averages over the last 1 ns of the run}
+        cload_ff 5 fF
+            {bench: OUT's load, standing for the SR latch's input until the latch exists}
+        kx_span {0.8 1.65} x
+            {plan, section 1 budgets and risk 8: the bias current spans x0.8 to x1.65 of its tt 27 C value over the corners}
+        kxs {0.8 1.0 1.65} x
+            {plan, risk 8: the headroom check's bias factors, both ends of kx_span and the typical}
+        stage1_kx_max 1.0 x
+            {plan, section 1 and risk 4: VREF = I R_th rises with the bias current, so stage 1 is judged at every vref only up to x1.0}
+        leak_ua 1.0 uA
+            {bench: the off comparator's current (EN low) at most 1 uA, next to nothing in the plan's supply_current budget (specification row supply_current, max 350 uA)}
+        tstep_ns 0.01 ns
+            {bench: simulator setting, the transient's print step}
+        reltol 1e-4 {}
+            {bench: simulator setting}
+        op_margin_v 0.3 V
+            {bench: an initial node voltage more than 0.3 V outside 0 .. vdd is a root of the models that no circuit reaches}
+        headroom_step_v 1e-4 V
+            {bench: half span and step of the INP sweep for the stage gains}
+        headroom_r7_guard_v 0.05 V
+            {plan, section 1 budgets (design review R7): V_GS(pair) + V_DSsat(tail) <= VREF_min - 50 mV}
+        headroom_gain_target_db {10 10 10 20} dB
+            {plan, section 1: cs::size comparator -gain_db {10 10 10 20}, stage 1 first}
+        freeze_hold_ns 50.0 ns
+            {bench: a stop of 50 ns (a 500 ns stop, for the leakage at 125 C, is not run yet)}
+        freeze_tr_ns 0.02 ns
+            {bench: FRZ's edges}
+        freeze_window_ns 3.0 ns
+            {bench: an OUT rise later than 3 ns after the release is no edge, as window_ns}
+        freeze_fractions {0.1 0.3 0.5 0.7 0.9} {}
+            {plan, risk 11 (second review, case 1): stops at fractions of t_d after the crossing}
+        freeze_periods {ss_125 13.4} ns
+            {plan, risk 11: T about 13.4 ns at ss_125_rclow, the shortest period}
+        freeze_period_typ_ns 18.2 ns
+            {plan, section 1 budgets: 55 MHz, 2 x 9.09 ns; the stage is not built, so T is not simulated}
+        restart_shift_pct 3 %
+            {specification row restart_shift (max 3 % of the period)}
+    }
+    apply {{table} {
+        foreach {name value unit source} $table {
+            variable $name $value
+        }
+    } ::cs::bench} $conditions
+}
+
+# cs::bench::condition NAME -- the value of condition NAME; stop if there is none.
+proc cs::bench::condition {name} {
+    variable conditions
+    foreach {n value unit source} $conditions {
+        if {$n eq $name} {return $value}
+    }
+    cs::fail "no bench condition '$name'"
+}
+
+# cs::bench::condition_source NAME -- {unit source} of condition NAME.
+proc cs::bench::condition_source {name} {
+    variable conditions
+    foreach {n value unit source} $conditions {
+        if {$n eq $name} {return [list $unit $source]}
+    }
+    cs::fail "no bench condition '$name'"
+}
+
+# cs::bench::conditions_table -- the table as text, a line per condition:
+# name, value with its unit, source.
+proc cs::bench::conditions_table {} {
+    variable conditions
+    set out {}
+    foreach {name value unit source} $conditions {
+        append out [format "%-24s %-22s %s\n" $name [string trim "$value $unit"] $source]
+    }
+    return $out
+}

@@ -1,0 +1,152 @@
+# comparator_test.test -- checks/comparator_test.tcl: its reading of runs,
+# its judgement (just inside and just past each limit, in both orders), its
+# options and -help, a netlist that ngspice cannot read, and one run on the
+# topology netlist at tt 27 C.
+source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
+testsNeed coordsize
+set root [cs::root]
+set cases [file join $root tests cases]
+source [file join $root checks comparator_test.tcl]
+set cdir [file join $root build tests comparator_test]
+namespace import ::testutil::pwl
+
+proc fake {vref mode args} {
+    dict create vref $vref mode $mode problem "" values [dict create {*}$args]
+}
+
+# ---- judgement on made-up values ----
+
+test bench-judge-1 {a wrong sense is found first or last, in both orders} -body {
+    set good [fake 0.74 ramp comp_sense 1 comp_delay_ns 0.6 idd_on_ua 97]
+    set bad [fake 0.9 ramp comp_sense -1 comp_delay_ns 3.0 idd_on_ua 97]
+    list [cmptest::judge [list $good $bad]] [cmptest::judge [list $bad $good]]
+} -result {{{vref 0.9 ramp: wrong sense (comp_sense = -1)}} {{vref 0.9 ramp: wrong sense (comp_sense = -1)}}}
+
+test bench-judge-2 {a leak is found in both orders} -body {
+    set good [fake 0.74 disable idd_off_ua 0.5]
+    set bad [fake 1.29 disable idd_off_ua 1.2]
+    list [cmptest::judge [list $good $bad]] [cmptest::judge [list $bad $good]]
+} -result {{{vref 1.29 disable: idd_off_ua = 1.2 is above the leakage limit of 1 uA}} {{vref 1.29 disable: idd_off_ua = 1.2 is above the leakage limit of 1 uA}}}
+
+test comparator-judge-3 {a delay just under the 3 ns window passes; the window itself is no edge} -body {
+    list [cmptest::judge [list [fake 0.9 ramp comp_sense 1 comp_delay_ns 2.999 idd_on_ua 97]]] \
+        [cmptest::judge [list [fake 0.9 ramp comp_sense 1 comp_delay_ns 3.0 idd_on_ua 97]]]
+} -result {{} {{vref 0.9 ramp: no OUT edge within 3.0 ns of the crossing}}}
+
+test comparator-judge-4 {idd_off just under the 1 uA limit passes, just over fails; an edge under freeze fails} -body {
+    list [cmptest::judge [list [fake 0.9 disable idd_off_ua 0.999]]] \
+        [cmptest::judge [list [fake 0.9 disable idd_off_ua 1.001]]] \
+        [cmptest::judge [list [fake 0.9 freeze frz_edge 0] [fake 0.9 freeze frz_edge 1]]]
+} -result {{} {{vref 0.9 disable: idd_off_ua = 1.001 is above the leakage limit of 1 uA}} {{vref 0.9 freeze: OUT rose while FRZ was high}}}
+
+# ---- stand-in runs read and judged as the check does ----
+
+proc judged {name mode sources blocks} {
+    set j [cmptest::result [testutil::standin $::cdir $name $mode $sources $blocks \
+                                [cs::bench::comparator_figures $mode]]]
+    list [dict get $j problem] [cmptest::judge [list $j]]
+}
+
+test bench-delay-2 {an edge just outside the window: judged no edge} -body {
+    judged delay2 ramp "vout out 0 [pwl 0 {7.001 1.8}]\nvdd vdd 0 1.8\nidd vdd 0 97u\n" \
+        [list [cs::bench::meas_delay] [cs::bench::meas_idd_on]]
+} -result {{} {{vref 0.9 ramp: no OUT edge within 3.0 ns of the crossing}}}
+
+test bench-sense-1 {OUT high before the crossing and falling after it: judged a wrong sense} -body {
+    judged sense1 ramp "vout out 0 [pwl 1.8 {4.5 0}]\nvdd vdd 0 1.8\nidd vdd 0 97u\n" \
+        [list [cs::bench::meas_delay] [cs::bench::meas_idd_on]]
+} -result {{} {{vref 0.9 ramp: wrong sense (comp_sense = -1)}}}
+
+test bench-freeze-1 {OUT rising while FRZ is high: judged a fail} -body {
+    judged frz1 freeze "vfrz frz 0 1.8\nvout out 0 [pwl 0 {4.5 1.8}]\n" [list [cs::bench::meas_freeze]]
+} -result {{} {{vref 0.9 freeze: OUT rose while FRZ was high}}}
+
+test bench-leak-2 {idd_off just over the 1 uA limit: judged a leak} -body {
+    judged leak2 disable "vdd vdd 0 1.8\nidd vdd 0 1.001u\n" [list [cs::bench::meas_idd_off]]
+} -result {{} {{vref 0.9 disable: idd_off_ua = 1.001 is above the leakage limit of 1 uA}}}
+
+test bench-op-1 {a node far outside the supply at the operating point fails the run} -body {
+    lindex [judged op1 ramp "vout out 0 [pwl 0 {4.5 1.8}]\nvdd vdd 0 1.8\nidd vdd 0 97u\nvbig big 0 2.11\n" \
+                [list [cs::bench::meas_delay] [cs::bench::meas_idd_on]]] 0
+} -result {nonphysical operating point: big = 2.11 V}
+
+test bench-op-2 {a node just inside the margin passes} -body {
+    lindex [judged op2 ramp "vout out 0 [pwl 0 {4.5 1.8}]\nvdd vdd 0 1.8\nidd vdd 0 97u\nvbig big 0 2.09\nvneg neg 0 -0.29\n" \
+                [list [cs::bench::meas_delay] [cs::bench::meas_idd_on]]] 0
+} -result {}
+
+test comparator-result-1 {a comp_sense or frz_edge that is none of its values fails} -body {
+    set out "Initial Transient Solution\nout 0\nNo. of Data Rows : 9\n"
+    list [dict get [cmptest::result [dict create rc 0 problem "" err "" out "${out}comp_sense = 0.5\n" figures {comp_sense}]] problem] \
+        [dict get [cmptest::result [dict create rc 0 problem "" err "" out "${out}frz_edge = 2\n" figures {frz_edge}]] problem]
+} -result {{unparsed value for comp_sense: 0.5} {unparsed value for frz_edge: 2.0}}
+
+# ---- the script ----
+
+proc script {args} {
+    set c [catch {exec tclsh [file join $::root checks comparator_test.tcl] {*}$args 2>@1} m o]
+    list [expr {$c ? [lindex [dict get $o -errorcode] 2] : 0}] $m
+}
+
+test bench-run-5 {the script's bad options stop with one line and exit 2} -body {
+    set r {}
+    foreach args {{} {-netlist build/tests/bench/nosuch.spice} {-netlist tests/cases/comparator.size -corner}
+                  {-netlist tests/cases/comparator.size -bogus 1} {-netlist tests/cases/comparator.size -outdir tests}
+                  {-netlist tests/cases/comparator.size -j 0}} {
+        lassign [script {*}$args] rc m
+        lappend r $rc [lindex [split $m \n] 0]
+    }
+    join $r \n
+} -result {2
+coordsize: comparator_test: -netlist is required
+2
+coordsize: comparator_test: netlist 'build/tests/bench/nosuch.spice' is missing
+2
+coordsize: comparator_test: option '-corner' has no value
+2
+coordsize: comparator_test: unknown option '-bogus'
+2
+coordsize: comparator_test: -outdir 'tests' is not inside build/
+2
+coordsize: comparator_test: -j must be a positive integer: '0'}
+
+test bench-run-6 {an empty list of vrefs or modes stops in one line rather than pass with no deck} -body {
+    set r {}
+    foreach args {{-vrefs ""} {-modes ""}} {
+        lassign [script -netlist tests/cases/comparator.size {*}$args] rc m
+        lappend r $rc [lindex [split $m \n] 0]
+    }
+    join $r \n
+} -result {2
+coordsize: comparator_test: -vrefs is empty: no deck would run
+2
+coordsize: comparator_test: -modes is empty: no deck would run}
+
+test comparator-help-1 {-help prints the usage and exits 0, with or without other options} -body {
+    lassign [script -help] rc m
+    lassign [script -netlist nosuch -help] rc2 m2
+    list $rc [string match {comparator_test.tcl -- *} $m] [llength [lsearch -all [split $m \n] {*tclsh checks/comparator_test.tcl -netlist PATH*}]] $rc2
+} -result {0 1 1 0}
+
+test comparator-unreadable-1 {a netlist that ngspice cannot read: one FAIL line for all decks, naming the error and its line} -body {
+    set nl [file join $cdir unreadable.spice]
+    cs::write_atomic $nl ".subckt comparator VDD VSS INP INN VBN EN FRZ OUT\nR1 VDD\n.ends\n"
+    lassign [script -netlist $nl -modes {ramp disable} -vrefs 0.9 -j [testutil::jobs] \
+                 -outdir [file join $cdir unreadable]] rc m
+    list $rc [lmap l [lsearch -all -inline [split $m \n] {*FAIL*}] {regsub { \([0-9.]+ s\)$} $l {}}]
+} -result {1 {{FAIL: 2 decks (vref 0.9 ramp, vref 0.9 disable): cannot run: ngspice exit code 1: Error: too few nodes: r1 vdd (line 2 of unreadable.spice)} {comparator_test: FAIL, 2 of 2 decks failed}}}
+
+# ---- the topology netlist at tt 27 C ----
+
+test bench-topology-1 {the topology netlist: right sense at all three vrefs} -body {
+    set nl [file join $cdir comparator.spice]
+    cs::write_atomic $nl [cs::topology::spice_all [cs::sizing::read [file join $cases comparator.size]]]
+    set c [catch {exec tclsh [file join $root checks comparator_test.tcl] -netlist $nl -corner tt -temp 27 \
+                      -kx 1.0 -modes ramp -j [testutil::jobs] -outdir [file join $cdir topo]} out]
+    set rows [lsearch -all -inline -regexp [split $out \n] {^\d\.\d+ +ramp }]
+    list $c [lmap r $rows {lrange $r 0 2}] [llength [lsearch -all [split $out \n] *wrong*]]
+} -cleanup {
+    puts $out
+} -result {0 {{0.74 ramp 1} {0.9 ramp 1} {1.29 ramp 1}} 0}
+
+cleanupTests

@@ -14,6 +14,47 @@ netlists and a Magic layout, signed off for DRC, LVS and extraction. The
 stage's figures (signoff/stage.limits.toml, the locked specification) wait
 for the stage; signoff/pending lists every row and part not built or met.
 
+## From Tcl
+
+The package works from tclsh, from xschem's Tcl and from Magic's (the
+layout procs need Magic's own commands). Paste into tclsh from the
+project's root:
+
+    lappend auto_path [file join [pwd] lib]
+    package require coordsize
+
+    # the comparator's sizing dict, read and checked whole (kit minima and
+    # maxima, the 0.01 um grid, nf and m, unknown keys)
+    set sz [cs::sizing::read tests/cases/comparator.size]
+
+    # its cells and nets, and a SPICE netlist of them
+    foreach cell [cs::topology::cells $sz] {puts [dict get $cell name]}
+    puts [cs::topology::spice_all $sz]
+
+    # xschem schematics and symbols, and xschem's LVS netlist of one cell
+    cs::xschem::write_cells $sz build/xschem
+    cs::xschem::netlist comparator build/xschem build/netlist
+
+    # the Magic layout (runs Magic in batch)
+    cs::layout::run tests/cases/comparator.size build/mag
+
+    # one comparator deck (ramp through VREF 0.9 V at tt 27 C), run and read
+    set deck [cs::bench::comparator_deck build/netlist/comparator.spice $sz tt 27 1.0 0.9 ramp]
+    set job [dict create dir build/bench/example deck $deck figures [cs::bench::comparator_figures ramp]]
+    set job [cs::ngspice::result [lindex [cs::ngspice::run_all [list $job] 1 600] 0]]
+    puts [dict get $job values]
+
+    # the benches' conditions and budgets, each with its source
+    puts [cs::bench::conditions_table]
+
+What it can do today: read and check a comparator sizing dict, draw its
+schematics, symbols and layout, netlist them, and run the comparator's
+benches (polarity, delay, freeze, enable, headroom, restart) through one
+ngspice runner. Not built yet, so not to be looked for (signoff/pending
+lists them): `cs::char` (gm/ID tables), `cs::size` (constgm, comparator,
+relaxosc), `cs::bench stage` (the stage benches), `cs::layout stage` (the
+whole stage's layout) and `cs::signoff`.
+
 ## Tools it needs
 
 - ngspice (one thread per run), Magic, netgen, xschem, KLayout, OpenVAF
@@ -28,6 +69,12 @@ for the stage; signoff/pending lists every row and part not built or met.
     make stage     # the main job: tclsh designs/stage.tcl (builds what exists)
     make test      # the test command: check, views, comparator tests, headroom, signoff run, pending list
 
+`tclsh designs/stage.tcl -help` says what the main job reads: `-sizing`
+(default tests/cases/comparator.size) and `-build` (default build). It
+checks the sizing whole before it writes anything, makes every view in
+build/.stage and moves them into build/ only when all were made, and prints
+each folder's files and a closing line.
+
 `.ci/run` installs tcllib when it is missing, makes `$HOME/.xschem`, and
 calls `make test`.
 
@@ -35,7 +82,7 @@ calls `make test`.
 
 | target | what it does |
 |---|---|
-| `check` | tcltest suite `tclsh tests/all.tcl`; last line `N passed, N failed` |
+| `check` | tcltest suite `tclsh tests/all.tcl -j $(J)`; last line `N passed, N failed`; a listed miss (tests/misses) is marked "(listed miss: not a failure of this run)" |
 | `views` | schematics, symbols, netlists and layout from source, all under build/ |
 | `update-views` | copies build/xschem/ over the committed xschem/ |
 | `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist |
@@ -52,12 +99,20 @@ calls `make test`.
     designs/stage.tcl         the main job
     lib/coordsize/            the package: kit.tcl (every sky130 name), sizing.tcl,
                               topology.tcl (cells and nets), xschem.tcl, bench.tcl,
-                              layout/*.tcl (Magic)
+                              headroom.tcl and freeze.tcl (decks and measurement blocks),
+                              conditions.tcl (the benches' conditions and budgets, each
+                              with its source), ngspice.tcl (the one ngspice runner and
+                              its log parsing), checkopts.tcl, layout/*.tcl (Magic)
+    tests/                    tcltest files, each named after the file it tests and
+                              each runnable alone (tclsh tests/NAME.test); all.tcl runs
+                              them all; testutilities.tcl is their preamble
     tests/cases/              the project's own inputs (comparator.size: the hand sizing)
     tests/faults/             deliberate test bugs, applied by signoff's fault check
-    checks/                   the project's own checks: comparator_test.tcl (polarity, delay,
-                              freeze, enable), comparator_headroom.tcl (saturation, gains),
-                              comparator_restart.tcl (error of the first edge after a freeze)
+    checks/                   the project's own checks, thin scripts (options, decks,
+                              judgement; -help prints their usage): comparator_test.tcl
+                              (polarity, delay, freeze, enable), comparator_headroom.tcl
+                              (saturation, gains), comparator_restart.tcl (error of the
+                              first edge after a freeze)
     xschem/                   committed copies of the generated schematics and symbols
     signoff/                  stage.toml, the locked stage.limits.toml, pending
     docs/                     comparator.md (hand calculation and runs), review.md
