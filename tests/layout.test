@@ -1,8 +1,7 @@
 # layout.test -- the Magic layout generator: the package in Magic, bad input, the five
 # cells and where their signal ports meet, and the floorplan's plan.
-package require tcltest 2.5
-namespace import -force ::tcltest::*
-package require coordsize
+source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
+testsNeed coordsize
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set work [file join [cs::root] build tests layout]
 file delete -force $work
