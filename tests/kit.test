@@ -1,4 +1,4 @@
-# kit.test -- the kit names (cs::kit).
+# kit.test -- the kit names (cs::kit): devices, files, grid, maxima, Magic procs.
 source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
 testsNeed coordsize
 
@@ -17,6 +17,37 @@ test kit-3 {model library, magicrc and xschemrc exist under PDK_ROOT} -body {
 test kit-4 {resistor length is squares times the drawn width} -body {
     cs::kit::res_length res_xhigh_po_0p35 10
 } -result 3.50
+
+test kit-5 {the grid is 0.01 um, strict to 1e-9 um} -body {
+    list [cs::kit::grid] [cs::kit::on_grid 0.42] [cs::kit::on_grid [expr {0.84 / 2}]] \
+        [cs::kit::on_grid 0.425] [cs::kit::on_grid 1.001] [cs::kit::on_grid [expr {0.42 + 1e-10}]]
+} -result {0.01 1 1 0 0 1}
+
+test kit-6 {every MOS and poly resistor has its maxima, on the grid and above its minima} -body {
+    set bad {}
+    dict for {dev kd} $cs::kit::devices {
+        switch -- [dict get $kd class] {
+            mos {set need {wmin lmin wmax lmax nfmax mmax}}
+            res {set need {w lmin sqmax mmax}}
+            default continue
+        }
+        foreach k $need {if {![dict exists $kd $k]} {lappend bad "$dev $k"}}
+        if {[dict get $kd class] eq "mos"} {
+            if {[dict get $kd wmax] <= [dict get $kd wmin] || [dict get $kd lmax] <= [dict get $kd lmin]
+                || ![cs::kit::on_grid [dict get $kd wmax]] || ![cs::kit::on_grid [dict get $kd lmax]]} {
+                lappend bad "$dev bounds"
+            }
+        } elseif {![cs::kit::on_grid [expr {[dict get $kd sqmax] * [dict get $kd w]}]]} {
+            lappend bad "$dev sqmax"
+        }
+    }
+    set bad
+} -result {}
+
+test kit-7 {the Magic generator procs: draw, defaults and check; another kind is refused} -body {
+    list [cs::kit::magic_generator sky130_fd_pr__nfet_01v8 check] \
+        [catch {cs::kit::magic_generator sky130_fd_pr__nfet_01v8 clamp} m] $m
+} -result {::sky130::sky130_fd_pr__nfet_01v8_check 1 {coordsize: unknown Magic generator proc 'clamp' (draw, defaults or check)}}
 
 test package-1 {package require coordsize works from a fresh tclsh} -body {
     set lib [file join [file dirname [file dirname [file normalize [info script]]]] lib]

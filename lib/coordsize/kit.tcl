@@ -7,35 +7,58 @@
 namespace eval cs::kit {
     variable name sky130
     variable variant sky130A
-    # short name -> class, polarity, SPICE model, xschem symbol, Magic generator, minima (um)
+    # short name -> class, polarity, SPICE model, xschem symbol, Magic generator,
+    # the kit's minima (um) and our maxima. A MOS is bounded in its finger
+    # width W/nf (wmax, um), L (lmax, um), nf (nfmax) and m (mmax); a poly
+    # resistor in squares (sqmax) and m (mmax). Where each maximum comes from:
+    #   wmax 28: every diffusion within 15 um of a tap; sky130::mos_check
+    #     (magic/sky130A.tcl) estimates the guard ring as (w + 1) * m + 1 by
+    #     (l + 1) * nf + 1 um and acts when both pass 30 um: it warns, or,
+    #     with L past 28 um too, sets w to 29 and loops for ever (Magic
+    #     batch, w 28.5 l 28.5: killed after 10 s). We draw m 1, so W/nf <= 28
+    #     keeps the ring at most 30 um tall whatever L and nf (w 28 l 20 nf
+    #     32: the check returns our values unchanged).
+    #   lmax 20: the last L bin of the model library (combined/continuous/
+    #     models_fet.spice, lmax 20.2 um); nfet_03v3_nvt 0.9 (its bins end at
+    #     0.908 um). ngspice-45, tt: L 20 loads, L 20.2 stops with "could not
+    #     find a valid modelname"; nfet_03v3_nvt L 0.9 loads, L 1.5 stops.
+    #   nfmax 32, mmax 16: what a sane analog cell needs (comparator.size: nf
+    #     4 and m 1 at most); each unit of m is a guard-ringed item of its own
+    #     in the layout's band, all nf fingers one generator cell.
+    #   sqmax: the generator draws a resistor as one straight bar (snake 0)
+    #     and neither its check nor the model bounds it; we keep the bar no
+    #     longer than a MOS finger may be wide (28 um), so that a resistor
+    #     is no taller in its band than a MOS may be: 80 squares of 0.35 um,
+    #     40 of 0.69 um (27.6 um).
+    #   cap wmax, lmax 30: the generator's own limits (sky130::cap_check clamps).
     variable devices {
         nfet_01v8 {class mos type nmos model sky130_fd_pr__nfet_01v8
             symbol sky130_fd_pr/nfet_01v8.sym magic sky130_fd_pr__nfet_01v8
-            wmin 0.42 lmin 0.15}
+            wmin 0.42 lmin 0.15 wmax 28 lmax 20 nfmax 32 mmax 16}
         nfet_01v8_lvt {class mos type nmos model sky130_fd_pr__nfet_01v8_lvt
             symbol sky130_fd_pr/nfet_01v8_lvt.sym magic sky130_fd_pr__nfet_01v8_lvt
-            wmin 0.42 lmin 0.15}
+            wmin 0.42 lmin 0.15 wmax 28 lmax 20 nfmax 32 mmax 16}
         nfet_03v3_nvt {class mos type nmos model sky130_fd_pr__nfet_03v3_nvt
             symbol sky130_fd_pr/nfet_03v3_nvt.sym magic sky130_fd_pr__nfet_03v3_nvt
-            wmin 0.42 lmin 0.5}
+            wmin 0.42 lmin 0.5 wmax 28 lmax 0.9 nfmax 32 mmax 16}
         pfet_01v8 {class mos type pmos model sky130_fd_pr__pfet_01v8
             symbol sky130_fd_pr/pfet_01v8.sym magic sky130_fd_pr__pfet_01v8
-            wmin 0.42 lmin 0.15}
+            wmin 0.42 lmin 0.15 wmax 28 lmax 20 nfmax 32 mmax 16}
         pfet_01v8_hvt {class mos type pmos model sky130_fd_pr__pfet_01v8_hvt
             symbol sky130_fd_pr/pfet_01v8_hvt.sym magic sky130_fd_pr__pfet_01v8_hvt
-            wmin 0.42 lmin 0.15}
+            wmin 0.42 lmin 0.15 wmax 28 lmax 20 nfmax 32 mmax 16}
         pfet_01v8_lvt {class mos type pmos model sky130_fd_pr__pfet_01v8_lvt
             symbol sky130_fd_pr/pfet_01v8_lvt.sym magic sky130_fd_pr__pfet_01v8_lvt
-            wmin 0.42 lmin 0.35}
+            wmin 0.42 lmin 0.35 wmax 28 lmax 20 nfmax 32 mmax 16}
         res_xhigh_po_0p35 {class res type poly model sky130_fd_pr__res_xhigh_po_0p35
             symbol sky130_fd_pr/res_xhigh_po_0p35.sym magic sky130_fd_pr__res_xhigh_po_0p35
-            w 0.35 lmin 0.5 rsheet 2000}
+            w 0.35 lmin 0.5 rsheet 2000 sqmax 80 mmax 16}
         res_xhigh_po_0p69 {class res type poly model sky130_fd_pr__res_xhigh_po_0p69
             symbol sky130_fd_pr/res_xhigh_po_0p69.sym magic sky130_fd_pr__res_xhigh_po_0p69
-            w 0.69 lmin 0.5 rsheet 2000}
+            w 0.69 lmin 0.5 rsheet 2000 sqmax 40 mmax 16}
         cap_mim_m3_1 {class cap type mim model sky130_fd_pr__cap_mim_m3_1
             symbol sky130_fd_pr/cap_mim_m3_1.sym magic sky130_fd_pr__cap_mim_m3_1
-            wmin 2.0 lmin 2.0 carea 2.0}
+            wmin 2.0 lmin 2.0 wmax 30 lmax 30 carea 2.0}
     }
     # process corners that the combined model library holds
     variable corners {tt ss ff sf fs}
@@ -94,6 +117,25 @@ proc cs::kit::res_length {dev squares} {
     return [format %.2f [expr {$squares * [dict get $d w]}]]
 }
 
+# cs::kit::has_device NAME -- whether the kit has a device of short name NAME.
+proc cs::kit::has_device {dev} {
+    variable devices
+    return [dict exists $devices $dev]
+}
+
+# cs::kit::grid -- the drawing grid (um) of the kit's device generators:
+# W/nf and L of a MOS and a resistor's length fall on it.
+proc cs::kit::grid {} {
+    return 0.01
+}
+
+# cs::kit::on_grid UM -- whether UM lies on the kit's grid (within 1e-9 um,
+# so that the schematic's size is the one drawn).
+proc cs::kit::on_grid {um} {
+    set g [grid]
+    return [expr {abs($um - round($um / $g) * $g) <= 1e-9}]
+}
+
 # cs::kit::mos_inner MODEL -- the name of the one MOS inside the kit's model
 # subcircuit MODEL (sky130: m<model>), for operating-point probes such as
 # @m.xdut.x1.msky130_fd_pr__nfet_01v8[gm] on a schematic netlist.
@@ -108,8 +150,12 @@ proc cs::kit::spiceinit {} {
 }
 
 # cs::kit::magic_generator DEV WHAT -- the Magic Tcl proc of the kit's device
-# generator for DEV's Magic name: WHAT is draw or defaults.
+# generator for DEV's Magic name: WHAT is draw, defaults or check (the proc
+# that clamps out-of-bounds parameters and returns them).
 proc cs::kit::magic_generator {magicname what} {
+    if {$what ni {draw defaults check}} {
+        cs::fail "unknown Magic generator proc '$what' (draw, defaults or check)"
+    }
     return ::sky130::${magicname}_$what
 }
 
