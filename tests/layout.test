@@ -42,9 +42,9 @@ test layout-4 {the kit nokit stops in one line and writes nothing} -body {
     bad_run nokit {dict set d kit nokit}
 } -result {{coordsize: unknown kit 'nokit' (this package knows sky130)} 0}
 
-test layout-grid-1 {a finger width off the 0.01 um grid stops in one line and writes nothing} -body {
+test layout-grid-1 {a finger width off the 0.01 um grid stops in one line, from the sizing check, and writes nothing} -body {
     bad_run offgrid {dict set d enable pass W 0.425}
-} -result {{coordsize: comparator MPASS W/nf = 0.425 um is off the 0.01 um layout grid by more than 0.5 %} 0}
+} -result {{coordsize: enable pass W/nf = 0.425 um is off the 0.01 um grid} 0}
 test layout-grid-2 {rounding to the grid is taken up to 0.5 % and refused past it} -body {
     list [cs::layout::dim W 1.005] [catch {cs::layout::dim W 0.995} m] $m
 } -result {1.00 1 {coordsize: W = 0.995 um is off the 0.01 um layout grid by more than 0.5 %}}

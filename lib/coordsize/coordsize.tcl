@@ -28,13 +28,17 @@ proc cs::write_atomic {path text} {
     file rename -force $tmp $path
 }
 
-# cs::read_text PATH WHAT -- the text of the file PATH; stop with
-# "WHAT 'PATH' is missing" when it cannot be read.
+# cs::read_text PATH WHAT -- the text of the file PATH; stop with one line
+# "WHAT 'PATH' is missing" (or is a folder, or cannot be read) otherwise.
 proc cs::read_text {path what} {
-    if {![file readable $path]} {cs::fail "$what '$path' is missing"}
-    set f [open $path r]
-    set text [::read $f]
+    if {[file isdirectory $path]} {cs::fail "$what '$path' is a folder, not a $what"}
+    if {![file exists $path]} {cs::fail "$what '$path' is missing"}
+    if {[catch {open $path r} f]} {
+        cs::fail "$what '$path' cannot be read: [lindex [split $f \n] 0]"
+    }
+    set bad [catch {::read $f} text]
     close $f
+    if {$bad} {cs::fail "$what '$path' cannot be read: [lindex [split $text \n] 0]"}
     return $text
 }
 

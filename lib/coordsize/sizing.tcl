@@ -4,44 +4,112 @@
 # W the total width over nf fingers, as in SPICE), nf and m for a MOS, and
 # squares (sq) and m for a poly resistor. The comparator's dict also holds
 # the input pin map: which comparator port drives stage 1's non-inverting
-# gate (inp) and which its inverting gate (inn).
+# gate (inp) and which its inverting gate (inn). cs::sizing::validate checks
+# the whole dict (its keys, the kit's minima and grid, our maxima from
+# kit.tcl) before any schematic, netlist or layout is written.
 
 namespace eval cs::sizing {
-    # roles each comparator section must hold
+    # the comparator's sizing schema: the top-level keys besides the
+    # sections; each section's roles with the kit device type each takes
+    variable comparator_top {kit cell ports pinmap ibias_ua vbn_ref}
     variable comparator_roles {
-        stage1 {pair tail load}
-        stage2 {pair tail load}
-        stage3 {pair tail load}
-        stage4 {pair tail load clamp freeze}
-        enable {pass pulldown invp invn frz_invp frz_invn}
-        output {csp sink reset nand_p nand_n inv2p inv2n}
+        stage1 {pair nmos tail nmos load poly}
+        stage2 {pair nmos tail nmos load poly}
+        stage3 {pair nmos tail nmos load poly}
+        stage4 {pair nmos tail nmos load poly clamp pmos freeze pmos}
+        enable {pass nmos pulldown nmos invp pmos invn nmos frz_invp pmos frz_invn nmos}
+        output {csp pmos sink nmos reset nmos nand_p pmos nand_n nmos inv2p pmos inv2n nmos}
     }
     variable comparator_ports {VDD VSS INP INN VBN EN FRZ OUT}
+    # the keys of a device entry, by the kit class of its device
+    variable entry_keys {mos {dev W L nf m} res {dev sq m}}
+    variable type_words {nmos {an NMOS} pmos {a PMOS} poly {a poly resistor} mim {a MiM capacitor}}
 }
 
-# cs::sizing::read PATH -- the validated sizing dict in PATH.
+# cs::sizing::read PATH -- the validated sizing dict in PATH; stops in one
+# line naming PATH when it is missing, a folder, empty or not a Tcl dict
+# (with where the dict stops).
 proc cs::sizing::read {path} {
     set text [cs::read_text $path "sizing file"]
-    # drop comment lines; the rest is one Tcl dict
-    set body {}
+    if {[string trim $text] eq ""} {cs::fail "sizing file '$path' is empty"}
+    # comment lines blanked, so that line numbers stay the file's; the rest is one Tcl dict
+    set lines {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*#} $line]} continue
-        append body $line \n
+        if {[regexp {^\s*#} $line]} {set line {}}
+        lappend lines $line
     }
-    if {[catch {dict size $body}]} {cs::fail "sizing file '$path' is not a dict"}
+    set body [join $lines \n]
+    if {[string trim $body] eq ""} {cs::fail "sizing file '$path' holds only comments"}
+    if {![string is list $body] || [llength $body] % 2 != 0} {
+        cs::fail "sizing file '$path' is not a Tcl dict: [stops $lines]"
+    }
     return [validate $body]
 }
 
-# cs::sizing::number WHAT VALUE -- VALUE as a positive number, else stop.
+# cs::sizing::stops LINES -- where the text LINES stops being a Tcl dict:
+# the line of the first unbalanced brace (or that a key has no value), and
+# the last whole entry read before it.
+proc cs::sizing::stops {lines} {
+    set open {}
+    set why {}
+    set n 0
+    foreach line $lines {
+        incr n
+        set len [string length $line]
+        for {set i 0} {$i < $len && $why eq ""} {incr i} {
+            switch -- [string index $line $i] {
+                "\\" {incr i}
+                "\{" {lappend open $n}
+                "\}" {
+                    if {[llength $open] == 0} {
+                        set why "the '\}' on line $n closes no brace"
+                    } else {
+                        set open [lrange $open 0 end-1]
+                    }
+                }
+            }
+        }
+        if {$why ne ""} break
+    }
+    if {$why eq "" && [llength $open] > 0} {
+        set why "the '\{' on line [lindex $open 0] is never closed"
+    }
+    if {$why eq ""} {
+        set body [join $lines \n]
+        if {[string is list $body]} {
+            set why "it holds [llength $body] words, an odd count: a key has no value"
+        } else {
+            set why "its words do not parse as a list"
+        }
+    }
+    # the last whole entry: the longest head of whole lines that is a dict
+    set last "no whole entry was read"
+    for {set k 1} {$k <= [llength $lines]} {incr k} {
+        set head [join [lrange $lines 0 $k-1] \n]
+        if {[string is list $head] && [llength $head] > 0 && [llength $head] % 2 == 0} {
+            set last "the last whole entry read is '[lindex $head end-1]', ending on line $k"
+        }
+    }
+    return "$why; $last"
+}
+
+# cs::sizing::shown VALUE -- VALUE as a message prints it (at most 6 digits).
+proc cs::sizing::shown {v} {
+    return [format %.6g $v]
+}
+
+# cs::sizing::number WHAT VALUE -- VALUE as a positive decimal number, else stop.
 proc cs::sizing::number {what value} {
-    if {![string is double -strict $value]} {cs::fail "$what is not a number: '$value'"}
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        cs::fail "$what is not a number: '$value'"
+    }
     if {$value <= 0} {cs::fail "$what must be positive: $value"}
     return $value
 }
 
-# cs::sizing::count WHAT VALUE -- VALUE as a positive integer, else stop.
+# cs::sizing::count WHAT VALUE -- VALUE as a positive decimal integer, else stop.
 proc cs::sizing::count {what value} {
-    if {![string is integer -strict $value] || $value < 1} {
+    if {![regexp {^[1-9][0-9]*$} $value]} {
         cs::fail "$what must be a positive integer: '$value'"
     }
     return $value
@@ -53,61 +121,139 @@ proc cs::sizing::need {d where key} {
     return [dict get $d $key]
 }
 
-# cs::sizing::device WHERE SPEC -- check one device's entry against the kit.
-proc cs::sizing::device {where spec} {
+# cs::sizing::keys WHERE DICT KNOWN -- stop unless DICT is a dict whose keys
+# are each once among KNOWN (the schema at WHERE).
+proc cs::sizing::keys {where d known} {
+    if {[catch {dict size $d} n]} {cs::fail "sizing dict: $where is not a dict"}
+    if {2 * $n != [llength $d]} {
+        set seen {}
+        foreach {k v} $d {
+            if {$k in $seen} {cs::fail "sizing dict: $where has the key '$k' twice"}
+            lappend seen $k
+        }
+    }
+    foreach k [dict keys $d] {
+        if {$k ni $known} {cs::fail "sizing dict: $where has an unknown key '$k' (it knows $known)"}
+    }
+    return $d
+}
+
+# cs::sizing::bounded WHERE VALUE DEV KD LO HI -- stop unless VALUE lies
+# within the kit's minimum LO and our maximum HI (keys of KD) for DEV.
+proc cs::sizing::bounded {where v dev kd lo hi} {
+    if {$lo ne "" && $v < [dict get $kd $lo] - 1e-9} {
+        cs::fail "$where = [shown $v] is below the $dev minimum [dict get $kd $lo]"
+    }
+    if {$v > [dict get $kd $hi] + 1e-9} {
+        cs::fail "$where = [shown $v] is above the $dev maximum [dict get $kd $hi]"
+    }
+}
+
+# cs::sizing::gridded WHERE UM -- stop unless UM (um) is on the kit's grid.
+proc cs::sizing::gridded {where v} {
+    if {![cs::kit::on_grid $v]} {
+        cs::fail "$where = [shown $v] um is off the [cs::kit::grid] um grid"
+    }
+}
+
+# cs::sizing::device WHERE SPEC TYPE -- check one device's entry, for a role
+# that takes a device of the kit type TYPE: its keys, and its sizes against
+# the kit's minima, our maxima and the kit's grid.
+proc cs::sizing::device {where spec type} {
+    variable entry_keys
+    variable type_words
     if {[catch {dict size $spec}]} {cs::fail "sizing dict: $where is not a dict"}
+    if {![dict exists $spec dev]} {
+        # a misspelt key is told before the dev it may have hidden
+        set all {}
+        foreach k [concat {*}[dict values $entry_keys]] {if {$k ni $all} {lappend all $k}}
+        keys $where $spec $all
+    }
     set dev [need $spec $where dev]
+    if {![cs::kit::has_device $dev]} {
+        cs::fail "sizing dict: $where dev: unknown device '$dev' for kit $cs::kit::name"
+    }
     set kd [cs::kit::device $dev]
-    count "$where m" [need $spec $where m]
-    switch -- [dict get $kd class] {
+    if {[dict get $kd type] ne $type} {
+        cs::fail "sizing dict: $where takes [dict get $type_words $type], not $dev ([dict get $type_words [dict get $kd type]])"
+    }
+    set class [dict get $kd class]
+    if {![dict exists $entry_keys $class]} {
+        cs::fail "$where: device class '$class' has no sizing rule"
+    }
+    keys $where $spec [dict get $entry_keys $class]
+    switch -- $class {
         mos {
             set w [number "$where W" [need $spec $where W]]
             set l [number "$where L" [need $spec $where L]]
             set nf [count "$where nf" [need $spec $where nf]]
-            if {$w / $nf < [dict get $kd wmin] - 1e-9} {
-                cs::fail "$where W/nf = [expr {$w/$nf}] is below the $dev minimum [dict get $kd wmin]"
-            }
-            if {$l < [dict get $kd lmin] - 1e-9} {
-                cs::fail "$where L = $l is below the $dev minimum [dict get $kd lmin]"
-            }
+            set m [count "$where m" [need $spec $where m]]
+            set wf [expr {double($w) / $nf}]
+            bounded "$where W/nf" $wf $dev $kd wmin wmax
+            bounded "$where L" $l $dev $kd lmin lmax
+            bounded "$where nf" $nf $dev $kd {} nfmax
+            bounded "$where m" $m $dev $kd {} mmax
+            gridded "$where W/nf" $wf
+            gridded "$where L" $l
         }
         res {
             set sq [number "$where sq" [need $spec $where sq]]
-            if {[cs::kit::res_length $dev $sq] < [dict get $kd lmin] - 1e-9} {
+            set m [count "$where m" [need $spec $where m]]
+            set len [expr {$sq * [dict get $kd w]}]
+            if {$len < [dict get $kd lmin] - 1e-9} {
                 cs::fail "$where is shorter than the $dev minimum length [dict get $kd lmin]"
             }
+            bounded "$where sq" $sq $dev $kd {} sqmax
+            bounded "$where m" $m $dev $kd {} mmax
+            if {![cs::kit::on_grid $len]} {
+                cs::fail "$where sq * w = [shown $sq] * [dict get $kd w] = [shown $len] um is off the [cs::kit::grid] um grid"
+            }
         }
-        default {cs::fail "$where: device class '[dict get $kd class]' has no sizing rule"}
     }
     return $spec
 }
 
-# cs::sizing::validate DICT -- DICT if it is a whole, sane comparator sizing; else stop.
+# cs::sizing::validate DICT -- DICT if it is a whole, sane comparator sizing;
+# else stop in one line that names the key. Every check of a sizing dict is
+# here, so that a bad dict stops before any schematic, netlist or layout is written.
 proc cs::sizing::validate {d} {
+    variable comparator_top
     variable comparator_roles
     variable comparator_ports
+    keys top $d [concat $comparator_top [dict keys $comparator_roles]]
     cs::kit::check [need $d top kit]
     set cell [need $d top cell]
     if {$cell ne "comparator"} {cs::fail "sizing dict: no rules for cell '$cell'"}
     set ports [need $d top ports]
-    if {[lsort $ports] ne [lsort $comparator_ports]} {
+    if {![string is list $ports] || [lsort $ports] ne [lsort $comparator_ports]} {
         cs::fail "sizing dict: ports '$ports' are not $comparator_ports"
     }
-    set pm [need $d top pinmap]
+    set pm [keys pinmap [need $d top pinmap] {inp inn}]
     set inp [need $pm pinmap inp]
     set inn [need $pm pinmap inn]
     if {[lsort [list $inp $inn]] ne {INN INP}} {
         cs::fail "sizing dict: pinmap must send INP and INN to inp and inn, not '$inp' '$inn'"
     }
     number ibias_ua [need $d top ibias_ua]
-    device vbn_ref [need $d top vbn_ref]
+    device vbn_ref [need $d top vbn_ref] nmos
     dict for {section roles} $comparator_roles {
-        set s [need $d top $section]
-        foreach role $roles {
-            device "$section $role" [need $s $section $role]
+        set s [keys $section [need $d top $section] [dict keys $roles]]
+        dict for {role type} $roles {
+            device "$section $role" [need $s $section $role] $type
         }
     }
     return $d
+}
+
+# cs::sizing::device_keys -- the key path of every device entry of a
+# comparator sizing dict: vbn_ref, stage1 pair, ...
+proc cs::sizing::device_keys {} {
+    variable comparator_roles
+    set out [list vbn_ref]
+    dict for {section roles} $comparator_roles {
+        foreach role [dict keys $roles] {lappend out [list $section $role]}
+    }
+    return $out
 }
 
 # cs::sizing::spice_params SPEC -- "L=.. W=.. nf=.. m=.." or "L=.. m=.." for one device.
