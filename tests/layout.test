@@ -1,7 +1,9 @@
 # layout.test -- the Magic layout generator: the package in Magic, bad input, the five
-# cells and where their signal ports meet, and the floorplan's plan.
+# cells and where their signal ports meet, the kit's check of every device, and the
+# floorplan's plan.
 source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
 testsNeed coordsize
+
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set work [file join [cs::root] build tests layout]
 file delete -force $work
@@ -45,9 +47,9 @@ test layout-4 {the kit nokit stops in one line and writes nothing} -body {
 test layout-grid-1 {a finger width off the 0.01 um grid stops in one line, from the sizing check, and writes nothing} -body {
     bad_run offgrid {dict set d enable pass W 0.425}
 } -result {{coordsize: enable pass W/nf = 0.425 um is off the 0.01 um grid} 0}
-test layout-grid-2 {rounding to the grid is taken up to 0.5 % and refused past it} -body {
-    list [cs::layout::dim W 1.005] [catch {cs::layout::dim W 0.995} m] $m
-} -result {1.00 1 {coordsize: W = 0.995 um is off the 0.01 um layout grid by more than 0.5 %}}
+test layout-grid-2 {the layout's own guard takes a size on the grid and refuses one off it} -body {
+    list [cs::layout::dim W 1.0] [cs::layout::dim W [expr {0.84 / 2}]] [catch {cs::layout::dim W 1.005} m] $m
+} -result {1.00 0.42 1 {coordsize: W = 1.005 um is off the 0.01 um layout grid}}
 
 # (auto_execok keeps what it found, so its memory of magic is dropped around the change)
 test layout-5 {a missing magic stops in one line} -setup {
@@ -122,6 +124,57 @@ test layout-8 {each stage's outputs leave at its right edge in the rows the next
     }
     set bad
 } -result {}
+
+# ---- the kit's check of each device's generator parameters ----
+
+# in_magic LINES -- run the script LINES (after package require coordsize)
+# in Magic in batch; each "RESULT name value" line it prints, as a dict.
+proc in_magic {name lines} {
+    set script [file join $::work $name.tcl]
+    cs::write_atomic $script [join [list \
+        [list lappend auto_path [file join [cs::root] lib]] \
+        {package require coordsize} \
+        {*}$lines \
+        {quit -noprompt} ""] \n]
+    set out [exec magic -dnull -noconsole -rcfile [cs::kit::path magicrc] $script < /dev/null 2>@1]
+    set res [dict create]
+    foreach {- k v} [regexp -all -inline -line {^RESULT (\S+) (.*)$} $out] {dict set res $k $v}
+    return $res
+}
+
+test layout-kit-1 {a parameter the kit's check clamps is refused naming the device; ordinary devices pass} -body {
+    set r [in_magic kitcheck {
+        {set mos {w 0.42 l 0.15 nf 1 m 1 guard 1 viagb 100 topc 0 viasrc 30 viadrn 30}}
+        {catch {cs::layout::kit_check {cmp_stage1 MT (stage1 tail)} sky130_fd_pr__nfet_01v8 [dict replace $mos w 0.30]} m}
+        {puts "RESULT narrow $m"}
+        {catch {cs::layout::kit_check {comparator MPASS (enable pass)} sky130_fd_pr__nfet_01v8 [dict replace $mos viasrc 130]} m}
+        {puts "RESULT viasrc $m"}
+        {catch {cs::layout::kit_check {cmp_stage2 RLP (stage2 load)} sky130_fd_pr__res_xhigh_po_0p35 {l 0.30 m 1 nx 1 guard 1 viagb 100}} m}
+        {puts "RESULT short $m"}
+        {puts "RESULT mos [catch {cs::layout::kit_check {comparator MPASS (enable pass)} sky130_fd_pr__nfet_01v8 $mos} m] $m"}
+        {puts "RESULT res [catch {cs::layout::kit_check {cmp_stage1 RLP (stage1 load)} sky130_fd_pr__res_xhigh_po_0p35 {l 2.80 m 1 nx 1 guard 1 viagb 100}} m] $m"}
+    }]
+    lmap k {narrow viasrc short mos res} {
+        if {[dict exists $r $k]} {dict get $r $k} else {list $k gave no result}
+    }
+} -result {{coordsize: cmp_stage1 MT (stage1 tail): the kit's check sky130_fd_pr__nfet_01v8_check changes w 0.30 -> 0.42} {coordsize: comparator MPASS (enable pass): the kit's check sky130_fd_pr__nfet_01v8_check changes viasrc 130 -> 100} {coordsize: cmp_stage2 RLP (stage2 load): the kit's check sky130_fd_pr__res_xhigh_po_0p35_check changes l 0.30 -> 0.50} {0 w 0.42 l 0.15 nf 1 m 1 guard 1 viagb 100 topc 0 viasrc 30 viadrn 30} {0 l 2.80 m 1 nx 1 guard 1 viagb 100}}
+
+test layout-kit-2 {every device of comparator.size and of the widest sizes we allow passes the kit's check} -body {
+    set r [in_magic kitchecks [list \
+        [list set sz [cs::sizing::read [file join $cases comparator.size]]] \
+        {puts "RESULT case [expr {[catch {cs::layout::kit_checks $sz} m] ? $m : {passed}}]"} \
+        {dict set sz stage1 pair {dev nfet_01v8_lvt W 896 L 20 nf 32 m 16}} \
+        {dict set sz stage1 load {dev res_xhigh_po_0p35 sq 80 m 16}} \
+        {dict set sz stage2 load {dev res_xhigh_po_0p69 sq 40 m 16}} \
+        {puts "RESULT widest [expr {[catch {cs::layout::kit_checks [cs::sizing::validate $sz]} m] ? $m : {passed}}]"}]]
+    lmap k {case widest} {if {[dict exists $r $k]} {dict get $r $k} else {list $k gave no result}}
+} -result {passed passed}
+
+test layout-kit-3 {the comparison: numbers as numbers, a changed word, a dropped key; keys the check adds are not compared} -body {
+    list [cs::layout::changed {w 0.42 l 0.15} {w 0.420 l 0.150 val 17.075k}] \
+        [cs::layout::changed {w 0.42 class mosfet} {w 0.42 class resistor}] \
+        [cs::layout::changed {w 0.42 topc 0} {w 0.42}]
+} -result {{} {{class mosfet -> resistor}} {{topc 0 -> (dropped)}}}
 
 # ---- the floorplan's plan (plain Tcl) ----
 

@@ -141,71 +141,130 @@ proc cs::layout::gencell {magicname params suffix} {
     return [list $g $mags($g)]
 }
 
-# cs::layout::dim WHAT UM -- UM on the 0.01 um grid the generators draw on
-# ("1.00"; half of it falls on Magic's 0.005 um grid); stops when that moves
-# the size by more than 0.5 % (LVS allows 1 %).
+# cs::layout::dim WHAT UM -- UM as the generators take it ("1.00"), on the
+# kit's 0.01 um grid (half of it falls on Magic's 0.005 um grid); the
+# layout's own guard: cs::sizing::validate refuses an off-grid size first.
 proc cs::layout::dim {what v} {
-    set d [format %.2f [expr {round($v * 100.0) / 100.0}]]
-    if {abs($d - $v) > 0.005 * $v} {
-        cs::fail "$what = [format %g $v] um is off the 0.01 um layout grid by more than 0.5 %"
+    if {![cs::kit::on_grid $v]} {
+        cs::fail "$what = [format %g $v] um is off the [cs::kit::grid] um layout grid"
     }
-    return $d
+    return [format %.2f $v]
 }
 
-# cs::layout::check SIZING -- stop unless every MOS of every cell can be drawn
-# at its size (W/nf and L on the layout grid); plain Tcl, run before Magic.
-proc cs::layout::check {sz} {
+# cs::layout::device_params INST -- the kit generator's Magic name, the
+# parameters we pass it and the suffix of its cell name, for one unit of
+# the device instance INST: nf fingers of width W/nf in one generator cell,
+# gate contacts at the bottom only where the generator allows it (topc 0)
+# and metal1 over 30 % of each contact column (viasrc, viadrn: less
+# source-drain coupling on the signal nets); a resistor as one bar.
+proc cs::layout::device_params {inst} {
+    set spec [dict get $inst spec]
+    set dev [dict get $inst ref]
+    set kd [cs::kit::device $dev]
+    set gen [dict get $kd magic]
+    switch -- [dict get $kd class] {
+        mos {
+            set nf [dict get $spec nf]
+            set w [dim "[dict get $inst name] W/nf" [expr {double([dict get $spec W]) / $nf}]]
+            set l [dim "[dict get $inst name] L" [dict get $spec L]]
+            return [list $gen [list w $w l $l nf $nf m 1 guard 1 viagb 100 topc 0 viasrc 30 viadrn 30] \
+                        w[tag $w]_l[tag $l]_nf$nf]
+        }
+        res {
+            set l [cs::kit::res_length $dev [dict get $spec sq]]
+            return [list $gen [list l $l m 1 nx 1 guard 1 viagb 100] l[tag $l]]
+        }
+        default {cs::fail "[dict get $inst name]: no layout for device class [dict get $kd class]"}
+    }
+}
+
+# cs::layout::changed PASSED CHECKED -- the keys of the parameter dict
+# PASSED whose values CHECKED (what the kit's check returned) changes, as
+# "key from -> to" (numbers compared as numbers); keys that only CHECKED
+# holds, or that we did not pass (a resistor's val), are not compared.
+proc cs::layout::changed {passed checked} {
+    set out {}
+    dict for {k v} $passed {
+        if {![dict exists $checked $k]} {
+            lappend out "$k $v -> (dropped)"
+            continue
+        }
+        set c [dict get $checked $k]
+        if {[string is double -strict $v] && [string is double -strict $c]} {
+            if {abs($v - $c) > 1e-9} {lappend out "$k $v -> $c"}
+        } elseif {$v ne $c} {
+            lappend out "$k $v -> $c"
+        }
+    }
+    return $out
+}
+
+# cs::layout::kit_check WHERE MAGICNAME PARAMS -- run the kit's check proc
+# of the generator MAGICNAME on PARAMS merged over its defaults, and stop
+# in one line naming WHERE when it would change a value of PARAMS (the
+# generator would draw another size than the schematic's). Magic only.
+proc cs::layout::kit_check {where magicname params} {
+    set check [cs::kit::magic_generator $magicname check]
+    set defaults [cs::kit::magic_generator $magicname defaults]
+    if {[info commands $check] eq "" || [info commands $defaults] eq ""} {
+        cs::fail "$where: the kit's Magic check $check is not loaded"
+    }
+    if {[catch {$check [dict merge [$defaults] $params]} checked]} {
+        cs::fail "$where: the kit's check [namespace tail $check] failed: [lindex [split $checked \n] 0]"
+    }
+    set ch [changed $params $checked]
+    if {[llength $ch] > 0} {
+        cs::fail "$where: the kit's check [namespace tail $check] changes [join $ch {, }]"
+    }
+    return $params
+}
+
+# cs::layout::kit_checks SIZING -- kit_check on every device of every cell,
+# before anything is drawn; a refusal names the cell, the instance and the
+# sizing dict's key (for example "comparator MPASS (enable pass)").
+proc cs::layout::kit_checks {sz} {
+    # each device entry carries its key path through the topology
+    foreach path [cs::sizing::device_keys] {
+        if {[dict exists $sz {*}$path]} {dict set sz {*}$path key $path}
+    }
     foreach cell [cs::topology::cells $sz] {
         foreach inst [dict get $cell instances] {
             if {[dict get $inst kind] ne "device"} continue
-            set spec [dict get $inst spec]
-            if {[dict get [cs::kit::device [dict get $inst ref]] class] ne "mos"} continue
-            set where "[dict get $cell name] [dict get $inst name]"
-            dim "$where W/nf" [expr {double([dict get $spec W]) / [dict get $spec nf]}]
-            dim "$where L" [dict get $spec L]
+            set where "[dict get $cell name] [dict get $inst name] ([dict get $inst spec key])"
+            lassign [device_params $inst] gen params
+            kit_check $where $gen $params
         }
     }
-    return $sz
 }
 
 # cs::layout::tag VALUE -- VALUE for a cell name ("1.00" -> "1p00").
 proc cs::layout::tag {v} {string map {. p} $v}
 
 # cs::layout::device_items INST -- one item per unit of the instance's m
-# (each with its own guard ring); nf fingers of width W/nf in one generator
-# cell, gate contacts at the bottom only where the generator allows it
-# (topc 0) and metal1 over 30 % of each contact column (viasrc, viadrn:
-# less source-drain coupling on the signal nets). Item frame: outline's
-# left edge at x = 0, guard ring's lower side on y = 0.
+# (each with its own guard ring), the generator cell of device_params.
+# Item frame: outline's left edge at x = 0, guard ring's lower side on y = 0.
 proc cs::layout::device_items {inst} {
     set spec [dict get $inst spec]
-    set dev [dict get $inst ref]
-    set kd [cs::kit::device $dev]
+    set kd [cs::kit::device [dict get $inst ref]]
     set c [dict get $inst conns]
-    set gen [dict get $kd magic]
     set m [dict get $spec m]
     set body [dict get $c B]
+    lassign [device_params $inst] gen params suffix
     switch -- [dict get $kd class] {
         mos {
-            set nf [dict get $spec nf]
-            set w [dim "[dict get $inst name] W/nf" [expr {double([dict get $spec W]) / $nf}]]
-            set l [dim "[dict get $inst name] L" [dict get $spec L]]
-            lassign [gencell $gen [list w $w l $l nf $nf m 1 guard 1 viagb 100 topc 0 viasrc 30 viadrn 30] \
-                         w[tag $w]_l[tag $l]_nf$nf] g mag
+            lassign [gencell $gen $params $suffix] g mag
             if {[dict get $kd type] eq "nmos" && $body ne "VSS"} {
                 cs::fail "[dict get $inst name]: an NMOS body is the p-substrate, VSS, not '$body'"
             }
             set pins [mos_pins $mag $c]
         }
         res {
-            set l [cs::kit::res_length $dev [dict get $spec sq]]
-            lassign [gencell $gen [list l $l m 1 nx 1 guard 1 viagb 100] l[tag $l]] g mag
+            lassign [gencell $gen $params $suffix] g mag
             if {$body ne "VSS"} {
                 cs::fail "[dict get $inst name]: a poly resistor's guard ring is the p-substrate, VSS, not '$body'"
             }
             set pins [res_pins $mag $c]
         }
-        default {cs::fail "[dict get $inst name]: no layout for device class [dict get $kd class]"}
     }
     lassign [outline $mag] x1 y1 x2 y2
     set fixed [dict get $mag fixed]
@@ -894,7 +953,8 @@ proc cs::layout::write_cells {sz {outdir {}}} {
     variable infos
     variable y1band
     if {[info commands ::getcell] eq ""} {cs::fail "cs::layout::write_cells runs inside Magic"}
-    check [cs::sizing::validate $sz]
+    cs::sizing::validate $sz
+    kit_checks $sz
     set plan [plan $sz]
     if {$outdir eq ""} {set outdir [file join [cs::root] build mag]}
     set outdir [file normalize $outdir]

@@ -1,7 +1,6 @@
 # run.tcl -- the layout generator run from tclsh: Magic in batch draws the cells.
 
-# cs::layout::run SIZEFILE ?OUTDIR? -- validate the sizing file (and that
-# its sizes fall on the layout grid), then run
+# cs::layout::run SIZEFILE ?OUTDIR? -- validate the sizing file, then run
 # Magic in batch (the kit's magicrc) on a script that loads this package and
 # calls cs::layout::write_cells; OUTDIR (default build/mag under the project
 # root) gets CELL.mag for every cell, the generators' device cells, the
@@ -10,7 +9,7 @@
 # written), when magic is missing or exits non-zero, or when a cell's .mag
 # was not written by this run.
 proc cs::layout::run {sizefile {outdir {}}} {
-    set sz [check [cs::sizing::read $sizefile]]
+    set sz [cs::sizing::read $sizefile]
     set cells {}
     foreach cell [cs::topology::cells $sz] {lappend cells [dict get $cell name]}
     if {[auto_execok magic] eq ""} {cs::fail "magic is not on PATH"}
