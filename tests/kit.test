@@ -1,8 +1,6 @@
-# kit.test -- the kit names and the sizing dict's checks.
-package require tcltest 2.5
-namespace import -force ::tcltest::*
-package require coordsize
-set cases [file join [file dirname [file normalize [info script]]] cases]
+# kit.test -- the kit names (cs::kit): devices, files, grid, maxima, Magic procs.
+source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
+testsNeed coordsize
 
 test kit-1 {the kit is sky130 and nokit is refused in one line} -body {
     list [cs::kit::check sky130] [catch {cs::kit::check nokit} m] $m
@@ -20,36 +18,36 @@ test kit-4 {resistor length is squares times the drawn width} -body {
     cs::kit::res_length res_xhigh_po_0p35 10
 } -result 3.50
 
-test sizing-1 {the hand-calculated comparator dict reads} -body {
-    dict get [cs::sizing::read [file join $cases comparator.size]] pinmap
-} -result {inp INP inn INN}
+test kit-5 {the grid is 0.01 um, strict to 1e-9 um} -body {
+    list [cs::kit::grid] [cs::kit::on_grid 0.42] [cs::kit::on_grid [expr {0.84 / 2}]] \
+        [cs::kit::on_grid 0.425] [cs::kit::on_grid 1.001] [cs::kit::on_grid [expr {0.42 + 1e-10}]]
+} -result {0.01 1 1 0 0 1}
 
-# one bad dict per case: each stops with one line naming the fault
-proc bad_dict {edit} {
-    set d [cs::sizing::read [file join $::cases comparator.size]]
-    uplevel 1 [list set d $d]
-    uplevel 1 $edit
-    catch {cs::sizing::validate [uplevel 1 {set d}]} m
-    return $m
-}
-test sizing-2 {a missing key is refused} -body {
-    bad_dict {dict unset d stage2 tail}
-} -result {coordsize: sizing dict: stage2 has no key 'tail'}
-test sizing-3 {a negative size is refused} -body {
-    bad_dict {dict set d stage1 pair W -4}
-} -result {coordsize: stage1 pair W must be positive: -4}
-test sizing-4 {the kit nokit is refused} -body {
-    bad_dict {dict set d kit nokit}
-} -result {coordsize: unknown kit 'nokit' (this package knows sky130)}
-test sizing-5 {a width just under the device minimum is refused} -body {
-    bad_dict {dict set d enable pass W 0.41}
-} -result {coordsize: enable pass W/nf = 0.41 is below the nfet_01v8 minimum 0.42}
-test sizing-6 {a pin map that is not a permutation of INP INN is refused} -body {
-    bad_dict {dict set d pinmap {inp INP inn INP}}
-} -result {coordsize: sizing dict: pinmap must send INP and INN to inp and inn, not 'INP' 'INP'}
-test sizing-7 {a garbled number is refused} -body {
-    bad_dict {dict set d stage3 load sq 1O}
-} -result {coordsize: stage3 load sq is not a number: '1O'}
+test kit-6 {every MOS and poly resistor has its maxima, on the grid and above its minima} -body {
+    set bad {}
+    dict for {dev kd} $cs::kit::devices {
+        switch -- [dict get $kd class] {
+            mos {set need {wmin lmin wmax lmax nfmax mmax}}
+            res {set need {w lmin sqmax mmax}}
+            default continue
+        }
+        foreach k $need {if {![dict exists $kd $k]} {lappend bad "$dev $k"}}
+        if {[dict get $kd class] eq "mos"} {
+            if {[dict get $kd wmax] <= [dict get $kd wmin] || [dict get $kd lmax] <= [dict get $kd lmin]
+                || ![cs::kit::on_grid [dict get $kd wmax]] || ![cs::kit::on_grid [dict get $kd lmax]]} {
+                lappend bad "$dev bounds"
+            }
+        } elseif {![cs::kit::on_grid [expr {[dict get $kd sqmax] * [dict get $kd w]}]]} {
+            lappend bad "$dev sqmax"
+        }
+    }
+    set bad
+} -result {}
+
+test kit-7 {the Magic generator procs: draw, defaults and check; another kind is refused} -body {
+    list [cs::kit::magic_generator sky130_fd_pr__nfet_01v8 check] \
+        [catch {cs::kit::magic_generator sky130_fd_pr__nfet_01v8 clamp} m] $m
+} -result {::sky130::sky130_fd_pr__nfet_01v8_check 1 {coordsize: unknown Magic generator proc 'clamp' (draw, defaults or check)}}
 
 test package-1 {package require coordsize works from a fresh tclsh} -body {
     set lib [file join [file dirname [file dirname [file normalize [info script]]]] lib]
