@@ -5,6 +5,8 @@
 # device generator and the kit's minimum sizes.
 
 namespace eval cs::kit {
+    namespace export check pdk_root path device res_length has_device grid on_grid \
+        mos_inner spiceinit magic_generator magic_library res_lvs_format
     variable name sky130
     variable variant sky130A
     # short name -> class, polarity, SPICE model, xschem symbol, Magic generator,

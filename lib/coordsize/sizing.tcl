@@ -9,6 +9,7 @@
 # kit.tcl) before any schematic, netlist or layout is written.
 
 namespace eval cs::sizing {
+    namespace export read validate spice_params
     # the comparator's sizing schema: the top-level keys besides the
     # sections; each section's roles with the kit device type each takes
     variable comparator_top {kit cell ports pinmap ibias_ua vbn_ref}

@@ -17,7 +17,7 @@
 # body terminal) carry no signal.
 
 namespace eval cs::layout {
-    namespace export run write_cells plan check mag_read
+    namespace export run write_cells plan mag_read kit_check
 }
 
 # cs::layout::plan SIZING -- dict: cell name -> {insts {NAME {rank R band B}}
