@@ -92,8 +92,8 @@ proc stage::main {argv} {
     set t0 [clock milliseconds]
     if {[catch {build [dict get $o sizing] [dict get $o build]} made]} {
         file delete -force [file join [dict get $o build] .stage]
-        puts stderr $made
-        puts "stage: FAIL, nothing moved into [dict get $o build]/ (its views are those of the last good build)"
+        regsub {^coordsize: } [lindex [split $made \n] 0] {} why
+        puts "stage: FAIL: $why; nothing moved into [dict get $o build]/ (its views are those of the last good build)"
         return 1
     }
     set counts {}

@@ -64,6 +64,6 @@ test stage-4 {an off-grid width over a good build: exit 1, and every view of the
     lassign [stage -sizing [sizing_with offgrid {dict set d enable pass W 0.425}] -build [file join $tdir good]] rc m
     list $rc [lindex [split $m \n] end] [expr {[tree [file join $tdir good]] eq $before}] \
         [file exists [file join $tdir good .stage]]
-} -result [list 1 "stage: FAIL, nothing moved into $tdir/good/ (its views are those of the last good build)" 1 0]
+} -result [list 1 "stage: FAIL: enable pass W/nf = 0.425 um is off the 0.01 um grid; nothing moved into $tdir/good/ (its views are those of the last good build)" 1 0]
 
 cleanupTests
