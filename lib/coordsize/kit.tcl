@@ -123,3 +123,60 @@ proc cs::kit::magic_library {} {
 proc cs::kit::res_lvs_format {dev} {
     return "@spiceprefix@name @pinlist [dict get [device $dev] model] L=@L m=@mult"
 }
+
+# cs::kit::mos_junctions DEV W L NF -- the source and drain junctions of a
+# MOS of total width W (um) in NF fingers of length L, as the kit's Magic
+# generator draws it with draw.tcl's parameters: a dict ad as pd ps (um^2,
+# um). The generator draws NF + 1 contact columns of width W/NF; the sources
+# are the even columns from the left, the drains the odd ones (draw.tcl's
+# mos_pins); each column counts with its area and its whole perimeter, gate
+# edges included, as Magic's extraction gives them (it splits an inner
+# column between its two fingers; the sums are these).
+# Column length: the kit's xschem symbols take 0.29 um. The generator draws
+# 0.29 um too, except with NF > 1 and L under its min_effl 0.185 um (the
+# 1.8 V devices): it stretches the finger pitch as for L = 0.19 um (its half,
+# 0.0925, on Magic's 0.005 um grid), so the end columns are
+# 0.29 + (0.19 - L)/2 and the inner ones 0.29 + (0.19 - L): 0.31 and
+# 0.33 um at L = 0.15. Measured 2026-12-19 on 170 generator cells drawn
+# with draw.tcl's parameters in one Magic run (nfet_01v8, nfet_01v8_lvt,
+# pfet_01v8, pfet_01v8_hvt at W/nf 0.42 to 4, L 0.15 to 0.5, nf 1 to 4;
+# pfet_01v8_lvt at L 0.35; nfet_03v3_nvt at L 0.5), and on the comparator's
+# devices in `signoff extract signoff/stage.toml comparator`.
+# Numbers are fixed-point, at most 5 decimals, no trailing zeros.
+proc cs::kit::mos_junctions {dev w l nf} {
+    set d [device $dev]
+    if {[dict get $d class] ne "mos"} {cs::fail "device '$dev' is not a MOS"}
+    set wf [expr {double($w) / $nf}]
+    set col 0.29
+    set end $col
+    set inner $col
+    # Magic name -> {min_effl, the length the pitch is stretched to}; the
+    # generator has no min_effl for the others
+    set stretch [dict create sky130_fd_pr__nfet_01v8 {0.185 0.19} sky130_fd_pr__nfet_01v8_lvt {0.185 0.19} \
+        sky130_fd_pr__pfet_01v8 {0.185 0.19} sky130_fd_pr__pfet_01v8_hvt {0.185 0.19} \
+        sky130_fd_pr__pfet_01v8_lvt {0.185 0.19}]
+    set magic [dict get $d magic]
+    if {$nf > 1 && [dict exists $stretch $magic]} {
+        lassign [dict get $stretch $magic] min_effl leff
+        if {$l < $min_effl} {
+            set end [expr {$col + ($leff - $l) / 2.0}]
+            set inner [expr {$col + ($leff - $l)}]
+        }
+    }
+    # columns 0 .. nf: 0 and nf are the ends; sources even, drains odd
+    set a [dict create s 0.0 d 0.0]
+    set p [dict create s 0.0 d 0.0]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set c [expr {$k == 0 || $k == $nf ? $end : $inner}]
+        set sd [expr {$k % 2 == 0 ? "s" : "d"}]
+        dict set a $sd [expr {[dict get $a $sd] + $c * $wf}]
+        dict set p $sd [expr {[dict get $p $sd] + 2.0 * ($c + $wf)}]
+    }
+    set out [dict create]
+    foreach {key v} [list ad [dict get $a d] as [dict get $a s] pd [dict get $p d] ps [dict get $p s]] {
+        set s [format %.5f $v]
+        set s [string trimright [string trimright $s 0] .]
+        dict set out $key $s
+    }
+    return $out
+}
