@@ -110,11 +110,16 @@ proc cs::sizing::validate {d} {
     return $d
 }
 
-# cs::sizing::spice_params SPEC -- "L=.. W=.. nf=.. m=.." or "L=.. m=.." for one device.
+# cs::sizing::spice_params SPEC -- "L=.. W=.. nf=.. ad=.. as=.. pd=.. ps=.. m=.."
+# (the junctions of the layout generator's diffusion, cs::kit::mos_junctions)
+# or "L=.. m=.." for one device.
 proc cs::sizing::spice_params {spec} {
-    set kd [cs::kit::device [dict get $spec dev]]
+    set dev [dict get $spec dev]
+    set kd [cs::kit::device $dev]
     if {[dict get $kd class] eq "res"} {
-        return [format "L=%s m=%d" [cs::kit::res_length [dict get $spec dev] [dict get $spec sq]] [dict get $spec m]]
+        return [format "L=%s m=%d" [cs::kit::res_length $dev [dict get $spec sq]] [dict get $spec m]]
     }
-    return [format "L=%s W=%s nf=%d m=%d" [dict get $spec L] [dict get $spec W] [dict get $spec nf] [dict get $spec m]]
+    set j [cs::kit::mos_junctions $dev [dict get $spec W] [dict get $spec L] [dict get $spec nf]]
+    return [format "L=%s W=%s nf=%d ad=%s as=%s pd=%s ps=%s m=%d" [dict get $spec L] [dict get $spec W] \
+                [dict get $spec nf] [dict get $j ad] [dict get $j as] [dict get $j pd] [dict get $j ps] [dict get $spec m]]
 }

@@ -113,9 +113,17 @@ proc cs::xschem::stub {x y px py side net k} {
     return [list $wire $label]
 }
 
+# cs::xschem::mos_lvs_format DEV -- an xschem lvs_format for a MOS of the
+# kit that prints its junctions (the kit's MOS lvs_format leaves ad, as, pd
+# and ps out) and m=, never mult=.
+proc cs::xschem::mos_lvs_format {dev} {
+    set model [dict get [cs::kit::device $dev] model]
+    return "@spiceprefix@name @pinlist $model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
+}
+
 # cs::xschem::device_attrs INST -- the instance attributes of one kit device:
-# name, sizes (W L nf, or L for a resistor), the symbol's multiplicity mult,
-# model and spiceprefix.
+# name, sizes (W L nf and the junctions ad as pd ps, or L for a resistor),
+# the lvs_format, the symbol's multiplicity mult, model and spiceprefix.
 proc cs::xschem::device_attrs {inst} {
     set spec [dict get $inst spec]
     set dev [dict get $inst ref]
@@ -128,6 +136,11 @@ proc cs::xschem::device_attrs {inst} {
         append a " lvs_format=\"[cs::kit::res_lvs_format $dev]\""
     } else {
         append a " W=[num [dict get $spec W]] L=[num [dict get $spec L]] nf=[dict get $spec nf]"
+        # the junctions of the diffusion the layout generator draws
+        dict for {k v} [cs::kit::mos_junctions $dev [dict get $spec W] [dict get $spec L] [dict get $spec nf]] {
+            append a " $k=$v"
+        }
+        append a " lvs_format=\"[mos_lvs_format $dev]\""
     }
     append a " mult=[dict get $spec m] model=$dev spiceprefix=X"
     return $a
