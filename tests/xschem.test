@@ -1,7 +1,8 @@
 # xschem.test -- the xschem writer and netlister (cs::xschem).
-package require tcltest 2.5
-namespace import -force ::tcltest::*
-package require coordsize
+
+source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
+testsNeed coordsize
+
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set sizing [cs::sizing::read [file join $cases comparator.size]]
 set work [file join [cs::root] build tests xschem]
@@ -160,6 +161,68 @@ test xschem-4 {the netlist's ports are in the topology's order, top cell first} 
 test xschem-5 {the netlist carries m=, never mult=} -body {
     list [regexp -nocase {mult=} [slurp $netlist]] [regexp {\sm=1\s} [slurp $netlist]]
 } -result {0 1}
+
+# mos_named MODEL -- the kit's short name of the MOS whose model is MODEL, or "".
+proc mos_named {model} {
+    dict for {dev kd} $cs::kit::devices {
+        if {[dict get $kd class] eq "mos" && [dict get $kd model] eq $model} {return $dev}
+    }
+    return {}
+}
+
+# mos_junctions TEXT -- the number of MOS lines in the netlist TEXT, and
+# those whose ad, as, pd or ps is missing, not a positive number, or not
+# cs::kit::mos_junctions of the line's device, W, L and nf.
+proc mos_junctions {text} {
+    set n 0
+    set bad {}
+    dict for {cell c} [spice_cells $text] {
+        dict for {name d} [dict get $c devices] {
+            set dev [mos_named [dict get $d ref]]
+            if {$dev eq {}} continue
+            incr n
+            set p [dict get $d params]
+            if {![dict exists $p W] || ![dict exists $p L] || ![dict exists $p nf]} {
+                lappend bad "$cell $name: no W, L or nf"
+                continue
+            }
+            set want [cs::kit::mos_junctions $dev [dict get $p W] [dict get $p L] [dict get $p nf]]
+            foreach k {ad as pd ps} {
+                if {![dict exists $p $k]} {
+                    lappend bad "$cell $name: no $k"
+                } elseif {![string is double -strict [dict get $p $k]] || [dict get $p $k] <= 0} {
+                    lappend bad "$cell $name: $k=[dict get $p $k]"
+                } elseif {abs([dict get $p $k] - [dict get $want $k]) > 1e-9} {
+                    lappend bad "$cell $name: $k=[dict get $p $k], not [dict get $want $k]"
+                }
+            }
+        }
+    }
+    return [list $n $bad]
+}
+
+test xschem-5a {every MOS line of the netlist carries its junctions ad, as, pd, ps} -body {
+    mos_junctions [slurp $netlist]
+} -result {30 {}}
+
+test xschem-5b {every MOS of the schematics carries ad, as, pd, ps and an lvs_format that prints them with m=} -body {
+    set n 0
+    set bad {}
+    foreach p [lsort $written] {
+        if {[file extension $p] ne ".sch"} continue
+        foreach line [split [slurp $p] \n] {
+            if {![regexp {^C \{sky130_fd_pr/[np]fet_\S+\.sym\} .*\{(.*)\}$} $line -> attrs]} continue
+            incr n
+            foreach k {ad as pd ps} {
+                if {![regexp "(^|\\s)$k=\[0-9.\]+(\\s|\$)" $attrs]} {lappend bad "[file tail $p]: no $k in $attrs"}
+            }
+            if {![regexp {lvs_format="[^"]* ad=@ad as=@as pd=@pd ps=@ps m=@mult"} $attrs]} {
+                lappend bad "[file tail $p]: lvs_format in $attrs"
+            }
+        }
+    }
+    list $n $bad
+} -result {30 {}}
 
 test xschem-6 {the comparison sees a changed size, a swapped net and a missing device} -body {
     set w0 [dict get $sizing stage1 tail W]

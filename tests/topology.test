@@ -1,0 +1,121 @@
+# topology.test -- the comparator's cells as SPICE (cs::topology::spice):
+# each device's line, and the source and drain junctions it carries
+# (cs::sizing::spice_params, cs::kit::mos_junctions) against a hand
+# calculation from the columns that the kit's Magic generator draws.
+
+source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
+testsNeed coordsize
+
+set sizing [cs::sizing::read [file join $::testutil::here cases comparator.size]]
+# the port lists of the sub-cells, which the top cell's lines need
+cs::topology::spice_all $sizing
+
+# device_line CELL NAME -- the line of instance NAME in cs::topology::spice of CELL.
+proc device_line {cell name} {
+    foreach line [split [cs::topology::spice $cell] \n] {
+        if {[lindex $line 0] eq "X$name"} {return $line}
+    }
+    return "no line X$name"
+}
+
+# junctions LINE -- the values of ad as pd ps on LINE, in that order.
+proc junctions {line} {
+    set out {}
+    foreach k {ad as pd ps} {
+        if {[regexp "(?:^|\\s)$k=(\\S+)" $line -> v]} {lappend out $v} else {lappend out "no $k"}
+    }
+    return $out
+}
+
+# near GOT WANT -- "ok" if each value of GOT is within 0.1 % of WANT's, else both.
+proc near {got want} {
+    foreach g $got w $want {
+        if {![string is double -strict $g] || abs($g - $w) > 1e-3 * $w} {return [list $got not $want]}
+    }
+    return ok
+}
+
+test topology-1 {stage 1 as SPICE: the subcircuit line, each device's nets, model and parameters in order} -body {
+    cs::topology::spice [cs::topology::stage $sizing 1]
+} -result {.subckt cmp_stage1 VDD VSS INP INN OUTP OUTN VBT
+XRLP VDD OUTP VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.80 m=1
+XRLN VDD OUTN VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.80 m=1
+XMPA OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.32 as=1.9 pd=9.32 ps=13.9 m=1
+XMPB OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.32 as=1.9 pd=9.32 ps=13.9 m=1
+XMT TAIL VBT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+.ends cmp_stage1
+}
+
+test topology-2 {every MOS line of every cell: D G S B, the model, then L W nf ad as pd ps m; no mult=} -body {
+    set n 0
+    set bad {}
+    foreach line [split [cs::topology::spice_all $sizing] \n] {
+        if {![regexp {^X\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__[np]fet_\S+ (.*)$} $line -> params]} continue
+        incr n
+        if {![regexp {^L=[0-9.]+ W=[0-9.]+ nf=[0-9]+ ad=[0-9.]+ as=[0-9.]+ pd=[0-9.]+ ps=[0-9.]+ m=[0-9]+$} $params]} {
+            lappend bad $line
+        }
+    }
+    list $n $bad
+} -result {30 {}}
+
+# Hand calculation. The generator draws nf + 1 contact columns of width
+# W/nf; draw.tcl's mos_pins puts the sources on the even columns from the
+# left (0, 2, ...) and the drains on the odd ones. A column is 0.29 um
+# long, except with nf > 1 and L = 0.15 um, where the generator stretches
+# the finger pitch: end columns 0.31 um, inner ones 0.33 um (measured on
+# the generator's cells, 2026-12-19). Area = W/nf * column; perimeter =
+# 2 (column + W/nf) per column, gate edges included (as Magic's extraction
+# gives them).
+#
+# stage 1 pair, nfet_01v8_lvt W 8 L 0.15 nf 4: W/nf = 2, columns
+# S 0.31 | D 0.33 | S 0.33 | D 0.33 | S 0.31
+#   ad = 2 * (0.33 + 0.33)               = 1.32 um^2
+#   as = 2 * (0.31 + 0.33 + 0.31)        = 1.90 um^2
+#   pd = 2 * (0.33 + 2) * 2              = 9.32 um
+#   ps = 2 * (0.31 + 2) * 2 + 2 * (0.33 + 2) = 9.24 + 4.66 = 13.90 um
+# (the kit symbol's 0.29 would give ad 1.16, as 1.74, pd 9.16, ps 13.74;
+# ad and as swapped, or one finger's values, are off by 30 % and more)
+test topology-3 {stage 1 pair (lvt, W 8, L 0.15, nf 4): ad 1.32, as 1.90, pd 9.32, ps 13.90 (hand calculation)} -body {
+    near [junctions [device_line [cs::topology::stage $sizing 1] MPA]] {1.32 1.90 9.32 13.90}
+} -result ok
+
+# stage 2 pair, nfet_01v8 W 2 L 0.15 nf 1: columns S 0.29 | D 0.29
+#   ad = as = 2 * 0.29 = 0.58 um^2; pd = ps = 2 * (0.29 + 2) = 4.58 um
+test topology-4 {stage 2 pair (W 2, L 0.15, nf 1): ad = as = 0.58, pd = ps = 4.58 (hand calculation)} -body {
+    near [junctions [device_line [cs::topology::stage $sizing 2] MPA]] {0.58 0.58 4.58 4.58}
+} -result ok
+
+# stage 4 pair, nfet_01v8 W 4 L 0.15 nf 2: W/nf = 2, columns S 0.31 | D 0.33 | S 0.31
+#   ad = 2 * 0.33 = 0.66; as = 2 * (0.31 + 0.31) = 1.24
+#   pd = 2 * (0.33 + 2) = 4.66; ps = 2 * 2 * (0.31 + 2) = 9.24
+# stage 4 tail, nfet_01v8 W 8 L 0.5 nf 2: W/nf = 4, columns 0.29 each
+#   ad = 4 * 0.29 = 1.16; as = 2 * 1.16 = 2.32; pd = 2 * (0.29 + 4) = 8.58; ps = 17.16
+test topology-5 {stage 4 pair (nf 2, L 0.15) and tail (nf 2, L 0.5): hand calculation} -body {
+    set s4 [cs::topology::stage $sizing 4]
+    list [near [junctions [device_line $s4 MPA]] {0.66 1.24 4.66 9.24}] \
+        [near [junctions [device_line $s4 MT]] {1.16 2.32 8.58 17.16}]
+} -result {ok ok}
+
+# output inverter NMOS MI2N, nfet_01v8 W 0.5 L 0.15 nf 1:
+#   ad = as = 0.5 * 0.29 = 0.145; pd = ps = 2 * (0.29 + 0.5) = 1.58
+test topology-6 {an nf 1 device of the top cell (MI2N, W 0.5): ad = as = 0.145, pd = ps = 1.58} -body {
+    near [junctions [device_line [cs::topology::comparator $sizing] MI2N]] {0.145 0.145 1.58 1.58}
+} -result ok
+
+test topology-7 {the junctions scale with m as SPICE's m does: the same per unit, m=2 on the line} -body {
+    set sz $sizing
+    dict set sz stage2 pair m 2
+    set line [device_line [cs::topology::stage $sz 2] MPA]
+    list [junctions $line] [regexp {\sm=2$} $line]
+} -result {{0.58 0.58 4.58 4.58} 1}
+
+test topology-8 {a resistor's line carries L and m only} -body {
+    device_line [cs::topology::stage $sizing 4] RLP
+} -result {XRLP VDD OUTP VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.60 m=1}
+
+test topology-9 {the junctions of a resistor are refused in one line} -body {
+    list [catch {cs::kit::mos_junctions res_xhigh_po_0p35 1 1 1} m] $m
+} -result {1 {coordsize: device 'res_xhigh_po_0p35' is not a MOS}}
+
+cleanupTests
