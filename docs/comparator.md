@@ -52,12 +52,21 @@ simulated).
 
 ## ngspice against the hand values
 
-Runs: `make check-headroom` (checks/comparator_headroom.tcl: an operating
-point at balance, INP = INN = VREF, and a 0.2 mV dc sweep for the gains) and
-`make check-comparator` (checks/comparator_test.tcl: a 0.1 V/ns ramp through
-VREF), both on xschem's netlist of the dict, tt 27 C, bias x1.0, ngspice-45,
-one thread a run; the figures below are from the tt 27 C tables of
-`make comparator-corners` on 2026-12-19 (build/bench/corners/).
+Runs: `make check-headroom J=4` (checks/comparator_headroom.tcl: an
+operating point at balance, INP = INN = VREF, and a 0.2 mV dc sweep for the
+gains) and `make check-comparator J=4` (checks/comparator_test.tcl: a
+0.1 V/ns ramp through VREF), both on xschem's netlist of the dict, tt 27 C,
+bias x1.0, ngspice-45, one thread a run, on 2026-12-20 (tables in
+build/bench/headroom_tt_27/ and build/bench/comparator_schematic/). The
+netlist now carries every MOS's source and drain junctions (ad, as, pd, ps
+of the diffusion the layout generator draws, `cs::kit::mos_junctions`:
+contact columns 0.29 um long, 0.31 um at the ends and 0.33 um inside where
+nf > 1 at L 0.15 um; for all 30 MOS the same sums as
+`signoff extract signoff/stage.toml comparator` of 2026-12-20); until
+2026-12-19 it had none. The operating point and the gains are the same as
+on 2026-12-19 to the digits shown; the delay rose from 0.61 to 0.69 ns
+(`tclsh checks/comparator_test.tcl` on a copy of the netlist without the
+junctions, 2026-12-20: 0.61 / 0.61 / 0.61 ns).
 
 | figure | hand | ngspice | within a factor 2 |
 |---|---|---|---|
@@ -67,7 +76,7 @@ one thread a run; the figures below are from the tt 27 C tables of
 | stage 1 gm of a pair device (VREF 0.9 V) | 200 uS | 205 uS | yes |
 | gain stage 1 / 2 / 3 / 4 (VREF 0.9 V) | 10 / 10 / 10 / 20 dB | 10.3 / 10.5 / 10.6 / 14.4 dB | stage 4: no (x0.53) |
 | supply current, ramping, before the crossing | 102.5 uA | 97.4 to 99.6 uA | yes |
-| delay, ramp 0.1 V/ns at VREF 0.74 / 0.9 / 1.29 V | 0.86 ns | 0.61 / 0.61 / 0.61 ns | yes |
+| delay, ramp 0.1 V/ns at VREF 0.74 / 0.9 / 1.29 V | 0.86 ns | 0.69 / 0.69 / 0.69 ns | yes |
 
 Stage 4 falls short of its 20 dB: at balance its outputs sit
 I_D R_L = 0.84 V below VDD, which leaves its pair about 0.28 V of V_DS,
@@ -80,15 +89,26 @@ target is the listed miss headroom-gain-target-4 of tests/headroom.test.
 
 ## Over the corners (schematic netlist)
 
-`make comparator-corners J=8` on 2026-12-19: the comparator test (three
-VREF, ramp, freeze and enable) and the headroom check at tt, ss, ff, sf, fs
-x {-40, 27, 125 C} x bias {x0.8, x1.0, x1.65}, 45 comparator tests and 15
-headroom checks, all PASS (tables in build/bench/corners/, about 15 minutes
-on 8 cores).
+`make comparator-corners J=4` on 2026-12-20, on the netlist with the
+junctions: the comparator test (three VREF, ramp, freeze and enable) and the
+headroom check at tt, ss, ff, sf, fs x {-40, 27, 125 C} x bias {x0.8, x1.0,
+x1.65} (tables in build/bench/corners/, 17.5 minutes on 4 cores). The 15
+headroom checks PASS; 43 of the 45 comparator tests PASS and 2 FAIL, each
+at VREF 0.74 V: ss -40 C x1.65 (ramp deck) and ss 125 C x1.0 (ramp and
+freeze decks), where ngspice's operating point came out nonphysical (stage
+4's OUTN at 35.6 and 38.8 V) and the test refuses the deck. The same decks
+on a copy of the netlist without the junctions find the physical point and
+pass, and so do the decks with the junctions when the bench's `noopiter`
+option is taken off their `.options` line (delay 0.58 and 0.74 ns;
+`ngspice -b` on copies of the decks, 2026-12-20): the bench's
+operating-point search, not the circuit, fails there; it is cs::bench's to
+mend. The table is over the 133 ramp decks that gave figures. The run of
+2026-12-19 (no junctions, `make comparator-corners J=8`) passed all 45
+tests with delays of 0.44 to 0.85 ns.
 
 | figure | least | greatest | where |
 |---|---|---|---|
-| delay, ramp 0.1 V/ns | 0.44 ns | 0.85 ns | ff -40 C x1.65; sf -40 C x0.8 |
+| delay, ramp 0.1 V/ns | 0.49 ns | 0.98 ns | ff -40 C x1.65; ss -40 C x0.8 |
 | supply current, ramping | 76 uA | 165 uA | ss -40 C x0.8; ff 125 C x1.65 |
 | supply current, EN low (leakage) | | 0.42 uA | ff 125 C (the test's limit is 1 uA) |
 | least saturation margin, judged devices | 0.0019 V | | stage 1 tail at VREF 0.74 V, ss -40 C, x1.0 |
@@ -96,21 +116,29 @@ on 8 cores).
 Stage 1 is judged at every VREF up to bias x1.0; at x1.65 its margins are
 printed only (VREF = I R_th rises with the bias current, so x1.65 comes with
 VREF near 1.29 V, not 0.74 V): there the stage 1 tail is out of saturation at
-VREF 0.74 V at ss -40, ss 27 and fs -40 C (down to -0.036 V). The R7 sizing
-target (V_GS + V_DSsat <= VREF - 50 mV at VREF 0.74 V) is not met at
-ss -40, ss 27, fs -40 and fs 27 C (x0.8, x1.0) and ss 125 C (x1.0), by up to
-0.048 V: printed by the headroom check, and left to `cs::size comparator`.
+VREF 0.74 V at ss -40, ss 27, ss 125, fs -40, fs 27 and fs 125 C (down to
+-0.036 V). The R7 sizing target (V_GS + V_DSsat <= VREF - 50 mV at VREF
+0.74 V) is not met at ss -40, ss 27 and fs -40 C (x0.8, x1.0), and fs 27
+and ss 125 C (x1.0), by up to 0.047 V: printed by the headroom check, and
+left to `cs::size comparator`. These are dc figures, which the junctions do
+not move (the headroom check on the copy without them gives the same tables
+at fs 27, ss 125 and fs 125 C, 2026-12-20). The text of 2026-12-19 named
+three of the six corners for the tail, and counted fs 27 C x0.8 among the
+R7 misses, where R7 is met by 0.0001 V.
 
 ## After extraction
 
-`make check-comparator-extracted` (signoff's extraction of the layout, C
-only) at tt 27 C, x1.0: the delay is 1.12 ns against 0.61 ns on the
-schematic (cycle of 2026-12-19, VREF 0.9 V), with the same sense, freeze and
-enable results. Each signal net carries 3 to 5 fF of wiring; the rest of the
-rise is the devices' drain areas, contacts and resistor heads that the
-schematic netlist does not carry. The stage's comp_delay limit is 1.5 ns and
-its plan budgets 1.0 ns at tt 27 C for comparator and latch together, so the
-sizing of `cs::size comparator` has to budget that capacitance.
+`make check-comparator-extracted J=4` (signoff's extraction of the layout,
+C only) at tt 27 C, x1.0, on 2026-12-20: the delay is 1.12 ns at VREF 0.9 V
+(1.13 / 1.12 / 1.12 ns at 0.74 / 0.9 / 1.29 V), as on 2026-12-19, against
+0.69 ns on the schematic with its junctions (0.61 ns without them), with the
+same sense, freeze and enable results. The junctions thus take 0.08 ns of
+the 0.51 ns between the two. Each signal net carries 3 to 5 fF of wiring;
+that, with the contacts and resistor heads, which the schematic netlist
+does not carry, is the rest of the rise. The stage's comp_delay limit is
+1.5 ns and its plan budgets 1.0 ns at tt 27 C for comparator and latch
+together, so the sizing of `cs::size comparator` has to budget that
+capacitance.
 
 ## Risk 8: the IR drop moves with the bias current
 
@@ -130,7 +158,8 @@ freeze are the fix; an lvt output PMOS was tried and leaked enough at
 The runs behind this section were `tclsh checks/comparator_test.tcl` on the
 topology netlist of each candidate dict at tt, ss, ff, sf and fs, -40 and
 125 C (and tt 27 C), bias x0.8, x1.0 and x1.65, VREF 0.74 and 1.29 V; the
-final dict's runs are the corner table above.
+final dict's runs are the corner table above. The candidates' runs were on
+netlists without junctions and were not run again with them.
 
 ## Freeze and restart (a case of the second review)
 
@@ -139,7 +168,16 @@ final dict's runs are the corner table above.
 first edge after the release against the ungated remaining delay, in % of T
 (18.2 ns; 13.4 ns at ss 125 C). With the freeze on stage 4 alone, OUT rose
 during the stop at f = 0.9 at every corner run; gating OUT with FRZ fixed
-that at tt 27 C (worst 1.6 %) and ff -40 C x0.8 (2.1 %). At ss 125 C x1.65
-a stop 51 ps before the edge still lets OUT rise during the stop, and at
-ss -40 C x0.8 the edge at f = 0.9 is 0.56 ns (3.08 %) late: both are listed
-misses of tests/restart.test (runs of 2026-12-19, VREF 0.9 V).
+that at tt 27 C and ff -40 C x0.8. With the junctions (runs of 2026-12-20:
+`tclsh checks/comparator_restart.tcl -netlist NETLIST -corner C -temp T
+-kx K -vrefs 0.9 -fractions "0.1 0.3 0.5 0.7 0.9" -j 4` on the topology
+netlist of the dict, at the four points of the restart-case1-* cases of
+tests/restart.test, which runs them at -j 5), the worst error is 2.0 % at
+tt 27 C and 2.6 % at ff -40 C x0.8 (1.6 % and 2.1 % on 2026-12-19, without
+junctions), both at f = 0.9. At ss 125 C x1.65 a stop 59 ps before the edge
+(t_d 0.59 ns) still lets OUT rise during the stop (f = 0.1 to 0.7 within
+1.8 %), and at ss -40 C x0.8 the edge at f = 0.9 is 0.72 ns (3.96 %) late
+(f = 0.1 to 0.7 within 2.9 %; it was 0.56 ns, 3.08 %, without junctions):
+both are listed misses of tests/restart.test. That file itself was run on
+2026-12-20 with its restart-case1-* cases skipped (its other 24 cases
+pass); the restart check was not run at other corners or VREF.
