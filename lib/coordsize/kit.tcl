@@ -138,7 +138,7 @@ proc cs::kit::res_lvs_format {dev} {
 # 0.0925, on Magic's 0.005 um grid), so the end columns are
 # 0.29 + (0.19 - L)/2 and the inner ones 0.29 + (0.19 - L): 0.31 and
 # 0.33 um at L = 0.15. Measured 2026-12-19 on 170 generator cells drawn
-# with draw.tcl's parameters in one Magic run (nfet_01v8, nfet_01v8_lvt,
+# with draw.tcl's parameters in two Magic runs (nfet_01v8, nfet_01v8_lvt,
 # pfet_01v8, pfet_01v8_hvt at W/nf 0.42 to 4, L 0.15 to 0.5, nf 1 to 4;
 # pfet_01v8_lvt at L 0.35; nfet_03v3_nvt at L 0.5), and on the comparator's
 # devices in `signoff extract signoff/stage.toml comparator`.
