@@ -155,9 +155,9 @@ proc hrcheck::table {jobs} {
     return $out
 }
 
-# hrcheck::r7_notes JOBS -- one line for each parsed job whose R7 margin
-# is negative (a sizing target, printed, not judged).
-proc hrcheck::r7_notes {jobs} {
+# hrcheck::notes JOBS -- one line for each parsed job whose R7 margin is
+# negative (a sizing target, printed after the table, not judged).
+proc hrcheck::notes {jobs} {
     set out {}
     foreach job $jobs {
         set v [dict get $job values]
@@ -171,28 +171,11 @@ proc hrcheck::r7_notes {jobs} {
     return $out
 }
 
-# hrcheck::main ARGS -- run, print, and return the exit status.
+# hrcheck::main ARGS -- run, print, and return the exit status (cs::bench::check_main).
 proc hrcheck::main {argv} {
     variable script
-    if {[cs::bench::wants_help $argv]} {
-        puts [cs::bench::check_usage $script]
-        return 0
-    }
-    if {[catch {
-        set o [options {*}$argv]
-        set jobs [jobs $o]
-    } msg]} {
-        puts stderr $msg
-        return 2
-    }
-    puts [format "comparator_headroom: %s, %s %s C, kx {%s}, vrefs {%s}, %d decks, -j %d" \
-              [dict get $o netlist] [dict get $o corner] [dict get $o temp] [dict get $o kx] \
-              [dict get $o vrefs] [llength $jobs] [dict get $o j]]
-    set t0 [clock milliseconds]
-    set jobs [lmap job [cs::ngspice::run_all $jobs [dict get $o j] [dict get $o timeout]] {result $job}]
-    puts -nonewline [table $jobs]
-    foreach line [r7_notes $jobs] {puts $line}
-    return [cs::ngspice::verdict comparator_headroom [judge $jobs] [llength $jobs] $t0]
+    return [cs::bench::check_main [namespace current] comparator_headroom $script $argv \
+                "%s, %s %s C, kx {%s}, vrefs {%s}" {netlist corner temp kx vrefs}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

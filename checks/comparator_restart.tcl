@@ -118,7 +118,7 @@ proc cmprestart::run {jobs j timeout} {
     }
     set done {}
     if {[llength $torun]} {
-        set done [lmap job [cs::ngspice::run_all $torun $j $timeout] {result $job}]
+        set done [cs::bench::run_decks $torun $j $timeout [namespace current]::result]
     }
     set out {}
     set k 0
@@ -235,6 +235,7 @@ proc cmprestart::main {argv} {
     set gated [run $gated [dict get $o j] [dict get $o timeout]]
     set jobs [concat $ungated $gated]
     puts -nonewline [table $gated]
+    foreach line [cs::bench::op_notes $jobs] {puts $line}
     set w [worst $gated]
     if {$w ne ""} {
         puts [format "worst: %s, restart_err_pct = %.3f (restart_err_ns = %.4f)" \

@@ -137,27 +137,11 @@ proc cmptest::table {jobs} {
     return $out
 }
 
-# cmptest::main ARGS -- run, print, and return the exit status.
+# cmptest::main ARGS -- run, print, and return the exit status (cs::bench::check_main).
 proc cmptest::main {argv} {
     variable script
-    if {[cs::bench::wants_help $argv]} {
-        puts [cs::bench::check_usage $script]
-        return 0
-    }
-    if {[catch {
-        set o [options {*}$argv]
-        set jobs [jobs $o]
-    } msg]} {
-        puts stderr $msg
-        return 2
-    }
-    puts [format "comparator_test: %s, %s %s C, kx %s, %d decks, -j %d" \
-              [dict get $o netlist] [dict get $o corner] [dict get $o temp] [dict get $o kx] \
-              [llength $jobs] [dict get $o j]]
-    set t0 [clock milliseconds]
-    set jobs [lmap job [cs::ngspice::run_all $jobs [dict get $o j] [dict get $o timeout]] {result $job}]
-    puts -nonewline [table $jobs]
-    return [cs::ngspice::verdict comparator_test [judge $jobs] [llength $jobs] $t0]
+    return [cs::bench::check_main [namespace current] comparator_test $script $argv \
+                "%s, %s %s C, kx %s" {netlist corner temp kx}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

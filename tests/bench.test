@@ -18,11 +18,11 @@ proc deck_of {mode {vref 0.9} {kx 1.0}} {
 }
 namespace import ::testutil::lines_like
 
-test bench-deck-1 {models, temperature, options and one thread} -body {
+test bench-deck-1 {models, temperature, options, one thread and the operating point by a transient} -body {
     set d [deck_of ramp]
     list [llength [lines_like $d {^\.lib ".*/sky130A/libs.tech/combined/sky130.lib.spice" tt$}]] \
-        [lines_like $d {^\.temp}] [lines_like $d {^\.options}] [lines_like $d {num_threads}]
-} -result {1 {{.temp 27}} {{.options reltol=1e-4 method=gear noopiter}} {{set num_threads=1}}}
+        [lines_like $d {^\.temp}] [lines_like $d {^\.options}] [lines_like $d {num_threads}] [lines_like $d {^optran }]
+} -result {1 {{.temp 27}} {{.options reltol=1e-4 method=gear}} {{set num_threads=1}} {{optran 0 1 1 1u 1000u 0}}}
 
 test bench-deck-2 {the DUT, its load and the VBN reference on its own supply} -body {
     set d [deck_of ramp 0.9 1.65]
@@ -198,6 +198,58 @@ test bench-run-1 {a block that prints other figures: the first missing one fails
     set j [standin nofig ramp "vdd vdd 0 1.8\n" [list [cs::bench::meas_idd_off]]]
     dict get $j problem
 } -result {no value printed for comp_sense}
+
+# ---- the operating-point methods and the runs that fall back on them ----
+
+test bench-op-method-1 {each method's optran line; an unknown method, and a deck without or with two optran lines, stop} -body {
+    set d "* x\n.control\noptran 0 1 1 1u 1000u 0\ntran 1n 2n\n.endc\n"
+    list [lmap m $cs::bench::op_methods {string trim [cs::bench::op_control $m]}] \
+        [lines_like [cs::bench::with_op_method $d newton] {^optran }] \
+        [catch {cs::bench::op_control gmn} m1] $m1 \
+        [catch {cs::bench::with_op_method "* x\n" source} m2] $m2 \
+        [catch {cs::bench::with_op_method "$d$d" source} m3] $m3
+} -result {{{optran 0 1 1 1u 1000u 0} {optran 0 0 1 1u 1000u 0} {optran 1 0 0 1u 1000u 0} {optran 0 0 0 1u 1000u 0}} {{optran 1 0 0 1u 1000u 0}} 1 {coordsize: unknown operating-point method 'gmn' (methods: gmin source newton transient)} 1 {coordsize: the deck has 0 optran lines, not the one of cs::bench::op_control} 1 {coordsize: the deck has 2 optran lines, not the one of cs::bench::op_control}}
+
+# divider_job NAME -- a small deck (no models) with the bench's optran line
+proc divider_job {name} {
+    dict create dir [file join $::sdir $name] figures {vout} \
+        deck "* divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 1k\n.control\n[cs::bench::op_control]op\nlet vout = v(b)\nprint vout\nquit 0\n.endc\n.end\n"
+}
+# nonphysical_under METHODS NAMES JOB -- parse JOB, and give it a
+# nonphysical operating point when its folder is one of NAMES and its deck
+# runs by one of METHODS (a stand-in for a netlist on which those methods
+# find a root far outside the supply)
+proc nonphysical_under {methods names job} {
+    set job [cs::ngspice::result $job]
+    if {[file tail [dict get $job dir]] ni $names} {return $job}
+    foreach m $methods {
+        if {[string first [string trim [cs::bench::op_control $m]] [dict get $job deck]] >= 0} {
+            dict set job problem "nonphysical operating point: b = 35.6 V"
+        }
+    }
+    return $job
+}
+
+test bench-op-method-2 {a deck nonphysical by gmin stepping runs again by source stepping; a physical one runs once; order kept} -body {
+    set r {}
+    foreach order {{fall once} {once fall}} {
+        set jobs [cs::bench::run_decks [lmap n $order {divider_job $n}] 2 60 [list nonphysical_under {gmin} {fall}]]
+        lappend r [lmap j $jobs {list [file tail [dict get $j dir]] [dict get $j op_method] [dict get $j problem] \
+                                    [llength [dict get $j op_tries]] [format %.3f [dict get $j values vout]]}] \
+            [cs::bench::op_notes $jobs]
+    }
+    set r
+} -result {{{fall source {} 1 0.900} {once gmin {} 0 0.900}} {{note: fall: operating point by source (gmin: nonphysical operating point: b = 35.6 V)}} {{once gmin {} 0 0.900} {fall source {} 1 0.900}} {{note: fall: operating point by source (gmin: nonphysical operating point: b = 35.6 V)}}}
+
+test bench-op-method-3 {nonphysical by every method: the last problem stays, every method is named} -body {
+    set j [lindex [cs::bench::run_decks [list [divider_job never]] 1 60 [list nonphysical_under $cs::bench::op_methods {never}]] 0]
+    list [dict get $j op_method] [dict get $j problem] [llength [dict get $j op_tries]] [cs::bench::op_notes [list $j]]
+} -result {transient {nonphysical operating point: b = 35.6 V} 4 {{note: never: no method gave a physical operating point (gmin: nonphysical operating point: b = 35.6 V; source: nonphysical operating point: b = 35.6 V; newton: nonphysical operating point: b = 35.6 V; transient: nonphysical operating point: b = 35.6 V)}}}
+
+test bench-op-method-4 {a job physical by the first method keeps it and has no note} -body {
+    set j [lindex [cs::bench::run_decks [list [divider_job first]] 1 60 [list nonphysical_under {} {}]] 0]
+    list [dict get $j op_method] [dict get $j op_tries] [format %.3f [dict get $j values vout]] [cs::bench::op_notes [list $j]]
+} -result {gmin {} 0.900 {}}
 
 # ---- the topology netlist at tt 27 C ----
 

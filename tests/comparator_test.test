@@ -149,4 +149,14 @@ test bench-topology-1 {the topology netlist: right sense at all three vrefs} -bo
     puts $out
 } -result {0 {{0.74 ramp 1} {0.9 ramp 1} {1.29 ramp 1}} 0}
 
+test comparator-op-1 {ss 125 C x1.0, VREF 0.74 V, where gmin stepping lands on a root far outside the supply: the deck runs by source stepping, says so, and passes} -body {
+    set nl [file join $cdir comparator.spice]
+    cs::write_atomic $nl [cs::topology::spice_all [cs::sizing::read [file join $cases comparator.size]]]
+    set c [catch {exec tclsh [file join $root checks comparator_test.tcl] -netlist $nl -corner ss -temp 125 \
+                      -kx 1.0 -vrefs 0.74 -modes ramp -j 1 -outdir [file join $cdir ss125]} out]
+    list $c [lsearch -all -inline -regexp [split $out \n] {^note: }] [lindex [split $out \n] end-0]
+} -cleanup {
+    puts $out
+} -match glob -result {0 {{note: v0.74_ramp: operating point by source (gmin: nonphysical operating point: xdut.* = * V)}} {comparator_test: PASS, 1 decks (*}}
+
 cleanupTests

@@ -48,8 +48,8 @@ test headroom-deck-2 {the stage gains: each stage's output over its input, stage
 test headroom-deck-3 {balance, one thread, the op then a 0.1 mV sweep, R7 from stage 1's MPA and MT} -body {
     set d [deck_of 0.74 1.65]
     list [lines_like $d {^v(inp|inn|en|frz) }] [lines_like $d {^iref }] [lines_like $d {num_threads}] \
-        [lines_like $d {^(op|dc) }] [lines_like $d {^op$}] [lines_like $d {^let r7_}]
-} -result {{{vinn inn 0 0.74} {vinp inp 0 0.74} {ven en 0 1.8} {vfrz frz 0 0}} {{iref vddref vbn 33u}} {{set num_threads=1}} {{dc vinp 0.7399 0.7401 0.0001}} op {{let r7_vgs_pair = cb_vgs_1_mpa} {let r7_vdsat_tail = cb_vdsat_1_mt} {let r7_margin = 0.74 - 0.05 - (r7_vgs_pair + r7_vdsat_tail)}}}
+        [lines_like $d {^optran }] [lines_like $d {^(op|dc) }] [lines_like $d {^op$}] [lines_like $d {^let r7_}]
+} -result {{{vinn inn 0 0.74} {vinp inp 0 0.74} {ven en 0 1.8} {vfrz frz 0 0}} {{iref vddref vbn 33u}} {{set num_threads=1}} {{optran 0 1 1 1u 1000u 0}} {{dc vinp 0.7399 0.7401 0.0001}} op {{let r7_vgs_pair = cb_vgs_1_mpa} {let r7_vdsat_tail = cb_vdsat_1_mt} {let r7_margin = 0.74 - 0.05 - (r7_vgs_pair + r7_vdsat_tail)}}}
 
 test headroom-deck-4 {the figures: 12 margins, 8 gm and 8 gds, R7, idd and 4 gains} -body {
     set f [cs::bench::headroom_figures [sizing]]

@@ -15,11 +15,14 @@
 # own supply (vddref), so that I(vdd) is the comparator's current alone.
 
 namespace eval cs::bench {
-    namespace export check_number fmt spiceinit models ramp comparator_dut \
+    namespace export check_number fmt spiceinit models op_control with_op_method run_decks op_notes \
+        ramp comparator_dut \
         comparator_stimulus tran done need crossing meas_delay meas_freeze \
         average meas_idd_on meas_idd_off comparator_figures comparator_deck
     # the comparator bench's modes; its conditions are in conditions.tcl
     variable modes {ramp freeze disable}
+    # how ngspice finds the operating point, in the order run_decks tries them
+    variable op_methods {gmin source newton transient}
 }
 
 # cs::bench::check_number WHAT VALUE -- VALUE if it is a number, else stop.
@@ -46,10 +49,8 @@ proc cs::bench::models {corner temp} {
         cs::fail "unknown corner '$corner' (the kit has $cs::kit::corners)"
     }
     check_number temp $temp
-    # noopiter: the operating point from gmin stepping, not a direct Newton
-    # start, which can land on a root with a poly resistor far outside the
-    # supply (seen: 97 V at tt 27 C, kx 1.65)
-    return ".lib \"[cs::kit::path models]\" $corner\n.temp [fmt $temp]\n.options reltol=$reltol method=gear noopiter\n"
+    # the operating point: cs::bench::op_control, in the .control code
+    return ".lib \"[cs::kit::path models]\" $corner\n.temp [fmt $temp]\n.options reltol=$reltol method=gear\n"
 }
 
 # cs::bench::ramp VREF -- the comparator ramp: a dict of its start, crossing
@@ -120,15 +121,108 @@ proc cs::bench::comparator_stimulus {vref mode} {
     return $out
 }
 
+# cs::bench::op_control ?METHOD? -- the .control line that sets how ngspice
+# finds the operating point (its optran command: the first three flags turn
+# the direct Newton start, gmin stepping and source stepping on or off, and
+# a transient from zero, optran_step_us steps to optran_stop_us with the
+# supplies on from the start, comes last):
+#   gmin       gmin stepping, then source stepping, then the transient (the
+#              bench's first method; the .options noopiter of earlier runs)
+#   source     source stepping, then the transient
+#   newton     the direct Newton start, then the transient
+#   transient  the transient alone
+# Each of the first three landed on a root with a poly resistor far outside
+# the supply somewhere on the comparator's schematic netlist with junctions
+# (ramp and freeze decks of the comparator-corners points, 2026-12-20):
+# gmin stepping 35.6 V and -15.2 V (ss -40 C x1.65 and ss 125 C x1.0,
+# VREF 0.74 V), source stepping -0.89 V (sf 125 C x1.0, VREF 1.29 V),
+# Newton 106 V (tt 27 C x1.65, VREF 0.9 V), the transient 106 V and 91 V
+# (freeze decks at tt 125 C and ff 27 C x1.0, VREF 1.29 V); wherever two
+# of them found a physical point, the delays agreed to the digit.
+# cs::bench::run_decks tries them in the order of op_methods.
+proc cs::bench::op_control {{method gmin}} {
+    variable optran_step_us
+    variable optran_stop_us
+    set flags {gmin {0 1 1} source {0 0 1} newton {1 0 0} transient {0 0 0}}
+    if {![dict exists $flags $method]} {
+        cs::fail "unknown operating-point method '$method' (methods: [dict keys $flags])"
+    }
+    return "optran [dict get $flags $method] [fmt $optran_step_us]u [fmt $optran_stop_us]u 0\n"
+}
+
+# cs::bench::with_op_method DECK METHOD -- DECK with its optran line (one,
+# from op_control) set for METHOD; stops if DECK has none or several.
+proc cs::bench::with_op_method {deck method} {
+    set n [regsub -all -line {^optran [^\n]*$} $deck [string trimright [op_control $method] \n] out]
+    if {$n != 1} {cs::fail "the deck has $n optran lines, not the one of cs::bench::op_control"}
+    return $out
+}
+
+# cs::bench::run_decks JOBS J TIMEOUT PARSE -- run JOBS through
+# cs::ngspice::run_all (J at a time, TIMEOUT seconds each) and parse each
+# with the command prefix PARSE (which sets its problem); a job whose
+# problem names a nonphysical operating point runs again with the next
+# method of op_methods, until one gives a physical point or none is left.
+# Each job comes back with op_method (the method of its last run) and
+# op_tries (a list of {method problem}, one for each method that gave a
+# nonphysical point); a job that no method could run keeps the last problem.
+proc cs::bench::run_decks {jobs j timeout parse} {
+    variable op_methods
+    set out $jobs
+    set todo [lsearch -all [lrepeat [llength $jobs] x] x]
+    set tries [lrepeat [llength $jobs] {}]
+    foreach method $op_methods {
+        if {![llength $todo]} break
+        set batch {}
+        foreach i $todo {
+            set job [lindex $jobs $i]
+            dict set job deck [with_op_method [dict get $job deck] $method]
+            dict set job op_method $method
+            lappend batch $job
+        }
+        set again {}
+        foreach i $todo job [cs::ngspice::run_all $batch $j $timeout] {
+            set job [{*}$parse $job]
+            if {[string match "*nonphysical operating point*" [dict get $job problem]]} {
+                lset tries $i [linsert [lindex $tries $i] end [list $method [dict get $job problem]]]
+                lappend again $i
+            }
+            lset out $i $job
+        }
+        set todo $again
+    }
+    foreach i [lsearch -all [lrepeat [llength $jobs] x] x] {
+        set job [lindex $out $i]
+        dict set job op_tries [lindex $tries $i]
+        lset out $i $job
+    }
+    return $out
+}
+
+# cs::bench::op_notes JOBS -- a line for each job of cs::bench::run_decks
+# that needed more than one method: where (its folder's name), the method
+# that ran it, and what the others gave.
+proc cs::bench::op_notes {jobs} {
+    set out {}
+    foreach job $jobs {
+        if {![dict exists $job op_tries] || ![llength [dict get $job op_tries]]} continue
+        set tried [lmap t [dict get $job op_tries] {string cat [lindex $t 0] ": " [lindex $t 1]}]
+        set how [expr {[dict get $job problem] eq "" ? "operating point by [dict get $job op_method]" : "no method gave a physical operating point"}]
+        lappend out "note: [file tail [dict get $job dir]]: $how ([join $tried {; }])"
+    }
+    return $out
+}
+
 # cs::bench::tran TSTOP_NS -- start of the .control code: one thread, the
-# transient to TSTOP_NS, and a check that it reached TSTOP_NS.
+# operating point (op_control), the transient to TSTOP_NS, and a check that
+# it reached TSTOP_NS.
 proc cs::bench::tran {tstop} {
     variable tstep_ns
     check_number tstop $tstop
     set ts [fmt [expr {$tstop * 1e-9}]]
-    return [string map [list @STEP@ [fmt $tstep_ns] @STOP@ [fmt $tstop] @TS@ $ts] {.control
+    return [string map [list @STEP@ [fmt $tstep_ns] @STOP@ [fmt $tstop] @TS@ $ts @OP@ [op_control]] {.control
 set num_threads=1
-tran @STEP@n @STOP@n
+@OP@tran @STEP@n @STOP@n
 if length(time) > 0
   let cb_tend = time[length(time)-1]
 else

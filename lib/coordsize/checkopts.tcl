@@ -3,7 +3,7 @@
 # name of its default output folder and its own extra validation.
 
 namespace eval cs::bench {
-    namespace export check_options wants_help check_usage
+    namespace export check_options wants_help check_usage check_main
 }
 
 # cs::bench::check_options CHECK DEFAULTS ARGS OUTNAME ?LISTKEYS? -- ARGS
@@ -74,4 +74,37 @@ proc cs::bench::check_usage {script} {
     }
     if {![llength $out]} {cs::fail "check script '$script' opens with no usage comment"}
     return [join $out \n]
+}
+
+# cs::bench::check_main NS CHECK SCRIPT ARGV HEAD KEYS -- the run of a
+# comparator check whose namespace NS has the procs options, jobs, result,
+# table and judge, and may have notes (lines printed after the table).
+# -help prints SCRIPT's usage and returns 0; a bad option prints its one
+# line on stderr and returns 2; else it prints "CHECK: HEAD, N decks, -j J"
+# (HEAD a format of the options named in KEYS), runs the jobs
+# (cs::bench::run_decks: a deck whose operating point is nonphysical runs
+# again with the next method), prints the table, the notes of the check and
+# of the operating points, and the verdict, and returns its exit status.
+proc cs::bench::check_main {ns check script argv head keys} {
+    if {[wants_help $argv]} {
+        puts [check_usage $script]
+        return 0
+    }
+    if {[catch {
+        set o [${ns}::options {*}$argv]
+        set jobs [${ns}::jobs $o]
+    } msg]} {
+        puts stderr $msg
+        return 2
+    }
+    puts [format "%s: $head, %d decks, -j %d" $check {*}[lmap k $keys {dict get $o $k}] \
+              [llength $jobs] [dict get $o j]]
+    set t0 [clock milliseconds]
+    set jobs [run_decks $jobs [dict get $o j] [dict get $o timeout] ${ns}::result]
+    puts -nonewline [${ns}::table $jobs]
+    if {[info commands ${ns}::notes] ne ""} {
+        foreach line [${ns}::notes $jobs] {puts $line}
+    }
+    foreach line [op_notes $jobs] {puts $line}
+    return [cs::ngspice::verdict $check [${ns}::judge $jobs] [llength $jobs] $t0]
 }

@@ -43,6 +43,10 @@ namespace eval cs::bench {
             {bench: simulator setting, the transient's print step}
         reltol 1e-4 {}
             {bench: simulator setting}
+        optran_step_us 1 us
+            {bench: simulator setting, the step of the transient that finds the operating point}
+        optran_stop_us 1000 us
+            {bench: simulator setting, that transient's length: nodes that only leakage charges settle in tens of us}
         op_margin_v 0.3 V
             {bench: an initial node voltage more than 0.3 V outside 0 .. vdd is a root of the models that no circuit reaches}
         headroom_step_v 1e-4 V

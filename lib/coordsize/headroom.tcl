@@ -289,7 +289,7 @@ proc cs::bench::headroom_deck {netlist sz corner temp kx vref} {
     append deck [models $corner $temp]
     append deck $dut
     append deck [headroom_stimulus $vref]
-    append deck ".control\nset num_threads=1\n"
+    append deck ".control\nset num_threads=1\n" [op_control]
     append deck [headroom_op $nets $sz $vref]
     append deck [headroom_gains $nets $sz $vref]
     append deck [done]

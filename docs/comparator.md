@@ -85,26 +85,25 @@ where r_o is far below the 4 R_L assumed, and the hvt clamps conduct about
 7.8 to 13.9 dB (stages 2, 3) and 9.6 to 16.8 dB (stage 4): gm/ID falls when
 hot and rises with the bias current. `cs::size comparator` (from the gm/ID
 tables) is where the stage gains are sized again; until then the stage 4
-target is the listed miss headroom-gain-target-4 of tests/headroom.test.
+target is the listed miss headroom-gain-target-4 of tests/comparator_headroom.test.
 
 ## Over the corners (schematic netlist)
 
-`make comparator-corners J=4` on 2026-12-20, on the netlist with the
+`make comparator-corners J=8` on 2026-12-20, on the netlist with the
 junctions: the comparator test (three VREF, ramp, freeze and enable) and the
 headroom check at tt, ss, ff, sf, fs x {-40, 27, 125 C} x bias {x0.8, x1.0,
-x1.65} (tables in build/bench/corners/, 17.5 minutes on 4 cores). The 15
-headroom checks PASS; 43 of the 45 comparator tests PASS and 2 FAIL, each
-at VREF 0.74 V: ss -40 C x1.65 (ramp deck) and ss 125 C x1.0 (ramp and
-freeze decks), where ngspice's operating point came out nonphysical (stage
-4's OUTN at 35.6 and 38.8 V) and the test refuses the deck. The same decks
-on a copy of the netlist without the junctions find the physical point and
-pass, and so do the decks with the junctions when the bench's `noopiter`
-option is taken off their `.options` line (delay 0.58 and 0.74 ns;
-`ngspice -b` on copies of the decks, 2026-12-20): the bench's
-operating-point search, not the circuit, fails there; it is cs::bench's to
-mend. The table is over the 133 ramp decks that gave figures. The run of
-2026-12-19 (no junctions, `make comparator-corners J=8`) passed all 45
-tests with delays of 0.44 to 0.85 ns.
+x1.65}, 45 comparator tests and 15 headroom checks, all PASS (tables in
+build/bench/corners/, 11.7 minutes on 8 cores). Three decks at VREF 0.74 V
+ran by source stepping because gmin stepping, the bench's first
+operating-point method, landed on a root of the poly resistor models far
+outside the supply (ss -40 C x1.65 ramp: stage 4's OUTN at 35.6 V;
+ss 125 C x1.0 ramp and freeze: stage 3's OUTP at -15.2 V); the checks print
+a note for each (cs::bench::run_decks, cs::bench::op_control, whose comment
+lists what each method gave on these decks). A first run of the same day
+with gmin stepping only (`make comparator-corners J=4`, 17.5 minutes) had
+refused those three decks; every other figure of the two runs is the same.
+The run of 2026-12-19 (no junctions, `make comparator-corners J=8`) passed
+all 45 tests with delays of 0.44 to 0.85 ns.
 
 | figure | least | greatest | where |
 |---|---|---|---|
@@ -172,12 +171,11 @@ that at tt 27 C and ff -40 C x0.8. With the junctions (runs of 2026-12-20:
 `tclsh checks/comparator_restart.tcl -netlist NETLIST -corner C -temp T
 -kx K -vrefs 0.9 -fractions "0.1 0.3 0.5 0.7 0.9" -j 4` on the topology
 netlist of the dict, at the four points of the restart-case1-* cases of
-tests/restart.test, which runs them at -j 5), the worst error is 2.0 % at
+tests/comparator_restart.test), the worst error is 2.0 % at
 tt 27 C and 2.6 % at ff -40 C x0.8 (1.6 % and 2.1 % on 2026-12-19, without
 junctions), both at f = 0.9. At ss 125 C x1.65 a stop 59 ps before the edge
 (t_d 0.59 ns) still lets OUT rise during the stop (f = 0.1 to 0.7 within
 1.8 %), and at ss -40 C x0.8 the edge at f = 0.9 is 0.72 ns (3.96 %) late
 (f = 0.1 to 0.7 within 2.9 %; it was 0.56 ns, 3.08 %, without junctions):
-both are listed misses of tests/restart.test. That file itself was run on
-2026-12-20 with its restart-case1-* cases skipped (its other 24 cases
-pass); the restart check was not run at other corners or VREF.
+both are listed misses of tests/comparator_restart.test. The restart check
+was not run at other corners or VREF.

@@ -22,7 +22,7 @@ bring it. A row says "open: comes with PART" until that part lands.
 
 | case | where | state here |
 |---|---|---|
-| 1: freezing only the last comparator stage lets stages 1 to 3 settle during a stop, so the edge after restart comes early; the bench's stop at t_d/2 hides it | comparator freeze, restart_shift | held in part, run at comparator level: `tclsh checks/comparator_restart.tcl` stops the ramp and raises FRZ at 0.1, 0.3, 0.5, 0.7 and 0.9 t_d after the crossing for 50 ns (tests/comparator_restart.test, restart-case1-*). The first design (freeze on stage 4 only) let OUT rise during the stop at 0.9 t_d at every corner run; the error is early at small fractions and late at large ones (stage 4 restarts from its held state, about 0.2 to 0.6 ns). OUT is now also gated by FRZ (NAND of dec and frzb): tt 27 C and ff -40 C hold 3 % at every fraction; ss 125 C (x1.65) still rises during the stop at 0.9 t_d (51 ps before the edge) and ss -40 C (x0.8) is 3.08 % late at 0.9 t_d: listed misses restart-case1-ss125 and restart-case1-ssm40. The restart bench, when built, takes the stops at 0.1 to 0.9 t_d after both ramps' crossings |
+| 1: freezing only the last comparator stage lets stages 1 to 3 settle during a stop, so the edge after restart comes early; the bench's stop at t_d/2 hides it | comparator freeze, restart_shift | held in part, run at comparator level: `tclsh checks/comparator_restart.tcl` stops the ramp and raises FRZ at 0.1, 0.3, 0.5, 0.7 and 0.9 t_d after the crossing for 50 ns (tests/comparator_restart.test, restart-case1-*). The first design (freeze on stage 4 only) let OUT rise during the stop at 0.9 t_d at every corner run; the error is early at small fractions and late at large ones (stage 4 restarts from its held state, about 0.2 to 0.6 ns). OUT is now also gated by FRZ (NAND of dec and frzb): tt 27 C and ff -40 C hold 3 % at every fraction; ss 125 C (x1.65) still rises during the stop at 0.9 t_d (59 ps before the edge) and ss -40 C (x0.8) is 3.96 % late at 0.9 t_d (schematic netlist with junctions, runs of 2026-12-20; 51 ps and 3.08 % without them): listed misses restart-case1-ss125 and restart-case1-ssm40. The restart bench, when built, takes the stops at 0.1 to 0.9 t_d after both ramps' crossings |
 | 2: frequency from an edge count over four periods is too coarse for rc_ratio | osc bench | not built yet. Rule for the osc bench: f from the interpolated times of the first and last same-direction CLK edges over the whole periods between them; the edge count only prints f = 0 when too few edges come |
 | 3: alterparam and a reload draw a new mismatch sample for the second restart pass | restart bench | not built yet. Rule for the restart bench: keep the circuit loaded and change the EN source's PWL with `alter`; fail a run whose free period before stop 0 differs from pass 1 by over 0.1 % |
 
