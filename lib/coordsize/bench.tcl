@@ -15,7 +15,7 @@
 # own supply (vddref), so that I(vdd) is the comparator's current alone.
 
 namespace eval cs::bench {
-    namespace export check_number fmt spiceinit models op_control with_op_method run_decks op_notes \
+    namespace export check_number fmt models op_control with_op_method run_decks op_notes \
         ramp comparator_dut \
         comparator_stimulus tran done need crossing meas_delay meas_freeze \
         average meas_idd_on meas_idd_off comparator_figures comparator_deck
@@ -34,11 +34,6 @@ proc cs::bench::check_number {what value} {
 # cs::bench::fmt X -- a number as the decks write it (fixed, byte-stable).
 proc cs::bench::fmt {x} {
     return [format %.6g $x]
-}
-
-# cs::bench::spiceinit -- the .spiceinit that a run folder needs (the kit's).
-proc cs::bench::spiceinit {} {
-    return [cs::kit::spiceinit]
 }
 
 # cs::bench::models CORNER TEMP -- the kit's models at a process corner,

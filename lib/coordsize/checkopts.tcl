@@ -1,6 +1,8 @@
-# checkopts.tcl -- the option steps that the comparator checks
-# (checks/comparator_*.tcl) share. Each check keeps its own defaults, the
-# name of its default output folder and its own extra validation.
+# checkopts.tcl -- what the comparator checks (checks/comparator_*.tcl)
+# share: their option steps, -help from each script's opening comment, and
+# the run of a check (check_main). Each check keeps its own defaults, the
+# name of its default output folder, its own extra validation and its
+# judgement.
 
 namespace eval cs::bench {
     namespace export check_options wants_help check_usage check_main
