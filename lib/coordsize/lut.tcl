@@ -1,0 +1,249 @@
+# lut.tcl -- cs::lut: a device's values at a gm/ID, read from cs::char's tables.
+#
+#   cs::lut DEVICE -corner C -temp T -L L -gmid X ?-vds 0.9? ?-vsb 0? ?-dir build/char?
+#
+# Returns a dict: device corner l temp vsb vds gm_id, and id_w (uA/um),
+# gm_gds, ft (GHz), cgg_w cgd_w cdd_w (fF/um), vgs vth (V), in the table's
+# units (PMOS in magnitudes). On one curve of the table (fixed L, temp,
+# V_SB, V_DS; V_GS rising) the point is found on the part from the largest
+# gm/ID onwards, where gm/ID falls with V_GS: V_GS and the other values
+# linear between the two points around X, except id_w and ft, which are
+# interpolated in their logarithm (both grow about exponentially with V_GS
+# below threshold). Between curves (L, temp, V_SB, V_DS not on the table's
+# points) the values are linear in each of the four. A value outside the
+# table stops with one line, never extrapolates.
+#
+# Tables are read once per file (again when the file changes) and checked
+# whole: header, column names, every row 13 numbers, every curve present
+# with the same V_GS points.
+
+namespace eval cs::lut {
+    namespace export read_table table_path curve_at bracket lookup
+    # path -> {mtime size table}
+    variable cache [dict create]
+    # the values interpolated in their logarithm along V_GS
+    variable logvalues {id_w ft}
+}
+
+# cs::lut DEVICE ?option value ...? -- see above.
+proc cs::lut {device args} {
+    return [cs::lut::lookup $device {*}$args]
+}
+
+# cs::lut::table_path DIR DEVICE CORNER -- where cs::char writes the table.
+proc cs::lut::table_path {dir device corner} {
+    return [file join $dir $device $corner.tsv]
+}
+
+# cs::lut::column_line -- the table's line of column names (cs::char::columns).
+proc cs::lut::column_line {} {
+    set names {}
+    foreach {name unit} $cs::char::columns {
+        lappend names [expr {$unit eq "" ? $name : "$name\[$unit\]"}]
+    }
+    return [join $names \t]
+}
+
+# cs::lut::read_table PATH DEVICE CORNER -- the table at PATH, checked: a
+# dict device, corner, axes (l temp vsb vds: each its sorted values), vgs
+# (the V_GS points), curves ("l,temp,vsb,vds" as cs::char::num writes them
+# -> the rows {vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth} by rising
+# V_GS). Stops with one line naming the file and line of the first fault.
+proc cs::lut::read_table {path device corner} {
+    variable cache
+    if {![file exists $path]} {
+        cs::fail "lut: no table of $device at corner $corner: '$path' is missing (cs::char $device -corners $corner makes it)"
+    }
+    set stamp [list [file mtime $path] [file size $path]]
+    if {[dict exists $cache $path] && [lrange [dict get $cache $path] 0 1] eq $stamp} {
+        return [lindex [dict get $cache $path] 2]
+    }
+    set lines [split [string trimright [cs::read_text $path table] \n] \n]
+    set head [lindex $lines 0]
+    if {![regexp {^# cs::char table: device (\S+) .*, corner (\S+);} $head -> hdev hcorner]} {
+        cs::fail "lut: table '$path' line 1 is not a cs::char header"
+    }
+    if {$hdev ne $device || $hcorner ne $corner} {
+        cs::fail "lut: table '$path' holds $hdev at corner $hcorner, not $device at $corner"
+    }
+    if {[lindex $lines 1] ne [column_line]} {
+        cs::fail "lut: table '$path' line 2 is not the column names of cs::char"
+    }
+    set ncol [expr {[llength $cs::char::columns] / 2}]
+    set curves [dict create]
+    set n 2
+    foreach line [lrange $lines 2 end] {
+        incr n
+        set f [split $line \t]
+        if {[llength $f] != $ncol} {
+            cs::fail "lut: table '$path' line $n has [llength $f] fields, not $ncol"
+        }
+        foreach v $f {
+            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
+                cs::fail "lut: table '$path' line $n: '$v' is not a number"
+            }
+        }
+        set key [join [lmap v [lrange $f 0 3] {cs::char::num $v}] ,]
+        dict lappend curves $key [lrange $f 4 end]
+    }
+    if {![dict size $curves]} {cs::fail "lut: table '$path' has no rows"}
+    set axes [dict create]
+    foreach name {l temp vsb vds} i {0 1 2 3} {
+        dict set axes $name [lsort -real -unique [lmap k [dict keys $curves] {lindex [split $k ,] $i}]]
+    }
+    set vgs {}
+    foreach l [dict get $axes l] {
+        foreach t [dict get $axes temp] {
+            foreach b [dict get $axes vsb] {
+                foreach d [dict get $axes vds] {
+                    set key $l,$t,$b,$d
+                    if {![dict exists $curves $key]} {
+                        cs::fail "lut: table '$path' is incomplete: no curve at L $l um, $t C, V_SB $b V, V_DS $d V"
+                    }
+                    set rows [lsort -real -index 0 [dict get $curves $key]]
+                    set pts [lmap r $rows {lindex $r 0}]
+                    if {$vgs eq ""} {set vgs $pts}
+                    if {$pts ne $vgs || [llength $pts] < 2} {
+                        cs::fail "lut: table '$path' is incomplete: the curve at L $l um, $t C, V_SB $b V, V_DS $d V has other V_GS points"
+                    }
+                    dict set curves $key $rows
+                }
+            }
+        }
+    }
+    set table [dict create device $device corner $corner axes $axes vgs $vgs curves $curves]
+    dict set cache $path [list {*}$stamp $table]
+    return $table
+}
+
+# cs::lut::bracket WHAT AXIS X UNIT -- the table points around X on AXIS
+# (rising numbers), as {{index weight} ...}: one point of weight 1 when X is
+# on the axis (within 1e-9), else the two around it. Stops when X is
+# outside the axis.
+proc cs::lut::bracket {what axis x unit} {
+    set lo [lindex $axis 0]
+    set hi [lindex $axis end]
+    foreach v $axis i [lsearch -all $axis *] {
+        if {abs($x - $v) <= 1e-9} {return [list [list $i 1.0]]}
+    }
+    if {$x < $lo || $x > $hi} {
+        cs::fail "lut: $what $x$unit is outside the table's $lo .. $hi$unit"
+    }
+    for {set i 0} {$i < [llength $axis] - 1} {incr i} {
+        set a [lindex $axis $i]
+        set b [lindex $axis $i+1]
+        if {$x > $a && $x < $b} {
+            set t [expr {($x - $a) / double($b - $a)}]
+            return [list [list $i [expr {1.0 - $t}]] [list [expr {$i + 1}] $t]]
+        }
+    }
+    cs::fail "lut: $what $x$unit falls between no two table points"
+}
+
+# cs::lut::curve_at ROWS GMID WHERE -- the values of one curve (rows by
+# rising V_GS: vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth) where gm/ID
+# is GMID, on the part from the largest gm/ID onwards; a dict. WHERE names
+# the curve in the message when GMID is outside that part.
+proc cs::lut::curve_at {rows gmid where} {
+    variable logvalues
+    set names {vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth}
+    set gi [lsearch -exact $names gm_id]
+    set peak 0
+    foreach r $rows i [lsearch -all $rows *] {
+        if {[lindex $r $gi] > [lindex $rows $peak $gi]} {set peak $i}
+    }
+    set top [lindex $rows $peak $gi]
+    set low [lindex $rows end $gi]
+    if {$gmid > $top} {
+        cs::fail "lut: gm/ID $gmid 1/V is above the largest of the table, $top 1/V ($where)"
+    }
+    if {$gmid < $low} {
+        cs::fail "lut: gm/ID $gmid 1/V is below the least of the table, $low 1/V at V_GS [lindex $rows end 0] V ($where)"
+    }
+    for {set j $peak} {$j < [llength $rows] - 1} {incr j} {
+        set a [lindex $rows $j]
+        set b [lindex $rows $j+1]
+        set ga [lindex $a $gi]
+        set gb [lindex $b $gi]
+        if {$gmid <= $ga && $gmid >= $gb} break
+    }
+    if {$j >= [llength $rows] - 1} {
+        set a [lindex $rows end]
+        set b $a
+        set ga [set gb [lindex $a $gi]]
+    }
+    set t [expr {$ga == $gb ? 0.0 : ($ga - $gmid) / double($ga - $gb)}]
+    set out [dict create]
+    foreach name $names va $a vb $b {
+        if {$name eq "gm_id"} {
+            dict set out $name [expr {double($gmid)}]
+        } elseif {$name in $logvalues && $va > 0 && $vb > 0} {
+            dict set out $name [expr {exp((1.0 - $t) * log($va) + $t * log($vb))}]
+        } else {
+            dict set out $name [expr {(1.0 - $t) * $va + $t * $vb}]
+        }
+    }
+    return $out
+}
+
+# cs::lut::lookup DEVICE ?option value ...? -- the body of cs::lut.
+proc cs::lut::lookup {device args} {
+    cs::kit::device $device
+    set o [dict create -corner "" -temp "" -L "" -gmid "" \
+               -vds $cs::char::vds_lut_v -vsb 0 -dir build/char]
+    if {[llength $args] % 2} {cs::fail "lut: option '[lindex $args end]' has no value"}
+    foreach {k v} $args {
+        if {![dict exists $o $k]} {
+            cs::fail "lut: unknown option '$k' (options: [join [dict keys $o] {, }])"
+        }
+        dict set o $k $v
+    }
+    foreach k {-corner -temp -L -gmid} {
+        if {[dict get $o $k] eq ""} {cs::fail "lut: $k is not given"}
+    }
+    foreach k {-temp -L -gmid -vds -vsb} {
+        cs::bench::check_number "lut: $k" [dict get $o $k]
+    }
+    set corner [dict get $o -corner]
+    if {$corner ni $cs::kit::corners} {
+        cs::fail "lut: corner '$corner' is not in the model library (its corners: $cs::kit::corners)"
+    }
+    set path [table_path [dict get $o -dir] $device $corner]
+    set table [read_table $path $device $corner]
+    set axes [dict get $table axes]
+    set wants [dict create l [dict get $o -L] temp [dict get $o -temp] \
+                   vsb [dict get $o -vsb] vds [dict get $o -vds]]
+    set brackets {}
+    foreach {name what unit} {l L " um" temp temperature " C" vsb V_SB " V" vds V_DS " V"} {
+        lappend brackets [bracket "$what of $device at $corner:" [dict get $axes $name] \
+                              [dict get $wants $name] $unit]
+    }
+    set gmid [dict get $o -gmid]
+    set sum [dict create]
+    foreach bl [lindex $brackets 0] {
+        foreach bt [lindex $brackets 1] {
+            foreach bb [lindex $brackets 2] {
+                foreach bd [lindex $brackets 3] {
+                    set key {}
+                    set w 1.0
+                    foreach name {l temp vsb vds} b [list $bl $bt $bb $bd] {
+                        lappend key [lindex [dict get $axes $name] [lindex $b 0]]
+                        set w [expr {$w * [lindex $b 1]}]
+                    }
+                    lassign $key l t vsb vds
+                    set where "$device $corner, L $l um, $t C, V_SB $vsb V, V_DS $vds V"
+                    set v [curve_at [dict get $table curves [join $key ,]] $gmid $where]
+                    dict for {name x} $v {
+                        dict set sum $name [expr {([dict exists $sum $name] ? [dict get $sum $name] : 0.0) + $w * $x}]
+                    }
+                }
+            }
+        }
+    }
+    set out [dict create device $device corner $corner]
+    dict for {name x} $wants {dict set out $name [cs::char::num $x]}
+    foreach name {gm_id id_w gm_gds ft cgg_w cgd_w cdd_w vgs vth} {
+        dict set out $name [cs::char::num [dict get $sum $name]]
+    }
+    return $out
+}
