@@ -7,7 +7,7 @@
 package require Tcl 8.6
 
 namespace eval cs {
-    namespace export fail write_atomic read_text root
+    namespace export fail write_atomic read_text root char lut
     variable libdir [file dirname [file normalize [info script]]]
     variable version 0.1
 }
