@@ -8,11 +8,16 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 J ?= 2
 
-.PHONY: stage check views update-views check-comparator check-comparator-extracted \
+.PHONY: stage check views cells update-views check-comparator check-comparator-extracted \
         check-headroom comparator-corners signoff test lock clean pending
 
 stage views:
-	$(TCLSH) designs/stage.tcl
+	$(TCLSH) designs/stage.tcl -j $(J)
+
+# the views without the gm/ID tables (build/char stays as it is): what a
+# fault's build needs (design review R9: fault builds never rebuild the tables)
+cells:
+	$(TCLSH) designs/stage.tcl -char no
 
 check:
 	$(TCLSH) tests/all.tcl -j $(J)

@@ -1,13 +1,18 @@
 # stage.tcl -- the project's main job: build what exists of the stage.
 #
-#   tclsh designs/stage.tcl ?-sizing tests/cases/comparator.size? ?-build build?
+#   tclsh designs/stage.tcl ?-sizing tests/cases/comparator.size? ?-build build? ?-j 2? ?-char yes?
 #   tclsh designs/stage.tcl -help
 #
 # For now the stage is its comparator: the sizing dict (-sizing; the hand
 # calculation in tests/cases/comparator.size until cs::size comparator
 # exists) is read and checked whole, then becomes xschem schematics and
 # symbols (BUILD/xschem), their SPICE netlists (BUILD/netlist) and the
-# Magic layout (BUILD/mag). The views are made in a staging folder
+# Magic layout (BUILD/mag); cs::char makes the gm/ID tables (BUILD/char)
+# of nfet_01v8, pfet_01v8 and every other MOS device the sizing picks, at
+# cs::char's L list and the sizing's own L, at every corner and
+# temperature, with at most -j ngspice runs at once; -char no leaves
+# BUILD/char as it is (fault builds never rebuild the tables: design review
+# R9). The views are made in a staging folder
 # (BUILD/.stage) and moved into place only when all of them were made, so
 # a bad sizing or a failing tool leaves the last good build as it was.
 # Prints each folder's files, the seconds of each step and a closing line;
@@ -20,13 +25,15 @@ package require coordsize
 
 namespace eval stage {
     variable script [file normalize [info script]]
-    variable folders {xschem netlist mag}
+    variable folders {xschem netlist mag char}
+    # characterised whatever the sizing picks: the size commands' devices
+    variable char_always {nfet_01v8 pfet_01v8}
 }
 
 # stage::options ARGV -- dict sizing, build; stops with one line on an
 # unknown option or one without a value.
 proc stage::options {argv} {
-    set o [dict create sizing tests/cases/comparator.size build build]
+    set o [dict create sizing tests/cases/comparator.size build build j 2 char yes]
     if {[llength $argv] % 2} {cs::fail "stage: option '[lindex $argv end]' has no value"}
     foreach {k v} $argv {
         set name [string range $k 1 end]
@@ -34,7 +41,37 @@ proc stage::options {argv} {
         if {$v eq ""} {cs::fail "stage: option '$k' is empty"}
         dict set o $name $v
     }
+    if {![string is integer -strict [dict get $o j]] || [dict get $o j] < 1} {
+        cs::fail "stage: -j must be a positive integer: '[dict get $o j]'"
+    }
+    if {[dict get $o char] ni {yes no}} {cs::fail "stage: -char is yes or no, not '[dict get $o char]'"}
     return $o
+}
+
+# stage::char_groups SZ -- the cs::char calls for the sizing SZ: a list of
+# {Ls devices}, the devices (nfet_01v8, pfet_01v8 and every MOS of SZ)
+# grouped by the L they can take of cs::char's L list and SZ's own L.
+proc stage::char_groups {sz} {
+    variable char_always
+    set devs $char_always
+    set ls $cs::char::L_um
+    foreach key [cs::sizing::device_keys] {
+        set spec [dict get $sz {*}$key]
+        set dev [dict get $spec dev]
+        if {[dict get [cs::kit::device $dev] class] ne "mos"} continue
+        lappend devs $dev
+        lappend ls [dict get $spec L]
+    }
+    set ls [lsort -real -unique [lmap l $ls {expr {double($l)}}]]
+    set groups [dict create]
+    foreach dev [lsort -unique $devs] {
+        set k [cs::kit::device $dev]
+        set mine [lmap l $ls {expr {$l >= [dict get $k lmin] && $l <= [dict get $k lmax] ? [cs::char::num $l] : [continue]}}]
+        dict lappend groups $mine $dev
+    }
+    set out {}
+    dict for {mine group} $groups {lappend out [list $mine $group]}
+    return $out
 }
 
 # stage::timed WHAT SCRIPT -- run SCRIPT in the caller and print its seconds.
@@ -44,10 +81,11 @@ proc stage::timed {what script} {
     puts [format "stage: %-44s %6.1f s" $what [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 
-# stage::build SIZEFILE BUILD -- the views of SIZEFILE in BUILD/xschem,
-# BUILD/netlist and BUILD/mag, made in BUILD/.stage and moved in at the
-# end. Returns dict folder -> the names of the files it holds.
-proc stage::build {sizefile build} {
+# stage::build SIZEFILE BUILD J CHAR -- the views of SIZEFILE in
+# BUILD/xschem, BUILD/netlist, BUILD/mag and (CHAR yes) BUILD/char, made
+# in BUILD/.stage and moved in at the end. Returns dict folder -> the
+# names of the files it holds.
+proc stage::build {sizefile build j char} {
     variable folders
     set build [file normalize $build]
     set stage [file join $build .stage]
@@ -66,12 +104,20 @@ proc stage::build {sizefile build} {
         }
     }
     timed "layout" {cs::layout::run $sizefile [file join $stage mag]}
+    foreach g [expr {$char eq "yes" ? [char_groups $sz] : {}}] {
+        lassign $g ls devs
+        timed "gm/ID tables of [join $devs {, }]" {
+            cs::char {*}$devs -L $ls -j $j -out [file join $stage char]
+        }
+    }
     set made [dict create]
     foreach f $folders {
         set dir [file join $build $f]
+        if {$f eq "char" && $char eq "no"} continue
         file delete -force $dir
         file rename [file join $stage $f] $dir
-        dict set made $f [lsort [lmap p [glob -nocomplain -directory $dir *] {file tail $p}]]
+        set files [expr {$f eq "char" ? [glob -nocomplain -directory $dir */*.tsv] : [glob -nocomplain -directory $dir *]}]
+        dict set made $f [lsort [lmap p $files {string range $p [string length $dir/] end}]]
     }
     file delete -force $stage
     return $made
@@ -90,7 +136,7 @@ proc stage::main {argv} {
         return 2
     }
     set t0 [clock milliseconds]
-    if {[catch {build [dict get $o sizing] [dict get $o build]} made]} {
+    if {[catch {build [dict get $o sizing] [dict get $o build] [dict get $o j] [dict get $o char]} made]} {
         file delete -force [file join [dict get $o build] .stage]
         regsub {^coordsize: } [lindex [split $made \n] 0] {} why
         puts "stage: FAIL: $why; nothing moved into [dict get $o build]/ (its views are those of the last good build)"
@@ -98,14 +144,19 @@ proc stage::main {argv} {
     }
     set counts {}
     foreach f $folders {
+        if {![dict exists $made $f]} continue
         set files [dict get $made $f]
         puts "stage: [dict get $o build]/$f: [llength $files] files: [join $files { }]"
         lappend counts "[llength $files] in $f"
     }
-    puts [format "stage: built from %s: %s (%.1f s)" [dict get $o sizing] [join $counts {, }] \
+    set kept [expr {[dict get $o char] eq "no" ? "; [dict get $o build]/char left as it was (-char no)" : ""}]
+    puts [format "stage: built from %s: %s%s (%.1f s)" [dict get $o sizing] [join $counts {, }] $kept \
               [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return 0
 }
 
-cd $root
-exit [stage::main $argv]
+# run when called as the main script (tests source it for its procs)
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    cd $root
+    exit [stage::main $argv]
+}

@@ -13,12 +13,14 @@ proc stage {args} {
     set c [catch {exec tclsh [file join $::root designs stage.tcl] {*}$args 2>@1} m o]
     list [expr {$c ? [lindex [dict get $o -errorcode] 2] : 0}] [regsub {\nchild process exited abnormally$} $m {}]
 }
-# tree DIR -- {name size mtime} of every file under DIR's view folders.
+# tree DIR -- {name size mtime} of every file under DIR's view folders
+# (the gm/ID tables under char/DEVICE/).
 proc tree {dir} {
     set out {}
-    foreach f {xschem netlist mag} {
-        foreach p [lsort [glob -nocomplain -directory [file join $dir $f] *]] {
-            lappend out [list $f/[file tail $p] [file size $p] [file mtime $p]]
+    foreach f {xschem netlist mag char} {
+        set pat [expr {$f eq "char" ? "*/*.tsv" : "*"}]
+        foreach p [lsort [glob -nocomplain -directory [file join $dir $f] $pat]] {
+            lappend out [list [string range $p [string length $dir/] end] [file size $p] [file mtime $p]]
         }
     }
     return $out
@@ -39,19 +41,21 @@ test stage-1 {-help prints the usage and exits 0; a bad option stops in one line
     lassign [stage -help] rc m
     lassign [stage -bogus 1] rc2 m2
     lassign [stage -sizing] rc3 m3
+    lassign [stage -j 0] rc4 m4
     list $rc [string match {stage.tcl -- *} $m] [llength [lsearch -all [split $m \n] {*tclsh designs/stage.tcl ?-sizing*}]] \
-        $rc2 $m2 $rc3 $m3
-} -result {0 1 1 2 {coordsize: stage: unknown option '-bogus'} 2 {coordsize: stage: option '-sizing' has no value}}
+        $rc2 $m2 $rc3 $m3 $rc4 $m4
+} -result {0 1 1 2 {coordsize: stage: unknown option '-bogus'} 2 {coordsize: stage: option '-sizing' has no value} 2 {coordsize: stage: -j must be a positive integer: '0'}}
 
-test stage-2 {a build prints each folder's files and a closing line; no staging folder stays} -body {
-    lassign [stage -build [file join $tdir good]] rc m
+test stage-2 {a build prints each folder's files (the gm/ID tables of the four MOS devices at five corners too) and a closing line; no staging folder stays} -body {
+    lassign [stage -build [file join $tdir good] -j [testutil::jobs]] rc m
     set lines [split $m \n]
     list $rc [llength [lsearch -all $lines {stage: */xschem: 10 files: *}]] \
         [llength [lsearch -all $lines {stage: */netlist: 5 files: *}]] \
         [llength [lsearch -all $lines {stage: */mag: * files: *comparator.mag*}]] \
-        [string match {stage: built from tests/cases/comparator.size: 10 in xschem, 5 in netlist, * in mag (*)} [lindex $lines end]] \
-        [file exists [file join $tdir good .stage]]
-} -result {0 1 1 1 1 0}
+        [llength [lsearch -all $lines {stage: */char: 20 files: nfet_01v8/ff.tsv * pfet_01v8_hvt/tt.tsv}]] \
+        [string match {stage: built from tests/cases/comparator.size: 10 in xschem, 5 in netlist, * in mag, 20 in char (*)} [lindex $lines end]] \
+        [file exists [file join $tdir good .stage]] [file exists [file join $tdir good char .run]]
+} -result {0 1 1 1 1 1 0 0}
 
 test stage-3 {each netlist names its schematic where it lies, not the staging folder} -body {
     set text [cs::read_text [file join $tdir good netlist cmp_stage1.spice] netlist]
@@ -65,5 +69,29 @@ test stage-4 {an off-grid width over a good build: exit 1, and every view of the
     list $rc [lindex [split $m \n] end] [expr {[tree [file join $tdir good]] eq $before}] \
         [file exists [file join $tdir good .stage]]
 } -result [list 1 "stage: FAIL: enable pass W/nf = 0.425 um is off the 0.01 um grid; nothing moved into $tdir/good/ (its views are those of the last good build)" 1 0]
+
+test stage-5 {the gm/ID tables' calls: every MOS of the sizing and nfet_01v8, pfet_01v8, each at the L it can take of cs::char's list and the sizing's own} -setup {
+    source [file join $root designs stage.tcl]
+} -body {
+    set d [cs::sizing::read [file join $cases comparator.size]]
+    set a [stage::char_groups $d]
+    dict set d stage4 clamp {dev pfet_01v8_lvt W 1 L 0.35 nf 1 m 1}
+    dict set d output sink {dev nfet_01v8 W 0.5 L 0.6 nf 1 m 1}
+    list $a [stage::char_groups $d]
+} -result [list [list {{0.15 0.3 0.5 1} {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt}}] \
+               [list {{0.15 0.3 0.35 0.5 0.6 1} {nfet_01v8 nfet_01v8_lvt pfet_01v8}} {{0.35 0.5 0.6 1} pfet_01v8_lvt}]]
+
+test stage-6 {-char no rebuilds the cells' views and leaves the tables of the last build as they were; -char takes yes or no} -body {
+    set before [lsearch -all -inline -glob [tree [file join $tdir good]] {char/*}]
+    set sch [file mtime [file join $tdir good xschem comparator.sch]]
+    after 1100
+    lassign [stage -build [file join $tdir good] -char no] rc m
+    set after [tree [file join $tdir good]]
+    lassign [stage -char maybe] rc2 m2
+    list $rc [string match {stage: built from *: 10 in xschem, 5 in netlist, * in mag; */char left as it was (-char no) (*)} [lindex [split $m \n] end]] \
+        [expr {[lsearch -all -inline -glob $after {char/*}] eq $before}] [llength $before] \
+        [expr {[file mtime [file join $tdir good xschem comparator.sch]] > $sch}] \
+        $rc2 $m2
+} -result {0 1 1 20 1 2 {coordsize: stage: -char is yes or no, not 'maybe'}}
 
 cleanupTests

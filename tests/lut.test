@@ -1,0 +1,138 @@
+# lut.test -- cs::lut (lib/coordsize/lut.tcl) on the hand-made tables of
+# tests/cases/lut: points on and between the table's points against hand
+# values, the peak of gm/ID at either place, every value outside the table,
+# and tables that are missing, garbled, truncated or incomplete.
+source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
+testsNeed coordsize
+
+set cases [file join [cs::root] tests cases lut]
+set ldir [file join [cs::root] build tests lut]
+file delete -force $ldir
+
+# pick DICT KEYS -- the values of KEYS in the dict DICT.
+proc pick {d keys} {
+    lmap k $keys {dict get $d $k}
+}
+# bad NAME EDIT -- a copy of the nfet_01v8 tt table in build/tests/lut/NAME
+# with its lines passed through the command prefix EDIT (lines -> lines);
+# returns that folder.
+proc bad {name edit} {
+    set dir [file join $::ldir $name]
+    set lines [split [string trimright [cs::read_text [file join $::cases nfet_01v8 tt.tsv] table] \n] \n]
+    cs::write_atomic [file join $dir nfet_01v8 tt.tsv] [join [{*}$edit $lines] \n]\n
+    return $dir
+}
+# error_of SCRIPT -- the message SCRIPT stops with ("" when it does not).
+proc error_of {script} {
+    if {[catch {uplevel 1 $script} m]} {return $m}
+    return ""
+}
+
+test lut-1 {on a table point the row's values come back as they are} -body {
+    pick [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 16 -vds 0.45 -dir $cases] \
+        {vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth}
+} -result {0.6 4 16 40 2 1.2 0.2 0.6 0.6}
+
+test lut-2 {between two V_GS points: V_GS and the others linear, id_w and ft in their logarithm (hand: 0.65 V, sqrt(4 x 10), 35, sqrt(2 x 4))} -body {
+    pick [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14 -vds 0.45 -dir $cases] \
+        {vgs id_w gm_gds ft cgg_w cdd_w}
+} -result {0.65 6.32456 35 2.82843 1.3 0.65}
+
+test lut-3 {between two V_DS curves: the mean of each curve's values at the gm/ID (hand: 0.675 V, (6.32456 + 12) / 2, 37.5)} -body {
+    pick [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14 -vds 0.675 -dir $cases] \
+        {vgs id_w gm_gds}
+} -result {0.675 9.16228 37.5}
+
+test lut-4 {between two L: the mean of L 0.3 (0.65 V, 6.32456, 35) and L 0.5 (0.75 V, sqrt(5 x 10), 50)} -body {
+    pick [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.4 -gmid 14 -vds 0.45 -dir $cases] \
+        {l vgs id_w gm_gds}
+} -result {0.4 0.7 6.69781 42.5}
+
+test lut-5 {a quarter of the way: V_DS 0.5625 weighs the 0.45 V curve 3/4 (hand: 0.6625 V, 35 x 3/4 + 40 / 4)} -body {
+    pick [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14 -vds 0.5625 -dir $cases] {vgs gm_gds}
+} -result {0.6625 36.25}
+
+test lut-6 {the peak of gm/ID at the second point (tt) and at the third (ss): the point is found after it, where gm/ID falls} -body {
+    list [pick [cs::lut nfet_01v8_lvt -corner tt -temp 27 -L 0.3 -gmid 19 -dir $cases] {vgs id_w}] \
+        [pick [cs::lut nfet_01v8_lvt -corner tt -temp 27 -L 0.3 -gmid 18.5 -dir $cases] {vgs}] \
+        [pick [cs::lut nfet_01v8_lvt -corner ss -temp 27 -L 0.3 -gmid 19 -dir $cases] {vgs}] \
+        [pick [cs::lut nfet_01v8_lvt -corner ss -temp 27 -L 0.3 -gmid 17 -dir $cases] {vgs}]
+} -result {{0.625 2.37841} 0.6375 0.7125 0.7375}
+
+test lut-7 {just above the peak and just below the least gm/ID stop, in both tables of the peak} -body {
+    list [error_of {cs::lut nfet_01v8_lvt -corner tt -temp 27 -L 0.3 -gmid 20.01 -dir $cases}] \
+        [error_of {cs::lut nfet_01v8_lvt -corner ss -temp 27 -L 0.3 -gmid 20.01 -dir $cases}] \
+        [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 7.99 -vds 0.45 -dir $cases}]
+} -result {{coordsize: lut: gm/ID 20.01 1/V is above the largest of the table, 20 1/V (nfet_01v8_lvt tt, L 0.3 um, 27 C, V_SB 0 V, V_DS 0.9 V)} {coordsize: lut: gm/ID 20.01 1/V is above the largest of the table, 20 1/V (nfet_01v8_lvt ss, L 0.3 um, 27 C, V_SB 0 V, V_DS 0.9 V)} {coordsize: lut: gm/ID 7.99 1/V is below the least of the table, 8 1/V at V_GS 0.8 V (nfet_01v8 tt, L 0.3 um, 27 C, V_SB 0 V, V_DS 0.45 V)}}
+
+test lut-8 {L, temperature, V_SB and V_DS just outside the table stop, never extrapolate} -body {
+    set r {}
+    foreach opt {{-L 0.29} {-L 0.51} {-temp 27.5} {-vsb 0.01} {-vds 0.44} {-vds 0.91}} {
+        set o [dict create -corner tt -temp 27 -L 0.3 -gmid 14 -vds 0.45 -dir $cases]
+        dict set o {*}$opt
+        lappend r [error_of {cs::lut nfet_01v8 {*}$o}]
+    }
+    join $r \n
+} -result {coordsize: lut: L of nfet_01v8 at tt: 0.29 um is outside the table's 0.3 .. 0.5 um
+coordsize: lut: L of nfet_01v8 at tt: 0.51 um is outside the table's 0.3 .. 0.5 um
+coordsize: lut: temperature of nfet_01v8 at tt: 27.5 C is outside the table's 27 .. 27 C
+coordsize: lut: V_SB of nfet_01v8 at tt: 0.01 V is outside the table's 0 .. 0 V
+coordsize: lut: V_DS of nfet_01v8 at tt: 0.44 V is outside the table's 0.45 .. 0.9 V
+coordsize: lut: V_DS of nfet_01v8 at tt: 0.91 V is outside the table's 0.45 .. 0.9 V}
+
+test lut-9 {bad calls stop in one line: unknown device, a resistor, no gm/ID, a word for a number, an unknown corner, an unknown option} -body {
+    join [list [error_of {cs::lut nfet_99 -corner tt -temp 27 -L 0.3 -gmid 14 -dir $cases}] \
+              [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -dir $cases}] \
+              [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid x -dir $cases}] \
+              [error_of {cs::lut nfet_01v8 -corner xx -temp 27 -L 0.3 -gmid 14 -dir $cases}] \
+              [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14 -vgs 1 -dir $cases}]] \n
+} -result {coordsize: unknown device 'nfet_99' for kit sky130
+coordsize: lut: -gmid is not given
+coordsize: lut: -gmid is not a number: 'x'
+coordsize: lut: corner 'xx' is not in the model library (its corners: tt ss ff sf fs)
+coordsize: lut: unknown option '-vgs' (options: -corner, -temp, -L, -gmid, -vds, -vsb, -dir)}
+
+test lut-10 {a missing table stops and names what makes it} -body {
+    error_of {cs::lut nfet_01v8 -corner ss -temp 27 -L 0.3 -gmid 14 -dir $cases}
+} -match glob -result {coordsize: lut: no table of nfet_01v8 at corner ss: '*/tests/cases/lut/nfet_01v8/ss.tsv' is missing (cs::char nfet_01v8 -corners ss makes it)}
+
+test lut-11 {a garbled field, a truncated line, NaN, a missing curve, another header or another device stop with the file and line} -body {
+    set r {}
+    foreach {name edit} {
+        garbled {apply {{l} {lset l 4 [string map {0.6 0.6x} [lindex $l 4]]; set l}}}
+        truncated {apply {{l} {lset l end [join [lrange [split [lindex $l end] \t] 0 6] \t]; set l}}}
+        nan {apply {{l} {lset l 4 [string map {"\t12\t" "\tnan\t"} [lindex $l 4]]; set l}}}
+        nocurve {apply {{l} {lrange $l 0 end-4}}}
+        header {apply {{l} {lset l 0 "# a table"; set l}}}
+        columns {apply {{l} {lset l 1 [string map {gm_gds gds} [lindex $l 1]]; set l}}}
+        device {apply {{l} {lset l 0 [string map {"device nfet_01v8 " "device pfet_01v8 "} [lindex $l 0]]; set l}}}
+        empty {apply {{l} {lrange $l 0 1}}}
+    } {
+        set dir [bad $name $edit]
+        lappend r [string map [list $dir/ ""] [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14 -vds 0.45 -dir $dir}]]
+    }
+    join $r \n
+} -result {coordsize: lut: table 'nfet_01v8/tt.tsv' line 5: '0.6x' is not a number
+coordsize: lut: table 'nfet_01v8/tt.tsv' line 18 has 7 fields, not 13
+coordsize: lut: table 'nfet_01v8/tt.tsv' line 5: 'nan' is not a number
+coordsize: lut: table 'nfet_01v8/tt.tsv' is incomplete: no curve at L 0.5 um, 27 C, V_SB 0 V, V_DS 0.9 V
+coordsize: lut: table 'nfet_01v8/tt.tsv' line 1 is not a cs::char header
+coordsize: lut: table 'nfet_01v8/tt.tsv' line 2 is not the column names of cs::char
+coordsize: lut: table 'nfet_01v8/tt.tsv' holds pfet_01v8 at corner tt, not nfet_01v8 at tt
+coordsize: lut: table 'nfet_01v8/tt.tsv' has no rows}
+
+test lut-12 {a curve with fewer V_GS points than the others stops} -body {
+    set dir [bad short {apply {{l} {lreplace $l 5 5}}}]
+    string map [list $dir/ ""] [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14 -vds 0.45 -dir $dir}]
+} -result {coordsize: lut: table 'nfet_01v8/tt.tsv' is incomplete: the curve at L 0.3 um, 27 C, V_SB 0 V, V_DS 0.9 V has other V_GS points}
+
+test lut-13 {a table that changes on disk is read again} -body {
+    set dir [bad changing {apply {{l} {set l}}}]
+    set a [dict get [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 16 -vds 0.45 -dir $dir] id_w]
+    after 1100
+    bad changing {apply {{l} {lset l 3 [string map {"\t4\t16\t" "\t5\t16\t"} [lindex $l 3]]; set l}}}
+    set b [dict get [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 16 -vds 0.45 -dir $dir] id_w]
+    list $a $b
+} -result {4 5}
+
+cleanupTests

@@ -47,11 +47,36 @@ project's root:
     # the benches' conditions and budgets, each with its source
     puts [cs::bench::conditions_table]
 
+    # gm/ID tables: one ngspice process per corner (about 5 s each), one
+    # table per device and corner, build/char/DEVICE/CORNER.tsv
+    cs::char nfet_01v8 pfet_01v8 -L {0.15 0.3 0.5 1.0} -corners tt -temps {27} -j 2
+    # a device's values at a gm/ID, between the table's points
+    puts [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14]
+    # -> ... id_w 5.84918 gm_gds 75.4904 ft 6.33283 ... vgs 0.756412 vth 0.659907
+
 What it can do today: read and check a comparator sizing dict, draw its
-schematics, symbols and layout, netlist them, and run the comparator's
+schematics, symbols and layout, netlist them, run the comparator's
 benches (polarity, delay, freeze, enable, headroom, restart) through one
-ngspice runner. Not built yet, so not to be looked for (signoff/pending
-lists them): `cs::char` (gm/ID tables), `cs::size` (constgm, comparator,
+ngspice runner, and make and read gm/ID tables.
+
+`cs::char DEVICE ... ?-L? ?-corners? ?-temps? ?-vsb? ?-j N? ?-out build/char?`
+runs one ngspice process per corner (the kit's combined model library
+loaded once) with every device at every L, and nested DC sweeps of V_GS
+(0 to 1.8 V, 25 mV) and V_DS (0.15 to 1.8 V, 0.15 V) for each temperature
+and V_SB (0 to 0.8 V); each table row holds I_D/W (uA/um), gm/ID, gm/gds,
+f_T (GHz), C_gg/W, C_gd/W, C_dd/W (fF/um, the drain's intrinsic, overlap
+and junction capacitance), V_th; PMOS in magnitudes. A header line names
+device, corner, L, temperatures, sweeps, W and the ngspice version; the
+file is the same byte for byte run to run. `cs::lut DEVICE -corner C -temp
+T -L L -gmid X ?-vds 0.9? ?-vsb 0?` interpolates between the table's points
+and stops, in one line, outside them. tests/char.test holds table points
+within 1 % of lone ngspice runs of the devices (operating point, and AC
+currents for the capacitances). `make bench-char` times the tables against
+one model load per corner and temperature, and per L
+(docs/performance.md).
+
+Not built yet, so not to be looked for (signoff/pending
+lists them): `cs::size` (constgm, comparator,
 relaxosc), `cs::bench stage` (the stage benches), `cs::layout stage` (the
 whole stage's layout) and `cs::signoff`.
 
@@ -70,7 +95,8 @@ whole stage's layout) and `cs::signoff`.
     make test      # the test command: check, views, comparator tests, headroom, signoff run, pending list
 
 `tclsh designs/stage.tcl -help` says what the main job reads: `-sizing`
-(default tests/cases/comparator.size) and `-build` (default build). It
+(default tests/cases/comparator.size), `-build` (default build) and `-j`
+(ngspice runs at once for the gm/ID tables, default 2; make passes J). It
 checks the sizing whole before it writes anything, makes every view in
 build/.stage and moves them into build/ only when all were made, and prints
 each folder's files and a closing line.
@@ -83,7 +109,7 @@ calls `make test`.
 | target | what it does |
 |---|---|
 | `check` | tcltest suite `tclsh tests/all.tcl -j $(J)`; last line `N passed, N failed`; a listed miss (tests/misses) is marked "(listed miss: not a failure of this run)" |
-| `views` | schematics, symbols, netlists and layout from source, all under build/ |
+| `views` | schematics, symbols, netlists, layout and the gm/ID tables (build/char) from source, all under build/ |
 | `update-views` | copies build/xschem/ over the committed xschem/ |
 | `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist |
 | `check-comparator-extracted` | the same on `signoff extract`'s netlist of the layout |
@@ -102,11 +128,13 @@ calls `make test`.
                               headroom.tcl and freeze.tcl (decks and measurement blocks),
                               conditions.tcl (the benches' conditions and budgets, each
                               with its source), ngspice.tcl (the one ngspice runner and
-                              its log parsing), checkopts.tcl, layout/*.tcl (Magic)
+                              its log parsing), char.tcl (gm/ID tables), lut.tcl (reading
+                              them), checkopts.tcl, layout/*.tcl (Magic)
     tests/                    tcltest files, each named after the file it tests and
                               each runnable alone (tclsh tests/NAME.test); all.tcl runs
                               them all; testutilities.tcl is their preamble
-    tests/cases/              the project's own inputs (comparator.size: the hand sizing)
+    tests/cases/              the project's own inputs (comparator.size: the hand sizing;
+                              lut/: hand-made gm/ID tables for tests/lut.test)
     tests/faults/             deliberate test bugs, applied by signoff's fault check
     checks/                   the project's own checks, thin scripts (options, decks,
                               judgement; -help prints their usage): comparator_test.tcl

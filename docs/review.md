@@ -14,7 +14,7 @@ bring it. A row says "open: comes with PART" until that part lands.
 | R6 | probed nets were inner nets of core and bias | open: comes with the stage schematic (bias and core ports) |
 | R7 | input pair and tail out of saturation at VREF 0.74 V, delay worst when cold | comparator headroom covered now: `make check-headroom` (checks/comparator_headroom.tcl) prints every pair's and tail's V_DS - V_DSsat and the V_GS + V_DSsat <= VREF - 50 mV margin at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65, and fails on a device out of saturation; the lvt pair is in the dict. comp_delay at the cold corners: open: comes with the osc bench |
 | R8 | committed views could not go stale-checked | covered now: generators write only under build/; `make update-views` copies; `[[rebuilt]]` in signoff/stage.toml pairs xschem/*.sch and xschem/*.sym with build/xschem/, judged by `signoff run` in every CI run |
-| R9 | CI time | the seconds of `make views`, of each signoff check and of the whole CI run for this landing are in its closing note; the comparator test prints seconds per deck |
+| R9 | CI time | the seconds of `make views`, of each signoff check and of the whole CI run for this landing are in its closing note; the comparator test prints seconds per deck; designs/stage.tcl prints the seconds of each step, the gm/ID tables too. Fault builds never rebuild the tables: the swapped_inputs fault builds with `make cells` (designs/stage.tcl -char no, which leaves build/char as it is; tests/stage.test, stage-6) |
 | R10 | a wildcard pending row hid a met item | at this landing signoff/pending holds the locked rows whose parts are not built; todo:fault-swapped-inputs was dropped when its fault landed |
 | R11 | restart stops placed from the typical period | open: comes with the restart bench |
 
