@@ -33,13 +33,9 @@ namespace eval stage {
 # stage::options ARGV -- dict sizing, build; stops with one line on an
 # unknown option or one without a value.
 proc stage::options {argv} {
-    set o [dict create sizing tests/cases/comparator.size build build j 2 char yes]
-    if {[llength $argv] % 2} {cs::fail "stage: option '[lindex $argv end]' has no value"}
-    foreach {k v} $argv {
-        set name [string range $k 1 end]
-        if {[string index $k 0] ne "-" || ![dict exists $o $name]} {cs::fail "stage: unknown option '$k'"}
-        if {$v eq ""} {cs::fail "stage: option '$k' is empty"}
-        dict set o $name $v
+    set o [cs::options stage [dict create sizing tests/cases/comparator.size build build j 2 char yes] $argv]
+    dict for {k v} $o {
+        if {$v eq ""} {cs::fail "stage: option '-$k' is empty"}
     }
     if {![string is integer -strict [dict get $o j]] || [dict get $o j] < 1} {
         cs::fail "stage: -j must be a positive integer: '[dict get $o j]'"

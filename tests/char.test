@@ -145,7 +145,7 @@ coordsize: char: temperature is not a number: 'hot'
 coordsize: char: V_SB -0.1 V is outside 0 .. 1.8 V
 coordsize: char: -j must be a positive integer: '0'
 coordsize: char: -split is one of corner temp L, not 'W'
-coordsize: char: unknown option '-W' (options: -L, -corners, -temps, -vsb, -kit, -j, -out, -split)
+coordsize: char: unknown option '-W'
 coordsize: char: a device is given twice: nfet_01v8 nfet_01v8
 coordsize: char: no device given
 coordsize: char: option '-L' has no value

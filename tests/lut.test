@@ -90,7 +90,7 @@ test lut-9 {bad calls stop in one line: unknown device, a resistor, no gm/ID, a 
 coordsize: lut: -gmid is not given
 coordsize: lut: -gmid is not a number: 'x'
 coordsize: lut: corner 'xx' is not in the model library (its corners: tt ss ff sf fs)
-coordsize: lut: unknown option '-vgs' (options: -corner, -temp, -L, -gmid, -vds, -vsb, -dir)}
+coordsize: lut: unknown option '-vgs'}
 
 test lut-10 {a missing table stops and names what makes it} -body {
     error_of {cs::lut nfet_01v8 -corner ss -temp 27 -L 0.3 -gmid 14 -dir $cases}

@@ -79,10 +79,7 @@ proc cs::char {args} {
 # cs::char::condition NAME -- the value of the char bench's condition NAME.
 proc cs::char::condition {name} {
     variable conditions
-    foreach {n value unit source} $conditions {
-        if {$n eq $name} {return $value}
-    }
-    cs::fail "no char condition '$name'"
+    return [cs::bench::table_value $conditions $name "char condition"]
 }
 
 # cs::char::options ARGS -- the devices and options of a cs::char call,
@@ -99,16 +96,8 @@ proc cs::char::options {argv} {
         set argv [lassign $argv dev]
         lappend devices $dev
     }
-    set o [dict create L $L_um corners $corners temps $temps vsb $vsb_v kit sky130 \
-               j 2 out build/char split corner]
-    if {[llength $argv] % 2} {cs::fail "char: option '[lindex $argv end]' has no value"}
-    foreach {k v} $argv {
-        set name [string range $k 1 end]
-        if {[string index $k 0] ne "-" || ![dict exists $o $name]} {
-            cs::fail "char: unknown option '$k' (options: [join [lmap n [dict keys $o] {string cat - $n}] {, }])"
-        }
-        dict set o $name $v
-    }
+    set o [cs::options char [dict create L $L_um corners $corners temps $temps vsb $vsb_v \
+                                 kit sky130 j 2 out build/char split corner] $argv]
     cs::kit::check [dict get $o kit]
     if {![llength $devices]} {cs::fail "char: no device given"}
     if {[llength [lsort -unique $devices]] != [llength $devices]} {

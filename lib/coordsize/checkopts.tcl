@@ -18,15 +18,7 @@ namespace eval cs::bench {
 # build/bench/NAME, NAME formatted from OUTNAME {FORMAT KEY ...} with the
 # options' values of each KEY. Returns the dict, outdir normalised.
 proc cs::bench::check_options {check defaults argv outname {listkeys {}}} {
-    set o $defaults
-    if {[llength $argv] % 2} {cs::fail "$check: option '[lindex $argv end]' has no value"}
-    foreach {k v} $argv {
-        set name [string range $k 1 end]
-        if {[string index $k 0] ne "-" || ![dict exists $o $name]} {
-            cs::fail "$check: unknown option '$k'"
-        }
-        dict set o $name $v
-    }
+    set o [cs::options $check $defaults $argv]
     if {[dict get $o netlist] eq ""} {cs::fail "$check: -netlist is required"}
     if {![file readable [dict get $o netlist]]} {
         cs::fail "$check: netlist '[dict get $o netlist]' is missing"

@@ -8,7 +8,7 @@
 # specification's values against the locked file.
 
 namespace eval cs::bench {
-    namespace export condition condition_source conditions_table
+    namespace export table_value condition condition_source conditions_table
     # name  value  unit  source
     variable conditions {
         vdd 1.8 V
@@ -77,13 +77,19 @@ namespace eval cs::bench {
     } ::cs::bench} $conditions
 }
 
+# cs::bench::table_value TABLE NAME WHAT -- the value of NAME in a table of
+# conditions (name value unit source ...); stop with "no WHAT 'NAME'".
+proc cs::bench::table_value {table name what} {
+    foreach {n value unit source} $table {
+        if {$n eq $name} {return $value}
+    }
+    cs::fail "no $what '$name'"
+}
+
 # cs::bench::condition NAME -- the value of condition NAME; stop if there is none.
 proc cs::bench::condition {name} {
     variable conditions
-    foreach {n value unit source} $conditions {
-        if {$n eq $name} {return $value}
-    }
-    cs::fail "no bench condition '$name'"
+    return [table_value $conditions $name "bench condition"]
 }
 
 # cs::bench::condition_source NAME -- {unit source} of condition NAME.

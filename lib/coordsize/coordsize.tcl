@@ -7,7 +7,7 @@
 package require Tcl 8.6
 
 namespace eval cs {
-    namespace export fail write_atomic read_text root char lut
+    namespace export fail options write_atomic read_text root char lut
     variable libdir [file dirname [file normalize [info script]]]
     variable version 0.1
 }
@@ -15,6 +15,20 @@ namespace eval cs {
 # cs::fail MSG -- stop with one line that names the bad value.
 proc cs::fail {msg} {
     return -code error -errorcode {COORDSIZE} "coordsize: $msg"
+}
+
+# cs::options WHO DEFAULTS ARGV -- DEFAULTS (a dict, names without the
+# dash) with the "-name value" pairs of ARGV put in; stops with one line
+# "WHO: ..." on an option without a value or one that DEFAULTS lacks.
+proc cs::options {who defaults argv} {
+    if {[llength $argv] % 2} {cs::fail "$who: option '[lindex $argv end]' has no value"}
+    set o $defaults
+    foreach {k v} $argv {
+        set name [string range $k 1 end]
+        if {[string index $k 0] ne "-" || ![dict exists $o $name]} {cs::fail "$who: unknown option '$k'"}
+        dict set o $name $v
+    }
+    return $o
 }
 
 # cs::write_atomic PATH TEXT -- write TEXT to PATH through a temporary name,

@@ -189,36 +189,29 @@ proc cs::lut::curve_at {rows gmid where} {
 # cs::lut::lookup DEVICE ?option value ...? -- the body of cs::lut.
 proc cs::lut::lookup {device args} {
     cs::kit::device $device
-    set o [dict create -corner "" -temp "" -L "" -gmid "" \
-               -vds $cs::char::vds_lut_v -vsb 0 -dir build/char]
-    if {[llength $args] % 2} {cs::fail "lut: option '[lindex $args end]' has no value"}
-    foreach {k v} $args {
-        if {![dict exists $o $k]} {
-            cs::fail "lut: unknown option '$k' (options: [join [dict keys $o] {, }])"
-        }
-        dict set o $k $v
+    set o [cs::options lut [dict create corner "" temp "" L "" gmid "" \
+                                vds $cs::char::vds_lut_v vsb 0 dir build/char] $args]
+    foreach k {corner temp L gmid} {
+        if {[dict get $o $k] eq ""} {cs::fail "lut: -$k is not given"}
     }
-    foreach k {-corner -temp -L -gmid} {
-        if {[dict get $o $k] eq ""} {cs::fail "lut: $k is not given"}
+    foreach k {temp L gmid vds vsb} {
+        cs::bench::check_number "lut: -$k" [dict get $o $k]
     }
-    foreach k {-temp -L -gmid -vds -vsb} {
-        cs::bench::check_number "lut: $k" [dict get $o $k]
-    }
-    set corner [dict get $o -corner]
+    set corner [dict get $o corner]
     if {$corner ni $cs::kit::corners} {
         cs::fail "lut: corner '$corner' is not in the model library (its corners: $cs::kit::corners)"
     }
-    set path [table_path [dict get $o -dir] $device $corner]
+    set path [table_path [dict get $o dir] $device $corner]
     set table [read_table $path $device $corner]
     set axes [dict get $table axes]
-    set wants [dict create l [dict get $o -L] temp [dict get $o -temp] \
-                   vsb [dict get $o -vsb] vds [dict get $o -vds]]
+    set wants [dict create l [dict get $o L] temp [dict get $o temp] \
+                   vsb [dict get $o vsb] vds [dict get $o vds]]
     set brackets {}
     foreach {name what unit} {l L " um" temp temperature " C" vsb V_SB " V" vds V_DS " V"} {
         lappend brackets [bracket "$what of $device at $corner:" [dict get $axes $name] \
                               [dict get $wants $name] $unit]
     }
-    set gmid [dict get $o -gmid]
+    set gmid [dict get $o gmid]
     set sum [dict create]
     foreach bl [lindex $brackets 0] {
         foreach bt [lindex $brackets 1] {

@@ -250,21 +250,16 @@ proc cs::ngspice::parse_figures {job} {
 # initial transient solution more than MARGIN outside 0 .. VDD, a missing
 # or unparsed figure, a figure of -allowed that is none of its values.
 proc cs::ngspice::result {job args} {
-    set o [dict create -measures keep -supply {} -allowed {}]
-    if {[llength $args] % 2} {cs::fail "ngspice result: option '[lindex $args end]' has no value"}
-    foreach {k v} $args {
-        if {![dict exists $o $k]} {cs::fail "ngspice result: unknown option '$k'"}
-        dict set o $k $v
-    }
-    set measures [dict get $o -measures]
+    set o [cs::options "ngspice result" [dict create measures keep supply {} allowed {}] $args]
+    set measures [dict get $o measures]
     set vals [dict create]
     set problem [exit_problem $job $measures]
     if {$problem eq ""} {
         set why [first_error $job $measures]
         if {$why ne ""} {set problem "ngspice: $why"}
     }
-    if {$problem eq "" && [dict get $o -supply] ne ""} {
-        lassign [dict get $o -supply] vdd margin
+    if {$problem eq "" && [dict get $o supply] ne ""} {
+        lassign [dict get $o supply] vdd margin
         set ops [op_problems [dict get $job out] $vdd $margin]
         if {[llength $ops]} {set problem "nonphysical operating point: [lindex $ops 0] V"}
     }
@@ -272,7 +267,7 @@ proc cs::ngspice::result {job args} {
         lassign [parse_figures $job] vals problem
     }
     if {$problem eq ""} {
-        dict for {name allowed} [dict get $o -allowed] {
+        dict for {name allowed} [dict get $o allowed] {
             if {[dict exists $vals $name] && [dict get $vals $name] ni [lmap a $allowed {expr {double($a)}}]} {
                 set problem "unparsed value for $name: [dict get $vals $name]"
                 break
