@@ -5,11 +5,12 @@
 # Returns a dict: device corner l temp vsb vds gm_id, and id_w (uA/um),
 # gm_gds, ft (GHz), cgg_w cgd_w cdd_w (fF/um), vgs vth (V), in the table's
 # units (PMOS in magnitudes). On one curve of the table (fixed L, temp,
-# V_SB, V_DS; V_GS rising) the point is found on the part from the largest
-# gm/ID onwards, where gm/ID falls with V_GS: V_GS and the other values
-# linear between the two points around X, except id_w and ft, which are
-# interpolated in their logarithm (both grow about exponentially with V_GS
-# below threshold). Between curves (L, temp, V_SB, V_DS not on the table's
+# V_SB, V_DS; V_GS rising) the point is the first one after the largest
+# gm/ID where gm/ID falls through X (pfet_01v8's curves at tt rise again
+# for a while past 0.01 uA/um, so X may be crossed three times there):
+# V_GS and the other values linear between the two points around X, except
+# id_w and ft, which are interpolated in their logarithm (both grow about
+# exponentially with V_GS below threshold). Between curves (L, temp, V_SB, V_DS not on the table's
 # points) the values are linear in each of the four. A value outside the
 # table stops with one line, never extrapolates.
 #
