@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 J ?= 2
 
 .PHONY: stage check views update-views check-comparator check-comparator-extracted \
-        check-headroom comparator-corners signoff test lock clean pending
+        check-headroom comparator-corners bench-char signoff test lock clean pending
 
 stage views:
 	$(TCLSH) designs/stage.tcl
@@ -55,6 +55,13 @@ comparator-corners:
 	    -outdir build/bench/corners/headroom_$${p}_$${t} -j $(J) > build/bench/corners/headroom_$${p}_$${t}.txt 2>&1; \
 	  echo "$$p $$t headroom: $$(tail -1 build/bench/corners/headroom_$${p}_$${t}.txt)"; \
 	done; done
+
+# a benchmark, not part of `make test`: cs::char's full call (nfet_01v8 and
+# pfet_01v8, 4 L, 5 corners, 3 temperatures) with -split corner, temp and L
+# one after another at -j J; tables in build/bench_char/SPLIT, the table of
+# times in build/bench_char/report.md (docs/performance.md quotes it)
+bench-char:
+	$(TCLSH) tools/bench_char.tcl -j $(J) -out build/bench_char
 
 signoff:
 	signoff run signoff/stage.toml
