@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 J ?= 2
 
 .PHONY: stage check views update-views check-comparator check-comparator-extracted \
-        check-headroom comparator-corners bench-char signoff test lock clean pending
+        check-headroom comparator-corners bench-char plot-char signoff test lock clean pending
 
 stage views:
 	$(TCLSH) designs/stage.tcl
@@ -62,6 +62,13 @@ comparator-corners:
 # times in build/bench_char/report.md (docs/performance.md quotes it)
 bench-char:
 	$(TCLSH) tools/bench_char.tcl -j $(J) -out build/bench_char
+
+# docs/char_tt27.png: gm/ID and gm/gds against I_D/W of nfet_01v8 and
+# pfet_01v8 at tt, 27 C, V_DS 0.9 V, V_SB 0 V, one line per L; the tables
+# in build/char are made first with cs::char (-corners tt -temps 27) when
+# missing
+plot-char:
+	$(TCLSH) tools/plot_char.tcl -dir build/char -make 1 -j $(J)
 
 signoff:
 	signoff run signoff/stage.toml
