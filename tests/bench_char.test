@@ -84,4 +84,9 @@ test bench_char-main-1 {a bad option exits 2 with one line, before anything runs
     benchchar::main {-j 0}
 } -result 2 -errorOutput "coordsize: bench_char: -j must be a positive integer: '0'\n"
 
+test bench_char-load-1 {the note on other processes: mean and max of the samples; none, or only empty ones, is "not sampled"} -body {
+    list [benchchar::load_note {0 1 2 1}] [benchchar::load_note {}] [benchchar::load_note {{} {}}] \
+        [string is integer -strict [benchchar::others_running]]
+} -result {{mean 1.00, max 2 over 4 samples} {not sampled} {not sampled} 1}
+
 cleanupTests

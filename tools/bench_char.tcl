@@ -158,6 +158,44 @@ proc benchchar::ngspice_version {path} {
     return $v
 }
 
+# benchchar::others_running -- the processes other than this one and its
+# children (the ngspice runs) that are running or runnable (state R in
+# /proc/PID/stat), or "" when there is no /proc (not Linux).
+proc benchchar::others_running {} {
+    if {![file exists /proc/self/stat]} {return ""}
+    set me [pid]
+    set n 0
+    foreach f [glob -nocomplain -directory /proc {[0-9]*}] {
+        if {[catch {open $f/stat r} h]} continue
+        set bad [catch {read $h} s]
+        close $h
+        if {$bad} continue
+        # pid (comm) state ppid ...; comm may hold spaces and parentheses
+        lassign [string range $s [string last ")" $s]+2 end] state ppid
+        if {$state eq "R" && [file tail $f] != $me && $ppid != $me} {incr n}
+    }
+    return $n
+}
+
+# benchchar::sample -- add a count of others_running to the samples, and
+# again in 1 s (the runner's vwait lets it fire while ngspice runs).
+proc benchchar::sample {} {
+    variable samples
+    variable sampler
+    lappend samples [others_running]
+    set sampler [after 1000 [namespace code sample]]
+}
+
+# benchchar::load_note SAMPLES -- "mean M, max X over N samples" of the
+# others_running counts SAMPLES, or "not sampled" (no /proc, no sample).
+proc benchchar::load_note {samples} {
+    set samples [lsearch -all -inline -not -exact $samples ""]
+    if {![llength $samples]} {return "not sampled"}
+    return [format "mean %.2f, max %d over %d samples" \
+                [expr {[tcl::mathop::+ {*}$samples] / double([llength $samples])}] \
+                [tcl::mathfunc::max {*}$samples] [llength $samples]]
+}
+
 # benchchar::main ARGV -- the benchmark; returns the exit status.
 proc benchchar::main {argv} {
     variable root
@@ -182,15 +220,22 @@ proc benchchar::main {argv} {
     set head "cs::char $devices $call, -j $j"
     puts "bench_char: $head; ways: $ways; $date; load average at start $load"
     set rows {}
+    set notes {}
     foreach way $ways {
         set dir [file join $out $way]
         file delete -force $dir
-        if {[catch {cs::char {*}$devices {*}$call -split $way -j $j -out $dir} r]} {
+        variable samples {}
+        variable sampler
+        sample
+        set bad [catch {cs::char {*}$devices {*}$call -split $way -j $j -out $dir} r]
+        after cancel $sampler
+        if {$bad} {
             puts stderr "bench_char: -split $way: $r"
             return 1
         }
-        puts [format "  -split %-6s %3d processes, %7.1f s wall, %8.1f s summed" $way \
-                  [dict get $r processes] [dict get $r seconds] [dict get $r process_seconds]]
+        lappend notes "$way: [load_note $samples]"
+        puts [format "  -split %-6s %3d processes, %7.1f s wall, %8.1f s summed; other processes running: %s" $way \
+                  [dict get $r processes] [dict get $r seconds] [dict get $r process_seconds] [load_note $samples]]
         flush stdout
         lappend rows [dict create way $way processes [dict get $r processes] \
                           seconds [dict get $r seconds] process_seconds [dict get $r process_seconds]]
@@ -214,6 +259,9 @@ proc benchchar::main {argv} {
     append text "into build/$rel/WAY, run $date on a machine of [exec nproc] cores, ngspice-$v,\n"
     append text "load average at start $load. The $n tables of each way are byte-identical.\n\n"
     append text $table
+    append text "\nOther processes running or runnable during each way (besides the\n"
+    append text "benchmark and its ngspice runs; /proc sampled every 1 s):\n\n"
+    foreach n $notes {append text "- $n\n"}
     cs::write_atomic $report $text
     puts -nonewline $table
     puts "bench_char: report in $report"
