@@ -43,7 +43,10 @@ machine.
     # = tclsh tools/bench_char.tcl -j J -out build/bench_char
 
 It prints the lines below and writes the table to
-build/bench_char/report.md (each run overwrites it). The benchmark is
+build/bench_char/report.md (each run overwrites it). The runs below were
+made one after another by a shell loop over `make bench-char J=N`; their
+printed output and reports were kept as build/bench_runs/r2_jN.log and
+r2_jN.report.md (the first series as jN.*), which are not committed. The benchmark is
 not part of `make test` or `make check`; its procs are tested on made-up
 values in tests/bench_char.test.
 
