@@ -59,9 +59,10 @@ test lut-6 {the peak of gm/ID at the second point (tt) and at the third (ss): th
         [pick [cs::lut nfet_01v8_lvt -corner ss -temp 27 -L 0.3 -gmid 17 -dir $cases] {vgs}]
 } -result {{0.625 2.37841} 0.6375 0.7125 0.7375}
 
-test lut-6b {a falling part that rises again (pfet_01v8's curves at tt do: the gm/ID plot of docs): the first crossing at rising V_GS after the peak (ff: 20 16 17 12, gm/ID 16.5 between 0.5 and 0.6 V, not between 0.7 and 0.8 V)} -body {
-    pick [cs::lut nfet_01v8_lvt -corner ff -temp 27 -L 0.3 -gmid 16.5 -dir $cases] {vgs gm_gds}
-} -result {0.5875 41.25}
+test lut-6b {a falling part that rises again (pfet_01v8's curves at tt do: the gm/ID plot of docs): the last crossing, at the highest V_GS (ff: 20 16 17 12; gm/ID 16.5 between 0.7 and 0.8 V, not between 0.5 and 0.6 V; 18 only between 0.5 and 0.6 V)} -body {
+    list [pick [cs::lut nfet_01v8_lvt -corner ff -temp 27 -L 0.3 -gmid 16.5 -dir $cases] {vgs gm_gds}] \
+        [pick [cs::lut nfet_01v8_lvt -corner ff -temp 27 -L 0.3 -gmid 18 -dir $cases] {vgs gm_gds}]
+} -result {{0.71 29} {0.55 45}}
 
 test lut-7 {just above the peak and just below the least gm/ID stop, in both tables of the peak} -body {
     list [error_of {cs::lut nfet_01v8_lvt -corner tt -temp 27 -L 0.3 -gmid 20.01 -dir $cases}] \

@@ -5,9 +5,11 @@
 # Returns a dict: device corner l temp vsb vds gm_id, and id_w (uA/um),
 # gm_gds, ft (GHz), cgg_w cgd_w cdd_w (fF/um), vgs vth (V), in the table's
 # units (PMOS in magnitudes). On one curve of the table (fixed L, temp,
-# V_SB, V_DS; V_GS rising) the point is the first one after the largest
-# gm/ID where gm/ID falls through X (pfet_01v8's curves at tt rise again
-# for a while past 0.01 uA/um, so X may be crossed three times there):
+# V_SB, V_DS; V_GS rising) the point is the last one, at the highest V_GS,
+# where gm/ID falls through X: the strong-inversion side, where gm/ID falls
+# steadily. (pfet_01v8's curves at tt fall in weak inversion, rise again
+# past about 0.01 uA/um and fall once more, so X may be crossed three
+# times there; the first crossing sits at a few nA/um: docs, gm/ID plot.)
 # V_GS and the other values linear between the two points around X, except
 # id_w and ft, which are interpolated in their logarithm (both grow about
 # exponentially with V_GS below threshold). Between curves (L, temp, V_SB, V_DS not on the table's
@@ -143,8 +145,9 @@ proc cs::lut::bracket {what axis x unit} {
 
 # cs::lut::curve_at ROWS GMID WHERE -- the values of one curve (rows by
 # rising V_GS: vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth) where gm/ID
-# is GMID, on the part from the largest gm/ID onwards; a dict. WHERE names
-# the curve in the message when GMID is outside that part.
+# falls through GMID for the last time (at the highest V_GS); a dict.
+# WHERE names the curve in the message when GMID is above the curve's
+# largest gm/ID or below its value at the last V_GS.
 proc cs::lut::curve_at {rows gmid where} {
     variable logvalues
     set names {vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth}
@@ -161,17 +164,21 @@ proc cs::lut::curve_at {rows gmid where} {
     if {$gmid < $low} {
         cs::fail "lut: gm/ID $gmid 1/V is below the least of the table, $low 1/V at V_GS [lindex $rows end 0] V ($where)"
     }
-    for {set j $peak} {$j < [llength $rows] - 1} {incr j} {
-        set a [lindex $rows $j]
-        set b [lindex $rows $j+1]
-        set ga [lindex $a $gi]
-        set gb [lindex $b $gi]
-        if {$gmid <= $ga && $gmid >= $gb} break
-    }
-    if {$j >= [llength $rows] - 1} {
-        set a [lindex $rows end]
-        set b $a
-        set ga [set gb [lindex $a $gi]]
+    # the last segment, from the peak on, that falls through GMID (the
+    # peak itself when GMID is its value and nothing after it falls)
+    set a [lindex $rows $peak]
+    set b $a
+    set ga [set gb $top]
+    for {set j [expr {[llength $rows] - 2}]} {$j >= $peak} {incr j -1} {
+        set ra [lindex $rows $j]
+        set rb [lindex $rows $j+1]
+        if {[lindex $ra $gi] >= $gmid && $gmid >= [lindex $rb $gi] && [lindex $ra $gi] > [lindex $rb $gi]} {
+            set a $ra
+            set b $rb
+            set ga [lindex $a $gi]
+            set gb [lindex $b $gi]
+            break
+        }
     }
     set t [expr {$ga == $gb ? 0.0 : ($ga - $gmid) / double($ga - $gb)}]
     set out [dict create]

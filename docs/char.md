@@ -36,10 +36,12 @@ build/char already holds nfet_01v8/tt.tsv and pfet_01v8/tt.tsv,
   looks like the behaviour reported upstream as "MOSFET models show
   nonphysical gm/ID behavior" (google/skywater-pdk issue 381); it was
   not traced here. A gm/ID between 13.9 and 15.1 1/V is met three times
-  on that curve; cs::lut takes the first crossing after the peak: on the
-  tables of this run, `cs::lut pfet_01v8 -corner tt -temp 27 -L 0.15
-  -gmid 14.5` gives |V_GS| 0.277 V and I_D/W 0.0031 uA/um, not the
-  crossing near 1 uA/um.
+  on that curve. cs::lut first took the first crossing after the peak,
+  which gave |V_GS| 0.277 V and I_D/W 0.0031 uA/um for `cs::lut pfet_01v8
+  -corner tt -temp 27 -L 0.15 -gmid 14.5`; it now takes the last crossing,
+  on the strong-inversion side (tests/lut.test, lut-6b): on the tables
+  of `cs::char nfet_01v8 pfet_01v8` with its defaults (run 2026-12-20
+  01:38 UTC) the same call gives |V_GS| 0.659 V and I_D/W 0.771 uA/um.
 - pfet_01v8 at L 0.15 um leaks: I_D/W at V_GS 0 is about 2e-5 uA/um,
   against 6e-13 to 1.5e-10 uA/um at the longer L (largest pfet gm/ID
   30.1 to 31.3 1/V there).
