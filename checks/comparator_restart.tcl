@@ -211,18 +211,12 @@ proc cmprestart::table {jobs} {
 proc cmprestart::main {argv} {
     variable script
     set max_pct $cs::bench::restart_shift_pct
-    if {[cs::bench::wants_help $argv]} {
-        puts [cs::bench::check_usage $script]
-        return 0
-    }
-    if {[catch {
+    set rc [cs::bench::script_start $script $argv {
         set o [options {*}$argv]
         set sz [cs::sizing::read [dict get $o sizing]]
         set ungated [ungated_jobs $o $sz]
-    } msg]} {
-        puts stderr $msg
-        return 2
-    }
+    }]
+    if {$rc ne ""} {return $rc}
     puts [format "comparator_restart: %s, %s %s C, kx %s, T = %s ns, vrefs {%s}, fractions {%s}, -j %d" \
               [dict get $o netlist] [dict get $o corner] [dict get $o temp] [dict get $o kx] \
               [dict get $o period] [dict get $o vrefs] [dict get $o fractions] [dict get $o j]]

@@ -123,14 +123,8 @@ proc stage::build {sizefile build j char} {
 proc stage::main {argv} {
     variable script
     variable folders
-    if {[cs::bench::wants_help $argv]} {
-        puts [cs::bench::check_usage $script]
-        return 0
-    }
-    if {[catch {options $argv} o]} {
-        puts stderr $o
-        return 2
-    }
+    set rc [cs::bench::script_start $script $argv {set o [options $argv]}]
+    if {$rc ne ""} {return $rc}
     set t0 [clock milliseconds]
     if {[catch {build [dict get $o sizing] [dict get $o build] [dict get $o j] [dict get $o char]} made]} {
         file delete -force [file join [dict get $o build] .stage]

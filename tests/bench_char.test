@@ -27,7 +27,7 @@ test bench_char-ratio-2 {a ratio of a number that is not one, of a zero base, of
         [catch {benchchar::ratio -1.0 2} m3] [catch {benchchar::ratio 1.0 nan} m4]
 } -match glob -result {1 {coordsize: bench_char: ratio of 'abc' to '40.0': 'abc' is not a number} 1 1 1}
 
-test bench_char-report-1 {the report's rows: counts, seconds and both ratios against the first way, by hand} -body {
+test bench_char-report-1 {the report's rows: counts, seconds and both ratios against the first way (55 / 10 = 5.50, 420 / 40 = 10.50)} -body {
     set t [benchchar::report [list \
         [dict create way corner processes 5 seconds 10.0 process_seconds 40.0] \
         [dict create way L processes 60 seconds 55.0 process_seconds 420.0]]]

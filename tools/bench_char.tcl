@@ -203,14 +203,8 @@ proc benchchar::main {argv} {
     variable devices
     variable call
     variable ways
-    if {[cs::bench::wants_help $argv]} {
-        puts [cs::bench::check_usage $script]
-        return 0
-    }
-    if {[catch {options $argv} o]} {
-        puts stderr $o
-        return 2
-    }
+    set rc [cs::bench::script_start $script $argv {set o [options $argv]}]
+    if {$rc ne ""} {return $rc}
     set out [dict get $o out]
     set j [dict get $o j]
     set report [file join $out report.md]

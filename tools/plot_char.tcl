@@ -149,14 +149,8 @@ proc plotchar::main {argv} {
     variable temp
     variable vsb
     variable vds
-    if {[cs::bench::wants_help $argv]} {
-        puts [cs::bench::check_usage $script]
-        return 0
-    }
-    if {[catch {options $argv} o]} {
-        puts stderr $o
-        return 2
-    }
+    set rc [cs::bench::script_start $script $argv {set o [options $argv]}]
+    if {$rc ne ""} {return $rc}
     if {[catch {
         set term [terminal]
         set dir [dict get $o dir]

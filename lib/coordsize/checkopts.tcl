@@ -5,7 +5,7 @@
 # judgement.
 
 namespace eval cs::bench {
-    namespace export check_options wants_help check_usage check_main
+    namespace export script_start check_options wants_help check_usage check_main
 }
 
 # cs::bench::check_options CHECK DEFAULTS ARGS OUTNAME ?LISTKEYS? -- ARGS
@@ -70,6 +70,22 @@ proc cs::bench::check_usage {script} {
     return [join $out \n]
 }
 
+# cs::bench::script_start SCRIPT ARGV SETUP -- the start of a script's
+# main: with -help in ARGV it prints SCRIPT's usage and returns 0; else it
+# runs SETUP in the caller (the options parsed into its variables), and if
+# SETUP stops, prints its one line on stderr and returns 2; else "".
+proc cs::bench::script_start {script argv setup} {
+    if {[wants_help $argv]} {
+        puts [check_usage $script]
+        return 0
+    }
+    if {[catch {uplevel 1 $setup} msg]} {
+        puts stderr $msg
+        return 2
+    }
+    return ""
+}
+
 # cs::bench::check_main NS CHECK SCRIPT ARGV HEAD KEYS -- the run of a
 # comparator check whose namespace NS has the procs options, jobs, result,
 # table and judge, and may have notes (lines printed after the table).
@@ -80,17 +96,11 @@ proc cs::bench::check_usage {script} {
 # again with the next method), prints the table, the notes of the check and
 # of the operating points, and the verdict, and returns its exit status.
 proc cs::bench::check_main {ns check script argv head keys} {
-    if {[wants_help $argv]} {
-        puts [check_usage $script]
-        return 0
-    }
-    if {[catch {
+    set rc [script_start $script $argv {
         set o [${ns}::options {*}$argv]
         set jobs [${ns}::jobs $o]
-    } msg]} {
-        puts stderr $msg
-        return 2
-    }
+    }]
+    if {$rc ne ""} {return $rc}
     puts [format "%s: $head, %d decks, -j %d" $check {*}[lmap k $keys {dict get $o $k}] \
               [llength $jobs] [dict get $o j]]
     set t0 [clock milliseconds]
