@@ -51,7 +51,7 @@ proc stage::char_groups {sz} {
     variable char_always
     set devs $char_always
     set ls $cs::char::L_um
-    foreach key [cs::sizing::device_keys] {
+    foreach key [cs::sizing::device_keys $sz] {
         set spec [dict get $sz {*}$key]
         set dev [dict get $spec dev]
         if {[dict get [cs::kit::device $dev] class] ne "mos"} continue

@@ -9,19 +9,34 @@
 # kit.tcl) before any schematic, netlist or layout is written.
 
 namespace eval cs::sizing {
-    namespace export read validate spice_params
-    # the comparator's sizing schema: the top-level keys besides the
-    # sections; each section's roles with the kit device type each takes
-    variable comparator_top {kit cell ports pinmap ibias_ua vbn_ref}
-    variable comparator_roles {
-        stage1 {pair nmos tail nmos load poly}
-        stage2 {pair nmos tail nmos load poly}
-        stage3 {pair nmos tail nmos load poly}
-        stage4 {pair nmos tail nmos load poly clamp pmos freeze pmos}
-        enable {pass nmos pulldown nmos invp pmos invn nmos frz_invp pmos frz_invn nmos}
-        output {csp pmos sink nmos reset nmos nand_p pmos nand_n nmos inv2p pmos inv2n nmos}
+    namespace export read validate device_keys spice_params
+    # the sizing schema of each cell: top (the top-level keys besides the
+    # sections), ports, roles (each section's roles with the kit device
+    # type each takes) and optional (sections that may be left out)
+    variable schemas {
+        comparator {
+            top {kit cell ports pinmap ibias_ua vbn_ref}
+            ports {VDD VSS INP INN VBN EN FRZ OUT}
+            roles {
+                stage1 {pair nmos tail nmos load poly}
+                stage2 {pair nmos tail nmos load poly}
+                stage3 {pair nmos tail nmos load poly}
+                stage4 {pair nmos tail nmos load poly clamp pmos freeze pmos}
+                enable {pass nmos pulldown nmos invp pmos invn nmos frz_invp pmos frz_invn nmos}
+                output {csp pmos sink nmos reset nmos nand_p pmos nand_n nmos inv2p pmos inv2n nmos}
+            }
+            optional {}
+        }
+        bias {
+            top {kit cell ports k iref_ua}
+            ports {VDD VSS VBP VBN VRB}
+            roles {
+                core {m1 nmos m2 nmos m3 pmos m4 pmos rb poly}
+                startup {msu nmos msp pmos msn nmos}
+            }
+            optional {startup}
+        }
     }
-    variable comparator_ports {VDD VSS INP INN VBN EN FRZ OUT}
     # the keys of a device entry, by the kit class of its device
     variable entry_keys {mos {dev W L nf m} res {dev sq m}}
     variable type_words {nmos {an NMOS} pmos {a PMOS} poly {a poly resistor} mim {a MiM capacitor}}
@@ -214,44 +229,59 @@ proc cs::sizing::device {where spec type} {
     return $spec
 }
 
-# cs::sizing::validate DICT -- DICT if it is a whole, sane comparator sizing;
-# else stop in one line that names the key. Every check of a sizing dict is
-# here, so that a bad dict stops before any schematic, netlist or layout is written.
+# cs::sizing::validate DICT -- DICT if it is a whole, sane sizing of a
+# cell of the schemas (comparator, bias); else stop in one line that names
+# the key. Every check of a sizing dict is here, so that a bad dict stops
+# before any schematic, netlist or layout is written.
 proc cs::sizing::validate {d} {
-    variable comparator_top
-    variable comparator_roles
-    variable comparator_ports
-    keys top $d [concat $comparator_top [dict keys $comparator_roles]]
-    cs::kit::check [need $d top kit]
+    variable schemas
+    if {[catch {dict size $d}]} {cs::fail "sizing dict: top is not a dict"}
     set cell [need $d top cell]
-    if {$cell ne "comparator"} {cs::fail "sizing dict: no rules for cell '$cell'"}
+    if {![dict exists $schemas $cell]} {cs::fail "sizing dict: no rules for cell '$cell'"}
+    set schema [dict get $schemas $cell]
+    set roles [dict get $schema roles]
+    keys top $d [concat [dict get $schema top] [dict keys $roles]]
+    cs::kit::check [need $d top kit]
     set ports [need $d top ports]
-    if {![string is list $ports] || [lsort $ports] ne [lsort $comparator_ports]} {
-        cs::fail "sizing dict: ports '$ports' are not $comparator_ports"
+    set want [dict get $schema ports]
+    if {![string is list $ports] || [lsort $ports] ne [lsort $want]} {
+        cs::fail "sizing dict: ports '$ports' are not $want"
     }
-    set pm [keys pinmap [need $d top pinmap] {inp inn}]
-    set inp [need $pm pinmap inp]
-    set inn [need $pm pinmap inn]
-    if {[lsort [list $inp $inn]] ne {INN INP}} {
-        cs::fail "sizing dict: pinmap must send INP and INN to inp and inn, not '$inp' '$inn'"
+    switch -- $cell {
+        comparator {
+            set pm [keys pinmap [need $d top pinmap] {inp inn}]
+            set inp [need $pm pinmap inp]
+            set inn [need $pm pinmap inn]
+            if {[lsort [list $inp $inn]] ne {INN INP}} {
+                cs::fail "sizing dict: pinmap must send INP and INN to inp and inn, not '$inp' '$inn'"
+            }
+            number ibias_ua [need $d top ibias_ua]
+            device vbn_ref [need $d top vbn_ref] nmos
+        }
+        bias {
+            count k [need $d top k]
+            number iref_ua [need $d top iref_ua]
+        }
     }
-    number ibias_ua [need $d top ibias_ua]
-    device vbn_ref [need $d top vbn_ref] nmos
-    dict for {section roles} $comparator_roles {
-        set s [keys $section [need $d top $section] [dict keys $roles]]
-        dict for {role type} $roles {
+    dict for {section sroles} $roles {
+        if {$section in [dict get $schema optional] && ![dict exists $d $section]} continue
+        set s [keys $section [need $d top $section] [dict keys $sroles]]
+        dict for {role type} $sroles {
             device "$section $role" [need $s $section $role] $type
         }
     }
     return $d
 }
 
-# cs::sizing::device_keys -- the key path of every device entry of a
-# comparator sizing dict: vbn_ref, stage1 pair, ...
-proc cs::sizing::device_keys {} {
-    variable comparator_roles
-    set out [list vbn_ref]
-    dict for {section roles} $comparator_roles {
+# cs::sizing::device_keys SIZING -- the key path of every device entry of
+# a sizing dict, for its cell: vbn_ref, stage1 pair, ... (comparator);
+# core m1, ..., startup msu, ... (bias, the start-up when it has one).
+proc cs::sizing::device_keys {sz} {
+    variable schemas
+    set schema [dict get $schemas [dict get $sz cell]]
+    set out [expr {[dict get $sz cell] eq "comparator" ? [list vbn_ref] : {}}]
+    dict for {section roles} [dict get $schema roles] {
+        if {![dict exists $sz $section]} continue
         foreach role [dict keys $roles] {lappend out [list $section $role]}
     }
     return $out

@@ -1,4 +1,4 @@
-# topology.tcl -- the comparator's circuit: cells, ports, devices and nets.
+# topology.tcl -- the circuits of the cells: comparator and bias; cells, ports, devices and nets.
 #
 # One description that the xschem writer and the Magic layout generator both
 # read, so the schematic and the layout are drawn from the same connections
@@ -10,7 +10,7 @@
 # MOS terminals are D G S B; resistor terminals are P M B (P the first end).
 
 namespace eval cs::topology {
-    namespace export mos res sub stage comparator cells spice spice_all cell_ports
+    namespace export mos res sub stage comparator bias cells spice spice_all cell_ports
 }
 
 # cs::topology::mos NAME SPEC D G S B -- one MOS instance.
@@ -94,12 +94,44 @@ proc cs::topology::comparator {sz} {
     return [dict create name comparator ports [dict get $sz ports] instances $inst]
 }
 
-# cs::topology::cells SIZING -- every cell of the comparator, leaves first.
+# cs::topology::bias SIZING -- the constant-gm bias (beta multiplier):
+# M1 diode-connected on VBN; M2 (K times M1) with its source on VRB, R_b
+# from VRB to VSS, so that V_GS1 - V_GS2 = I R_b; the PMOS mirror M4
+# (diode on VBP) and M3 feed both branches with the same I. The start-up
+# (when the dict has one): MSP, a weak PMOS always on, pulls sug up; MSN
+# (gate on VBN) pulls it down once the bias runs; while sug is high, MSU
+# drives current from VDD into VBN, so the zero-current state cannot hold.
+proc cs::topology::bias {sz} {
+    set c [dict get $sz core]
+    set inst [list \
+        [mos M1 [dict get $c m1] VBN VBN VSS VSS] \
+        [mos M2 [dict get $c m2] VBP VBN VRB VSS] \
+        [res RB [dict get $c rb] VRB VSS VSS] \
+        [mos M3 [dict get $c m3] VBN VBP VDD VDD] \
+        [mos M4 [dict get $c m4] VBP VBP VDD VDD]]
+    if {[dict exists $sz startup]} {
+        set s [dict get $sz startup]
+        lappend inst \
+            [mos MSU [dict get $s msu] VDD sug VBN VSS] \
+            [mos MSP [dict get $s msp] sug VSS VDD VDD] \
+            [mos MSN [dict get $s msn] sug VBN VSS VSS]
+    }
+    return [dict create name bias ports [dict get $sz ports] instances $inst]
+}
+
+# cs::topology::cells SIZING -- every cell of the sizing's cell, leaves
+# first: the comparator's four stages and the comparator, or the bias.
 proc cs::topology::cells {sz} {
-    set cells {}
-    foreach k {1 2 3 4} {lappend cells [stage $sz $k]}
-    lappend cells [comparator $sz]
-    return $cells
+    switch -- [dict get $sz cell] {
+        comparator {
+            set cells {}
+            foreach k {1 2 3 4} {lappend cells [stage $sz $k]}
+            lappend cells [comparator $sz]
+            return $cells
+        }
+        bias {return [list [bias $sz]]}
+    }
+    cs::fail "no topology for cell '[dict get $sz cell]'"
 }
 
 # cs::topology::spice CELL -- the cell as a SPICE subcircuit (for sizing runs

@@ -224,7 +224,7 @@ proc cs::layout::kit_check {where magicname params} {
 # sizing dict's key (for example "comparator MPASS (enable pass)").
 proc cs::layout::kit_checks {sz} {
     # each device entry carries its key path through the topology
-    foreach path [cs::sizing::device_keys] {
+    foreach path [cs::sizing::device_keys $sz] {
         if {[dict exists $sz {*}$path]} {dict set sz {*}$path key $path}
     }
     foreach cell [cs::topology::cells $sz] {
