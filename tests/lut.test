@@ -64,6 +64,18 @@ test lut-6b {a falling part that rises again (pfet_01v8's curves at tt do: the g
         [pick [cs::lut nfet_01v8_lvt -corner ff -temp 27 -L 0.3 -gmid 18 -dir $cases] {vgs gm_gds}]
 } -result {{0.71 29} {0.55 45}}
 
+test lut-idw-1 {by I_D/W: on a point, and between two (sqrt(4 x 10) uA/um: half-way in log, 0.65 V, gm/ID 14, 35)} -body {
+    list [pick [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -idw 4 -vds 0.45 -dir $cases] {vgs gm_id}] \
+        [pick [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -idw [expr {sqrt(40)}] -vds 0.45 -dir $cases] {vgs gm_id gm_gds id_w}]
+} -result {{0.6 16} {0.65 14 35 6.32456}}
+
+test lut-idw-2 {I_D/W just outside the curve, both -gmid and -idw, or neither, stop} -body {
+    list [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -idw 20.01 -vds 0.45 -dir $cases}] \
+        [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -idw 0.99 -vds 0.45 -dir $cases}] \
+        [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -idw 4 -gmid 14 -dir $cases}] \
+        [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -dir $cases}]
+} -result {{coordsize: lut: I_D/W 20.01 uA/um is outside the table's 1 .. 20 uA/um (nfet_01v8 tt, L 0.3 um, 27 C, V_SB 0 V, V_DS 0.45 V)} {coordsize: lut: I_D/W 0.99 uA/um is outside the table's 1 .. 20 uA/um (nfet_01v8 tt, L 0.3 um, 27 C, V_SB 0 V, V_DS 0.45 V)} {coordsize: lut: give one of -gmid and -idw} {coordsize: lut: give one of -gmid and -idw}}
+
 test lut-7 {just above the peak and just below the least gm/ID stop, in both tables of the peak} -body {
     list [error_of {cs::lut nfet_01v8_lvt -corner tt -temp 27 -L 0.3 -gmid 20.01 -dir $cases}] \
         [error_of {cs::lut nfet_01v8_lvt -corner ss -temp 27 -L 0.3 -gmid 20.01 -dir $cases}] \
@@ -92,7 +104,7 @@ test lut-9 {bad calls stop in one line: unknown device, a resistor, no gm/ID, a 
               [error_of {cs::lut nfet_01v8 -corner xx -temp 27 -L 0.3 -gmid 14 -dir $cases}] \
               [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14 -vgs 1 -dir $cases}]] \n
 } -result {coordsize: unknown device 'nfet_99' for kit sky130
-coordsize: lut: -gmid is not given
+coordsize: lut: give one of -gmid and -idw
 coordsize: lut: -gmid is not a number: 'x'
 coordsize: lut: corner 'xx' is not in the model library (its corners: tt ss ff sf fs)
 coordsize: lut: unknown option '-vgs'}

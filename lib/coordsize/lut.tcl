@@ -1,6 +1,7 @@
 # lut.tcl -- cs::lut: a device's values at a gm/ID, read from cs::char's tables.
 #
 #   cs::lut DEVICE -corner C -temp T -L L -gmid X ?-vds 0.9? ?-vsb 0? ?-dir build/char?
+#   cs::lut DEVICE -corner C -temp T -L L -idw Y ...   (the point at I_D/W = Y uA/um)
 #
 # Returns a dict: device corner l temp vsb vds gm_id, and id_w (uA/um),
 # gm_gds, ft (GHz), cgg_w cgd_w cdd_w (fF/um), vgs vth (V), in the table's
@@ -14,14 +15,16 @@
 # id_w and ft, which are interpolated in their logarithm (both grow about
 # exponentially with V_GS below threshold). Between curves (L, temp, V_SB, V_DS not on the table's
 # points) the values are linear in each of the four. A value outside the
-# table stops with one line, never extrapolates.
+# table stops with one line, never extrapolates. With -idw in place of
+# -gmid the point on a curve is where I_D/W (which rises with V_GS) is Y,
+# V_GS and the others interpolated in the logarithm of I_D/W.
 #
 # Tables are read once per file (again when the file changes) and checked
 # whole: header, column names, every row 13 numbers, every curve present
 # with the same V_GS points.
 
 namespace eval cs::lut {
-    namespace export read_table table_path curve_at bracket lookup
+    namespace export read_table table_path curve_at curve_at_idw bracket lookup
     # path -> {mtime size table}
     variable cache [dict create]
     # the values interpolated in their logarithm along V_GS
@@ -194,15 +197,50 @@ proc cs::lut::curve_at {rows gmid where} {
     return $out
 }
 
+# cs::lut::curve_at_idw ROWS IDW WHERE -- the values of one curve (as
+# curve_at) where I_D/W is IDW (uA/um): between the two points around it,
+# t from the logarithm of I_D/W; id_w and ft in their logarithm, the others
+# linear. Stops when IDW is outside the curve's I_D/W.
+proc cs::lut::curve_at_idw {rows idw where} {
+    variable logvalues
+    set names {vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth}
+    set lo [lindex $rows 0 1]
+    set hi [lindex $rows end 1]
+    if {$idw <= 0 || $idw < $lo || $idw > $hi} {
+        cs::fail "lut: I_D/W $idw uA/um is outside the table's $lo .. $hi uA/um ($where)"
+    }
+    for {set j 0} {$j < [llength $rows] - 1} {incr j} {
+        set a [lindex $rows $j]
+        set b [lindex $rows $j+1]
+        if {[lindex $a 1] <= $idw && $idw <= [lindex $b 1]} break
+    }
+    set la [expr {log([lindex $a 1])}]
+    set lb [expr {log([lindex $b 1])}]
+    set t [expr {$lb == $la ? 0.0 : (log($idw) - $la) / ($lb - $la)}]
+    set out [dict create]
+    foreach name $names va $a vb $b {
+        if {$name in $logvalues && $va > 0 && $vb > 0} {
+            dict set out $name [expr {exp((1.0 - $t) * log($va) + $t * log($vb))}]
+        } else {
+            dict set out $name [expr {(1.0 - $t) * $va + $t * $vb}]
+        }
+    }
+    return $out
+}
+
 # cs::lut::lookup DEVICE ?option value ...? -- the body of cs::lut.
 proc cs::lut::lookup {device args} {
     cs::kit::device $device
-    set o [cs::options lut [dict create corner "" temp "" L "" gmid "" \
+    set o [cs::options lut [dict create corner "" temp "" L "" gmid "" idw "" \
                                 vds $cs::char::vds_lut_v vsb 0 dir build/char] $args]
-    foreach k {corner temp L gmid} {
+    foreach k {corner temp L} {
         if {[dict get $o $k] eq ""} {cs::fail "lut: -$k is not given"}
     }
-    foreach k {temp L gmid vds vsb} {
+    if {([dict get $o gmid] eq "") == ([dict get $o idw] eq "")} {
+        cs::fail "lut: give one of -gmid and -idw"
+    }
+    set by [expr {[dict get $o gmid] ne "" ? "gmid" : "idw"}]
+    foreach k [list temp L vds vsb $by] {
         cs::bench::check_number "lut: -$k" [dict get $o $k]
     }
     set corner [dict get $o corner]
@@ -219,7 +257,7 @@ proc cs::lut::lookup {device args} {
         lappend brackets [bracket "$what of $device at $corner:" [dict get $axes $name] \
                               [dict get $wants $name] $unit]
     }
-    set gmid [dict get $o gmid]
+    set at [dict get $o $by]
     set sum [dict create]
     foreach bl [lindex $brackets 0] {
         foreach bt [lindex $brackets 1] {
@@ -233,7 +271,8 @@ proc cs::lut::lookup {device args} {
                     }
                     lassign $key l t vsb vds
                     set where "$device $corner, L $l um, $t C, V_SB $vsb V, V_DS $vds V"
-                    set v [curve_at [dict get $table curves [join $key ,]] $gmid $where]
+                    set rows [dict get $table curves [join $key ,]]
+                    set v [expr {$by eq "gmid" ? [curve_at $rows $at $where] : [curve_at_idw $rows $at $where]}]
                     dict for {name x} $v {
                         dict set sum $name [expr {([dict exists $sum $name] ? [dict get $sum $name] : 0.0) + $w * $x}]
                     }
