@@ -25,9 +25,11 @@ namespace eval cs::bench {
     variable op_methods {gmin source newton transient}
 }
 
-# cs::bench::check_number WHAT VALUE -- VALUE if it is a number, else stop.
+# cs::bench::check_number WHAT VALUE -- VALUE if it is a finite number, else stop.
 proc cs::bench::check_number {what value} {
-    if {![string is double -strict $value]} {cs::fail "$what is not a number: '$value'"}
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        cs::fail "$what is not a number: '$value'"
+    }
     return $value
 }
 

@@ -7,7 +7,7 @@
 package require Tcl 8.6
 
 namespace eval cs {
-    namespace export fail options write_atomic read_text root char lut
+    namespace export fail options write_atomic read_text root char lut size
     variable libdir [file dirname [file normalize [info script]]]
     variable version 0.1
 }

@@ -6,7 +6,7 @@
 
 namespace eval cs::kit {
     namespace export check pdk_root path device res_length has_device grid on_grid \
-        mos_inner spiceinit magic_generator magic_library res_lvs_format mos_junctions
+        mos_inner spiceinit magic_generator magic_library res_lvs_format mos_junctions res_skew
     variable name sky130
     variable variant sky130A
     # short name -> class, polarity, SPICE model, xschem symbol, Magic generator,
@@ -100,6 +100,19 @@ proc cs::kit::path {what} {
         default  {cs::fail "unknown kit file '$what'"}
     }
     if {![file exists $p]} {cs::fail "kit file for '$what' is missing: $p"}
+    return $p
+}
+
+# cs::kit::res_skew SKEW -- the model file that sets the poly and metal
+# resistors to their low or high corner (SKEW low or high), included after
+# the process corner's .lib section: its .param lines override the
+# section's nominal ones (ngspice-45 takes the later .param; tests/kit.test,
+# kit-res-skew, reads a resistor lower with the low file, higher with the
+# high one).
+proc cs::kit::res_skew {skew} {
+    if {$skew ni {low high}} {cs::fail "unknown resistor skew '$skew' (low or high)"}
+    set p [file join [pdk_root] $cs::kit::variant libs.tech combined continuous parameters_res_$skew.spice]
+    if {![file exists $p]} {cs::fail "kit file for resistor skew '$skew' is missing: $p"}
     return $p
 }
 

@@ -162,10 +162,10 @@ proc cs::lut::curve_at {rows gmid where} {
     set top [lindex $rows $peak $gi]
     set low [lindex $rows end $gi]
     if {$gmid > $top} {
-        cs::fail "lut: gm/ID $gmid 1/V is above the largest of the table, $top 1/V ($where)"
+        cs::fail "lut: gm/ID $gmid 1/V is above the largest of the table, [cs::char::num $top] 1/V ($where)"
     }
     if {$gmid < $low} {
-        cs::fail "lut: gm/ID $gmid 1/V is below the least of the table, $low 1/V at V_GS [lindex $rows end 0] V ($where)"
+        cs::fail "lut: gm/ID $gmid 1/V is below the least of the table, [cs::char::num $low] 1/V at V_GS [cs::char::num [lindex $rows end 0]] V ($where)"
     }
     # the last segment, from the peak on, that falls through GMID (the
     # peak itself when GMID is its value and nothing after it falls)
@@ -207,7 +207,7 @@ proc cs::lut::curve_at_idw {rows idw where} {
     set lo [lindex $rows 0 1]
     set hi [lindex $rows end 1]
     if {$idw <= 0 || $idw < $lo || $idw > $hi} {
-        cs::fail "lut: I_D/W $idw uA/um is outside the table's $lo .. $hi uA/um ($where)"
+        cs::fail "lut: I_D/W $idw uA/um is outside the table's [cs::char::num $lo] .. [cs::char::num $hi] uA/um ($where)"
     }
     for {set j 0} {$j < [llength $rows] - 1} {incr j} {
         set a [lindex $rows $j]

@@ -1,0 +1,121 @@
+# size.test -- cs::size constgm (lib/coordsize/size.tcl): its small procs,
+# bad calls (one line, nothing written), and one solve at tt from tables
+# made here, whose prediction of I and gm of M1 at tt 27 C is held against
+# an ngspice operating point of the bias it sized.
+source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
+testsNeed coordsize
+
+set sdir [file join [cs::root] build tests size]
+file delete -force $sdir
+set chardir [file join $sdir char]
+
+# error_of SCRIPT -- the message SCRIPT stops with ("" when it does not).
+proc error_of {script} {
+    if {[catch {uplevel 1 $script} m]} {return $m}
+    return ""
+}
+
+test size-si-1 {SI suffixes; zero, negative, a word or an unknown suffix stop} -body {
+    list [cs::size::si -iref 20u] [cs::size::si -iref 1.5m] [cs::size::si -iref 2e-5] \
+        [error_of {cs::size::si -iref 0}] [error_of {cs::size::si -iref -1u}] \
+        [error_of {cs::size::si -iref abc}] [error_of {cs::size::si -iref 20x}]
+} -result {2e-05 0.0015 2e-05 {coordsize: size: -iref must be above 0: '0'} {coordsize: size: -iref must be above 0: '-1u'} {coordsize: size: -iref is not a number: 'abc'} {coordsize: size: -iref is not a number: '20x'}}
+
+test size-held-1 {a prediction within 30 % of ngspice holds; just past it either way, it misses; a missing value stops} -body {
+    list [cs::size::held I 13.0 10.0] [cs::size::held I 7.0 10.0] \
+        [cs::size::held I 13.01 10.0] [cs::size::held I 6.99 10.0] \
+        [error_of {cs::size::held I {} 10.0}] [error_of {cs::size::held I 10.0 nan}]
+} -result {{} {} {I predicted 13.01, simulated 10.0: +30.1 % (limit 30 %)} {I predicted 6.99, simulated 10.0: -30.1 % (limit 30 %)} {coordsize: I predicted is not a number: ''} {coordsize: I simulated is not a number: 'nan'}}
+
+test size-corners-1 {the locked corners: 19, the resistor skews among them; a limits file without corners stops} -body {
+    set c [cs::size::locked_corners]
+    cs::write_atomic [file join $sdir nocorner.toml] "kind = \"analog\"\n\[\[spec\]\]\nname = \"x\"\n"
+    list [llength $c] [lmap x $c {expr {[dict get $x res] ne "nom" ? [dict get $x name] : [continue]}}] \
+        [dict get [lindex $c 0] process] [dict get [lindex $c 0] temp] \
+        [string map [list $sdir/ ""] [error_of {cs::size::locked_corners [file join $sdir nocorner.toml]}]]
+} -result {19 {ss_125_rclow ss_125_rchigh ff_m40_rclow ff_m40_rchigh} tt 27 {coordsize: size: 'nocorner.toml' has no corner}}
+
+test size-fingers-1 {widths split into fingers of at most 10 um, each finger on the grid (30.01 in 4: 7.50 each)} -body {
+    list [cs::size::fingers 11.1] [cs::size::fingers 9.996] [cs::size::fingers 30.01] [cs::size::fingers 0.3]
+} -result {{11.10 2} {10.00 1} {30.00 4} {0.42 1}}
+
+# the tables at tt for the solve (nfet_01v8 and pfet_01v8, L 1 um)
+cs::char nfet_01v8 pfet_01v8 -L 1 -corners tt -out $chardir -j [testutil::jobs]
+
+test size-bad-1 {bad calls stop in one line and write nothing} -body {
+    set out [file join $sdir bad]
+    set r {}
+    foreach args {
+        {-iref 0}
+        {-iref -1u}
+        {-gmid 40}
+        {-rbias res_foo}
+        {-startup maybe}
+        {-k 1}
+        {-corners {tt_27 xx_27}}
+        {-bogus 1}
+    } {
+        lappend r [error_of {cs::size constgm {*}$args -char $chardir -corners {tt_27} -out $out {*}$args}]
+    }
+    lappend r [error_of {cs::size relaxosc}] [error_of {cs::size bandgap}] [file exists $out]
+    join $r \n
+} -result {coordsize: size: -iref must be above 0: '0'
+coordsize: size: -iref must be above 0: '-1u'
+coordsize: size: constgm: -gmid 40 at tt 27 C, L 1 um: lut: gm/ID 40 1/V is above the largest of the table, 28.515 1/V (nfet_01v8 tt, L 1 um, 27 C, V_SB 0 V, V_DS 0.9 V)
+coordsize: size: -rbias: unknown resistor kind 'res_foo' (res_xhigh_po, res_xhigh_po_0p69, res_xhigh_po_0p35)
+coordsize: size: -startup is yes or no, not 'maybe'
+coordsize: size: -k must be an integer of 2 or more: '1'
+coordsize: size: -corners: 'xx_27' is not a corner of the specification
+coordsize: size constgm: unknown option '-bogus'
+coordsize: size: relaxosc is not built yet (signoff/pending)
+coordsize: size: unknown cell 'bandgap' (constgm)
+0}
+
+set out [file join $sdir a]
+set r [cs::size constgm -iref 20u -gmid 14 -rbias res_xhigh_po -startup yes -char $chardir \
+           -corners {tt_27 tt_m40 tt_125} -out $out -j [testutil::jobs]]
+
+test size-constgm-1 {the solve writes constgm.json and bias.size; the sizing is a valid bias dict with MSU; M2 is K units of M1} -body {
+    package require json
+    set j [json::json2dict [cs::read_text [file join $out constgm.json] json]]
+    set sz [cs::sizing::read [file join $out bias.size]]
+    set m1 [dict get $sz core m1]
+    set m2 [dict get $sz core m2]
+    list [lsort [dict keys $j]] [dict get $j k] [llength [dict get $j predictions]] \
+        [dict exists $sz startup msu] \
+        [expr {abs([dict get $m2 W] - 4 * [dict get $m1 W]) < 1e-9}] [expr {[dict get $m2 nf] == 4 * [dict get $m1 nf]}] \
+        [string match "# Generated by cs::size constgm*" [cs::read_text [file join $out bias.size] size]] \
+        [file exists [file join $out .run]]
+} -result {{command gmid iref_ua k predictions rb_dev rb_drawn_ohm rb_len_um rb_ohm relation sizing typ} 4 3 1 1 1 1 0}
+
+test size-constgm-2 {the relation at tt 27 C: V_GS1 - V_GS2 = I R_b within 1 mV; I near iref; gm/ID of M1 is 14 within 5 % (the drawn R_b moves I a little)} -body {
+    set t [dict get $r typ]
+    list [expr {abs([dict get $t vgs1] - [dict get $t vgs2] - [dict get $t i_ua] * 1e-6 * [dict get $r rb_drawn_ohm]) < 1e-3}] \
+        [expr {abs([dict get $t i_ua] - 20) < 2}] \
+        [expr {abs([dict get $t gm1_us] / [dict get $t i_ua] - 14) < 0.7}]
+} -result {1 1 1}
+
+test size-constgm-3 {the predictions rise with temperature (the current of a constant-gm bias grows as the mobility falls)} -body {
+    set p [dict create]
+    foreach x [dict get $r predictions] {dict set p [dict get $x corner] [dict get $x i_ua]}
+    expr {[dict get $p tt_m40] < [dict get $p tt_27] && [dict get $p tt_27] < [dict get $p tt_125]}
+} -result 1
+
+# the bias that was sized, at tt 27 C in ngspice: an operating point from a
+# .nodeset (VBN 0.7 V, VBP 0.6 V), printing M1's drain current and gm
+set sz [cs::sizing::read [file join $out bias.size]]
+set inner [cs::kit::mos_inner [dict get [cs::kit::device nfet_01v8] model]]
+set deck "* the sized bias at tt 27 C\n[cs::bench::models tt 27][cs::topology::spice_all $sz]"
+append deck "vdd vdd 0 $cs::bench::vdd\nxb vdd 0 vbp vbn vrb bias\n.nodeset v(vbn)=0.7 v(vbp)=0.6\n"
+append deck ".control\nset num_threads=1\nop\nlet i_m1_ua = @m.xb.xm1.$inner\[id\] * 1e6\n"
+append deck "let gm_m1_us = @m.xb.xm1.$inner\[gm\] * 1e6\nprint i_m1_ua gm_m1_us\nquit 0\n.endc\n.end\n"
+set job [dict create dir [file join $sdir op] deck $deck figures {i_m1_ua gm_m1_us}]
+set job [cs::ngspice::result [lindex [cs::ngspice::run_all [list $job] 1 300] 0] -measures void]
+
+test size-predict-1 {tt 27 C: the predicted I and gm of M1 within 30 % of the ngspice operating point of the sized bias} -body {
+    list [dict get $job problem] \
+        [cs::size::held I_uA [dict get $r typ i_ua] [dict get $job values i_m1_ua]] \
+        [cs::size::held gm1_uS [dict get $r typ gm1_us] [dict get $job values gm_m1_us]]
+} -result {{} {} {}}
+
+cleanupTests
