@@ -118,4 +118,14 @@ test size-predict-1 {tt 27 C: the predicted I and gm of M1 within 30 % of the ng
         [cs::size::held gm1_uS [dict get $r typ gm1_us] [dict get $job values gm_m1_us]]
 } -result {{} {} {}}
 
+test size-report-1 {the report names the greatest and the least predicted current, in both orders of two corners} -body {
+    set r0 [dict create iref_ua 20 gmid 14 k 4 sizing {} rb_ohm 1 rb_drawn_ohm 1 rb_len_um 1 rb_dev res_xhigh_po_0p69 \
+        typ {i_ua 20 gm1_us 280 vgs1 0.7 vgs2 0.63 vsg4 1.2 vrb 0.067 vds2 0.53}]
+    set a {corner hot i_ua 25.5 gm1_us 280 ratio 1.28 rb_ohm 3340}
+    set b {corner cold i_ua 16.4 gm1_us 285 ratio 0.83 rb_ohm 3367}
+    set r1 [cs::size::report [dict merge $r0 [dict create predictions [list $a $b]]]]
+    set r2 [cs::size::report [dict merge $r0 [dict create predictions [list $b $a]]]]
+    list [lindex [split [string trim $r1] \n] end] [expr {[lindex [split [string trim $r1] \n] end] eq [lindex [split [string trim $r2] \n] end]}]
+} -result {{  greatest I: hot 25.5 uA (x1.28); least: cold 16.4 uA (x0.83)} 1}
+
 cleanupTests

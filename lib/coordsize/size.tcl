@@ -20,7 +20,7 @@
 # only when everything was solved.
 
 namespace eval cs::size {
-    namespace export constgm si locked_corners held
+    namespace export constgm si locked_corners held report
     # name  value  unit  source
     variable conditions {
         mirror_gmid 8 1/V
@@ -383,6 +383,33 @@ proc cs::size::constgm {args} {
     cs::write_atomic [file join $out bias.size] $size
     file delete -force $rundir
     return $result
+}
+
+# cs::size::report RESULT -- constgm's result as text: the sizes, the
+# typical point, and a line per corner of the predictions with the
+# greatest and least current named.
+proc cs::size::report {r} {
+    set t "constgm: iref [dict get $r iref_ua] uA, gm/ID [dict get $r gmid], K [dict get $r k]\n"
+    dict for {section roles} [dict filter [dict get $r sizing] key core startup] {
+        dict for {role spec} $roles {
+            append t [format "  %-4s %s\n" $role [join [lmap {key v} $spec {string cat $key " " $v}] {, }]]
+        }
+    }
+    append t "  R_b [dict get $r rb_ohm] ohm solved, [dict get $r rb_drawn_ohm] ohm drawn ([dict get $r rb_len_um] um of [dict get $r rb_dev])\n"
+    set typ [dict get $r typ]
+    append t "  tt 27 C: I [dict get $typ i_ua] uA, gm1 [dict get $typ gm1_us] uS, V_GS1 [dict get $typ vgs1] V,\
+ V_GS2 [dict get $typ vgs2] V, V_SG4 [dict get $typ vsg4] V, V_RB [dict get $typ vrb] V, V_DS2 [dict get $typ vds2] V\n"
+    append t [format "  %-14s %9s %9s %7s %9s\n" corner I_uA gm1_uS x_tt R_b_ohm]
+    set preds [dict get $r predictions]
+    foreach p $preds {
+        append t [format "  %-14s %9s %9s %7s %9s\n" [dict get $p corner] [dict get $p i_ua] \
+                      [dict get $p gm1_us] [dict get $p ratio] [dict get $p rb_ohm]]
+    }
+    set sorted [lsort -command {apply {{a b} {expr {[dict get $a i_ua] < [dict get $b i_ua] ? -1 : [dict get $a i_ua] > [dict get $b i_ua]}}}} $preds]
+    set lo [lindex $sorted 0]
+    set hi [lindex $sorted end]
+    append t "  greatest I: [dict get $hi corner] [dict get $hi i_ua] uA (x[dict get $hi ratio]); least: [dict get $lo corner] [dict get $lo i_ua] uA (x[dict get $lo ratio])\n"
+    return $t
 }
 
 # cs::size::sizing_text DICT HOW -- a sizing dict as the text of a .size
