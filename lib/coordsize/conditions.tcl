@@ -69,6 +69,32 @@ namespace eval cs::bench {
             {plan, section 1 budgets: 55 MHz, 2 x 9.09 ns; the stage is not built, so T is not simulated}
         restart_shift_pct 3 %
             {specification row restart_shift (max 3 % of the period)}
+        bias_nodeset_vbn_v 0.6 V
+            {bench: the bias reference op's .nodeset of VBN (design review R4), from the hand check at tt 27 C; the op lands at 0.78 V}
+        bias_nodeset_vbp_v 1.0 V
+            {bench: the bias reference op's .nodeset of VBP (design review R4), from the hand check at tt 27 C; the op lands at 0.54 V}
+        bias_op_min_ua 1.0 uA
+            {bench: a reference op current under 1 uA is the zero-current state, not the bias's operating point (hand estimate iref_ua 20 uA in tests/cases/bias.size)}
+        startup_ramp_us 10 us
+            {specification row bias_startup: a 10 us supply ramp, 0 to 1.8 V, here from t = 0}
+        startup_fraction 0.9 {}
+            {specification row bias_startup: 90 % of the operating-point current}
+        startup_t90_max_us 12 us
+            {specification row bias_startup (max 12 us: the ramp plus 2 us)}
+        startup_window_us 30 us
+            {plan, design review R4: a bias current that never reaches 90 % within 30 us prints 30}
+        startup_step_us 0.01 us
+            {bench: simulator setting, the start-up transient's print step (10 ns against the 12 us limit)}
+        sweep_rise_us 100 us
+            {plan, design review R1: the slow supply sweep as a transient, VDD 0 to 1.8 V in 100 us}
+        sweep_hold_us 10 us
+            {bench: VDD holds 1.8 V for 10 us between the way up and the way back, so that the turn value is a state that has sat at 1.8 V}
+        sweep_fall_us 100 us
+            {plan, design review R1: and back to 0 V in 100 us}
+        sweep_step_us 0.1 us
+            {bench: simulator setting, the sweep transient's print step}
+        bias_ratio_min 0.9 {}
+            {specification row bias_no_zero (min 0.9)}
     }
     apply {{table} {
         foreach {name value unit source} $table {
