@@ -48,6 +48,17 @@ test conditions-2 {the specification's figures: vdd of every corner, restart_shi
         [expr {$cs::bench::freeze_window_ns == $cs::bench::window_ns}]
 } -result {1.8 1.8 3 3 1 1}
 
+test conditions-2b {the bias rows: bias_startup's max and its 10 us ramp and 90 %, bias_no_zero's min, from the locked file} -body {
+    set about [dict get $limits bias_startup about]
+    regexp {a (\d+) us supply ramp \(0 to ([0-9.]+) V\)} $about -> ramp_us ramp_v
+    regexp {reaches (\d+) % of} $about -> pct
+    list [expr {[dict get $limits bias_startup max] == $cs::bench::startup_t90_max_us}] \
+        [expr {$ramp_us == $cs::bench::startup_ramp_us}] [expr {$ramp_v == $cs::bench::vdd}] \
+        [expr {$pct / 100.0 == $cs::bench::startup_fraction}] \
+        [expr {[dict get $limits bias_no_zero min] == $cs::bench::bias_ratio_min}] \
+        [expr {$cs::bench::startup_window_us > $cs::bench::startup_t90_max_us}]
+} -result {1 1 1 1 1 1}
+
 test conditions-3 {every specification row that a source names is a row of the locked specification} -body {
     set missing {}
     foreach {name value unit source} $cs::bench::conditions {

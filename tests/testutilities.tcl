@@ -86,3 +86,24 @@ proc ::testutil::restart_standin {dir name out {drop {^ven }} {block ""}} {
                  figures [cs::bench::freeze_figures gated]]
     return [lindex [cs::ngspice::run_all [list $job] 1 60] 0]
 }
+
+# testutil::bias_standin DIR NAME MODE IB ?BLOCK? ?FIXED? -- run a stand-in
+# of a bias deck (cs::bench::bias_deck) through the package's runner, in
+# DIR/NAME: the supply of MODE, the nets vbn, vbp and vrb held by the
+# sources FIXED, and in place of the bias and the replica of R_b a current
+# source of value IB (its dc value is the reference op's current, its PWL
+# the transient's) through the ammeter vib; then the reference op, the
+# transient of MODE and BLOCK (default: MODE's measurement block). No
+# models are loaded. Returns the job as the runner leaves it (not parsed).
+proc ::testutil::bias_standin {dir name mode ib {block ""} {fixed ""}} {
+    if {$fixed eq ""} {set fixed "vvbn vbn 0 0.78\nvvbp vbp 0 0.54\nvvrb vrb 0 0.09\n"}
+    if {$block eq ""} {
+        set block [expr {$mode eq "dcsweep" ? [cs::bench::meas_bias_sweep] : [cs::bench::meas_bias_startup]}]
+    }
+    set deck "* stand-in $name\n"
+    append deck [cs::bench::bias_supply $mode] $fixed
+    append deck "vrbc rbc 0 0\nvib rbc rbi 0\nisb rbi 0 $ib\n"
+    append deck [cs::bench::bias_op] [cs::bench::bias_tran $mode] $block [cs::bench::done]
+    set job [dict create mode $mode deck $deck dir [file join $dir $name] figures [cs::bench::bias_figures $mode]]
+    return [lindex [cs::ngspice::run_all [list $job] 1 60] 0]
+}
