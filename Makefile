@@ -1,7 +1,7 @@
 # coordsize -- the stage from its sizing to signed-off cells.
 #   make stage    the main job (tclsh designs/stage.tcl): builds what exists
 #   make test     the README's test command: check, views, comparator tests,
-#                 signoff run, then the pending list
+#                 the bias check, signoff run, then the pending list
 # J: the ngspice runs started at once, by every target that runs ngspice
 # (make check too).
 SHELL := /bin/bash
@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 J ?= 2
 
 .PHONY: stage check views cells update-views check-comparator check-comparator-extracted \
-        check-headroom comparator-corners bench-char plot-char signoff test lock clean pending
+        check-headroom check-bias check-bias-extracted comparator-corners bench-char plot-char signoff test lock clean pending
 
 stage views:
 	$(TCLSH) designs/stage.tcl -j $(J)
@@ -42,6 +42,29 @@ check-comparator-extracted:
 check-headroom:
 	$(TCLSH) checks/comparator_headroom.tcl -netlist build/netlist/comparator.spice \
 	    -outdir build/bench/headroom_tt_27 -j $(J)
+
+# start-up and slow supply sweep of the bias cell (design review R1 and R4,
+# rows bias_startup and bias_no_zero) at each corner:temp of BIAS_CORNERS,
+# on xschem's netlist once it exists, until then on the topology netlist
+# of tests/cases/bias.size (written to build/bias/bias.spice)
+BIAS_CORNERS ?= tt:27 ss:125 ff:-40
+check-bias:
+	@nl=build/netlist/bias.spice; tag=schematic; \
+	if [ ! -f $$nl ]; then nl=build/bias/bias.spice; tag=topology; \
+	  $(TCLSH) tools/topology_netlist.tcl -sizing tests/cases/bias.size -out $$nl || exit 1; fi; \
+	rc=0; for c in $(BIAS_CORNERS); do \
+	  $(TCLSH) checks/bias_startup.tcl -netlist $$nl -corner $${c%%:*} -temp $${c##*:} \
+	    -outdir build/bench/bias_$${tag}_$${c%%:*}_$${c##*:} -j $(J) || rc=1; \
+	done; exit $$rc
+
+# the same on the netlist that signoff extracts from the bias layout; not in
+# `make test` until signoff/stage.toml lists the bias cell and its layout
+check-bias-extracted:
+	signoff extract signoff/stage.toml bias
+	@rc=0; for c in $(BIAS_CORNERS); do \
+	  $(TCLSH) checks/bias_startup.tcl -netlist build/extracted/bias.spice -corner $${c%%:*} -temp $${c##*:} \
+	    -outdir build/bench/bias_extracted_$${c%%:*}_$${c##*:} -j $(J) || rc=1; \
+	done; exit $$rc
 
 # a characterisation run, not part of `make test`: the comparator test and the
 # headroom check on xschem's netlist at each process corner at -40, 27 and
@@ -82,7 +105,7 @@ pending:
 	@echo "== signoff/pending: unmet figures and unbuilt parts =="
 	@cat signoff/pending
 
-test: check views check-comparator check-comparator-extracted check-headroom signoff pending
+test: check views check-comparator check-comparator-extracted check-headroom check-bias signoff pending
 
 # the only place that names the shared lock
 lock:
