@@ -161,7 +161,7 @@ test biasbench-op-1 {a reference op current of 0: exit 1 after the op's figures,
 # a plain op (.nodeset, VDD 1.8 V) on the same netlist with an ammeter
 # put in the R_b branch inside the subcircuit. Hand value: V(VRB) over
 # the kit's nominal R_b, 2000 ohm/sq x 1.38 um / 0.69 um = 4000 ohm (the
-# model adds the heads and the narrower effective width: 8.8 % more at
+# model adds the heads and the narrower effective width: 8.7 % more at
 # tt 27 C in the run of 2026-12-20, so the hand value is held to 15 %).
 
 test biasbench-cross-1 {ib_op_ua equals the R_b branch's own current to 0.1 % and V(VRB)/4000 ohm to 15 %} -body {

@@ -6,10 +6,10 @@ bring it. A row says "open: comes with PART" until that part lands.
 
 | id | finding (short) | test or run that shows it fixed |
 |---|---|---|
-| R1 | `.dc` finds the bias operating point with no start-up; bias_no_zero could not fail | open: comes with the bias cell (cs::size constgm) and its slow supply-sweep test, then the dcsweep bench |
+| R1 | `.dc` finds the bias operating point with no start-up; bias_no_zero could not fail | cell part covered now: `make check-bias` (checks/bias_startup.tcl) runs the supply sweep as a transient (0 to 1.8 V in 100 us, 10 us held, back in 100 us) and prints dcsweep.bias_ratio; the bias of tests/cases/bias.size without its start-up reads 5e-6 of its op current at tt 27 C and fails (tests/bias_startup.test, bias_startup-real-2; docs/bias.md). Open: cs::size constgm, and the row on the extracted stage with the stage's dcsweep bench |
 | R2 | sampled rows judged at one corner only | open: comes with the stage benches (`signoff run` then lists 19 corner values per binding row and 10 samples per mc_ row; the rows are in the locked limits already) |
 | R3 | supply current over 350 uA at ss_125_rclow | comparator part: `make check-comparator` prints idd_on_ua, 97 to 100 uA at tt 27 C; over the corners of `make comparator-corners` 94 to 102 uA at bias x1.0 and 148 to 165 uA at x1.65 (docs/comparator.md); the stage's supply_current row and `make check-predictions` are open: come with the stage and cs::size |
-| R4 | bias_startup took 90 % of a late value; a bias at zero passed | open: comes with the startup bench and its measurement test |
+| R4 | bias_startup took 90 % of a late value; a bias at zero passed | cell part covered now: each bias deck's reference is the current of a .nodeset op at the corner, run before its transient (ib_op_ua, held against the R_b branch's own current to 0.1 % in tests/biasbench.test, biasbench-cross-1); a current that never holds 90 % of it within 30 us prints 30 and fails (biasbench-t90-2: at zero; biasbench-t90-3: settling at half the op value). Open: the row on the extracted stage with the stage's startup bench |
 | R5 | swapped_inputs overwritten by `make views` or only caught by LVS; a missing event gave no value | comparator part, covered now: the swapped_inputs fault patches the pin map in tests/cases/comparator.size, the one source of schematic and layout; its `[[fault]]` rebuilds the views and `make check-comparator` must print "wrong sense". The delay measure prints the 3 ns window when no edge comes (tests/bench.test, bench-delay cases); a missing vector prints nothing and exits non-zero (bench-missing cases). Stage part (spec:rc_ratio from an edge count) open: comes with the osc bench |
 | R6 | probed nets were inner nets of core and bias | open: comes with the stage schematic (bias and core ports) |
 | R7 | input pair and tail out of saturation at VREF 0.74 V, delay worst when cold | comparator headroom covered now: `make check-headroom` (checks/comparator_headroom.tcl) prints every pair's and tail's V_DS - V_DSsat and the V_GS + V_DSsat <= VREF - 50 mV margin at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65, and fails on a device out of saturation; the lvt pair is in the dict. comp_delay at the cold corners: open: comes with the osc bench |
