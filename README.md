@@ -92,7 +92,7 @@ whole stage's layout) and `cs::signoff`.
 ## Set-up on a fresh machine
 
     make stage     # the main job: tclsh designs/stage.tcl (builds what exists)
-    make test      # the test command: check, views, comparator tests, headroom, signoff run, pending list
+    make test      # the test command: check, views, comparator tests, headroom, bias check, signoff run, pending list
 
 `tclsh designs/stage.tcl -help` says what the main job reads: `-sizing`
 (default tests/cases/comparator.size), `-build` (default build) and `-j`
@@ -114,6 +114,8 @@ calls `make test`.
 | `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist |
 | `check-comparator-extracted` | the same on `signoff extract`'s netlist of the layout |
 | `check-headroom` | saturation margins of every pair and tail, and the stage gains, at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65 (tt 27 C) |
+| `check-bias` | the bias cell's start-up (startup.t90_us) and slow supply sweep (dcsweep.bias_ratio) at tt 27 C, ss 125 C and ff -40 C, on xschem's bias netlist once it exists, else on the topology netlist of tests/cases/bias.size (docs/bias.md) |
+| `check-bias-extracted` | the same on `signoff extract`'s netlist of the bias layout; not in `make test` yet |
 | `comparator-corners` | characterisation, not in `make test`: the comparator test and the headroom check at every process corner, -40, 27 and 125 C, bias x0.8 to x1.65 |
 | `signoff` | `signoff run signoff/stage.toml` |
 | `test` | all of the above, then prints signoff/pending |
@@ -125,7 +127,8 @@ calls `make test`.
     designs/stage.tcl         the main job
     lib/coordsize/            the package: kit.tcl (every sky130 name), sizing.tcl,
                               topology.tcl (cells and nets), xschem.tcl, bench.tcl,
-                              headroom.tcl and freeze.tcl (decks and measurement blocks),
+                              headroom.tcl, freeze.tcl and biasbench.tcl (decks and
+                              measurement blocks),
                               conditions.tcl (the benches' conditions and budgets, each
                               with its source), ngspice.tcl (the one ngspice runner and
                               its log parsing), char.tcl (gm/ID tables), lut.tcl (reading
@@ -140,7 +143,9 @@ calls `make test`.
                               judgement; -help prints their usage): comparator_test.tcl
                               (polarity, delay, freeze, enable), comparator_headroom.tcl
                               (saturation, gains), comparator_restart.tcl (error of the
-                              first edge after a freeze)
+                              first edge after a freeze), bias_startup.tcl (the bias
+                              cell's start-up and supply sweep)
     xschem/                   committed copies of the generated schematics and symbols
     signoff/                  stage.toml, the locked stage.limits.toml, pending
-    docs/                     comparator.md (hand calculation and runs), review.md
+    docs/                     comparator.md (hand calculation and runs), bias.md (the
+                              bias start-up check and its runs), review.md
