@@ -349,7 +349,7 @@ proc cs::size::constgm {args} {
             gm1_us [cs::char::num [expr {[dict get $p gm1] * 1e6}]] \
             vgs1 [cs::char::num [dict get $p vgs1]] vgs2 [cs::char::num [dict get $p vgs2]] \
             vrb [cs::char::num [dict get $p vrb]] \
-            ratio [cs::char::num [expr {[dict get $p i] / [dict get $typ i]}]]]
+            ratio [format %.3f [expr {[dict get $p i] / [dict get $typ i]}]]]
     }
     # the sizing dict of the bias cell
     set msn [dict create dev $devn W [format %.2f [expr {$wf1 * $msn_units}]] L $l nf $msn_units m 1]
