@@ -1,7 +1,8 @@
-# topology.test -- the comparator's cells as SPICE (cs::topology::spice):
-# each device's line, and the source and drain junctions it carries
-# (cs::sizing::spice_params, cs::kit::mos_junctions) against a hand
-# calculation from the columns that the kit's Magic generator draws.
+# topology.test -- the comparator's cells and the bias as SPICE
+# (cs::topology::spice): each device's line, and the source and drain
+# junctions it carries (cs::sizing::spice_params, cs::kit::mos_junctions)
+# against a hand calculation from the columns that the kit's Magic
+# generator draws.
 
 source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
 testsNeed coordsize
@@ -117,5 +118,43 @@ test topology-8 {a resistor's line carries L and m only} -body {
 test topology-9 {the junctions of a resistor are refused in one line} -body {
     list [catch {cs::kit::mos_junctions res_xhigh_po_0p35 1 1 1} m] $m
 } -result {1 {coordsize: device 'res_xhigh_po_0p35' is not a MOS}}
+
+# ---- the bias: constant-gm beta multiplier, K = 4, with its start-up ----
+
+set bias_sizing [cs::sizing::read [file join $::testutil::here cases bias.size]]
+
+test topology-bias-1 {a bias dict has one cell, bias, with its ports in order and VBP VBN VRB as its outputs} -body {
+    set cells [cs::topology::cells $bias_sizing]
+    list [lmap c $cells {dict get $c name}] [dict get [lindex $cells 0] ports] [dict get [lindex $cells 0] outputs]
+} -result {bias {VDD VSS VBP VBN VRB} {VBP VBN VRB}}
+
+test topology-bias-2 {the bias as SPICE: M1 diode on VBN, M2 from VBP to VRB, RB from VRB to VSS, the PMOS mirror M3 M4 on VBP, the start-up MSU MSP MSN on sug} -body {
+    cs::topology::spice [cs::topology::bias $bias_sizing]
+} -result {.subckt bias VDD VSS VBP VBN VRB
+XM1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XM2 VBP VBN VRB VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 m=1
+XRB VRB VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=1.38 m=1
+XM3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=1
+XM4 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=1
+XMSU VDD sug VBN VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMSP sug VSS VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMSN sug VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+.ends bias
+}
+
+# M2, nfet_01v8 W 16 L 1 nf 4: W/nf = 4, L past min_effl, columns 0.29 each
+# S | D | S | D | S:
+#   ad = 2 * 0.29 * 4 = 2.32; as = 3 * 1.16 = 3.48
+#   pd = 2 * 2 * (0.29 + 4) = 17.16; ps = 3 * 8.58 = 25.74
+test topology-bias-3 {bias M2 (W 16, L 1, nf 4): ad 2.32, as 3.48, pd 17.16, ps 25.74 (hand calculation)} -body {
+    near [junctions [device_line [cs::topology::bias $bias_sizing] M2]] {2.32 3.48 17.16 25.74}
+} -result ok
+
+test topology-bias-4 {a bias dict without its start-up gives the five core devices and no net sug} -body {
+    set d $bias_sizing
+    dict unset d startup
+    set cell [cs::topology::bias [cs::sizing::validate $d]]
+    list [lmap i [dict get $cell instances] {dict get $i name}] [regexp {\msug\M} [cs::topology::spice $cell]]
+} -result {{M1 M2 RB M3 M4} 0}
 
 cleanupTests

@@ -1,4 +1,5 @@
-# xschem.test -- the xschem writer and netlister (cs::xschem).
+# xschem.test -- the xschem writer and netlister (cs::xschem): the comparator's
+# cells, and the bias with and without its start-up.
 
 source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
 testsNeed coordsize
@@ -342,5 +343,52 @@ proc xschem_version {} {
 test xschem-18 {package require coordsize works from xschem in batch} -body {
     xschem_version
 } -result 0.1
+
+# ---- the bias (constant-gm beta multiplier with its start-up) ----
+
+set bias_sizing [cs::sizing::read [file join $cases bias.size]]
+set bias_sch [file join $work bias sch]
+set bias_written [cs::xschem::write_cells $bias_sizing $bias_sch]
+set bias_netlist [cs::xschem::netlist bias $bias_sch [file join $work bias netlist]]
+
+test xschem-bias-1 {the bias: one schematic and one symbol} -body {
+    lsort [lmap p $bias_written {file tail $p}]
+} -result {bias.sch bias.sym}
+
+test xschem-bias-2 {the bias's netlist has the devices (the topology's names, MSU among them), nets and sizes of cs::topology::spice_all, the ports in order} -body {
+    set got [spice_cells [slurp $bias_netlist]]
+    list [same_cells [spice_cells [cs::topology::spice_all $bias_sizing]] $got] \
+        [lsort [dict keys [dict get $got bias devices]]] [dict get $got bias ports]
+} -result {{} {XM1 XM2 XM3 XM4 XMSN XMSP XMSU XRB} {VDD VSS VBP VBN VRB}}
+
+test xschem-bias-3 {the bias's netlist: the start-up's inner net sug joins MSU's gate and the drains of MSP and MSN} -body {
+    set d [dict get [spice_cells [slurp $bias_netlist]] bias devices]
+    lmap {name pin} {XMSU 1 XMSP 0 XMSN 0} {lindex [dict get $d $name nets] $pin}
+} -result {sug sug sug}
+
+test xschem-bias-4 {every MOS line of the bias's netlist carries its junctions; m=, never mult=} -body {
+    list [mos_junctions [slurp $bias_netlist]] [regexp -nocase {mult=} [slurp $bias_netlist]]
+} -result {{7 {}} 0}
+
+test xschem-bias-5 {the bias's symbol: VDD VSS inout, VBP VBN VRB outputs on the right side} -body {
+    set out {}
+    foreach line [split [slurp [file join $bias_sch bias.sym]] \n] {
+        if {[regexp {^B 5 (\S+) \S+ \S+ \S+ \{name=(\S+) dir=(\S+)\}} $line -> x name dir]} {
+            lappend out $name $dir [expr {$x > 0 ? "right" : "left"}]
+        }
+    }
+    set out
+} -result {VDD inout right VSS inout right VBP out right VBN out right VRB out right}
+
+test xschem-bias-6 {a bias without its start-up: 5 devices (M1 M2 RB M3 M4), no net sug} -body {
+    set d $bias_sizing
+    dict unset d startup
+    set dir [file join $work bias_nostartup]
+    cs::xschem::write_cells $d [file join $dir sch]
+    set text [slurp [cs::xschem::netlist bias [file join $dir sch] [file join $dir netlist]]]
+    set got [spice_cells $text]
+    list [same_cells [spice_cells [cs::topology::spice_all $d]] $got] \
+        [lsort [dict keys [dict get $got bias devices]]] [regexp {\msug\M} $text]
+} -result {{} {XM1 XM2 XM3 XM4 XRB} 0}
 
 cleanupTests

@@ -4,8 +4,9 @@
 # read, so the schematic and the layout are drawn from the same connections
 # and the same sizing dict (its pin map included).
 #
-# A cell is a dict: name, ports (in order), instances (a list). An instance
-# is a dict: name, kind (device or cell), ref (device short name or cell
+# A cell is a dict: name, ports (in order), instances (a list), and where
+# it drives ports not named OUT*, outputs (those ports). An instance is a
+# dict: name, kind (device or cell), ref (device short name or cell
 # name), spec (the sizing entry, devices only), conns (terminal -> net).
 # MOS terminals are D G S B; resistor terminals are P M B (P the first end).
 
@@ -116,7 +117,7 @@ proc cs::topology::bias {sz} {
             [mos MSP [dict get $s msp] sug VSS VDD VDD] \
             [mos MSN [dict get $s msn] sug VBN VSS VSS]
     }
-    return [dict create name bias ports [dict get $sz ports] instances $inst]
+    return [dict create name bias ports [dict get $sz ports] outputs {VBP VBN VRB} instances $inst]
 }
 
 # cs::topology::cells SIZING -- every cell of the sizing's cell, leaves

@@ -1,5 +1,5 @@
-# xschem.tcl -- xschem schematics and symbols of the comparator's cells, and
-# their netlists.
+# xschem.tcl -- xschem schematics and symbols of the cells (comparator,
+# bias), and their netlists.
 #
 # cs::xschem::write_cells draws every cell of cs::topology::cells as
 # CELL.sch (kit device symbols and sub-cell symbols, each pin on a short wire
@@ -34,11 +34,14 @@ proc cs::xschem::format_number {x} {
     return $s
 }
 
-# cs::xschem::port_dir PORT -- in, out or inout: supplies are inout, OUT*
-# outputs, every other port an input.
-proc cs::xschem::port_dir {port} {
+# cs::xschem::port_dir CELL PORT -- in, out or inout for PORT of the cell
+# dict CELL: supplies are inout, OUT* and the cell's outputs (its key
+# outputs, when it has one: the bias's VBP VBN VRB) outputs, every other
+# port an input.
+proc cs::xschem::port_dir {cell port} {
     if {$port in {VDD VSS}} {return inout}
     if {[string match OUT* $port]} {return out}
+    if {[dict exists $cell outputs] && $port in [dict get $cell outputs]} {return out}
     return in
 }
 
@@ -69,7 +72,7 @@ proc cs::xschem::cell_pins {cell} {
     variable pin_dy
     set left {}; set right {}
     foreach p [dict get $cell ports] {
-        if {[port_dir $p] eq "in"} {lappend left $p} else {lappend right $p}
+        if {[port_dir $cell $p] eq "in"} {lappend left $p} else {lappend right $p}
     }
     set pins [dict create]
     foreach p [dict get $cell ports] {
@@ -88,7 +91,7 @@ proc cs::xschem::cell_height {cell} {
     variable pin_dy
     set nl 0; set nr 0
     foreach p [dict get $cell ports] {
-        if {[port_dir $p] eq "in"} {incr nl} else {incr nr}
+        if {[port_dir $cell $p] eq "in"} {incr nl} else {incr nr}
     }
     return [expr {$pin_dy * (max($nl, $nr) + 1)}]
 }
@@ -170,7 +173,7 @@ proc cs::xschem::schematic {cell cells} {
     set y 0
     set k 0
     foreach p [dict get $cell ports] {
-        set sym [dict get {in ipin.sym out opin.sym inout iopin.sym} [port_dir $p]]
+        set sym [dict get {in ipin.sym out opin.sym inout iopin.sym} [port_dir $cell $p]]
         lappend lines [format "C {%s} -400 %d 0 0 {name=p%d lab=%s}" $sym $y [incr k] $p]
         incr y [expr {2 * $pin_dy}]
     }
@@ -239,7 +242,7 @@ proc cs::xschem::symbol {cell} {
     set texts {}
     foreach p [dict get $cell ports] {
         lassign [dict get $pins $p] x y
-        set dir [port_dir $p]
+        set dir [port_dir $cell $p]
         if {$x < 0} {
             append out [format "L 7 -100 %d -80 %d {}\n" $y $y]
             lappend texts [format "T {%s} -75 %d 0 0 0.2 0.2 {}" $p [expr {$y - 6}]]
@@ -258,7 +261,7 @@ proc cs::xschem::symbol {cell} {
 }
 
 # cs::xschem::write_cells SIZING OUTDIR -- validate SIZING, then write
-# OUTDIR/CELL.sch and OUTDIR/CELL.sym for every cell of the comparator.
+# OUTDIR/CELL.sch and OUTDIR/CELL.sym for every cell of the sizing's cell.
 # Returns the paths written. Nothing is written if any input is bad.
 proc cs::xschem::write_cells {sz outdir} {
     cs::sizing::validate $sz
