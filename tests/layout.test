@@ -1,6 +1,7 @@
 # layout.test -- the Magic layout generator: the package in Magic, bad input, the five
-# cells and where their signal ports meet, the kit's check of every device, and the
-# floorplan's plan.
+# cells and where their signal ports meet, the kit's check of every device, the
+# floorplan's plan, and the bias (its pins, guard rings and plan; one Magic run for
+# the comparator and the bias).
 source [file join [file dirname [file normalize [info script]]] testutilities.tcl]
 testsNeed coordsize
 
@@ -225,5 +226,137 @@ test layout-row-3 {a track in the next row beside a span is found, one two rows 
     set t {{240 0 500}}
     list [cs::layout::beside $t 370 100 200] [cs::layout::beside $t 500 100 200] [cs::layout::beside $t 370 500 900]
 } -result {1 0 0}
+
+# ---- the bias: no pinmap, NMOS and PMOS bands ----
+
+set bias_sz [cs::sizing::read [file join $cases bias.size]]
+
+# bias_file NAME EDIT -- bias.size changed by EDIT (a script on the dict d),
+# written under the work folder; returns its path.
+proc bias_file {name edit} {
+    set d [cs::sizing::read [file join $::cases bias.size]]
+    eval $edit
+    set text {}
+    dict for {k v} $d {append text [list $k $v] \n}
+    set path [file join $::work $name.size]
+    cs::write_atomic $path $text
+    return $path
+}
+
+# ports PATH -- the labels of a .mag that are ports: {name index} in index order
+proc ports {path} {
+    set text [cs::read_text $path layout]
+    set out {}
+    foreach {- name k} [regexp -all -inline -line {^rlabel metal3 -?\d+ -?\d+ -?\d+ -?\d+ \S+ (\S+)\nport (\d+) } $text] {
+        lappend out [list $name $k]
+    }
+    return [lsort -integer -index 1 $out]
+}
+
+# uses PATH -- {child instance timestamp} of every use line of a .mag
+proc uses {path} {
+    set text [cs::read_text $path layout]
+    regexp -all -inline -line {^use (\S+)\s+(\S+)\ntimestamp (\d+)$} $text
+}
+
+# covered RS AXIS LO HI -- 1 if the rects RS together cover [LO, HI] along
+# AXIS (x or y)
+proc covered {rs axis lo hi} {
+    set iv [lsort -integer -index 0 [lmap r $rs {
+        expr {$axis eq "x" ? [list [lindex $r 0] [lindex $r 2]] : [list [lindex $r 1] [lindex $r 3]]}}]]
+    set at $lo
+    foreach i $iv {
+        lassign $i a b
+        if {$a > $at} break
+        if {$b > $at} {set at $b}
+    }
+    expr {$at >= $hi}
+}
+
+# ring PATH -- the tap layer that rings the device in the generator cell
+# PATH on all four sides over the device's whole extent (psubdiff or
+# nsubdiff), or "none"
+proc ring {path} {
+    set mag [cs::layout::mag_read $path]
+    set dev [cs::layout::rects $mag {ndiff ndiffc pdiff pdiffc xpolyres xpolycontact}]
+    if {$dev eq ""} {return none}
+    lassign [cs::layout::bbox_union {} [lindex $dev 0]] x1 y1 x2 y2
+    foreach r $dev {lassign [cs::layout::bbox_union [list $x1 $y1 $x2 $y2] $r] x1 y1 x2 y2}
+    foreach tap {psubdiff nsubdiff} {
+        set rs [cs::layout::rects $mag [list $tap ${tap}cont]]
+        set l [lmap r $rs {expr {[lindex $r 2] <= $x1 ? $r : [continue]}}]
+        set r_ [lmap r $rs {expr {[lindex $r 0] >= $x2 ? $r : [continue]}}]
+        set b [lmap r $rs {expr {[lindex $r 3] <= $y1 ? $r : [continue]}}]
+        set t [lmap r $rs {expr {[lindex $r 1] >= $y2 ? $r : [continue]}}]
+        if {[covered $l y $y1 $y2] && [covered $r_ y $y1 $y2] && [covered $b x $x1 $x2] && [covered $t x $x1 $x2]} {
+            return $tap
+        }
+    }
+    return none
+}
+
+proc bias_out {} {
+    set out [file join $::work bias]
+    if {![info exists ::bias_paths]} {
+        file delete -force $out
+        set ::bias_paths [cs::layout::run [file join $::cases bias.size] $out]
+    }
+    return $::bias_paths
+}
+
+test layout-bias-1 {the layout of bias.size writes bias.mag with the five ports labelled as pins in the topology's order} -body {
+    set p [bias_out]
+    list [lmap x $p {file tail $x}] [ports [lindex $p 0]]
+} -result {bias.mag {{VDD 1} {VSS 2} {VBP 3} {VBN 4} {VRB 5}}}
+
+test layout-bias-2 {every device of bias.mag is a generator cell ringed by its tap: p+ for the NMOS and the resistor, n+ for the PMOS} -body {
+    set dir [file dirname [lindex [bias_out] 0]]
+    lmap {- child inst -} [uses [lindex [bias_out] 0]] {list $inst [ring [file join $dir $child.mag]]}
+} -result {{M1 psubdiff} {M2 psubdiff} {M3 nsubdiff} {M4 nsubdiff} {MSN psubdiff} {MSP nsubdiff} {MSU psubdiff} {RB psubdiff}}
+
+test layout-bias-3 {the bias's plan: NMOS in band 0, the resistor after them, PMOS in band 1; no inputs, outputs or signal nets} -body {
+    set p [dict get [cs::layout::plan $bias_sz] bias]
+    list [lmap i {M1 M2 RB M3 M4 MSU MSP MSN} {list $i [dict get $p insts $i rank] [dict get $p insts $i band]}] \
+        [dict get $p inputs] [dict get $p outputs] [dict get $p signal]
+} -result {{{M1 0 0} {M2 0 0} {RB 1 0} {M3 0 1} {M4 0 1} {MSU 0 0} {MSP 0 1} {MSN 0 0}} {} {} {}}
+
+test layout-bias-4 {a bias without its start-up: bias.mag with the five core devices and the five pins} -body {
+    set out [file join $work bias_nostartup]
+    file delete -force $out
+    set p [lindex [cs::layout::run [bias_file nostartup {dict unset d startup}] $out] 0]
+    list [lsort [lmap {- child inst -} [uses $p] {set inst}]] [lmap x [ports $p] {lindex $x 0}]
+} -result {{M1 M2 M3 M4 RB} {VDD VSS VBP VBN VRB}}
+
+test layout-run-1 {one Magic run draws the comparator and a bias that shares a device cell with it: every use line's timestamp is its child's, and the comparator's cells are those of a run alone} -body {
+    set out [file join $work both]
+    file delete -force $out
+    # MSU as the comparator's nfet_01v8 W 1 L 0.15
+    set shared [bias_file shared {dict set d startup msu {dev nfet_01v8 W 1 L 0.15 nf 1 m 1}}]
+    set paths [cs::layout::run_files [list [file join $cases comparator.size] $shared] $out]
+    set bad {}
+    foreach p $paths {
+        foreach {- child inst stamp} [uses $p] {
+            set f [file join $out $child.mag]
+            if {![regexp -line {^timestamp (\d+)$} [cs::read_text $f layout] -> t] || $t != $stamp} {
+                lappend bad "[file tail $p] $inst"
+            }
+        }
+    }
+    set alone [file dirname [lindex [layout_out] 0]]
+    set differ {}
+    foreach f [glob -tails -directory $alone *.mag] {
+        set a [regsub -all -line {^timestamp \d+$} [cs::read_text [file join $alone $f] layout] {}]
+        set b [regsub -all -line {^timestamp \d+$} [cs::read_text [file join $out $f] layout] {}]
+        if {$a ne $b} {lappend differ $f}
+    }
+    list [lmap p $paths {file tail $p}] [file exists [file join $out sky130_fd_pr__nfet_01v8_w1p00_l0p15_nf1.mag]] $bad $differ
+} -result {{cmp_stage1.mag cmp_stage2.mag cmp_stage3.mag cmp_stage4.mag comparator.mag bias.mag} 1 {} {}}
+
+test layout-run-2 {two sizing files with a cell of one name stop in one line and write nothing} -body {
+    set out [file join $work twice]
+    file delete -force $out
+    set f [file join $cases bias.size]
+    list [catch {cs::layout::run_files [list $f $f] $out} m] $m [file exists $out]
+} -result [list 1 "coordsize: cell 'bias' is in two of the sizing files [file join $cases bias.size] [file join $cases bias.size]" 0]
 
 cleanupTests

@@ -111,6 +111,12 @@ proc cs::layout::riser {x ys1 dir yt} {
 
 # ---- devices ----
 
+# cs::layout::in_session NAME -- 1 if Magic holds a cell NAME ("cellname
+# list exists" gives the name itself, or 0).
+proc cs::layout::in_session {name} {
+    return [expr {[cellname list exists $name] ni {0 {}}}]
+}
+
 # cs::layout::gencell MAGICNAME PARAMS SUFFIX -- the generator's cell for
 # PARAMS (merged over the generator's defaults), drawn once and saved to the
 # staging folder; returns {cellname geometry}.
@@ -124,7 +130,7 @@ proc cs::layout::gencell {magicname params suffix} {
             cs::fail "the kit's Magic generator $draw is not loaded"
         }
         set p [dict merge [[cs::kit::magic_generator $magicname defaults]] $params]
-        if {![cellname list exists $g]} {
+        if {![in_session $g]} {
             cellname create $g
             pushstack $g
             set bad [catch {$draw $p} err]
@@ -590,7 +596,7 @@ proc cs::layout::draw_cell {cell plan} {
     variable y1band
     set name [dict get $cell name]
     set ports [dict get $cell ports]
-    if {[cellname list exists $name]} {cs::fail "cell '$name' is already in this Magic session"}
+    if {[in_session $name]} {cs::fail "cell '$name' is already in this Magic session"}
     set pl [dict get $plan $name]
     set Y [list 0 $y1band]
 

@@ -15,6 +15,9 @@
 # A cell's ports that the signal enters are its inputs (left side), those
 # it drives its outputs (right side). Supply nets (every net on a device's
 # body terminal) carry no signal.
+# A sizing without a pinmap (the bias) has no signal to follow: its NMOS
+# take band 0, its poly resistors band 0 after them, its PMOS band 1, each
+# band in topology order; no port is an input or output and no net a signal.
 
 namespace eval cs::layout {
     namespace export run write_cells plan mag_read kit_check
@@ -24,6 +27,7 @@ namespace eval cs::layout {
 # inputs {PORT BAND} outputs {PORT BAND} signal {NET ...}}, for every cell
 # of the topology (signal: the nets the signal reaches).
 proc cs::layout::plan {sz} {
+    if {![dict exists $sz pinmap]} {return [plan_bands $sz]}
     set cells [cs::topology::cells $sz]
     set bycell [dict create]
     foreach c $cells {dict set bycell [dict get $c name] $c}
@@ -57,6 +61,30 @@ proc cs::layout::plan {sz} {
             }
             dict set cellin $ref $old
         }
+    }
+    return $plans
+}
+
+# cs::layout::plan_bands SIZING -- the plan of a sizing without a pinmap:
+# NMOS rank 0 and poly resistors rank 1 in band 0, PMOS rank 0 in band 1;
+# no inputs, outputs or signal nets.
+proc cs::layout::plan_bands {sz} {
+    set plans [dict create]
+    foreach c [cs::topology::cells $sz] {
+        set insts [dict create]
+        foreach inst [dict get $c instances] {
+            set iname [dict get $inst name]
+            if {[dict get $inst kind] ne "device"} {
+                cs::fail "[dict get $c name]: no placement rule for the cell instance $iname without a pinmap"
+            }
+            switch -- [dict get [cs::kit::device [dict get $inst ref]] type] {
+                nmos {dict set insts $iname [dict create rank 0 band 0]}
+                poly {dict set insts $iname [dict create rank 1 band 0]}
+                pmos {dict set insts $iname [dict create rank 0 band 1]}
+                default {cs::fail "[dict get $c name]: no placement rule for $iname ([dict get $inst ref])"}
+            }
+        }
+        dict set plans [dict get $c name] [dict create insts $insts inputs {} outputs {} signal {}]
     }
     return $plans
 }

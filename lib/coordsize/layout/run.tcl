@@ -1,32 +1,51 @@
 # run.tcl -- the layout generator run from tclsh: Magic in batch draws the cells.
 
-# cs::layout::run SIZEFILE ?OUTDIR? -- validate the sizing file, then run
-# Magic in batch (the kit's magicrc) on a script that loads this package and
-# calls cs::layout::write_cells; OUTDIR (default build/mag under the project
-# root) gets CELL.mag for every cell, the generators' device cells, the
-# script (write_cells.tcl) and Magic's log (magic.log). Returns the paths of
-# the cells' .mag files. Stops with one line when the sizing is bad (nothing
-# written), when magic is missing or exits non-zero, or when a cell's .mag
-# was not written by this run.
+# cs::layout::run SIZEFILE ?OUTDIR? -- the cells of one sizing file:
+# cs::layout::run_files with SIZEFILE alone.
 proc cs::layout::run {sizefile {outdir {}}} {
-    set sz [cs::sizing::read $sizefile]
+    return [run_files [list $sizefile] $outdir]
+}
+
+# cs::layout::run_files SIZEFILES ?OUTDIR? -- validate every sizing file,
+# then run Magic in batch (the kit's magicrc) once on a script that loads
+# this package and calls cs::layout::write_cells for each file in turn;
+# OUTDIR (default build/mag under the project root) gets CELL.mag for every
+# cell, the generators' device cells (a device cell that two files share is
+# drawn once, in the first), the script (write_cells.tcl) and Magic's log
+# (magic.log). Returns the paths of the cells' .mag files. Stops with one
+# line when a sizing is bad (nothing written), when two files hold a cell
+# of one name, when magic is missing or exits non-zero, or when a cell's
+# .mag was not written by this run.
+proc cs::layout::run_files {sizefiles {outdir {}}} {
     set cells {}
-    foreach cell [cs::topology::cells $sz] {lappend cells [dict get $cell name]}
+    set files {}
+    foreach sizefile $sizefiles {
+        set sz [cs::sizing::read $sizefile]
+        foreach cell [cs::topology::cells $sz] {
+            set name [dict get $cell name]
+            if {$name in $cells} {cs::fail "cell '$name' is in two of the sizing files $sizefiles"}
+            lappend cells $name
+        }
+        lappend files [file normalize $sizefile]
+    }
+    if {[llength $files] == 0} {cs::fail "no sizing file to draw"}
     if {[auto_execok magic] eq ""} {cs::fail "magic is not on PATH"}
     set rc [cs::kit::path magicrc]
     if {$outdir eq ""} {set outdir [file join [cs::root] build mag]}
     set outdir [file normalize $outdir]
-    set sizefile [file normalize $sizefile]
     set lib [file join [cs::root] lib]
 
     set script [file join $outdir write_cells.tcl]
     set log [file join $outdir magic.log]
     cs::write_atomic $script [join [list \
-        "# written by cs::layout::run: draw the comparator's cells" \
+        "# written by cs::layout::run_files: draw the cells of each sizing file" \
         [list lappend auto_path $lib] \
         "if {\[catch {" \
         "    package require coordsize" \
-        "    set written \[cs::layout::write_cells \[cs::sizing::read [list $sizefile]\] [list $outdir]\]" \
+        "    set written {}" \
+        "    foreach sizefile [list $files] {" \
+        "        lappend written {*}\[cs::layout::write_cells \[cs::sizing::read \$sizefile\] [list $outdir]\]" \
+        "    }" \
         "    puts \"LAYOUT-WROTE \[llength \$written\] files\"" \
         "} msg\]} {" \
         "    puts \"LAYOUT-ERROR \[lindex \[split \$msg \\n\] 0\]\"" \
