@@ -1,20 +1,24 @@
 # stage.tcl -- the project's main job: build what exists of the stage.
 #
-#   tclsh designs/stage.tcl ?-sizing tests/cases/comparator.size? ?-build build? ?-j 2? ?-char yes?
+#   tclsh designs/stage.tcl ?-sizing tests/cases/comparator.size? ?-bias tests/cases/bias.size?
+#                           ?-build build? ?-j 2? ?-char yes?
 #   tclsh designs/stage.tcl -help
 #
-# For now the stage is its comparator: the sizing dict (-sizing; the hand
-# calculation in tests/cases/comparator.size until cs::size comparator
-# exists) is read and checked whole, then becomes xschem schematics and
-# symbols (BUILD/xschem), their SPICE netlists (BUILD/netlist) and the
-# Magic layout (BUILD/mag); cs::char makes the gm/ID tables (BUILD/char)
-# of nfet_01v8, pfet_01v8 and every other MOS device the sizing picks, at
-# cs::char's L list and the sizing's own L, at every corner and
+# For now the stage is its comparator and its bias: the comparator's
+# sizing dict (-sizing; the hand calculation in tests/cases/comparator.size
+# until cs::size comparator exists) and the bias's (-bias; the hand
+# estimate in tests/cases/bias.size until cs::size constgm writes
+# build/size/bias.size) are read and checked whole, then become xschem
+# schematics and symbols (BUILD/xschem), their SPICE netlists
+# (BUILD/netlist) and the Magic layout (BUILD/mag, one Magic run for both);
+# cs::char makes the gm/ID tables (BUILD/char) of nfet_01v8, pfet_01v8 and
+# every other MOS device the comparator's sizing picks, at cs::char's L
+# list and that sizing's own L (not the bias's L), at every corner and
 # temperature, with at most -j ngspice runs at once; -char no leaves
 # BUILD/char as it is (fault builds never rebuild the tables: design review
-# R9). The views are made in a staging folder
-# (BUILD/.stage) and moved into place only when all of them were made, so
-# a bad sizing or a failing tool leaves the last good build as it was.
+# R9). The views are made in a staging folder (BUILD/.stage) and moved
+# into place only when all of them were made, so a bad sizing or a failing
+# tool leaves the last good build as it was.
 # Prints each folder's files, the seconds of each step and a closing line;
 # exit status 1 on a failure, 2 on a bad option. Relative paths are from
 # the project's root.
@@ -30,10 +34,11 @@ namespace eval stage {
     variable char_always {nfet_01v8 pfet_01v8}
 }
 
-# stage::options ARGV -- dict sizing, build; stops with one line on an
-# unknown option or one without a value.
+# stage::options ARGV -- dict sizing, bias, build, j, char; stops with one
+# line on an unknown option or one without a value.
 proc stage::options {argv} {
-    set o [cs::options stage [dict create sizing tests/cases/comparator.size build build j 2 char yes] $argv]
+    set o [cs::options stage [dict create sizing tests/cases/comparator.size bias tests/cases/bias.size \
+                                  build build j 2 char yes] $argv]
     dict for {k v} $o {
         if {$v eq ""} {cs::fail "stage: option '-$k' is empty"}
     }
@@ -77,29 +82,36 @@ proc stage::timed {what script} {
     puts [format "stage: %-44s %6.1f s" $what [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 
-# stage::build SIZEFILE BUILD J CHAR -- the views of SIZEFILE in
-# BUILD/xschem, BUILD/netlist, BUILD/mag and (CHAR yes) BUILD/char, made
-# in BUILD/.stage and moved in at the end. Returns dict folder -> the
-# names of the files it holds.
-proc stage::build {sizefile build j char} {
+# stage::build SIZEFILE BIASFILE BUILD J CHAR -- the views of the
+# comparator's SIZEFILE and the bias's BIASFILE in BUILD/xschem,
+# BUILD/netlist, BUILD/mag and (CHAR yes) BUILD/char (the tables for
+# SIZEFILE's devices), made in BUILD/.stage and moved in at the end.
+# Returns dict folder -> the names of the files it holds.
+proc stage::build {sizefile biasfile build j char} {
     variable folders
     set build [file normalize $build]
     set stage [file join $build .stage]
     timed "read and check the sizing $sizefile" {set sz [cs::sizing::read $sizefile]}
+    timed "read and check the sizing $biasfile" {set bz [cs::sizing::read $biasfile]}
+    if {[dict get $sz cell] ne "comparator"} {cs::fail "stage: -sizing $sizefile is a sizing of '[dict get $sz cell]', not of the comparator"}
+    if {[dict get $bz cell] ne "bias"} {cs::fail "stage: -bias $biasfile is a sizing of '[dict get $bz cell]', not of the bias"}
     file delete -force $stage
     file mkdir $stage
     set sx [file join $stage xschem]
     set sn [file join $stage netlist]
-    timed "schematics and symbols" {cs::xschem::write_cells $sz $sx}
+    timed "schematics and symbols" {
+        cs::xschem::write_cells $sz $sx
+        cs::xschem::write_cells $bz $sx
+    }
     timed "netlists" {
-        foreach cell [cs::topology::cells $sz] {
+        foreach cell [concat [cs::topology::cells $sz] [cs::topology::cells $bz]] {
             set nl [cs::xschem::netlist [dict get $cell name] $sx $sn]
             # each netlist names its schematic where it will lie
             set text [cs::read_text $nl netlist]
             cs::write_atomic $nl [string map [list $sx/ [file join $build xschem]/] $text]
         }
     }
-    timed "layout" {cs::layout::run $sizefile [file join $stage mag]}
+    timed "layout" {cs::layout::run_files [list $sizefile $biasfile] [file join $stage mag]}
     foreach g [expr {$char eq "yes" ? [char_groups $sz] : {}}] {
         lassign $g ls devs
         timed "gm/ID tables of [join $devs {, }]" {
@@ -126,7 +138,7 @@ proc stage::main {argv} {
     set rc [cs::bench::script_start $script $argv {set o [options $argv]}]
     if {$rc ne ""} {return $rc}
     set t0 [clock milliseconds]
-    if {[catch {build [dict get $o sizing] [dict get $o build] [dict get $o j] [dict get $o char]} made]} {
+    if {[catch {build [dict get $o sizing] [dict get $o bias] [dict get $o build] [dict get $o j] [dict get $o char]} made]} {
         file delete -force [file join [dict get $o build] .stage]
         regsub {^coordsize: } [lindex [split $made \n] 0] {} why
         puts "stage: FAIL: $why; nothing moved into [dict get $o build]/ (its views are those of the last good build)"
@@ -140,7 +152,7 @@ proc stage::main {argv} {
         lappend counts "[llength $files] in $f"
     }
     set kept [expr {[dict get $o char] eq "no" ? "; [dict get $o build]/char left as it was (-char no)" : ""}]
-    puts [format "stage: built from %s: %s%s (%.1f s)" [dict get $o sizing] [join $counts {, }] $kept \
+    puts [format "stage: built from %s and %s: %s%s (%.1f s)" [dict get $o sizing] [dict get $o bias] [join $counts {, }] $kept \
               [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return 0
 }

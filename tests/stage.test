@@ -46,14 +46,14 @@ test stage-1 {-help prints the usage and exits 0; a bad option stops in one line
         $rc2 $m2 $rc3 $m3 $rc4 $m4
 } -result {0 1 1 2 {coordsize: stage: unknown option '-bogus'} 2 {coordsize: stage: option '-sizing' has no value} 2 {coordsize: stage: -j must be a positive integer: '0'}}
 
-test stage-2 {a build prints each folder's files (the gm/ID tables of the four MOS devices at five corners too) and a closing line; no staging folder stays} -body {
+test stage-2 {a build prints each folder's files (the comparator's five cells and the bias in xschem, netlist and mag; the gm/ID tables of the four MOS devices at five corners) and a closing line; no staging folder stays} -body {
     lassign [stage -build [file join $tdir good] -j [testutil::jobs]] rc m
     set lines [split $m \n]
-    list $rc [llength [lsearch -all $lines {stage: */xschem: 10 files: *}]] \
-        [llength [lsearch -all $lines {stage: */netlist: 5 files: *}]] \
-        [llength [lsearch -all $lines {stage: */mag: * files: *comparator.mag*}]] \
+    list $rc [llength [lsearch -all $lines {stage: */xschem: 12 files: bias.sch bias.sym cmp_stage1.sch *}]] \
+        [llength [lsearch -all $lines {stage: */netlist: 6 files: bias.spice cmp_stage1.spice *}]] \
+        [llength [lsearch -all $lines {stage: */mag: * files: bias.mag *comparator.mag*}]] \
         [llength [lsearch -all $lines {stage: */char: 20 files: nfet_01v8/ff.tsv * pfet_01v8_hvt/tt.tsv}]] \
-        [string match {stage: built from tests/cases/comparator.size: 10 in xschem, 5 in netlist, * in mag, 20 in char (*)} [lindex $lines end]] \
+        [string match {stage: built from tests/cases/comparator.size and tests/cases/bias.size: 12 in xschem, 6 in netlist, * in mag, 20 in char (*)} [lindex $lines end]] \
         [file exists [file join $tdir good .stage]] [file exists [file join $tdir good char .run]]
 } -result {0 1 1 1 1 1 0 0}
 
@@ -88,10 +88,31 @@ test stage-6 {-char no rebuilds the cells' views and leaves the tables of the la
     lassign [stage -build [file join $tdir good] -char no] rc m
     set after [tree [file join $tdir good]]
     lassign [stage -char maybe] rc2 m2
-    list $rc [string match {stage: built from *: 10 in xschem, 5 in netlist, * in mag; */char left as it was (-char no) (*)} [lindex [split $m \n] end]] \
+    list $rc [string match {stage: built from *: 12 in xschem, 6 in netlist, * in mag; */char left as it was (-char no) (*)} [lindex [split $m \n] end]] \
         [expr {[lsearch -all -inline -glob $after {char/*}] eq $before}] [llength $before] \
         [expr {[file mtime [file join $tdir good xschem comparator.sch]] > $sch}] \
         $rc2 $m2
 } -result {0 1 1 20 1 2 {coordsize: stage: -char is yes or no, not 'maybe'}}
+
+test stage-7 {-bias takes another bias sizing (one without its start-up): the bias's views are its, the comparator's as they were} -body {
+    set d [cs::sizing::read [file join $cases bias.size]]
+    dict unset d startup
+    set text {}
+    dict for {k v} $d {append text [list $k $v] \n}
+    set nostartup [file join $tdir nostartup.size]
+    cs::write_atomic $nostartup $text
+    set cmp [cs::read_text [file join $tdir good netlist comparator.spice] netlist]
+    lassign [stage -bias $nostartup -build [file join $tdir good] -char no] rc m
+    set bias [cs::read_text [file join $tdir good netlist bias.spice] netlist]
+    list $rc [llength [regexp -all -inline -line {^X\S+ } $bias]] \
+        [expr {[cs::read_text [file join $tdir good netlist comparator.spice] netlist] eq $cmp}] \
+        [string match "stage: built from tests/cases/comparator.size and $nostartup: 12 in xschem, 6 in netlist, * in mag;*" [lindex [split $m \n] end]]
+} -result {0 5 1 1}
+
+test stage-8 {a -bias that is not a bias sizing stops in one line and leaves the last good build as it was} -body {
+    set before [tree [file join $tdir good]]
+    lassign [stage -bias tests/cases/comparator.size -build [file join $tdir good] -char no] rc m
+    list $rc [lindex [split $m \n] end] [expr {[tree [file join $tdir good]] eq $before}]
+} -result [list 1 "stage: FAIL: stage: -bias tests/cases/comparator.size is a sizing of 'comparator', not of the bias; nothing moved into $tdir/good/ (its views are those of the last good build)" 1]
 
 cleanupTests

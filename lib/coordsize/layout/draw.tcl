@@ -1,4 +1,4 @@
-# draw.tcl -- the comparator's cells drawn in Magic from the topology and the sizing dict.
+# draw.tcl -- the cells (comparator, bias) drawn in Magic from the topology and the sizing dict.
 #
 # Floorplan of every cell: two bands of items, band 0 on the baseline y = 0
 # and band 1 on a second baseline Y1 above the tallest device (one Y1 for
@@ -948,7 +948,7 @@ proc cs::layout::band_height {sz} {
     return [expr {$y + ($y % 2)}]
 }
 
-# cs::layout::write_cells SIZING ?OUTDIR? -- draw every cell of the comparator
+# cs::layout::write_cells SIZING ?OUTDIR? -- draw every cell of the sizing
 # (leaves first) in Magic and write OUTDIR/CELL.mag and the generators' device
 # cells; OUTDIR defaults to build/mag under the project root. Files are
 # written to a staging folder in OUTDIR and moved in when all are drawn.
