@@ -10,7 +10,9 @@ comparator on each, an SR latch.
 What exists now: the package skeleton and the threshold comparator
 (`comparator`, four resistor-loaded gain stages `cmp_stage1..4`, enable,
 freeze, logic output), from its sizing dict to xschem schematics, SPICE
-netlists and a Magic layout, signed off for DRC, LVS and extraction. The
+netlists and a Magic layout, signed off for DRC, LVS and extraction; and
+the constant-gm bias with its start-up (`bias`), drawn the same way from
+the hand estimate tests/cases/bias.size until `cs::size constgm` exists. The
 stage's figures (signoff/stage.limits.toml, the locked specification) wait
 for the stage; signoff/pending lists every row and part not built or met.
 
@@ -37,6 +39,12 @@ project's root:
 
     # the Magic layout (runs Magic in batch)
     cs::layout::run tests/cases/comparator.size build/mag
+
+    # the bias: the same calls on its sizing dict; both layouts in one Magic run
+    set bz [cs::sizing::read tests/cases/bias.size]
+    cs::xschem::write_cells $bz build/xschem
+    cs::xschem::netlist bias build/xschem build/netlist
+    cs::layout::run_files {tests/cases/comparator.size tests/cases/bias.size} build/mag
 
     # one comparator deck (ramp through VREF 0.9 V at tt 27 C), run and read
     set deck [cs::bench::comparator_deck build/netlist/comparator.spice $sz tt 27 1.0 0.9 ramp]
@@ -95,7 +103,8 @@ whole stage's layout) and `cs::signoff`.
     make test      # the test command: check, views, comparator tests, headroom, signoff run, pending list
 
 `tclsh designs/stage.tcl -help` says what the main job reads: `-sizing`
-(default tests/cases/comparator.size), `-build` (default build) and `-j`
+(default tests/cases/comparator.size), `-bias` (default
+tests/cases/bias.size), `-build` (default build) and `-j`
 (ngspice runs at once for the gm/ID tables, default 2; make passes J). It
 checks the sizing whole before it writes anything, makes every view in
 build/.stage and moves them into build/ only when all were made, and prints
@@ -134,6 +143,7 @@ calls `make test`.
                               each runnable alone (tclsh tests/NAME.test); all.tcl runs
                               them all; testutilities.tcl is their preamble
     tests/cases/              the project's own inputs (comparator.size: the hand sizing;
+                              bias.size: the bias's hand estimate;
                               lut/: hand-made gm/ID tables for tests/lut.test)
     tests/faults/             deliberate test bugs, applied by signoff's fault check
     checks/                   the project's own checks, thin scripts (options, decks,
