@@ -1,4 +1,4 @@
-# draw.tcl -- the comparator's cells drawn in Magic from the topology and the sizing dict.
+# draw.tcl -- the cells (comparator, bias) drawn in Magic from the topology and the sizing dict.
 #
 # Floorplan of every cell: two bands of items, band 0 on the baseline y = 0
 # and band 1 on a second baseline Y1 above the tallest device (one Y1 for
@@ -111,6 +111,12 @@ proc cs::layout::riser {x ys1 dir yt} {
 
 # ---- devices ----
 
+# cs::layout::in_session NAME -- 1 if Magic holds a cell NAME ("cellname
+# list exists" gives the name itself, or 0).
+proc cs::layout::in_session {name} {
+    return [expr {[cellname list exists $name] ni {0 {}}}]
+}
+
 # cs::layout::gencell MAGICNAME PARAMS SUFFIX -- the generator's cell for
 # PARAMS (merged over the generator's defaults), drawn once and saved to the
 # staging folder; returns {cellname geometry}.
@@ -124,7 +130,7 @@ proc cs::layout::gencell {magicname params suffix} {
             cs::fail "the kit's Magic generator $draw is not loaded"
         }
         set p [dict merge [[cs::kit::magic_generator $magicname defaults]] $params]
-        if {![cellname list exists $g]} {
+        if {![in_session $g]} {
             cellname create $g
             pushstack $g
             set bad [catch {$draw $p} err]
@@ -590,7 +596,7 @@ proc cs::layout::draw_cell {cell plan} {
     variable y1band
     set name [dict get $cell name]
     set ports [dict get $cell ports]
-    if {[cellname list exists $name]} {cs::fail "cell '$name' is already in this Magic session"}
+    if {[in_session $name]} {cs::fail "cell '$name' is already in this Magic session"}
     set pl [dict get $plan $name]
     set Y [list 0 $y1band]
 
@@ -942,7 +948,7 @@ proc cs::layout::band_height {sz} {
     return [expr {$y + ($y % 2)}]
 }
 
-# cs::layout::write_cells SIZING ?OUTDIR? -- draw every cell of the comparator
+# cs::layout::write_cells SIZING ?OUTDIR? -- draw every cell of the sizing
 # (leaves first) in Magic and write OUTDIR/CELL.mag and the generators' device
 # cells; OUTDIR defaults to build/mag under the project root. Files are
 # written to a staging folder in OUTDIR and moved in when all are drawn.
