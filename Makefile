@@ -45,25 +45,20 @@ check-headroom:
 
 # start-up and slow supply sweep of the bias cell (design review R1 and R4,
 # rows bias_startup and bias_no_zero) at each corner:temp of BIAS_CORNERS,
-# on xschem's netlist once it exists, until then on the topology netlist
-# of tests/cases/bias.size (written to build/bias/bias.spice)
+# on xschem's netlist of the bias that cs::size constgm sized (make views)
 BIAS_CORNERS ?= tt:27 ss:125 ff:-40
 check-bias:
-	@nl=build/netlist/bias.spice; tag=schematic; \
-	if [ ! -f $$nl ]; then nl=build/bias/bias.spice; tag=topology; \
-	  $(TCLSH) tools/topology_netlist.tcl -sizing tests/cases/bias.size -out $$nl || exit 1; fi; \
-	rc=0; for c in $(BIAS_CORNERS); do \
-	  $(TCLSH) checks/bias_startup.tcl -netlist $$nl -corner $${c%%:*} -temp $${c##*:} \
-	    -outdir build/bench/bias_$${tag}_$${c%%:*}_$${c##*:} -j $(J) || rc=1; \
+	@rc=0; for c in $(BIAS_CORNERS); do \
+	  $(TCLSH) checks/bias_startup.tcl -netlist build/netlist/bias.spice -sizing build/size/bias.size \
+	    -corner $${c%%:*} -temp $${c##*:} -outdir build/bench/bias_schematic_$${c%%:*}_$${c##*:} -j $(J) || rc=1; \
 	done; exit $$rc
 
-# the same on the netlist that signoff extracts from the bias layout; not in
-# `make test` until signoff/stage.toml lists the bias cell and its layout
+# the same on the netlist that signoff extracts from the bias layout
 check-bias-extracted:
 	signoff extract signoff/stage.toml bias
 	@rc=0; for c in $(BIAS_CORNERS); do \
-	  $(TCLSH) checks/bias_startup.tcl -netlist build/extracted/bias.spice -corner $${c%%:*} -temp $${c##*:} \
-	    -outdir build/bench/bias_extracted_$${c%%:*}_$${c##*:} -j $(J) || rc=1; \
+	  $(TCLSH) checks/bias_startup.tcl -netlist build/extracted/bias.spice -sizing build/size/bias.size \
+	    -corner $${c%%:*} -temp $${c##*:} -outdir build/bench/bias_extracted_$${c%%:*}_$${c##*:} -j $(J) || rc=1; \
 	done; exit $$rc
 
 # a characterisation run, not part of `make test`: the comparator test and the
@@ -105,7 +100,7 @@ pending:
 	@echo "== signoff/pending: unmet figures and unbuilt parts =="
 	@cat signoff/pending
 
-test: check views check-comparator check-comparator-extracted check-headroom check-bias signoff pending
+test: check views check-comparator check-comparator-extracted check-headroom check-bias check-bias-extracted signoff pending
 
 # the only place that names the shared lock
 lock:

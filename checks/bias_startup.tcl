@@ -21,13 +21,13 @@
 # missing or unparsed value, a time-out). Exit status 2 on a bad option.
 #
 #   tclsh checks/bias_startup.tcl -netlist PATH ?-corner tt? ?-temp 27?
-#       ?-sizing tests/cases/bias.size? ?-outdir build/bench/bias_CORNER_TEMP?
+#       ?-sizing build/size/bias.size? ?-outdir build/bench/bias_CORNER_TEMP?
 #       ?-j 4? ?-timeout 600?
 #
 #   tclsh checks/bias_startup.tcl -help      this text
 #
 # Relative paths are from the current folder; the defaults are in the
-# project. The bench conditions (ramp and sweep times, 90 %, the window,
+# project (-sizing: the bias.size that cs::size constgm writes in make views). The bench conditions (ramp and sweep times, 90 %, the window,
 # the .nodeset, the limits) are the package's table
 # (lib/coordsize/conditions.tcl); the decks run through the package's
 # runner (cs::ngspice). Sourced (by tests), it only defines its procs.
@@ -49,7 +49,7 @@ proc biasstart::options {args} {
     variable root
     return [cs::bench::check_options bias_startup \
                 [dict create netlist "" corner tt temp 27 \
-                     sizing [file join $root tests cases bias.size] outdir "" j 4 timeout 600] \
+                     sizing [file join $root build size bias.size] outdir "" j 4 timeout 600] \
                 $args {bias_%s_%s corner temp}]
 }
 

@@ -1,22 +1,23 @@
 # stage.tcl -- the project's main job: build what exists of the stage.
 #
-#   tclsh designs/stage.tcl ?-sizing tests/cases/comparator.size? ?-bias tests/cases/bias.size?
+#   tclsh designs/stage.tcl ?-sizing tests/cases/comparator.size? ?-bias generated?
 #                           ?-build build? ?-j 2? ?-char yes?
 #   tclsh designs/stage.tcl -help
 #
-# For now the stage is its comparator and its bias: the comparator's
-# sizing dict (-sizing; the hand calculation in tests/cases/comparator.size
-# until cs::size comparator exists) and the bias's (-bias; the hand
-# estimate in tests/cases/bias.size until cs::size constgm writes
-# build/size/bias.size) are read and checked whole, then become xschem
-# schematics and symbols (BUILD/xschem), their SPICE netlists
-# (BUILD/netlist) and the Magic layout (BUILD/mag, one Magic run for both);
-# cs::char makes the gm/ID tables (BUILD/char) of nfet_01v8, pfet_01v8 and
-# every other MOS device the comparator's sizing picks, at cs::char's L
-# list and that sizing's own L (not the bias's L), at every corner and
-# temperature, with at most -j ngspice runs at once; -char no leaves
-# BUILD/char as it is (fault builds never rebuild the tables: design review
-# R9). The views are made in a staging folder (BUILD/.stage) and moved
+# For now the stage is its comparator and its bias. cs::char makes the
+# gm/ID tables (BUILD/char) of nfet_01v8, pfet_01v8 and every other MOS
+# device the comparator's sizing picks, at cs::char's L list and that
+# sizing's own L, at every corner and temperature, with at most -j ngspice
+# runs at once; -char no leaves BUILD/char as it is (fault builds never
+# rebuild the tables: design review R9). cs::size constgm (its defaults:
+# -iref 20u -gmid 14 -rbias res_xhigh_po -startup yes) sizes the bias from
+# those tables and writes BUILD/size/constgm.json and bias.size, and prints
+# its predictions. The comparator's sizing dict (-sizing; the hand
+# calculation in tests/cases/comparator.size until cs::size comparator
+# exists) and the bias's (-bias: "generated", the bias.size just written,
+# or a file) are read and checked whole, then become xschem schematics and
+# symbols (BUILD/xschem), their SPICE netlists (BUILD/netlist) and the
+# Magic layout (BUILD/mag, one Magic run for both). The views are made in a staging folder (BUILD/.stage) and moved
 # into place only when all of them were made, so a bad sizing or a failing
 # tool leaves the last good build as it was.
 # Prints each folder's files, the seconds of each step and a closing line;
@@ -29,7 +30,7 @@ package require coordsize
 
 namespace eval stage {
     variable script [file normalize [info script]]
-    variable folders {xschem netlist mag char}
+    variable folders {xschem netlist mag char size}
     # characterised whatever the sizing picks: the size commands' devices
     variable char_always {nfet_01v8 pfet_01v8}
 }
@@ -37,7 +38,7 @@ namespace eval stage {
 # stage::options ARGV -- dict sizing, bias, build, j, char; stops with one
 # line on an unknown option or one without a value.
 proc stage::options {argv} {
-    set o [cs::options stage [dict create sizing tests/cases/comparator.size bias tests/cases/bias.size \
+    set o [cs::options stage [dict create sizing tests/cases/comparator.size bias generated \
                                   build build j 2 char yes] $argv]
     dict for {k v} $o {
         if {$v eq ""} {cs::fail "stage: option '-$k' is empty"}
@@ -92,11 +93,28 @@ proc stage::build {sizefile biasfile build j char} {
     set build [file normalize $build]
     set stage [file join $build .stage]
     timed "read and check the sizing $sizefile" {set sz [cs::sizing::read $sizefile]}
-    timed "read and check the sizing $biasfile" {set bz [cs::sizing::read $biasfile]}
     if {[dict get $sz cell] ne "comparator"} {cs::fail "stage: -sizing $sizefile is a sizing of '[dict get $sz cell]', not of the comparator"}
-    if {[dict get $bz cell] ne "bias"} {cs::fail "stage: -bias $biasfile is a sizing of '[dict get $bz cell]', not of the bias"}
+    if {$biasfile ne "generated"} {
+        timed "read and check the sizing $biasfile" {set bz [cs::sizing::read $biasfile]}
+        if {[dict get $bz cell] ne "bias"} {cs::fail "stage: -bias $biasfile is a sizing of '[dict get $bz cell]', not of the bias"}
+    }
     file delete -force $stage
     file mkdir $stage
+    foreach g [expr {$char eq "yes" ? [char_groups $sz] : {}}] {
+        lassign $g ls devs
+        timed "gm/ID tables of [join $devs {, }]" {
+            cs::char {*}$devs -L $ls -j $j -out [file join $stage char]
+        }
+    }
+    set tables [file join [expr {$char eq "yes" ? $stage : $build}] char]
+    timed "bias sized (cs::size constgm)" {
+        set r [cs::size constgm -char $tables -out [file join $stage size] -j $j]
+    }
+    puts -nonewline [cs::size::report $r]
+    if {$biasfile eq "generated"} {
+        set biasfile [file join $stage size bias.size]
+        set bz [cs::sizing::read $biasfile]
+    }
     set sx [file join $stage xschem]
     set sn [file join $stage netlist]
     timed "schematics and symbols" {
@@ -112,12 +130,6 @@ proc stage::build {sizefile biasfile build j char} {
         }
     }
     timed "layout" {cs::layout::run_files [list $sizefile $biasfile] [file join $stage mag]}
-    foreach g [expr {$char eq "yes" ? [char_groups $sz] : {}}] {
-        lassign $g ls devs
-        timed "gm/ID tables of [join $devs {, }]" {
-            cs::char {*}$devs -L $ls -j $j -out [file join $stage char]
-        }
-    }
     set made [dict create]
     foreach f $folders {
         set dir [file join $build $f]
@@ -152,7 +164,8 @@ proc stage::main {argv} {
         lappend counts "[llength $files] in $f"
     }
     set kept [expr {[dict get $o char] eq "no" ? "; [dict get $o build]/char left as it was (-char no)" : ""}]
-    puts [format "stage: built from %s and %s: %s%s (%.1f s)" [dict get $o sizing] [dict get $o bias] [join $counts {, }] $kept \
+    set bias [expr {[dict get $o bias] eq "generated" ? "[dict get $o build]/size/bias.size (cs::size constgm)" : [dict get $o bias]}]
+    puts [format "stage: built from %s and %s: %s%s (%.1f s)" [dict get $o sizing] $bias [join $counts {, }] $kept \
               [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return 0
 }
