@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 J ?= 2
 
 .PHONY: stage check views cells update-views check-comparator check-comparator-extracted \
-        check-headroom check-bias check-bias-extracted comparator-corners bench-char plot-char signoff test lock clean pending
+        check-headroom check-bias check-bias-predictions check-bias-extracted comparator-corners bench-char plot-char signoff test lock clean pending
 
 stage views:
 	$(TCLSH) designs/stage.tcl -j $(J)
@@ -52,6 +52,12 @@ check-bias:
 	  $(TCLSH) checks/bias_startup.tcl -netlist build/netlist/bias.spice -sizing build/size/bias.size \
 	    -corner $${c%%:*} -temp $${c##*:} -outdir build/bench/bias_schematic_$${c%%:*}_$${c##*:} -j $(J) || rc=1; \
 	done; exit $$rc
+
+# cs::size constgm's predicted bias current and gm of M1 against the
+# .nodeset operating point of xschem's netlist at tt 27 C and ss_125_rclow
+# (the greatest predicted current), each within 30 %
+check-bias-predictions:
+	$(TCLSH) checks/bias_predictions.tcl -netlist build/netlist/bias.spice -j $(J)
 
 # the same on the netlist that signoff extracts from the bias layout
 check-bias-extracted:
@@ -100,7 +106,7 @@ pending:
 	@echo "== signoff/pending: unmet figures and unbuilt parts =="
 	@cat signoff/pending
 
-test: check views check-comparator check-comparator-extracted check-headroom check-bias check-bias-extracted signoff pending
+test: check views check-comparator check-comparator-extracted check-headroom check-bias check-bias-predictions check-bias-extracted signoff pending
 
 # the only place that names the shared lock
 lock:

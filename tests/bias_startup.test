@@ -124,7 +124,7 @@ proc figures {out} {
 test bias_startup-real-1 {the bias of tests/cases/bias.size: both figures pass (t90 about 8 us, ratio about 1)} -body {
     set nl [file join $cdir bias.spice]
     cs::write_atomic $nl [cs::topology::spice_all [cs::sizing::read [file join $cases bias.size]]]
-    lassign [script -netlist $nl -corner tt -temp 27 -j [testutil::jobs] -outdir [file join $cdir real]] rc out
+    lassign [script -netlist $nl -sizing [file join $cases bias.size] -corner tt -temp 27 -j [testutil::jobs] -outdir [file join $cdir real]] rc out
     set f [figures $out]
     regexp {startup.t90_us = ([0-9.]+) us} $out -> t90
     regexp {dcsweep.bias_ratio = ([0-9.]+)} $out -> ratio
@@ -138,12 +138,42 @@ test bias_startup-real-2 {the same bias without its start-up: the sweep reads ab
     dict unset sz startup
     set nl [file join $cdir bias_nostartup.spice]
     cs::write_atomic $nl [cs::topology::spice_all $sz]
-    lassign [script -netlist $nl -corner tt -temp 27 -j [testutil::jobs] -outdir [file join $cdir nostartup]] rc out
+    lassign [script -netlist $nl -sizing [file join $cases bias.size] -corner tt -temp 27 -j [testutil::jobs] -outdir [file join $cdir nostartup]] rc out
     regexp {dcsweep.bias_ratio = ([0-9.]+)} $out -> ratio
     list $rc [lsearch -all -inline [figures $out] {*t90_us*}] [expr {$ratio < 0.01}] \
         [llength [lsearch -all [split $out \n] {FAIL: dcsweep: bias_ratio = *}]] [lindex [figures $out] end]
 } -cleanup {
     puts $out
 } -result {1 {{bias_startup: startup.t90_us = 30.000 us (max 12 us)} {FAIL: startup: t90_us = 30: the bias current never held 90 % of ib_op_ua = 20.62 within 30 us (ib_end_ua = 0.0001122)}} 1 1 {bias_startup: FAIL, 2 of 2 decks failed}}
+
+# ---- the weak_startup fault (tests/faults/weak_startup.patch) ----
+
+test bias_startup-fault-weak {the weak_startup fault, planted in a copy of the package: the bias that cs::size constgm sizes with it must fail the slow sweep at tt 27 C (a ratio of about 0)} -setup {
+    set copy [file join $cdir weak]
+    file delete -force $copy
+    file mkdir [file join $copy signoff]
+    file copy [file join $root lib] [file join $root checks] $copy
+    file copy [file join $root signoff stage.limits.toml] [file join $copy signoff]
+    exec patch -p1 --batch --forward -d $copy -i [file join $root tests faults weak_startup.patch]
+    cs::write_atomic [file join $copy size.tcl] [string map [list @LIB@ [file join $copy lib] @OUT@ $copy @J@ [testutil::jobs]] {
+        lappend auto_path @LIB@
+        package require coordsize
+        cs::char nfet_01v8 pfet_01v8 -L 1 -corners tt -temps 27 -out @OUT@/char -j @J@
+        cs::size constgm -char @OUT@/char -corners tt_27 -out @OUT@/size -j @J@
+        set sz [cs::sizing::read @OUT@/size/bias.size]
+        cs::write_atomic @OUT@/bias.spice [cs::topology::spice_all $sz]
+        puts [dict get $sz startup msu]
+    }]
+} -body {
+    set msu [exec tclsh [file join $copy size.tcl]]
+    set rc [catch {exec tclsh [file join $copy checks bias_startup.tcl] -netlist [file join $copy bias.spice] \
+                       -sizing [file join $copy size bias.size] -corner tt -temp 27 -j [testutil::jobs] \
+                       -outdir [file join $copy build weak_run] 2>@1} out]
+    set ratio ""
+    regexp {dcsweep.bias_ratio = ([0-9.]+)} $out -> ratio
+    list $msu $rc [expr {$ratio < 0.1}]
+} -cleanup {
+    puts $out
+} -result {{dev nfet_01v8 W 0.42 L 20 nf 1 m 1} 1 1}
 
 cleanupTests

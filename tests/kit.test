@@ -49,6 +49,22 @@ test kit-7 {the Magic generator procs: draw, defaults and check; another kind is
         [catch {cs::kit::magic_generator sky130_fd_pr__nfet_01v8 clamp} m] $m
 } -result {::sky130::sky130_fd_pr__nfet_01v8_check 1 {coordsize: unknown Magic generator proc 'clamp' (draw, defaults or check)}}
 
+test kit-res-skew {the resistor skews: a res_xhigh_po_0p69 of 10 um reads lower with the low file than with the corner's own, higher with the high one (one ngspice run each, tt 27 C); another skew is refused} -body {
+    set jobs {}
+    foreach res {nom low high} {
+        set deck "* res skew $res\n[cs::bench::models tt 27 $res]v1 a 0 0.1\n"
+        append deck "x1 a 0 0 sky130_fd_pr__res_xhigh_po_0p69 L=10 m=1\n.control\nset num_threads=1\nop\n"
+        append deck "let r_ohm = 0.1 / abs(i(v1))\nprint r_ohm\nquit 0\n.endc\n.end\n"
+        lappend jobs [dict create dir [file join [cs::root] build tests kit res_$res] deck $deck figures r_ohm]
+    }
+    set r [lmap j [cs::ngspice::run_all $jobs [testutil::jobs] 300] {
+        dict get [cs::ngspice::result $j -measures void] values r_ohm
+    }]
+    lassign $r nom low high
+    list [expr {$low < 0.95 * $nom}] [expr {$high > 1.05 * $nom}] [expr {$nom > 25e3 && $nom < 35e3}] \
+        [catch {cs::kit::res_skew mid} m] $m
+} -result {1 1 1 1 {coordsize: unknown resistor skew 'mid' (low or high)}}
+
 test package-1 {package require coordsize works from a fresh tclsh} -body {
     set lib [file join [file dirname [file dirname [file normalize [info script]]]] lib]
     exec tclsh << "lappend auto_path [list $lib]; puts \[package require coordsize\]"

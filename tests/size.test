@@ -25,7 +25,7 @@ test size-held-1 {a prediction within 30 % of ngspice holds; just past it either
     list [cs::size::held I 13.0 10.0] [cs::size::held I 7.0 10.0] \
         [cs::size::held I 13.01 10.0] [cs::size::held I 6.99 10.0] \
         [error_of {cs::size::held I {} 10.0}] [error_of {cs::size::held I 10.0 nan}]
-} -result {{} {} {I predicted 13.01, simulated 10.0: +30.1 % (limit 30 %)} {I predicted 6.99, simulated 10.0: -30.1 % (limit 30 %)} {coordsize: I predicted is not a number: ''} {coordsize: I simulated is not a number: 'nan'}}
+} -result {{} {} {I predicted 13.01, simulated 10.0: +30.10 % (limit 30 %)} {I predicted 6.99, simulated 10.0: -30.10 % (limit 30 %)} {coordsize: I predicted is not a number: ''} {coordsize: I simulated is not a number: 'nan'}}
 
 test size-corners-1 {the locked corners: 19, the resistor skews among them; a limits file without corners stops} -body {
     set c [cs::size::locked_corners]

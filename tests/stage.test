@@ -46,16 +46,17 @@ test stage-1 {-help prints the usage and exits 0; a bad option stops in one line
         $rc2 $m2 $rc3 $m3 $rc4 $m4
 } -result {0 1 1 2 {coordsize: stage: unknown option '-bogus'} 2 {coordsize: stage: option '-sizing' has no value} 2 {coordsize: stage: -j must be a positive integer: '0'}}
 
-test stage-2 {a build prints each folder's files (the comparator's five cells and the bias in xschem, netlist and mag; the gm/ID tables of the four MOS devices at five corners) and a closing line; no staging folder stays} -body {
+test stage-2 {a build prints each folder's files (the comparator's five cells and the bias in xschem, netlist and mag; the gm/ID tables of the four MOS devices at five corners; constgm.json and bias.size) and a closing line; no staging folder stays} -body {
     lassign [stage -build [file join $tdir good] -j [testutil::jobs]] rc m
     set lines [split $m \n]
     list $rc [llength [lsearch -all $lines {stage: */xschem: 12 files: bias.sch bias.sym cmp_stage1.sch *}]] \
         [llength [lsearch -all $lines {stage: */netlist: 6 files: bias.spice cmp_stage1.spice *}]] \
         [llength [lsearch -all $lines {stage: */mag: * files: bias.mag *comparator.mag*}]] \
         [llength [lsearch -all $lines {stage: */char: 20 files: nfet_01v8/ff.tsv * pfet_01v8_hvt/tt.tsv}]] \
-        [string match {stage: built from tests/cases/comparator.size and tests/cases/bias.size: 12 in xschem, 6 in netlist, * in mag, 20 in char (*)} [lindex $lines end]] \
+        [llength [lsearch -all $lines {stage: */size: 2 files: bias.size constgm.json}]] \
+        [string match {stage: built from tests/cases/comparator.size and */size/bias.size (cs::size constgm): 12 in xschem, 6 in netlist, * in mag, 20 in char, 2 in size (*)} [lindex $lines end]] \
         [file exists [file join $tdir good .stage]] [file exists [file join $tdir good char .run]]
-} -result {0 1 1 1 1 1 0 0}
+} -result {0 1 1 1 1 1 1 0 0}
 
 test stage-3 {each netlist names its schematic where it lies, not the staging folder} -body {
     set text [cs::read_text [file join $tdir good netlist cmp_stage1.spice] netlist]
@@ -88,7 +89,7 @@ test stage-6 {-char no rebuilds the cells' views and leaves the tables of the la
     lassign [stage -build [file join $tdir good] -char no] rc m
     set after [tree [file join $tdir good]]
     lassign [stage -char maybe] rc2 m2
-    list $rc [string match {stage: built from *: 12 in xschem, 6 in netlist, * in mag; */char left as it was (-char no) (*)} [lindex [split $m \n] end]] \
+    list $rc [string match {stage: built from *: 12 in xschem, 6 in netlist, * in mag, 2 in size; */char left as it was (-char no) (*)} [lindex [split $m \n] end]] \
         [expr {[lsearch -all -inline -glob $after {char/*}] eq $before}] [llength $before] \
         [expr {[file mtime [file join $tdir good xschem comparator.sch]] > $sch}] \
         $rc2 $m2
@@ -106,7 +107,7 @@ test stage-7 {-bias takes another bias sizing (one without its start-up): the bi
     set bias [cs::read_text [file join $tdir good netlist bias.spice] netlist]
     list $rc [llength [regexp -all -inline -line {^X\S+ } $bias]] \
         [expr {[cs::read_text [file join $tdir good netlist comparator.spice] netlist] eq $cmp}] \
-        [string match "stage: built from tests/cases/comparator.size and $nostartup: 12 in xschem, 6 in netlist, * in mag;*" [lindex [split $m \n] end]]
+        [string match "stage: built from tests/cases/comparator.size and $nostartup: 12 in xschem, 6 in netlist, * in mag, 2 in size;*" [lindex [split $m \n] end]]
 } -result {0 5 1 1}
 
 test stage-8 {a -bias that is not a bias sizing stops in one line and leaves the last good build as it was} -body {

@@ -38,16 +38,18 @@ proc cs::bench::fmt {x} {
     return [format %.6g $x]
 }
 
-# cs::bench::models CORNER TEMP -- the kit's models at a process corner,
-# the temperature and the simulator options.
-proc cs::bench::models {corner temp} {
+# cs::bench::models CORNER TEMP ?RES? -- the kit's models at a process
+# corner, the resistors at RES (nom, or the low or high skew of the
+# specification's rc corners), the temperature and the simulator options.
+proc cs::bench::models {corner temp {res nom}} {
     variable reltol
     if {$corner ni $cs::kit::corners} {
         cs::fail "unknown corner '$corner' (the kit has $cs::kit::corners)"
     }
     check_number temp $temp
+    set skew [expr {$res eq "nom" ? "" : ".include \"[cs::kit::res_skew $res]\"\n"}]
     # the operating point: cs::bench::op_control, in the .control code
-    return ".lib \"[cs::kit::path models]\" $corner\n.temp [fmt $temp]\n.options reltol=$reltol method=gear\n"
+    return ".lib \"[cs::kit::path models]\" $corner\n$skew.temp [fmt $temp]\n.options reltol=$reltol method=gear\n"
 }
 
 # cs::bench::ramp VREF -- the comparator ramp: a dict of its start, crossing

@@ -37,7 +37,7 @@
 
 namespace eval cs::bench {
     namespace export bias_modes bias_ports bias_dut bias_supply bias_op bias_tran \
-        meas_bias_sweep meas_bias_startup bias_figures bias_deck
+        meas_bias_sweep meas_bias_startup bias_figures bias_deck bias_op_deck
     # the bias bench's conditions are in conditions.tcl
 }
 
@@ -248,6 +248,24 @@ print t90_us
 print ib_end_ua
 }]
     return $code
+}
+
+# cs::bench::bias_op_deck NETLIST SIZING CORNER TEMP RES ?M1? -- the
+# reference op alone at a corner (resistors at RES: nom, low or high),
+# VDD at its dc value: ib_op_ua, vbn_op_v, vbp_op_v, vrb_op_v, and with M1
+# (the instance path of M1's kit subcircuit, such as xdut.xm1: xschem's
+# netlist; an extracted one renumbers its devices) gm1_us, M1's gm.
+proc cs::bench::bias_op_deck {netlist sz corner temp res {m1 ""}} {
+    variable vdd
+    set deck "* bias reference op, $corner [fmt $temp] C, resistors $res\n"
+    append deck [models $corner $temp $res] [bias_dut $netlist $sz]
+    append deck "vdd vdd 0 dc [fmt $vdd]\n" [bias_op]
+    if {$m1 ne ""} {
+        set probe "@m.$m1.[cs::kit::mos_inner [dict get [cs::kit::device [dict get $sz core m1 dev]] model]]\[gm\]"
+        append deck "let gm1_us = $probe * 1e6\nprint gm1_us\n"
+    }
+    append deck [done]
+    return $deck
 }
 
 # cs::bench::bias_figures MODE -- the names a bias deck of MODE prints.

@@ -113,7 +113,7 @@ proc cs::size::held {name pred sim {pct ""}} {
     if {$sim == 0} {cs::fail "$name simulated is 0"}
     set dev [expr {($pred - $sim) / abs($sim) * 100.0}]
     if {abs($dev) <= $pct} {return ""}
-    return [format "%s predicted %s, simulated %s: %+.1f %% (limit %s %%)" $name $pred $sim $dev $pct]
+    return [format "%s predicted %s, simulated %s: %+.2f %% (limit %s %%)" $name $pred $sim $dev $pct]
 }
 
 # cs::size::grid X -- X (um) on the kit's grid, to the nearest point.

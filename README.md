@@ -11,8 +11,9 @@ What exists now: the package skeleton and the threshold comparator
 (`comparator`, four resistor-loaded gain stages `cmp_stage1..4`, enable,
 freeze, logic output), from its sizing dict to xschem schematics, SPICE
 netlists and a Magic layout, signed off for DRC, LVS and extraction; and
-the constant-gm bias with its start-up (`bias`), drawn the same way from
-the hand estimate tests/cases/bias.size until `cs::size constgm` exists. The
+the constant-gm bias with its start-up (`bias`), sized by `cs::size
+constgm` from the gm/ID tables and drawn the same way, with its start-up
+and supply-sweep checks and its predicted current at every corner. The
 stage's figures (signoff/stage.limits.toml, the locked specification) wait
 for the stage; signoff/pending lists every row and part not built or met.
 
@@ -83,9 +84,20 @@ currents for the capacitances). `make bench-char` times the tables against
 one model load per corner and temperature, and per L
 (docs/performance.md).
 
+`cs::size constgm ?-iref 20u? ?-gmid 14? ?-rbias res_xhigh_po? ?-startup
+yes? ?-k 4? ?-L 1? ?-char build/char? ?-out build/size? ?-corners all? ?-j 2?`
+solves the beta multiplier V_GS1(I) - V_GS2(I) = I R_b from the tables
+(M1 at the gm/ID, M2 = K M1 with its V_SB), turns R_b into a length of
+res_xhigh_po from ngspice runs of the resistor at every corner, predicts
+I and gm of M1 at every corner of the specification and writes
+build/size/constgm.json and build/size/bias.size (docs/bias.md):
+
+    set r [cs::size constgm -corners {tt_27 ss_125_rclow}]
+    puts [cs::size::report $r]
+
 Not built yet, so not to be looked for (signoff/pending
-lists them): `cs::size` (constgm, comparator,
-relaxosc), `cs::bench stage` (the stage benches), `cs::layout stage` (the
+lists them): `cs::size` comparator and relaxosc (and constgm's threshold
+legs), `cs::bench stage` (the stage benches), `cs::layout stage` (the
 whole stage's layout) and `cs::signoff`.
 
 ## Tools it needs
@@ -103,8 +115,10 @@ whole stage's layout) and `cs::signoff`.
     make test      # the test command: check, views, comparator tests, headroom, bias check, signoff run, pending list
 
 `tclsh designs/stage.tcl -help` says what the main job reads: `-sizing`
-(default tests/cases/comparator.size), `-bias` (default
-tests/cases/bias.size), `-build` (default build) and `-j`
+(default tests/cases/comparator.size), `-bias` (default generated: the
+bias.size that `cs::size constgm` writes in the same run; or a file),
+`-build` (default build), `-char` (yes; no keeps build/char and sizes the
+bias from it, as fault builds do) and `-j`
 (ngspice runs at once for the gm/ID tables, default 2; make passes J). It
 checks the sizing whole before it writes anything, makes every view in
 build/.stage and moves them into build/ only when all were made, and prints
@@ -123,8 +137,9 @@ calls `make test`.
 | `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist |
 | `check-comparator-extracted` | the same on `signoff extract`'s netlist of the layout |
 | `check-headroom` | saturation margins of every pair and tail, and the stage gains, at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65 (tt 27 C) |
-| `check-bias` | the bias cell's start-up (startup.t90_us) and slow supply sweep (dcsweep.bias_ratio) at tt 27 C, ss 125 C and ff -40 C, on xschem's bias netlist once it exists, else on the topology netlist of tests/cases/bias.size (docs/bias.md) |
-| `check-bias-extracted` | the same on `signoff extract`'s netlist of the bias layout; not in `make test` yet |
+| `check-bias` | the bias cell's start-up (startup.t90_us) and slow supply sweep (dcsweep.bias_ratio) at tt 27 C, ss 125 C and ff -40 C, on xschem's netlist of the sized bias (docs/bias.md) |
+| `check-bias-predictions` | cs::size constgm's predicted I and gm of M1 against the ngspice operating point at tt_27 and ss_125_rclow, within 30 % |
+| `check-bias-extracted` | the start-up and sweep on `signoff extract`'s netlist of the bias layout |
 | `comparator-corners` | characterisation, not in `make test`: the comparator test and the headroom check at every process corner, -40, 27 and 125 C, bias x0.8 to x1.65 |
 | `signoff` | `signoff run signoff/stage.toml` |
 | `test` | all of the above, then prints signoff/pending |
@@ -141,7 +156,8 @@ calls `make test`.
                               conditions.tcl (the benches' conditions and budgets, each
                               with its source), ngspice.tcl (the one ngspice runner and
                               its log parsing), char.tcl (gm/ID tables), lut.tcl (reading
-                              them), checkopts.tcl, layout/*.tcl (Magic)
+                              them), size.tcl (cs::size constgm), checkopts.tcl,
+                              layout/*.tcl (Magic)
     tests/                    tcltest files, each named after the file it tests and
                               each runnable alone (tclsh tests/NAME.test); all.tcl runs
                               them all; testutilities.tcl is their preamble
@@ -154,8 +170,10 @@ calls `make test`.
                               (polarity, delay, freeze, enable), comparator_headroom.tcl
                               (saturation, gains), comparator_restart.tcl (error of the
                               first edge after a freeze), bias_startup.tcl (the bias
-                              cell's start-up and supply sweep)
+                              cell's start-up and supply sweep), bias_predictions.tcl
+                              (constgm's predictions against ngspice)
     xschem/                   committed copies of the generated schematics and symbols
     signoff/                  stage.toml, the locked stage.limits.toml, pending
     docs/                     comparator.md (hand calculation and runs), bias.md (the
-                              bias start-up check and its runs), review.md
+                              bias's sizing, predictions, start-up check and runs),
+                              char.md, performance.md, review.md

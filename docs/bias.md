@@ -1,8 +1,98 @@
-# The bias cell: start-up and supply-sweep check
+# The bias cell: sizing, predictions, start-up
 
 The bias cell is a constant-gm beta multiplier with a start-up
-(cs::topology::bias; sizing tests/cases/bias.size, a hand estimate until
-`cs::size constgm` exists). `tclsh checks/bias_startup.tcl -netlist PATH`
+(cs::topology::bias): M1 diode-connected on VBN, M2 (K = 4 units of M1)
+with its source on VRB, R_b from VRB to VSS, the PMOS mirror M4 (diode on
+VBP) and M3 feeding both branches with the same current, and the
+start-up: MSP, a weak PMOS always on, pulls the node sug up; MSN (gate on
+VBN) pulls it down once the bias runs; while sug is high, MSU drives
+current from VDD into VBN. VBP, VBN and VRB are ports (the bias current is
+V(VRB)/R_b; design review R6).
+
+## Sizing: `cs::size constgm`
+
+`make views` (designs/stage.tcl) runs `cs::size constgm` with its
+defaults, `-iref 20u -gmid 14 -rbias res_xhigh_po -startup yes` (K 4,
+L 1 um), on the gm/ID tables it has just made (build/char), and writes
+build/size/constgm.json and build/size/bias.size, from which the bias's
+schematic, netlist and layout are drawn. The relation solved (the plan,
+section 1, as code in lib/coordsize/size.tcl):
+
+    V_GS1(I) - V_GS2(I) = I R_b
+
+M1 at gm/ID 14 with V_DS = V_GS (tt 27 C) gives I_D/W and so W1 = I/(I_D/W);
+M2 = 4 W1 (nf 4 times M1's) at a quarter of the current density, with
+V_SB2 = I R_b and V_DS2 = VDD - V_SG4 - I R_b, gives V_GS2, iterated with
+R_b. R_b becomes a length of res_xhigh_po_0p69 from two ngspice runs of
+the resistor (2 and 20 um: R = R_0 + r L) at each corner. The mirror is
+sized at gm/ID 8 (strong inversion, for matching); the start-up by fixed
+rules (MSU W 1 L 0.5, MSP W 0.42 L 8, MSN one finger of M1), each with its
+reason in the table at the head of size.tcl. The sizes of the run below:
+
+| device | size |
+|---|---|
+| M1 | nfet_01v8 W 11.1 L 1 nf 2 |
+| M2 | nfet_01v8 W 44.4 L 1 nf 8 |
+| M3, M4 | pfet_01v8 W 10.38 L 1 nf 2 |
+| R_b | res_xhigh_po_0p69, 1.07 um (1.55 squares): 3358 ohm solved, 3372 ohm drawn at tt 27 C |
+| MSU, MSP, MSN | nfet_01v8 W 1 L 0.5; pfet_01v8 W 0.42 L 8; nfet_01v8 W 5.55 L 1 |
+
+With the sizes fixed, the same relation solved for I at each corner of
+the specification's corners list (its resistor skews included: R_b from
+the resistor runs at that corner) predicts I and gm of M1 there. Run:
+`make views J=8`, 2026-12-20 03:04 UTC (ngspice-45; the predictions as
+build/size/constgm.json holds them and as the main job prints them):
+
+| corner | I (uA) | gm1 (uS) | x tt_27 | R_b (ohm) |
+|---|---|---|---|---|
+| tt_27 | 19.90 | 279.1 | 1.000 | 3372 |
+| tt_m40 | 16.45 | 284.8 | 0.827 | 3367 |
+| tt_125 | 25.55 | 278.6 | 1.284 | 3340 |
+| ss_27 | 20.08 | 277.6 | 1.009 | 3372 |
+| ss_m40 | 16.54 | 282.8 | 0.831 | 3367 |
+| ss_125 | 25.74 | 276.3 | 1.293 | 3340 |
+| ff_27 | 19.78 | 281.1 | 0.994 | 3372 |
+| ff_m40 | 16.31 | 286.1 | 0.820 | 3367 |
+| ff_125 | 25.41 | 281.0 | 1.277 | 3340 |
+| sf_27 | 19.93 | 279.3 | 1.001 | 3372 |
+| sf_m40 | 16.42 | 284.3 | 0.825 | 3367 |
+| sf_125 | 25.50 | 278.3 | 1.281 | 3340 |
+| fs_27 | 19.97 | 279.6 | 1.003 | 3372 |
+| fs_m40 | 16.41 | 284.4 | 0.825 | 3367 |
+| fs_125 | 25.67 | 279.1 | 1.290 | 3340 |
+| ss_125_rclow | 32.12 | 316.7 | 1.614 | 2843 |
+| ss_125_rchigh | 21.53 | 246.0 | 1.082 | 3837 |
+| ff_m40_rclow | 20.00 | 331.1 | 1.005 | 2866 |
+| ff_m40_rchigh | 13.90 | 253.5 | 0.698 | 3868 |
+
+The greatest current is at ss_125_rclow, x1.61 of tt 27 C: every current
+mirrored from this bias is 1.61 times its typical value there, which sets
+the stage's worst supply current (design review R3; the plan's budget
+counts x1.65). The least is at ff_m40_rchigh, x0.70, below the x0.8 end
+of the span that the comparator benches take (kx_span of the conditions
+table): the comparator's delay at that corner is not yet judged at x0.70
+(open, with cs::size comparator).
+
+### Held against ngspice
+
+`make check-bias-predictions J=4` (checks/bias_predictions.tcl: the
+.nodeset operating point of xschem's netlist build/netlist/bias.spice,
+resistors at the corner's skew), 2026-12-20 03:05 UTC:
+
+| corner | I predicted | I ngspice | gm1 predicted | gm1 ngspice |
+|---|---|---|---|---|
+| tt_27 | 19.90 uA | 18.94 uA (+5.1 %) | 279.1 uS | 276.4 uS (+1.0 %) |
+| ss_125_rclow | 32.12 uA | 30.78 uA (+4.4 %) | 316.7 uS | 320.2 uS (-1.1 %) |
+
+The check fails past 30 % (the plan's bound for every prediction); it is
+in `make test`. tests/size.test holds the tt 27 C prediction of a solve
+from tables made in the test against an operating point of the topology
+netlist in the same way. The ngspice ratio ss_125_rclow / tt_27 is
+30.78 / 18.94 = 1.63.
+
+## Start-up and supply sweep: `checks/bias_startup.tcl`
+
+`tclsh checks/bias_startup.tcl -netlist PATH -sizing build/size/bias.size`
 runs two decks on any netlist with a `.subckt bias` (ports VDD VSS VBP
 VBN VRB, in any order) at one corner (lib/coordsize/biasbench.tcl; every
 number is a row of lib/coordsize/conditions.tcl):
@@ -19,35 +109,51 @@ transient. Under 1 uA it is the zero-current state and the check fails.
 
 The bias current is the current in the R_b branch: V(VRB) copied by a
 VCVS onto a replica of the sizing's rb (same model, L and m, body at 0 V)
-through an ammeter. At tt 27 C it equals the current of an ammeter put
-into the R_b branch inside the cell to 0.1 % (20.624 uA both;
-tests/biasbench.test, biasbench-cross-1); V(VRB) over the kit's nominal
-4000 ohm gives 22.43 uA, 8.7 % more (the model's heads and narrower
-effective width).
+through an ammeter. On the topology netlist of tests/cases/bias.size at
+tt 27 C it equals the current of an ammeter put into the R_b branch
+inside the cell to 0.1 % (20.624 uA both; tests/biasbench.test,
+biasbench-cross-1).
 
-## Runs (2026-12-20, the topology netlist of tests/cases/bias.size, ngspice-45)
+### Runs on the sized bias (2026-12-20, ngspice-45)
 
-`make check-bias J=2` (output kept in build/bench/bias_runs/check-bias_topology.txt):
+`make check-bias J=4` (xschem's netlist) and `make check-bias-extracted
+J=4` (`signoff extract signoff/stage.toml bias`), about 03:04 UTC:
 
-| corner | ib_op_ua | V(VBN) | V(VBP) | V(VRB) | ib_up_ua | ib_turn_ua | bias_ratio | t90_us |
-|---|---|---|---|---|---|---|---|---|
-| tt 27 C | 20.62 | 0.7835 | 0.5383 | 0.0897 | 20.62 | 20.62 | 1.0000 | 8.136 |
-| ss 125 C | 28.69 | 0.8231 | 0.5815 | 0.1239 | 28.69 | 28.69 | 1.0000 | 8.243 |
-| ff -40 C | 15.76 | 0.7633 | 0.5069 | 0.0685 | 15.76 | 15.76 | 1.0000 | 8.124 |
+| corner | netlist | ib_op_ua | bias_ratio | t90_us |
+|---|---|---|---|---|
+| tt 27 C | schematic | 18.94 | 1.0000 | 7.622 |
+| ss 125 C | schematic | 24.88 | 1.0000 | 7.413 |
+| ff -40 C | schematic | 15.44 | 1.0000 | 7.810 |
+| tt 27 C | extracted | 18.94 | 1.0000 | 7.621 |
+| ss 125 C | extracted | 24.88 | 1.0000 | 7.410 |
+| ff -40 C | extracted | 15.44 | 1.0000 | 7.808 |
 
-All pass. t90 is set by the ramp: 90 % comes at VDD about 1.46 V, 8.1 us
-into the 10 us ramp. The reference current spans x0.76 (ff -40 C) to
-x1.39 (ss 125 C) of its tt 27 C value.
+All pass; both checks are in `make test`. The other 16 corners of the
+specification were not run by these checks.
 
-The same bias without its start-up (`tools/topology_netlist.tcl -without
-startup`; checks/bias_startup.tcl, outputs in build/bench/bias_runs/):
+### Without the start-up, and the weak_startup fault
+
+The bias of tests/cases/bias.size (an earlier hand estimate, kept for the
+check's tests) without its start-up section (`tools/topology_netlist.tcl
+-without startup`), helper runs of 2026-12-20:
 
 | corner | bias_ratio | t90_us | check |
 |---|---|---|---|
-| tt 27 C | 4.9e-6 | 30 | FAIL both |
+| tt 27 C | 4.9e-6 | 30 | FAIL both (tests/bias_startup.test, bias_startup-real-2) |
 | ss 125 C | 0.9999 | 12.147 | FAIL t90 only: leakage starts the core at 125 C |
 | ff -40 C | 3.3e-7 | 30 | FAIL both |
 
-Not run yet: the other corners of the specification, xschem's netlist of
-the bias (build/netlist/bias.spice) and the extracted one (`make
-check-bias-extracted`: signoff/stage.toml does not list the bias cell yet).
+The weak_startup fault (tests/faults/weak_startup.patch) shrinks MSU in
+constgm's rule to the weakest device the kit's minimum width and our
+longest L allow, W 0.42 L 20 um. It does not make the bias rest at zero:
+the sized bias with that MSU reads bias_ratio 1.000 and t90 7.62 us at tt
+27 C and 7.81 us at ff -40 C (checks/bias_startup.tcl on its topology
+netlist, about 03:04 UTC), and tests/bias_startup.test, bias_startup-fault-weak,
+which plants the patch in a copy of the package, sizes the bias with it
+and expects the sweep to read about 0, fails: it is a listed miss
+(tests/misses). Why: at zero current the core's loop gain is about K = 4
+(M2 carries K times M1's current at the same V_GS while I R_b is
+negligible), so any current MSU drives into VBN grows until the operating
+point; in ngspice only an exactly-zero current rests there. The fault is
+therefore not in signoff/stage.toml's [[fault]] list (it would not fail),
+and todo:fault-weak-startup stays on signoff/pending.

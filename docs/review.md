@@ -6,12 +6,12 @@ bring it. A row says "open: comes with PART" until that part lands.
 
 | id | finding (short) | test or run that shows it fixed |
 |---|---|---|
-| R1 | `.dc` finds the bias operating point with no start-up; bias_no_zero could not fail | cell part covered now: `make check-bias` (checks/bias_startup.tcl) runs the supply sweep as a transient (0 to 1.8 V in 100 us, 10 us held, back in 100 us) and prints dcsweep.bias_ratio; the bias of tests/cases/bias.size without its start-up reads 5e-6 of its op current at tt 27 C and fails (tests/bias_startup.test, bias_startup-real-2; docs/bias.md). Open: cs::size constgm, and the row on the extracted stage with the stage's dcsweep bench |
+| R1 | `.dc` finds the bias operating point with no start-up; bias_no_zero could not fail | cell part covered now: `make check-bias` (checks/bias_startup.tcl) runs the supply sweep as a transient (0 to 1.8 V in 100 us, 10 us held, back in 100 us) and prints dcsweep.bias_ratio; the bias of tests/cases/bias.size without its start-up reads 5e-6 of its op current at tt 27 C and fails (tests/bias_startup.test, bias_startup-real-2; docs/bias.md). The bias that cs::size constgm sizes passes on xschem's and on the extracted netlist at tt 27, ss 125 and ff -40 C (`make check-bias`, `make check-bias-extracted`, both in `make test`). The weak_startup fault (MSU at W 0.42 L 20 um) does not fail the sweep: listed miss bias_startup-fault-weak with the analysis in docs/bias.md. Open: the row on the extracted stage with the stage's dcsweep bench |
 | R2 | sampled rows judged at one corner only | open: comes with the stage benches (`signoff run` then lists 19 corner values per binding row and 10 samples per mc_ row; the rows are in the locked limits already) |
-| R3 | supply current over 350 uA at ss_125_rclow | comparator part: `make check-comparator` prints idd_on_ua, 97 to 100 uA at tt 27 C; over the corners of `make comparator-corners` 94 to 102 uA at bias x1.0 and 148 to 165 uA at x1.65 (docs/comparator.md); the stage's supply_current row and `make check-predictions` are open: come with the stage and cs::size |
+| R3 | supply current over 350 uA at ss_125_rclow | comparator part: `make check-comparator` prints idd_on_ua, 97 to 100 uA at tt 27 C; over the corners of `make comparator-corners` 94 to 102 uA at bias x1.0 and 148 to 165 uA at x1.65 (docs/comparator.md); bias part: cs::size constgm predicts the bias current at every corner of the specification, x1.61 of tt 27 C at ss_125_rclow (the greatest), and `make check-bias-predictions` holds tt_27 and ss_125_rclow against ngspice within 30 % (+5.1 % and +4.4 %; docs/bias.md). The stage's supply_current row and the comparator's `make check-predictions` are open: come with the stage and cs::size comparator |
 | R4 | bias_startup took 90 % of a late value; a bias at zero passed | cell part covered now: each bias deck's reference is the current of a .nodeset op at the corner, run before its transient (ib_op_ua, held against the R_b branch's own current to 0.1 % in tests/biasbench.test, biasbench-cross-1); a current that never holds 90 % of it within 30 us prints 30 and fails (biasbench-t90-2: at zero; biasbench-t90-3: settling at half the op value). Open: the row on the extracted stage with the stage's startup bench |
 | R5 | swapped_inputs overwritten by `make views` or only caught by LVS; a missing event gave no value | comparator part, covered now: the swapped_inputs fault patches the pin map in tests/cases/comparator.size, the one source of schematic and layout; its `[[fault]]` rebuilds the views and `make check-comparator` must print "wrong sense". The delay measure prints the 3 ns window when no edge comes (tests/bench.test, bench-delay cases); a missing vector prints nothing and exits non-zero (bench-missing cases). Stage part (spec:rc_ratio from an edge count) open: comes with the osc bench |
-| R6 | probed nets were inner nets of core and bias | open: comes with the stage schematic (bias and core ports) |
+| R6 | probed nets were inner nets of core and bias | bias part covered now: VBP, VBN and VRB are ports of the bias cell (cs::topology::bias; its symbol and layout pins), and the bias checks read only ports (checks/bias_startup.tcl reads R_b's current on a replica driven by V(VRB)). Core part open: comes with the stage schematic |
 | R7 | input pair and tail out of saturation at VREF 0.74 V, delay worst when cold | comparator headroom covered now: `make check-headroom` (checks/comparator_headroom.tcl) prints every pair's and tail's V_DS - V_DSsat and the V_GS + V_DSsat <= VREF - 50 mV margin at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65, and fails on a device out of saturation; the lvt pair is in the dict. comp_delay at the cold corners: open: comes with the osc bench |
 | R8 | committed views could not go stale-checked | covered now: generators write only under build/; `make update-views` copies; `[[rebuilt]]` in signoff/stage.toml pairs xschem/*.sch and xschem/*.sym with build/xschem/, judged by `signoff run` in every CI run |
 | R9 | CI time | the seconds of `make views`, of each signoff check and of the whole CI run for this landing are in its closing note; the comparator test prints seconds per deck; designs/stage.tcl prints the seconds of each step, the gm/ID tables too. Fault builds never rebuild the tables: the swapped_inputs fault builds with `make cells` (designs/stage.tcl -char no, which leaves build/char as it is; tests/stage.test, stage-6) |
