@@ -4,7 +4,8 @@
 # point at each corner of -corners (the specification's corners list,
 # resistor skews included), each within 30 % of constgm.json's prediction
 # for that corner (the plan, section 1: every prediction held against
-# ngspice). Prints a table and the verdict.
+# ngspice). Prints a table (with the cell's supply current and the share
+# of it that is not the two branches', the start-up's) and the verdict.
 # Exit status 1 on a miss or a deck that cannot run (no ngspice, an error
 # in its log, a missing value, a time-out, a corner without a prediction);
 # 2 on a bad option.
@@ -77,7 +78,7 @@ proc biaspred::jobs {o} {
         set c [dict get $corners $name]
         set deck [cs::bench::bias_op_deck [dict get $o netlist] $sz [dict get $c process] [dict get $c temp] \
                       [dict get $c res] $m1]
-        set figures {ib_op_ua vbn_op_v vbp_op_v vrb_op_v}
+        set figures {ib_op_ua vbn_op_v vbp_op_v vrb_op_v idd_ua}
         if {$m1 ne ""} {lappend figures gm1_us}
         lappend jobs [dict create corner $name deck $deck dir [file join [dict get $o outdir] $name] \
                           figures $figures predicted [dict get $preds $name]]
@@ -107,8 +108,8 @@ proc biaspred::judge {jobs} {
 
 # biaspred::table JOBS -- predicted and simulated side by side.
 proc biaspred::table {jobs} {
-    set fmt "%-14s %10s %10s %7s %10s %10s %7s %7s"
-    set out [format $fmt corner I_pred_uA I_sim_uA dev_% gm1_pred gm1_sim dev_% seconds]\n
+    set fmt "%-14s %10s %10s %8s %10s %10s %8s %9s %9s %7s"
+    set out [format $fmt corner I_pred_uA I_sim_uA dev_% gm1_pred gm1_sim dev_% idd_uA startup_uA seconds]\n
     foreach job $jobs {
         set row [list [dict get $job corner]]
         foreach {p s} {i_ua ib_op_ua gm1_us gm1_us} {
@@ -119,6 +120,13 @@ proc biaspred::table {jobs} {
             } else {
                 lappend row [format %.4g $pv] - -
             }
+        }
+        # the start-up's share: the supply current less the two branches
+        if {[dict exists $job values idd_ua]} {
+            set idd [dict get $job values idd_ua]
+            lappend row [format %.4g $idd] [format %.3g [expr {$idd - 2 * [dict get $job values ib_op_ua]}]]
+        } else {
+            lappend row - -
         }
         lappend row [format %.1f [dict get $job seconds]]
         append out [format $fmt {*}$row]\n

@@ -252,7 +252,8 @@ print ib_end_ua
 
 # cs::bench::bias_op_deck NETLIST SIZING CORNER TEMP RES ?M1? -- the
 # reference op alone at a corner (resistors at RES: nom, low or high),
-# VDD at its dc value: ib_op_ua, vbn_op_v, vbp_op_v, vrb_op_v, and with M1
+# VDD at its dc value: ib_op_ua, vbn_op_v, vbp_op_v, vrb_op_v, idd_ua (the
+# cell's supply current: both branches and the start-up's), and with M1
 # (the instance path of M1's kit subcircuit, such as xdut.xm1: xschem's
 # netlist; an extracted one renumbers its devices) gm1_us, M1's gm.
 proc cs::bench::bias_op_deck {netlist sz corner temp res {m1 ""}} {
@@ -260,6 +261,7 @@ proc cs::bench::bias_op_deck {netlist sz corner temp res {m1 ""}} {
     set deck "* bias reference op, $corner [fmt $temp] C, resistors $res\n"
     append deck [models $corner $temp $res] [bias_dut $netlist $sz]
     append deck "vdd vdd 0 dc [fmt $vdd]\n" [bias_op]
+    append deck "let idd_ua = -i(vdd) * 1e6\nprint idd_ua\n"
     if {$m1 ne ""} {
         set probe "@m.$m1.[cs::kit::mos_inner [dict get [cs::kit::device [dict get $sz core m1 dev]] model]]\[gm\]"
         append deck "let gm1_us = $probe * 1e6\nprint gm1_us\n"

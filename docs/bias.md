@@ -85,7 +85,13 @@ resistors at the corner's skew), 2026-12-20 03:05 UTC:
 | ss_125_rclow | 32.12 uA | 30.78 uA (+4.4 %) | 316.7 uS | 320.2 uS (-1.1 %) |
 
 The check fails past 30 % (the plan's bound for every prediction); it is
-in `make test`. tests/size.test holds the tt 27 C prediction of a solve
+in `make test`. The same runs (with the supply current added, 03:19 UTC)
+give the cell's supply current: 39.23 uA at tt_27 and 62.71 uA at
+ss_125_rclow, of which all but 1.35 uA and 1.16 uA is the two branches;
+that rest is the start-up's sense branch (MSP into MSN). MSU itself is
+off once the bias runs: its gate sug sits at 10.7 mV, below its source
+VBN at 0.689 V (an ngspice op of the sized bias's topology netlist at tt
+27 C, 2026-12-20, not kept). tests/size.test holds the tt 27 C prediction of a solve
 from tables made in the test against an operating point of the topology
 netlist in the same way. The ngspice ratio ss_125_rclow / tt_27 is
 30.78 / 18.94 = 1.63.
