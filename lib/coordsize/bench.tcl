@@ -16,7 +16,7 @@
 
 namespace eval cs::bench {
     namespace export check_number fmt models op_control with_op_method run_decks op_notes \
-        ramp comparator_dut \
+        ramp comparator_dut tran_reached \
         comparator_stimulus tran done need crossing meas_delay meas_freeze \
         average meas_idd_on meas_idd_off comparator_figures comparator_deck
     # the comparator bench's modes; its conditions are in conditions.tcl
@@ -219,17 +219,22 @@ proc cs::bench::tran {tstop} {
     variable tstep_ns
     check_number tstop $tstop
     set ts [fmt [expr {$tstop * 1e-9}]]
-    return [string map [list @STEP@ [fmt $tstep_ns] @STOP@ [fmt $tstop] @TS@ $ts @OP@ [op_control]] {.control
-set num_threads=1
-@OP@tran @STEP@n @STOP@n
-if length(time) > 0
+    return [string cat ".control\nset num_threads=1\n" [op_control] \
+                "tran [fmt $tstep_ns]n [fmt $tstop]n\n" [tran_reached $ts "[fmt $tstop] ns"]]
+}
+
+# cs::bench::tran_reached TS_S WHEN -- control code that quits ngspice with
+# exit code 1 unless the transient just run reached TS_S seconds (WHEN: the
+# same as the error message shows it).
+proc cs::bench::tran_reached {ts when} {
+    return [string map [list @TS@ $ts @WHEN@ $when] {if length(time) > 0
   let cb_tend = time[length(time)-1]
 else
   echo "error: the transient made no time vector"
   quit 1
 end
 if cb_tend lt @TS@ * (1 - 1e-6)
-  echo "error: the transient stopped before @STOP@ ns"
+  echo "error: the transient stopped before @WHEN@"
   quit 1
 end
 }]

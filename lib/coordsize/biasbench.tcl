@@ -172,18 +172,7 @@ proc cs::bench::bias_tran {mode} {
         }
         default {cs::fail "unknown bias bench mode '$mode' (modes: [bias_modes])"}
     }
-    return [string map [list @STEP@ [fmt $step] @STOP@ [fmt $stop] @TS@ [fmt [expr {$stop * 1e-6}]]] {tran @STEP@u @STOP@u
-if length(time) > 0
-  let cb_tend = time[length(time)-1]
-else
-  echo "error: the transient made no time vector"
-  quit 1
-end
-if cb_tend lt @TS@ * (1 - 1e-6)
-  echo "error: the transient stopped before @STOP@ us"
-  quit 1
-end
-}]
+    return "tran [fmt $step]u [fmt $stop]u\n[tran_reached [fmt [expr {$stop * 1e-6}]] "[fmt $stop] us"]"
 }
 
 # cs::bench::meas_bias_sweep ?AMMETER? -- ib_up_ua, ib_turn_ua,
