@@ -94,7 +94,7 @@ coordsize: bias_startup: -j must be a positive integer: '0'
 coordsize: bias_startup: sizing 'tests/cases/comparator.size' is of cell 'comparator', not bias}
 
 test bias_startup-options-2 {a netlist without .subckt bias stops in one line} -body {
-    lassign [script -netlist tests/cases/bias.size] rc m
+    lassign [script -netlist tests/cases/bias.size -sizing tests/cases/bias.size] rc m
     list $rc [lindex [split $m \n] 0]
 } -result {2 {coordsize: netlist 'tests/cases/bias.size' has 0 .subckt bias, not one}}
 
@@ -107,7 +107,7 @@ test bias_startup-help-1 {-help prints the usage and exits 0, with or without ot
 test bias_startup-unreadable-1 {a netlist that ngspice cannot read: one FAIL line for both decks, naming the error and its line} -body {
     set nl [file join $cdir unreadable.spice]
     cs::write_atomic $nl ".subckt bias VDD VSS VBP VBN VRB\nR1 VDD\n.ends\n"
-    lassign [script -netlist $nl -j [testutil::jobs] -outdir [file join $cdir unreadable]] rc m
+    lassign [script -netlist $nl -sizing [file join $cases bias.size] -j [testutil::jobs] -outdir [file join $cdir unreadable]] rc m
     list $rc [lmap l [lsearch -all -inline [split $m \n] {*FAIL*}] {regsub { \([0-9.]+ s\)$} $l {}}]
 } -result {1 {{FAIL: 2 decks (dcsweep, startup): cannot run: ngspice exit code 1: Error: too few nodes: r1 vdd (line 2 of unreadable.spice)} {bias_startup: FAIL, 2 of 2 decks failed}}}
 
