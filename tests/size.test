@@ -68,7 +68,7 @@ coordsize: size: -k must be an integer of 2 or more: '1'
 coordsize: size: -corners: 'xx_27' is not a corner of the specification
 coordsize: size constgm: unknown option '-bogus'
 coordsize: size: relaxosc is not built yet (signoff/pending)
-coordsize: size: unknown cell 'bandgap' (constgm)
+coordsize: size: unknown cell 'bandgap' (constgm, comparator)
 0}
 
 set out [file join $sdir a]
