@@ -32,7 +32,8 @@ namespace eval stage {
     variable script [file normalize [info script]]
     variable folders {xschem netlist mag char size}
     # characterised whatever the sizing picks: the size commands' devices
-    variable char_always {nfet_01v8 pfet_01v8}
+    # (pfet_01v8_lvt: cs::size comparator's output PMOS)
+    variable char_always {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
 }
 
 # stage::options ARGV -- dict sizing, bias, build, j, char; stops with one
@@ -51,8 +52,9 @@ proc stage::options {argv} {
 }
 
 # stage::char_groups SZ -- the cs::char calls for the sizing SZ: a list of
-# {Ls devices}, the devices (nfet_01v8, pfet_01v8 and every MOS of SZ)
-# grouped by the L they can take of cs::char's L list and SZ's own L.
+# {Ls devices}, the devices (nfet_01v8, pfet_01v8, pfet_01v8_lvt and every
+# MOS of SZ) grouped by the L they can take of cs::char's L list, SZ's own L
+# and their own minimum L.
 proc stage::char_groups {sz} {
     variable char_always
     set devs $char_always
@@ -68,7 +70,10 @@ proc stage::char_groups {sz} {
     set groups [dict create]
     foreach dev [lsort -unique $devs] {
         set k [cs::kit::device $dev]
-        set mine [lmap l $ls {expr {$l >= [dict get $k lmin] && $l <= [dict get $k lmax] ? [cs::char::num $l] : [continue]}}]
+        # the L it can take, and its own minimum L
+        set mine [lmap l [lsort -real -unique [concat $ls [dict get $k lmin]]] {
+            expr {$l >= [dict get $k lmin] && $l <= [dict get $k lmax] ? [cs::char::num $l] : [continue]}
+        }]
         dict lappend groups $mine $dev
     }
     set out {}

@@ -128,4 +128,67 @@ test size-report-1 {the report names the greatest and the least predicted curren
     list [lindex [split [string trim $r1] \n] end] [expr {[lindex [split [string trim $r1] \n] end] eq [lindex [split [string trim $r2] \n] end]}]
 } -result {{  greatest I: hot 25.5 uA (x1.28); least: cold 16.4 uA (x0.83)} 1}
 
+# ---- cs::size comparator ----
+
+# the comparator's tables at tt (its pairs at L 0.15 and 0.3, the lvt pair
+# of stage 1, the output PMOS) and a constgm.json with tt_27 only
+cs::char nfet_01v8 nfet_01v8_lvt -L {0.15 0.3} -corners tt -out $chardir -j [testutil::jobs]
+cs::char pfet_01v8_lvt -L 0.35 -corners tt -out $chardir -j [testutil::jobs]
+set cmpargs [list -char $chardir -bias [file join $out bias.size] -constgm [file join $out constgm.json] \
+                 -corners tt_27 -j [testutil::jobs]]
+
+test size-cmp-bad-1 {bad comparator calls stop in one line and write nothing: list lengths, a tail of 0, three stages, a gain the stage cannot reach, a missing table, a bias file of another cell, no bias prediction at a corner} -body {
+    set o [file join $sdir cmpbad]
+    set r {}
+    foreach args [list \
+        {-gain_db {10 10 10}} {-itail {20u 20u 0 20u}} {-stages 3 -gain_db {10 10 10} -itail {20u 20u 20u}} \
+        {-gain_db {10 10 10 40} -L 0.15} [list -char [file join $sdir nochar]] \
+        [list -bias [file join [cs::root] tests cases comparator.size]] {-corners {tt_27 ss_27}}] {
+        lappend r [string map [list $sdir/ ""] [error_of {cs::size comparator {*}$cmpargs -out $o {*}$args}]]
+    }
+    lappend r [llength [glob -nocomplain -directory $o * .run_cmp]]
+    join $r \n
+} -match glob -result {coordsize: size: comparator: -gain_db has 3 values, not -stages 4
+coordsize: size: -itail must be above 0: '0'
+coordsize: size: comparator: -stages 3: only the four-stage comparator is drawn (cs::topology::comparator)
+coordsize: size: comparator: stage 4 cannot reach 40 dB at L 0.15 um: its intrinsic gain gm/gds is *
+coordsize: lut: no table of pfet_01v8_lvt at corner tt: 'nochar/pfet_01v8_lvt/tt.tsv' is missing (cs::char pfet_01v8_lvt -corners tt makes it)
+coordsize: size: comparator: -bias '*comparator.size' is a sizing of 'comparator'
+coordsize: size: comparator: -constgm has no bias prediction at ss_27
+0}
+
+set co [file join $sdir cmp]
+set rc [cs::size comparator {*}$cmpargs -gain_db {8 8 8 14} -itail {20u 20u 20u 20u} -out $co]
+
+test size-cmp-1 {a solve: comparator.json and comparator.size; a valid comparator dict; stage 1's gm = gm/ID x I_tail / 2 (14 x 10 uA); stages 1-3 at their gains (R_L on the resistor's grid: 0.1 dB); stage 4 at least its; tails whole fingers of the bias's M1} -body {
+    package require json
+    set j [json::json2dict [cs::read_text [file join $co comparator.json] json]]
+    set sz [cs::sizing::read [file join $co comparator.size]]
+    set m1 [dict get [cs::sizing::read [file join $out bias.size]] core m1]
+    set st [dict get $rc stages]
+    list [lsort [dict keys $j]] [dict get [lindex $st 0] gm_us] \
+        [lmap s [lrange $st 0 2] {expr {abs([dict get $s gain_db] - 8) < 0.1}}] \
+        [expr {[dict get [lindex $st 3] gain_db] >= 14 - 0.1}] \
+        [expr {[dict get $sz stage1 tail L] == [dict get $m1 L] && [dict get $sz stage1 tail W] / [dict get $sz stage1 tail nf] == [dict get $m1 W] / [dict get $m1 nf]}] \
+        [dict get $sz vbn_ref] [dict get $sz stage1 pair dev] [dict get $sz output csp dev]
+} -result [list {budget command corners predictions relation sizing stages} 140 {1 1 1} 1 1 \
+               [dict get [cs::sizing::read [file join $out bias.size]] core m1] nfet_01v8_lvt pfet_01v8_lvt]
+
+test size-cmp-2 {a stage's R_L by hand from its gm, gm/gds and gain: A = gm (R_L || r_o), within 1 %; tau = R_L C_L} -body {
+    set s [lindex [dict get $rc stages] 1]
+    set gm [expr {[dict get $s gm_us] * 1e-6}]
+    set ro [expr {[dict get $s gm_gds] / $gm}]
+    set rl [dict get $s r_l_ohm]
+    set a [expr {$gm * $rl * $ro / ($rl + $ro)}]
+    list [expr {abs(20 * log10($a) - [dict get $s gain_db]) < 0.1}] \
+        [expr {abs($rl * [dict get $s c_l_ff] * 1e-6 - [dict get $s tau_ns]) < 1e-3}]
+} -result {1 1}
+
+test size-cmp-3 {the report: per stage, the worst corner, and the stage budget at ss_125_rclow against 350 uA (made-up numbers: 4 x 20 x 1.6 + 20 x 1.6 + 80 x 1.6 + 20 x 1.36 = 128 + 32 + 128 + 27.2 = 315.2)} -body {
+    set b [cs::size::cmp_budget [dict create predictions {idd_ua 80}] 20 {ss_125_rclow {ratio 1.6}}]
+    list [dict get $b total_ua] [dict get $b limit_ua] \
+        [error_of {cs::size::cmp_budget [dict create predictions {idd_ua 80}] 20 {tt_27 {ratio 1}}}] \
+        [llength [lsearch -all [split [cs::size::cmp_report $rc] \n] {  [1-4] *}]]
+} -result {315.2 350 {coordsize: size: comparator: constgm.json has no bias prediction at ss_125_rclow, so no stage budget} 4}
+
 cleanupTests

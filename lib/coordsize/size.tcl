@@ -466,7 +466,7 @@ proc cs::size::json_text {r} {
 # ---- cs::size comparator ----
 #
 #   cs::size comparator ?-stages 4? ?-gain_db {10 10 10 20}? ?-itail {40u 40u 40u 80u}?
-#       ?-gmid 14? ?-L 0.15 (or one per stage)? ?-bias build/size/bias.size? ?-char build/char?
+#       ?-gmid 14? ?-L {0.15 0.15 0.15 0.3} (or one for all)? ?-bias build/size/bias.size? ?-char build/char?
 #       ?-out build/size? ?-corners all? ?-j 2?
 #
 # Per stage k: I_D = I_tail,k / 2, gm_k = (gm/ID) I_D from the tables at
@@ -483,29 +483,41 @@ proc cs::size::json_text {r} {
 # the ramp's overdrive to out_swing_v, plus out_ns for the output stage.
 
 namespace eval cs::size {
-    namespace export comparator
+    namespace export comparator cmp_report cmp_budget
     # name  value  unit  source
     variable cmp_conditions {
         cnode_ff 3.5 fF
             {bench: wiring per signal node; signoff extract of the hand comparator gives 2.2 to 2.9 fF to VSS per stage node plus about 1 fF of coupling}
         out_swing_v 0.4 V
             {bench: stage 4's differential swing that turns the output PMOS on (about its V_th less V_DS headroom)}
+        csp_gmid 5 1/V
+            {bench: the output PMOS's C_gg and V_th read from the tables at gm/ID 5 (strong inversion, where it is once on; pfet_01v8_lvt at L 0.35 um reaches no more than 9.7 at fs 125 C)}
+        out_margin_v 0.2 V
+            {bench: stage 4's load drops the output PMOS's |V_th| plus 0.2 V at balance, so that the PMOS is on just after the crossing (explored sizings c6 against c4, docs/comparator.md)}
         out_ns 0.25 ns
-            {bench: the output stage (PMOS common source, NAND, inverter) on the schematic: 0.25 ns from stage 4's crossing to OUT at tt 27 C (hand comparator, make check-comparator)}
+            {bench: the output stage (PMOS common source, NAND, inverter) on xschem's netlist: 0.23 ns from stage 4's crossing to OUT at tt 27 C (explored sizing c6, docs/comparator.md)}
+        out_ext_ns 0.39 ns
+            {bench: the same on signoff extract's netlist: 0.39 ns (explored sizing c6)}
         vref_typ_v 0.9 V
             {plan, section 1: the typical threshold}
+        stage_limit_ua 350 uA
+            {specification row supply_current (max 350 uA at every corner)}
+        logic_ua 20 uA
+            {plan, section 1 budgets: latch and logic at most 20 uA at tt 27 C}
+        logic_x 1.36 x
+            {plan, section 1 budgets: the logic current follows f, up to x1.36 at ss_125_rclow}
         cmp_fixed {
             enable {pass {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1} pulldown {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1}
                     invp {dev pfet_01v8 W 0.84 L 0.15 nf 1 m 1} invn {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1}
                     frz_invp {dev pfet_01v8 W 0.84 L 0.15 nf 1 m 1} frz_invn {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1}}
-            output {csp {dev pfet_01v8 W 2 L 0.15 nf 1 m 1} sink {dev nfet_01v8 W 0.5 L 0.5 nf 1 m 1}
+            output {csp {dev pfet_01v8_lvt W 3 L 0.35 nf 1 m 1} sink {dev nfet_01v8 W 0.5 L 0.5 nf 1 m 1}
                     reset {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1} nand_p {dev pfet_01v8 W 1 L 0.15 nf 1 m 1}
                     nand_n {dev nfet_01v8 W 1 L 0.15 nf 1 m 1} inv2p {dev pfet_01v8 W 1 L 0.15 nf 1 m 1}
                     inv2n {dev nfet_01v8 W 0.5 L 0.15 nf 1 m 1}}
             clamp {dev pfet_01v8_hvt W 1 L 0.15 nf 1 m 1}
             freeze {dev pfet_01v8 W 1 L 0.15 nf 1 m 1}
         } {}
-            {bench: the enable, output, clamp and freeze devices of the hand sizing (docs/comparator.md), kept until they are sized from the tables}
+            {bench: the enable, output, clamp and freeze devices of the hand sizing (docs/comparator.md), kept until they are sized from the tables; but the output PMOS csp, a pfet_01v8_lvt (a lower |V_th|: the explored sizing c3 against c2 decided 0.31 ns sooner after extraction)}
     }
     apply {{table} {
         foreach {name value unit source} $table {
@@ -517,7 +529,7 @@ namespace eval cs::size {
 # cs::size::cmp_options ARGS -- the checked options of cs::size comparator.
 proc cs::size::cmp_options {argv} {
     set o [cs::options "size comparator" [dict create stages 4 gain_db {10 10 10 20} \
-              itail {40u 40u 40u 80u} gmid 14 L 0.15 bias build/size/bias.size \
+              itail {40u 40u 40u 80u} gmid 14 L {0.15 0.15 0.15 0.3} bias build/size/bias.size \
               constgm build/size/constgm.json char build/char out build/size corners all j 2] $argv]
     set n [dict get $o stages]
     if {![string is integer -strict $n] || $n < 1} {cs::fail "size: -stages must be a positive integer: '$n'"}
@@ -564,16 +576,17 @@ proc cs::size::cmp_options {argv} {
     return $o
 }
 
-# cs::size::cmp_delay STAGES CSP_CGG -- STAGES (dicts with W, cdd_w,
-# cgg_w, cgd_w, gain, r_l_ohm, the pair's values at one corner) with c_l_ff
-# and tau_ns added, and the predicted delay (ns): the sum of tau_k, the
-# time the cascade's gain needs to bring the ramp's overdrive to
-# out_swing_v, and out_ns. CSP_CGG: the output PMOS's gate (fF), stage 4's
-# load.
-proc cs::size::cmp_delay {stages csp_cgg} {
-    variable cnode_ff
+# cs::size::cmp_delay STAGES CSP_CGG ?CNODE_FF? ?OUT_NS? -- STAGES (dicts
+# with W, cdd_w, cgg_w, cgd_w, gain, r_l_ohm, the pair's values at one
+# corner) with c_l_ff and tau_ns added, and the predicted delay (ns): the
+# sum of tau_k, the time the cascade's gain needs to bring the ramp's
+# overdrive to out_swing_v, and the output stage's OUT_NS. CSP_CGG: the
+# output PMOS's gate (fF), stage 4's load. Defaults: the layout's cnode_ff
+# and out_ext_ns (after extraction); 0 and out_ns give the schematic's.
+proc cs::size::cmp_delay {stages csp_cgg {cnode_ff ""} {out_ns ""}} {
     variable out_swing_v
-    variable out_ns
+    if {$cnode_ff eq ""} {set cnode_ff $cs::size::cnode_ff}
+    if {$out_ns eq ""} {set out_ns $cs::size::out_ext_ns}
     set sum_tau 0.0
     set gtot 1.0
     foreach s $stages i {0 1 2 3} {
@@ -599,6 +612,7 @@ proc cs::size::cmp_delay {stages csp_cgg} {
 # tables there, each R_L from the resistor's line there; returns
 # cmp_delay's list.
 proc cs::size::cmp_at_corner {stages c lines ratio csp dir} {
+    variable csp_gmid
     set p [dict get $c process]
     set t [dict get $c temp]
     lassign [dict get $lines $p,[dict get $c res],[cs::char::num $t]] r0 slope
@@ -613,7 +627,7 @@ proc cs::size::cmp_at_corner {stages c lines ratio csp dir} {
         set rl [expr {$r0 + $slope * [dict get $s len_um]}]
         lappend out [dict merge $s [dict create cgg_w [dict get $q cgg_w] cgd_w [dict get $q cgd_w]             cdd_w [dict get $q cdd_w] r_l_ohm $rl gm_us [expr {$gm * 1e6}]             gain [expr {$gm * $rl / (1.0 + $rl * $gds)}]]]
     }
-    set pc [cs::lut [dict get $csp dev] -corner $p -temp $t -L [dict get $csp L] -gmid 10 -dir $dir]
+    set pc [cs::lut [dict get $csp dev] -corner $p -temp $t -L [dict get $csp L] -gmid $csp_gmid -dir $dir]
     return [cmp_delay $out [expr {[dict get $pc cgg_w] * [dict get $csp W]}]]
 }
 
@@ -642,6 +656,9 @@ proc cs::size::comparator {args} {
     variable out_ns
     variable vref_typ_v
     variable cmp_fixed
+    variable out_margin_v
+    variable out_ext_ns
+    variable csp_gmid
     set o [cmp_options $args]
     set dir [dict get $o char]
     set bz [dict get $o bias_sizing]
@@ -661,98 +678,116 @@ proc cs::size::comparator {args} {
     # the resistor's line at tt 27 C
     set rdev res_xhigh_po_0p35
     set rundir [file join [file normalize [dict get $o out]] .run_cmp]
-    set lines [rb_lines [dict get $o corner_list] $rdev $rundir [dict get $o j]]
-    lassign [dict get $lines tt,nom,27] r0 slope
-    set kd [cs::kit::device $rdev]
-    # stage by stage from the input; the common mode follows the loads
-    set vcm $vref_typ_v
-    set stages {}
-    foreach k {1 2 3 4} g [dict get $o gain_db] t $tails l [dict get $o L] {
-        set dev [expr {$k == 1 ? "nfet_01v8_lvt" : "nfet_01v8"}]
-        set a [expr {pow(10.0, $g / 20.0)}]
-        set id [expr {[dict get $t i] / 2.0}]
-        set gm [expr {[dict get $o gmid] * $id}]
-        # R_L and the output common mode together
-        set vout [expr {$vdd - 0.3}]
-        for {set n 0} {$n < 10} {incr n} {
-            if {[catch {pair_point $dev tt 27 $l [dict get $o gmid] $vcm $vout $dir} p]} {
-                regsub {^coordsize: } $p {} why
-                cs::fail "size: comparator: stage $k at gm/ID [dict get $o gmid]: $why"
+    # the resistor runs' folder goes whatever happens
+    try {
+        set lines [rb_lines [dict get $o corner_list] $rdev $rundir [dict get $o j]]
+        lassign [dict get $lines tt,nom,27] r0 slope
+        set kd [cs::kit::device $rdev]
+        # the output PMOS's threshold, for stage 4's load
+        set csp [dict get $cmp_fixed output csp]
+        set vth_out [dict get [cs::lut [dict get $csp dev] -corner tt -temp 27 -L [dict get $csp L] -gmid $csp_gmid -dir $dir] vth]
+        # stage by stage from the input; the common mode follows the loads
+        set vcm $vref_typ_v
+        set stages {}
+        foreach k {1 2 3 4} g [dict get $o gain_db] t $tails l [dict get $o L] {
+            set dev [expr {$k == 1 ? "nfet_01v8_lvt" : "nfet_01v8"}]
+            set a [expr {pow(10.0, $g / 20.0)}]
+            set id [expr {[dict get $t i] / 2.0}]
+            set gm [expr {[dict get $o gmid] * $id}]
+            # R_L and the output common mode together
+            set vout [expr {$vdd - 0.3}]
+            for {set n 0} {$n < 10} {incr n} {
+                if {[catch {pair_point $dev tt 27 $l [dict get $o gmid] $vcm $vout $dir} p]} {
+                    regsub {^coordsize: } $p {} why
+                    cs::fail "size: comparator: stage $k at gm/ID [dict get $o gmid]: $why"
+                }
+                set gds [expr {$gm / [dict get $p gm_gds]}]
+                if {$a * $gds >= $gm} {
+                    cs::fail "size: comparator: stage $k cannot reach [cs::char::num $g] dB at L $l um: its intrinsic gain gm/gds is [cs::char::num [dict get $p gm_gds]]"
+                }
+                set rl [expr {$a / ($gm - $a * $gds)}]
+                if {$k == 4} {
+                    # the output PMOS must be near its threshold at balance
+                    set rl [expr {max($rl, ($vth_out + $out_margin_v) / $id)}]
+                }
+                set new [expr {$vdd - $id * $rl}]
+                if {$new - [dict get $p vs] < 0.15} {
+                    cs::fail "size: comparator: stage $k cannot reach [cs::char::num $g] dB at [cs::char::num [expr {$id * 2e6}]] uA and gm/ID [dict get $o gmid]: its load ([cs::char::num $rl] ohm) would leave its pair [cs::char::num [expr {$new - [dict get $p vs]}]] V of V_DS"
+                }
+                if {abs($new - $vout) < 1e-4} break
+                set vout $new
             }
-            set gds [expr {$gm / [dict get $p gm_gds]}]
-            if {$a * $gds >= $gm} {
-                cs::fail "size: comparator: stage $k cannot reach [cs::char::num $g] dB at L $l um: its intrinsic gain gm/gds is [cs::char::num [dict get $p gm_gds]]"
+            lassign [fingers [expr {$id * 1e6 / [dict get $p id_w]}]] w nf
+            set len [grid [expr {($rl - $r0) / $slope}]]
+            if {$len < [dict get $kd lmin]} {set len [format %.2f [dict get $kd lmin]]}
+            set sq [format %.15g [expr {$len / [dict get $kd w]}]]
+            if {$sq > [dict get $kd sqmax]} {
+                cs::fail "size: comparator: stage $k's R_L [cs::char::num $rl] ohm needs $sq squares of $rdev, above its [dict get $kd sqmax]"
             }
-            set rl [expr {$a / ($gm - $a * $gds)}]
-            set new [expr {$vdd - $id * $rl}]
-            if {abs($new - $vout) < 1e-4} break
-            set vout $new
+            set rld [expr {$r0 + $slope * $len}]
+            set a [expr {$gm * $rld / (1.0 + $rld * $gds)}]
+            lappend stages [dict create k $k dev $dev gain_db [num3 [expr {20 * log10($a)}]] gain $a itail_ua [expr {[dict get $t i] * 1e6}] \
+                gm_us [expr {$gm * 1e6}] gm_gds [dict get $p gm_gds] r_l_ohm [expr {$r0 + $slope * $len}] \
+                len_um $len W $w \
+                vgs [dict get $p vgs] vs [dict get $p vs] vcm_in $vcm vcm_out $vout \
+                cgg_w [dict get $p cgg_w] cgd_w [dict get $p cgd_w] cdd_w [dict get $p cdd_w] \
+                pair [dict create dev $dev W $w L $l nf $nf m 1] tail [dict get $t spec] \
+                load [dict create dev $rdev sq $sq m 1]]
+            set vcm $vout
         }
-        if {$vout - [dict get $p vs] < 0.15} {
-            cs::fail "size: comparator: stage $k's pair has [cs::char::num [expr {$vout - [dict get $p vs]}]] V of V_DS: its load drops too much"
+        # loads, time constants, the delay at tt 27 C; then at every corner
+        set pc [cs::lut [dict get $csp dev] -corner tt -temp 27 -L [dict get $csp L] -gmid $csp_gmid -dir $dir]
+        set csp_cgg [expr {[dict get $pc cgg_w] * [dict get $csp W]}]
+        lassign [cmp_delay $stages $csp_cgg 0 $out_ns] - delay_sch
+        lassign [cmp_delay $stages $csp_cgg] stages delay sum_tau t_gain
+        set worst [dict create corner tt_27 delay_ns $delay]
+        set by_corner {}
+        foreach c [dict get $o corner_list] {
+            set ratio [dict get $o ratios [dict get $c name] ratio]
+            lassign [cmp_at_corner $stages $c $lines $ratio $csp $dir] cst cdelay
+            lappend by_corner [dict create corner [dict get $c name] bias_x $ratio delay_ns [num3 $cdelay] \
+                gains_db [lmap s $cst {num3 [expr {20 * log10([dict get $s gain])}]}]]
+            if {$cdelay > [dict get $worst delay_ns]} {set worst [dict create corner [dict get $c name] delay_ns $cdelay]}
         }
-        lassign [fingers [expr {$id * 1e6 / [dict get $p id_w]}]] w nf
-        set len [grid [expr {($rl - $r0) / $slope}]]
-        if {$len < [dict get $kd lmin]} {set len [format %.2f [dict get $kd lmin]]}
-        set sq [format %.15g [expr {$len / [dict get $kd w]}]]
-        if {$sq > [dict get $kd sqmax]} {
-            cs::fail "size: comparator: stage $k's R_L [cs::char::num $rl] ohm needs $sq squares of $rdev, above its [dict get $kd sqmax]"
+        set s1 [lindex $stages 0]
+        set cin [expr {[dict get $s1 pair W] * ([dict get $s1 cgg_w] + [dict get $s1 cgd_w] * [dict get $s1 gain])}]
+        set idd [expr {[tcl::mathop::+ {*}[lmap s $stages {dict get $s itail_ua}]] + 2.5}]
+        # the sizing dict
+        set sz [dict create kit sky130 cell comparator ports {VDD VSS INP INN VBN EN FRZ OUT} \
+            pinmap {inp INP inn INN} ibias_ua [dict get $bz iref_ua] vbn_ref $m1]
+        foreach s $stages {
+            set sec [dict create pair [dict get $s pair] tail [dict get $s tail] load [dict get $s load]]
+            if {[dict get $s k] == 4} {
+                dict set sec clamp [dict get $cmp_fixed clamp]
+                dict set sec freeze [dict get $cmp_fixed freeze]
+            }
+            dict set sz stage[dict get $s k] $sec
         }
-        lappend stages [dict create k $k dev $dev gain_db $g gain $a itail_ua [expr {[dict get $t i] * 1e6}] \
-            gm_us [expr {$gm * 1e6}] gm_gds [dict get $p gm_gds] r_l_ohm [expr {$r0 + $slope * $len}] \
-            len_um $len W $w \
-            vgs [dict get $p vgs] vs [dict get $p vs] vcm_in $vcm vcm_out $vout \
-            cgg_w [dict get $p cgg_w] cgd_w [dict get $p cgd_w] cdd_w [dict get $p cdd_w] \
-            pair [dict create dev $dev W $w L $l nf $nf m 1] tail [dict get $t spec] \
-            load [dict create dev $rdev sq $sq m 1]]
-        set vcm $vout
+        dict set sz enable [dict get $cmp_fixed enable]
+        dict set sz output [dict get $cmp_fixed output]
+        cs::sizing::validate $sz
+        set result [dict create command "cs::size comparator $args" \
+            relation "gm_k = (gm/ID) I_tail,k / 2; A_k = gm_k (R_L,k || r_o); tau_k = R_L,k C_L,k; t_d = sum tau_k + out_swing / (prod A_k * slew) + out_ns" \
+            stages [lmap s $stages {dict create k [dict get $s k] dev [dict get $s dev] gain_db [dict get $s gain_db] \
+                        gain [num3 [dict get $s gain]] itail_ua [num3 [dict get $s itail_ua]] gm_us [num3 [dict get $s gm_us]] \
+                        gm_gds [num3 [dict get $s gm_gds]] r_l_ohm [num3 [dict get $s r_l_ohm]] c_l_ff [num3 [dict get $s c_l_ff]] \
+                        tau_ns [num3 [dict get $s tau_ns]] vgs [num3 [dict get $s vgs]] vcm_out [num3 [dict get $s vcm_out]]}] \
+            predictions [dict create delay_ns [num3 $delay] delay_schematic_ns [num3 $delay_sch] idd_ua [num3 $idd] cin_ff [num3 $cin] \
+                             sum_tau_ns [num3 $sum_tau] gain_ns [num3 $t_gain] out_ns $out_ext_ns cnode_ff $cnode_ff \
+                             worst_corner [dict get $worst corner] worst_delay_ns [num3 [dict get $worst delay_ns]]] \
+            corners $by_corner \
+            budget [expr {[dict exists $o ratios ss_125_rclow] ? [cmp_budget [dict create predictions [dict create idd_ua $idd]] \
+                                            [dict get $bz iref_ua] [dict get $o ratios]] : {}}] \
+            sizing $sz]
+        set out [file normalize [dict get $o out]]
+        cs::write_atomic [file join $out comparator.json] [cmp_json_text $result]
+        cs::write_atomic [file join $out comparator.size] [sizing_text $sz "cs::size comparator $args"]
+        file delete -force $rundir
+        return $result
+    } on error {msg opts} {
+        file delete -force $rundir
+        return -options $opts $msg
     }
-    # loads, time constants, the delay at tt 27 C; then at every corner
-    set csp [dict get $cmp_fixed output csp]
-    set pc [cs::lut [dict get $csp dev] -corner tt -temp 27 -L [dict get $csp L] -gmid 10 -dir $dir]
-    lassign [cmp_delay $stages [expr {[dict get $pc cgg_w] * [dict get $csp W]}]] stages delay sum_tau t_gain
-    set worst [dict create corner tt_27 delay_ns $delay]
-    set by_corner {}
-    foreach c [dict get $o corner_list] {
-        set ratio [dict get $o ratios [dict get $c name] ratio]
-        lassign [cmp_at_corner $stages $c $lines $ratio $csp $dir] cst cdelay
-        lappend by_corner [dict create corner [dict get $c name] bias_x $ratio delay_ns [num3 $cdelay] \
-            gains_db [lmap s $cst {num3 [expr {20 * log10([dict get $s gain])}]}]]
-        if {$cdelay > [dict get $worst delay_ns]} {set worst [dict create corner [dict get $c name] delay_ns $cdelay]}
-    }
-    set s1 [lindex $stages 0]
-    set cin [expr {[dict get $s1 pair W] * ([dict get $s1 cgg_w] + [dict get $s1 cgd_w] * [dict get $s1 gain])}]
-    set idd [expr {[tcl::mathop::+ {*}[lmap s $stages {dict get $s itail_ua}]] + 2.5}]
-    # the sizing dict
-    set sz [dict create kit sky130 cell comparator ports {VDD VSS INP INN VBN EN FRZ OUT} \
-        pinmap {inp INP inn INN} ibias_ua [dict get $bz iref_ua] vbn_ref $m1]
-    foreach s $stages {
-        set sec [dict create pair [dict get $s pair] tail [dict get $s tail] load [dict get $s load]]
-        if {[dict get $s k] == 4} {
-            dict set sec clamp [dict get $cmp_fixed clamp]
-            dict set sec freeze [dict get $cmp_fixed freeze]
-        }
-        dict set sz stage[dict get $s k] $sec
-    }
-    dict set sz enable [dict get $cmp_fixed enable]
-    dict set sz output [dict get $cmp_fixed output]
-    cs::sizing::validate $sz
-    set result [dict create command "cs::size comparator $args" \
-        relation "gm_k = (gm/ID) I_tail,k / 2; A_k = gm_k (R_L,k || r_o); tau_k = R_L,k C_L,k; t_d = sum tau_k + out_swing / (prod A_k * slew) + out_ns" \
-        stages [lmap s $stages {dict create k [dict get $s k] dev [dict get $s dev] gain_db [dict get $s gain_db] \
-                    gain [num3 [dict get $s gain]] itail_ua [num3 [dict get $s itail_ua]] gm_us [num3 [dict get $s gm_us]] \
-                    gm_gds [num3 [dict get $s gm_gds]] r_l_ohm [num3 [dict get $s r_l_ohm]] c_l_ff [num3 [dict get $s c_l_ff]] \
-                    tau_ns [num3 [dict get $s tau_ns]] vgs [num3 [dict get $s vgs]] vcm_out [num3 [dict get $s vcm_out]]}] \
-        predictions [dict create delay_ns [num3 $delay] idd_ua [num3 $idd] cin_ff [num3 $cin] \
-                         sum_tau_ns [num3 $sum_tau] gain_ns [num3 $t_gain] out_ns $out_ns cnode_ff $cnode_ff \
-                         worst_corner [dict get $worst corner] worst_delay_ns [num3 [dict get $worst delay_ns]]] \
-        corners $by_corner \
-        sizing $sz]
-    set out [file normalize [dict get $o out]]
-    cs::write_atomic [file join $out comparator.json] [cmp_json_text $result]
-    cs::write_atomic [file join $out comparator.size] [sizing_text $sz "cs::size comparator $args"]
-    file delete -force $rundir
-    return $result
 }
 
 # cs::size::cmp_json_text RESULT -- comparator.json's text.
@@ -777,6 +812,11 @@ proc cs::size::cmp_json_text {r} {
                         gains_db [json::write array {*}[dict get $c gains_db]]]
     }
     lappend pairs corners [json::write array {*}$cs]
+    if {[dict size [dict get $r budget]]} {
+        lappend pairs budget [{*}$obj $str [dict map {k v} [dict get $r budget] {num3 $v}]]
+    } else {
+        lappend pairs budget [json::write string "no bias prediction at ss_125_rclow"]
+    }
     set sections [dict keys [dict get $cs::sizing::schemas comparator roles]]
     set sz {}
     dict for {key v} [dict get $r sizing] {
@@ -792,6 +832,52 @@ proc cs::size::cmp_json_text {r} {
     }
     lappend pairs sizing [json::write object {*}$sz]
     return "[json::write object {*}$pairs]\n"
+}
+
+# cs::size::cmp_budget RESULT BIAS_UA RATIOS -- the stage's predicted
+# supply current at ss_125_rclow, as the plan counts it: both bias
+# branches and both threshold legs at I (4 I), the running ramp source
+# (m I, m = 1 until cs::size relaxosc), the comparator that is on, all
+# times the bias's predicted factor there; latch and logic at logic_ua
+# times logic_x. A dict of the parts, total_ua and limit_ua; stops when
+# RATIOS (constgm's predictions by corner) has no ss_125_rclow.
+proc cs::size::cmp_budget {r bias_ua ratios} {
+    variable stage_limit_ua
+    variable logic_ua
+    variable logic_x
+    if {![dict exists $ratios ss_125_rclow]} {
+        cs::fail "size: comparator: constgm.json has no bias prediction at ss_125_rclow, so no stage budget"
+    }
+    set x [dict get $ratios ss_125_rclow ratio]
+    set parts [dict create x $x bias_and_legs_ua [expr {4 * $bias_ua * $x}] ramp_ua [expr {$bias_ua * $x}] \
+                   comparator_ua [expr {[dict get $r predictions idd_ua] * $x}] logic_ua [expr {$logic_ua * $logic_x}]]
+    dict set parts total_ua [expr {[dict get $parts bias_and_legs_ua] + [dict get $parts ramp_ua] + \
+                                  [dict get $parts comparator_ua] + [dict get $parts logic_ua]}]
+    dict set parts limit_ua $stage_limit_ua
+    return $parts
+}
+
+# cs::size::cmp_report RESULT -- comparator's result as text: per stage
+# its gain, gm, R_L, C_L, tau; the predicted delay and current; the worst
+# corner; and the stage budget at ss_125_rclow against its limit.
+proc cs::size::cmp_report {r} {
+    set p [dict get $r predictions]
+    set t "comparator: predicted delay [dict get $p delay_ns] ns after extraction ([dict get $p delay_schematic_ns] ns schematic), tt 27 C;\
+ worst [dict get $p worst_corner] [dict get $p worst_delay_ns] ns; supply [dict get $p idd_ua] uA; C_in [dict get $p cin_ff] fF\n"
+    append t [format "  %-5s %8s %8s %9s %8s %8s %8s\n" stage gain_dB I_uA gm_uS R_L_ohm C_L_fF tau_ns]
+    foreach s [dict get $r stages] {
+        append t [format "  %-5s %8s %8s %9s %8s %8s %8s\n" [dict get $s k] [dict get $s gain_db] [dict get $s itail_ua] \
+                      [dict get $s gm_us] [dict get $s r_l_ohm] [dict get $s c_l_ff] [dict get $s tau_ns]]
+    }
+    if {[dict exists $r budget] && ![dict size [dict get $r budget]]} {
+        append t "  no stage budget: constgm.json has no bias prediction at ss_125_rclow\n"
+    } elseif {[dict exists $r budget]} {
+        set b [dict get $r budget]
+        append t [format "  stage at ss_125_rclow (x%.3f): bias and legs %.1f + ramp %.1f + comparator %.1f + logic %.1f = %.1f uA against %s uA\n" \
+                      [dict get $b x] [dict get $b bias_and_legs_ua] [dict get $b ramp_ua] [dict get $b comparator_ua] \
+                      [dict get $b logic_ua] [dict get $b total_ua] [dict get $b limit_ua]]
+    }
+    return $t
 }
 
 # cs::size::num3 X -- X with 4 significant digits.
