@@ -46,15 +46,15 @@ test stage-1 {-help prints the usage and exits 0; a bad option stops in one line
         $rc2 $m2 $rc3 $m3 $rc4 $m4
 } -result {0 1 1 2 {coordsize: stage: unknown option '-bogus'} 2 {coordsize: stage: option '-sizing' has no value} 2 {coordsize: stage: -j must be a positive integer: '0'}}
 
-test stage-2 {a build prints each folder's files (the comparator's five cells and the bias in xschem, netlist and mag; the gm/ID tables of the four MOS devices at five corners; constgm.json and bias.size) and a closing line; no staging folder stays} -body {
+test stage-2 {a build prints each folder's files (the comparator's five cells and the bias in xschem, netlist and mag; the gm/ID tables of five MOS devices at five corners; constgm.json and bias.size) and a closing line; no staging folder stays} -body {
     lassign [stage -build [file join $tdir good] -j [testutil::jobs]] rc m
     set lines [split $m \n]
     list $rc [llength [lsearch -all $lines {stage: */xschem: 12 files: bias.sch bias.sym cmp_stage1.sch *}]] \
         [llength [lsearch -all $lines {stage: */netlist: 6 files: bias.spice cmp_stage1.spice *}]] \
         [llength [lsearch -all $lines {stage: */mag: * files: bias.mag *comparator.mag*}]] \
-        [llength [lsearch -all $lines {stage: */char: 20 files: nfet_01v8/ff.tsv * pfet_01v8_hvt/tt.tsv}]] \
+        [llength [lsearch -all $lines {stage: */char: 25 files: nfet_01v8/ff.tsv * pfet_01v8_lvt/tt.tsv}]] \
         [llength [lsearch -all $lines {stage: */size: 2 files: bias.size constgm.json}]] \
-        [string match {stage: built from tests/cases/comparator.size and */size/bias.size (cs::size constgm): 12 in xschem, 6 in netlist, * in mag, 20 in char, 2 in size (*)} [lindex $lines end]] \
+        [string match {stage: built from tests/cases/comparator.size and */size/bias.size (cs::size constgm): 12 in xschem, 6 in netlist, * in mag, 25 in char, 2 in size (*)} [lindex $lines end]] \
         [file exists [file join $tdir good .stage]] [file exists [file join $tdir good char .run]]
 } -result {0 1 1 1 1 1 1 0 0}
 
@@ -79,7 +79,7 @@ test stage-5 {the gm/ID tables' calls: every MOS of the sizing and nfet_01v8, pf
     dict set d stage4 clamp {dev pfet_01v8_lvt W 1 L 0.35 nf 1 m 1}
     dict set d output sink {dev nfet_01v8 W 0.5 L 0.6 nf 1 m 1}
     list $a [stage::char_groups $d]
-} -result [list [list {{0.15 0.3 0.5 1} {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt}}] \
+} -result [list [list {{0.15 0.3 0.5 1} {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt}} {{0.35 0.5 1} pfet_01v8_lvt}] \
                [list {{0.15 0.3 0.35 0.5 0.6 1} {nfet_01v8 nfet_01v8_lvt pfet_01v8}} {{0.35 0.5 0.6 1} pfet_01v8_lvt}]]
 
 test stage-6 {-char no rebuilds the cells' views and leaves the tables of the last build as they were; -char takes yes or no} -body {
@@ -93,7 +93,7 @@ test stage-6 {-char no rebuilds the cells' views and leaves the tables of the la
         [expr {[lsearch -all -inline -glob $after {char/*}] eq $before}] [llength $before] \
         [expr {[file mtime [file join $tdir good xschem comparator.sch]] > $sch}] \
         $rc2 $m2
-} -result {0 1 1 20 1 2 {coordsize: stage: -char is yes or no, not 'maybe'}}
+} -result {0 1 1 25 1 2 {coordsize: stage: -char is yes or no, not 'maybe'}}
 
 test stage-7 {-bias takes another bias sizing (one without its start-up): the bias's views are its, the comparator's as they were} -body {
     set d [cs::sizing::read [file join $cases bias.size]]
