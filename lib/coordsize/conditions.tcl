@@ -55,6 +55,20 @@ namespace eval cs::bench {
             {plan, section 1 budgets (design review R7): V_GS(pair) + V_DSsat(tail) <= VREF_min - 50 mV}
         headroom_gain_target_db {10 10 10 20} dB
             {plan, section 1: cs::size comparator -gain_db {10 10 10 20}, stage 1 first}
+        predict_corner tt {}
+            {bench: cs::size comparator's predictions are held at the typical point, tt 27 C (checks/comparator_predictions.tcl)}
+        predict_temp 27 C
+            {bench: with predict_corner}
+        predict_kx 1.0 x
+            {bench: the typical bias, x1.0 of the ideal VBN reference of comparator_dut}
+        predict_vref 0.9 V
+            {plan, section 1 budgets: the typical threshold (-vth 0.9), the middle of vrefs}
+        predict_probe_pct 5 %
+            {bench: the held-output gm and the @m gm of the same pair agree within 5 % on a schematic netlist (0.2 to 0.7 % at tt 27 C, docs/comparator.md)}
+        hold_open_ohm 1e12 ohm
+            {bench: simulator setting, the predict deck's output holds while open (the load is 20 to 40 kohm)}
+        hold_closed_ohm 1e-3 ohm
+            {bench: simulator setting, the same holds closed}
         freeze_hold_ns 50.0 ns
             {bench: a stop of 50 ns (a 500 ns stop, for the leakage at 125 C, is not run yet)}
         freeze_tr_ns 0.02 ns
