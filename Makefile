@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 J ?= 2
 
 .PHONY: stage check views cells update-views check-comparator check-comparator-extracted \
-        check-headroom check-bias check-bias-predictions check-bias-extracted comparator-corners bench-char plot-char signoff test lock clean pending
+        check-headroom check-predictions check-bias check-bias-predictions check-bias-extracted comparator-corners bench-char plot-char signoff test lock clean pending
 
 stage views:
 	$(TCLSH) designs/stage.tcl -j $(J)
@@ -37,6 +37,19 @@ check-comparator-extracted:
 	signoff extract signoff/stage.toml comparator
 	$(TCLSH) checks/comparator_test.tcl -netlist build/extracted/comparator.spice \
 	    -outdir build/bench/comparator_extracted -j $(J)
+
+# cs::size comparator's predictions (each stage's gm and gain, the delay,
+# the supply current) against ngspice at tt 27 C, each within 30 %, on
+# xschem's netlist and on signoff's extracted one.
+# PRED_JSON: tests/cases/comparator.json (a hand-made test input) until
+# cs::size comparator writes build/size/comparator.json, which replaces it.
+PRED_JSON ?= tests/cases/comparator.json
+check-predictions:
+	signoff extract signoff/stage.toml comparator
+	@rc=0; for n in netlist:schematic extracted:extracted; do \
+	  $(TCLSH) checks/comparator_predictions.tcl -netlist build/$${n%%:*}/comparator.spice -json $(PRED_JSON) \
+	    -outdir build/bench/comparator_predictions_$${n##*:} -j $(J) || rc=1; \
+	done; exit $$rc
 
 # saturation margins and stage gains on xschem's netlist at tt 27 C
 check-headroom:
@@ -106,7 +119,7 @@ pending:
 	@echo "== signoff/pending: unmet figures and unbuilt parts =="
 	@cat signoff/pending
 
-test: check views check-comparator check-comparator-extracted check-headroom check-bias check-bias-predictions check-bias-extracted signoff pending
+test: check views check-comparator check-comparator-extracted check-predictions check-headroom check-bias check-bias-predictions check-bias-extracted signoff pending
 
 # the only place that names the shared lock
 lock:
