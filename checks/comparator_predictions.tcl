@@ -224,15 +224,27 @@ proc cmppred::rows {pred jobs} {
 proc cmppred::judge {pred jobs} {
     set fails {}
     set bad {}
+    set edge 1
     foreach job $jobs {
         if {[dict get $job problem] ne ""} {
             lappend fails "[dict get $job label]: cannot run: [dict get $job problem]"
             lappend bad [dict get $job label]
+        } elseif {[dict get $job label] eq "ramp"} {
+            set v [dict get $job values]
+            if {[dict exists $v comp_sense] && [dict get $v comp_sense] != 1} {
+                lappend fails "ramp: wrong sense (comp_sense = [format %g [dict get $v comp_sense]])"
+                set edge 0
+            } elseif {[dict exists $v comp_delay_ns] && [dict get $v comp_delay_ns] >= $cs::bench::window_ns} {
+                lappend fails "ramp: no OUT edge within $cs::bench::window_ns ns of the crossing"
+                set edge 0
+            }
         }
     }
     foreach row [rows $pred $jobs] {
         set d [dict get $row label]
         if {$d in $bad} continue
+        # without an edge the printed delay is the window, not a delay
+        if {[dict get $row name] eq "delay_ns" && !$edge} continue
         if {[dict get $row simulated] eq ""} {
             lappend fails "$d: [dict get $row name]: no simulated value"
             continue
@@ -241,16 +253,8 @@ proc cmppred::judge {pred jobs} {
         if {$miss ne ""} {lappend fails "$d: $miss"}
     }
     foreach job $jobs {
-        if {[dict get $job label] in $bad} continue
+        if {[dict get $job label] in $bad || [dict get $job label] ne "gm_gain"} continue
         set v [dict get $job values]
-        if {[dict get $job label] eq "ramp"} {
-            if {[dict exists $v comp_sense] && [dict get $v comp_sense] != 1} {
-                lappend fails "ramp: wrong sense (comp_sense = [format %g [dict get $v comp_sense]])"
-            } elseif {[dict exists $v comp_delay_ns] && [dict get $v comp_delay_ns] >= $cs::bench::window_ns} {
-                lappend fails "ramp: no OUT edge within $cs::bench::window_ns ns of the crossing"
-            }
-            continue
-        }
         if {![dict get $job probes]} continue
         foreach k {1 2 3 4} {
             if {![dict exists $v gm_probe_${k}_us]} {
