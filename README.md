@@ -112,7 +112,7 @@ whole stage's layout) and `cs::signoff`.
 ## Set-up on a fresh machine
 
     make stage     # the main job: tclsh designs/stage.tcl (builds what exists)
-    make test      # the test command: check, views, comparator tests, headroom, bias check, signoff run, pending list
+    make test      # the test command: check, views, comparator tests, predictions, headroom, bias check, signoff run, pending list
 
 `tclsh designs/stage.tcl -help` says what the main job reads: `-sizing`
 (default tests/cases/comparator.size), `-bias` (default generated: the
@@ -136,6 +136,7 @@ calls `make test`.
 | `update-views` | copies build/xschem/ over the committed xschem/ |
 | `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist |
 | `check-comparator-extracted` | the same on `signoff extract`'s netlist of the layout |
+| `check-predictions` | comparator.json's stage gm and gain, delay and supply current against ngspice at tt 27 C, each within 30 %, on xschem's and on `signoff extract`'s netlist (PRED_JSON: tests/cases/comparator.json, a hand-made test input, until `cs::size comparator` writes build/size/comparator.json; docs/comparator.md) |
 | `check-headroom` | saturation margins of every pair and tail, and the stage gains, at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65 (tt 27 C) |
 | `check-bias` | the bias cell's start-up (startup.t90_us) and slow supply sweep (dcsweep.bias_ratio) at tt 27 C, ss 125 C and ff -40 C, on xschem's netlist of the sized bias (docs/bias.md) |
 | `check-bias-predictions` | cs::size constgm's predicted I and gm of M1 against the ngspice operating point at tt_27 and ss_125_rclow, within 30 % |
@@ -151,8 +152,8 @@ calls `make test`.
     designs/stage.tcl         the main job
     lib/coordsize/            the package: kit.tcl (every sky130 name), sizing.tcl,
                               topology.tcl (cells and nets), xschem.tcl, bench.tcl,
-                              headroom.tcl, freeze.tcl and biasbench.tcl (decks and
-                              measurement blocks),
+                              headroom.tcl, freeze.tcl, biasbench.tcl and predict.tcl
+                              (decks and measurement blocks),
                               conditions.tcl (the benches' conditions and budgets, each
                               with its source), ngspice.tcl (the one ngspice runner and
                               its log parsing), char.tcl (gm/ID tables), lut.tcl (reading
@@ -162,7 +163,8 @@ calls `make test`.
                               each runnable alone (tclsh tests/NAME.test); all.tcl runs
                               them all; testutilities.tcl is their preamble
     tests/cases/              the project's own inputs (comparator.size: the hand sizing;
-                              bias.size: the bias's hand estimate;
+                              comparator.json: its hand values in cs::size comparator's
+                              shape, a test input; bias.size: the bias's hand estimate;
                               lut/: hand-made gm/ID tables for tests/lut.test)
     tests/faults/             deliberate test bugs, applied by signoff's fault check
     checks/                   the project's own checks, thin scripts (options, decks,
@@ -171,7 +173,9 @@ calls `make test`.
                               (saturation, gains), comparator_restart.tcl (error of the
                               first edge after a freeze), bias_startup.tcl (the bias
                               cell's start-up and supply sweep), bias_predictions.tcl
-                              (constgm's predictions against ngspice)
+                              (constgm's predictions against ngspice),
+                              comparator_predictions.tcl (comparator.json's against
+                              ngspice)
     xschem/                   committed copies of the generated schematics and symbols
     signoff/                  stage.toml, the locked stage.limits.toml, pending
     docs/                     comparator.md (hand calculation and runs), bias.md (the

@@ -139,6 +139,60 @@ does not carry, is the rest of the rise. The stage's comp_delay limit is
 together, so the sizing of `cs::size comparator` has to budget that
 capacitance.
 
+## Predictions held against ngspice (make check-predictions)
+
+`checks/comparator_predictions.tcl` holds a comparator.json (the shape
+`cs::size comparator` will write to build/size/comparator.json) against
+ngspice at tt 27 C, bias x1.0 of the ideal VBN reference, VREF 0.9 V: each
+stage's gm and gain, the delay and the supply current, each within 30 %
+of the simulated value ((predicted - simulated) / simulated, as
+`cs::size::held`). Two decks a netlist: gm_gain (`cs::bench::predict_deck`,
+lib/coordsize/predict.tcl) and ramp (`cs::bench::comparator_deck`, the
+comparator test's: comp_delay_ns and idd_on_ua at VREF 0.9 V). The stage
+gain is headroom's (the dc sweep of INP, +-0.1 mV).
+
+gm is measured with the stage's outputs held: a 1 mohm resistor and a
+source set to each output's balance voltage, closed for one stage at a
+time, and a dc sweep of INP; the change of the two sources' currents over
+the change of the stage's input difference is one pair device's gm. It
+reads only the stage nets (s1p .. s4n), so the same deck runs on xschem's
+hierarchical netlist and on the flat extracted one, where the @m probes
+have no device names to reach. Gain over R_L would give gm / (1 + gds R_L)
+instead (x0.8 with the hand calculation's r_o = 4 R_L). On a schematic
+netlist the deck also reads @m[gm] of each MPA, and the check fails where
+the two differ by more than 5 %.
+
+Until `cs::size comparator` exists, the Makefile's PRED_JSON is
+tests/cases/comparator.json: a hand-made test input, not a prediction.
+Its numbers are the hand calculation above (stage 3's tau 0.16 ns, so the
+delay sums to 0.85 ns), except stage 4's gain. That gain is read off the
+headroom run (14.4 dB), not calculated, and says so in the file's note.
+
+`make views J=4 check-predictions J=4`, 2026-12-20, ngspice-45, on
+tests/cases/comparator.size (build/bench/comparator_predictions_schematic/
+and _extracted/):
+
+| figure | tests/cases/comparator.json | schematic | dev | extracted | dev |
+|---|---|---|---|---|---|
+| stage 1 gm (uS) | 200 | 205.0 | -2.5 % | 205.0 | -2.4 % |
+| stage 2 gm | 160 | 164.3 | -2.6 % | 164.3 | -2.6 % |
+| stage 3 gm | 160 | 164.0 | -2.5 % | 164.0 | -2.5 % |
+| stage 4 gm | 320 | 319.2 | +0.2 % | 319.2 | +0.2 % |
+| stage 1 gain | 3.20 | 3.267 | -2.1 % | 3.268 | -2.1 % |
+| stage 2 gain | 3.20 | 3.348 | -4.4 % | 3.349 | -4.4 % |
+| stage 3 gain | 3.20 | 3.379 | -5.3 % | 3.379 | -5.3 % |
+| stage 4 gain | 5.25 | 5.262 | -0.2 % | 5.260 | -0.2 % |
+| delay (ns) | 0.85 | 0.692 | +22.8 % | 1.124 | -24.4 % |
+| supply current, ramping (uA) | 102.5 | 98.57 | +4.0 % | 98.66 | +3.9 % |
+
+The held-output gm against @m[gm] of MPA on the schematic netlist:
+205.0 / 205.5, 164.3 / 165.4, 164.0 / 165.1, 319.2 / 321.5 uS
+(-0.21, -0.68, -0.68, -0.72 %). The supply current at balance is 101.1 uA on
+both. The delay is the one figure near its limit. One prediction checked
+on both netlists has to lie between 0.79 ns (1.124 x 0.7) and 0.90 ns
+(0.692 x 1.3). The json's cin_ff and each stage's itail_ua, r_l_ohm,
+c_l_ff and tau_ns are printed, not measured. Only tt 27 C was run.
+
 ## Risk 8: the IR drop moves with the bias current
 
 The bias current spans about x0.8 to x1.65 of its tt 27 C value over the
