@@ -193,6 +193,62 @@ on both netlists has to lie between 0.79 ns (1.124 x 0.7) and 0.90 ns
 (0.692 x 1.3). The json's cin_ff and each stage's itail_ua, r_l_ohm,
 c_l_ff and tau_ns are printed, not measured. Only tt 27 C was run.
 
+## Sized from the tables: `cs::size comparator` (explored, not drawn yet)
+
+`cs::size comparator ?-gain_db? ?-itail? ?-gmid 14? ?-L {0.15 0.15 0.15 0.3}?`
+(lib/coordsize/size.tcl) sizes the four stages from the gm/ID tables:
+gm_k = (gm/ID) I_tail,k / 2, R_L,k from A_k = gm_k (R_L,k || r_o) at each
+stage's own common modes, W from I_D/W, the tails as whole fingers of the
+bias cell's M1 (so that VBN from the bias sets them; 10 uA a finger), the
+node loads from the next pair's C_gg and Miller C_gd, the own drains and a
+wiring allowance, and predicts the delay (the sum of R_L C_L, the gain
+term and the output stage) at tt 27 C and at every corner with the bias's
+own current there, and the stage's supply current at ss_125_rclow against
+350 uA. It writes build/size/comparator.json and comparator.size. The main
+job does not call it yet: the drawn comparator is still the hand sizing
+above, and this section records what was tried.
+
+The user's example (`-gain_db {10 10 10 20} -itail {40u 40u 40u 80u}`,
+200 uA of tails) cannot be sized in this topology: `cs::size comparator`
+stops with "stage 4 cannot reach 20 dB at 80 uA and gm/ID 14: its load
+(37882 ohm) would leave its pair -0.35 V of V_DS" (run of 2026-12-20
+about 03:59 UTC); at 200 uA it would also be far over the 85 uA that the budget
+leaves the comparator.
+
+Explored sizings (2026-12-20 03:46 to 03:57 UTC): each built with
+`designs/stage.tcl -sizing build/explore/NAME.size -char no`, extracted
+with `signoff extract signoff/stage.toml comparator`, and run with the
+comparator bench at tt 27 C, VREF 0.9 V, the ideal VBN reference (kx 1.0)
+and 5 fF on OUT, on xschem's and on the extracted netlist. Tails 20 uA
+each (80 uA of tails, 2.5 uA of sink), L 0.15 um but stage 4's 0.3 um,
+gm/ID 14:
+
+| name | gains (dB) | stage 4 load | output PMOS | schematic | extracted |
+|---|---|---|---|---|---|
+| c1 | 10 10 10 14 | from the gain | pfet_01v8 W 2 L 0.15 | 0.970 ns | 2.022 ns |
+| c2 | 10 10 10 14 | 20 squares | pfet_01v8 W 2 L 0.15 | 0.743 ns | 1.489 ns |
+| c3 | 10 10 10 14 | 20 squares | pfet_01v8_lvt W 2 L 0.35 | 0.624 ns | 1.176 ns |
+| c4 | 8 8 8 14 | 20 squares | pfet_01v8_lvt W 3 L 0.35 | 0.620 ns | 1.101 ns |
+| c6 | 8 8 8 14 | 28 squares | pfet_01v8_lvt W 3 L 0.35 | 0.583 ns | 1.033 ns |
+| c7 | 8 8 8 14 | 24 squares | pfet_01v8_lvt W 5 L 0.35 | 0.616 ns | 1.059 ns |
+| c8 | 8 8 8 14 | 32 squares | pfet_01v8 W 3 L 0.15 | 0.647 ns | 1.186 ns |
+| g1 | 8 8 8 14 (cs::size's rules) | by the output PMOS's V_th | pfet_01v8_lvt W 3 L 0.35 | 0.627 ns | 1.111 ns |
+
+What they show: with 20 uA tails and stage 4 sized only by its gain (c1),
+stage 4 swings 0.77 V, which barely turns the output PMOS on (|V_th| about
+0.66 V): 0.83 ns of c1's 2.02 ns pass between stage 4's crossing and
+`dec`. A larger stage-4 swing (c2) and an lvt output PMOS (c3) cut that;
+lower gains in stages 1 to 3 (c4, c6) shorten their time constants.
+Extraction roughly doubles every stage's lag (about 3.1 fF of wiring per
+stage node against 2 fF of devices at 20 uA). cs::size took the lvt
+output PMOS and a stage-4 load set by that PMOS's threshold (g1); its
+model predicts 0.88 ns (schematic) and 1.41 ns (extracted) for g1 against
+0.63 and 1.11 ns simulated: it overestimates stage 4, whose clamped,
+saturated swing no single pole describes. The best figure so far, c6,
+1.033 ns at tt 27 C after extraction with 5 fF, misses the 1.0 ns target
+with 10 fF; the corners, VBN from the bias cell and the other checks
+(freeze, enable, headroom) were not run on these sizings.
+
 ## Risk 8: the IR drop moves with the bias current
 
 The bias current spans about x0.8 to x1.65 of its tt 27 C value over the
