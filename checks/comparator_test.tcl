@@ -9,12 +9,23 @@
 # The delay is printed only; signoff judges comp_delay.
 #
 #   tclsh checks/comparator_test.tcl -netlist PATH ?-corner tt? ?-temp 27?
-#       ?-kx 1.0? ?-sizing tests/cases/comparator.size?
+#       ?-res nom? ?-kx 1.0 | -bias BIASNETLIST? ?-sizing tests/cases/comparator.size?
 #       ?-outdir build/bench/comparator_CORNER_TEMP_kxKX?
 #       ?-j 4? ?-timeout 600? ?-vrefs {0.74 0.9 1.29}? ?-modes {ramp freeze disable}?
 #
 #   tclsh checks/comparator_test.tcl -help      this text
 #
+# -res nom|low|high: the resistors at their nominal value or at the low or
+# high skew (the specification's rc corners, such as ss_125_rclow).
+# VBN: without -bias, from the ideal reference (the sizing's vbn_ref fed
+# with kx times its ibias_ua; -kx default 1.0); with -bias, from the bias
+# cell of BIASNETLIST (a file with .subckt bias, ports VDD VSS VBP VBN VRB
+# in any order) on its own supply, at the corner's own current: -kx is then
+# not used and giving both stops (exit 2). With -bias every deck also
+# prints the bias's supply current idd_bias_ua, and one under
+# bias_idd_min_ua (the bias at its zero-current state) fails; the default
+# folder is then build/bench/comparator_CORNER_TEMP_bias (with _rRES
+# appended for a resistor skew, in either case).
 # Relative paths are from the current folder; the defaults are in the
 # project. The bench conditions (vrefs, the delay window, the leakage limit)
 # are the package's table (lib/coordsize/conditions.tcl); the decks run
@@ -35,11 +46,36 @@ namespace eval cmptest {
 # cmptest::options ARGS -- the options as a dict, defaults filled in; stop
 # with one line on an unknown option, a missing value or a bad value.
 proc cmptest::options {args} {
-    set o [cs::bench::check_options comparator_test \
-               [dict create netlist "" corner tt temp 27 kx 1.0 \
-                    sizing [file join $cmptest::root tests cases comparator.size] outdir "" j 4 timeout 600 \
-                    vrefs $cs::bench::vrefs modes $cs::bench::modes] \
-               $args {comparator_%s_%s_kx%s corner temp kx}]
+    set defaults [dict create netlist "" corner tt temp 27 res nom kx "" bias "" \
+                      sizing [file join $cmptest::root tests cases comparator.size] outdir "" j 4 timeout 600 \
+                      vrefs $cs::bench::vrefs modes $cs::bench::modes]
+    # what was given, before the defaults that depend on it
+    set given [cs::options comparator_test $defaults $args]
+    if {[dict get $given bias] ne "" && [dict get $given kx] ne ""} {
+        cs::fail "comparator_test: -kx with -bias: the bias cell sets the current, kx is not used"
+    }
+    if {[dict get $given bias] eq ""} {
+        dict set defaults kx 1.0
+        set name comparator_%s_%s_kx%s
+        set keys {corner temp kx}
+    } else {
+        set name comparator_%s_%s_bias
+        set keys {corner temp}
+    }
+    if {[dict get $given res] ne "nom"} {
+        append name _r%s
+        lappend keys res
+    }
+    set o [cs::bench::check_options comparator_test $defaults $args [list $name {*}$keys]]
+    if {[dict get $o res] ni {nom low high}} {
+        cs::fail "comparator_test: -res is nom, low or high, not '[dict get $o res]'"
+    }
+    if {[dict get $o bias] ne "" && ![file readable [dict get $o bias]]} {
+        cs::fail "comparator_test: bias netlist '[dict get $o bias]' is missing"
+    }
+    # the header's words for VBN and the resistors
+    dict set o vbn [expr {[dict get $o bias] eq "" ? "kx [dict get $o kx]" : "VBN from bias [dict get $o bias]"}]
+    dict set o rtag [expr {[dict get $o res] eq "nom" ? "" : ", resistors [dict get $o res]"}]
     foreach k {vrefs modes} {
         if {[catch {llength [dict get $o $k]} n] || $n < 1} {
             cs::fail "comparator_test: -$k is empty: no deck would run"
@@ -59,10 +95,11 @@ proc cmptest::jobs {o} {
     foreach vref [dict get $o vrefs] {
         foreach mode [dict get $o modes] {
             set deck [cs::bench::comparator_deck [dict get $o netlist] $sz [dict get $o corner] \
-                          [dict get $o temp] [dict get $o kx] $vref $mode]
+                          [dict get $o temp] [dict get $o kx] $vref $mode \
+                          -res [dict get $o res] -bias [dict get $o bias]]
             lappend jobs [dict create vref $vref mode $mode deck $deck \
                               dir [file join [dict get $o outdir] v${vref}_$mode] \
-                              figures [cs::bench::comparator_figures $mode]]
+                              figures [cs::bench::comparator_figures $mode [dict get $o bias]]]
         }
     }
     return $jobs
@@ -88,6 +125,10 @@ proc cmptest::judge {jobs} {
             continue
         }
         set v [dict get $job values]
+        if {[dict exists $v idd_bias_ua] && [dict get $v idd_bias_ua] < $cs::bench::bias_idd_min_ua} {
+            lappend fails [format "%s: the bias draws %.4g uA, under %g uA: its zero-current state" \
+                               $at [dict get $v idd_bias_ua] $cs::bench::bias_idd_min_ua]
+        }
         switch -- [dict get $job mode] {
             ramp {
                 if {[dict get $v comp_sense] != 1} {
@@ -111,10 +152,15 @@ proc cmptest::judge {jobs} {
 }
 
 # cmptest::table JOBS -- the parsed JOBS as a text table, "-" where a deck
-# does not print a figure.
+# does not print a figure; a column idd_bias_ua when a deck prints it.
 proc cmptest::table {jobs} {
     set cols {comp_sense comp_delay_ns frz_edge idd_on_ua idd_off_ua}
-    set fmt "%-6s %-8s %10s %13s %8s %9s %10s %7s"
+    set fmt "%-6s %-8s %10s %13s %8s %9s %10s"
+    if {[llength [lsearch -all [lmap j $jobs {dict exists $j values idd_bias_ua}] 1]]} {
+        lappend cols idd_bias_ua
+        append fmt " %11s"
+    }
+    append fmt " %7s"
     set out [format $fmt vref mode {*}$cols seconds]\n
     foreach job $jobs {
         set row [list [dict get $job vref] [dict get $job mode]]
@@ -126,6 +172,7 @@ proc cmptest::table {jobs} {
                     comp_delay_ns {lappend row [format %.4f $x]}
                     idd_on_ua     {lappend row [format %.2f $x]}
                     idd_off_ua    {lappend row [format %.4g $x]}
+                    idd_bias_ua   {lappend row [format %.2f $x]}
                 }
             } else {
                 lappend row -
@@ -141,7 +188,7 @@ proc cmptest::table {jobs} {
 proc cmptest::main {argv} {
     variable script
     return [cs::bench::check_main [namespace current] comparator_test $script $argv \
-                "%s, %s %s C, kx %s" {netlist corner temp kx}]
+                "%s, %s %s C, %s%s" {netlist corner temp vbn rtag}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

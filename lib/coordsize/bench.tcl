@@ -12,13 +12,15 @@
 # INN at vref, INP a ramp of slew_v_per_ns from vref - span_v to vref +
 # span_v, OUT loaded with cload_ff, VBN from a diode-connected NMOS of
 # the dict's vbn_ref size fed with kx * ibias_ua from an ideal source on its
-# own supply (vddref), so that I(vdd) is the comparator's current alone.
+# own supply (vddref), so that I(vdd) is the comparator's current alone;
+# or (comparator_deck -bias) VBN from the bias cell's netlist on its own
+# supply (vddbias), at the corner's own bias current, with no kx.
 
 namespace eval cs::bench {
     namespace export check_number fmt models op_control with_op_method run_decks op_notes \
-        ramp comparator_dut tran_reached \
+        ramp comparator_dut comparator_dut_bias tran_reached \
         comparator_stimulus tran done need crossing meas_delay meas_freeze \
-        average meas_idd_on meas_idd_off comparator_figures comparator_deck
+        average meas_idd_on meas_idd_off meas_idd_bias comparator_figures comparator_deck
     # the comparator bench's modes; its conditions are in conditions.tcl
     variable modes {ramp freeze disable}
     # how ngspice finds the operating point, in the order run_decks tries them
@@ -98,6 +100,35 @@ proc cs::bench::comparator_dut {netlist sz kx} {
     append out "vddref vddref 0 [fmt $vdd]\n"
     append out "iref vddref vbn [fmt $ib]u\n"
     append out "xmref vbn vbn 0 0 [dict get $kd model] [cs::sizing::spice_params $ref]\n"
+    return $out
+}
+
+# cs::bench::comparator_dut_bias NETLIST BIAS -- the comparator from
+# NETLIST with its supply vdd and the OUT load, as comparator_dut, its VBN
+# from the bias cell of BIAS (a file with .subckt bias): the bias's ports,
+# by name in its own order, on vddbias (VDD), 0 (VSS), vbn (VBN, the
+# comparator's) and nets of their own (VBP, VRB). The bias has its own
+# supply at vdd so that I(vdd) stays the comparator's current alone, as
+# with the ideal reference: idd_on_ua and idd_off_ua (held against leak_ua
+# with EN low, where the bias still draws its full current) mean the same
+# on either bench; the bias's current is i(vddbias) (meas_idd_bias).
+proc cs::bench::comparator_dut_bias {netlist bias} {
+    variable vdd
+    variable cload_ff
+    if {![file readable $netlist]} {cs::fail "netlist '$netlist' is missing"}
+    if {![file readable $bias]} {cs::fail "bias netlist '$bias' is missing"}
+    set conns [bias_conns $bias {VDD vddbias VSS 0 VBP vbp VBN vbn VRB vrb}]
+    set out "* device under test\n"
+    append out ".include \"[file normalize $netlist]\"\n"
+    append out "vdd vdd 0 [fmt $vdd]\n"
+    append out "xdut vdd 0 inp inn vbn en frz out comparator\n"
+    append out "cload out 0 ${cload_ff}f\n"
+    append out "* VBN from the bias cell, on its own supply vddbias\n"
+    if {[file normalize $bias] ne [file normalize $netlist]} {
+        append out ".include \"[file normalize $bias]\"\n"
+    }
+    append out "vddbias vddbias 0 [fmt $vdd]\n"
+    append out "xbias $conns bias\n"
     return $out
 }
 
@@ -379,25 +410,62 @@ let cb_idd = -1 * i(@S@)
     return $code
 }
 
-# cs::bench::comparator_figures MODE -- the names a comparator deck of MODE prints.
-proc cs::bench::comparator_figures {mode} {
-    switch -- $mode {
-        ramp    {return {comp_sense comp_delay_ns idd_on_ua}}
-        freeze  {return {frz_edge}}
-        disable {return {idd_off_ua}}
-        default {cs::fail "unknown comparator bench mode '$mode'"}
-    }
+# cs::bench::meas_idd_bias ?SUPPLY? -- idd_bias_ua: -I(SUPPLY) in uA (the
+# bias cell's supply current: both branches and the start-up's), averaged
+# over the whole run.
+proc cs::bench::meas_idd_bias {{supply vddbias}} {
+    set code "* idd_bias_ua\n"
+    append code [need i($supply)]
+    append code [string map [list @S@ $supply] {let cb_ibias = -1 * i(@S@)
+let cb_tb0 = 0
+}]
+    append code [average cb_ibias cb_tb0 cb_tend cb_ibias_avg]
+    append code "let idd_bias_ua = cb_ibias_avg * 1e6\nprint idd_bias_ua\n"
+    return $code
 }
 
-# cs::bench::comparator_deck NETLIST SIZING CORNER TEMP KX VREF MODE -- the
-# whole comparator deck of one mode at one vref.
-proc cs::bench::comparator_deck {netlist sz corner temp kx vref mode} {
+# cs::bench::comparator_figures MODE ?BIAS? -- the names a comparator deck
+# of MODE prints; with a bias netlist BIAS (comparator_deck -bias) also
+# idd_bias_ua.
+proc cs::bench::comparator_figures {mode {bias ""}} {
+    switch -- $mode {
+        ramp    {set f {comp_sense comp_delay_ns idd_on_ua}}
+        freeze  {set f {frz_edge}}
+        disable {set f {idd_off_ua}}
+        default {cs::fail "unknown comparator bench mode '$mode'"}
+    }
+    if {$bias ne ""} {lappend f idd_bias_ua}
+    return $f
+}
+
+# cs::bench::comparator_deck NETLIST SIZING CORNER TEMP KX VREF MODE
+# ?-res nom|low|high? ?-bias BIAS? -- the whole comparator deck of one mode
+# at one vref, the resistors at -res (cs::bench::models). Without -bias
+# (or -bias ""), VBN from the ideal reference at KX (comparator_dut); with
+# -bias, from the bias cell of the netlist BIAS (comparator_dut_bias) at
+# the corner's own current: KX must then be "" (the bias sets the current;
+# a KX given with it stops), SIZING is not read, and the deck also prints
+# idd_bias_ua.
+proc cs::bench::comparator_deck {netlist sz corner temp kx vref mode args} {
+    set o [cs::options "comparator deck" {res nom bias ""} $args]
+    set res [dict get $o res]
+    set bias [dict get $o bias]
     check_number temp $temp
-    check_number kx $kx
+    if {$res ni {nom low high}} {cs::fail "unknown resistor corner '$res' (nom, low or high)"}
+    if {$bias ne ""} {
+        if {$kx ne ""} {cs::fail "kx $kx with -bias: the bias cell sets the current, kx is not used"}
+        set vbn "VBN from the bias of [file tail $bias]"
+        set dut [comparator_dut_bias $netlist $bias]
+    } else {
+        check_number kx $kx
+        set vbn "kx [fmt $kx]"
+        set dut [comparator_dut $netlist $sz $kx]
+    }
     set r [ramp $vref]
-    set deck "* comparator $mode, vref [fmt $vref] V, $corner [fmt $temp] C, kx [fmt $kx]\n"
-    append deck [models $corner $temp]
-    append deck [comparator_dut $netlist $sz $kx]
+    set rtag [expr {$res eq "nom" ? "" : ", resistors $res"}]
+    set deck "* comparator $mode, vref [fmt $vref] V, $corner [fmt $temp] C, $vbn$rtag\n"
+    append deck [models $corner $temp $res]
+    append deck $dut
     append deck [comparator_stimulus $vref $mode]
     append deck [tran [dict get $r tstop]]
     switch -- $mode {
@@ -405,6 +473,7 @@ proc cs::bench::comparator_deck {netlist sz corner temp kx vref mode} {
         freeze  {append deck [meas_freeze]}
         disable {append deck [meas_idd_off]}
     }
+    if {$bias ne ""} {append deck [meas_idd_bias]}
     append deck [done]
     return $deck
 }

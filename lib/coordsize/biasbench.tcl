@@ -36,7 +36,7 @@
 #   ib_end_ua     the current at the window's end
 
 namespace eval cs::bench {
-    namespace export bias_modes bias_ports bias_dut bias_supply bias_op bias_tran \
+    namespace export bias_modes bias_ports bias_conns bias_dut bias_supply bias_op bias_tran \
         meas_bias_sweep meas_bias_startup bias_figures bias_deck bias_op_deck
     # the bias bench's conditions are in conditions.tcl
 }
@@ -70,14 +70,12 @@ proc cs::bench::bias_ports {netlist} {
     return [lindex $found 0]
 }
 
-# cs::bench::bias_dut NETLIST SIZING -- the bias from NETLIST (a file with
-# .subckt bias; its ports, in its own order, on the bench's nets vdd, 0,
-# vbp, vbn, vrb), the replica of R_b with its ammeter vib, and the
-# reference op's .nodeset.
-proc cs::bench::bias_dut {netlist sz} {
-    variable bias_nodeset_vbn_v
-    variable bias_nodeset_vbp_v
-    set nets {VDD vdd VSS 0 VBP vbp VBN vbn VRB vrb}
+# cs::bench::bias_conns NETLIST NETS -- the nets of an instance of the
+# netlist's .subckt bias in the order of its ports: NETS is a dict port ->
+# net with the ports VDD VSS VBP VBN VRB (upper case; the file's names are
+# matched in any case and order). Stops on a port NETS lacks, or a port of
+# NETS that the subckt lacks.
+proc cs::bench::bias_conns {netlist nets} {
     set ports [bias_ports $netlist]
     set conns {}
     foreach p $ports {
@@ -91,6 +89,17 @@ proc cs::bench::bias_dut {netlist sz} {
     if {$have ne [lsort [dict keys $nets]]} {
         cs::fail "netlist '$netlist': .subckt bias has ports '$ports', not [dict keys $nets]"
     }
+    return $conns
+}
+
+# cs::bench::bias_dut NETLIST SIZING -- the bias from NETLIST (a file with
+# .subckt bias; its ports, in its own order, on the bench's nets vdd, 0,
+# vbp, vbn, vrb), the replica of R_b with its ammeter vib, and the
+# reference op's .nodeset.
+proc cs::bench::bias_dut {netlist sz} {
+    variable bias_nodeset_vbn_v
+    variable bias_nodeset_vbp_v
+    set conns [bias_conns $netlist {VDD vdd VSS 0 VBP vbp VBN vbn VRB vrb}]
     set rb [dict get $sz core rb]
     set kd [cs::kit::device [dict get $rb dev]]
     if {[dict get $kd class] ne "res"} {cs::fail "rb '[dict get $rb dev]' is not a resistor"}

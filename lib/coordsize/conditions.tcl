@@ -75,6 +75,8 @@ namespace eval cs::bench {
             {bench: the bias reference op's .nodeset of VBP (design review R4), from the hand check at tt 27 C; the op lands at 0.54 V}
         bias_op_min_ua 1.0 uA
             {bench: a reference op current under 1 uA is the zero-current state, not the bias's operating point (hand estimate iref_ua 20 uA in tests/cases/bias.size)}
+        bias_idd_min_ua 2.0 uA
+            {bench: the comparator deck with VBN from the bias cell (comparator_deck -bias): a bias supply current under 2 uA (both branches under bias_op_min_ua) is the zero-current state, not the operating point; the sized bias draws 39.3 uA at tt 27 C (a ramp deck at VREF 0.9 V on xschem's netlists of the comparator and of build/size/bias.size, 2026-12-20)}
         startup_ramp_us 10 us
             {specification row bias_startup: a 10 us supply ramp, 0 to 1.8 V, here from t = 0}
         startup_fraction 0.9 {}
