@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 J ?= 2
 
 .PHONY: stage check views cells update-views check-comparator check-comparator-extracted \
-        check-headroom check-bias check-bias-predictions check-bias-extracted comparator-corners bench-char plot-char signoff test lock clean pending
+        check-headroom check-bias check-bias-predictions check-bias-extracted comparator-corners comparator-corners-extracted bench-char plot-char signoff test lock clean pending
 
 stage views:
 	$(TCLSH) designs/stage.tcl -j $(J)
@@ -32,11 +32,13 @@ check-comparator:
 	$(TCLSH) checks/comparator_test.tcl -netlist build/netlist/comparator.spice \
 	    -outdir build/bench/comparator_schematic -j $(J)
 
-# the same on the netlist that signoff extracts from the layout
+# the same on the netlist that signoff extracts from the layout, VBN from
+# signoff's extracted netlist of the bias cell (its own current, no kx)
 check-comparator-extracted:
 	signoff extract signoff/stage.toml comparator
+	signoff extract signoff/stage.toml bias
 	$(TCLSH) checks/comparator_test.tcl -netlist build/extracted/comparator.spice \
-	    -outdir build/bench/comparator_extracted -j $(J)
+	    -bias build/extracted/bias.spice -outdir build/bench/comparator_extracted -j $(J)
 
 # saturation margins and stage gains on xschem's netlist at tt 27 C
 check-headroom:
@@ -84,6 +86,31 @@ comparator-corners:
 	    -outdir build/bench/corners/headroom_$${p}_$${t} -j $(J) > build/bench/corners/headroom_$${p}_$${t}.txt 2>&1; \
 	  echo "$$p $$t headroom: $$(tail -1 build/bench/corners/headroom_$${p}_$${t}.txt)"; \
 	done; done
+
+# a characterisation run, not part of `make test`: the comparator test on
+# signoff's extracted comparator with VBN from signoff's extracted bias (the
+# corner's own current, no kx) at each process corner at -40, 27 and 125 C
+# with nominal resistors and at the specification's four rc corners
+# (resistors at their skew; the MiM skew has no capacitor to act on here),
+# VREF 0.74, 0.9 and 1.29 V; printouts in
+# build/bench/corners_extracted/test_NAME.txt (NAME as the specification
+# names the corner: tt_m40, ss_125_rclow), the ramp decks sorted by delay
+# in build/bench/corners_extracted/summary.txt (tools/corners_table.tcl)
+RC_CORNERS ?= ss:125:low ss:125:high ff:-40:low ff:-40:high
+comparator-corners-extracted:
+	signoff extract signoff/stage.toml comparator
+	signoff extract signoff/stage.toml bias
+	mkdir -p build/bench/corners_extracted
+	rm -f build/bench/corners_extracted/test_*.txt
+	for c in $(foreach p,$(CORNERS),$(foreach t,$(TEMPS),$(p):$(t):nom)) $(RC_CORNERS); do \
+	  IFS=: read p t r <<< "$$c"; n=$${p}_$${t/-/m}; [ $$r = nom ] || n=$${n}_rc$$r; \
+	  $(TCLSH) checks/comparator_test.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
+	    -corner $$p -temp $$t -res $$r -outdir build/bench/corners_extracted/test_$$n -j $(J) \
+	    > build/bench/corners_extracted/test_$$n.txt 2>&1; \
+	  echo "$$n: $$(tail -1 build/bench/corners_extracted/test_$$n.txt)"; \
+	done
+	$(TCLSH) tools/corners_table.tcl build/bench/corners_extracted > build/bench/corners_extracted/summary.txt
+	cat build/bench/corners_extracted/summary.txt
 
 # a benchmark, not part of `make test`: cs::char's full call (nfet_01v8 and
 # pfet_01v8, 4 L, 5 corners, 3 temperatures) with -split corner, temp and L
