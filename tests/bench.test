@@ -66,6 +66,143 @@ coordsize: vref 1.6 puts the ramp outside 0 .. 1.8 V
 coordsize: unknown comparator bench mode 'hold' (modes: ramp freeze disable)
 coordsize: netlist 'nosuch.spice' is missing}
 
+# ---- VBN from the bias cell (comparator_deck -bias) ----
+
+# bias_deck_of MODE BIASTEXT ?ARGS? -- the comparator deck of MODE at vref
+# 0.9 V, tt 27 C, with VBN from a bias netlist of text BIASTEXT
+# (build/tests/bench/bias_NAME.spice: NAME from ARGS' -name, default
+# stand), ARGS passed on (-res).
+proc bias_deck_of {mode biastext args} {
+    set name stand
+    if {[dict exists $args -name]} {set name [dict get $args -name]; dict unset args -name}
+    set nl [file join $::sdir comparator.spice]
+    set sz [cs::sizing::read [file join $::cases comparator.size]]
+    cs::write_atomic $nl [cs::topology::spice_all $sz]
+    set bnl [file join $::sdir bias_$name.spice]
+    cs::write_atomic $bnl $biastext
+    cs::bench::comparator_deck $nl $sz tt 27 "" 0.9 $mode -bias $bnl {*}$args
+}
+set standin_bias ".subckt bias VDD VSS VBP VBN VRB\nR1 VDD VBN 100k\nR2 VBN VSS 100k\nR3 VBP VRB 1k\n.ends\n"
+
+test bench-bias-1 {the bias is wired by its port names, in any order and case, on its own supply; no ideal reference} -body {
+    set r {}
+    foreach {name text} {
+        plain ".subckt bias VDD VSS VBP VBN VRB\n.ends\n"
+        order "* x\n.SUBCKT bias vrb VBN\n+ vbp VSS\n+ VDD\nR1 VDD VSS 1k\n.ENDS\n"
+        lower ".subckt bias vbn vdd vss vrb vbp\n.ends bias\n"
+    } {
+        set d [bias_deck_of ramp $text -name $name]
+        lappend r [lines_like $d {^(xbias|vddbias|xdut|vdd) }]
+    }
+    set d [bias_deck_of ramp $::standin_bias]
+    lappend r [llength [lines_like $d {^\.include .*bias_stand\.spice"$}]] [lines_like $d {^(iref|xmref|vddref) }] \
+        [lines_like $d {^\* comparator}]
+    join $r \n
+} -result {{vdd vdd 0 1.8} {xdut vdd 0 inp inn vbn en frz out comparator} {vddbias vddbias 0 1.8} {xbias vddbias 0 vbp vbn vrb bias}
+{vdd vdd 0 1.8} {xdut vdd 0 inp inn vbn en frz out comparator} {vddbias vddbias 0 1.8} {xbias vrb vbn vbp 0 vddbias bias}
+{vdd vdd 0 1.8} {xdut vdd 0 inp inn vbn en frz out comparator} {vddbias vddbias 0 1.8} {xbias vbn vddbias 0 vrb vbp bias}
+1
+
+{* comparator ramp, vref 0.9 V, tt 27 C, VBN from the bias of bias_stand.spice}}
+
+test bench-bias-2 {every mode prints the bias's supply current last, averaged over the whole run} -body {
+    list [lmap m {ramp freeze disable} {lines_like [bias_deck_of $m $::standin_bias] {^print }}] \
+        [lmap m {ramp freeze disable} {cs::bench::comparator_figures $m [file join $::sdir bias_stand.spice]}] \
+        [lines_like [bias_deck_of ramp $::standin_bias] {^let cb_ibias }]
+} -result {{{{print comp_sense} {print comp_delay_ns} {print idd_on_ua} {print idd_bias_ua}} {{print frz_edge} {print idd_bias_ua}} {{print idd_off_ua} {print idd_bias_ua}}} {{comp_sense comp_delay_ns idd_on_ua idd_bias_ua} {frz_edge idd_bias_ua} {idd_off_ua idd_bias_ua}} {{let cb_ibias = -1 * i(vddbias)}}}
+
+test bench-bias-3 {a bias netlist without .subckt bias, a missing one, a kx with -bias, a bad -res: one line each} -body {
+    set nl [file join $::sdir comparator.spice]
+    set sz [cs::sizing::read [file join $::cases comparator.size]]
+    cs::write_atomic $nl [cs::topology::spice_all $sz]
+    set bnl [file join $::sdir bias_stand.spice]
+    cs::write_atomic $bnl $::standin_bias
+    set r {}
+    foreach args [list [list $nl $sz tt 27 "" 0.9 ramp -bias $nl] \
+                      [list $nl $sz tt 27 "" 0.9 ramp -bias [file join $::sdir nosuch.spice]] \
+                      [list $nl $sz tt 27 1.0 0.9 ramp -bias $bnl] \
+                      [list $nl $sz tt 27 "" 0.9 ramp] \
+                      [list $nl $sz tt 27 1.0 0.9 ramp -res mid] \
+                      [list $nl $sz tt 27 1.0 0.9 ramp -kx 1.0]] {
+        set c [catch {cs::bench::comparator_deck {*}$args} m]
+        lappend r "$c [llength [split $m \n]] [string map [list $::sdir/ {}] $m]"
+    }
+    join $r \n
+} -result {1 1 coordsize: netlist 'comparator.spice' has 0 .subckt bias, not one
+1 1 coordsize: bias netlist 'nosuch.spice' is missing
+1 1 coordsize: kx 1.0 with -bias: the bias cell sets the current, kx is not used
+1 1 coordsize: kx is not a number: ''
+1 1 coordsize: unknown resistor corner 'mid' (nom, low or high)
+1 1 coordsize: comparator deck: unknown option '-kx'}
+
+test bench-res-1 {-res low and high include the kit's resistor skew after the corner's section; nom none} -body {
+    set r {}
+    foreach res {nom low high} {
+        set d [bias_deck_of ramp $::standin_bias -res $res]
+        lappend r [llength [lines_like $d "^\\.include \".*parameters_res_$res\\.spice\"\$"]] \
+            [llength [lines_like $d {parameters_res_}]] [lindex [lines_like $d {^\* comparator}] 0]
+    }
+    set d [deck_of ramp]
+    lappend r [llength [lines_like $d {parameters_res_}]]
+    join $r \n
+} -result {0
+0
+* comparator ramp, vref 0.9 V, tt 27 C, VBN from the bias of bias_stand.spice
+1
+1
+* comparator ramp, vref 0.9 V, tt 27 C, VBN from the bias of bias_stand.spice, resistors low
+1
+1
+* comparator ramp, vref 0.9 V, tt 27 C, VBN from the bias of bias_stand.spice, resistors high
+0}
+
+# ---- VBN from the bias cell against the ideal reference, tt 27 C ----
+# The bias: the topology netlist of build/size/bias.size (cs::size
+# constgm's, from make views), or of tests/cases/bias.size where build/size
+# does not exist yet (a clean clone). The ideal reference made the bias's
+# own M1 (the sizing's vbn_ref set to M1's size) and fed with M1's current
+# from an op of the same bias gives the same VBN, so the comparator's
+# supply current must be the same with either.
+
+set bias_size [file join $root build size bias.size]
+if {![file exists $bias_size]} {set bias_size [file join $cases bias.size]}
+
+test bench-bias-real-1 {the comparator's current with VBN from the bias equals, within 2 %, its current from the ideal reference made M1 and fed with M1's current (kx = I(M1) / ibias_ua); the bias's supply current is its two branches' (M1's and R_b's) and under 10 % more (the start-up's)} -body {
+    set nl [file join $::sdir comparator.spice]
+    set sz [cs::sizing::read [file join $::cases comparator.size]]
+    cs::write_atomic $nl [cs::topology::spice_all $sz]
+    set bz [cs::sizing::read $::bias_size]
+    set bnl [file join $::sdir bias_real.spice]
+    cs::write_atomic $bnl [cs::topology::spice_all $bz]
+    # M1's current: the bias's op (.nodeset), as biasbench's reference op
+    set m1 "@m.xdut.xm1.[cs::kit::mos_inner [dict get [cs::kit::device [dict get $bz core m1 dev]] model]]\[id\]"
+    set opdeck "* M1's current\n[cs::bench::models tt 27][cs::bench::bias_dut $bnl $bz]vdd vdd 0 dc 1.8\n"
+    append opdeck [cs::bench::bias_op] "let id1_ua = abs($m1) * 1e6\nprint id1_ua\n" [cs::bench::done]
+    set op [cs::ngspice::result [lindex [cs::ngspice::run_all [list [dict create dir [file join $::sdir bias_m1] \
+                deck $opdeck figures {ib_op_ua id1_ua}]] 1 300] 0]]
+    set id1 [dict get $op values id1_ua]
+    set ib_op [dict get $op values ib_op_ua]
+    set kx [expr {$id1 / [dict get $sz ibias_ua]}]
+    dict set sz vbn_ref [dict get $bz core m1]
+    set parse {apply {{j} {cs::ngspice::result $j -supply [list $cs::bench::vdd $cs::bench::op_margin_v]}}}
+    set jobs [list \
+        [dict create dir [file join $::sdir vbn_ideal] figures [cs::bench::comparator_figures ramp] \
+             deck [cs::bench::comparator_deck $nl $sz tt 27 [format %.4f $kx] 0.9 ramp]] \
+        [dict create dir [file join $::sdir vbn_bias] figures [cs::bench::comparator_figures ramp $bnl] \
+             deck [cs::bench::comparator_deck $nl $sz tt 27 "" 0.9 ramp -bias $bnl]]]
+    lassign [cs::bench::run_decks $jobs [testutil::jobs] 300 $parse] ideal bias
+    set ii [dict get $ideal values idd_on_ua]
+    set ib [dict get $bias values idd_on_ua]
+    set ibias [dict get $bias values idd_bias_ua]
+    puts [format "bench-bias-real-1: %s: I(M1) %.3f uA (kx %.4f), idd_on_ua %.3f (ideal) %.3f (bias), idd_bias_ua %.3f (branches %.3f), delay %.4f / %.4f ns" \
+              [string map [list $::root/ {}] $::bias_size] $id1 $kx $ii $ib $ibias \
+              [expr {$id1 + $ib_op}] \
+              [dict get $ideal values comp_delay_ns] [dict get $bias values comp_delay_ns]]
+    list [dict get $op problem] [dict get $ideal problem] [dict get $bias problem] \
+        [expr {abs($ib / $ii - 1) < 0.02}] [dict get $bias values comp_sense] \
+        [expr {$ibias > $id1 + $ib_op && $ibias < 1.1 * ($id1 + $ib_op)}]
+} -result {{} {} {} 1 1.0 1}
+
 # ---- measurement blocks on PWL stand-ins ----
 # vref 0.9: INP rises through INN at 4 ns (ramp 1 ns .. 7 ns), run to 9 ns.
 # OUT and FRZ are PWL sources; an edge at T crosses VDD/2 at T exactly

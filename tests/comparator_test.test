@@ -136,6 +136,51 @@ test comparator-unreadable-1 {a netlist that ngspice cannot read: one FAIL line 
     list $rc [lmap l [lsearch -all -inline [split $m \n] {*FAIL*}] {regsub { \([0-9.]+ s\)$} $l {}}]
 } -result {1 {{FAIL: 2 decks (vref 0.9 ramp, vref 0.9 disable): cannot run: ngspice exit code 1: Error: too few nodes: r1 vdd (line 2 of unreadable.spice)} {comparator_test: FAIL, 2 of 2 decks failed}}}
 
+# ---- -bias and -res ----
+
+test comparator-bias-options-1 {-kx with -bias, a missing bias netlist, one without .subckt bias, a bad -res: one line each, exit 2} -body {
+    set r {}
+    foreach args {{-bias tests/cases/bias.size -kx 1.0} {-kx 1.0 -bias tests/cases/bias.size}
+                  {-bias build/tests/nosuch.spice} {-bias tests/cases/bias.size} {-res mid}} {
+        lassign [script -netlist tests/cases/comparator.size {*}$args] rc m
+        lappend r $rc [lindex [split $m \n] 0]
+    }
+    join $r \n
+} -result {2
+coordsize: comparator_test: -kx with -bias: the bias cell sets the current, kx is not used
+2
+coordsize: comparator_test: -kx with -bias: the bias cell sets the current, kx is not used
+2
+coordsize: comparator_test: bias netlist 'build/tests/nosuch.spice' is missing
+2
+coordsize: netlist 'tests/cases/bias.size' has 0 .subckt bias, not one
+2
+coordsize: comparator_test: -res is nom, low or high, not 'mid'}
+
+test comparator-bias-options-2 {kx 1.0 without -bias, none with it; the default folder names VBN's source and a resistor skew} -body {
+    set nl [file join $root tests cases comparator.size]
+    set r {}
+    foreach args {{} {-bias tests/cases/bias.size} {-res low} {-corner ss -temp 125 -res high -bias tests/cases/bias.size}} {
+        set o [cmptest::options -netlist $nl {*}$args]
+        lappend r [list [dict get $o kx] [dict get $o res] [file tail [dict get $o outdir]]]
+    }
+    join $r \n
+} -result {1.0 nom comparator_tt_27_kx1.0
+{} nom comparator_tt_27_bias
+1.0 low comparator_tt_27_kx1.0_rlow
+{} high comparator_ss_125_bias_rhigh}
+
+test comparator-judge-bias-1 {a bias supply current under 2 uA is the zero-current state: fails in any mode; at 2 uA passes} -body {
+    list [cmptest::judge [list [fake 0.9 ramp comp_sense 1 comp_delay_ns 0.6 idd_on_ua 97 idd_bias_ua 2.0]]] \
+        [cmptest::judge [list [fake 0.9 freeze frz_edge 0 idd_bias_ua 1.999] [fake 0.9 disable idd_off_ua 0.5 idd_bias_ua 0.001]]]
+} -result {{} {{vref 0.9 freeze: the bias draws 1.999 uA, under 2 uA: its zero-current state} {vref 0.9 disable: the bias draws 0.001 uA, under 2 uA: its zero-current state}}}
+
+test comparator-table-bias-1 {the table has a column idd_bias_ua only when a deck prints it} -body {
+    set a [dict merge [fake 0.9 ramp comp_sense 1 comp_delay_ns 0.6 idd_on_ua 97] {seconds 1.0}]
+    set b [dict merge [fake 0.9 ramp comp_sense 1 comp_delay_ns 0.6 idd_on_ua 97 idd_bias_ua 39.3] {seconds 1.0}]
+    list [lindex [split [cmptest::table [list $a]] \n] 0] [lindex [split [cmptest::table [list $b]] \n] 0] [lindex [split [cmptest::table [list $b]] \n] 1]
+} -result {{vref   mode     comp_sense comp_delay_ns frz_edge idd_on_ua idd_off_ua seconds} {vref   mode     comp_sense comp_delay_ns frz_edge idd_on_ua idd_off_ua idd_bias_ua seconds} {0.9    ramp              1        0.6000        -     97.00          -       39.30     1.0}}
+
 # ---- the topology netlist at tt 27 C ----
 
 test bench-topology-1 {the topology netlist: right sense at all three vrefs} -body {
@@ -158,5 +203,24 @@ test comparator-op-1 {ss 125 C x1.0, VREF 0.74 V, where gmin stepping lands on a
 } -cleanup {
     puts $out
 } -match glob -result {0 {{note: v0.74_ramp: operating point by source (gmin: nonphysical operating point: xdut.* = * V)}} {comparator_test: PASS, 1 decks (*}}
+
+test comparator-bias-run-1 {-bias at tt 27 C on the topology netlists (the bias of build/size/bias.size, or tests/cases/bias.size in a clean clone): the header names the bias, every deck prints idd_bias_ua above 2 uA, right sense, no edge under freeze, no leak; a failure, if any, is only a late edge} -body {
+    set nl [file join $cdir comparator.spice]
+    cs::write_atomic $nl [cs::topology::spice_all [cs::sizing::read [file join $cases comparator.size]]]
+    set bsize [file join $root build size bias.size]
+    if {![file exists $bsize]} {set bsize [file join $cases bias.size]}
+    set bnl [file join $cdir bias.spice]
+    cs::write_atomic $bnl [cs::topology::spice_all [cs::sizing::read $bsize]]
+    set c [catch {exec tclsh [file join $root checks comparator_test.tcl] -netlist $nl -bias $bnl -corner tt -temp 27 \
+                      -vrefs 0.9 -j [testutil::jobs] -outdir [file join $cdir bias_tt27]} out]
+    set lines [split $out \n]
+    set rows [lsearch -all -inline -regexp $lines {^0\.9 +(ramp|freeze|disable) }]
+    list [string match "comparator_test: *, tt 27 C, VBN from bias $bnl, 3 decks, -j *" [lindex $lines 0]] \
+        [lmap r $rows {list [lindex $r 0] [lindex $r 1] [lindex $r 2] [lindex $r 4]}] \
+        [lmap r $rows {expr {[lindex $r 7] > 2.0}}] \
+        [lsearch -all -inline -not -regexp [lsearch -all -inline $lines FAIL:*] {^FAIL: vref 0\.9 ramp: no OUT edge within }]
+} -cleanup {
+    puts "comparator-bias-run-1 ([string map [list $root/ {}] $bsize]):\n$out"
+} -result {1 {{0.9 ramp 1 -} {0.9 freeze - 0} {0.9 disable - -}} {1 1 1} {}}
 
 cleanupTests
