@@ -53,6 +53,11 @@ project's root:
     set job [cs::ngspice::result [lindex [cs::ngspice::run_all [list $job] 1 600] 0]]
     puts [dict get $job values]
 
+    # the same with VBN from the bias cell's netlist (no kx: the bias sets
+    # the current) and the resistors at their low skew (ss_125_rclow)
+    set deck [cs::bench::comparator_deck build/netlist/comparator.spice $sz ss 125 "" 0.9 ramp \
+                  -res low -bias build/netlist/bias.spice]
+
     # the benches' conditions and budgets, each with its source
     puts [cs::bench::conditions_table]
 
@@ -135,12 +140,13 @@ calls `make test`.
 | `views` | schematics, symbols, netlists, layout and the gm/ID tables (build/char) from source, all under build/ |
 | `update-views` | copies build/xschem/ over the committed xschem/ |
 | `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist |
-| `check-comparator-extracted` | the same on `signoff extract`'s netlist of the layout |
+| `check-comparator-extracted` | the same on `signoff extract`'s netlist of the comparator's layout, VBN from `signoff extract`'s netlist of the bias's layout (`-bias`: the corner's own bias current, no kx) |
 | `check-headroom` | saturation margins of every pair and tail, and the stage gains, at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65 (tt 27 C) |
 | `check-bias` | the bias cell's start-up (startup.t90_us) and slow supply sweep (dcsweep.bias_ratio) at tt 27 C, ss 125 C and ff -40 C, on xschem's netlist of the sized bias (docs/bias.md) |
 | `check-bias-predictions` | cs::size constgm's predicted I and gm of M1 against the ngspice operating point at tt_27 and ss_125_rclow, within 30 % |
 | `check-bias-extracted` | the start-up and sweep on `signoff extract`'s netlist of the bias layout |
 | `comparator-corners` | characterisation, not in `make test`: the comparator test and the headroom check at every process corner, -40, 27 and 125 C, bias x0.8 to x1.65 |
+| `comparator-corners-extracted` | characterisation, not in `make test`: the comparator test on the extracted comparator with VBN from the extracted bias at the specification's 19 corners (the four rc corners with the resistors at their skew), VREF 0.74, 0.9, 1.29 V; build/bench/corners_extracted/summary.txt sorts the ramp decks by delay (tools/corners_table.tcl) |
 | `signoff` | `signoff run signoff/stage.toml` |
 | `test` | all of the above, then prints signoff/pending |
 | `lock` | copies the locked specification into the project |
@@ -172,6 +178,9 @@ calls `make test`.
                               first edge after a freeze), bias_startup.tcl (the bias
                               cell's start-up and supply sweep), bias_predictions.tcl
                               (constgm's predictions against ngspice)
+    tools/                    helper scripts: topology_netlist.tcl, bench_char.tcl,
+                              plot_char.tcl, corners_table.tcl (the summary of
+                              make comparator-corners-extracted)
     xschem/                   committed copies of the generated schematics and symbols
     signoff/                  stage.toml, the locked stage.limits.toml, pending
     docs/                     comparator.md (hand calculation and runs), bias.md (the

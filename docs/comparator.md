@@ -139,6 +139,69 @@ does not carry, is the rest of the rise. The stage's comp_delay limit is
 together, so the sizing of `cs::size comparator` has to budget that
 capacitance.
 
+The runs above were with VBN from the ideal reference at x1.0 (the
+target as it was then); `make check-comparator-extracted` now takes VBN
+from the extracted bias (next section).
+
+## VBN from the bias cell
+
+`cs::bench::comparator_deck ... -bias BIASNETLIST` (and
+`checks/comparator_test.tcl -bias BIASNETLIST`) takes VBN from the bias
+cell's netlist instead of the ideal reference: its `.subckt bias` is
+instantiated by port names (VDD VSS VBP VBN VRB, in whatever order the
+file has them), VBN on the comparator's VBN, VBP and VRB on nets of their
+own, and VDD on a supply of its own (vddbias, 1.8 V) rather than the
+comparator's: I(vdd) then stays the comparator's current alone, as with
+the ideal reference's vddref, so idd_on_ua and idd_off_ua (held against
+the 1 uA leakage limit with EN low, while the bias keeps drawing its
+40 uA) mean the same on both benches. The tails then mirror the bias at
+the corner's own current, so there is no kx: giving -kx with -bias stops.
+Every deck also prints idd_bias_ua (the bias's supply current, averaged
+over the run); under 2 uA (bias_idd_min_ua of conditions.tcl) the bias
+sits at its zero-current state and the deck fails. `-res low|high` puts
+the resistors at their skew (the specification's rc corners); the MiM
+skew of those corners has no capacitor to act on in the comparator.
+
+Held against the ideal reference (tests/bench.test, bench-bias-real-1,
+this landing, tt 27 C, VREF 0.9 V, topology netlists): with the ideal
+reference made the bias's own M1 and fed with M1's current from an op of
+the same bias, the comparator draws the same current as with VBN from
+the bias: 39.539 and 39.534 uA (build/size/bias.size, I(M1) 18.89 uA),
+139.909 and 139.912 uA (tests/cases/bias.size in a clean clone, I(M1)
+20.50 uA); the test allows 2 %.
+
+The hand sizing's tails (W 4 L 0.5) are not matched to the bias's M1
+(W 11.1 L 1 nf 2): VBN sits at 0.689 V at tt 27 C (a ramp deck on xschem's
+netlists, this landing), and the comparator draws 39.5 uA instead of
+97.4 to 99.6 uA, so its delays below are not the design's. `cs::size
+comparator` (tails as mirrors of M1: same L, same W/nf) is what makes
+them meaningful; the runs below test the bench, and say where the
+present sizing stands.
+
+### The extracted comparator over the specification's corners
+
+`make comparator-corners-extracted J=4`, 2026-12-20 03:48 to 03:56 UTC
+(7.6 minutes): the comparator test (ramp, freeze, enable at VREF 0.74,
+0.9, 1.29 V) on `signoff extract`'s comparator with VBN from `signoff
+extract`'s bias at the 19 corners of the specification (tt, ss, ff, sf,
+fs at -40, 27, 125 C with nominal resistors, and ss_125_rclow,
+ss_125_rchigh, ff_m40_rclow, ff_m40_rchigh with the resistors at their
+skew). Summary in build/bench/corners_extracted/summary.txt:
+
+| corners | result |
+|---|---|
+| every -40 C corner (tt, ss, ff, sf, fs, ff_m40_rclow, ff_m40_rchigh) and tt, ss, sf, fs at 27 C | no OUT edge within 3 ns of the crossing at any VREF (FAIL); right sense, no edge under freeze, no leak |
+| ff 27 C | 2.55 to 2.57 ns |
+| 125 C: ss_125_rchigh, ss_125, sf_125, tt_125, ss_125_rclow, fs_125, ff_125 | 2.12, 1.85, 1.64, 1.58, 1.57, 1.54, 1.34 ns (VREF 0.74 V, the longest of the three) |
+
+The longest delay that comes at all is at the hot end, ss_125_rchigh
+2.12 ns at VREF 0.74 V; at the cold end no corner gives an edge. The
+comparator's current ramping spans 23.8 uA (ff_m40_rchigh) to 71.6 uA
+(ss_125_rclow), the bias's own 27.8 to 62.6 uA at the same corners; the
+greatest leakage with EN low is 0.43 uA (ff 125 C). All 171 decks found a
+physical operating point by gmin stepping; no deck found the bias at its
+zero-current state.
+
 ## Risk 8: the IR drop moves with the bias current
 
 The bias current spans about x0.8 to x1.65 of its tt 27 C value over the

@@ -30,7 +30,7 @@ bring it. A row says "open: comes with PART" until that part lands.
 
 | id | finding (short) | test or run that shows it fixed |
 |---|---|---|
-| L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | open: comes with cs::size comparator and the extracted comparator test at the worst corners |
+| L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | the extracted comparator test at every corner of the specification, VBN from the extracted bias, is `make comparator-corners-extracted` (not in `make test`); its run of 2026-12-20 on the hand sizing, whose tails are not matched to the bias's M1, gives no edge within 3 ns at every -40 C corner and at tt, ss, sf, fs 27 C, and 1.34 to 2.12 ns hot (docs/comparator.md). Open: comes with cs::size comparator (tails mirroring M1) |
 | L2 | restart error 5.1 % of T and an edge inside the stop, extracted | open: comes with the gated-stage freeze and checks/comparator_restart.tcl on the extracted netlist at the worst corners |
 | L3 | a crossing 4 ns after EN took 2.8 ns; VBN fell to about 0 V at the EN edge | open: comes with the enable that leaves VBN in place and its check on the extracted netlist |
 | L4 | schematic netlists carried no ad/as/pd/ps | covered now: every MOS line of xschem's netlists and of cs::topology::spice carries them from cs::kit::mos_junctions (the generator's drawn diffusion); tests/topology.test (topology-3 to topology-6: stage 1 pair, stage 2 pair, stage 4 pair and tail, MI2N against a hand calculation) and tests/xschem.test (xschem-5a, xschem-5b) |
