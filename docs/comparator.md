@@ -178,6 +178,15 @@ comparator` (tails as mirrors of M1: same L, same W/nf) is what makes
 them meaningful; the runs below test the bench, and say where the
 present sizing stands.
 
+`make check-comparator check-comparator-extracted J=4` (this landing,
+2026-12-20, after the corner run below): the schematic netlist with the
+ideal reference passes as before (0.69 ns, 97.4 to 99.6 uA); the extracted
+comparator with VBN from the extracted bias FAILS at tt 27 C: right sense,
+no edge under freeze, leakage 2 to 3 nA, but no OUT edge within 3 ns at
+any VREF, with 39.3 to 40.0 uA in the comparator and 39.3 uA in the bias.
+`make test` therefore stops at that target until the tails are sized
+against M1.
+
 ### The extracted comparator over the specification's corners
 
 `make comparator-corners-extracted J=4`, 2026-12-20 03:48 to 03:56 UTC
