@@ -290,7 +290,7 @@ present sizing stands.
 
 `make check-comparator` and `checks/comparator_test.tcl -netlist
 build/extracted/comparator.spice -bias build/extracted/bias.spice`
-(2026-12-20, helper run on this landing's branch, after the corner run
+(2026-12-20, a run on this landing's branch after the corner run
 below): the schematic netlist with the ideal reference passes as before
 (0.69 ns, 97.4 to 99.6 uA); the extracted comparator with VBN from the
 extracted bias FAILS at tt 27 C: right sense, no edge under freeze,
