@@ -174,7 +174,7 @@ test size-cmp-1 {a solve: comparator.json and comparator.size; a valid comparato
 } -result [list {budget command corners predictions relation sizing stages} 140 {1 1 1} 1 1 \
                [dict get [cs::sizing::read [file join $out bias.size]] core m1] nfet_01v8_lvt pfet_01v8_lvt]
 
-test size-cmp-2 {a stage's R_L by hand from its gm, gm/gds and gain: A = gm (R_L || r_o), within 1 %; tau = R_L C_L} -body {
+test size-cmp-2 {a stage's gain recomputed from its gm, gm/gds and R_L: A = gm (R_L || r_o), within 1 %; tau = R_L C_L} -body {
     set s [lindex [dict get $rc stages] 1]
     set gm [expr {[dict get $s gm_us] * 1e-6}]
     set ro [expr {[dict get $s gm_gds] / $gm}]

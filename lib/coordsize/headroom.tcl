@@ -18,7 +18,7 @@
 # far outside the supply prints no further value and quits with exit code 1.
 
 namespace eval cs::bench {
-    namespace export headroom_stages headroom_devices headroom_figures headroom_deck
+    namespace export headroom_stages headroom_devices headroom_figures headroom_deck op_in_supply
     # its conditions (headroom_step_v, headroom_r7_guard_v,
     # headroom_gain_target_db, vdd, op_margin_v) are in conditions.tcl
 }
@@ -154,6 +154,30 @@ proc cs::bench::headroom_stimulus {vref} {
     return $out
 }
 
+# cs::bench::op_in_supply NODES -- .control code after an op: quit 1 unless
+# v(NODE) of every node and i(vdd) exist, and each v(NODE) lies within
+# op_margin_v of 0 .. vdd (else "nonphysical operating point").
+proc cs::bench::op_in_supply {nodes} {
+    variable vdd
+    variable op_margin_v
+    set code [need {*}[lmap n $nodes {string cat v( $n )}] i(vdd)]
+    set lo [fmt [expr {-$op_margin_v}]]
+    set hi [fmt [expr {$vdd + $op_margin_v}]]
+    foreach n $nodes {
+        append code [string map [list @N@ $n @LO@ $lo @HI@ $hi] {let cb_v = v(@N@)
+if cb_v lt @LO@
+  echo "error: nonphysical operating point: v(@N@) = $&cb_v"
+  quit 1
+end
+if cb_v gt @HI@
+  echo "error: nonphysical operating point: v(@N@) = $&cb_v"
+  quit 1
+end
+}]
+    }
+    return $code
+}
+
 # cs::bench::headroom_op NETS SIZING VREF -- .control code: the operating
 # point, a check that each stage's outputs and tail node lie within
 # op_margin_v of 0 .. vdd, and the printed margins, gm, gds, R7 terms and
@@ -174,21 +198,7 @@ proc cs::bench::headroom_op {nets sz vref} {
         }
     }
     set nodes [lsort -unique $nodes]
-    append code [need {*}[lmap n $nodes {string cat v( $n )}] i(vdd)]
-    set lo [fmt [expr {-$op_margin_v}]]
-    set hi [fmt [expr {$vdd + $op_margin_v}]]
-    foreach n $nodes {
-        append code [string map [list @N@ $n @LO@ $lo @HI@ $hi] {let cb_v = v(@N@)
-if cb_v lt @LO@
-  echo "error: nonphysical operating point: v(@N@) = $&cb_v"
-  quit 1
-end
-if cb_v gt @HI@
-  echo "error: nonphysical operating point: v(@N@) = $&cb_v"
-  quit 1
-end
-}]
-    }
+    append code [op_in_supply $nodes]
     # every probe read into a cb_ vector, each checked before any is printed
     set print ""
     foreach s $stages {

@@ -71,29 +71,13 @@ proc cs::bench::predict_holds {nets sz} {
 # 0 .. vdd, idd_bal_ua, with PROBES the pair's @m gm of each stage, and
 # each vhold set to its node's voltage.
 proc cs::bench::predict_op {nets sz probes} {
-    variable vdd
-    variable op_margin_v
     set stages [headroom_stages $sz]
     set code "* operating point at balance\nop\n"
     set nodes {}
     foreach s $stages {
         foreach port {OUTP OUTN} {lappend nodes [headroom_node $nets [dict get $s conns $port]]}
     }
-    append code [need {*}[lmap n $nodes {string cat v( $n )}] i(vdd)]
-    set lo [fmt [expr {-$op_margin_v}]]
-    set hi [fmt [expr {$vdd + $op_margin_v}]]
-    foreach n $nodes {
-        append code [string map [list @N@ $n @LO@ $lo @HI@ $hi] {let cb_v = v(@N@)
-if cb_v lt @LO@
-  echo "error: nonphysical operating point: v(@N@) = $&cb_v"
-  quit 1
-end
-if cb_v gt @HI@
-  echo "error: nonphysical operating point: v(@N@) = $&cb_v"
-  quit 1
-end
-}]
-    }
+    append code [op_in_supply $nodes]
     append code "let idd_bal_ua = -1e6 * i(vdd)\nprint idd_bal_ua\n"
     if {$probes} {
         foreach s $stages {

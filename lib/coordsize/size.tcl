@@ -431,18 +431,26 @@ proc cs::size::sizing_text {d how} {
     return $t
 }
 
+# cs::size::json_value V -- V as JSON: a number as it is, else a string.
+proc cs::size::json_value {v} {
+    package require json::write
+    if {[string is double -strict $v]} {return $v}
+    return [json::write string $v]
+}
+
+# cs::size::json_object DICT -- a flat dict as a JSON object of json_value's.
+proc cs::size::json_object {d} {
+    package require json::write
+    set pairs {}
+    dict for {k v} $d {lappend pairs $k [json_value $v]}
+    return [json::write object {*}$pairs]
+}
+
 # cs::size::json_text RESULT -- constgm.json's text (tcllib json::write).
 proc cs::size::json_text {r} {
     package require json::write
-    set str {apply {{v} {
-        if {[string is double -strict $v]} {return $v}
-        return [json::write string $v]
-    }}}
-    set obj {apply {{str d} {
-        set pairs {}
-        dict for {k v} $d {lappend pairs $k [{*}$str $v]}
-        return [json::write object {*}$pairs]
-    }}}
+    set str cs::size::json_value
+    set obj {apply {{str d} {cs::size::json_object $d}}}
     set pairs {}
     foreach key {command relation iref_ua gmid k rb_ohm rb_drawn_ohm rb_len_um rb_dev} {
         lappend pairs $key [{*}$str [dict get $r $key]]
@@ -793,15 +801,8 @@ proc cs::size::comparator {args} {
 # cs::size::cmp_json_text RESULT -- comparator.json's text.
 proc cs::size::cmp_json_text {r} {
     package require json::write
-    set str {apply {{v} {
-        if {[string is double -strict $v]} {return $v}
-        return [json::write string $v]
-    }}}
-    set obj {apply {{str d} {
-        set pairs {}
-        dict for {k v} $d {lappend pairs $k [{*}$str $v]}
-        return [json::write object {*}$pairs]
-    }}}
+    set str cs::size::json_value
+    set obj {apply {{str d} {cs::size::json_object $d}}}
     set pairs [list command [{*}$str [dict get $r command]] relation [{*}$str [dict get $r relation]]]
     lappend pairs stages [json::write array {*}[lmap s [dict get $r stages] {{*}$obj $str $s}]]
     lappend pairs predictions [{*}$obj $str [dict get $r predictions]]
