@@ -487,8 +487,10 @@ proc cs::size::json_text {r} {
 # sets them (I_tail rounded to whole fingers). The load of node k: the
 # next pair's C_gg and its Miller C_gd (1 + A_k+1), the own pair's C_dd
 # and cnode_ff for the layout's wiring; tau_k = R_L,k C_L,k. Predicted
-# delay: the sum of tau_k, plus the time the cascade's gain needs to bring
-# the ramp's overdrive to out_swing_v, plus out_ns for the output stage.
+# delay: the sum of tau_k (half of tau_4: the last stage switches), plus
+# the time the cascade's gain needs to bring the ramp's overdrive to
+# out_swing_v, plus out_ns (out_ext_ns after extraction) for the output
+# stage.
 
 namespace eval cs::size {
     namespace export comparator cmp_report cmp_budget
@@ -586,8 +588,11 @@ proc cs::size::cmp_options {argv} {
 
 # cs::size::cmp_delay STAGES CSP_CGG ?CNODE_FF? ?OUT_NS? -- STAGES (dicts
 # with W, cdd_w, cgg_w, cgd_w, gain, r_l_ohm, the pair's values at one
-# corner) with c_l_ff and tau_ns added, and the predicted delay (ns): the
-# sum of tau_k, the time the cascade's gain needs to bring the ramp's
+# corner) with c_l_ff, tau_ns and lag_ns added, and the predicted delay
+# (ns): the sum of the lags (tau_k; tau_4 / 2 for the last stage, which
+# switches; explored sizing g1: stage 4 crossed 0.139 ns after stage 3 on
+# the schematic and 0.246 ns after extraction, against tau_4 / 2 = 0.18
+# and 0.27 ns), the time the cascade's gain needs to bring the ramp's
 # overdrive to out_swing_v, and the output stage's OUT_NS. CSP_CGG: the
 # output PMOS's gate (fF), stage 4's load. Defaults: the layout's cnode_ff
 # and out_ext_ns (after extraction); 0 and out_ns give the schematic's.
@@ -606,8 +611,12 @@ proc cs::size::cmp_delay {stages csp_cgg {cnode_ff ""} {out_ns ""}} {
             set c [expr {$c + $csp_cgg}]
         }
         set tau [expr {[dict get $s r_l_ohm] * $c * 1e-6}]
-        lset stages $i [dict merge $s [dict create c_l_ff $c tau_ns $tau]]
-        set sum_tau [expr {$sum_tau + $tau}]
+        # the last stage is past its linear range when the ramp crosses (the
+        # stages before it have saturated it): it steers its tail current,
+        # and its output crosses after about tau / 2
+        set lag [expr {$i == 3 ? $tau / 2.0 : $tau}]
+        lset stages $i [dict merge $s [dict create c_l_ff $c tau_ns $tau lag_ns $lag]]
+        set sum_tau [expr {$sum_tau + $lag}]
         set gtot [expr {$gtot * [dict get $s gain]}]
     }
     set t_gain [expr {$out_swing_v / ($gtot * $cs::bench::slew_v_per_ns)}]
@@ -775,7 +784,7 @@ proc cs::size::comparator {args} {
         dict set sz output [dict get $cmp_fixed output]
         cs::sizing::validate $sz
         set result [dict create command "cs::size comparator $args" \
-            relation "gm_k = (gm/ID) I_tail,k / 2; A_k = gm_k (R_L,k || r_o); tau_k = R_L,k C_L,k; t_d = sum tau_k + out_swing / (prod A_k * slew) + out_ns" \
+            relation "gm_k = (gm/ID) I_tail,k / 2; A_k = gm_k (R_L,k || r_o); tau_k = R_L,k C_L,k; t_d = tau_1 + tau_2 + tau_3 + tau_4 / 2 + out_swing / (prod A_k * slew) + out_ns" \
             stages [lmap s $stages {dict create k [dict get $s k] dev [dict get $s dev] gain_db [dict get $s gain_db] \
                         gain [num3 [dict get $s gain]] itail_ua [num3 [dict get $s itail_ua]] gm_us [num3 [dict get $s gm_us]] \
                         gm_gds [num3 [dict get $s gm_gds]] r_l_ohm [num3 [dict get $s r_l_ohm]] c_l_ff [num3 [dict get $s c_l_ff]] \

@@ -241,10 +241,14 @@ stage 4 swings 0.77 V, which barely turns the output PMOS on (|V_th| about
 lower gains in stages 1 to 3 (c4, c6) shorten their time constants.
 Extraction roughly doubles every stage's lag (about 3.1 fF of wiring per
 stage node against 2 fF of devices at 20 uA). cs::size took the lvt
-output PMOS and a stage-4 load set by that PMOS's threshold (g1); its
-model predicts 0.88 ns (schematic) and 1.41 ns (extracted) for g1 against
-0.63 and 1.11 ns simulated: it overestimates stage 4, whose clamped,
-saturated swing no single pole describes. The best figure so far, c6,
+output PMOS and a stage-4 load set by that PMOS's threshold (g1). Its
+model first predicted 0.88 ns (schematic) and 1.41 ns (extracted) for g1
+against 0.63 and 1.11 ns simulated: it took stage 4 as a pole, but stage 4
+is saturated by the stages before it when the ramp crosses and switches
+by steering its tail current, which crosses after about R_L C_L / 2.
+With that lag for the last stage (lib/coordsize/size.tcl, cmp_delay) it
+predicts 0.70 and 1.15 ns for g1 (+11 % and +3 %; run of 2026-12-20
+about 04:28 UTC). The best figure so far, c6,
 1.033 ns at tt 27 C after extraction with 5 fF, misses the 1.0 ns target
 with 10 fF; the corners, VBN from the bias cell and the other checks
 (freeze, enable, headroom) were not run on these sizings.
