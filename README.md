@@ -62,10 +62,11 @@ project's root:
     puts [cs::bench::conditions_table]
 
     # gm/ID tables: one ngspice process per corner (about 5 s each), one
-    # table per device and corner, build/char/DEVICE/CORNER.tsv
-    cs::char nfet_01v8 pfet_01v8 -L {0.15 0.3 0.5 1.0} -corners tt -temps {27} -j 2
+    # table per device and corner, OUT/DEVICE/CORNER.tsv
+    # (here into a folder of its own: make views keeps the full set in build/char)
+    cs::char nfet_01v8 pfet_01v8 -L {0.15 0.3 0.5 1.0} -corners tt -temps {27} -j 2 -out build/example/char
     # a device's values at a gm/ID, between the table's points
-    puts [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14]
+    puts [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14 -dir build/example/char]
     # -> ... id_w 5.84918 gm_gds 75.4904 ft 6.33283 ... vgs 0.756412 vth 0.659907
 
 What it can do today: read and check a comparator sizing dict, draw its
