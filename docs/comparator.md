@@ -248,7 +248,20 @@ is saturated by the stages before it when the ramp crosses and switches
 by steering its tail current, which crosses after about R_L C_L / 2.
 With that lag for the last stage (lib/coordsize/size.tcl, cmp_delay) it
 predicts 0.70 and 1.15 ns for g1 (+11 % and +3 %; run of 2026-12-20
-about 04:28 UTC). The best figure so far, c6,
+about 04:28 UTC).
+
+A trial build that drew g1 through the main job (branch cmp-switch, not
+merged; `make views check-comparator check-comparator-extracted
+check-headroom J=8`, 2026-12-20 about 04:53 UTC): on xschem's netlist
+0.63 ns at tt 27 C and 70 to 80 uA; on the extracted netlists with VBN
+from the extracted bias (its tails are fingers of M1, so that serves)
+1.147 to 1.165 ns at VREF 0.74 to 1.29 V, 67 to 76 uA in the comparator;
+polarity, freeze and enable pass on both. It is not merged because `make
+check-headroom` fails: stage 1's tail is out of saturation at VREF 0.74 V
+(V_DS - V_DSsat -0.034 V at x0.8, -0.050 V at x1.0; design review R7).
+Moving stage 1 to a higher gm/ID (a lower V_GS) puts stage 2's source
+above 0.8 V, past the tables' V_SB points, so that step needs the tables
+widened first. The best figure so far, c6,
 1.033 ns at tt 27 C after extraction with 5 fF, misses the 1.0 ns target
 with 10 fF; the corners, VBN from the bias cell and the other checks
 (freeze, enable, headroom) were not run on these sizings.
