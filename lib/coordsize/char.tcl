@@ -50,11 +50,7 @@ namespace eval cs::char {
         timeout_s 1800 s
             {bench: a corner's process is killed after this long (one corner of four devices runs in under a minute)}
     }
-    apply {{table} {
-        foreach {name value unit source} $table {
-            variable $name $value
-        }
-    } ::cs::char} $conditions
+    cs::conditions_vars ::cs::char $conditions
     # the table's columns after the bias (L, temp, V_SB, V_DS, V_GS): name,
     # unit; PMOS in magnitudes
     variable columns {

@@ -112,11 +112,7 @@ namespace eval cs::bench {
         bias_ratio_min 0.9 {}
             {specification row bias_no_zero (min 0.9)}
     }
-    apply {{table} {
-        foreach {name value unit source} $table {
-            variable $name $value
-        }
-    } ::cs::bench} $conditions
+    cs::conditions_vars ::cs::bench $conditions
 }
 
 # cs::bench::table_value TABLE NAME WHAT -- the value of NAME in a table of

@@ -7,7 +7,7 @@
 package require Tcl 8.6
 
 namespace eval cs {
-    namespace export fail options write_atomic read_text root char lut size
+    namespace export fail options conditions_vars write_atomic read_text root char lut size
     variable libdir [file dirname [file normalize [info script]]]
     variable version 0.1
 }
@@ -29,6 +29,14 @@ proc cs::options {who defaults argv} {
         dict set o $name $v
     }
     return $o
+}
+
+# cs::conditions_vars NS TABLE -- each name of a conditions table (name
+# value unit source ...) as a variable of namespace NS holding its value.
+proc cs::conditions_vars {ns table} {
+    foreach {name value unit source} $table {
+        namespace eval $ns [list variable $name $value]
+    }
 }
 
 # cs::write_atomic PATH TEXT -- write TEXT to PATH through a temporary name,

@@ -44,11 +44,7 @@ namespace eval cs::size {
         timeout_s 600 s
             {bench: the resistor runs' time-out}
     }
-    apply {{table} {
-        foreach {name value unit source} $table {
-            variable $name $value
-        }
-    } ::cs::size} $conditions
+    cs::conditions_vars ::cs::size $conditions
     # resistor kinds of -rbias and the device each means
     variable rkinds {res_xhigh_po res_xhigh_po_0p69 res_xhigh_po_0p69 res_xhigh_po_0p69
         res_xhigh_po_0p35 res_xhigh_po_0p35}
@@ -272,17 +268,21 @@ proc cs::size::constgm_options {argv} {
     if {![string is integer -strict [dict get $o j]] || [dict get $o j] < 1} {
         cs::fail "size: -j must be a positive integer: '[dict get $o j]'"
     }
-    set all [locked_corners]
-    if {[dict get $o corners] eq "all"} {
-        dict set o corner_list $all
-    } else {
-        set names [lmap c $all {dict get $c name}]
-        foreach n [dict get $o corners] {
-            if {$n ni $names} {cs::fail "size: -corners: '$n' is not a corner of the specification"}
-        }
-        dict set o corner_list [lmap c $all {expr {[dict get $c name] in [dict get $o corners] ? $c : [continue]}}]
-    }
+    dict set o corner_list [corner_selection [dict get $o corners]]
     return $o
+}
+
+# cs::size::corner_selection NAMES -- the locked corners named in NAMES
+# (or all of them for "all"), in the specification's order; stops on a
+# name that is not one of them.
+proc cs::size::corner_selection {names} {
+    set all [locked_corners]
+    if {$names eq "all"} {return $all}
+    set known [lmap c $all {dict get $c name}]
+    foreach n $names {
+        if {$n ni $known} {cs::fail "size: -corners: '$n' is not a corner of the specification"}
+    }
+    return [lmap c $all {expr {[dict get $c name] in $names ? $c : [continue]}}]
 }
 
 # cs::size::constgm ?option value ...? -- see the file's header. Returns
@@ -529,11 +529,7 @@ namespace eval cs::size {
         } {}
             {bench: the enable, output, clamp and freeze devices of the hand sizing (docs/comparator.md), kept until they are sized from the tables; but the output PMOS csp, a pfet_01v8_lvt (a lower |V_th|: the explored sizing c3 against c2 decided 0.31 ns sooner after extraction)}
     }
-    apply {{table} {
-        foreach {name value unit source} $table {
-            variable $name $value
-        }
-    } ::cs::size} $cmp_conditions
+    cs::conditions_vars ::cs::size $cmp_conditions
 }
 
 # cs::size::cmp_options ARGS -- the checked options of cs::size comparator.
@@ -573,10 +569,7 @@ proc cs::size::cmp_options {argv} {
     }
     dict set o ratios [dict create]
     foreach p [dict get $cj predictions] {dict set o ratios [dict get $p corner] $p}
-    set all [locked_corners]
-    if {[dict get $o corners] ne "all"} {
-        set all [lmap c $all {expr {[dict get $c name] in [dict get $o corners] ? $c : [continue]}}]
-    }
+    set all [corner_selection [dict get $o corners]]
     foreach c $all {
         if {![dict exists $o ratios [dict get $c name]]} {
             cs::fail "size: comparator: -constgm has no bias prediction at [dict get $c name]"
