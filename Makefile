@@ -27,36 +27,48 @@ update-views: views
 	mkdir -p xschem
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
+# the comparator's sizing, written by cs::size comparator (make views)
+CMP_SIZE := build/size/comparator.size
+
 # polarity, delay, freeze and enable of the comparator on xschem's netlist
+# (VBN from the ideal reference at the bias's current)
 check-comparator:
-	$(TCLSH) checks/comparator_test.tcl -netlist build/netlist/comparator.spice \
+	$(TCLSH) checks/comparator_test.tcl -netlist build/netlist/comparator.spice -sizing $(CMP_SIZE) \
 	    -outdir build/bench/comparator_schematic -j $(J)
 
-# the same on the netlist that signoff extracts from the layout, with the
-# ideal VBN reference: the hand sizing's tails are not fingers of the bias's
-# M1 (with -bias build/extracted/bias.spice they carry about 0.4 of their
-# current; docs/comparator.md)
+# the same on the netlist that signoff extracts from the layout, with VBN
+# from the bias cell's extracted netlist at the corner's own current, at
+# each corner:temp:resistors of EXTRACTED_CORNERS: tt 27 C and the coldest
+# and hottest worst corners of `make comparator-corners-extracted`
+# (docs/comparator.md); a ramp delay above cmp_delay_max_ns (1.3 ns, the
+# conditions table) fails
+EXTRACTED_CORNERS ?= tt:27:nom ss:-40:nom ss:125:high
 check-comparator-extracted:
 	signoff extract signoff/stage.toml comparator
-	$(TCLSH) checks/comparator_test.tcl -netlist build/extracted/comparator.spice \
-	    -outdir build/bench/comparator_extracted -j $(J)
+	signoff extract signoff/stage.toml bias
+	@rc=0; for c in $(EXTRACTED_CORNERS); do \
+	  IFS=: read p t r <<< "$$c"; \
+	  $(TCLSH) checks/comparator_test.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
+	    -sizing $(CMP_SIZE) -corner $$p -temp $$t -res $$r -delay_max budget \
+	    -outdir build/bench/comparator_extracted_$${p}_$${t}_$$r -j $(J) || rc=1; \
+	done; exit $$rc
 
 # cs::size comparator's predictions (each stage's gm and gain, the delay,
 # the supply current) against ngspice at tt 27 C, each within 30 %, on
 # xschem's netlist and on signoff's extracted one.
-# PRED_JSON: tests/cases/comparator.json (a hand-made test input) until
-# cs::size comparator writes build/size/comparator.json, which replaces it.
-PRED_JSON ?= tests/cases/comparator.json
+# The delay is held against the json's schematic prediction on xschem's
+# netlist and against its extracted one on signoff's.
+PRED_JSON ?= build/size/comparator.json
 check-predictions:
 	signoff extract signoff/stage.toml comparator
 	@rc=0; for n in netlist:schematic extracted:extracted; do \
 	  $(TCLSH) checks/comparator_predictions.tcl -netlist build/$${n%%:*}/comparator.spice -json $(PRED_JSON) \
-	    -outdir build/bench/comparator_predictions_$${n##*:} -j $(J) || rc=1; \
+	    -sizing $(CMP_SIZE) -delay $${n##*:} -outdir build/bench/comparator_predictions_$${n##*:} -j $(J) || rc=1; \
 	done; exit $$rc
 
 # saturation margins and stage gains on xschem's netlist at tt 27 C
 check-headroom:
-	$(TCLSH) checks/comparator_headroom.tcl -netlist build/netlist/comparator.spice \
+	$(TCLSH) checks/comparator_headroom.tcl -netlist build/netlist/comparator.spice -sizing $(CMP_SIZE) \
 	    -outdir build/bench/headroom_tt_27 -j $(J)
 
 # start-up and slow supply sweep of the bias cell (design review R1 and R4,
@@ -92,11 +104,11 @@ TEMPS ?= -40 27 125
 comparator-corners:
 	mkdir -p build/bench/corners
 	for p in $(CORNERS); do for t in $(TEMPS); do for k in 0.8 1.0 1.65; do \
-	  $(TCLSH) checks/comparator_test.tcl -netlist build/netlist/comparator.spice -corner $$p -temp $$t -kx $$k \
+	  $(TCLSH) checks/comparator_test.tcl -netlist build/netlist/comparator.spice -sizing $(CMP_SIZE) -corner $$p -temp $$t -kx $$k \
 	    -outdir build/bench/corners/test_$${p}_$${t}_$$k -j $(J) > build/bench/corners/test_$${p}_$${t}_$$k.txt 2>&1; \
 	  echo "$$p $$t $$k: $$(tail -1 build/bench/corners/test_$${p}_$${t}_$$k.txt)"; \
 	done; \
-	  $(TCLSH) checks/comparator_headroom.tcl -netlist build/netlist/comparator.spice -corner $$p -temp $$t \
+	  $(TCLSH) checks/comparator_headroom.tcl -netlist build/netlist/comparator.spice -sizing $(CMP_SIZE) -corner $$p -temp $$t \
 	    -outdir build/bench/corners/headroom_$${p}_$${t} -j $(J) > build/bench/corners/headroom_$${p}_$${t}.txt 2>&1; \
 	  echo "$$p $$t headroom: $$(tail -1 build/bench/corners/headroom_$${p}_$${t}.txt)"; \
 	done; done
@@ -119,7 +131,7 @@ comparator-corners-extracted:
 	for c in $(foreach p,$(CORNERS),$(foreach t,$(TEMPS),$(p):$(t):nom)) $(RC_CORNERS); do \
 	  IFS=: read p t r <<< "$$c"; n=$${p}_$${t/-/m}; [ $$r = nom ] || n=$${n}_rc$$r; \
 	  $(TCLSH) checks/comparator_test.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
-	    -corner $$p -temp $$t -res $$r -outdir build/bench/corners_extracted/test_$$n -j $(J) \
+	    -sizing $(CMP_SIZE) -corner $$p -temp $$t -res $$r -outdir build/bench/corners_extracted/test_$$n -j $(J) \
 	    > build/bench/corners_extracted/test_$$n.txt 2>&1; \
 	  echo "$$n: $$(tail -1 build/bench/corners_extracted/test_$$n.txt)"; \
 	done

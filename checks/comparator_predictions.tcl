@@ -17,7 +17,7 @@
 #
 #   tclsh checks/comparator_predictions.tcl -netlist PATH
 #       ?-json build/size/comparator.json? ?-sizing tests/cases/comparator.size?
-#       ?-outdir build/bench/comparator_predictions? ?-probes auto? ?-j 4? ?-timeout 600?
+#       ?-outdir build/bench/comparator_predictions? ?-probes auto? ?-delay extracted? ?-j 4? ?-timeout 600?
 #
 #   tclsh checks/comparator_predictions.tcl -help      this text
 #
@@ -26,7 +26,10 @@
 # predict_probe_pct; auto is yes when the netlist holds .subckt cmp_stage1
 # (xschem's, cs::topology::spice_all's), no on a flat extracted one. The
 # json's cin_ff and each stage's itail_ua, r_l_ohm, c_l_ff and tau_ns are
-# printed, not measured. Relative paths are from the current folder.
+# printed, not measured. -delay extracted holds the delay against the
+# json's delay_ns (its prediction after extraction), -delay schematic
+# against delay_schematic_ns (for xschem's netlist). Relative paths are
+# from the current folder.
 # Sourced (by tests), it only defines its procs.
 
 set cmppred_root [file dirname [file dirname [file normalize [info script]]]]
@@ -41,6 +44,8 @@ namespace eval cmppred {
     # the figures of a stage that the check needs, and those it only prints
     variable stage_keys {k gain_db gain gm_us}
     variable stage_printed {itail_ua r_l_ohm c_l_ff tau_ns}
+    # a stage's figures that are words, not numbers (the pair's device)
+    variable stage_words {dev}
     # 20 log10(gain) and gain_db of one stage agree to this (dB)
     variable db_tol 0.1
 }
@@ -51,10 +56,13 @@ proc cmppred::options {args} {
     set o [cs::bench::check_options comparator_predictions \
                [dict create netlist "" json [file join $root build size comparator.json] \
                     sizing [file join $root tests cases comparator.size] outdir "" probes auto \
-                    j 4 timeout 600] \
+                    delay extracted j 4 timeout 600] \
                $args {comparator_predictions}]
     if {[dict get $o probes] ni {auto yes no}} {
         cs::fail "comparator_predictions: -probes is auto, yes or no, not '[dict get $o probes]'"
+    }
+    if {[dict get $o delay] ni {extracted schematic}} {
+        cs::fail "comparator_predictions: -delay is extracted or schematic, not '[dict get $o delay]'"
     }
     return $o
 }
@@ -72,7 +80,7 @@ proc cmppred::number {path what v} {
 # file has none) and sizing. Stops when the file is missing, not JSON, or
 # lacks a stage 1 to 4 or a figure, when a figure is not a number, or when
 # a stage's gain and gain_db disagree by more than db_tol.
-proc cmppred::predictions {path} {
+proc cmppred::predictions {path {delay_key delay_ns}} {
     variable stage_keys
     variable db_tol
     package require json
@@ -96,7 +104,7 @@ proc cmppred::predictions {path} {
             number $path "stage $k $key" [dict get $s $key]
         }
         dict for {key v} $s {
-            if {$key ni $stage_keys} {number $path "stage $k $key" $v}
+            if {$key ni $stage_keys && $key ni $cmppred::stage_words} {number $path "stage $k $key" $v}
         }
         set g [dict get $s gain]
         if {$g <= 0} {cs::fail "comparator_predictions: '$path': stage $k gain $g is not positive"}
@@ -111,12 +119,12 @@ proc cmppred::predictions {path} {
     }
     set p [dict get $j predictions]
     set out [dict create stages $stages sizing [dict get $j sizing] cin_ff ""]
-    foreach key {delay_ns idd_ua cin_ff} {
+    foreach key [list $delay_key idd_ua cin_ff] {
         if {![dict exists $p $key]} {
             if {$key eq "cin_ff"} continue
             cs::fail "comparator_predictions: '$path' has no predictions $key"
         }
-        dict set out $key [number $path $key [dict get $p $key]]
+        dict set out [expr {$key eq $delay_key ? "delay_ns" : $key}] [number $path $key [dict get $p $key]]
     }
     return $out
 }
@@ -336,7 +344,7 @@ proc cmppred::main {argv} {
               $cs::bench::predict_kx $cs::bench::predict_vref [dict get $o j]]
     set t0 [clock milliseconds]
     if {[catch {
-        set pred [predictions [dict get $o json]]
+        set pred [predictions [dict get $o json] [expr {[dict get $o delay] eq "schematic" ? "delay_schematic_ns" : "delay_ns"}]]
         same_sizing $sz [dict get $pred sizing] [dict get $o json]
         set jobs [jobs $o]
     } msg]} {

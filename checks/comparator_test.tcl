@@ -6,12 +6,15 @@
 # idd_off above the leakage limit, or a deck that cannot run (no ngspice, a
 # crash, an error in its log, an initial node voltage far outside the
 # supply, a missing or unparsed value, a time-out).
-# The delay is printed only; signoff judges comp_delay.
+# The delay is printed only, unless -delay_max is given (ns, or "budget":
+# cmp_delay_max_ns of the conditions table): a delay above it then fails
+# too; signoff judges comp_delay.
 #
 #   tclsh checks/comparator_test.tcl -netlist PATH ?-corner tt? ?-temp 27?
 #       ?-res nom? ?-kx 1.0 | -bias BIASNETLIST? ?-sizing tests/cases/comparator.size?
 #       ?-outdir build/bench/comparator_CORNER_TEMP_kxKX?
 #       ?-j 4? ?-timeout 600? ?-vrefs {0.74 0.9 1.29}? ?-modes {ramp freeze disable}?
+#       ?-delay_max NS|budget?
 #
 #   tclsh checks/comparator_test.tcl -help      this text
 #
@@ -48,7 +51,7 @@ namespace eval cmptest {
 proc cmptest::options {args} {
     set defaults [dict create netlist "" corner tt temp 27 res nom kx "" bias "" \
                       sizing [file join $cmptest::root tests cases comparator.size] outdir "" j 4 timeout 600 \
-                      vrefs $cs::bench::vrefs modes $cs::bench::modes]
+                      vrefs $cs::bench::vrefs modes $cs::bench::modes delay_max ""]
     # what was given, before the defaults that depend on it
     set given [cs::options comparator_test $defaults $args]
     if {[dict get $given bias] ne "" && [dict get $given kx] ne ""} {
@@ -84,6 +87,13 @@ proc cmptest::options {args} {
     foreach m [dict get $o modes] {
         if {$m ni $cs::bench::modes} {cs::fail "comparator_test: unknown mode '$m'"}
     }
+    if {[dict get $o delay_max] eq "budget"} {dict set o delay_max $cs::bench::cmp_delay_max_ns}
+    if {[dict get $o delay_max] ne ""} {
+        cs::bench::check_number "comparator_test: -delay_max" [dict get $o delay_max]
+        if {[dict get $o delay_max] <= 0 || [dict get $o delay_max] >= $cs::bench::window_ns} {
+            cs::fail "comparator_test: -delay_max [dict get $o delay_max] is not inside the window of 0 to $cs::bench::window_ns ns"
+        }
+    }
     return $o
 }
 
@@ -98,7 +108,7 @@ proc cmptest::jobs {o} {
                           [dict get $o temp] [dict get $o kx] $vref $mode \
                           -res [dict get $o res] -bias [dict get $o bias]]
             lappend jobs [dict create vref $vref mode $mode deck $deck \
-                              dir [file join [dict get $o outdir] v${vref}_$mode] \
+                              dir [file join [dict get $o outdir] v${vref}_$mode] delay_max [dict get $o delay_max] \
                               figures [cs::bench::comparator_figures $mode [dict get $o bias]]]
         }
     }
@@ -135,6 +145,10 @@ proc cmptest::judge {jobs} {
                     lappend fails "$at: wrong sense (comp_sense = [format %g [dict get $v comp_sense]])"
                 } elseif {[dict get $v comp_delay_ns] >= $cs::bench::window_ns} {
                     lappend fails "$at: no OUT edge within $cs::bench::window_ns ns of the crossing"
+                } elseif {[dict exists $job delay_max] && [dict get $job delay_max] ne "" && \
+                              [dict get $v comp_delay_ns] > [dict get $job delay_max]} {
+                    lappend fails [format "%s: comp_delay_ns = %.4g is above -delay_max %g ns" \
+                                       $at [dict get $v comp_delay_ns] [dict get $job delay_max]]
                 }
             }
             freeze {

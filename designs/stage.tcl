@@ -1,6 +1,6 @@
 # stage.tcl -- the project's main job: build what exists of the stage.
 #
-#   tclsh designs/stage.tcl ?-sizing tests/cases/comparator.size? ?-bias generated?
+#   tclsh designs/stage.tcl ?-sizing generated? ?-bias generated?
 #                           ?-build build? ?-j 2? ?-char yes?
 #   tclsh designs/stage.tcl -help
 #
@@ -12,10 +12,13 @@
 # rebuild the tables: design review R9). cs::size constgm (its defaults:
 # -iref 20u -gmid 14 -rbias res_xhigh_po -startup yes) sizes the bias from
 # those tables and writes BUILD/size/constgm.json and bias.size, and prints
-# its predictions. The comparator's sizing dict (-sizing; the hand
-# calculation in tests/cases/comparator.size until cs::size comparator
-# exists) and the bias's (-bias: "generated", the bias.size just written,
-# or a file) are read and checked whole, then become xschem schematics and
+# its predictions; then cs::size comparator (stage::comparator_args, with
+# the bias just sized) writes BUILD/size/comparator.json and
+# comparator.size and prints its report. The comparator's sizing dict
+# (-sizing: "generated", the comparator.size just written, or a file such
+# as the hand calculation tests/cases/comparator.size) and the bias's
+# (-bias: "generated", the bias.size just written, or a file) are read and
+# checked whole, then become xschem schematics and
 # symbols (BUILD/xschem), their SPICE netlists (BUILD/netlist) and the
 # Magic layout (BUILD/mag, one Magic run for both). The views are made in a staging folder (BUILD/.stage) and moved
 # into place only when all of them were made, so a bad sizing or a failing
@@ -32,14 +35,22 @@ namespace eval stage {
     variable script [file normalize [info script]]
     variable folders {xschem netlist mag char size}
     # characterised whatever the sizing picks: the size commands' devices
-    # (pfet_01v8_lvt: cs::size comparator's output PMOS)
-    variable char_always {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
+    # (cs::size comparator: nfet_01v8_lvt stage 1's pair, pfet_01v8_lvt the
+    # output PMOS, pfet_01v8_hvt stage 4's clamps)
+    variable char_always {nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt pfet_01v8_hvt}
+    # cs::size comparator's call: four stages of 8 dB (stage 4's clamps
+    # hold it near 8 dB whatever its load), a 20 uA tail each (two fingers
+    # of the bias's M1; 80 uA of the 85 uA the plan gives the comparator at
+    # tt 27 C), stage 1 at gm/ID 20 for its tail's headroom at VREF 0.74 V
+    # (design review R7), every pair at L 0.15 um. docs/comparator.md gives
+    # the runs behind this choice and why the plan's example does not fit.
+    variable comparator_args {-gain_db {8 8 8 8} -itail {20u 20u 20u 20u} -gmid {20 14 14 14} -L 0.15}
 }
 
 # stage::options ARGV -- dict sizing, bias, build, j, char; stops with one
 # line on an unknown option or one without a value.
 proc stage::options {argv} {
-    set o [cs::options stage [dict create sizing tests/cases/comparator.size bias generated \
+    set o [cs::options stage [dict create sizing generated bias generated \
                                   build build j 2 char yes] $argv]
     dict for {k v} $o {
         if {$v eq ""} {cs::fail "stage: option '-$k' is empty"}
@@ -59,7 +70,7 @@ proc stage::char_groups {sz} {
     variable char_always
     set devs $char_always
     set ls $cs::char::L_um
-    foreach key [cs::sizing::device_keys $sz] {
+    foreach key [expr {$sz eq "" ? {} : [cs::sizing::device_keys $sz]}] {
         set spec [dict get $sz {*}$key]
         set dev [dict get $spec dev]
         if {[dict get [cs::kit::device $dev] class] ne "mos"} continue
@@ -89,16 +100,20 @@ proc stage::timed {what script} {
 }
 
 # stage::build SIZEFILE BIASFILE BUILD J CHAR -- the views of the
-# comparator's SIZEFILE and the bias's BIASFILE in BUILD/xschem,
-# BUILD/netlist, BUILD/mag and (CHAR yes) BUILD/char (the tables for
-# SIZEFILE's devices), made in BUILD/.stage and moved in at the end.
+# comparator's SIZEFILE and the bias's BIASFILE (either "generated": sized
+# in this run) in BUILD/xschem, BUILD/netlist, BUILD/mag and (CHAR yes)
+# BUILD/char (the tables for the size commands' devices and SIZEFILE's),
+# made in BUILD/.stage and moved in at the end.
 # Returns dict folder -> the names of the files it holds.
 proc stage::build {sizefile biasfile build j char} {
     variable folders
     set build [file normalize $build]
     set stage [file join $build .stage]
-    timed "read and check the sizing $sizefile" {set sz [cs::sizing::read $sizefile]}
-    if {[dict get $sz cell] ne "comparator"} {cs::fail "stage: -sizing $sizefile is a sizing of '[dict get $sz cell]', not of the comparator"}
+    set sz {}
+    if {$sizefile ne "generated"} {
+        timed "read and check the sizing $sizefile" {set sz [cs::sizing::read $sizefile]}
+        if {[dict get $sz cell] ne "comparator"} {cs::fail "stage: -sizing $sizefile is a sizing of '[dict get $sz cell]', not of the comparator"}
+    }
     if {$biasfile ne "generated"} {
         timed "read and check the sizing $biasfile" {set bz [cs::sizing::read $biasfile]}
         if {[dict get $bz cell] ne "bias"} {cs::fail "stage: -bias $biasfile is a sizing of '[dict get $bz cell]', not of the bias"}
@@ -119,6 +134,16 @@ proc stage::build {sizefile biasfile build j char} {
     if {$biasfile eq "generated"} {
         set biasfile [file join $stage size bias.size]
         set bz [cs::sizing::read $biasfile]
+    }
+    if {$sizefile eq "generated"} {
+        variable comparator_args
+        timed "comparator sized (cs::size comparator)" {
+            set rc [cs::size comparator {*}$comparator_args -bias $biasfile \
+                        -constgm [file join $stage size constgm.json] -char $tables -out [file join $stage size] -j $j]
+        }
+        puts -nonewline [cs::size::cmp_report $rc]
+        set sizefile [file join $stage size comparator.size]
+        set sz [cs::sizing::read $sizefile]
     }
     set sx [file join $stage xschem]
     set sn [file join $stage netlist]
@@ -170,7 +195,8 @@ proc stage::main {argv} {
     }
     set kept [expr {[dict get $o char] eq "no" ? "; [dict get $o build]/char left as it was (-char no)" : ""}]
     set bias [expr {[dict get $o bias] eq "generated" ? "[dict get $o build]/size/bias.size (cs::size constgm)" : [dict get $o bias]}]
-    puts [format "stage: built from %s and %s: %s%s (%.1f s)" [dict get $o sizing] $bias [join $counts {, }] $kept \
+    set cmp [expr {[dict get $o sizing] eq "generated" ? "[dict get $o build]/size/comparator.size (cs::size comparator)" : [dict get $o sizing]}]
+    puts [format "stage: built from %s and %s: %s%s (%.1f s)" $cmp $bias [join $counts {, }] $kept \
               [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return 0
 }

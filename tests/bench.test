@@ -27,7 +27,7 @@ test bench-deck-1 {models, temperature, options, one thread and the operating po
 test bench-deck-2 {the DUT, its load and the VBN reference on its own supply} -body {
     set d [deck_of ramp 0.9 1.65]
     list [lines_like $d {^xdut}] [lines_like $d {^cload}] [lines_like $d {^(vdd|vddref|iref|xmref) }]
-} -result [list {{xdut vdd 0 inp inn vbn en frz out comparator}} {{cload out 0 5f}} [list {vdd vdd 0 1.8} {vddref vddref 0 1.8} {iref vddref vbn 33u} "xmref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 [cs::sizing::spice_params [dict get [cs::sizing::read [file join [cs::root] tests cases comparator.size]] vbn_ref]]"]]
+} -result [list {{xdut vdd 0 inp inn vbn en frz out comparator}} {{cload out 0 10f}} [list {vdd vdd 0 1.8} {vddref vddref 0 1.8} {iref vddref vbn 33u} "xmref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 [cs::sizing::spice_params [dict get [cs::sizing::read [file join [cs::root] tests cases comparator.size]] vbn_ref]]"]]
 
 test bench-deck-3 {the INP ramp: 0.1 V/ns from vref-0.3 to vref+0.3, the run 2 ns past it} -body {
     set d [deck_of ramp 1.29]

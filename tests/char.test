@@ -225,9 +225,9 @@ test char-run-1 {the small run: one process, one table per device, a header nami
     set lines [split [string trimright $t \n] \n]
     list [dict get $run processes] [tables_in [file join $cdir a]] [lindex $lines 0] \
         [expr {[lindex $lines 1] eq "l\[um\]\ttemp\[C\]\tvsb\[V\]\tvds\[V\]\tvgs\[V\]\tid_w\[uA/um\]\tgm_id\[1/V\]\tgm_gds\tft\[GHz\]\tcgg_w\[fF/um\]\tcgd_w\[fF/um\]\tcdd_w\[fF/um\]\tvth\[V\]"}] \
-        [expr {[llength $lines] - 2}] [expr {1 * 2 * 5 * 12 * 73}] \
+        [expr {[llength $lines] - 2}] [expr {1 * 2 * 7 * 12 * 73}] \
         [lindex [split [cs::read_text [file join $cdir a pfet_01v8 tt.tsv] table] \n] 0]
-} -match glob -result {1 {nfet_01v8/tt.tsv pfet_01v8/tt.tsv} {# cs::char table: device nfet_01v8 (model sky130_fd_pr__nfet_01v8, sky130A), corner tt; L 0.3 um; temp 27 125 C; V_SB 0 0.2 0.4 0.6 0.8 V; V_DS 0.15 to 1.8 V step 0.15; V_GS 0 to 1.8 V step 0.025; W 2 um, 1 finger, junctions as drawn; nmos; ngspice-4*} 1 8760 8760 {# cs::char table: device pfet_01v8 (*), corner tt; *; pmos in magnitudes; ngspice-4*}}
+} -match glob -result {1 {nfet_01v8/tt.tsv pfet_01v8/tt.tsv} {# cs::char table: device nfet_01v8 (model sky130_fd_pr__nfet_01v8, sky130A), corner tt; L 0.3 um; temp 27 125 C; V_SB 0 0.2 0.4 0.6 0.8 1 1.2 V; V_DS 0.15 to 1.8 V step 0.15; V_GS 0 to 1.8 V step 0.025; W 2 um, 1 finger, junctions as drawn; nmos; ngspice-4*} 1 12264 12264 {# cs::char table: device pfet_01v8 (*), corner tt; *; pmos in magnitudes; ngspice-4*}}
 
 # The lone devices: at gm/ID 14 (L 0.3, V_DS 0.9) from cs::lut, the NMOS
 # with its source at 0 (27 C) and at V_SB 0.4 with the source at 0.4 V and

@@ -53,6 +53,11 @@ test cmppred-json-3 {a stage missing, a stage twice, a stage 5, a stage without 
         [error_of {cmppred::predictions [json nodelay [list {"delay_ns": 0.85, } {}]]}]
 } -result {{coordsize: comparator_predictions: 'nostage3.json' has no stage 3} {coordsize: comparator_predictions: 'twice.json': stage 2 twice} {coordsize: comparator_predictions: 'five.json': no gain stage 5 (stages 1 to 4)} {coordsize: comparator_predictions: 'nogm.json': stage 3 has no gm_us} {coordsize: comparator_predictions: 'nostages.json' has no stages} {coordsize: comparator_predictions: 'nodelay.json' has no predictions delay_ns}}
 
+test cmppred-json-5 {the schematic's delay: delay_schematic_ns read as the delay to hold; a json without it stops} -body {
+    list [dict get [cmppred::predictions [file join $cases comparator.json] delay_schematic_ns] delay_ns] \
+        [error_of {cmppred::predictions [json noschdelay [list {"delay_schematic_ns": 0.55, } {}]] delay_schematic_ns}]
+} -result {0.55 {coordsize: comparator_predictions: 'noschdelay.json' has no predictions delay_schematic_ns}}
+
 test cmppred-json-4 {a figure that is not a number, and a gain that is not its gain_db, stop} -body {
     list [error_of {cmppred::predictions [json nan [list {"idd_ua": 102.5} {"idd_ua": "lots"}]]}] \
         [error_of {cmppred::predictions [json db [list {"gain_db": 14.40, "gain": 5.25} {"gain_db": 14.40, "gain": 5.50}]]}]

@@ -39,6 +39,24 @@ test comparator-judge-4 {idd_off just under the 1 uA limit passes, just over fai
         [cmptest::judge [list [fake 0.9 freeze frz_edge 0] [fake 0.9 freeze frz_edge 1]]]
 } -result {{} {{vref 0.9 disable: idd_off_ua = 1.001 is above the leakage limit of 1 uA}} {{vref 0.9 freeze: OUT rose while FRZ was high}}}
 
+test comparator-judge-5 {-delay_max: a delay just under it passes, just over it fails, in either order of two decks; without it no delay fails} -body {
+    set ok [dict merge [fake 0.74 ramp comp_sense 1 comp_delay_ns 1.299 idd_on_ua 75] {delay_max 1.3}]
+    set late [dict merge [fake 1.29 ramp comp_sense 1 comp_delay_ns 1.301 idd_on_ua 75] {delay_max 1.3}]
+    list [cmptest::judge [list $ok $late]] [cmptest::judge [list $late $ok]] \
+        [cmptest::judge [list [dict merge $late {delay_max ""}]]]
+} -result {{{vref 1.29 ramp: comp_delay_ns = 1.301 is above -delay_max 1.3 ns}} {{vref 1.29 ramp: comp_delay_ns = 1.301 is above -delay_max 1.3 ns}} {}}
+
+test comparator-options-delay-max {-delay_max: a word, zero, or the window itself stop in one line} -body {
+    lmap d {fast 0 3.0} {
+        catch {cmptest::options -netlist [file join $::cases comparator.size] -delay_max $d} m
+        set m
+    }
+} -match glob -result {{*-delay_max*} {coordsize: comparator_test: -delay_max 0 is not inside the window of 0 to 3.0 ns} {coordsize: comparator_test: -delay_max 3.0 is not inside the window of 0 to 3.0 ns}}
+
+test comparator-options-delay-budget {-delay_max budget is the conditions table's cmp_delay_max_ns, 1.3 ns} -body {
+    dict get [cmptest::options -netlist [file join $::cases comparator.size] -delay_max budget] delay_max
+} -result 1.3
+
 # ---- stand-in runs read and judged as the check does ----
 
 proc judged {name mode sources blocks} {

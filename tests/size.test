@@ -134,17 +134,20 @@ test size-report-1 {the report names the greatest and the least predicted curren
 # of stage 1, the output PMOS) and a constgm.json with tt_27 only
 cs::char nfet_01v8 nfet_01v8_lvt -L {0.15 0.3} -corners tt -out $chardir -j [testutil::jobs]
 cs::char pfet_01v8_lvt -L 0.35 -corners tt -out $chardir -j [testutil::jobs]
+cs::char pfet_01v8_hvt -L 0.15 -corners tt -out $chardir -j [testutil::jobs]
 set cmpargs [list -char $chardir -bias [file join $out bias.size] -constgm [file join $out constgm.json] \
                  -corners tt_27 -j [testutil::jobs]]
 
-test size-cmp-bad-1 {bad comparator calls stop in one line and write nothing: list lengths, a tail of 0, three stages, a gain the stage cannot reach, a missing table, a bias file of another cell, no bias prediction at a corner} -body {
+test size-cmp-bad-1 {bad comparator calls stop in one line and write nothing: list lengths, a tail of 0, three stages, a gain the stage cannot reach (its intrinsic gain; stage 4's clamps), a gm/ID list of 3 and a gm/ID of 0, the plan's 200 uA of tails over the comparator's 85 uA, a missing table, a bias file of another cell, no bias prediction at a corner} -body {
     set o [file join $sdir cmpbad]
     set r {}
     foreach args [list \
         {-gain_db {10 10 10}} {-itail {20u 20u 0 20u}} {-stages 3 -gain_db {10 10 10} -itail {20u 20u 20u}} \
-        {-gain_db {10 10 10 40} -L 0.15} [list -char [file join $sdir nochar]] \
+        {-gain_db {10 10 10 40} -L 0.15} {-gain_db {8 8 8 14}} {-gmid {20 14 14}} {-gmid {20 14 0 14}} \
+        {-itail {40u 40u 40u 80u}} \
+        [list -char [file join $sdir nochar]] \
         [list -bias [file join [cs::root] tests cases comparator.size]] {-corners {tt_27 ss_27}}] {
-        lappend r [string map [list $sdir/ ""] [error_of {cs::size comparator {*}$cmpargs -out $o {*}$args}]]
+        lappend r [string map [list $sdir/ ""] [error_of {cs::size comparator {*}$cmpargs -itail {20u 20u 20u 20u} -out $o {*}$args}]]
     }
     lappend r [llength [glob -nocomplain -directory $o * .run_cmp]]
     join $r \n
@@ -152,15 +155,19 @@ test size-cmp-bad-1 {bad comparator calls stop in one line and write nothing: li
 coordsize: size: -itail must be above 0: '0'
 coordsize: size: comparator: -stages 3: only the four-stage comparator is drawn (cs::topology::comparator)
 coordsize: size: comparator: stage 4 cannot reach 40 dB at L 0.15 um: its intrinsic gain gm/gds is *
-coordsize: lut: no table of pfet_01v8_lvt at corner tt: 'nochar/pfet_01v8_lvt/tt.tsv' is missing (cs::char pfet_01v8_lvt -corners tt makes it)
+coordsize: size: comparator: stage 4 cannot reach 14 dB at 20 uA and gm/ID 14: its clamps hold it to * dB
+coordsize: size: comparator: -gmid has 3 values, not 1 or -stages 4
+coordsize: size: comparator: -gmid 0 is not positive
+coordsize: size: comparator: the tails and output stage draw 202.5 uA at tt 27 C, above the comparator's 85 uA
+coordsize: size: comparator: stage 1 at gm/ID 14: lut: no table of nfet_01v8_lvt at corner tt: 'nochar/nfet_01v8_lvt/tt.tsv' is missing (cs::char nfet_01v8_lvt -corners tt makes it)
 coordsize: size: comparator: -bias '*comparator.size' is a sizing of 'comparator'
 coordsize: size: comparator: -constgm has no bias prediction at ss_27
 0}
 
 set co [file join $sdir cmp]
-set rc [cs::size comparator {*}$cmpargs -gain_db {8 8 8 14} -itail {20u 20u 20u 20u} -out $co]
+set rc [cs::size comparator {*}$cmpargs -gain_db {8 8 8 8} -itail {20u 20u 20u 20u} -gmid {20 14 14 14} -L 0.15 -out $co]
 
-test size-cmp-1 {a solve: comparator.json and comparator.size; a valid comparator dict; stage 1's gm = gm/ID x I_tail / 2 (14 x 10 uA); stages 1-3 at their gains (R_L on the resistor's grid: 0.1 dB); stage 4 at least its; tails whole fingers of the bias's M1} -body {
+test size-cmp-1 {a solve: comparator.json and comparator.size; a valid comparator dict; stage 1's gm = gm/ID x I_tail / 2 (20 x 10 uA); stages 1-3 at their gains (R_L on the resistor's grid: 0.1 dB); stage 4 at least its; tails whole fingers of the bias's M1} -body {
     package require json
     set j [json::json2dict [cs::read_text [file join $co comparator.json] json]]
     set sz [cs::sizing::read [file join $co comparator.size]]
@@ -168,10 +175,10 @@ test size-cmp-1 {a solve: comparator.json and comparator.size; a valid comparato
     set st [dict get $rc stages]
     list [lsort [dict keys $j]] [dict get [lindex $st 0] gm_us] \
         [lmap s [lrange $st 0 2] {expr {abs([dict get $s gain_db] - 8) < 0.1}}] \
-        [expr {[dict get [lindex $st 3] gain_db] >= 14 - 0.1}] \
+        [expr {[dict get [lindex $st 3] gain_db] >= 8 - 0.1}] \
         [expr {[dict get $sz stage1 tail L] == [dict get $m1 L] && [dict get $sz stage1 tail W] / [dict get $sz stage1 tail nf] == [dict get $m1 W] / [dict get $m1 nf]}] \
         [dict get $sz vbn_ref] [dict get $sz stage1 pair dev] [dict get $sz output csp dev]
-} -result [list {budget command corners predictions relation sizing stages} 140 {1 1 1} 1 1 \
+} -result [list {budget command corners predictions relation sizing stages} 200 {1 1 1} 1 1 \
                [dict get [cs::sizing::read [file join $out bias.size]] core m1] nfet_01v8_lvt pfet_01v8_lvt]
 
 test size-cmp-2 {a stage's gain recomputed from its gm, gm/gds and R_L: A = gm (R_L || r_o), within 1 %; tau = R_L C_L} -body {
@@ -184,11 +191,36 @@ test size-cmp-2 {a stage's gain recomputed from its gm, gm/gds and R_L: A = gm (
         [expr {abs($rl * [dict get $s c_l_ff] * 1e-6 - [dict get $s tau_ns]) < 1e-3}]
 } -result {1 1}
 
+test size-cmp-4 {stage 4's load: R_L = out_drop_v / (I_tail / 2) (1.18 V / 10 uA = 118 kohm, on the resistor's grid: 1 %); at balance its R_L and clamp share I_tail / 2 (the clamp's current plus the drop over R_L within 0.1 %)} -body {
+    set s4 [lindex [dict get $rc stages] 3]
+    set rl [dict get $s4 r_l_ohm]
+    set cp [cs::size::clamp_point [dict get $cs::size::cmp_fixed clamp] tt 27 10e-6 $rl $chardir]
+    list [expr {abs($rl / 118e3 - 1) < 0.01}] \
+        [expr {abs(([dict get $cp i_c] + [dict get $cp drop] / $rl) / 10e-6 - 1) < 1e-3}] \
+        [expr {[dict get $cp drop] < 1.18 && [dict get $cp gm_c] > 0}]
+} -result {1 1 1}
+
+test size-cmp-5 {the delay by hand on made-up stages: three stages of R_L 10 kohm, C_L (cnode 1 fF + own drain 2 um x 1 fF/um + next gate 2 um x 0.5 fF/um) 4 fF: tau 0.04 ns each; stage 4 R_L 100 kohm, C_L 1 + 2 + 7 = 10 fF, tau 1 ns, 20 uA: lag = ln(1 / (1 - 0.5 / 2)) = 0.28768 ns; gains 2 each: out_swing 0.4 V / (16 x 0.1 V/ns) = 0.25 ns; out 0.1 ns. Total 0.75768 ns. A drop not above V_ON stops} -body {
+    set s {W 2 cdd_w 1 cgg_w 0.5 cgd_w 0 gain 2 r_l_ohm 10e3 itail_ua 20}
+    set st [list $s $s $s [dict replace $s r_l_ohm 100e3]]
+    lassign [cs::size::cmp_delay $st 7 0.5 1 0.1] out delay sum_tau t_gain
+    list [format %.5f $delay] [format %.5f [dict get [lindex $out 3] lag_ns]] [format %.3f [dict get [lindex $out 0] tau_ns]] \
+        [error_of {cs::size::cmp_delay $st 7 2.0 1 0.1}]
+} -result {0.75768 0.28768 0.040 {coordsize: size: comparator: stage 4's whole tail current drops 2 V across R_L, not above the output PMOS's V_SG 2 V: it would never turn on}}
+
 test size-cmp-3 {the report: per stage, the worst corner, and the stage budget at ss_125_rclow against 350 uA (made-up numbers: 4 x 20 x 1.6 + 20 x 1.6 + 80 x 1.6 + 20 x 1.36 = 128 + 32 + 128 + 27.2 = 315.2)} -body {
     set b [cs::size::cmp_budget [dict create predictions {idd_ua 80}] 20 {ss_125_rclow {ratio 1.6}}]
     list [dict get $b total_ua] [dict get $b limit_ua] \
         [error_of {cs::size::cmp_budget [dict create predictions {idd_ua 80}] 20 {tt_27 {ratio 1}}}] \
         [llength [lsearch -all [split [cs::size::cmp_report $rc] \n] {  [1-4] *}]]
 } -result {315.2 350 {coordsize: size: comparator: constgm.json has no bias prediction at ss_125_rclow, so no stage budget} 4}
+
+test size-cmp-6 {the current budgets checked before sizing: the comparator just under and just past 85 uA at tt 27 C; the stage just under and just past 350 uA at ss_125_rclow (bias 20 uA, comparator 80 uA: (100 + 80) x + 27.2, x 1.7933 gives 349.99, 1.7934 gives 350.01); no ss_125_rclow: only the comparator's own} -body {
+    list [cs::size::cmp_over_budget 85.0 20 {}] \
+        [cs::size::cmp_over_budget 85.01 20 {}] \
+        [cs::size::cmp_over_budget 80 20 {ss_125_rclow {ratio 1.7933}}] \
+        [cs::size::cmp_over_budget 80 20 {ss_125_rclow {ratio 1.7934}}] \
+        [string match {*above the comparator's 85 uA; the stage*within 350 uA} [cs::size::cmp_over_budget 86 20 {ss_125_rclow {ratio 1.0}}]]
+} -result {{} {the tails and output stage draw 85.01 uA at tt 27 C, above the comparator's 85 uA} {} {the tails and output stage draw 80 uA at tt 27 C, within the comparator's 85 uA; the stage at ss_125_rclow (x1.793): bias and legs 143.5 + ramp 35.9 + comparator 143.5 + logic 27.2 = 350.01 uA, above 350 uA} 1}
 
 cleanupTests

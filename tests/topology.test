@@ -58,7 +58,7 @@ test topology-2 {every MOS line of every cell: D G S B, the model, then L W nf a
         }
     }
     list $n $bad
-} -result {30 {}}
+} -result {31 {}}
 
 # Hand calculation. The generator draws nf + 1 contact columns of width
 # W/nf; draw.tcl's mos_pins puts the sources on the even columns from the

@@ -1,7 +1,7 @@
 # char.tcl -- cs::char: gm/ID and intrinsic-gain tables of MOS devices from ngspice.
 #
 #   cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-corners {tt ss ff sf fs}?
-#       ?-temps {-40 27 125}? ?-vsb {0 0.2 0.4 0.6 0.8}? ?-kit sky130?
+#       ?-temps {-40 27 125}? ?-vsb {0 0.2 0.4 0.6 0.8 1.0 1.2}? ?-kit sky130?
 #       ?-j 2? ?-out build/char? ?-split corner|temp|L?
 #
 # One ngspice process per corner loads the kit's combined model library
@@ -35,8 +35,8 @@ namespace eval cs::char {
             {specification: the process corners of the corners list}
         temps {-40 27 125} C
             {specification: the temperatures of the corners list}
-        vsb_v {0 0.2 0.4 0.6 0.8} V
-            {plan, design review R7: the comparator's input pair has its source 0.2 to 0.7 V above the substrate}
+        vsb_v {0 0.2 0.4 0.6 0.8 1.0 1.2} V
+            {plan, design review R7: the comparator's input pair has its source 0.2 to 0.7 V above the substrate; cs::size comparator: the later stages' pairs, fed from the loads' common mode, up to about 1.1 V (docs/comparator.md)}
         w_um 2 um
             {bench: one finger of 2 um, the finger width of the comparator's pairs (tests/cases/comparator.size)}
         vgs_step_v 0.025 V

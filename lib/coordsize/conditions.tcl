@@ -29,8 +29,10 @@ namespace eval cs::bench {
             {bench: idd_on averages from 0 to 1 ns before the crossing}
         off_ns 1.0 ns
             {bench: idd_off averages over the last 1 ns of the run}
-        cload_ff 5 fF
-            {bench: OUT's load, standing for the SR latch's input until the latch exists}
+        cmp_delay_max_ns 1.3 ns
+            {plan, section 1 budgets: comparator and latch delay at most 1.3 ns at the worst corner; make test fails the extracted comparator's ramp decks above it (specification row comp_delay, max 1.5 ns, judges the stage)}
+        cload_ff 10 fF
+            {bench: OUT's load, standing for the SR latch's input until the latch exists: the load of the comparator's delay targets (1.0 ns at tt 27 C, 1.2 ns at every corner, after extraction)}
         kx_span {0.8 1.65} x
             {plan, section 1 budgets and risk 8: the bias current spans x0.8 to x1.65 of its tt 27 C value over the corners}
         kxs {0.8 1.0 1.65} x

@@ -474,7 +474,7 @@ proc cs::size::json_text {r} {
 # ---- cs::size comparator ----
 #
 #   cs::size comparator ?-stages 4? ?-gain_db {10 10 10 20}? ?-itail {40u 40u 40u 80u}?
-#       ?-gmid 14? ?-L {0.15 0.15 0.15 0.3} (or one for all)? ?-bias build/size/bias.size? ?-char build/char?
+#       ?-gmid 14 (or one per stage)? ?-L {0.15 0.15 0.15 0.3} (or one for all)? ?-bias build/size/bias.size? ?-char build/char?
 #       ?-out build/size? ?-corners all? ?-j 2?
 #
 # Per stage k: I_D = I_tail,k / 2, gm_k = (gm/ID) I_D from the tables at
@@ -486,11 +486,12 @@ proc cs::size::json_text {r} {
 # fingers of the bias's M1 (same W/nf and L), so that VBN from the bias
 # sets them (I_tail rounded to whole fingers). The load of node k: the
 # next pair's C_gg and its Miller C_gd (1 + A_k+1), the own pair's C_dd
-# and cnode_ff for the layout's wiring; tau_k = R_L,k C_L,k. Predicted
-# delay: the sum of tau_k (half of tau_4: the last stage switches), plus
-# the time the cascade's gain needs to bring the ramp's overdrive to
-# out_swing_v, plus out_ns (out_ext_ns after extraction) for the output
-# stage.
+# and cnode_ff for the layout's wiring; tau_k = R_L,k C_L,k. Stage 4's
+# load drops out_drop_v at balance, so that its hvt clamps set its swing.
+# Predicted delay: tau_1 + tau_2 + tau_3, stage 4's lag (cmp_delay: its
+# OUTN falling by the output PMOS's V_SG), the time the cascade's gain
+# needs to bring the ramp's overdrive to out_swing_v, and out_ns
+# (out_ext_ns after extraction) for the output stage.
 
 namespace eval cs::size {
     namespace export comparator cmp_report cmp_budget
@@ -501,15 +502,21 @@ namespace eval cs::size {
         out_swing_v 0.4 V
             {bench: stage 4's differential swing that turns the output PMOS on (about its V_th less V_DS headroom)}
         csp_gmid 5 1/V
-            {bench: the output PMOS's C_gg and V_th read from the tables at gm/ID 5 (strong inversion, where it is once on; pfet_01v8_lvt at L 0.35 um reaches no more than 9.7 at fs 125 C)}
-        out_margin_v 0.2 V
-            {bench: stage 4's load drops the output PMOS's |V_th| plus 0.2 V at balance, so that the PMOS is on just after the crossing (explored sizings c6 against c4, docs/comparator.md)}
-        out_ns 0.25 ns
-            {bench: the output stage (PMOS common source, NAND, inverter) on xschem's netlist: 0.23 ns from stage 4's crossing to OUT at tt 27 C (explored sizing c6, docs/comparator.md)}
-        out_ext_ns 0.39 ns
-            {bench: the same on signoff extract's netlist: 0.39 ns (explored sizing c6)}
+            {bench: the output PMOS's C_gg read from the tables at gm/ID 5 (strong inversion, where it is once on; pfet_01v8_lvt at L 0.35 um reaches no more than 9.7 at fs 125 C)}
+        csp_on_ua 8 uA
+            {bench: the output PMOS is on (V_ON of stage 4's lag) when it carries 8 uA, above its sink's current (the sink, nfet_01v8 W 1.6 L 0.5 mirrored from the tails' gate: about 6 uA at tt 27 C by hand, 3.2 times the hand sizing's W 0.5 sink)}
+        out_drop_v 1.18 V
+            {bench: stage 4's load drops 1.18 V at balance (I_tail / 2 of the bias's iref): its hvt clamps, not I R_L, then set the swing that turns the output PMOS on, at every corner; explored sizings on signoff extract's netlist with 10 fF, VBN from the extracted bias (docs/comparator.md): 0.49, 0.88, 1.18, 1.54 V gave 1.18, 1.04, 0.99, 0.94 ns at tt 27 C, and 1.54 V no decision at ss and sf -40 C (the off side's leakage through R_L turns the output PMOS on before the crossing)}
+        out_ns 0.10 ns
+            {bench: the output stage (PMOS common source, NAND, inverter) on xschem's netlist with 10 fF on OUT: what remains of the ramp deck's 0.509 ns at tt 27 C, VREF 0.9 V, the ideal VBN at x1.0, after the model's 0.412 ns for the stages (sizing s1, the main job's, docs/comparator.md)}
+        out_ext_ns 0.21 ns
+            {bench: the same on signoff extract's netlist, with 10 fF on OUT: what remains of the ramp deck's 0.898 ns at tt 27 C, VREF 0.9 V, VBN from the extracted bias, after the model's 0.684 ns for the stages (explored sizing s1, the main job's, docs/comparator.md)}
         vref_typ_v 0.9 V
             {plan, section 1: the typical threshold}
+        out_idd_ua 2.5 uA
+            {bench: the output stage's share at tt 27 C beside the tails, before the decision (its sink then carries only MCS's leakage; hand estimate)}
+        cmp_limit_ua 85 uA
+            {plan, section 1 budgets: the comparator that is on gets at most 85 uA at tt 27 C}
         stage_limit_ua 350 uA
             {specification row supply_current (max 350 uA at every corner)}
         logic_ua 20 uA
@@ -520,14 +527,15 @@ namespace eval cs::size {
             enable {pass {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1} pulldown {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1}
                     invp {dev pfet_01v8 W 0.84 L 0.15 nf 1 m 1} invn {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1}
                     frz_invp {dev pfet_01v8 W 0.84 L 0.15 nf 1 m 1} frz_invn {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1}}
-            output {csp {dev pfet_01v8_lvt W 3 L 0.35 nf 1 m 1} sink {dev nfet_01v8 W 0.5 L 0.5 nf 1 m 1}
-                    reset {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1} nand_p {dev pfet_01v8 W 1 L 0.15 nf 1 m 1}
-                    nand_n {dev nfet_01v8 W 1 L 0.15 nf 1 m 1} inv2p {dev pfet_01v8 W 1 L 0.15 nf 1 m 1}
-                    inv2n {dev nfet_01v8 W 0.5 L 0.15 nf 1 m 1}}
+            output {header {dev pfet_01v8 W 3 L 0.15 nf 1 m 1}
+                    csp {dev pfet_01v8_lvt W 3 L 0.35 nf 1 m 1} sink {dev nfet_01v8 W 1.6 L 0.5 nf 1 m 1}
+                    reset {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1} nand_p {dev pfet_01v8 W 2 L 0.15 nf 1 m 1}
+                    nand_n {dev nfet_01v8 W 2 L 0.15 nf 1 m 1} inv2p {dev pfet_01v8 W 3 L 0.15 nf 1 m 1}
+                    inv2n {dev nfet_01v8 W 1.5 L 0.15 nf 1 m 1}}
             clamp {dev pfet_01v8_hvt W 1 L 0.15 nf 1 m 1}
             freeze {dev pfet_01v8 W 1 L 0.15 nf 1 m 1}
         } {}
-            {bench: the enable, output, clamp and freeze devices of the hand sizing (docs/comparator.md), kept until they are sized from the tables; but the output PMOS csp, a pfet_01v8_lvt (a lower |V_th|: the explored sizing c3 against c2 decided 0.31 ns sooner after extraction)}
+            {bench: the enable, output, clamp and freeze devices of the hand sizing (docs/comparator.md), kept until they are sized from the tables; but the output PMOS csp, a pfet_01v8_lvt (a lower |V_th|: the explored sizing c3 against c2 decided 0.31 ns sooner after extraction), and the NAND and the inverter that drive OUT's 10 fF at twice and three times the hand sizing's widths (explored sizings A against g1), the sink at 3.2 times the hand sizing's width, so that it takes the lvt MCS's leakage at fs 125 C (W 1.1 did not: explored sizing s5), and the header MHDR, which keeps the comparator's current with EN low under 1 uA at ff 125 C (docs/comparator.md)}
     }
     cs::conditions_vars ::cs::size $cmp_conditions
 }
@@ -550,12 +558,17 @@ proc cs::size::cmp_options {argv} {
         if {$g <= 0} {cs::fail "size: comparator: a stage gain of $g dB is not a gain"}
     }
     dict set o itail_a [lmap i [dict get $o itail] {si -itail $i}]
-    cs::bench::check_number "size: -gmid" [dict get $o gmid]
-    if {[llength [dict get $o L]] == 1} {dict set o L [lrepeat $n [dict get $o L]]}
-    if {[llength [dict get $o L]] != $n} {
-        cs::fail "size: comparator: -L has [llength [dict get $o L]] values, not 1 or -stages $n"
+    foreach key {gmid L} {
+        if {![string is list [dict get $o $key]]} {cs::fail "size: comparator: -$key is not a list"}
+        if {[llength [dict get $o $key]] == 1} {dict set o $key [lrepeat $n [dict get $o $key]]}
+        if {[llength [dict get $o $key]] != $n} {
+            cs::fail "size: comparator: -$key has [llength [dict get $o $key]] values, not 1 or -stages $n"
+        }
+        foreach v [dict get $o $key] {
+            cs::bench::check_number "size: -$key" $v
+            if {$v <= 0} {cs::fail "size: comparator: -$key $v is not positive"}
+        }
     }
-    foreach l [dict get $o L] {cs::bench::check_number "size: -L" $l}
     if {![string is integer -strict [dict get $o j]] || [dict get $o j] < 1} {
         cs::fail "size: -j must be a positive integer: '[dict get $o j]'"
     }
@@ -579,17 +592,21 @@ proc cs::size::cmp_options {argv} {
     return $o
 }
 
-# cs::size::cmp_delay STAGES CSP_CGG ?CNODE_FF? ?OUT_NS? -- STAGES (dicts
-# with W, cdd_w, cgg_w, cgd_w, gain, r_l_ohm, the pair's values at one
-# corner) with c_l_ff, tau_ns and lag_ns added, and the predicted delay
-# (ns): the sum of the lags (tau_k; tau_4 / 2 for the last stage, which
-# switches; explored sizing g1: stage 4 crossed 0.139 ns after stage 3 on
-# the schematic and 0.246 ns after extraction, against tau_4 / 2 = 0.18
-# and 0.27 ns), the time the cascade's gain needs to bring the ramp's
-# overdrive to out_swing_v, and the output stage's OUT_NS. CSP_CGG: the
-# output PMOS's gate (fF), stage 4's load. Defaults: the layout's cnode_ff
-# and out_ext_ns (after extraction); 0 and out_ns give the schematic's.
-proc cs::size::cmp_delay {stages csp_cgg {cnode_ff ""} {out_ns ""}} {
+# cs::size::cmp_delay STAGES CSP_CGG V_ON ?CNODE_FF? ?OUT_NS? -- STAGES
+# (dicts with W, cdd_w, cgg_w, cgd_w, gain, r_l_ohm, itail_ua: the pair's
+# values at one corner) with c_l_ff, tau_ns and lag_ns added, and the
+# predicted delay (ns): the lags of stages 1 to 3 (tau_k), the last
+# stage's lag, the time the cascade's gain needs to bring the ramp's
+# overdrive to out_swing_v, and the output stage's OUT_NS. The last stage
+# is saturated by the stages before it when the ramp crosses: it steers
+# its whole tail current, and its OUTN falls from VDD toward
+# VDD - I_tail R_L with tau_4; its lag is the time to fall by V_ON (the
+# output PMOS's V_SG once on, csp_on), tau_4 ln(1 / (1 - V_ON / (I_tail R_L))).
+# CSP_CGG: the output PMOS's gate (fF), part of stage 4's load. Defaults:
+# the layout's cnode_ff and out_ext_ns (after extraction); 0 and out_ns
+# give the schematic's. Stops when I_tail R_L is not above V_ON (the
+# output PMOS would never turn on).
+proc cs::size::cmp_delay {stages csp_cgg v_on {cnode_ff ""} {out_ns ""}} {
     variable out_swing_v
     if {$cnode_ff eq ""} {set cnode_ff $cs::size::cnode_ff}
     if {$out_ns eq ""} {set out_ns $cs::size::out_ext_ns}
@@ -604,10 +621,15 @@ proc cs::size::cmp_delay {stages csp_cgg {cnode_ff ""} {out_ns ""}} {
             set c [expr {$c + $csp_cgg}]
         }
         set tau [expr {[dict get $s r_l_ohm] * $c * 1e-6}]
-        # the last stage is past its linear range when the ramp crosses (the
-        # stages before it have saturated it): it steers its tail current,
-        # and its output crosses after about tau / 2
-        set lag [expr {$i == 3 ? $tau / 2.0 : $tau}]
+        if {$i < 3} {
+            set lag $tau
+        } else {
+            set drop [expr {[dict get $s itail_ua] * 1e-6 * [dict get $s r_l_ohm]}]
+            if {$drop <= $v_on} {
+                cs::fail [format "size: comparator: stage 4's whole tail current drops %.3g V across R_L, not above the output PMOS's V_SG %.3g V: it would never turn on" $drop $v_on]
+            }
+            set lag [expr {$tau * log(1.0 / (1.0 - $v_on / $drop))}]
+        }
         lset stages $i [dict merge $s [dict create c_l_ff $c tau_ns $tau lag_ns $lag]]
         set sum_tau [expr {$sum_tau + $lag}]
         set gtot [expr {$gtot * [dict get $s gain]}]
@@ -635,10 +657,42 @@ proc cs::size::cmp_at_corner {stages c lines ratio csp dir} {
         set gm [expr {[dict get $q gm_id] * $id * 1e-6}]
         set gds [expr {$gm / [dict get $q gm_gds]}]
         set rl [expr {$r0 + $slope * [dict get $s len_um]}]
-        lappend out [dict merge $s [dict create cgg_w [dict get $q cgg_w] cgd_w [dict get $q cgd_w]             cdd_w [dict get $q cdd_w] r_l_ohm $rl gm_us [expr {$gm * 1e6}]             gain [expr {$gm * $rl / (1.0 + $rl * $gds)}]]]
+        set gm_c 0.0
+        if {[dict get $s k] == 4} {
+            set gm_c [dict get [clamp_point [dict get $cs::size::cmp_fixed clamp] $p $t [expr {$id * 1e-6}] $rl $dir] gm_c]
+        }
+        lappend out [dict merge $s [dict create cgg_w [dict get $q cgg_w] cgd_w [dict get $q cgd_w]             cdd_w [dict get $q cdd_w] r_l_ohm $rl gm_us [expr {$gm * 1e6}]             itail_ua [expr {[dict get $s itail_ua] * $ratio}] gain [expr {$gm / (1.0 / $rl + $gds + $gm_c)}]]]
     }
     set pc [cs::lut [dict get $csp dev] -corner $p -temp $t -L [dict get $csp L] -gmid $csp_gmid -dir $dir]
-    return [cmp_delay $out [expr {[dict get $pc cgg_w] * [dict get $csp W]}]]
+    return [cmp_delay $out [expr {[dict get $pc cgg_w] * [dict get $csp W]}] [csp_on $csp $p $t $dir]]
+}
+
+# cs::size::csp_on CSP CORNER TEMP DIR -- the output PMOS CSP's V_SG (V)
+# when it carries csp_on_ua.
+proc cs::size::csp_on {csp corner temp dir} {
+    variable csp_on_ua
+    return [dict get [cs::lut [dict get $csp dev] -corner $corner -temp $temp -L [dict get $csp L] \
+                          -idw [expr {$csp_on_ua / double([dict get $csp W])}] -dir $dir] vgs]
+}
+
+# cs::size::clamp_point CLAMP CORNER TEMP ID RL DIR -- stage 4's balance:
+# ID (A) in each load, shared by R_L (ohm) and the diode-connected clamp
+# CLAMP (a sizing entry) from VDD; a dict drop (V below VDD), i_c (A, the
+# clamp's share) and gm_c (S), by bisection on the clamp's current.
+proc cs::size::clamp_point {clamp corner temp id rl dir} {
+    set w [dict get $clamp W]
+    set lo 0.0
+    set hi $id
+    set vds 0.9
+    for {set n 0} {$n < 40} {incr n} {
+        set ic [expr {($lo + $hi) / 2.0}]
+        set q [cs::lut [dict get $clamp dev] -corner $corner -temp $temp -L [dict get $clamp L] \
+                   -idw [expr {max($ic, 1e-12) * 1e6 / $w}] -vds $vds -dir $dir]
+        set v [dict get $q vgs]
+        set vds [expr {min(1.8, max(0.15, $v))}]
+        if {$ic + $v / $rl > $id} {set hi $ic} else {set lo $ic}
+    }
+    return [dict create drop $v i_c $ic gm_c [expr {[dict get $q gm_id] * $ic}]]
 }
 
 # cs::size::pair_point DEV CORNER TEMP L GMID ID VCM VOUT DIR -- a pair
@@ -666,7 +720,7 @@ proc cs::size::comparator {args} {
     variable out_ns
     variable vref_typ_v
     variable cmp_fixed
-    variable out_margin_v
+    variable out_drop_v
     variable out_ext_ns
     variable csp_gmid
     set o [cmp_options $args]
@@ -685,6 +739,11 @@ proc cs::size::comparator {args} {
         lappend tails [dict create nf $nf i [expr {$nf * $i_finger}] \
                            spec [dict create dev [dict get $m1 dev] W [format %.2f [expr {$wf1 * $nf}]] L [dict get $m1 L] nf $nf m 1]]
     }
+    # the current budgets first: the comparator's own at tt 27 C and the
+    # stage's at ss_125_rclow
+    set idd0 [expr {[tcl::mathop::+ {*}[lmap t $tails {dict get $t i}]] * 1e6 + $cs::size::out_idd_ua}]
+    set over [cmp_over_budget $idd0 [dict get $bz iref_ua] [dict get $o ratios]]
+    if {$over ne ""} {cs::fail "size: comparator: $over"}
     # the resistor's line at tt 27 C
     set rdev res_xhigh_po_0p35
     set rundir [file join [file normalize [dict get $o out]] .run_cmp]
@@ -693,36 +752,40 @@ proc cs::size::comparator {args} {
         set lines [rb_lines [dict get $o corner_list] $rdev $rundir [dict get $o j]]
         lassign [dict get $lines tt,nom,27] r0 slope
         set kd [cs::kit::device $rdev]
-        # the output PMOS's threshold, for stage 4's load
         set csp [dict get $cmp_fixed output csp]
-        set vth_out [dict get [cs::lut [dict get $csp dev] -corner tt -temp 27 -L [dict get $csp L] -gmid $csp_gmid -dir $dir] vth]
         # stage by stage from the input; the common mode follows the loads
         set vcm $vref_typ_v
         set stages {}
-        foreach k {1 2 3 4} g [dict get $o gain_db] t $tails l [dict get $o L] {
+        foreach k {1 2 3 4} g [dict get $o gain_db] t $tails l [dict get $o L] gmid [dict get $o gmid] {
             set dev [expr {$k == 1 ? "nfet_01v8_lvt" : "nfet_01v8"}]
             set a [expr {pow(10.0, $g / 20.0)}]
             set id [expr {[dict get $t i] / 2.0}]
-            set gm [expr {[dict get $o gmid] * $id}]
+            set gm [expr {$gmid * $id}]
             # R_L and the output common mode together
             set vout [expr {$vdd - 0.3}]
             for {set n 0} {$n < 10} {incr n} {
-                if {[catch {pair_point $dev tt 27 $l [dict get $o gmid] $vcm $vout $dir} p]} {
+                if {[catch {pair_point $dev tt 27 $l $gmid $vcm $vout $dir} p]} {
                     regsub {^coordsize: } $p {} why
-                    cs::fail "size: comparator: stage $k at gm/ID [dict get $o gmid]: $why"
+                    cs::fail "size: comparator: stage $k at gm/ID $gmid: $why"
                 }
                 set gds [expr {$gm / [dict get $p gm_gds]}]
                 if {$a * $gds >= $gm} {
                     cs::fail "size: comparator: stage $k cannot reach [cs::char::num $g] dB at L $l um: its intrinsic gain gm/gds is [cs::char::num [dict get $p gm_gds]]"
                 }
                 set rl [expr {$a / ($gm - $a * $gds)}]
+                set gm_c 0.0
                 if {$k == 4} {
-                    # the output PMOS must be near its threshold at balance
-                    set rl [expr {max($rl, ($vth_out + $out_margin_v) / $id)}]
+                    # the clamps, not I R_L, set the swing (out_drop_v);
+                    # at balance they share I_D with R_L
+                    set rl [expr {max($rl, $out_drop_v / $id)}]
+                    set cp [clamp_point [dict get $cmp_fixed clamp] tt 27 $id $rl $dir]
+                    set gm_c [dict get $cp gm_c]
+                    set new [expr {$vdd - [dict get $cp drop]}]
+                } else {
+                    set new [expr {$vdd - $id * $rl}]
                 }
-                set new [expr {$vdd - $id * $rl}]
                 if {$new - [dict get $p vs] < 0.15} {
-                    cs::fail "size: comparator: stage $k cannot reach [cs::char::num $g] dB at [cs::char::num [expr {$id * 2e6}]] uA and gm/ID [dict get $o gmid]: its load ([cs::char::num $rl] ohm) would leave its pair [cs::char::num [expr {$new - [dict get $p vs]}]] V of V_DS"
+                    cs::fail "size: comparator: stage $k cannot reach [cs::char::num $g] dB at [cs::char::num [expr {$id * 2e6}]] uA and gm/ID $gmid: its load ([cs::char::num $rl] ohm) would leave its pair [cs::char::num [expr {$new - [dict get $p vs]}]] V of V_DS"
                 }
                 if {abs($new - $vout) < 1e-4} break
                 set vout $new
@@ -735,7 +798,10 @@ proc cs::size::comparator {args} {
                 cs::fail "size: comparator: stage $k's R_L [cs::char::num $rl] ohm needs $sq squares of $rdev, above its [dict get $kd sqmax]"
             }
             set rld [expr {$r0 + $slope * $len}]
-            set a [expr {$gm * $rld / (1.0 + $rld * $gds)}]
+            set a [expr {$gm / (1.0 / $rld + $gds + $gm_c)}]
+            if {$a < pow(10.0, $g / 20.0) * 0.99} {
+                cs::fail "size: comparator: stage $k cannot reach [cs::char::num $g] dB at [cs::char::num [expr {$id * 2e6}]] uA and gm/ID $gmid: its clamps hold it to [format %.3g [expr {20 * log10($a)}]] dB"
+            }
             lappend stages [dict create k $k dev $dev gain_db [num3 [expr {20 * log10($a)}]] gain $a itail_ua [expr {[dict get $t i] * 1e6}] \
                 gm_us [expr {$gm * 1e6}] gm_gds [dict get $p gm_gds] r_l_ohm [expr {$r0 + $slope * $len}] \
                 len_um $len W $w \
@@ -748,8 +814,9 @@ proc cs::size::comparator {args} {
         # loads, time constants, the delay at tt 27 C; then at every corner
         set pc [cs::lut [dict get $csp dev] -corner tt -temp 27 -L [dict get $csp L] -gmid $csp_gmid -dir $dir]
         set csp_cgg [expr {[dict get $pc cgg_w] * [dict get $csp W]}]
-        lassign [cmp_delay $stages $csp_cgg 0 $out_ns] - delay_sch
-        lassign [cmp_delay $stages $csp_cgg] stages delay sum_tau t_gain
+        set v_on [csp_on $csp tt 27 $dir]
+        lassign [cmp_delay $stages $csp_cgg $v_on 0 $out_ns] - delay_sch
+        lassign [cmp_delay $stages $csp_cgg $v_on] stages delay sum_tau t_gain
         set worst [dict create corner tt_27 delay_ns $delay]
         set by_corner {}
         foreach c [dict get $o corner_list] {
@@ -761,7 +828,7 @@ proc cs::size::comparator {args} {
         }
         set s1 [lindex $stages 0]
         set cin [expr {[dict get $s1 pair W] * ([dict get $s1 cgg_w] + [dict get $s1 cgd_w] * [dict get $s1 gain])}]
-        set idd [expr {[tcl::mathop::+ {*}[lmap s $stages {dict get $s itail_ua}]] + 2.5}]
+        set idd [expr {[tcl::mathop::+ {*}[lmap s $stages {dict get $s itail_ua}]] + $cs::size::out_idd_ua}]
         # the sizing dict
         set sz [dict create kit sky130 cell comparator ports {VDD VSS INP INN VBN EN FRZ OUT} \
             pinmap {inp INP inn INN} ibias_ua [dict get $bz iref_ua] vbn_ref $m1]
@@ -777,7 +844,7 @@ proc cs::size::comparator {args} {
         dict set sz output [dict get $cmp_fixed output]
         cs::sizing::validate $sz
         set result [dict create command "cs::size comparator $args" \
-            relation "gm_k = (gm/ID) I_tail,k / 2; A_k = gm_k (R_L,k || r_o); tau_k = R_L,k C_L,k; t_d = tau_1 + tau_2 + tau_3 + tau_4 / 2 + out_swing / (prod A_k * slew) + out_ns" \
+            relation "gm_k = (gm/ID) I_tail,k / 2; A_k = gm_k (R_L,k || r_o); tau_k = R_L,k C_L,k; t_d = tau_1 + tau_2 + tau_3 + tau_4 ln(1 / (1 - V_SG,out / (I_tail,4 R_L,4))) + out_swing / (prod A_k * slew) + out_ns" \
             stages [lmap s $stages {dict create k [dict get $s k] dev [dict get $s dev] gain_db [dict get $s gain_db] \
                         gain [num3 [dict get $s gain]] itail_ua [num3 [dict get $s itail_ua]] gm_us [num3 [dict get $s gm_us]] \
                         gm_gds [num3 [dict get $s gm_gds]] r_l_ohm [num3 [dict get $s r_l_ohm]] c_l_ff [num3 [dict get $s c_l_ff]] \
@@ -858,6 +925,27 @@ proc cs::size::cmp_budget {r bias_ua ratios} {
                                   [dict get $parts comparator_ua] + [dict get $parts logic_ua]}]
     dict set parts limit_ua $stage_limit_ua
     return $parts
+}
+
+# cs::size::cmp_over_budget IDD_UA BIAS_UA RATIOS -- "" when a comparator
+# drawing IDD_UA at tt 27 C fits its own budget (cmp_limit_ua) and the
+# stage's at ss_125_rclow (cmp_budget against stage_limit_ua); else a line
+# that gives the prediction against the budget it misses.
+proc cs::size::cmp_over_budget {idd bias_ua ratios} {
+    variable cmp_limit_ua
+    variable stage_limit_ua
+    set miss [expr {$idd > $cmp_limit_ua}]
+    set t [format "the tails and output stage draw %.4g uA at tt 27 C, %s the comparator's %s uA" \
+               $idd [expr {$miss ? "above" : "within"}] $cmp_limit_ua]
+    if {[dict exists $ratios ss_125_rclow]} {
+        set b [cmp_budget [dict create predictions [dict create idd_ua $idd]] $bias_ua $ratios]
+        set over [expr {[dict get $b total_ua] > $stage_limit_ua}]
+        append t [format "; the stage at ss_125_rclow (x%.3f): bias and legs %.1f + ramp %.1f + comparator %.1f + logic %.1f = %.2f uA, %s %s uA" \
+                      [dict get $b x] [dict get $b bias_and_legs_ua] [dict get $b ramp_ua] [dict get $b comparator_ua] \
+                      [dict get $b logic_ua] [dict get $b total_ua] [expr {$over ? "above" : "within"}] $stage_limit_ua]
+        set miss [expr {$miss || $over}]
+    }
+    return [expr {$miss ? $t : ""}]
 }
 
 # cs::size::cmp_report RESULT -- comparator's result as text: per stage

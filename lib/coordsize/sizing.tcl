@@ -23,7 +23,7 @@ namespace eval cs::sizing {
                 stage3 {pair nmos tail nmos load poly}
                 stage4 {pair nmos tail nmos load poly clamp pmos freeze pmos}
                 enable {pass nmos pulldown nmos invp pmos invn nmos frz_invp pmos frz_invn nmos}
-                output {csp pmos sink nmos reset nmos nand_p pmos nand_n nmos inv2p pmos inv2n nmos}
+                output {header pmos csp pmos sink nmos reset nmos nand_p pmos nand_n nmos inv2p pmos inv2n nmos}
             }
             optional {}
         }

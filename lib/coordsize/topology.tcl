@@ -60,9 +60,12 @@ proc cs::topology::stage {sz k} {
 
 # cs::topology::comparator SIZING -- the comparator top cell: four stages,
 # enable (tail gates switched between VBN and VSS), FRZ inverted to stage 4's
-# FRZB, and the output: a PMOS common-source stage on stage 4's OUTN with a
-# mirrored sink into dec, then NAND(dec, frzb) and an inverter, so that OUT
-# also stays low while frozen when a decision had passed stage 4 before FRZ rose.
+# FRZB, and the output: a PMOS common-source stage (MCS) on stage 4's OUTN
+# with a sink mirrored from the tails (MSINK) into dec, strong enough to
+# take MCS's leakage at 125 C; a PMOS header (MHDR, gate enb) cuts MCS off
+# VDD while EN is low; then NAND(dec, frzb) and an inverter, so that OUT
+# also stays low while frozen when a decision had passed stage 4 before
+# FRZ rose.
 proc cs::topology::comparator {sz} {
     set pm [dict get $sz pinmap]
     set en [dict get $sz enable]
@@ -83,7 +86,8 @@ proc cs::topology::comparator {sz} {
         [mos MPD   [dict get $en pulldown] vbt enb VSS VSS] \
         [mos MFZP  [dict get $en frz_invp] frzb FRZ VDD VDD] \
         [mos MFZN  [dict get $en frz_invn] frzb FRZ VSS VSS] \
-        [mos MCS   [dict get $o csp]       dec s4n VDD VDD] \
+        [mos MHDR  [dict get $o header]    vcs enb VDD VDD] \
+        [mos MCS   [dict get $o csp]       dec s4n vcs VDD] \
         [mos MSINK [dict get $o sink]      dec vbt VSS VSS] \
         [mos MRST  [dict get $o reset]     dec enb VSS VSS] \
         [mos MI1P  [dict get $o nand_p]    decb dec  VDD VDD] \

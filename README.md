@@ -121,7 +121,9 @@ whole stage's layout) and `cs::signoff`.
     make test      # the test command: check, views, comparator tests, predictions, headroom, bias check, signoff run, pending list
 
 `tclsh designs/stage.tcl -help` says what the main job reads: `-sizing`
-(default tests/cases/comparator.size), `-bias` (default generated: the
+(default generated: the comparator.size that `cs::size comparator` writes
+in the same run, from the bias just sized; or a file such as the hand
+sizing tests/cases/comparator.size), `-bias` (default generated: the
 bias.size that `cs::size constgm` writes in the same run; or a file),
 `-build` (default build), `-char` (yes; no keeps build/char and sizes the
 bias from it, as fault builds do) and `-j`
@@ -140,10 +142,9 @@ calls `make test`.
 | `check` | tcltest suite `tclsh tests/all.tcl -j $(J)`; last line `N passed, N failed`; a listed miss (tests/misses) is marked "(listed miss: not a failure of this run)" |
 | `views` | schematics, symbols, netlists, layout and the gm/ID tables (build/char) from source, all under build/ |
 | `update-views` | copies build/xschem/ over the committed xschem/ |
-| `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist |
-| `check-comparator-extracted` | the same on `signoff extract`'s netlist of the comparator's layout, with the ideal VBN reference (kx 1.0): the hand sizing's tails are not fingers of the bias's M1, so VBN from the bias would give them about 0.4 of their current (docs/comparator.md, VBN from the bias cell); `checks/comparator_test.tcl -bias NETLIST` runs with the bias's netlist |
-| `comparator-corners-extracted` | characterisation, not in `make test`: the comparator test on both extracted netlists at the specification's 19 corners, VBN from the extracted bias, and a summary sorted by delay |
-| `check-predictions` | comparator.json's stage gm and gain, delay and supply current against ngspice at tt 27 C, each within 30 %, on xschem's and on `signoff extract`'s netlist (PRED_JSON: tests/cases/comparator.json, a hand-made test input, until `cs::size comparator` writes build/size/comparator.json; docs/comparator.md) |
+| `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist of the drawn comparator (build/size/comparator.size), VBN from the ideal reference |
+| `check-comparator-extracted` | the same on `signoff extract`'s netlist of the comparator's layout, VBN from `signoff extract`'s netlist of the bias at the corner's own current, at tt 27 C, ss -40 C and ss 125 C with the resistors high (EXTRACTED_CORNERS: the worst cold and the worst hot corner of `make comparator-corners-extracted`, docs/comparator.md); a ramp delay over 1.3 ns (cmp_delay_max_ns, the plan's share of comp_delay) fails |
+| `check-predictions` | build/size/comparator.json's stage gm and gain, delay and supply current against ngspice at tt 27 C, each within 30 %, on xschem's netlist (the json's schematic delay) and on `signoff extract`'s (its extracted delay) |
 | `check-headroom` | saturation margins of every pair and tail, and the stage gains, at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65 (tt 27 C) |
 | `check-bias` | the bias cell's start-up (startup.t90_us) and slow supply sweep (dcsweep.bias_ratio) at tt 27 C, ss 125 C and ff -40 C, on xschem's netlist of the sized bias (docs/bias.md) |
 | `check-bias-predictions` | cs::size constgm's predicted I and gm of M1 against the ngspice operating point at tt_27 and ss_125_rclow, within 30 % |
@@ -165,12 +166,13 @@ calls `make test`.
                               conditions.tcl (the benches' conditions and budgets, each
                               with its source), ngspice.tcl (the one ngspice runner and
                               its log parsing), char.tcl (gm/ID tables), lut.tcl (reading
-                              them), size.tcl (cs::size constgm), checkopts.tcl,
+                              them), size.tcl (cs::size constgm and comparator), checkopts.tcl,
                               layout/*.tcl (Magic)
     tests/                    tcltest files, each named after the file it tests and
                               each runnable alone (tclsh tests/NAME.test); all.tcl runs
                               them all; testutilities.tcl is their preamble
-    tests/cases/              the project's own inputs (comparator.size: the hand sizing;
+    tests/cases/              the project's own inputs (comparator.size: the hand sizing, a
+                              test input since cs::size comparator sizes the drawn one;
                               comparator.json: its hand values in cs::size comparator's
                               shape, a test input; bias.size: the bias's hand estimate;
                               lut/: hand-made gm/ID tables for tests/lut.test)

@@ -2,11 +2,14 @@
 
 The comparator decides when a ramp (INP) crosses its threshold (INN = VREF);
 one sits on each ramp of the stage (architecture, section 1). Its sizing
-dict is tests/cases/comparator.size, which the schematic writer
-(cs::xschem) and the layout generator (cs::layout) both read; its cells and
-nets are lib/coordsize/topology.tcl. Until `cs::size comparator` exists
-(it will size from the gm/ID tables), the dict is the hand calculation
-below.
+dict is written by `cs::size comparator` in the main job
+(build/size/comparator.size, with its predictions in comparator.json;
+the section "Sized from the tables" below), and the schematic writer
+(cs::xschem) and the layout generator (cs::layout) both read it; its
+cells and nets are lib/coordsize/topology.tcl. The hand calculation that
+came first (tests/cases/comparator.size) is now a test input of the unit
+tests; the sections from "Hand calculation" to "Predictions held against
+ngspice" and "Risk 8" are about it.
 
 ## Circuit
 
@@ -20,7 +23,7 @@ below.
 | freeze (the paper's M6) | MF: pfet_01v8 from VDD to stage 4's OUTN, gate FRZB | while FRZ is high, OUTN is held at VDD: the pre-decision state, so no decision can complete |
 | enable | MPASS (VBN to vbt, gate EN), MPD (vbt to VSS, gate enb), inverter MENP/MENN | EN low: every tail gate at VSS, the comparator draws leakage only |
 | FRZ inverter | MFZP/MFZN | FRZ to frzb |
-| output | MCS (pfet_01v8, gate stage 4's OUTN) with sink MSINK (gate vbt) and reset MRST (gate enb) into `dec`; NAND of dec and frzb (MI1P, MI1Q, MI1N, MI1M), inverter MI2 | `dec` rises when OUTN drops by about a PMOS threshold; OUT follows `dec` while FRZ is low, and stays low while FRZ is high even when a decision had passed stage 4 before FRZ rose |
+| output | MCS (gate stage 4's OUTN; pfet_01v8_lvt in the drawn sizing, pfet_01v8 in the hand one), its source through the header MHDR (pfet_01v8, gate enb: off while EN is low), with sink MSINK (gate vbt) and reset MRST (gate enb) into `dec`; NAND of dec and frzb (MI1P, MI1Q, MI1N, MI1M), inverter MI2 | `dec` rises when OUTN drops by about a PMOS threshold; OUT follows `dec` while FRZ is low, and stays low while FRZ is high even when a decision had passed stage 4 before FRZ rose |
 
 OUT rises when INP crosses above INN. The tails mirror the bias cell's
 VBN; until the bias cell exists the bench feeds VBN from an NMOS of the
@@ -162,8 +165,10 @@ instead (x0.8 with the hand calculation's r_o = 4 R_L). On a schematic
 netlist the deck also reads @m[gm] of each MPA, and the check fails where
 the two differ by more than 5 %.
 
-Until `cs::size comparator` exists, the Makefile's PRED_JSON is
-tests/cases/comparator.json: a hand-made test input, not a prediction.
+The runs of this section held tests/cases/comparator.json, a hand-made
+test input and not a prediction, against the hand sizing; the Makefile's
+PRED_JSON is now build/size/comparator.json (the drawn comparator's
+table is in "Sized from the tables" below).
 Its numbers are the hand calculation above (stage 3's tau 0.16 ns, so the
 delay sums to 0.85 ns), except stage 4's gain. That gain is read off the
 headroom run (14.4 dB), not calculated, and says so in the file's note.
@@ -193,82 +198,252 @@ on both netlists has to lie between 0.79 ns (1.124 x 0.7) and 0.90 ns
 (0.692 x 1.3). The json's cin_ff and each stage's itail_ua, r_l_ohm,
 c_l_ff and tau_ns are printed, not measured. Only tt 27 C was run.
 
-## Sized from the tables: `cs::size comparator` (explored, not drawn yet)
+## Sized from the tables: `cs::size comparator` (the drawn comparator)
 
-`cs::size comparator ?-gain_db? ?-itail? ?-gmid 14? ?-L {0.15 0.15 0.15 0.3}?`
-(lib/coordsize/size.tcl) sizes the four stages from the gm/ID tables:
-gm_k = (gm/ID) I_tail,k / 2, R_L,k from A_k = gm_k (R_L,k || r_o) at each
-stage's own common modes, W from I_D/W, the tails as whole fingers of the
-bias cell's M1 (so that VBN from the bias sets them; 10 uA a finger), the
-node loads from the next pair's C_gg and Miller C_gd, the own drains and a
-wiring allowance, and predicts the delay (the sum of R_L C_L, the gain
-term and the output stage) at tt 27 C and at every corner with the bias's
-own current there, and the stage's supply current at ss_125_rclow against
-350 uA. It writes build/size/comparator.json and comparator.size. The main
-job does not call it yet: the drawn comparator is still the hand sizing
-above, and this section records what was tried.
+`cs::size comparator ?-gain_db? ?-itail? ?-gmid (one, or one per stage)?
+?-L (one, or one per stage)? ?-bias? ?-constgm? ?-char? ?-out? ?-corners? ?-j?`
+(lib/coordsize/size.tcl) sizes the four stages from the gm/ID tables and
+writes build/size/comparator.json (relations, per stage gm, gain, R_L,
+C_L, tau; the predicted delay after extraction and on the schematic, the
+supply current, the input capacitance, the predicted delay at every
+corner with the bias's own current there, the worst of them and its
+corner; the stage's current budget) and build/size/comparator.size, from
+which the main job draws the schematic and the layout.
+tests/cases/comparator.size is no longer the source of the design.
 
-The user's example (`-gain_db {10 10 10 20} -itail {40u 40u 40u 80u}`,
-200 uA of tails) cannot be sized in this topology: `cs::size comparator`
-stops with "stage 4 cannot reach 20 dB at 80 uA and gm/ID 14: its load
-(37882 ohm) would leave its pair -0.35 V of V_DS" (run of 2026-12-20
-about 03:59 UTC); at 200 uA it would also be far over the 85 uA that the budget
-leaves the comparator.
+Its rules, each with its source in the size command's conditions table:
 
-Explored sizings (2026-12-20 03:46 to 03:57 UTC): each built with
-`designs/stage.tcl -sizing build/explore/NAME.size -char no`, extracted
-with `signoff extract signoff/stage.toml comparator`, and run with the
-comparator bench at tt 27 C, VREF 0.9 V, the ideal VBN reference (kx 1.0)
-and 5 fF on OUT, on xschem's and on the extracted netlist. Tails 20 uA
-each (80 uA of tails, 2.5 uA of sink), L 0.15 um but stage 4's 0.3 um,
-gm/ID 14:
+- per stage k: I_D = I_tail,k / 2, gm_k = (gm/ID)_k I_D, W from I_D/W of
+  the tables at the stage's own V_DS and V_SB (the common modes follow the
+  loads), R_L,k from A_k = gm_k (R_L,k || r_o) on res_xhigh_po_0p35, whose
+  line R = R_0 + r L comes from ngspice runs of the resistor at every
+  corner; the tails are whole fingers of the bias's M1 (W 5.55 L 1, 10 uA
+  each at the bias's 20 uA), so that VBN from the bias cell sets them;
+- stage 1 an nfet_01v8_lvt pair, the others nfet_01v8;
+- stage 4's load drops out_drop_v = 1.18 V at balance, so that its hvt
+  clamps, not I R_L, set its swing at every corner; its gain is then the
+  pair's gm over 1/R_L + g_ds + the clamp's gm (cs::size::clamp_point
+  solves the balance of R_L and clamp from the tables), about 8 dB;
+- node loads: the next pair's C_gg and Miller C_gd, the own drains and
+  cnode_ff = 3.5 fF of wiring per node (after extraction); stage 4's load
+  is the output PMOS's gate;
+- delay: tau_1 + tau_2 + tau_3, then stage 4's lag: its OUTN falls from
+  VDD toward VDD - I_tail R_L with tau_4 (it steers its whole tail once
+  the stages before it have saturated it), and the output PMOS turns on
+  after tau_4 ln(1 / (1 - V_ON / (I_tail R_L))), V_ON its V_SG at
+  csp_on_ua = 8 uA from the tables; plus the cascade's gain term
+  out_swing / (prod A_k x 0.1 V/ns) and the output stage, out_ns on the
+  schematic and out_ext_ns after extraction (calibrated on sizing s1 below);
+- the current budgets are checked first: the comparator at most 85 uA at
+  tt 27 C (plan, section 1 budgets) and the stage at most 350 uA at
+  ss_125_rclow (bias and both legs 4 I, the ramp source I, the comparator,
+  logic 20 uA x 1.36, all currents at the bias's predicted factor there);
+  a miss stops with the prediction against the budget.
 
-| name | gains (dB) | stage 4 load | output PMOS | schematic | extracted |
+The main job calls `cs::size comparator -gain_db {8 8 8 8} -itail {20u
+20u 20u 20u} -gmid {20 14 14 14} -L 0.15` (designs/stage.tcl,
+stage::comparator_args). `make views J=8` (2026-12-20, ended 08:03 UTC)
+printed:
+
+    comparator: predicted delay 0.942 ns after extraction (0.5445 ns schematic), tt 27 C; worst sf_m40 1.206 ns; supply 82.5 uA; C_in 5.048 fF
+      stage  gain_dB     I_uA     gm_uS  R_L_ohm   C_L_fF   tau_ns
+      1        7.999       20       200 1.505e+04    7.024   0.1058
+      2        7.997       20       140 2.125e+04    5.954   0.1265
+      3        8.005       20       140 2.11e+04    6.511   0.1374
+      4        8.163       20       140 1.18e+05    10.66    1.259
+      stage at ss_125_rclow (x1.614): bias and legs 129.1 + ramp 32.3 + comparator 133.2 + logic 27.2 = 321.8 uA against 350 uA
+
+The output stage keeps the hand sizing's devices but: the output PMOS MCS
+is a pfet_01v8_lvt W 3 L 0.35 (a lower |V_th|), the NAND and the inverter
+driving OUT are two and three times wider, the sink MSINK is W 1.6 L 0.5
+(3.2 times the hand sizing's) so that it takes MCS's leakage at fs 125 C,
+and a header MHDR (pfet_01v8 W 3 L 0.15, gate enb) cuts MCS off VDD while
+EN is low.
+
+### Why the plan's example does not fit
+
+`cs::size comparator` with its defaults, the plan's example (`-gain_db
+{10 10 10 20} -itail {40u 40u 40u 80u}`), stops before sizing anything
+(run of 2026-12-20 about 08:20 UTC):
+
+    size: comparator: the tails and output stage draw 202.5 uA at tt 27 C, above the comparator's 85 uA; the stage at ss_125_rclow (x1.614): bias and legs 129.1 + ramp 32.3 + comparator 326.8 + logic 27.2 = 515.44 uA, above 350 uA
+
+The paper's comparator draws 200 uA; the plan leaves the comparator that
+is on 85 uA at tt 27 C. Within 80 uA of tails (20 uA a stage), the
+example's gains do not fit either: `cs::size comparator -gain_db {10 10
+10 20} -itail {20u 20u 20u 20u}` stops with "stage 4 cannot reach 20 dB at
+20 uA and gm/ID 14: its clamps hold it to 10.5 dB" (08:16 UTC), and with
+10 dB in stages 1 to 3 (`-gain_db {10 10 10 8}` and the drawn call's
+other options) the predicted delay after extraction is 1.013 ns at tt
+27 C against 0.942 ns for 8 dB: tau = A C / gm grows with each stage's
+gain. The drawn comparator takes four stages of 8 dB at 20 uA, 32 dB in
+all, enough for the 0.1 V/ns ramp (the gain term is 0.1 ns of the
+predicted delay).
+
+### Runs behind the choice (explored sizings)
+
+Each explored sizing was built with `designs/stage.tcl -sizing NAME.size
+-char no` in a copy of the project, extracted with `signoff extract
+signoff/stage.toml comparator` and `... bias`, and run with
+`checks/comparator_test.tcl -netlist build/extracted/comparator.spice
+-bias build/extracted/bias.spice -modes ramp` (10 fF on OUT, VBN from the
+extracted bias at the corner's own current, VREF 0.74, 0.9, 1.29 V),
+2026-12-20 07:28 to 07:58 UTC. The table gives the delay at VREF 0.9 V
+(tt 27 C; the -40 C corners at the longest of the three VREF):
+
+| name | change against the one before | tt 27 C | ss -40 C | fs -40 C | other |
 |---|---|---|---|---|---|
-| c1 | 10 10 10 14 | from the gain | pfet_01v8 W 2 L 0.15 | 0.970 ns | 2.022 ns |
-| c2 | 10 10 10 14 | 20 squares | pfet_01v8 W 2 L 0.15 | 0.743 ns | 1.489 ns |
-| c3 | 10 10 10 14 | 20 squares | pfet_01v8_lvt W 2 L 0.35 | 0.624 ns | 1.176 ns |
-| c4 | 8 8 8 14 | 20 squares | pfet_01v8_lvt W 3 L 0.35 | 0.620 ns | 1.101 ns |
-| c6 | 8 8 8 14 | 28 squares | pfet_01v8_lvt W 3 L 0.35 | 0.583 ns | 1.033 ns |
-| c7 | 8 8 8 14 | 24 squares | pfet_01v8_lvt W 5 L 0.35 | 0.616 ns | 1.059 ns |
-| c8 | 8 8 8 14 | 32 squares | pfet_01v8 W 3 L 0.15 | 0.647 ns | 1.186 ns |
-| g1 | 8 8 8 14 (cs::size's rules) | by the output PMOS's V_th | pfet_01v8_lvt W 3 L 0.35 | 0.627 ns | 1.111 ns |
+| g1 | cs::size's rules of the last landing: 8 8 8 14 dB, 20 uA tails, stage 4 R_L by the output PMOS's V_th (49 kohm), gm/ID 14 | 1.185 ns | 1.975 ns | | |
+| A | g1, NAND and output inverter 2 and 3 times wider | 1.179 ns | 2.004 ns | | |
+| B, C, F | A, stage 4 R_L 1.4, 1.8 and 2.4 times g1's (drop at balance 0.69, 0.88, 1.18 V) | 1.092, 1.040, 0.986 ns | 1.535, 1.295, 1.054 ns | F 1.088 ns | F: sf -40 0.874, ff 125 0.743, ss 125 rchigh 1.060 ns |
+| J, K | F with R_L 3.1 and 4.2 times g1's | 0.939, 0.886 ns | J: wrong sense at 0.74 V; K: at every VREF | J 1.054 ns | sf -40 C: wrong sense at every VREF (OUT high before the crossing) |
+| D, E | A with the output PMOS W 2 and W 5 | 1.225, 1.161 ns | 2.148, 2.033 ns | | |
+| s1 | F's rules through cs::size: stage 1 at gm/ID 20 (its tail's headroom at 0.74 V), every pair at L 0.15 | 0.899 ns | 1.014 ns | 0.995 ns | sf -40 0.759 ns; fs 125 C: wrong sense (MCS's leakage beats the sink), ff 125 C: 2.64 uA with EN low |
+| P1, P2, P3 | s1 with MCS a pfet_01v8 W 3 and W 4 L 0.15, and lvt L 0.5 | 1.052, 1.064, 1.124 ns | 1.439, 1.466, 1.309 ns | 1.351, 1.388, 1.262 ns | P2 ff 125 C: 0.84 uA with EN low |
+| s3 | s1 with the sink's gate on stage 4's OUTN (an inverter), W 0.42 L 4, and the header | 1.655 ns | | | the sink's 1.7 um2 gate loads stage 4's OUTN |
+| s5 | s1 with the sink mirrored, W 1.1, and the header | 0.949 ns | | | fs 125 C: 156 uA while ramping, `dec` crossing 0.9 V before stage 4 does |
+| s4 | s1 with the sink W 1.6 and the header (drawn) | 0.963 ns | 1.098 ns | 1.062 ns | fs 125 0.837, ff 125 0.806 ns, 0.20 and 0.43 uA with EN low |
 
-What they show: with 20 uA tails and stage 4 sized only by its gain (c1),
-stage 4 swings 0.77 V, which barely turns the output PMOS on (|V_th| about
-0.66 V): 0.83 ns of c1's 2.02 ns pass between stage 4's crossing and
-`dec`. A larger stage-4 swing (c2) and an lvt output PMOS (c3) cut that;
-lower gains in stages 1 to 3 (c4, c6) shorten their time constants.
-Extraction roughly doubles every stage's lag (about 3.1 fF of wiring per
-stage node against 2 fF of devices at 20 uA). cs::size took the lvt
-output PMOS and a stage-4 load set by that PMOS's threshold (g1). Its
-model first predicted 0.88 ns (schematic) and 1.41 ns (extracted) for g1
-against 0.63 and 1.11 ns simulated: it took stage 4 as a pole, but stage 4
-is saturated by the stages before it when the ramp crosses and switches
-by steering its tail current, which crosses after about R_L C_L / 2.
-With that lag for the last stage (lib/coordsize/size.tcl, cmp_delay) it
-predicts 0.70 and 1.15 ns for g1 (+11 % and +3 %; run of 2026-12-20
-about 04:28 UTC).
+What they show: the output PMOS turns on only once stage 4's OUTN has
+fallen by its V_SG, and with a load sized for the gain that is most of
+stage 4's swing: g1 spends 0.39 ns from stage 4's crossing to `dec` at
+tt 27 C and 0.96 ns at ss -40 C (probes of the crossing times of each
+stage, `dec`, `decb` and OUT in the ramp deck). A larger load makes OUTN
+fall faster through that V_SG (its final value lies further below), and
+once the drop at balance exceeds the clamps' V_SG the clamps hold the
+swing: F is 1.05 and 1.09 ns at ss and fs -40 C, against 1.3 to
+2.0 ns for g1 to C. Larger still (J, K), the off side's small current
+through R_L is enough to turn the output PMOS on at the cold corners
+before the crossing (the wrong sense of J and K). The lvt output PMOS is what makes the cold corners:
+a pfet_01v8 (P1, P2) gives 1.35 to 1.47 ns there. Its leakage at 125 C
+(1.3 uA/um at fs 125 C, V_SG = 0, from the tables) is what the sink
+(s4) and the header are for.
 
-A trial build that drew g1 through the main job (branch cmp-switch, not
-merged; `make views check-comparator check-comparator-extracted
-check-headroom J=8`, 2026-12-20 about 04:53 UTC): on xschem's netlist
-0.63 ns at tt 27 C and 70 to 80 uA; on the extracted netlists with VBN
-from the extracted bias (its tails are fingers of M1, so that serves)
-1.147 to 1.165 ns at VREF 0.74 to 1.29 V, 67 to 76 uA in the comparator;
-polarity, freeze and enable pass on both. It is not merged because `make
-check-headroom` fails: stage 1's tail is out of saturation at VREF 0.74 V
-(V_DS - V_DSsat -0.034 V at x0.8, -0.050 V at x1.0; design review R7).
-Moving stage 1 to a higher gm/ID (a lower V_GS) puts stage 2's source
-above 0.8 V, past the tables' V_SB points, so that step needs the tables
-widened first. The best figure so far, c6,
-1.033 ns at tt 27 C after extraction with 5 fF, misses the 1.0 ns target
-with 10 fF; the corners, VBN from the bias cell and the other checks
-(freeze, enable, headroom) were not run on these sizings.
+### The drawn comparator over the specification's corners
 
-The runs above were with VBN from the ideal reference at x1.0;
-`make check-comparator-extracted` still runs so (the next section says
-why VBN from the extracted bias cannot serve the hand sizing).
+`make comparator-corners-extracted J=4` (2026-12-20 08:04 to 08:11 UTC,
+run alongside the headroom runs below): the comparator test (ramp,
+freeze, enable at VREF 0.74, 0.9, 1.29 V) on `signoff extract`'s
+comparator with VBN from `signoff extract`'s bias at the 19 corners of
+the specification. Every corner passes: right sense, no OUT edge under
+freeze, at most 0.43 uA with EN low (ff 125 C). The delay, longest of the
+three VREF:
+
+| corner | delay | corner | delay |
+|---|---|---|---|
+| ss -40 C | 1.098 ns | ff -40 C | 0.940 ns |
+| fs -40 C | 1.062 ns | ff 27 C | 0.892 ns |
+| ss 125 C, R high | 1.062 ns | tt 125 C | 0.888 ns |
+| ff -40 C, R high | 1.048 ns | sf 125 C | 0.876 ns |
+| ss 27 C | 1.031 ns | sf 27 C | 0.850 ns |
+| tt -40 C | 1.005 ns | sf -40 C | 0.846 ns |
+| tt 27 C | 0.963 ns | ss 125 C, R low | 0.846 ns |
+| fs 27 C | 0.960 ns | fs 125 C | 0.837 ns |
+| ss 125 C | 0.957 ns | ff -40 C, R low | 0.827 ns |
+| | | ff 125 C | 0.806 ns |
+
+The targets of this sizing, 1.0 ns at tt 27 C and 1.2 ns at every corner
+after extraction with 10 fF, hold: 0.963 ns and 1.098 ns (ss -40 C, VREF
+1.29 V). `make check-comparator-extracted` (in `make test`) runs tt 27 C
+and the worst cold and hot corners of this table, ss -40 C and ss 125 C
+with the resistors high, and fails a ramp delay over 1.3 ns (the plan's
+share of comp_delay for the comparator and latch at the worst corner).
+The comparator draws 51.8 uA (ff -40 C, R high) to 121.8 uA (ss 125 C,
+R low) while ramping, the bias 27.9 to 62.6 uA.
+
+The predicted worst corner is sf -40 C (1.206 ns); the runs put sf -40 C
+among the fastest (0.846 ns) and ss -40 C last. The model reads the lvt
+output PMOS's V_SG at sf -40 C from the tables as the largest of all
+corners (0.68 V at 2 uA/um against 0.63 V at ss -40 C), while in the decks
+stage 4 reaches `dec` fastest there (0.41 ns from stage 3's crossing
+against 0.61 ns at ss -40 C); the reason was not found. Its delay at
+tt 27 C holds (next section); its corner figures are predictions only.
+
+### Predictions held against ngspice
+
+`make check-predictions J=4` (2026-12-20, ended 08:04 UTC, tt 27 C, ideal
+VBN at x1.0 of the bias's 20 uA, VREF 0.9 V), build/size/comparator.json
+against xschem's netlist (the json's schematic delay) and `signoff
+extract`'s (its extracted delay):
+
+| figure | predicted | schematic | dev | extracted | dev |
+|---|---|---|---|---|---|
+| stage 1 gm (uS) | 200 | 193.5 | +3.4 % | 193.5 | +3.4 % |
+| stage 2 gm | 140 | 132.6 | +5.6 % | 132.6 | +5.6 % |
+| stage 3 gm | 140 | 132.1 | +6.0 % | 132.1 | +6.0 % |
+| stage 4 gm | 140 | 136.8 | +2.3 % | 136.8 | +2.4 % |
+| stage 1 gain | 2.512 | 2.417 | +3.9 % | 2.418 | +3.9 % |
+| stage 2 gain | 2.511 | 2.385 | +5.3 % | 2.385 | +5.3 % |
+| stage 3 gain | 2.513 | 2.379 | +5.6 % | 2.380 | +5.6 % |
+| stage 4 gain (its clamps) | 2.56 | 2.551 | +0.4 % | 2.550 | +0.4 % |
+| delay (ns) | 0.5445 / 0.942 | 0.5505 | -1.1 % | 0.9397 | +0.2 % |
+| supply current, ramping (uA) | 82.5 | 79.31 | +4.0 % | 79.28 | +4.1 % |
+
+The two delay offsets of the output stage (out_ns 0.10 ns, out_ext_ns
+0.21 ns) were set from sizing s1's runs (0.509 ns on xschem's netlist with
+the ideal VBN, 0.898 ns extracted with VBN from the extracted bias, less
+the model's part); the drawn sizing s4 differs from s1 in its output
+stage (sink, header, csp_on_ua), so its delay figures above are held,
+not fitted. The held-output gm against @m[gm] of MPA on xschem's netlist:
+-0.52, -1.18, -1.19, -1.08 %.
+
+### Headroom over the corners (design review R7)
+
+`checks/comparator_headroom.tcl -netlist build/netlist/comparator.spice
+-sizing build/size/comparator.size -corner C -temp T` at every process
+corner and temperature (2026-12-20 08:04 to 08:09 UTC, a loop of 15
+runs; not a make target): each pair's and tail's V_DS - V_DSsat and the
+R7 margin VREF - 50 mV - (V_GS + V_DSsat) of stage 1, at VREF 0.74, 0.9,
+1.29 V and the ideal VBN at x0.8, x1.0, x1.65. At VREF 0.74 V:
+
+| corner | least V_DS - V_DSsat, x0.8 / x1.0 | R7 margin x0.8 / x1.0 / x1.65 | check |
+|---|---|---|---|
+| tt -40 | 0.054 / 0.038 V (stage 1 tail) | +0.004 / -0.012 / -0.053 V | PASS |
+| tt 27 | 0.075 / 0.055 | +0.026 / +0.006 / -0.045 | PASS |
+| tt 125 | 0.106 / 0.080 | +0.056 / +0.031 / -0.033 | PASS |
+| ss -40 | -0.002 / -0.017 (stage 1 tail) | -0.052 / -0.066 / -0.100 | FAIL |
+| ss 27 | 0.015 / -0.004 (stage 1 tail) | -0.035 / -0.053 / -0.097 | FAIL |
+| ss 125 | 0.041 / 0.017 | -0.009 / -0.033 / -0.091 | PASS |
+| ff -40 | 0.126 / 0.109 (stage 4 pair) | +0.085 / +0.067 / +0.022 | PASS |
+| ff 27 | 0.158 / 0.137 | +0.108 / +0.087 / +0.033 | PASS |
+| ff 125 | 0.191 / 0.165 | +0.142 / +0.116 / +0.049 | PASS |
+| sf -40 | 0.044 / -0.029 (stage 4 pair) | +0.053 / +0.036 / -0.007 | FAIL |
+| sf 27 | 0.042 / 0.008 (stage 4 pair) | +0.075 / +0.054 / +0.002 | PASS |
+| sf 125 | 0.093 / 0.079 | +0.105 / +0.079 / +0.015 | PASS |
+| fs -40 | 0.007 / -0.008 (stage 1 tail) | -0.043 / -0.058 / -0.093 | FAIL |
+| fs 27 | 0.027 / 0.008 | -0.022 / -0.042 / -0.087 | PASS |
+| fs 125 | 0.057 / 0.032 | +0.008 / -0.017 / -0.077 | PASS |
+
+`make check-headroom` (tt 27 C, in `make test`) passes. The check judges
+every VREF at every corner; the specification puts VREF 0.74 V at
+ff_m40_rchigh, where the bias is x0.70, and that corner (ff -40 C, x0.8
+here) has 0.085 V of R7 margin. At ss and fs -40 C the bias is x0.82
+(constgm's predictions) and VREF there is not known until cs::size
+relaxosc sets R_th: the x0.8 rows say that ss -40 C needs VREF above
+about 0.79 V and fs -40 C above about 0.78 V for R7. At sf -40 C x1.0
+stage 4's pair is in triode at balance (its load drops more than at
+tt 27 C, the clamps' V_SG being largest there) and its gain at balance
+is -0.8 dB; at that corner's own x0.82 (the x0.8 row) it keeps 0.044 V.
+A stage-4 load that drops 1.0 V instead of 1.18 V (explored sizing s8,
+same session) keeps that pair in saturation at sf -40 C x1.0 (+0.047 V)
+but not at x1.65, and gives 1.001 ns at tt 27 C and 1.232 ns at ss -40 C
+after extraction: not taken.
+Stage 1 at a higher gm/ID would lower its V_GS by little: gm/ID 22 needs
+W 10 um (C_in 16 fF on the ramp net), 24 needs W 80 um, and the lvt
+tables end at 25.7 (`cs::size comparator -gmid {22 14 14 14}` and
+`{24 14 14 14}`, same session). Open: R7 at VREF 0.74 V at the ss and fs
+cold corners, to be judged again with each corner's own VREF when the
+stage exists.
+
+### Before this landing
+
+The last landing explored sizings c1 to c8 and g1 with 5 fF on OUT and
+the ideal VBN (extracted delays at tt 27 C from 2.02 ns down to c6's
+1.033 ns), and drew g1 through the main job in a trial that `make
+check-headroom` failed (stage 1's tail out of saturation at VREF 0.74 V,
+-0.050 V at x1.0); stage 1 at a higher gm/ID then needed tables past
+V_SB 0.8 V, which cs::char now makes (V_SB 0 to 1.2 V). g1 is the first
+row of the table above, now with 10 fF.
 
 ## VBN from the bias cell
 
@@ -312,12 +487,15 @@ below): the schematic netlist with the ideal reference passes as before
 (0.69 ns, 97.4 to 99.6 uA); the extracted comparator with VBN from the
 extracted bias FAILS at tt 27 C: right sense, no edge under freeze,
 leakage 2 to 3 nA, but no OUT edge within 3 ns at any VREF, with 39.3 to
-40.0 uA in the comparator and 39.3 uA in the bias. So `make
-check-comparator-extracted`, which `make test` runs, keeps the ideal
-reference until the drawn comparator's tails are fingers of M1.
+40.0 uA in the comparator and 39.3 uA in the bias. The drawn comparator's
+tails are now fingers of M1, and `make check-comparator-extracted`, which
+`make test` runs, takes VBN from the extracted bias (at tt 27 C, ss -40 C
+and ss 125 C with the resistors high).
 
-### The extracted comparator over the specification's corners
+### The hand sizing's extracted comparator over the specification's corners
 
+The drawn comparator's run is in "Sized from the tables" above; this one
+is of the hand sizing, with its unmatched tails.
 `make comparator-corners-extracted J=4`, 2026-12-20 03:48 to 03:56 UTC
 (7.6 minutes): the comparator test (ramp, freeze, enable at VREF 0.74,
 0.9, 1.29 V) on `signoff extract`'s comparator with VBN from `signoff

@@ -8,11 +8,11 @@ bring it. A row says "open: comes with PART" until that part lands.
 |---|---|---|
 | R1 | `.dc` finds the bias operating point with no start-up; bias_no_zero could not fail | cell part covered now: `make check-bias` (checks/bias_startup.tcl) runs the supply sweep as a transient (0 to 1.8 V in 100 us, 10 us held, back in 100 us) and prints dcsweep.bias_ratio; the bias of tests/cases/bias.size without its start-up reads 5e-6 of its op current at tt 27 C and fails (tests/bias_startup.test, bias_startup-real-2; docs/bias.md). The bias that cs::size constgm sizes passes on xschem's and on the extracted netlist at tt 27, ss 125 and ff -40 C (`make check-bias`, `make check-bias-extracted`, both in `make test`). The weak_startup fault (MSU at W 0.42 L 20 um) does not fail the sweep: listed miss bias_startup-fault-weak with the analysis in docs/bias.md. Open: the row on the extracted stage with the stage's dcsweep bench |
 | R2 | sampled rows judged at one corner only | open: comes with the stage benches (`signoff run` then lists 19 corner values per binding row and 10 samples per mc_ row; the rows are in the locked limits already) |
-| R3 | supply current over 350 uA at ss_125_rclow | comparator part: `make check-comparator` prints idd_on_ua, 97 to 100 uA at tt 27 C; over the corners of `make comparator-corners` 94 to 102 uA at bias x1.0 and 148 to 165 uA at x1.65 (docs/comparator.md); bias part: cs::size constgm predicts the bias current at every corner of the specification, x1.61 of tt 27 C at ss_125_rclow (the greatest), and `make check-bias-predictions` holds tt_27 and ss_125_rclow against ngspice within 30 % (+5.1 % and +4.4 %; docs/bias.md). The stage's supply_current row and the comparator's `make check-predictions` are open: come with the stage and cs::size comparator |
+| R3 | supply current over 350 uA at ss_125_rclow | comparator part covered now: cs::size comparator stops on a comparator over 85 uA at tt 27 C or a stage over 350 uA at ss_125_rclow (the plan's count of bias, legs, ramp source, comparator and logic at the bias's predicted factor) and prints the stage total, 321.8 uA for the drawn comparator (tests/size.test, size-cmp-3 and size-cmp-6); `make check-predictions` holds its 82.5 uA against ngspice, 79.3 uA at tt 27 C (+4.0 %); extracted with VBN from the extracted bias it draws 121.8 uA at ss_125_rclow (docs/comparator.md). Bias part: cs::size constgm predicts the bias current at every corner of the specification, x1.61 of tt 27 C at ss_125_rclow (the greatest), and `make check-bias-predictions` holds tt_27 and ss_125_rclow against ngspice within 30 % (+5.1 % and +4.4 %; docs/bias.md). The stage's supply_current row is open: comes with the stage |
 | R4 | bias_startup took 90 % of a late value; a bias at zero passed | cell part covered now: each bias deck's reference is the current of a .nodeset op at the corner, run before its transient (ib_op_ua, held against the R_b branch's own current to 0.1 % in tests/biasbench.test, biasbench-cross-1); a current that never holds 90 % of it within 30 us prints 30 and fails (biasbench-t90-2: at zero; biasbench-t90-3: settling at half the op value). Open: the row on the extracted stage with the stage's startup bench |
-| R5 | swapped_inputs overwritten by `make views` or only caught by LVS; a missing event gave no value | comparator part, covered now: the swapped_inputs fault patches the pin map in tests/cases/comparator.size, the one source of schematic and layout; its `[[fault]]` rebuilds the views and `make check-comparator` must print "wrong sense". The delay measure prints the 3 ns window when no edge comes (tests/bench.test, bench-delay cases); a missing vector prints nothing and exits non-zero (bench-missing cases). Stage part (spec:rc_ratio from an edge count) open: comes with the osc bench |
+| R5 | swapped_inputs overwritten by `make views` or only caught by LVS; a missing event gave no value | comparator part, covered now: the swapped_inputs fault patches the pin map that cs::size comparator writes into the sizing dict (lib/coordsize/size.tcl), the one source of schematic and layout; its `[[fault]]` rebuilds the views and `make check-comparator` must print "wrong sense". The delay measure prints the 3 ns window when no edge comes (tests/bench.test, bench-delay cases); a missing vector prints nothing and exits non-zero (bench-missing cases). Stage part (spec:rc_ratio from an edge count) open: comes with the osc bench |
 | R6 | probed nets were inner nets of core and bias | bias part covered now: VBP, VBN and VRB are ports of the bias cell (cs::topology::bias; its symbol and layout pins), and the bias checks read only ports (checks/bias_startup.tcl reads R_b's current on a replica driven by V(VRB)). Core part open: comes with the stage schematic |
-| R7 | input pair and tail out of saturation at VREF 0.74 V, delay worst when cold | comparator headroom covered now: `make check-headroom` (checks/comparator_headroom.tcl) prints every pair's and tail's V_DS - V_DSsat and the V_GS + V_DSsat <= VREF - 50 mV margin at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65, and fails on a device out of saturation; the lvt pair is in the dict. comp_delay at the cold corners: open: comes with the osc bench |
+| R7 | input pair and tail out of saturation at VREF 0.74 V, delay worst when cold | comparator headroom covered now: `make check-headroom` (checks/comparator_headroom.tcl) prints every pair's and tail's V_DS - V_DSsat and the V_GS + V_DSsat <= VREF - 50 mV margin at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65, and fails on a device out of saturation; the lvt pair is in the dict. Run at every process corner and temperature on the drawn comparator (docs/comparator.md, headroom over the corners): R7 at VREF 0.74 V is missed at ss and fs -40 C and ss 27 C (-0.066 V at ss -40 C, x1.0), where the specification's VREF is not 0.74 V; open until each corner's VREF is known (cs::size relaxosc). comp_delay at the cold corners: comparator part in L1 below; the stage's: open, comes with the osc bench |
 | R8 | committed views could not go stale-checked | covered now: generators write only under build/; `make update-views` copies; `[[rebuilt]]` in signoff/stage.toml pairs xschem/*.sch and xschem/*.sym with build/xschem/, judged by `signoff run` in every CI run |
 | R9 | CI time | the seconds of `make views`, of each signoff check and of the whole CI run for this landing are in its closing note; the comparator test prints seconds per deck; designs/stage.tcl prints the seconds of each step, the gm/ID tables too. Fault builds never rebuild the tables: the swapped_inputs fault builds with `make cells` (designs/stage.tcl -char no, which leaves build/char as it is; tests/stage.test, stage-6) |
 | R10 | a wildcard pending row hid a met item | at this landing signoff/pending holds the locked rows whose parts are not built; todo:fault-swapped-inputs was dropped when its fault landed |
@@ -30,7 +30,7 @@ bring it. A row says "open: comes with PART" until that part lands.
 
 | id | finding (short) | test or run that shows it fixed |
 |---|---|---|
-| L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | the extracted comparator test at every corner of the specification, VBN from the extracted bias, is `make comparator-corners-extracted` (not in `make test`); its run of 2026-12-20 on the hand sizing, whose tails are not matched to the bias's M1, gives no edge within 3 ns at every -40 C corner and at tt, ss, sf, fs 27 C, and 1.34 to 2.12 ns hot (docs/comparator.md). Open: comes with cs::size comparator (tails mirroring M1) |
+| L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | comparator part covered now: the comparator that cs::size comparator sizes (tails as fingers of the bias's M1, stage 4's load set so that its clamps hold the swing, an lvt output PMOS) gives 0.963 ns at tt 27 C and at most 1.098 ns (ss -40 C) over the specification's 19 corners on `signoff extract`'s netlist with 10 fF on OUT and VBN from the extracted bias (`make comparator-corners-extracted J=4`, 2026-12-20 08:04 to 08:11 UTC, docs/comparator.md). `make check-comparator-extracted` (in `make test`) runs tt 27 C, ss -40 C and ss 125 C with the resistors high, and fails a delay over 1.3 ns (tests/comparator_test.test, comparator-judge-5: 1.299 passes, 1.301 fails, in both orders). The stage's comp_delay (with the latch) is open: comes with the osc bench |
 | L2 | restart error 5.1 % of T and an edge inside the stop, extracted | open: comes with the gated-stage freeze and checks/comparator_restart.tcl on the extracted netlist at the worst corners |
 | L3 | a crossing 4 ns after EN took 2.8 ns; VBN fell to about 0 V at the EN edge | open: comes with the enable that leaves VBN in place and its check on the extracted netlist |
 | L4 | schematic netlists carried no ad/as/pd/ps | covered now: every MOS line of xschem's netlists and of cs::topology::spice carries them from cs::kit::mos_junctions (the generator's drawn diffusion); tests/topology.test (topology-3 to topology-6: stage 1 pair, stage 2 pair, stage 4 pair and tail, MI2N against a hand calculation) and tests/xschem.test (xschem-5a, xschem-5b) |
