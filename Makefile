@@ -41,7 +41,10 @@ check-comparator:
 # each corner:temp:resistors of EXTRACTED_CORNERS: tt 27 C and the coldest
 # and hottest worst corners of `make comparator-corners-extracted`
 # (docs/comparator.md); a ramp delay above cmp_delay_max_ns (1.3 ns, the
-# conditions table) fails
+# conditions table) fails. At each point also the enable check
+# (checks/comparator_enable.tcl: ready within 10 % of the settled delay when
+# the crossing comes enable_lead_ns after EN rises; another comparator's EN
+# edge on the same VBN moves the delay by at most 2 %).
 EXTRACTED_CORNERS ?= tt:27:nom ss:-40:nom ss:125:high
 check-comparator-extracted:
 	signoff extract signoff/stage.toml comparator
@@ -51,6 +54,8 @@ check-comparator-extracted:
 	  $(TCLSH) checks/comparator_test.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
 	    -sizing $(CMP_SIZE) -corner $$p -temp $$t -res $$r -delay_max budget \
 	    -outdir build/bench/comparator_extracted_$${p}_$${t}_$$r -j $(J) || rc=1; \
+	  $(TCLSH) checks/comparator_enable.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
+	    -corner $$p -temp $$t -res $$r -outdir build/bench/enable_extracted_$${p}_$${t}_$$r -j $(J) || rc=1; \
 	done; exit $$rc
 
 # cs::size comparator's predictions (each stage's gm and gain, the delay,
@@ -113,7 +118,8 @@ comparator-corners:
 	  echo "$$p $$t headroom: $$(tail -1 build/bench/corners/headroom_$${p}_$${t}.txt)"; \
 	done; done
 
-# a characterisation run, not part of `make test`: the comparator test on
+# a characterisation run, not part of `make test`: the comparator test and
+# the enable check (build/bench/corners_extracted/enable_NAME.txt) on
 # signoff's extracted comparator with VBN from signoff's extracted bias (the
 # corner's own current, no kx) at each process corner at -40, 27 and 125 C
 # with nominal resistors and at the specification's four rc corners
@@ -127,13 +133,17 @@ comparator-corners-extracted:
 	signoff extract signoff/stage.toml comparator
 	signoff extract signoff/stage.toml bias
 	mkdir -p build/bench/corners_extracted
-	rm -f build/bench/corners_extracted/test_*.txt
+	rm -f build/bench/corners_extracted/test_*.txt build/bench/corners_extracted/enable_*.txt
 	for c in $(foreach p,$(CORNERS),$(foreach t,$(TEMPS),$(p):$(t):nom)) $(RC_CORNERS); do \
 	  IFS=: read p t r <<< "$$c"; n=$${p}_$${t/-/m}; [ $$r = nom ] || n=$${n}_rc$$r; \
 	  $(TCLSH) checks/comparator_test.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
 	    -sizing $(CMP_SIZE) -corner $$p -temp $$t -res $$r -outdir build/bench/corners_extracted/test_$$n -j $(J) \
 	    > build/bench/corners_extracted/test_$$n.txt 2>&1; \
 	  echo "$$n: $$(tail -1 build/bench/corners_extracted/test_$$n.txt)"; \
+	  $(TCLSH) checks/comparator_enable.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
+	    -corner $$p -temp $$t -res $$r -outdir build/bench/corners_extracted/enable_$$n -j $(J) \
+	    > build/bench/corners_extracted/enable_$$n.txt 2>&1; \
+	  echo "$$n enable: $$(tail -1 build/bench/corners_extracted/enable_$$n.txt)"; \
 	done
 	$(TCLSH) tools/corners_table.tcl build/bench/corners_extracted > build/bench/corners_extracted/summary.txt
 	cat build/bench/corners_extracted/summary.txt

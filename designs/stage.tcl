@@ -62,15 +62,17 @@ proc stage::options {argv} {
     return $o
 }
 
-# stage::char_groups SZ -- the cs::char calls for the sizing SZ: a list of
-# {Ls devices}, the devices (nfet_01v8, pfet_01v8, pfet_01v8_lvt and every
-# MOS of SZ) grouped by the L they can take of cs::char's L list, SZ's own L
-# and their own minimum L.
+# stage::char_groups SZ -- the cs::char calls for the sizing SZ (or "",
+# none yet): a list of {Ls devices}, the devices (char_always and every MOS
+# of SZ but its MOS capacitor, the decap) grouped by the L they can take of
+# cs::char's L list, SZ's own L and their own minimum L.
 proc stage::char_groups {sz} {
     variable char_always
     set devs $char_always
     set ls $cs::char::L_um
     foreach key [expr {$sz eq "" ? {} : [cs::sizing::device_keys $sz]}] {
+        # a MOS capacitor needs no gm/ID table
+        if {[lindex $key end] eq "decap"} continue
         set spec [dict get $sz {*}$key]
         set dev [dict get $spec dev]
         if {[dict get [cs::kit::device $dev] class] ne "mos"} continue

@@ -84,7 +84,20 @@ test headroom-deck-6 {a stage without a tail under its pair is refused} -body {
     dict set st cell instances $insts
     catch {cs::bench::headroom_devices $st} m
     set m
-} -result {coordsize: cmp_stage2: 0 devices drain the pair's source 'TAIL', not one tail}
+} -result {coordsize: cmp_stage2: 0 devices drain the pair's source 'TD', not one tail}
+
+test headroom-deck-7 {the tail is found through the enable switch (MEN, gate EN), which is not among the judged devices; a second switch in series is refused} -body {
+    set sz [sizing]
+    set st [lindex [cs::bench::headroom_stages $sz] 0]
+    set names [lmap d [cs::bench::headroom_devices $st] {list [dict get $d role] [dict get $d name]}]
+    set insts [lmap i [dict get $st cell instances] {
+        if {[dict get $i name] eq "MT"} {dict set i conns G EN}
+        set i
+    }]
+    dict set st cell instances $insts
+    catch {cs::bench::headroom_devices $st} m
+    list $names $m
+} -result {{{pair MPA} {pair MPB} {tail MT}} {coordsize: cmp_stage1: two enable switches in series under the pair}}
 
 # ---- decks that must give no value: ngspice runs ----
 
@@ -109,7 +122,7 @@ proc printed {job {glob *}} {
 }
 
 test headroom-run-1 {a tail that the probes do not find: no value, exit code 1} -body {
-    set j [run_deck notail [topology_netlist notail {"XMT TAIL" "XMX TAIL"}]]
+    set j [run_deck notail [topology_netlist notail {"XMT TD" "XMX TD"}]]
     list [dict get $j rc] [printed $j] [dict get $j problem]
 } -result {1 {} {ngspice exit code 1: Error: no such device or model name m.xdut.xxs1.xmt.msky130_fd_pr__nfet_01v8}}
 

@@ -46,8 +46,8 @@ test layout-4 {the kit nokit stops in one line and writes nothing} -body {
 } -result {{coordsize: unknown kit 'nokit' (this package knows sky130)} 0}
 
 test layout-grid-1 {a finger width off the 0.01 um grid stops in one line, from the sizing check, and writes nothing} -body {
-    bad_run offgrid {dict set d enable pass W 0.425}
-} -result {{coordsize: enable pass W/nf = 0.425 um is off the 0.01 um grid} 0}
+    bad_run offgrid {dict set d enable invn W 0.425}
+} -result {{coordsize: enable invn W/nf = 0.425 um is off the 0.01 um grid} 0}
 test layout-grid-2 {the layout's own guard takes a size on the grid and refuses one off it} -body {
     list [cs::layout::dim W 1.0] [cs::layout::dim W [expr {0.84 / 2}]] [catch {cs::layout::dim W 1.005} m] $m
 } -result {1.00 0.42 1 {coordsize: W = 1.005 um is off the 0.01 um layout grid}}
@@ -148,17 +148,17 @@ test layout-kit-1 {a parameter the kit's check clamps is refused naming the devi
         {set mos {w 0.42 l 0.15 nf 1 m 1 guard 1 viagb 100 topc 0 viasrc 30 viadrn 30}}
         {catch {cs::layout::kit_check {cmp_stage1 MT (stage1 tail)} sky130_fd_pr__nfet_01v8 [dict replace $mos w 0.30]} m}
         {puts "RESULT narrow $m"}
-        {catch {cs::layout::kit_check {comparator MPASS (enable pass)} sky130_fd_pr__nfet_01v8 [dict replace $mos viasrc 130]} m}
+        {catch {cs::layout::kit_check {comparator MENN (enable invn)} sky130_fd_pr__nfet_01v8 [dict replace $mos viasrc 130]} m}
         {puts "RESULT viasrc $m"}
         {catch {cs::layout::kit_check {cmp_stage2 RLP (stage2 load)} sky130_fd_pr__res_xhigh_po_0p35 {l 0.30 m 1 nx 1 guard 1 viagb 100}} m}
         {puts "RESULT short $m"}
-        {puts "RESULT mos [catch {cs::layout::kit_check {comparator MPASS (enable pass)} sky130_fd_pr__nfet_01v8 $mos} m] $m"}
+        {puts "RESULT mos [catch {cs::layout::kit_check {comparator MENN (enable invn)} sky130_fd_pr__nfet_01v8 $mos} m] $m"}
         {puts "RESULT res [catch {cs::layout::kit_check {cmp_stage1 RLP (stage1 load)} sky130_fd_pr__res_xhigh_po_0p35 {l 2.80 m 1 nx 1 guard 1 viagb 100}} m] $m"}
     }]
     lmap k {narrow viasrc short mos res} {
         if {[dict exists $r $k]} {dict get $r $k} else {list $k gave no result}
     }
-} -result {{coordsize: cmp_stage1 MT (stage1 tail): the kit's check sky130_fd_pr__nfet_01v8_check changes w 0.30 -> 0.42} {coordsize: comparator MPASS (enable pass): the kit's check sky130_fd_pr__nfet_01v8_check changes viasrc 130 -> 100} {coordsize: cmp_stage2 RLP (stage2 load): the kit's check sky130_fd_pr__res_xhigh_po_0p35_check changes l 0.30 -> 0.50} {0 w 0.42 l 0.15 nf 1 m 1 guard 1 viagb 100 topc 0 viasrc 30 viadrn 30} {0 l 2.80 m 1 nx 1 guard 1 viagb 100}}
+} -result {{coordsize: cmp_stage1 MT (stage1 tail): the kit's check sky130_fd_pr__nfet_01v8_check changes w 0.30 -> 0.42} {coordsize: comparator MENN (enable invn): the kit's check sky130_fd_pr__nfet_01v8_check changes viasrc 130 -> 100} {coordsize: cmp_stage2 RLP (stage2 load): the kit's check sky130_fd_pr__res_xhigh_po_0p35_check changes l 0.30 -> 0.50} {0 w 0.42 l 0.15 nf 1 m 1 guard 1 viagb 100 topc 0 viasrc 30 viadrn 30} {0 l 2.80 m 1 nx 1 guard 1 viagb 100}}
 
 test layout-kit-2 {every device of comparator.size and of the widest sizes we allow passes the kit's check} -body {
     set r [in_magic kitchecks [list \
@@ -194,7 +194,7 @@ test layout-plan-2 {a stage's pair drives, its loads follow in the band of their
 
 test layout-plan-3 {the comparator places its stages in signal order, enable and freeze first} -body {
     set p [dict get [cs::layout::plan $sz] comparator insts]
-    lmap i {MENP MPASS XS1 XS2 XS3 XS4 MCS MSINK MI1P MI2N} {dict get $p $i rank}
+    lmap i {MENP MENN XS1 XS2 XS3 XS4 MCS MSINK MI1P MI2N} {dict get $p $i rank}
 } -result {-1 -1 0 2 4 6 8 9 10 12}
 
 test layout-plan-4 {a pinmap that names no port stops in one line} -body {

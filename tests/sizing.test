@@ -31,8 +31,8 @@ test sizing-4 {the kit nokit is refused} -body {
     bad_dict {dict set d kit nokit}
 } -result {coordsize: unknown kit 'nokit' (this package knows sky130)}
 test sizing-5 {a width just under the device minimum is refused} -body {
-    bad_dict {dict set d enable pass W 0.41}
-} -result {coordsize: enable pass W/nf = 0.41 is below the nfet_01v8 minimum 0.42}
+    bad_dict {dict set d enable invn W 0.41}
+} -result {coordsize: enable invn W/nf = 0.41 is below the nfet_01v8 minimum 0.42}
 test sizing-6 {a pin map that is not a permutation of INP INN is refused} -body {
     bad_dict {dict set d pinmap {inp INP inn INP}}
 } -result {coordsize: sizing dict: pinmap must send INP and INN to inp and inn, not 'INP' 'INP'}
@@ -86,7 +86,7 @@ test sizing-key-3 {a misspelt key of a resistor entry is refused} -body {
 } -result {coordsize: sizing dict: stage2 load has an unknown key 'sqr' (it knows dev sq m)}
 test sizing-key-4 {a misspelt role is refused with the roles of its section} -body {
     bad_dict {dict set d stage2 tial [dict get $d stage2 tail]; dict unset d stage2 tail}
-} -result {coordsize: sizing dict: stage2 has an unknown key 'tial' (it knows pair tail load)}
+} -result {coordsize: sizing dict: stage2 has an unknown key 'tial' (it knows pair tail switch load)}
 test sizing-key-5 {a misspelt pinmap key is refused} -body {
     bad_dict {dict set d pinmap {inp INP inm INN}}
 } -result {coordsize: sizing dict: pinmap has an unknown key 'inm' (it knows inp inn)}
@@ -98,8 +98,8 @@ test sizing-key-7 {a key given twice in an entry is refused} -body {
 } -result {coordsize: sizing dict: stage1 pair has the key 'W' twice}
 test sizing-key-8 {a MOS in a resistor's role and a PMOS in an NMOS role are refused} -body {
     list [bad_dict {dict set d stage1 load {dev nfet_01v8 W 1 L 0.15 nf 1 m 1}}] \
-        [bad_dict {dict set d enable pass dev pfet_01v8}]
-} -result {{coordsize: sizing dict: stage1 load takes a poly resistor, not nfet_01v8 (an NMOS)} {coordsize: sizing dict: enable pass takes an NMOS, not pfet_01v8 (a PMOS)}}
+        [bad_dict {dict set d enable invn dev pfet_01v8}]
+} -result {{coordsize: sizing dict: stage1 load takes a poly resistor, not nfet_01v8 (an NMOS)} {coordsize: sizing dict: enable invn takes an NMOS, not pfet_01v8 (a PMOS)}}
 test sizing-key-9 {an unknown device names its key} -body {
     bad_dict {dict set d stage2 pair dev nfet_99}
 } -result {coordsize: sizing dict: stage2 pair dev: unknown device 'nfet_99' for kit sky130}
@@ -107,8 +107,8 @@ test sizing-key-9 {an unknown device names its key} -body {
 # ---- the grid (0.01 um, strict): W/nf, L, a resistor's length ----
 
 test sizing-grid-1 {a finger width off the 0.01 um grid is refused, naming its key} -body {
-    bad_dict {dict set d enable pass W 0.425}
-} -result {coordsize: enable pass W/nf = 0.425 um is off the 0.01 um grid}
+    bad_dict {dict set d enable invn W 0.425}
+} -result {coordsize: enable invn W/nf = 0.425 um is off the 0.01 um grid}
 test sizing-grid-2 {W/nf is on the grid or not whatever W is: 8/3 is refused, 8.01/3 passes} -body {
     list [bad_dict {dict set d stage1 pair nf 3}] \
         [bad_dict {dict set d stage1 pair W 8.01; dict set d stage1 pair nf 3}]
@@ -153,15 +153,15 @@ test sizing-file-2 {a folder is refused as a folder} -body {
     string map [list $work WORK] $m
 } -result {coordsize: sizing file 'WORK/folder.size' is a folder, not a sizing file}
 test sizing-file-3 {a file cut inside stage4 names the unclosed brace and the last whole entry} -body {
-    read_file truncated.size [join [lrange [case_lines] 0 26] \n]\n
-} -result "coordsize: sizing file 'WORK/truncated.size' is not a Tcl dict: the '\{' on line 25 is never closed; the last whole entry read is 'stage3', ending on line 24"
+    read_file truncated.size [join [lrange [case_lines] 0 29] \n]\n
+} -result "coordsize: sizing file 'WORK/truncated.size' is not a Tcl dict: the '\{' on line 28 is never closed; the last whole entry read is 'stage3', ending on line 27"
 test sizing-file-4 {a stray closing brace is named by its line} -body {
     set l [case_lines]
     read_file brace.size [join [linsert $l 11 "\}"] \n]
-} -result "coordsize: sizing file 'WORK/brace.size' is not a Tcl dict: the '\}' on line 15 closes no brace; the last whole entry read is 'load', ending on line 14"
+} -result "coordsize: sizing file 'WORK/brace.size' is not a Tcl dict: the '\}' on line 16 closes no brace; the last whole entry read is 'load', ending on line 15"
 test sizing-file-5 {a last key without a value is refused} -body {
     read_file odd.size "[join [case_lines] \n]extra\n"
-} -result {coordsize: sizing file 'WORK/odd.size' is not a Tcl dict: it holds 25 words, an odd count: a key has no value; the last whole entry read is 'output', ending on line 49}
+} -result {coordsize: sizing file 'WORK/odd.size' is not a Tcl dict: it holds 25 words, an odd count: a key has no value; the last whole entry read is 'output', ending on line 53}
 test sizing-file-6 {a file of comments only is refused} -body {
     read_file comments.size "# nothing here\n  # nor here\n"
 } -result {coordsize: sizing file 'WORK/comments.size' holds only comments}
@@ -174,10 +174,10 @@ test sizing-file-7 {a missing file is refused as missing} -body {
 
 test sizing-write-1 {an off-grid width stops the schematic writer before it writes} -body {
     set d [cs::sizing::read [file join $cases comparator.size]]
-    dict set d enable pass W 0.425
+    dict set d enable invn W 0.425
     set out [file join $work xschem]
     file delete -force $out
     list [catch {cs::xschem::write_cells $d $out} m] $m [file exists $out]
-} -result {1 {coordsize: enable pass W/nf = 0.425 um is off the 0.01 um grid} 0}
+} -result {1 {coordsize: enable invn W/nf = 0.425 um is off the 0.01 um grid} 0}
 
 cleanupTests

@@ -67,12 +67,12 @@ test stage-3 {each netlist names its schematic where it lies, not the staging fo
 test stage-4 {an off-grid width over a good build: exit 1, and every view of the good build stays as it was} -body {
     set before [tree [file join $tdir good]]
     after 1100
-    lassign [stage -sizing [sizing_with offgrid {dict set d enable pass W 0.425}] -build [file join $tdir good]] rc m
+    lassign [stage -sizing [sizing_with offgrid {dict set d enable invn W 0.425}] -build [file join $tdir good]] rc m
     list $rc [lindex [split $m \n] end] [expr {[tree [file join $tdir good]] eq $before}] \
         [file exists [file join $tdir good .stage]]
-} -result [list 1 "stage: FAIL: enable pass W/nf = 0.425 um is off the 0.01 um grid; nothing moved into $tdir/good/ (its views are those of the last good build)" 1 0]
+} -result [list 1 "stage: FAIL: enable invn W/nf = 0.425 um is off the 0.01 um grid; nothing moved into $tdir/good/ (its views are those of the last good build)" 1 0]
 
-test stage-5 {the gm/ID tables' calls: every MOS of the sizing and the size commands' five devices, each at the L it can take of cs::char's list and the sizing's own; for a generated sizing (none yet) the five at cs::char's list} -setup {
+test stage-5 {the gm/ID tables' calls: every MOS of the sizing but its decap (L 15 is not among the L) and the size commands' five devices, each at the L it can take of cs::char's list and the sizing's own; for a generated sizing (none yet) the five at cs::char's list} -setup {
     source [file join $root designs stage.tcl]
 } -body {
     set d [cs::sizing::read [file join $cases comparator.size]]

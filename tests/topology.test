@@ -38,12 +38,13 @@ proc near {got want} {
 
 test topology-1 {stage 1 as SPICE: the subcircuit line, each device's nets, model and parameters in order} -body {
     cs::topology::spice [cs::topology::stage $sizing 1]
-} -result {.subckt cmp_stage1 VDD VSS INP INN OUTP OUTN VBT
+} -result {.subckt cmp_stage1 VDD VSS INP INN OUTP OUTN VBT EN
 XRLP VDD OUTP VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.80 m=1
 XRLN VDD OUTN VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.80 m=1
 XMPA OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.32 as=1.9 pd=9.32 ps=13.9 m=1
 XMPB OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.32 as=1.9 pd=9.32 ps=13.9 m=1
-XMT TAIL VBT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMEN TAIL EN TD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMT TD VBT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 .ends cmp_stage1
 }
 
@@ -58,7 +59,7 @@ test topology-2 {every MOS line of every cell: D G S B, the model, then L W nf a
         }
     }
     list $n $bad
-} -result {31 {}}
+} -result {34 {}}
 
 # Hand calculation. The generator draws nf + 1 contact columns of width
 # W/nf; draw.tcl's mos_pins puts the sources on the even columns from the

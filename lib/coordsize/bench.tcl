@@ -18,7 +18,7 @@
 
 namespace eval cs::bench {
     namespace export check_number fmt models op_control with_op_method run_decks op_notes \
-        ramp comparator_dut comparator_dut_bias tran_reached \
+        ramp ramp_sources comparator_dut comparator_dut_bias tran_reached \
         comparator_stimulus tran done need crossing meas_delay meas_freeze \
         average meas_idd_on meas_idd_off meas_idd_bias comparator_figures comparator_deck
     # the comparator bench's modes; its conditions are in conditions.tcl
@@ -132,6 +132,16 @@ proc cs::bench::comparator_dut_bias {netlist bias} {
     return $out
 }
 
+# cs::bench::ramp_sources R VREF -- the sources vinn (VREF) and vinp (the
+# ramp of the dict R, as cs::bench::ramp gives it).
+proc cs::bench::ramp_sources {r vref} {
+    set out "vinn inn 0 [fmt $vref]\n"
+    append out [format "vinp inp 0 pwl(0 %s %sn %s %sn %s)\n" \
+                    [fmt [dict get $r vlo]] [fmt [dict get $r t0]] [fmt [dict get $r vlo]] \
+                    [fmt [dict get $r t1]] [fmt [dict get $r vhi]]]
+    return $out
+}
+
 # cs::bench::comparator_stimulus VREF MODE -- INN, the INP ramp, EN and FRZ.
 # ramp: EN high, FRZ low; freeze: FRZ high all run; disable: EN low.
 proc cs::bench::comparator_stimulus {vref mode} {
@@ -142,10 +152,7 @@ proc cs::bench::comparator_stimulus {vref mode} {
     set en [expr {$mode eq "disable" ? 0 : $vdd}]
     set frz [expr {$mode eq "freeze" ? $vdd : 0}]
     set out "* stimulus: vref [fmt $vref] V, mode $mode\n"
-    append out "vinn inn 0 [fmt $vref]\n"
-    append out [format "vinp inp 0 pwl(0 %s %sn %s %sn %s)\n" \
-                    [fmt [dict get $r vlo]] [fmt [dict get $r t0]] [fmt [dict get $r vlo]] \
-                    [fmt [dict get $r t1]] [fmt [dict get $r vhi]]]
+    append out [ramp_sources $r $vref]
     append out "ven en 0 [fmt $en]\n"
     append out "vfrz frz 0 [fmt $frz]\n"
     return $out

@@ -85,6 +85,18 @@ namespace eval cs::bench {
             {plan, section 1 budgets: 55 MHz, 2 x 9.09 ns; the stage is not built, so T is not simulated}
         restart_shift_pct 3 %
             {specification row restart_shift (max 3 % of the period)}
+        enable_lead_ns 5.6 ns
+            {plan, risk 10: the comparator that starts its ramp has T/2 - t_d to be ready; T 13.4 ns at ss_125_rclow (plan, risk 11: the shortest period) and t_d 1.1 ns (the drawn comparator's longest extracted delay, docs/comparator.md): 6.7 - 1.1 ns, used at every corner}
+        enable_t0_ns 1.0 ns
+            {bench: the enable deck's EN edge 1 ns into the run, after the operating point}
+        enable_tr_ns 0.02 ns
+            {bench: EN's edges, as FRZ's (freeze_tr_ns)}
+        enable_delay_pct 10 %
+            {bench: ready means a delay within 10 % of the settled one (the enable rule for the stage's benches, docs/review.md)}
+        neighbour_shift_pct 2 %
+            {bench: a neighbour's EN edge on the same VBN moves the delay by at most 2 % (the enable rule for the stage's benches, docs/review.md)}
+        vbn_settle_pct 1 %
+            {bench: VBN has settled once it stays within 1 % of its value at the edge}
         bias_nodeset_vbn_v 0.6 V
             {bench: the bias reference op's .nodeset of VBN (design review R4), from the hand check at tt 27 C; the op lands at 0.78 V}
         bias_nodeset_vbp_v 1.0 V

@@ -48,7 +48,8 @@ proc cs::bench::headroom_stages {sz} {
 # dicts role (pair or tail), name (instance name), model (kit SPICE
 # model) and conns (terminal -> stage net). The pair is the two MOS gated
 # by the stage's INP and INN, the tail the MOS whose drain is the pair's
-# common source.
+# common source, or, where that is the enable switch (gate EN, in triode
+# while on, not judged), the MOS whose drain is the switch's source.
 proc cs::bench::headroom_devices {stage} {
     set pair {}
     set tail {}
@@ -62,12 +63,20 @@ proc cs::bench::headroom_devices {stage} {
     if {[llength $pair] != 2} {cs::fail "$cell: [llength $pair] devices gated by INP and INN, not a pair"}
     set src [lsort -unique [lmap i $pair {dict get $i conns S}]]
     if {[llength $src] != 1} {cs::fail "$cell: the pair has sources '$src', not one common source"}
-    foreach i $insts {
-        if {[dict get $i kind] eq "device" && [dict get $i name] ni [lmap p $pair {dict get $p name}]
-            && [dict get [cs::kit::device [dict get $i ref]] class] eq "mos"
-            && [dict get $i conns D] eq $src} {lappend tail $i}
+    # the tail drains the pair's source, through the enable switch (a MOS
+    # gated by EN) where the stage has one
+    foreach hop {1 2} {
+        set tail {}
+        foreach i $insts {
+            if {[dict get $i kind] eq "device" && [dict get $i name] ni [lmap p $pair {dict get $p name}]
+                && [dict get [cs::kit::device [dict get $i ref]] class] eq "mos"
+                && [dict get $i conns D] eq $src} {lappend tail $i}
+        }
+        if {[llength $tail] != 1} {cs::fail "$cell: [llength $tail] devices drain the pair's source '$src', not one tail"}
+        if {$hop == 2 || [dict get [lindex $tail 0] conns G] ne "EN"} break
+        set src [dict get [lindex $tail 0] conns S]
     }
-    if {[llength $tail] != 1} {cs::fail "$cell: [llength $tail] devices drain the pair's source '$src', not one tail"}
+    if {[dict get [lindex $tail 0] conns G] eq "EN"} {cs::fail "$cell: two enable switches in series under the pair"}
     set out {}
     foreach {role list} [list pair $pair tail $tail] {
         foreach i $list {

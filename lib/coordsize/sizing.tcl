@@ -18,11 +18,11 @@ namespace eval cs::sizing {
             top {kit cell ports pinmap ibias_ua vbn_ref}
             ports {VDD VSS INP INN VBN EN FRZ OUT}
             roles {
-                stage1 {pair nmos tail nmos load poly}
-                stage2 {pair nmos tail nmos load poly}
-                stage3 {pair nmos tail nmos load poly}
-                stage4 {pair nmos tail nmos load poly clamp pmos freeze pmos}
-                enable {pass nmos pulldown nmos invp pmos invn nmos frz_invp pmos frz_invn nmos}
+                stage1 {pair nmos tail nmos switch nmos load poly}
+                stage2 {pair nmos tail nmos switch nmos load poly}
+                stage3 {pair nmos tail nmos switch nmos load poly}
+                stage4 {pair nmos tail nmos switch nmos load poly clamp pmos freeze pmos}
+                enable {invp pmos invn nmos filter poly decap nmos frz_invp pmos frz_invn nmos}
                 output {header pmos csp pmos sink nmos reset nmos nand_p pmos nand_n nmos inv2p pmos inv2n nmos}
             }
             optional {}

@@ -32,7 +32,10 @@ proc cs::topology::sub {name cell conns} {
 }
 
 # cs::topology::stage SIZING K -- gain stage K: a resistor-loaded NMOS pair,
-# tail mirrored from VBT. The last stage's loads are each shunted by a
+# tail mirrored from VBT, switched by MEN (gate EN) between the pair and the
+# tail's drain: EN low stops the current while the tail's gate stays on
+# VBT, so that enabling takes no gate charge from the bias's VBN (design
+# review finding L3). The last stage's loads are each shunted by a
 # diode-connected PMOS clamp (MCLP, MCLN) that bounds its swing at any bias
 # current, so its pair leaves the pre-decision state only on its input; the
 # output PMOS mirrors MCLN. Its freeze device MF (the paper's M6)
@@ -40,13 +43,14 @@ proc cs::topology::sub {name cell conns} {
 # stays in its pre-decision state whatever the earlier stages do.
 proc cs::topology::stage {sz k} {
     set s [dict get $sz stage$k]
-    set ports {VDD VSS INP INN OUTP OUTN VBT}
+    set ports {VDD VSS INP INN OUTP OUTN VBT EN}
     set inst [list \
         [res RLP [dict get $s load] VDD OUTP VSS] \
         [res RLN [dict get $s load] VDD OUTN VSS] \
         [mos MPA [dict get $s pair] OUTN INP TAIL VSS] \
         [mos MPB [dict get $s pair] OUTP INN TAIL VSS] \
-        [mos MT  [dict get $s tail] TAIL VBT VSS VSS]]
+        [mos MEN [dict get $s switch] TAIL EN TD VSS] \
+        [mos MT  [dict get $s tail] TD VBT VSS VSS]]
     if {[dict exists $s clamp]} {
         lappend inst [mos MCLP [dict get $s clamp] OUTP OUTP VDD VDD] \
                      [mos MCLN [dict get $s clamp] OUTN OUTN VDD VDD]
@@ -58,10 +62,14 @@ proc cs::topology::stage {sz k} {
     return [dict create name cmp_stage$k ports $ports instances $inst]
 }
 
-# cs::topology::comparator SIZING -- the comparator top cell: four stages,
-# enable (tail gates switched between VBN and VSS), FRZ inverted to stage 4's
+# cs::topology::comparator SIZING -- the comparator top cell: four stages
+# with their switches on EN and their tails' gates on vbnf, VBN through the
+# resistor RF onto the MOS capacitor MCD: the tails' channel charge, which
+# moves when the tails switch, then goes mostly into MCD, and what reaches
+# VBN, and through another comparator's RF its tails, is low-passed twice;
+# EN inverted to enb, FRZ inverted to stage 4's
 # FRZB, and the output: a PMOS common-source stage (MCS) on stage 4's OUTN
-# with a sink mirrored from the tails (MSINK) into dec, strong enough to
+# with a sink mirrored from vbnf as the tails are (MSINK) into dec, strong enough to
 # take MCS's leakage at 125 C; a PMOS header (MHDR, gate enb) cuts MCS off
 # VDD while EN is low; then NAND(dec, frzb) and an inverter, so that OUT
 # also stays low while frozen when a decision had passed stage 4 before
@@ -74,7 +82,7 @@ proc cs::topology::comparator {sz} {
     set prev [list [dict get $pm inp] [dict get $pm inn]]
     foreach k {1 2 3 4} {
         set conns [dict create VDD VDD VSS VSS INP [lindex $prev 0] INN [lindex $prev 1] \
-                       OUTP s${k}p OUTN s${k}n VBT vbt]
+                       OUTP s${k}p OUTN s${k}n VBT vbnf EN EN]
         if {[dict exists $sz stage$k freeze]} {dict set conns FRZB frzb}
         lappend inst [sub XS$k cmp_stage$k $conns]
         set prev [list s${k}p s${k}n]
@@ -82,13 +90,13 @@ proc cs::topology::comparator {sz} {
     lappend inst \
         [mos MENP  [dict get $en invp]     enb EN  VDD VDD] \
         [mos MENN  [dict get $en invn]     enb EN  VSS VSS] \
-        [mos MPASS [dict get $en pass]     VBN EN  vbt VSS] \
-        [mos MPD   [dict get $en pulldown] vbt enb VSS VSS] \
+        [res RF    [dict get $en filter]   VBN vbnf VSS] \
+        [mos MCD   [dict get $en decap]    VSS vbnf VSS VSS] \
         [mos MFZP  [dict get $en frz_invp] frzb FRZ VDD VDD] \
         [mos MFZN  [dict get $en frz_invn] frzb FRZ VSS VSS] \
         [mos MHDR  [dict get $o header]    vcs enb VDD VDD] \
         [mos MCS   [dict get $o csp]       dec s4n vcs VDD] \
-        [mos MSINK [dict get $o sink]      dec vbt VSS VSS] \
+        [mos MSINK [dict get $o sink]      dec vbnf VSS VSS] \
         [mos MRST  [dict get $o reset]     dec enb VSS VSS] \
         [mos MI1P  [dict get $o nand_p]    decb dec  VDD VDD] \
         [mos MI1Q  [dict get $o nand_p]    decb frzb VDD VDD] \

@@ -227,7 +227,7 @@ proc cs::layout::kit_check {where magicname params} {
 
 # cs::layout::kit_checks SIZING -- kit_check on every device of every cell,
 # before anything is drawn; a refusal names the cell, the instance and the
-# sizing dict's key (for example "comparator MPASS (enable pass)").
+# sizing dict's key (for example "comparator MENN (enable invn)").
 proc cs::layout::kit_checks {sz} {
     # each device entry carries its key path through the topology
     foreach path [cs::sizing::device_keys $sz] {

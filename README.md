@@ -143,14 +143,14 @@ calls `make test`.
 | `views` | schematics, symbols, netlists, layout and the gm/ID tables (build/char) from source, all under build/ |
 | `update-views` | copies build/xschem/ over the committed xschem/ |
 | `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist of the drawn comparator (build/size/comparator.size), VBN from the ideal reference |
-| `check-comparator-extracted` | the same on `signoff extract`'s netlist of the comparator's layout, VBN from `signoff extract`'s netlist of the bias at the corner's own current, at tt 27 C, ss -40 C and ss 125 C with the resistors high (EXTRACTED_CORNERS: the worst cold and the worst hot corner of `make comparator-corners-extracted`, docs/comparator.md); a ramp delay over 1.3 ns (cmp_delay_max_ns, the plan's share of comp_delay) fails |
+| `check-comparator-extracted` | the same on `signoff extract`'s netlist of the comparator's layout, VBN from `signoff extract`'s netlist of the bias at the corner's own current, at tt 27 C, ss -40 C and ss 125 C with the resistors high (EXTRACTED_CORNERS: the worst cold and the worst hot corner of `make comparator-corners-extracted`, docs/comparator.md); a ramp delay over 1.3 ns (cmp_delay_max_ns, the plan's share of comp_delay) fails; at the same points the enable check (checks/comparator_enable.tcl, two comparators on one VBN from the extracted bias): the delay when the crossing comes 5.6 ns (T/2 - t_d at the shortest period) after EN rises within 10 % of the settled delay, and within 2 % when the other comparator's EN rises or falls at the crossing; VBN's deviation and settling printed |
 | `check-predictions` | build/size/comparator.json's stage gm and gain, delay and supply current against ngspice at tt 27 C, each within 30 %, on xschem's netlist (the json's schematic delay) and on `signoff extract`'s (its extracted delay) |
 | `check-headroom` | saturation margins of every pair and tail, and the stage gains, at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65 (tt 27 C) |
 | `check-bias` | the bias cell's start-up (startup.t90_us) and slow supply sweep (dcsweep.bias_ratio) at tt 27 C, ss 125 C and ff -40 C, on xschem's netlist of the sized bias (docs/bias.md) |
 | `check-bias-predictions` | cs::size constgm's predicted I and gm of M1 against the ngspice operating point at tt_27 and ss_125_rclow, within 30 % |
 | `check-bias-extracted` | the start-up and sweep on `signoff extract`'s netlist of the bias layout |
 | `comparator-corners` | characterisation, not in `make test`: the comparator test and the headroom check at every process corner, -40, 27 and 125 C, bias x0.8 to x1.65 |
-| `comparator-corners-extracted` | characterisation, not in `make test`: the comparator test on the extracted comparator with VBN from the extracted bias at the specification's 19 corners (the four rc corners with the resistors at their skew), VREF 0.74, 0.9, 1.29 V; build/bench/corners_extracted/summary.txt sorts the ramp decks by delay (tools/corners_table.tcl) |
+| `comparator-corners-extracted` | characterisation, not in `make test`: the comparator test and the enable check on the extracted comparator with VBN from the extracted bias at the specification's 19 corners (the four rc corners with the resistors at their skew), VREF 0.74, 0.9, 1.29 V; build/bench/corners_extracted/summary.txt sorts the ramp decks by delay (tools/corners_table.tcl) |
 | `signoff` | `signoff run signoff/stage.toml` |
 | `test` | all of the above, then prints signoff/pending |
 | `lock` | copies the locked specification into the project |
@@ -161,7 +161,7 @@ calls `make test`.
     designs/stage.tcl         the main job
     lib/coordsize/            the package: kit.tcl (every sky130 name), sizing.tcl,
                               topology.tcl (cells and nets), xschem.tcl, bench.tcl,
-                              headroom.tcl, freeze.tcl, biasbench.tcl and predict.tcl
+                              headroom.tcl, freeze.tcl, enable.tcl, biasbench.tcl and predict.tcl
                               (decks and measurement blocks),
                               conditions.tcl (the benches' conditions and budgets, each
                               with its source), ngspice.tcl (the one ngspice runner and
@@ -179,7 +179,9 @@ calls `make test`.
     tests/faults/             deliberate test bugs, applied by signoff's fault check
     checks/                   the project's own checks, thin scripts (options, decks,
                               judgement; -help prints their usage): comparator_test.tcl
-                              (polarity, delay, freeze, enable), comparator_headroom.tcl
+                              (polarity, delay, freeze, leakage with EN low),
+                              comparator_enable.tcl (ready after EN, a neighbour's EN
+                              edge on the same VBN), comparator_headroom.tcl
                               (saturation, gains), comparator_restart.tcl (error of the
                               first edge after a freeze), bias_startup.tcl (the bias
                               cell's start-up and supply sweep), bias_predictions.tcl

@@ -18,10 +18,10 @@ ngspice" and "Risk 8" are about it.
 
 | part | devices | what it does |
 |---|---|---|
-| gain stage k (cells cmp_stage1..4) | NMOS pair MPA/MPB, tail MT (gate VBT), load resistors RLP/RLN (res_xhigh_po_0p35) | A_k = gm_k (R_L,k parallel r_o); MPA (gate INP) drives OUTN, so OUTP - OUTN follows INP - INN |
+| gain stage k (cells cmp_stage1..4) | NMOS pair MPA/MPB, tail MT (gate VBT), switch MEN (gate EN) between the pair and the tail's drain, load resistors RLP/RLN (res_xhigh_po_0p35) | A_k = gm_k (R_L,k parallel r_o); MPA (gate INP) drives OUTN, so OUTP - OUTN follows INP - INN; EN low stops the tail's current while its gate stays biased |
 | stage 4 extra | MCLP/MCLN: diode-connected pfet_01v8_hvt across each load | bound the swing at any bias current (see risk 8 below) |
 | freeze (the paper's M6) | MF: pfet_01v8 from VDD to stage 4's OUTN, gate FRZB | while FRZ is high, OUTN is held at VDD: the pre-decision state, so no decision can complete |
-| enable | MPASS (VBN to vbt, gate EN), MPD (vbt to VSS, gate enb), inverter MENP/MENN | EN low: every tail gate at VSS, the comparator draws leakage only |
+| enable | the stages' MEN, inverter MENP/MENN (enb); RF (res_xhigh_po_0p35, 4 squares) from VBN to vbnf, the tails' and the sink's gates, and the MOS capacitor MCD (nfet_01v8, 720 um2 of gate) on vbnf | EN low: no tail current, the comparator draws leakage only; the tails' channel charge, which moves when they switch, goes mostly into MCD, and what reaches VBN and another comparator's tails is low-passed by both RF (until 2026-12-20 the tails' gates were switched between VBN and VSS: design review finding L3) |
 | FRZ inverter | MFZP/MFZN | FRZ to frzb |
 | output | MCS (gate stage 4's OUTN; pfet_01v8_lvt in the drawn sizing, pfet_01v8 in the hand one), its source through the header MHDR (pfet_01v8, gate enb: off while EN is low), with sink MSINK (gate vbt) and reset MRST (gate enb) into `dec`; NAND of dec and frzb (MI1P, MI1Q, MI1N, MI1M), inverter MI2 | `dec` rises when OUTN drops by about a PMOS threshold; OUT follows `dec` while FRZ is low, and stays low while FRZ is high even when a decision had passed stage 4 before FRZ rose |
 
@@ -258,7 +258,9 @@ is a pfet_01v8_lvt W 3 L 0.35 (a lower |V_th|), the NAND and the inverter
 driving OUT are two and three times wider, the sink MSINK is W 1.6 L 0.5
 (3.2 times the hand sizing's) so that it takes MCS's leakage at fs 125 C,
 and a header MHDR (pfet_01v8 W 3 L 0.15, gate enb) cuts MCS off VDD while
-EN is low.
+EN is low. The enable switches each tail's current rather than its gate,
+and the tails' gates hang on VBN through a filter (the section "Enable"
+below).
 
 ### Why the plan's example does not fit
 
@@ -302,7 +304,7 @@ extracted bias at the corner's own current, VREF 0.74, 0.9, 1.29 V),
 | P1, P2, P3 | s1 with MCS a pfet_01v8 W 3 and W 4 L 0.15, and lvt L 0.5 | 1.052, 1.064, 1.124 ns | 1.439, 1.466, 1.309 ns | 1.351, 1.388, 1.262 ns | P2 ff 125 C: 0.84 uA with EN low |
 | s3 | s1 with the sink's gate on stage 4's OUTN (an inverter), W 0.42 L 4, and the header | 1.655 ns | | | the sink's 1.7 um2 gate loads stage 4's OUTN |
 | s5 | s1 with the sink mirrored, W 1.1, and the header | 0.949 ns | | | fs 125 C: 156 uA while ramping, `dec` crossing 0.9 V before stage 4 does |
-| s4 | s1 with the sink W 1.6 and the header (drawn) | 0.963 ns | 1.098 ns | 1.062 ns | fs 125 0.837, ff 125 0.806 ns, 0.20 and 0.43 uA with EN low |
+| s4 | s1 with the sink W 1.6 and the header (drawn, with the enable of the section below) | 0.963 ns | 1.098 ns | 1.062 ns | fs 125 0.837, ff 125 0.806 ns, 0.20 and 0.43 uA with EN low |
 
 What they show: the output PMOS turns on only once stage 4's OUTN has
 fallen by its V_SG, and with a load sized for the gain that is most of
@@ -321,98 +323,113 @@ a pfet_01v8 (P1, P2) gives 1.35 to 1.47 ns there. Its leakage at 125 C
 
 ### The drawn comparator over the specification's corners
 
-`make comparator-corners-extracted J=4` (2026-12-20 08:04 to 08:11 UTC,
-run alongside the headroom runs below): the comparator test (ramp,
-freeze, enable at VREF 0.74, 0.9, 1.29 V) on `signoff extract`'s
-comparator with VBN from `signoff extract`'s bias at the 19 corners of
-the specification. Every corner passes: right sense, no OUT edge under
-freeze, at most 0.43 uA with EN low (ff 125 C). The delay, longest of the
-three VREF:
+`make comparator-corners-extracted J=6` (2026-12-20 09:23 to 09:34 UTC,
+run alongside other work): the comparator test (ramp, freeze, enable at
+VREF 0.74, 0.9, 1.29 V) and the enable check (next section) on `signoff
+extract`'s comparator with VBN from `signoff extract`'s bias at the 19
+corners of the specification. This is s4 with the enable of the next
+section (tail switches, RF, MCD) and the wider FRZ inverter of "Freeze
+and restart"; a run of 09:01 to 09:15 UTC with the hand sizing's FRZ
+inverter gave the same figures to the digits shown. Every corner passes: right sense, no
+OUT edge under freeze, at most 0.43 uA with EN low (ff 125 C). The
+delay, longest of the three VREF, and the comparator's current while
+ramping (least and greatest of the three VREF):
 
-| corner | delay | corner | delay |
-|---|---|---|---|
-| ss -40 C | 1.098 ns | ff -40 C | 0.940 ns |
-| fs -40 C | 1.062 ns | ff 27 C | 0.892 ns |
-| ss 125 C, R high | 1.062 ns | tt 125 C | 0.888 ns |
-| ff -40 C, R high | 1.048 ns | sf 125 C | 0.876 ns |
-| ss 27 C | 1.031 ns | sf 27 C | 0.850 ns |
-| tt -40 C | 1.005 ns | sf -40 C | 0.846 ns |
-| tt 27 C | 0.963 ns | ss 125 C, R low | 0.846 ns |
-| fs 27 C | 0.960 ns | fs 125 C | 0.837 ns |
-| ss 125 C | 0.957 ns | ff -40 C, R low | 0.827 ns |
-| | | ff 125 C | 0.806 ns |
+| corner | delay | current | corner | delay | current |
+|---|---|---|---|---|---|
+| ss -40 C | 1.079 ns | 57.0 to 61.0 uA | ff -40 C | 0.934 ns | 61.1 to 62.2 uA |
+| ss 125 C, R high | 1.067 ns | 79.2 to 83.0 uA | tt 125 C | 0.896 ns | 96.8 to 99.5 uA |
+| fs -40 C | 1.064 ns | 57.8 to 61.3 uA | ff 27 C | 0.896 ns | 75.0 to 76.1 uA |
+| ff -40 C, R high | 1.041 ns | 51.7 to 52.6 uA | sf 125 C | 0.876 ns | 97.3 to 99.0 uA |
+| ss 27 C | 1.026 ns | 70.7 to 75.0 uA | fs 125 C | 0.851 ns | 97.3 to 102.1 uA |
+| tt -40 C | 0.992 ns | 59.9 to 61.6 uA | ss 125 C, R low | 0.850 ns | 112.5 to 121.4 uA |
+| fs 27 C | 0.968 ns | 72.0 to 75.7 uA | sf 27 C | 0.834 ns | 74.6 to 75.9 uA |
+| ss 125 C | 0.963 ns | 92.9 to 98.6 uA | ff -40 C, R low | 0.823 ns | 74.6 to 75.9 uA |
+| tt 27 C | 0.962 ns | 73.6 to 75.5 uA | sf -40 C | 0.817 ns | 61.2 to 62.4 uA |
+| | | | ff 125 C | 0.817 ns | 100.4 to 101.8 uA |
 
 The targets of this sizing, 1.0 ns at tt 27 C and 1.2 ns at every corner
-after extraction with 10 fF, hold: 0.963 ns and 1.098 ns (ss -40 C, VREF
-1.29 V). `make check-comparator-extracted` (in `make test`) runs tt 27 C
+after extraction with 10 fF, hold: 0.962 ns and 1.079 ns (ss -40 C, VREF
+0.74 V). `make check-comparator-extracted` (in `make test`) runs tt 27 C
 and the worst cold and hot corners of this table, ss -40 C and ss 125 C
 with the resistors high, and fails a ramp delay over 1.3 ns (the plan's
 share of comp_delay for the comparator and latch at the worst corner).
-The comparator draws 51.8 uA (ff -40 C, R high) to 121.8 uA (ss 125 C,
-R low) while ramping, the bias 27.9 to 62.6 uA.
+The bias draws 27.8 (ff -40 C, R high) to 62.5 uA (ss 125 C, R low). The
+run of 08:04 to 08:11 UTC, on s4 before the enable was changed, gave
+0.963 ns at tt 27 C and 1.098 ns at ss -40 C, the same corners worst.
 
 The predicted worst corner is sf -40 C (1.206 ns); the runs put sf -40 C
-among the fastest (0.846 ns) and ss -40 C last. The model reads the lvt
+among the fastest (0.817 ns) and ss -40 C last. The model reads the lvt
 output PMOS's V_SG at sf -40 C from the tables as the largest of all
-corners (0.68 V at 2 uA/um against 0.63 V at ss -40 C), while in the decks
-stage 4 reaches `dec` fastest there (0.41 ns from stage 3's crossing
-against 0.61 ns at ss -40 C); the reason was not found. Its delay at
-tt 27 C holds (next section); its corner figures are predictions only.
+corners (0.68 V at 2 uA/um against 0.63 V at ss -40 C), while in the
+decks stage 4 reaches `dec` fastest there (0.41 ns from stage 3's
+crossing against 0.61 ns at ss -40 C, probes on s4); the reason was not
+found. Its delay at tt 27 C holds (the predictions below); its corner
+figures are predictions only.
 
 ### Predictions held against ngspice
 
-`make check-predictions J=4` (2026-12-20, ended 08:04 UTC, tt 27 C, ideal
+`make check-predictions J=4` (2026-12-20, 09:17 UTC, tt 27 C, ideal
 VBN at x1.0 of the bias's 20 uA, VREF 0.9 V), build/size/comparator.json
 against xschem's netlist (the json's schematic delay) and `signoff
 extract`'s (its extracted delay):
 
 | figure | predicted | schematic | dev | extracted | dev |
 |---|---|---|---|---|---|
-| stage 1 gm (uS) | 200 | 193.5 | +3.4 % | 193.5 | +3.4 % |
-| stage 2 gm | 140 | 132.6 | +5.6 % | 132.6 | +5.6 % |
-| stage 3 gm | 140 | 132.1 | +6.0 % | 132.1 | +6.0 % |
-| stage 4 gm | 140 | 136.8 | +2.3 % | 136.8 | +2.4 % |
-| stage 1 gain | 2.512 | 2.417 | +3.9 % | 2.418 | +3.9 % |
-| stage 2 gain | 2.511 | 2.385 | +5.3 % | 2.385 | +5.3 % |
-| stage 3 gain | 2.513 | 2.379 | +5.6 % | 2.380 | +5.6 % |
-| stage 4 gain (its clamps) | 2.56 | 2.551 | +0.4 % | 2.550 | +0.4 % |
-| delay (ns) | 0.5445 / 0.942 | 0.5505 | -1.1 % | 0.9397 | +0.2 % |
-| supply current, ramping (uA) | 82.5 | 79.31 | +4.0 % | 79.28 | +4.1 % |
+| stage 1 gm (uS) | 200 | 193.2 | +3.5 % | 193.2 | +3.5 % |
+| stage 2 gm | 140 | 132.4 | +5.7 % | 132.4 | +5.7 % |
+| stage 3 gm | 140 | 131.9 | +6.2 % | 131.9 | +6.2 % |
+| stage 4 gm | 140 | 136.6 | +2.5 % | 136.6 | +2.5 % |
+| stage 1 gain | 2.512 | 2.414 | +4.0 % | 2.415 | +4.0 % |
+| stage 2 gain | 2.511 | 2.382 | +5.4 % | 2.382 | +5.4 % |
+| stage 3 gain | 2.513 | 2.376 | +5.7 % | 2.377 | +5.7 % |
+| stage 4 gain (its clamps) | 2.56 | 2.555 | +0.2 % | 2.554 | +0.2 % |
+| delay (ns) | 0.5445 / 0.942 | 0.5404 | +0.8 % | 0.9362 | +0.6 % |
+| supply current, ramping (uA) | 82.5 | 79.1 | +4.3 % | 79.03 | +4.4 % |
 
 The two delay offsets of the output stage (out_ns 0.10 ns, out_ext_ns
 0.21 ns) were set from sizing s1's runs (0.509 ns on xschem's netlist with
 the ideal VBN, 0.898 ns extracted with VBN from the extracted bias, less
-the model's part); the drawn sizing s4 differs from s1 in its output
-stage (sink, header, csp_on_ua), so its delay figures above are held,
-not fitted. The held-output gm against @m[gm] of MPA on xschem's netlist:
--0.52, -1.18, -1.19, -1.08 %.
+the model's part); the drawn comparator differs from s1 in its output
+stage (sink, header, csp_on_ua) and in its enable (tail switches, RF,
+MCD), so its delay figures above are held, not fitted. The held-output
+gm against @m[gm] of MPA on xschem's netlist: -0.52, -1.18, -1.19,
+-1.08 %. A first run on 2026-12-20 (08:04 UTC, before the enable was
+changed) gave the same to within 0.5 %.
 
 ### Headroom over the corners (design review R7)
 
 `checks/comparator_headroom.tcl -netlist build/netlist/comparator.spice
 -sizing build/size/comparator.size -corner C -temp T` at every process
-corner and temperature (2026-12-20 08:04 to 08:09 UTC, a loop of 15
-runs; not a make target): each pair's and tail's V_DS - V_DSsat and the
-R7 margin VREF - 50 mV - (V_GS + V_DSsat) of stage 1, at VREF 0.74, 0.9,
-1.29 V and the ideal VBN at x0.8, x1.0, x1.65. At VREF 0.74 V:
+corner and temperature (2026-12-20 09:16 to 09:28 UTC, a loop of 15
+runs; not a make target), on the drawn comparator with its tail switches
+(the check finds each tail through its switch and does not judge the
+switch, which is in triode by design): each pair's and tail's V_DS -
+V_DSsat and the R7 margin VREF - 50 mV - (V_GS + V_DSsat) of stage 1, at
+VREF 0.74, 0.9, 1.29 V and the ideal VBN at x0.8, x1.0, x1.65. At VREF
+0.74 V:
 
 | corner | least V_DS - V_DSsat, x0.8 / x1.0 | R7 margin x0.8 / x1.0 / x1.65 | check |
 |---|---|---|---|
-| tt -40 | 0.054 / 0.038 V (stage 1 tail) | +0.004 / -0.012 / -0.053 V | PASS |
-| tt 27 | 0.075 / 0.055 | +0.026 / +0.006 / -0.045 | PASS |
-| tt 125 | 0.106 / 0.080 | +0.056 / +0.031 / -0.033 | PASS |
-| ss -40 | -0.002 / -0.017 (stage 1 tail) | -0.052 / -0.066 / -0.100 | FAIL |
-| ss 27 | 0.015 / -0.004 (stage 1 tail) | -0.035 / -0.053 / -0.097 | FAIL |
-| ss 125 | 0.041 / 0.017 | -0.009 / -0.033 / -0.091 | PASS |
-| ff -40 | 0.126 / 0.109 (stage 4 pair) | +0.085 / +0.067 / +0.022 | PASS |
-| ff 27 | 0.158 / 0.137 | +0.108 / +0.087 / +0.033 | PASS |
-| ff 125 | 0.191 / 0.165 | +0.142 / +0.116 / +0.049 | PASS |
-| sf -40 | 0.044 / -0.029 (stage 4 pair) | +0.053 / +0.036 / -0.007 | FAIL |
-| sf 27 | 0.042 / 0.008 (stage 4 pair) | +0.075 / +0.054 / +0.002 | PASS |
-| sf 125 | 0.093 / 0.079 | +0.105 / +0.079 / +0.015 | PASS |
-| fs -40 | 0.007 / -0.008 (stage 1 tail) | -0.043 / -0.058 / -0.093 | FAIL |
-| fs 27 | 0.027 / 0.008 | -0.022 / -0.042 / -0.087 | PASS |
-| fs 125 | 0.057 / 0.032 | +0.008 / -0.017 / -0.077 | PASS |
+| tt -40 | 0.049 / 0.032 V (stage 1 tail) | +0.004 / -0.012 / -0.052 V | PASS |
+| tt 27 | 0.069 / 0.047 | +0.026 / +0.006 / -0.043 | PASS |
+| tt 125 | 0.097 / 0.069 | +0.056 / +0.031 / -0.031 | PASS |
+| ss -40 | -0.006 / -0.021 (stage 1 tail) | -0.051 / -0.065 / -0.098 | FAIL |
+| ss 27 | 0.009 / -0.011 (stage 1 tail) | -0.034 / -0.052 / -0.095 | FAIL |
+| ss 125 | 0.032 / 0.006 | -0.008 / -0.032 / -0.088 | PASS |
+| ff -40 | 0.126 / 0.109 (stage 4 pair) | +0.085 / +0.067 / +0.023 | PASS |
+| ff 27 | 0.151 / 0.129 | +0.108 / +0.087 / +0.034 | PASS |
+| ff 125 | 0.182 / 0.154 | +0.142 / +0.116 / +0.049 | PASS |
+| sf -40 | 0.045 / -0.029 (stage 4 pair) | +0.053 / +0.036 / -0.006 | FAIL |
+| sf 27 | 0.042 / 0.008 (stage 4 pair) | +0.075 / +0.054 / +0.003 | PASS |
+| sf 125 | 0.093 / 0.079 | +0.105 / +0.080 / +0.015 | PASS |
+| fs -40 | 0.003 / -0.013 (stage 1 tail) | -0.042 / -0.057 / -0.091 | FAIL |
+| fs 27 | 0.021 / 0.001 | -0.022 / -0.041 / -0.085 | PASS |
+| fs 125 | 0.048 / 0.022 | +0.008 / -0.017 / -0.075 | PASS |
+
+The same loop before the tail switches (08:04 to 08:09 UTC) gave the
+same pattern with 2 to 9 mV more margin at the stage 1 tail (the switch
+drops a few mV of its V_DS).
 
 `make check-headroom` (tt 27 C, in `make test`) passes. The check judges
 every VREF at every corner; the specification puts VREF 0.74 V at
@@ -423,7 +440,7 @@ relaxosc sets R_th: the x0.8 rows say that ss -40 C needs VREF above
 about 0.79 V and fs -40 C above about 0.78 V for R7. At sf -40 C x1.0
 stage 4's pair is in triode at balance (its load drops more than at
 tt 27 C, the clamps' V_SG being largest there) and its gain at balance
-is -0.8 dB; at that corner's own x0.82 (the x0.8 row) it keeps 0.044 V.
+is -0.7 dB; at that corner's own x0.82 (the x0.8 row) it keeps 0.045 V.
 A stage-4 load that drops 1.0 V instead of 1.18 V (explored sizing s8,
 same session) keeps that pair in saturation at sf -40 C x1.0 (+0.047 V)
 but not at x1.65, and gives 1.001 ns at tt 27 C and 1.232 ns at ss -40 C
@@ -434,6 +451,60 @@ tables end at 25.7 (`cs::size comparator -gmid {22 14 14 14}` and
 `{24 14 14 14}`, same session). Open: R7 at VREF 0.74 V at the ss and fs
 cold corners, to be judged again with each corner's own VREF when the
 stage exists.
+
+### Enable: ready in time, and a neighbour on the same VBN (design review finding L3)
+
+The first comparator switched its tails' gates between VBN and VSS: each
+enable dumped the gates' charge onto VBN, which fell to about 0 V and
+recovered at the reference current's pace. The drawn comparator switches
+the tails' current instead: a switch MEN (nfet_01v8 W 2 L 0.15, gate EN)
+between each pair and its tail's drain, the tails' gates always biased.
+Their channel charge still moves when they switch (from triode at
+V_DS = 0 to saturation), so their gates (vbnf, with the sink's) hang on
+VBN through RF (res_xhigh_po_0p35, 4 squares, about 10 kohm) and carry
+MCD, a MOS capacitor (nfet_01v8 W 24 L 15 nf 2 m 2, 720 um2 of gate,
+about 6 pF): the charge goes mostly into MCD, and what reaches VBN and
+another comparator's tails passes two RF-MCD low-passes.
+
+`checks/comparator_enable.tcl` (lib/coordsize/enable.tcl) puts two
+comparators of one netlist on VBN from the bias cell's netlist and runs,
+at each VREF, four decks: settled (EN high from the start), enable (EN
+rises 5.6 ns before the crossing: T/2 - t_d with T 13.4 ns, the shortest
+period, and t_d 1.1 ns, at every corner), nb_rise and nb_fall (the other
+comparator's EN rises or falls at the crossing). It fails a delay after
+the enable more than 10 % from the settled one, or one moved by the
+neighbour's edge by more than 2 %, and prints VBN's largest deviation
+after the edge and its settling time to 1 %.
+
+Runs on the extracted netlists, tt 27 C, VREF 0.9 V (2026-12-20 08:35 to
+08:58 UTC, the same deck with the design's steps):
+
+| enable of the comparator | enable | nb_rise | nb_fall | VBN deviation (nb_rise) |
+|---|---|---|---|---|
+| tails switched by MEN, no decap, no RF | -2.7 % | -11.5 % | +4.0 % | 34 mV, 3.8 ns to 1 % |
+| the same, an ideal 2, 4, 8 pF on VBN | -1.8, -1.3, -0.8 % | -4.1, -2.5, -1.4 % | +1.4, +0.8, +0.5 % | 10, 5.8, 3.2 mV |
+| MCD of 360 um2 on VBN, no RF | -2.7 % | -3.2 % | +1.7 % | 4.9 mV |
+| MCD of 720 um2 on VBN, no RF | -1.8 % | -1.9 % | +1.0 % | 3.0 mV |
+| MCD 360 um2 behind RF | -5.8 % | 0.00 % | 0.00 % | 3.1 mV |
+| MCD 720 um2 behind RF (drawn) | -3.7 % | 0.00 % | 0.00 % | 1.8 mV |
+
+At ss -40 C the last two rows gave -8.8 % and -5.7 % for the enable
+deck, and MCD of 720 um2 without RF gave 2.3 to 2.6 % for nb_rise (VREF
+0.74 to 1.29 V, over the 2 % limit): RF takes the neighbour's edge away,
+MCD's size sets how much the comparator's own enable moves its tails.
+
+`make comparator-corners-extracted` (09:23 to 09:34 UTC) ran the check at
+all 19 corners: every one passes. The enable deck's delay lies 2.33 %
+(ss 125 C, R low) to 8.35 % (sf -40 C) below the settled one (8.28 % at
+fs 125 C, 5.93 % at ss -40 C, 3.81 % at tt 27 C); the neighbour's edges
+move it by at most 0.01 %; VBN, the bias's net, moves by at most 2.18 mV
+(ff 125 C) and never leaves 1 % of its value. `make
+check-comparator-extracted` (in `make test`) runs it at tt 27 C, ss -40 C and
+ss 125 C with the resistors high. Only one lead (5.6 ns) was run; the
+enable deck's shift at the two corners near 8 % is the closest to its
+limit. Not run: the comparator's own vbnf is not probed (it is inside
+the cell); the off current with EN low is the comparator test's
+(0.43 uA at ff 125 C, above).
 
 ### Before this landing
 
@@ -558,3 +629,17 @@ junctions), both at f = 0.9. At ss 125 C x1.65 a stop 59 ps before the edge
 (f = 0.1 to 0.7 within 2.9 %; it was 0.56 ns, 3.08 %, without junctions):
 both are listed misses of tests/comparator_restart.test. The restart check
 was not run at other corners or VREF.
+
+On the drawn comparator after extraction (`tclsh checks/comparator_restart.tcl
+-netlist build/extracted/comparator.spice -sizing build/size/comparator.size
+-corner C -temp T -kx K -vrefs 0.9`, 2026-12-20 about 09:27 UTC, with the
+FRZ inverter at W 3 / 1.5): the error after release is 0.2 to 3.5 % at
+tt 27 C x1.0, 1.4 to 5.4 % at ss -40 C x0.8 and 0.5 to 3.5 % at ss 125 C
+x1.65 for f = 0.1 to 0.7, and at f = 0.9 OUT rises inside the stop at all
+three. The delay after the release stays about 0.9 ns (0.71 to 1.30 ns
+by corner) whatever part of t_d was left, as the second review foresaw
+for a freeze of stage 4 alone. With the hand sizing's minimum FRZ
+inverter (run of about 08:52 UTC) frzb fell 0.29 ns after FRZ rose, since
+it now drives the wider NAND, and OUT rose inside the stop from f = 0.5
+or 0.7. Open: a freeze that holds every stage (design review finding
+L2); this check is not in `make test` for the drawn comparator.

@@ -8,11 +8,11 @@ bring it. A row says "open: comes with PART" until that part lands.
 |---|---|---|
 | R1 | `.dc` finds the bias operating point with no start-up; bias_no_zero could not fail | cell part covered now: `make check-bias` (checks/bias_startup.tcl) runs the supply sweep as a transient (0 to 1.8 V in 100 us, 10 us held, back in 100 us) and prints dcsweep.bias_ratio; the bias of tests/cases/bias.size without its start-up reads 5e-6 of its op current at tt 27 C and fails (tests/bias_startup.test, bias_startup-real-2; docs/bias.md). The bias that cs::size constgm sizes passes on xschem's and on the extracted netlist at tt 27, ss 125 and ff -40 C (`make check-bias`, `make check-bias-extracted`, both in `make test`). The weak_startup fault (MSU at W 0.42 L 20 um) does not fail the sweep: listed miss bias_startup-fault-weak with the analysis in docs/bias.md. Open: the row on the extracted stage with the stage's dcsweep bench |
 | R2 | sampled rows judged at one corner only | open: comes with the stage benches (`signoff run` then lists 19 corner values per binding row and 10 samples per mc_ row; the rows are in the locked limits already) |
-| R3 | supply current over 350 uA at ss_125_rclow | comparator part covered now: cs::size comparator stops on a comparator over 85 uA at tt 27 C or a stage over 350 uA at ss_125_rclow (the plan's count of bias, legs, ramp source, comparator and logic at the bias's predicted factor) and prints the stage total, 321.8 uA for the drawn comparator (tests/size.test, size-cmp-3 and size-cmp-6); `make check-predictions` holds its 82.5 uA against ngspice, 79.3 uA at tt 27 C (+4.0 %); extracted with VBN from the extracted bias it draws 121.8 uA at ss_125_rclow (docs/comparator.md). Bias part: cs::size constgm predicts the bias current at every corner of the specification, x1.61 of tt 27 C at ss_125_rclow (the greatest), and `make check-bias-predictions` holds tt_27 and ss_125_rclow against ngspice within 30 % (+5.1 % and +4.4 %; docs/bias.md). The stage's supply_current row is open: comes with the stage |
+| R3 | supply current over 350 uA at ss_125_rclow | comparator part covered now: cs::size comparator stops on a comparator over 85 uA at tt 27 C or a stage over 350 uA at ss_125_rclow (the plan's count of bias, legs, ramp source, comparator and logic at the bias's predicted factor) and prints the stage total, 321.8 uA for the drawn comparator (tests/size.test, size-cmp-3 and size-cmp-6); `make check-predictions` holds its 82.5 uA against ngspice, 79.3 uA at tt 27 C (+4.0 %); extracted with VBN from the extracted bias it draws at most 121.4 uA at ss_125_rclow (docs/comparator.md). Bias part: cs::size constgm predicts the bias current at every corner of the specification, x1.61 of tt 27 C at ss_125_rclow (the greatest), and `make check-bias-predictions` holds tt_27 and ss_125_rclow against ngspice within 30 % (+5.1 % and +4.4 %; docs/bias.md). The stage's supply_current row is open: comes with the stage |
 | R4 | bias_startup took 90 % of a late value; a bias at zero passed | cell part covered now: each bias deck's reference is the current of a .nodeset op at the corner, run before its transient (ib_op_ua, held against the R_b branch's own current to 0.1 % in tests/biasbench.test, biasbench-cross-1); a current that never holds 90 % of it within 30 us prints 30 and fails (biasbench-t90-2: at zero; biasbench-t90-3: settling at half the op value). Open: the row on the extracted stage with the stage's startup bench |
 | R5 | swapped_inputs overwritten by `make views` or only caught by LVS; a missing event gave no value | comparator part, covered now: the swapped_inputs fault patches the pin map that cs::size comparator writes into the sizing dict (lib/coordsize/size.tcl), the one source of schematic and layout; its `[[fault]]` rebuilds the views and `make check-comparator` must print "wrong sense". The delay measure prints the 3 ns window when no edge comes (tests/bench.test, bench-delay cases); a missing vector prints nothing and exits non-zero (bench-missing cases). Stage part (spec:rc_ratio from an edge count) open: comes with the osc bench |
 | R6 | probed nets were inner nets of core and bias | bias part covered now: VBP, VBN and VRB are ports of the bias cell (cs::topology::bias; its symbol and layout pins), and the bias checks read only ports (checks/bias_startup.tcl reads R_b's current on a replica driven by V(VRB)). Core part open: comes with the stage schematic |
-| R7 | input pair and tail out of saturation at VREF 0.74 V, delay worst when cold | comparator headroom covered now: `make check-headroom` (checks/comparator_headroom.tcl) prints every pair's and tail's V_DS - V_DSsat and the V_GS + V_DSsat <= VREF - 50 mV margin at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65, and fails on a device out of saturation; the lvt pair is in the dict. Run at every process corner and temperature on the drawn comparator (docs/comparator.md, headroom over the corners): R7 at VREF 0.74 V is missed at ss and fs -40 C and ss 27 C (-0.066 V at ss -40 C, x1.0), where the specification's VREF is not 0.74 V; open until each corner's VREF is known (cs::size relaxosc). comp_delay at the cold corners: comparator part in L1 below; the stage's: open, comes with the osc bench |
+| R7 | input pair and tail out of saturation at VREF 0.74 V, delay worst when cold | comparator headroom covered now: `make check-headroom` (checks/comparator_headroom.tcl) prints every pair's and tail's V_DS - V_DSsat and the V_GS + V_DSsat <= VREF - 50 mV margin at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65, and fails on a device out of saturation; the lvt pair is in the dict. Run at every process corner and temperature on the drawn comparator (docs/comparator.md, headroom over the corners): R7 at VREF 0.74 V is missed at ss and fs -40 C and ss 27 C (-0.065 V at ss -40 C, x1.0), where the specification's VREF is not 0.74 V; open until each corner's VREF is known (cs::size relaxosc). comp_delay at the cold corners: comparator part in L1 below; the stage's: open, comes with the osc bench |
 | R8 | committed views could not go stale-checked | covered now: generators write only under build/; `make update-views` copies; `[[rebuilt]]` in signoff/stage.toml pairs xschem/*.sch and xschem/*.sym with build/xschem/, judged by `signoff run` in every CI run |
 | R9 | CI time | the seconds of `make views`, of each signoff check and of the whole CI run for this landing are in its closing note; the comparator test prints seconds per deck; designs/stage.tcl prints the seconds of each step, the gm/ID tables too. Fault builds never rebuild the tables: the swapped_inputs fault builds with `make cells` (designs/stage.tcl -char no, which leaves build/char as it is; tests/stage.test, stage-6) |
 | R10 | a wildcard pending row hid a met item | at this landing signoff/pending holds the locked rows whose parts are not built; todo:fault-swapped-inputs was dropped when its fault landed |
@@ -26,11 +26,18 @@ bring it. A row says "open: comes with PART" until that part lands.
 | 2: frequency from an edge count over four periods is too coarse for rc_ratio | osc bench | not built yet. Rule for the osc bench: f from the interpolated times of the first and last same-direction CLK edges over the whole periods between them; the edge count only prints f = 0 when too few edges come |
 | 3: alterparam and a reload draw a new mismatch sample for the second restart pass | restart bench | not built yet. Rule for the restart bench: keep the circuit loaded and change the EN source's PWL with `alter`; fail a run whose free period before stop 0 differs from pass 1 by over 0.1 % |
 
+## Rules for the stage's benches (from the comparator's checks)
+
+| rule | from |
+|---|---|
+| enable: a comparator whose ramp crosses T/2 - t_d after its EN rises (5.6 ns at the shortest period) decides within 10 % of its settled delay, and the other comparator's EN edge at that crossing moves the delay by at most 2 %; the osc bench takes its crossings right after each enable and both comparators on the one VBN of the extracted bias | finding L3; checks/comparator_enable.tcl (conditions enable_lead_ns, enable_delay_pct, neighbour_shift_pct) |
+| restart: stops at 0.1 to 0.95 t_d after each comparator's crossing, 50 ns and 500 ns long, no OUT edge inside a stop | second review case 1, finding L2; not met yet (L2 above) |
+
 ## Findings at the review of the first landing (runs on the extracted comparator)
 
 | id | finding (short) | test or run that shows it fixed |
 |---|---|---|
-| L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | comparator part covered now: the comparator that cs::size comparator sizes (tails as fingers of the bias's M1, stage 4's load set so that its clamps hold the swing, an lvt output PMOS) gives 0.963 ns at tt 27 C and at most 1.098 ns (ss -40 C) over the specification's 19 corners on `signoff extract`'s netlist with 10 fF on OUT and VBN from the extracted bias (`make comparator-corners-extracted J=4`, 2026-12-20 08:04 to 08:11 UTC, docs/comparator.md). `make check-comparator-extracted` (in `make test`) runs tt 27 C, ss -40 C and ss 125 C with the resistors high, and fails a delay over 1.3 ns (tests/comparator_test.test, comparator-judge-5: 1.299 passes, 1.301 fails, in both orders). The stage's comp_delay (with the latch) is open: comes with the osc bench |
-| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | open: comes with the gated-stage freeze and checks/comparator_restart.tcl on the extracted netlist at the worst corners |
-| L3 | a crossing 4 ns after EN took 2.8 ns; VBN fell to about 0 V at the EN edge | open: comes with the enable that leaves VBN in place and its check on the extracted netlist |
+| L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | comparator part covered now: the comparator that cs::size comparator sizes (tails as fingers of the bias's M1, stage 4's load set so that its clamps hold the swing, an lvt output PMOS) gives 0.962 ns at tt 27 C and at most 1.079 ns (ss -40 C) over the specification's 19 corners on `signoff extract`'s netlist with 10 fF on OUT and VBN from the extracted bias (`make comparator-corners-extracted J=6`, 2026-12-20 09:23 to 09:34 UTC, docs/comparator.md). `make check-comparator-extracted` (in `make test`) runs tt 27 C, ss -40 C and ss 125 C with the resistors high, and fails a delay over 1.3 ns (tests/comparator_test.test, comparator-judge-5: 1.299 passes, 1.301 fails, in both orders). The stage's comp_delay (with the latch) is open: comes with the osc bench |
+| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | open: comes with a freeze that holds every stage. `tclsh checks/comparator_restart.tcl -netlist build/extracted/comparator.spice -sizing build/size/comparator.size -vrefs 0.9` on the drawn comparator (2026-12-20 about 08:52 UTC) gave edges inside the 50 ns stop from f = 0.7 (tt 27 C x1.0, ss -40 C x0.8) and f = 0.5 (ss 125 C x1.65): a probe of the tt 27 C, f 0.7 deck showed frzb falling 0.29 ns after FRZ rose, after `dec` had risen, since the minimum FRZ inverter now drives the wider NAND. With the FRZ inverter at W 3 / 1.5 (run of about 09:27 UTC) only f = 0.9 gives an edge inside the stop (0.09 to 0.11 ns before the edge; the NAND gates OUT one gate before it), and the error after release is 0.2 to 3.5 % at tt 27 C, 1.4 to 5.4 % at ss -40 C x0.8, 0.5 to 3.5 % at ss 125 C x1.65 (f 0.1 to 0.7), rising with f: the freeze holds only stage 4's OUTN, so the delay after the release stays about 0.9 ns whatever is left |
+| L3 | a crossing 4 ns after EN took 2.8 ns; VBN fell to about 0 V at the EN edge | comparator part covered now: the tails' current is switched (MEN), not their gates, and their gates hang on VBN through RF onto MCD (docs/comparator.md, Enable). `checks/comparator_enable.tcl` on the extracted comparators and bias at all 19 corners (`make comparator-corners-extracted`, 2026-12-20 09:23 to 09:34 UTC): with the crossing 5.6 ns after EN rises the delay is 2.3 to 8.4 % below the settled one (limit 10 %), a neighbour's EN edge at the crossing moves it by at most 0.01 % (limit 2 %), VBN moves by at most 2.2 mV; `make check-comparator-extracted` (in `make test`) runs it at tt 27 C, ss -40 C and ss 125 C, R high; its judgement is held by tests/comparator_enable.test (just inside and past 10 % and 2 %, both orders) and its VBN measure against a hand value by tests/enable.test. The stage's part (EN from the latch) is open: comes with the osc bench |
 | L4 | schematic netlists carried no ad/as/pd/ps | covered now: every MOS line of xschem's netlists and of cs::topology::spice carries them from cs::kit::mos_junctions (the generator's drawn diffusion); tests/topology.test (topology-3 to topology-6: stage 1 pair, stage 2 pair, stage 4 pair and tail, MI2N against a hand calculation) and tests/xschem.test (xschem-5a, xschem-5b) |
