@@ -38,7 +38,7 @@ proc vbn_run {name pwl} {
     list [dict get $job problem] [expr {[dict exists $job values] ? [dict map {k v} [dict get $job values] {format %.3f $v}] : {}}]
 }
 
-test enable-vbn-1 {by hand: VBN 0.8 V, up 30 mV at 2 ns in 20 ps, back to 0.8 V in a line by 5.02 ns: vbn_dev_mv 30; 1 % of 0.8 V is 8 mV, left at 2.02 + 3 x 22/30 = 4.22 ns: vbn_settle_ns 2.22 (within a 10 ps step)} -body {
+test enable-vbn-1 {a hand calculation: VBN 0.8 V, up 30 mV at 2 ns in 20 ps, back to 0.8 V in a line by 5.02 ns: vbn_dev_mv 30; 1 % of 0.8 V is 8 mV, left at 2.02 + 3 x 22/30 = 4.22 ns: vbn_settle_ns 2.22 (within a 10 ps step)} -body {
     lassign [vbn_run hand {pwl(0 0.8 2n 0.8 2.02n 0.83 5.02n 0.8)}] problem v
     list $problem [dict get $v vbn_dev_mv] [expr {abs([dict get $v vbn_settle_ns] - 2.22) <= 0.011}]
 } -result {{} 30.000 1}

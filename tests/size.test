@@ -200,7 +200,7 @@ test size-cmp-4 {stage 4's load: R_L = out_drop_v / (I_tail / 2) (1.18 V / 10 uA
         [expr {[dict get $cp drop] < 1.18 && [dict get $cp gm_c] > 0}]
 } -result {1 1 1}
 
-test size-cmp-5 {the delay by hand on made-up stages: three stages of R_L 10 kohm, C_L (cnode 1 fF + own drain 2 um x 1 fF/um + next gate 2 um x 0.5 fF/um) 4 fF: tau 0.04 ns each; stage 4 R_L 100 kohm, C_L 1 + 2 + 7 = 10 fF, tau 1 ns, 20 uA: lag = ln(1 / (1 - 0.5 / 2)) = 0.28768 ns; gains 2 each: out_swing 0.4 V / (16 x 0.1 V/ns) = 0.25 ns; out 0.1 ns. Total 0.75768 ns. A drop not above V_ON stops} -body {
+test size-cmp-5 {the delay as a hand calculation on made-up stages: three stages of R_L 10 kohm, C_L (cnode 1 fF + own drain 2 um x 1 fF/um + next gate 2 um x 0.5 fF/um) 4 fF: tau 0.04 ns each; stage 4 R_L 100 kohm, C_L 1 + 2 + 7 = 10 fF, tau 1 ns, 20 uA: lag = ln(1 / (1 - 0.5 / 2)) = 0.28768 ns; gains 2 each: out_swing 0.4 V / (16 x 0.1 V/ns) = 0.25 ns; out 0.1 ns. Total 0.75768 ns. A drop not above V_ON stops} -body {
     set s {W 2 cdd_w 1 cgg_w 0.5 cgd_w 0 gain 2 r_l_ohm 10e3 itail_ua 20}
     set st [list $s $s $s [dict replace $s r_l_ohm 100e3]]
     lassign [cs::size::cmp_delay $st 7 0.5 1 0.1] out delay sum_tau t_gain

@@ -18,9 +18,9 @@
 # |V(VBN) - V0| after the edge (V0: V(VBN) at the edge), and
 # vbn_settle_ns, the last time after the edge at which |V(VBN) - V0| is
 # above vbn_settle_pct of V0, less the edge's time (0 when it never is);
-# and idd_bias_ua. The deck's times: the edge at enable_t0_ns + the lead in
-# enable mode, else at the crossing; the crossing at enable_t0_ns +
-# enable_lead_ns in every mode, so that all four run alike.
+# and idd_bias_ua. The deck's times: the crossing at enable_t0_ns +
+# enable_lead_ns in every mode, so that all four run alike; the edge at
+# enable_t0_ns in enable mode, at the crossing in nb_rise and nb_fall.
 
 namespace eval cs::bench {
     namespace export enable_modes enable_times enable_stimulus meas_vbn enable_figures enable_deck

@@ -9,7 +9,8 @@ comparator on each, an SR latch.
 
 What exists now: the package skeleton and the threshold comparator
 (`comparator`, four resistor-loaded gain stages `cmp_stage1..4`, enable,
-freeze, logic output), from its sizing dict to xschem schematics, SPICE
+freeze, logic output), sized by `cs::size comparator` from the gm/ID
+tables and drawn from its sizing dict to xschem schematics, SPICE
 netlists and a Magic layout, signed off for DRC, LVS and extraction; and
 the constant-gm bias with its start-up (`bias`), sized by `cs::size
 constgm` from the gm/ID tables and drawn the same way, with its start-up
@@ -78,7 +79,7 @@ ngspice runner, and make and read gm/ID tables.
 runs one ngspice process per corner (the kit's combined model library
 loaded once) with every device at every L, and nested DC sweeps of V_GS
 (0 to 1.8 V, 25 mV) and V_DS (0.15 to 1.8 V, 0.15 V) for each temperature
-and V_SB (0 to 0.8 V); each table row holds I_D/W (uA/um), gm/ID, gm/gds,
+and V_SB (0 to 1.2 V); each table row holds I_D/W (uA/um), gm/ID, gm/gds,
 f_T (GHz), C_gg/W, C_gd/W, C_dd/W (fF/um, the drain's intrinsic, overlap
 and junction capacitance), V_th; PMOS in magnitudes. A header line names
 device, corner, L, temperatures, sweeps, W and the ngspice version; the
@@ -101,8 +102,25 @@ build/size/constgm.json and build/size/bias.size (docs/bias.md):
     set r [cs::size constgm -corners {tt_27 ss_125_rclow}]
     puts [cs::size::report $r]
 
+`cs::size comparator ?-stages 4? ?-gain_db {10 10 10 20}? ?-itail {40u 40u
+40u 80u}? ?-gmid 14 (or one per stage)? ?-L (one, or one per stage)?
+?-bias build/size/bias.size? ?-constgm build/size/constgm.json? ?-char
+build/char? ?-out build/size? ?-corners all? ?-j 2?` checks the current
+budgets first (the comparator at most 85 uA at tt 27 C, the stage at most
+350 uA at ss_125_rclow), then sizes each stage from the tables (gm from
+gm/ID and the tail, R_L from the gain, W from I_D/W, tails as fingers of
+the bias's M1, stage 4's load so that its clamps set the swing), predicts
+each stage's gm, gain and time constant, the delay on the schematic and
+after extraction at tt 27 C and at every corner, and writes
+build/size/comparator.json and comparator.size (docs/comparator.md). The
+defaults are the plan's example, which does not fit the budget; the main
+job's call is in designs/stage.tcl:
+
+    set c [cs::size comparator -gain_db {8 8 8 8} -itail {20u 20u 20u 20u} -gmid {20 14 14 14} -L 0.15]
+    puts [cs::size::cmp_report $c]
+
 Not built yet, so not to be looked for (signoff/pending
-lists them): `cs::size` comparator and relaxosc (and constgm's threshold
+lists them): `cs::size` relaxosc (and constgm's threshold
 legs), `cs::bench stage` (the stage benches), `cs::layout stage` (the
 whole stage's layout) and `cs::signoff`.
 
