@@ -643,3 +643,21 @@ inverter (run of about 08:52 UTC) frzb fell 0.29 ns after FRZ rose, since
 it now drives the wider NAND, and OUT rose inside the stop from f = 0.5
 or 0.7. Open: a freeze that holds every stage (design review finding
 L2); this check is not in `make test` for the drawn comparator.
+
+A trial freeze that holds every stage, not drawn (a copy of the project
+with lib/coordsize/topology.tcl changed, 2026-12-20 about 10:15 to 10:25
+UTC; DRC and LVS passed on it): each stage's two loads (and stage 4's
+clamps) reach VDD through their own PMOS switch (gate FRZ), the tail
+switches take run = NOR(enb, FRZ) instead of EN, stage 4's MF is gone,
+and OUT is a NOR of FRZ and the inverted `dec` (FRZ gates the last gate,
+not the one before). `checks/comparator_restart.tcl` on its extracted
+netlist, VREF 0.9 V, f = 0.1 to 0.9: no OUT edge inside any stop; errors
+0.37 to 1.70 % at tt 27 C x1.0, 0.46 to 2.83 % at ss -40 C x0.8, 0.64 to
+3.30 % at ss 125 C x1.65 (the largest at f = 0.3 or 0.5). After the
+release the edge comes 0.16 to 0.19 ns later for every f >= 0.5 (the
+decision went on to `dec` during the stop; OUT alone was held) and 0.9 to
+1.3 ns for f = 0.1 and 0.3 (late). With the load switches alone and the
+NAND as drawn, f = 0.5 and 0.7 were within 0.73 % but f = 0.9 still rose
+inside the stop. Not run on it: the other corners, f = 0.95, the 500 ns
+stop, the comparator and enable tests. It is the starting point for
+finding L2.

@@ -38,6 +38,6 @@ bring it. A row says "open: comes with PART" until that part lands.
 | id | finding (short) | test or run that shows it fixed |
 |---|---|---|
 | L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | comparator part covered now: the comparator that cs::size comparator sizes (tails as fingers of the bias's M1, stage 4's load set so that its clamps hold the swing, an lvt output PMOS) gives 0.962 ns at tt 27 C and at most 1.079 ns (ss -40 C) over the specification's 19 corners on `signoff extract`'s netlist with 10 fF on OUT and VBN from the extracted bias (`make comparator-corners-extracted J=6`, 2026-12-20 09:23 to 09:34 UTC, docs/comparator.md). `make check-comparator-extracted` (in `make test`) runs tt 27 C, ss -40 C and ss 125 C with the resistors high, and fails a delay over 1.3 ns (tests/comparator_test.test, comparator-judge-5: 1.299 passes, 1.301 fails, in both orders). The stage's comp_delay (with the latch) is open: comes with the osc bench |
-| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | open: comes with a freeze that holds every stage. `tclsh checks/comparator_restart.tcl -netlist build/extracted/comparator.spice -sizing build/size/comparator.size -vrefs 0.9` on the drawn comparator (2026-12-20 about 08:52 UTC) gave edges inside the 50 ns stop from f = 0.7 (tt 27 C x1.0, ss -40 C x0.8) and f = 0.5 (ss 125 C x1.65): a probe of the tt 27 C, f 0.7 deck showed frzb falling 0.29 ns after FRZ rose, after `dec` had risen, since the minimum FRZ inverter now drives the wider NAND. With the FRZ inverter at W 3 / 1.5 (run of about 09:27 UTC) only f = 0.9 gives an edge inside the stop (0.09 to 0.11 ns before the edge; the NAND gates OUT one gate before it), and the error after release is 0.2 to 3.5 % at tt 27 C, 1.4 to 5.4 % at ss -40 C x0.8, 0.5 to 3.5 % at ss 125 C x1.65 (f 0.1 to 0.7), rising with f: the freeze holds only stage 4's OUTN, so the delay after the release stays about 0.9 ns whatever is left |
+| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | open: comes with a freeze that holds every stage. `tclsh checks/comparator_restart.tcl -netlist build/extracted/comparator.spice -sizing build/size/comparator.size -vrefs 0.9` on the drawn comparator (2026-12-20 about 08:52 UTC) gave edges inside the 50 ns stop from f = 0.7 (tt 27 C x1.0, ss -40 C x0.8) and f = 0.5 (ss 125 C x1.65): a probe of the tt 27 C, f 0.7 deck showed frzb falling 0.29 ns after FRZ rose, after `dec` had risen, since the minimum FRZ inverter now drives the wider NAND. With the FRZ inverter at W 3 / 1.5 (run of about 09:27 UTC) only f = 0.9 gives an edge inside the stop (0.09 to 0.11 ns before the edge; the NAND gates OUT one gate before it), and the error after release is 0.2 to 3.5 % at tt 27 C, 1.4 to 5.4 % at ss -40 C x0.8, 0.5 to 3.5 % at ss 125 C x1.65 (f 0.1 to 0.7), rising with f: the freeze holds only stage 4's OUTN, so the delay after the release stays about 0.9 ns whatever is left. A trial that holds every stage (load switches on FRZ, tail switches on NOR(enb, FRZ), OUT a NOR with FRZ; docs/comparator.md, Freeze and restart; not drawn) gave no edge inside the stop and 1.70, 2.83 and 3.30 % at most at those three points |
 | L3 | a crossing 4 ns after EN took 2.8 ns; VBN fell to about 0 V at the EN edge | comparator part covered now: the tails' current is switched (MEN), not their gates, and their gates hang on VBN through RF onto MCD (docs/comparator.md, Enable). `checks/comparator_enable.tcl` on the extracted comparators and bias at all 19 corners (`make comparator-corners-extracted`, 2026-12-20 09:23 to 09:34 UTC): with the crossing 5.6 ns after EN rises the delay is 2.3 to 8.4 % below the settled one (limit 10 %), a neighbour's EN edge at the crossing moves it by at most 0.01 % (limit 2 %), VBN moves by at most 2.2 mV; `make check-comparator-extracted` (in `make test`) runs it at tt 27 C, ss -40 C and ss 125 C, R high; its judgement is held by tests/comparator_enable.test (just inside and past 10 % and 2 %, both orders) and its VBN measure against a hand value by tests/enable.test. The stage's part (EN from the latch) is open: comes with the osc bench |
 | L4 | schematic netlists carried no ad/as/pd/ps | covered now: every MOS line of xschem's netlists and of cs::topology::spice carries them from cs::kit::mos_junctions (the generator's drawn diffusion); tests/topology.test (topology-3 to topology-6: stage 1 pair, stage 2 pair, stage 4 pair and tail, MI2N against a hand calculation) and tests/xschem.test (xschem-5a, xschem-5b) |
