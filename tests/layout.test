@@ -194,7 +194,7 @@ test layout-plan-2 {a stage's pair drives, its loads follow in the band of their
 
 test layout-plan-3 {the comparator places its stages in signal order, enable and freeze first} -body {
     set p [dict get [cs::layout::plan $sz] comparator insts]
-    lmap i {MENP MENN XS1 XS2 XS3 XS4 MCS MSINK MI1P MI2N} {dict get $p $i rank}
+    lmap i {MENP MENN XS1 XS2 XS3 XS4 MCS MSINK MI1P MNP2} {dict get $p $i rank}
 } -result {-1 -1 0 2 4 6 8 9 10 12}
 
 test layout-plan-4 {a pinmap that names no port stops in one line} -body {

@@ -114,8 +114,8 @@ test sizing-grid-2 {W/nf is on the grid or not whatever W is: 8/3 is refused, 8.
         [bad_dict {dict set d stage1 pair W 8.01; dict set d stage1 pair nf 3}]
 } -result {{coordsize: stage1 pair W/nf = 2.66667 um is off the 0.01 um grid} ok}
 test sizing-grid-3 {a width 0.1 % off the grid is refused (the layout once took 0.5 %)} -body {
-    bad_dict {dict set d output nand_n W 1.001}
-} -result {coordsize: output nand_n W/nf = 1.001 um is off the 0.01 um grid}
+    bad_dict {dict set d output nor_n W 1.001}
+} -result {coordsize: output nor_n W/nf = 1.001 um is off the 0.01 um grid}
 test sizing-grid-4 {an L off the grid is refused} -body {
     bad_dict {dict set d stage2 pair L 0.155}
 } -result {coordsize: stage2 pair L = 0.155 um is off the 0.01 um grid}

@@ -101,8 +101,8 @@ test topology-5 {stage 4 pair (nf 2, L 0.15) and tail (nf 2, L 0.5): hand calcul
 
 # output inverter NMOS MI2N, nfet_01v8 W 0.5 L 0.15 nf 1:
 #   ad = as = 0.5 * 0.29 = 0.145; pd = ps = 2 * (0.29 + 0.5) = 1.58
-test topology-6 {an nf 1 device of the top cell (MI2N, W 0.5): ad = as = 0.145, pd = ps = 1.58} -body {
-    near [junctions [device_line [cs::topology::comparator $sizing] MI2N]] {0.145 0.145 1.58 1.58}
+test topology-6 {an nf 1 device of the top cell (MI1N, W 0.5): ad = as = 0.145, pd = ps = 1.58} -body {
+    near [junctions [device_line [cs::topology::comparator $sizing] MI1N]] {0.145 0.145 1.58 1.58}
 } -result ok
 
 test topology-7 {the junctions scale with m as SPICE's m does: the same per unit, m=2 on the line} -body {

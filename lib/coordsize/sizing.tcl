@@ -23,7 +23,7 @@ namespace eval cs::sizing {
                 stage3 {pair nmos tail nmos switch nmos load poly}
                 stage4 {pair nmos tail nmos switch nmos load poly clamp pmos freeze pmos}
                 enable {invp pmos invn nmos filter poly decap nmos frz_invp pmos frz_invn nmos}
-                output {header pmos csp pmos sink nmos reset nmos nand_p pmos nand_n nmos inv2p pmos inv2n nmos}
+                output {header pmos csp pmos sink nmos reset nmos inv1p pmos inv1n nmos nor_p pmos nor_n nmos}
             }
             optional {}
         }

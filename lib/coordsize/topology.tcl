@@ -71,9 +71,9 @@ proc cs::topology::stage {sz k} {
 # FRZB, and the output: a PMOS common-source stage (MCS) on stage 4's OUTN
 # with a sink mirrored from vbnf as the tails are (MSINK) into dec, strong enough to
 # take MCS's leakage at 125 C; a PMOS header (MHDR, gate enb) cuts MCS off
-# VDD while EN is low; then NAND(dec, frzb) and an inverter, so that OUT
-# also stays low while frozen when a decision had passed stage 4 before
-# FRZ rose.
+# VDD while EN is low; then an inverter to decb and OUT = NOR(decb, FRZ),
+# so that OUT also stays low while frozen when a decision had passed stage
+# 4 before FRZ rose: FRZ gates the last gate, not one before it.
 proc cs::topology::comparator {sz} {
     set pm [dict get $sz pinmap]
     set en [dict get $sz enable]
@@ -98,12 +98,12 @@ proc cs::topology::comparator {sz} {
         [mos MCS   [dict get $o csp]       dec s4n vcs VDD] \
         [mos MSINK [dict get $o sink]      dec vbnf VSS VSS] \
         [mos MRST  [dict get $o reset]     dec enb VSS VSS] \
-        [mos MI1P  [dict get $o nand_p]    decb dec  VDD VDD] \
-        [mos MI1Q  [dict get $o nand_p]    decb frzb VDD VDD] \
-        [mos MI1N  [dict get $o nand_n]    decb dec  nand VSS] \
-        [mos MI1M  [dict get $o nand_n]    nand frzb VSS VSS] \
-        [mos MI2P  [dict get $o inv2p]     OUT decb VDD VDD] \
-        [mos MI2N  [dict get $o inv2n]     OUT decb VSS VSS]
+        [mos MI1P  [dict get $o inv1p]     decb dec VDD VDD] \
+        [mos MI1N  [dict get $o inv1n]     decb dec VSS VSS] \
+        [mos MNP1  [dict get $o nor_p]     no FRZ VDD VDD] \
+        [mos MNP2  [dict get $o nor_p]     OUT decb no VDD] \
+        [mos MNN1  [dict get $o nor_n]     OUT decb VSS VSS] \
+        [mos MNN2  [dict get $o nor_n]     OUT FRZ VSS VSS]
     return [dict create name comparator ports [dict get $sz ports] instances $inst]
 }
 
