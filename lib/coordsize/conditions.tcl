@@ -71,18 +71,22 @@ namespace eval cs::bench {
             {bench: simulator setting, the predict deck's output holds while open (the load is 20 to 40 kohm)}
         hold_closed_ohm 1e-3 ohm
             {bench: simulator setting, the same holds closed}
-        freeze_hold_ns 50.0 ns
-            {bench: a stop of 50 ns (a 500 ns stop, for the leakage at 125 C, is not run yet)}
+        freeze_holds_ns {50 500} ns
+            {plan, risk 13 (issue 13): stops of 50 ns and of 500 ns, the long one for the leakage of the held nodes at 125 C; every fraction at every hold}
         freeze_tr_ns 0.02 ns
             {bench: FRZ's edges}
         freeze_window_ns 3.0 ns
             {bench: an OUT rise later than 3 ns after the release is no edge, as window_ns}
-        freeze_fractions {0.1 0.3 0.5 0.7 0.9} {}
-            {plan, risk 11 (second review, case 1): stops at fractions of t_d after the crossing}
-        freeze_periods {ss_125 13.4} ns
-            {plan, risk 11: T about 13.4 ns at ss_125_rclow, the shortest period}
+        freeze_fractions {0.1 0.3 0.5 0.7 0.9 0.95} {}
+            {plan, risk 11 (second review, case 1) and issue 13: stops at fractions of t_d after the crossing, up to 0.95 t_d (the restart rule for the stage's benches, docs/review.md)}
+        freeze_periods {ss_125_rclow 13.4} ns
+            {plan, risk 11: T about 13.4 ns at ss_125_rclow, the shortest period; by the specification's corner name, kept until the stage exists (every other corner: freeze_period_typ_ns scaled by R_b and the MiM ratio)}
         freeze_period_typ_ns 18.2 ns
-            {plan, section 1 budgets: 55 MHz, 2 x 9.09 ns; the stage is not built, so T is not simulated}
+            {plan, section 1 budgets: 55 MHz, 2 x 9.09 ns at tt_27; the stage is not built, so T is not simulated}
+        freeze_cap_ratios {nom 1.0 low 0.89 high 1.115} x
+            {bench: T scales with the ramp's MiM capacitance; the kit's sw_cap_mim_ca at the cap skew over its nominal 2e-15 F/um2 (parameters_cap_nom.spice): 2e-15 - 0.22e-15 (parameters_cap_low.spice) and 2e-15 + 0.23e-15 (parameters_cap_high.spice); the specification's corners with res low have cap low, res high cap high}
+        freeze_tmax_ns 0.03 ns
+            {bench: simulator setting, the freeze decks' max step (tran's TMAX; other benches step at most tstep_ns): a 500 ns hold took 32.5 to 34.5 s a deck at the print step and 15.0 to 16.4 s at 0.03 ns (three runs at once); restart_err_ns of 50 ns decks moved by at most 0.78 ps, 0.0043 % of T 18.2 ns, at tt 27 C kx 1.0 (f 0.9: 0.427982 ns at the print step, 0.427203 ns at 0.03 ns) and by at most 1.26 ps, 0.0094 % of 13.4 ns, at ss 125 C kx 1.65 (f 0.5: 0.042562 and 0.043820 ns); f 0.1, 0.5, 0.9 (0.7 at ss 125 C), vref 0.9 V, the schematic netlist of tests/cases/comparator.size, runs of 2026-12-20; 0.05 ns moved it by 2.15 ps at ss 125 C}
         restart_shift_pct 3 %
             {specification row restart_shift (max 3 % of the period)}
         enable_lead_ns 5.6 ns

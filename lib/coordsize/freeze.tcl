@@ -1,14 +1,13 @@
 # freeze.tcl -- the comparator's freeze-and-restart deck (second review,
-# case 1): how far the first OUT edge after a stop moves against its
-# ungated position.
+# case 1; issue 13): how far the first OUT edge after a stop moves against
+# its ungated position.
 #
-# The comparator freezes only its last stage while FRZ is high; stages 1 to
-# 3 keep following INP. The deck stops the ramp as the stage does when EN
-# falls: INP (0.1 V/ns through INN = vref, as in the comparator bench) holds
-# its value for hold_ns from t_stop, FRZ is high over the same time, the
-# comparator's EN stays high. The stop begins at the crossing plus a
-# fraction f of the ungated delay t_d, which an ungated deck of the same
-# form (no hold, FRZ low, run as long) measures first at the same corner:
+# The deck stops the ramp as the stage does when EN falls: INP (0.1 V/ns
+# through INN = vref, as in the comparator bench) holds its value for
+# hold_ns from t_stop, FRZ is high over the same time, the comparator's EN
+# stays high. The stop begins at the crossing plus a fraction f of the
+# ungated delay t_d, which an ungated deck of the same form (no hold, FRZ
+# low) measures first at the same corner:
 #
 #   t_stop = t_x + f t_d, t_release = t_stop + hold_ns
 #   restart_err_ns  = (t_edge - t_release) - (t_d - f t_d)   (negative: early)
@@ -18,38 +17,132 @@
 # comes before the release (restart_edge_in_stop = 1; during the stop the
 # error is then about -hold_ns); an edge later than window_ns after the
 # release, or none, prints restart_err_ns = window_ns. T is the stage's
-# period at the corner (cs::bench::freeze_period). Uses the deck pieces of
-# bench.tcl.
+# period at the specification's corner (cs::bench::freeze_period_at: the
+# typical period scaled by R_b from the bias predictions of constgm.json and
+# by the MiM capacitance at the corner's cap skew). Every freeze deck runs
+# with the max step freeze_tmax_ns (freeze_tran), the ungated one too, so
+# that the long quiet hold costs little and t_d is taken as the gated decks
+# are. Uses the deck pieces of bench.tcl (models with the resistor skew,
+# comparator_dut or comparator_dut_bias, tran, meas_delay, meas_idd_bias).
 
 namespace eval cs::bench {
-    namespace export freeze_period freeze_times freeze_stimulus freeze_meas freeze_figures freeze_deck
-    # its conditions (freeze_hold_ns, freeze_tr_ns, freeze_window_ns,
-    # freeze_periods, freeze_period_typ_ns) are in conditions.tcl
+    namespace export freeze_corner_name freeze_constgm freeze_period_at freeze_period freeze_times \
+        freeze_hold freeze_stimulus freeze_meas freeze_figures freeze_tran freeze_deck
+    # its conditions (freeze_holds_ns, freeze_tr_ns, freeze_window_ns,
+    # freeze_fractions, freeze_periods, freeze_period_typ_ns,
+    # freeze_cap_ratios, freeze_tmax_ns) are in conditions.tcl
 }
 
-# cs::bench::freeze_period CORNER TEMP -- T (ns) used for restart_err_pct.
-proc cs::bench::freeze_period {corner temp} {
-    variable freeze_periods
-    variable freeze_period_typ_ns
+# cs::bench::freeze_corner_name CORNER TEMP ?RES? -- the specification's
+# name of a corner: process_temp, m for minus (tt_m40), and _rclow or
+# _rchigh for the resistors at their low or high skew (ss_125_rclow).
+proc cs::bench::freeze_corner_name {corner temp {res nom}} {
     if {$corner ni $cs::kit::corners} {
         cs::fail "unknown corner '$corner' (the kit has $cs::kit::corners)"
     }
     check_number temp $temp
-    set key ${corner}_[expr {$temp == round($temp) ? int(round($temp)) : $temp}]
-    if {[dict exists $freeze_periods $key]} {return [dict get $freeze_periods $key]}
-    return $freeze_period_typ_ns
+    if {$res ni {nom low high}} {cs::fail "unknown resistor corner '$res' (nom, low or high)"}
+    set t [expr {$temp == round($temp) ? int(round($temp)) : $temp}]
+    set name ${corner}_[string map {- m} $t]
+    if {$res ne "nom"} {append name _rc$res}
+    return $name
 }
 
-# cs::bench::freeze_times VREF ?F TD? -- the freeze deck's times: the ramp
-# dict of cs::bench::ramp with tstop moved to t1 + hold_ns + window_ns (the
-# ungated and gated decks run equally long); given F and TD (ns) also the
-# stop's t_stop, t_release and the held INP level vhold.
-proc cs::bench::freeze_times {vref {f ""} {td ""}} {
-    variable freeze_hold_ns
+# cs::bench::freeze_constgm PATH -- the bias predictions of a constgm.json
+# (cs::size constgm): a dict corner name -> R_b (ohm). Stops with one line
+# on a missing or unreadable file, text that is not JSON, no "predictions"
+# list or an empty one, or a prediction without a corner or a positive
+# rb_ohm.
+proc cs::bench::freeze_constgm {path} {
+    package require json
+    set text [cs::read_text $path "constgm.json"]
+    if {[catch {json::json2dict $text} d]} {cs::fail "constgm.json '$path' is not JSON"}
+    if {[catch {dict exists $d predictions} has] || !$has} {
+        cs::fail "constgm.json '$path' holds no bias predictions"
+    }
+    set rb [dict create]
+    set k 0
+    foreach p [dict get $d predictions] {
+        incr k
+        if {[catch {dict get $p corner} name] || [catch {dict get $p rb_ohm} r]} {
+            cs::fail "constgm.json '$path': prediction $k has no corner or no rb_ohm"
+        }
+        if {![string is double -strict $r] || [regexp -nocase {nan|inf} $r] || $r <= 0} {
+            cs::fail "constgm.json '$path': rb_ohm of $name is not a positive number: '$r'"
+        }
+        dict set rb $name $r
+    }
+    if {![dict size $rb]} {cs::fail "constgm.json '$path' holds no bias predictions"}
+    return $rb
+}
+
+# cs::bench::freeze_period_at CORNER TEMP ?RES? ?CONSTGM? -- T (ns) at a
+# corner of the specification and where it came from: a dict corner (the
+# specification's name), period, how. T is freeze_period_typ_ns times R_b
+# at the corner over R_b at tt_27 (the bias predictions of CONSTGM, default
+# build/size/constgm.json) times the MiM capacitance ratio at the corner's
+# cap skew (freeze_cap_ratios; the specification gives each corner's),
+# except where freeze_periods names the corner. CONSTGM is read and must
+# hold tt_27 and the corner in every case. Stops with one line on a corner
+# that is not the specification's, a constgm.json that cannot be read, or
+# one without the corner.
+proc cs::bench::freeze_period_at {corner temp {res nom} {constgm ""}} {
+    variable freeze_periods
+    variable freeze_period_typ_ns
+    variable freeze_cap_ratios
+    set name [freeze_corner_name $corner $temp $res]
+    set spec ""
+    foreach c [cs::size::locked_corners] {
+        if {[dict get $c name] eq $name} {set spec $c}
+    }
+    if {$spec eq ""} {cs::fail "corner $name is not a corner of the specification"}
+    set cap [expr {[dict exists $spec cap] ? [dict get $spec cap] : "nom"}]
+    if {![dict exists $freeze_cap_ratios $cap]} {cs::fail "no MiM capacitance ratio for cap '$cap' at $name"}
+    if {$constgm eq ""} {set constgm [file join [cs::root] build size constgm.json]}
+    set rb [freeze_constgm $constgm]
+    foreach n [list tt_27 $name] {
+        if {![dict exists $rb $n]} {cs::fail "constgm.json '$constgm' has no bias prediction at $n"}
+    }
+    if {[dict exists $freeze_periods $name]} {
+        set t [dict get $freeze_periods $name]
+        return [dict create corner $name period $t how "$t ns at $name from the plan (freeze_periods)"]
+    }
+    set r0 [dict get $rb tt_27]
+    set r1 [dict get $rb $name]
+    set kc [dict get $freeze_cap_ratios $cap]
+    set t [expr {$freeze_period_typ_ns * $r1 / $r0 * $kc}]
+    set how [format "%s ns x R_b %s / %s ohm (%s) x MiM %s (cap %s)" \
+                 $freeze_period_typ_ns $r1 $r0 $constgm $kc $cap]
+    return [dict create corner $name period [format %.6g $t] how $how]
+}
+
+# cs::bench::freeze_period CORNER TEMP ?RES? ?CONSTGM? -- T (ns) used for
+# restart_err_pct (freeze_period_at).
+proc cs::bench::freeze_period {corner temp {res nom} {constgm ""}} {
+    return [dict get [freeze_period_at $corner $temp $res $constgm] period]
+}
+
+# cs::bench::freeze_hold HOLD -- HOLD (ns) if it is a positive number, the
+# shortest of freeze_holds_ns for ""; else stop.
+proc cs::bench::freeze_hold {hold} {
+    variable freeze_holds_ns
+    if {$hold eq ""} {return [tcl::mathfunc::min {*}$freeze_holds_ns]}
+    check_number hold $hold
+    if {$hold <= 0} {cs::fail "hold $hold ns is not positive"}
+    return $hold
+}
+
+# cs::bench::freeze_times VREF ?F TD? ?HOLD? -- the freeze deck's times:
+# the ramp dict of cs::bench::ramp with tstop moved to t1 + HOLD +
+# window_ns (HOLD in ns, default the shortest of freeze_holds_ns; an
+# ungated deck as long as a gated one of HOLD); given F and TD (ns) also
+# the stop's t_stop, t_release and the held INP level vhold.
+proc cs::bench::freeze_times {vref {f ""} {td ""} {hold ""}} {
     variable freeze_window_ns
     variable slew_v_per_ns
+    set hold [freeze_hold $hold]
     set r [ramp $vref]
-    dict set r tstop [expr {[dict get $r t1] + $freeze_hold_ns + $freeze_window_ns}]
+    dict set r tstop [expr {[dict get $r t1] + $hold + $freeze_window_ns}]
     if {$f eq "" && $td eq ""} {return $r}
     check_number fraction $f
     check_number t_d $td
@@ -59,18 +152,19 @@ proc cs::bench::freeze_times {vref {f ""} {td ""}} {
     }
     set ts [expr {[dict get $r tx] + $f * $td}]
     dict set r t_stop $ts
-    dict set r t_release [expr {$ts + $freeze_hold_ns}]
+    dict set r t_release [expr {$ts + $hold}]
     dict set r vhold [expr {[dict get $r vlo] + $slew_v_per_ns * ($ts - [dict get $r t0])}]
     return $r
 }
 
-# cs::bench::freeze_stimulus VREF ?F TD? -- INN, INP, EN high and FRZ. With
-# no F and TD: the ungated ramp, FRZ low. With them: INP holds from t_stop to
-# t_release and then ramps on; FRZ crosses VDD/2 at t_stop and at t_release.
-proc cs::bench::freeze_stimulus {vref {f ""} {td ""}} {
+# cs::bench::freeze_stimulus VREF ?F TD? ?HOLD? -- INN, INP, EN high and
+# FRZ. With no F and TD: the ungated ramp, FRZ low. With them: INP holds
+# from t_stop to t_release (HOLD ns later, freeze_times) and then ramps on;
+# FRZ crosses VDD/2 at t_stop and at t_release.
+proc cs::bench::freeze_stimulus {vref {f ""} {td ""} {hold ""}} {
     variable vdd
     variable freeze_tr_ns
-    set r [freeze_times $vref $f $td]
+    set r [freeze_times $vref $f $td $hold]
     set out "vinn inn 0 [fmt $vref]\n"
     if {$f eq ""} {
         append out [format "vinp inp 0 pwl(0 %s %.6fn %s %.6fn %s)\n" \
@@ -136,35 +230,79 @@ print restart_edge_in_stop
     return $code
 }
 
-# cs::bench::freeze_figures MODE -- the names a freeze deck of MODE
-# (ungated or gated) prints.
-proc cs::bench::freeze_figures {mode} {
+# cs::bench::freeze_figures MODE ?BIAS? -- the names a freeze deck of MODE
+# (ungated or gated) prints; with a bias netlist BIAS (freeze_deck -bias)
+# also idd_bias_ua.
+proc cs::bench::freeze_figures {mode {bias ""}} {
     switch -- $mode {
-        ungated {return {comp_sense comp_delay_ns}}
-        gated   {return {restart_err_ns restart_err_pct restart_edge_in_stop}}
+        ungated {set f {comp_sense comp_delay_ns}}
+        gated   {set f {restart_err_ns restart_err_pct restart_edge_in_stop}}
         default {cs::fail "unknown freeze deck mode '$mode' (modes: ungated gated)"}
     }
+    if {$bias ne ""} {lappend f idd_bias_ua}
+    return $f
 }
 
-# cs::bench::freeze_deck NETLIST SIZING CORNER TEMP KX VREF ?F TD? -- the
-# ungated deck (no F, TD: prints comp_sense, comp_delay_ns) or the gated deck
-# with its stop at fraction F of the ungated delay TD (ns).
-proc cs::bench::freeze_deck {netlist sz corner temp kx vref {f ""} {td ""}} {
+# cs::bench::freeze_tran TSTOP_NS -- cs::bench::tran with the max step
+# freeze_tmax_ns on its tran line (tran TSTEP TSTOP 0 TMAX): the freeze
+# decks' only change to the bench's transient.
+proc cs::bench::freeze_tran {tstop} {
+    variable freeze_tmax_ns
+    set n [regsub -line {^(tran \S+ \S+)$} [tran $tstop] "\\1 0 [fmt $freeze_tmax_ns]n" out]
+    if {$n != 1} {cs::fail "freeze deck: cs::bench::tran gave $n tran lines, not one"}
+    return $out
+}
+
+# cs::bench::freeze_deck NETLIST SIZING CORNER TEMP KX VREF ?F TD?
+# ?-res nom|low|high? ?-bias BIAS? ?-hold NS? ?-constgm PATH? -- the
+# ungated deck (no F, TD: prints comp_sense, comp_delay_ns) or the gated
+# deck with its stop of -hold ns (default the shortest of freeze_holds_ns)
+# at fraction F of the ungated delay TD (ns). The ungated deck runs as long
+# as a gated one of -hold. The resistors at -res (cs::bench::models); VBN
+# as comparator_deck has it: from the ideal reference at KX
+# (comparator_dut), or with -bias from the bias cell of the netlist BIAS at
+# the corner's own current (comparator_dut_bias; KX must then be "",
+# SIZING is not read, and the deck also prints idd_bias_ua). The gated
+# deck's T is freeze_period at the corner with -res, from -constgm
+# (default build/size/constgm.json).
+proc cs::bench::freeze_deck {netlist sz corner temp kx vref args} {
+    set pos {}
+    while {[llength $args] && [llength $pos] < 2 && ![regexp {^-[a-z]} [lindex $args 0]]} {
+        lappend pos [lindex $args 0]
+        set args [lrange $args 1 end]
+    }
+    lassign $pos f td
+    set o [cs::options "freeze deck" {res nom bias "" hold "" constgm ""} $args]
+    set res [dict get $o res]
+    set bias [dict get $o bias]
+    set hold [freeze_hold [dict get $o hold]]
     check_number temp $temp
-    check_number kx $kx
+    if {$res ni {nom low high}} {cs::fail "unknown resistor corner '$res' (nom, low or high)"}
     if {($f eq "") != ($td eq "")} {cs::fail "freeze deck: give both the fraction and t_d, or neither"}
-    set r [freeze_times $vref $f $td]
+    if {$bias ne ""} {
+        if {$kx ne ""} {cs::fail "kx $kx with -bias: the bias cell sets the current, kx is not used"}
+        set vbn "VBN from the bias of [file tail $bias]"
+        set dut [comparator_dut_bias $netlist $bias]
+    } else {
+        check_number kx $kx
+        set vbn "kx [fmt $kx]"
+        set dut [comparator_dut $netlist $sz $kx]
+    }
+    set r [freeze_times $vref $f $td $hold]
     set mode [expr {$f eq "" ? "ungated" : "gated"}]
-    set deck "* comparator freeze-and-restart, $mode, vref [fmt $vref] V, $corner [fmt $temp] C, kx [fmt $kx]\n"
-    append deck [models $corner $temp]
-    append deck [comparator_dut $netlist $sz $kx]
-    append deck [freeze_stimulus $vref $f $td]
-    append deck [tran [dict get $r tstop]]
+    set rtag [expr {$res eq "nom" ? "" : ", resistors $res"}]
+    set what [expr {$mode eq "ungated" ? "run as a hold of [fmt $hold] ns" : "hold [fmt $hold] ns"}]
+    set deck "* comparator freeze-and-restart, $mode, vref [fmt $vref] V, $corner [fmt $temp] C, $vbn$rtag, $what\n"
+    append deck [models $corner $temp $res]
+    append deck $dut
+    append deck [freeze_stimulus $vref $f $td $hold]
+    append deck [freeze_tran [dict get $r tstop]]
     if {$mode eq "ungated"} {
         append deck [meas_delay]
     } else {
-        append deck [freeze_meas $f $td [freeze_period $corner $temp]]
+        append deck [freeze_meas $f $td [freeze_period $corner $temp $res [dict get $o constgm]]]
     }
+    if {$bias ne ""} {append deck [meas_idd_bias]}
     append deck [done]
     return $deck
 }
