@@ -1,27 +1,50 @@
 # comparator_restart.tcl -- the comparator's freeze-and-restart check (second
-# review, case 1): at each vref, an ungated deck measures the delay t_d, then
-# one gated deck per fraction f stops the ramp (and raises FRZ) for 50 ns
-# from the crossing plus f t_d (cs::bench::freeze_deck), and prints how far
-# the first OUT edge after the release lies from its ungated position, in ns
-# and in % of the stage's period T at the corner. Prints a table. Exit
-# status 1 when any restart_err_pct is above the specification's
-# restart_shift limit (restart_shift_pct of the bench conditions), or a value
-# is missing: an ungated deck with a wrong sense or no edge
-# within 3 ns, or a deck that cannot run (no ngspice, a crash, an error in its
-# log, an initial node voltage far outside the supply, a missing or unparsed
-# value, a time-out). Exit status 2 on a bad option.
+# review, case 1; issue 13): at each vref, an ungated deck measures the
+# delay t_d, then one gated deck per hold and fraction f stops the ramp (and
+# raises FRZ) for the hold from the crossing plus f t_d
+# (cs::bench::freeze_deck), and prints how far the first OUT edge after the
+# release lies from its ungated position, in ns and in % of the stage's
+# period T at the corner. Prints a table. Exit status 1 when any
+# restart_err_pct is above the specification's restart_shift limit
+# (restart_shift_pct of the bench conditions), or a value is missing: an
+# ungated deck with a wrong sense or no edge within 3 ns, a bias at its
+# zero-current state (-bias), or a deck that cannot run (no ngspice, a
+# crash, an error in its log, an initial node voltage far outside the
+# supply, a missing or unparsed value, a time-out). Exit status 2 on a bad
+# option, a constgm.json that cannot be read or lacks the corner.
 #
 #   tclsh checks/comparator_restart.tcl -netlist PATH ?-corner tt? ?-temp 27?
-#       ?-kx 1.0? ?-sizing tests/cases/comparator.size?
+#       ?-res nom? ?-kx 1.0 | -bias BIASNETLIST? ?-sizing tests/cases/comparator.size?
+#       ?-constgm build/size/constgm.json?
 #       ?-outdir build/bench/restart_CORNER_TEMP_kxKX? ?-j 4? ?-timeout 600?
-#       ?-vrefs {0.74 0.9 1.29}? ?-fractions {0.1 0.3 0.5 0.7 0.9}?
+#       ?-vrefs {0.74 0.9 1.29}? ?-holds {50 500}? ?-fractions {0.1 0.3 0.5 0.7 0.9 0.95}?
 #
 #   tclsh checks/comparator_restart.tcl -help      this text
 #
+# -res nom|low|high: the resistors at their nominal value or at the low or
+# high skew. -corner, -temp and -res name a corner of the specification
+# (tt_27, tt_m40, ss_125_rclow, ff_m40_rchigh); T there is the typical
+# 18.2 ns scaled by R_b at the corner over R_b at tt_27 (the bias
+# predictions of -constgm) and by the MiM capacitance ratio at the corner's
+# cap skew, except at ss_125_rclow (the plan's 13.4 ns, until the stage
+# exists); the first line prints T and where it came from.
+# VBN: without -bias, from the ideal reference (the sizing's vbn_ref fed
+# with kx times its ibias_ua; -kx default 1.0); with -bias, from the bias
+# cell of BIASNETLIST (a file with .subckt bias) on its own supply, at the
+# corner's own current: -kx is then not used and giving both stops (exit
+# 2), -sizing is not read, and every deck also prints idd_bias_ua; the
+# default folder is then build/bench/restart_CORNER_TEMP_bias (with _rRES
+# appended for a resistor skew, in either case).
+# -holds: the stops' lengths (ns); every fraction runs at every hold. One
+# ungated deck per vref, as long as the longest gated one: with the freeze
+# decks' max step (freeze_tmax_ns) t_d does not depend on the run's length
+# (0.733978 ns in 60 and 510 ns decks at the print step, 0.735373 ns in
+# both at 0.03 ns; tt 27 C, schematic netlist, runs of 2026-12-20), so each
+# gated row's t_d is its vref's one ungated deck's.
 # Relative paths are from the current folder; the defaults are in the
-# project. The limit, the fractions, the stop and the periods are the
-# package's bench conditions (lib/coordsize/conditions.tcl); the decks run
-# through the package's runner (cs::ngspice).
+# project. The limit, the fractions, the holds, the max step and the periods
+# are the package's bench conditions (lib/coordsize/conditions.tcl); the
+# decks run through the package's runner (cs::ngspice).
 # Sourced (by tests), it only defines its procs.
 
 set cmprestart_root [file dirname [file dirname [file normalize [info script]]]]
@@ -36,35 +59,91 @@ namespace eval cmprestart {
 }
 
 # cmprestart::options ARGS -- the options as a dict, defaults filled in; stop
-# with one line on an unknown option, a missing value or a bad value.
+# with one line on an unknown option, a missing value or a bad value, and
+# on a constgm.json that cannot be read or lacks the corner.
 proc cmprestart::options {args} {
     variable root
-    set o [cs::bench::check_options comparator_restart \
-               [dict create netlist "" corner tt temp 27 kx 1.0 \
-                    sizing [file join $root tests cases comparator.size] outdir "" j 4 timeout 600 \
-                    vrefs $cs::bench::vrefs fractions $cs::bench::freeze_fractions] \
-               $args {restart_%s_%s_kx%s corner temp kx}]
-    if {[llength [dict get $o fractions]] == 0} {cs::fail "comparator_restart: -fractions is empty"}
+    set defaults [dict create netlist "" corner tt temp 27 res nom kx "" bias "" \
+                      sizing [file join $root tests cases comparator.size] \
+                      constgm [file join $root build size constgm.json] outdir "" j 4 timeout 600 \
+                      vrefs $cs::bench::vrefs holds $cs::bench::freeze_holds_ns \
+                      fractions $cs::bench::freeze_fractions]
+    # what was given, before the defaults that depend on it
+    set given [cs::options comparator_restart $defaults $args]
+    if {[dict get $given bias] ne "" && [dict get $given kx] ne ""} {
+        cs::fail "comparator_restart: -kx with -bias: the bias cell sets the current, kx is not used"
+    }
+    if {[dict get $given bias] eq ""} {
+        dict set defaults kx 1.0
+        set name restart_%s_%s_kx%s
+        set keys {corner temp kx}
+    } else {
+        set name restart_%s_%s_bias
+        set keys {corner temp}
+    }
+    if {[dict get $given res] ne "nom"} {
+        append name _r%s
+        lappend keys res
+    }
+    set o [cs::bench::check_options comparator_restart $defaults $args [list $name {*}$keys]]
+    if {[dict get $o res] ni {nom low high}} {
+        cs::fail "comparator_restart: -res is nom, low or high, not '[dict get $o res]'"
+    }
+    if {[dict get $o bias] ne "" && ![file readable [dict get $o bias]]} {
+        cs::fail "comparator_restart: bias netlist '[dict get $o bias]' is missing"
+    }
+    if {[dict get $o bias] eq ""} {cs::bench::check_number "comparator_restart: -kx" [dict get $o kx]}
+    foreach k {vrefs holds fractions} {
+        if {[catch {llength [dict get $o $k]} n] || $n < 1} {
+            cs::fail "comparator_restart: -$k is empty"
+        }
+    }
     foreach f [dict get $o fractions] {
         if {![string is double -strict $f] || $f < 0 || $f >= 1} {
             cs::fail "comparator_restart: fraction '$f' is outside 0 <= f < 1"
         }
     }
-    if {[llength [dict get $o vrefs]] == 0} {cs::fail "comparator_restart: -vrefs is empty"}
-    # the period also checks the corner and the temperature
-    dict set o period [cs::bench::freeze_period [dict get $o corner] [dict get $o temp]]
+    foreach h [dict get $o holds] {
+        if {![string is double -strict $h] || [regexp -nocase {nan|inf} $h] || $h <= 0} {
+            cs::fail "comparator_restart: hold '$h' is not a positive number of ns"
+        }
+    }
+    # the header's words for VBN and the resistors
+    dict set o vbn [expr {[dict get $o bias] eq "" ? "kx [dict get $o kx]" : "VBN from bias [dict get $o bias]"}]
+    dict set o rtag [expr {[dict get $o res] eq "nom" ? "" : ", resistors [dict get $o res]"}]
+    # T at the corner; also checks the corner, the temperature and constgm.json
+    set p [cs::bench::freeze_period_at [dict get $o corner] [dict get $o temp] [dict get $o res] \
+               [dict get $o constgm]]
+    dict set o period [dict get $p period]
+    dict set o period_how [dict get $p how]
+    dict set o spec_corner [dict get $p corner]
     return $o
 }
 
-# cmprestart::ungated_jobs OPTS SIZING -- one ungated deck per vref.
+# cmprestart::sizing OPTS -- the sizing dict that comparator_dut reads, or
+# {} with -bias (the bias cell sets VBN).
+proc cmprestart::sizing {o} {
+    if {[dict get $o bias] ne ""} {return {}}
+    return [cs::sizing::read [dict get $o sizing]]
+}
+
+# cmprestart::deck OPTS SIZING VREF HOLD ?F TD? -- a freeze deck with the
+# check's options.
+proc cmprestart::deck {o sz vref hold args} {
+    cs::bench::freeze_deck [dict get $o netlist] $sz [dict get $o corner] [dict get $o temp] \
+        [expr {[dict get $o bias] eq "" ? [dict get $o kx] : ""}] $vref {*}$args \
+        -res [dict get $o res] -bias [dict get $o bias] -hold $hold -constgm [dict get $o constgm]
+}
+
+# cmprestart::ungated_jobs OPTS SIZING -- one ungated deck per vref, as
+# long as a gated deck of the longest hold.
 proc cmprestart::ungated_jobs {o sz} {
+    set hold [tcl::mathfunc::max {*}[dict get $o holds]]
     set jobs {}
     foreach vref [dict get $o vrefs] {
-        set deck [cs::bench::freeze_deck [dict get $o netlist] $sz [dict get $o corner] \
-                      [dict get $o temp] [dict get $o kx] $vref]
-        lappend jobs [dict create vref $vref mode ungated f - deck $deck \
+        lappend jobs [dict create vref $vref mode ungated f - hold $hold deck [deck $o $sz $vref $hold] \
                           dir [file join [dict get $o outdir] v${vref}_ungated] \
-                          figures [cs::bench::freeze_figures ungated]]
+                          figures [cs::bench::freeze_figures ungated [dict get $o bias]]]
     }
     return $jobs
 }
@@ -83,27 +162,29 @@ proc cmprestart::delay {job} {
     return [list [dict get $v comp_delay_ns] ""]
 }
 
-# cmprestart::gated_jobs OPTS SIZING UNGATED -- one gated deck per vref and
-# fraction, with t_d from the parsed UNGATED jobs; a vref without t_d gets
-# jobs that do not run and carry the reason as their problem.
+# cmprestart::gated_jobs OPTS SIZING UNGATED -- one gated deck per vref,
+# hold and fraction, with t_d from the parsed UNGATED job of its vref; a
+# vref without t_d gets jobs that do not run and carry the reason as their
+# problem.
 proc cmprestart::gated_jobs {o sz ungated} {
     set jobs {}
     foreach u $ungated {
         set vref [dict get $u vref]
         lassign [delay $u] td why
-        foreach f [dict get $o fractions] {
-            set job [dict create vref $vref mode gated f $f td $td \
-                         dir [file join [dict get $o outdir] v${vref}_f$f] \
-                         figures [cs::bench::freeze_figures gated]]
-            if {$td eq ""} {
-                dict set job problem "no ungated delay: $why"
-                dict set job values {}
-                dict set job seconds 0
-            } else {
-                dict set job deck [cs::bench::freeze_deck [dict get $o netlist] $sz [dict get $o corner] \
-                                       [dict get $o temp] [dict get $o kx] $vref $f $td]
+        foreach hold [dict get $o holds] {
+            foreach f [dict get $o fractions] {
+                set job [dict create vref $vref mode gated hold $hold f $f td $td \
+                             dir [file join [dict get $o outdir] v${vref}_h${hold}_f$f] \
+                             figures [cs::bench::freeze_figures gated [dict get $o bias]]]
+                if {$td eq ""} {
+                    dict set job problem "no ungated delay: $why"
+                    dict set job values {}
+                    dict set job seconds 0
+                } else {
+                    dict set job deck [deck $o $sz $vref $hold $f $td]
+                }
+                lappend jobs $job
             }
-            lappend jobs $job
         }
     }
     return $jobs
@@ -136,10 +217,10 @@ proc cmprestart::result {job} {
                 -allowed {comp_sense {-1 1} restart_edge_in_stop {0 1}}]
 }
 
-# cmprestart::at JOB -- where a row is: "vref V f F" or "vref V ungated".
+# cmprestart::at JOB -- where a row is: "vref V hold H f F" or "vref V ungated".
 proc cmprestart::at {job} {
     if {[dict get $job mode] eq "ungated"} {return "vref [dict get $job vref] ungated"}
-    return "vref [dict get $job vref] f [dict get $job f]"
+    return "vref [dict get $job vref] hold [dict get $job hold] f [dict get $job f]"
 }
 
 # cmprestart::judge JOBS -- the failure lines of the parsed JOBS, in job order.
@@ -147,6 +228,11 @@ proc cmprestart::judge {jobs} {
     set max_pct $cs::bench::restart_shift_pct
     set fails {}
     foreach job $jobs {
+        if {[dict get $job problem] eq "" && [dict exists $job values idd_bias_ua] && \
+                [dict get $job values idd_bias_ua] < $cs::bench::bias_idd_min_ua} {
+            lappend fails [format "%s: the bias draws %.4g uA, under %g uA: its zero-current state" \
+                               [at $job] [dict get $job values idd_bias_ua] $cs::bench::bias_idd_min_ua]
+        }
         if {[dict get $job mode] eq "ungated"} {
             lassign [delay $job] td why
             if {$td eq ""} {lappend fails "[at $job]: $why"}
@@ -166,8 +252,8 @@ proc cmprestart::judge {jobs} {
     return $fails
 }
 
-# cmprestart::worst JOBS -- the gated job with the largest restart_err_pct,
-# or "" when no gated job has a value.
+# cmprestart::worst JOBS -- the gated job with the largest restart_err_pct
+# over every hold and fraction, or "" when no gated job has a value.
 proc cmprestart::worst {jobs} {
     set w ""
     foreach job $jobs {
@@ -183,13 +269,13 @@ proc cmprestart::worst {jobs} {
 # "-" where a value is missing; expect_ns is the ungated remaining delay
 # (1 - f) t_d, after_ns the edge's time after the release.
 proc cmprestart::table {jobs} {
-    set fmt "%-6s %-5s %8s %10s %10s %15s %15s %8s %7s"
-    set out [format $fmt vref f t_d_ns expect_ns after_ns restart_err_ns restart_err_pct in_stop seconds]\n
+    set fmt "%-6s %-7s %-5s %8s %10s %10s %15s %15s %8s %7s"
+    set out [format $fmt vref hold_ns f t_d_ns expect_ns after_ns restart_err_ns restart_err_pct in_stop seconds]\n
     foreach job $jobs {
         if {[dict get $job mode] ne "gated"} continue
         set f [dict get $job f]
         set td [dict get $job td]
-        set row [list [dict get $job vref] $f]
+        set row [list [dict get $job vref] [dict get $job hold] $f]
         if {$td eq ""} {lappend row - -} else {
             lappend row [format %.4f $td] [format %.4f [expr {(1 - $f) * $td}]]
         }
@@ -207,19 +293,35 @@ proc cmprestart::table {jobs} {
     return $out
 }
 
+# cmprestart::ungated_lines JOBS -- a line per ungated job: its t_d, the
+# run's length, the bias's current where printed, and its seconds.
+proc cmprestart::ungated_lines {jobs} {
+    set out {}
+    foreach job $jobs {
+        if {[dict get $job mode] ne "ungated"} continue
+        set v [expr {[dict exists $job values] ? [dict get $job values] : {}}]
+        set td [expr {[dict exists $v comp_delay_ns] ? [format "%.4f ns" [dict get $v comp_delay_ns]] : "-"}]
+        set ib [expr {[dict exists $v idd_bias_ua] ? [format ", idd_bias_ua %.2f" [dict get $v idd_bias_ua]] : ""}]
+        lappend out [format "ungated: vref %s, t_d %s (a run as long as the %s ns hold's)%s, %.1f s" \
+                         [dict get $job vref] $td [dict get $job hold] $ib [dict get $job seconds]]
+    }
+    return $out
+}
+
 # cmprestart::main ARGS -- run, print, and return the exit status.
 proc cmprestart::main {argv} {
     variable script
     set max_pct $cs::bench::restart_shift_pct
     set rc [cs::bench::script_start $script $argv {
         set o [options {*}$argv]
-        set sz [cs::sizing::read [dict get $o sizing]]
+        set sz [sizing $o]
         set ungated [ungated_jobs $o $sz]
     }]
     if {$rc ne ""} {return $rc}
-    puts [format "comparator_restart: %s, %s %s C, kx %s, T = %s ns, vrefs {%s}, fractions {%s}, -j %d" \
-              [dict get $o netlist] [dict get $o corner] [dict get $o temp] [dict get $o kx] \
-              [dict get $o period] [dict get $o vrefs] [dict get $o fractions] [dict get $o j]]
+    puts [format "comparator_restart: %s, %s %s C (%s), %s%s, T = %s ns (%s), vrefs {%s}, holds {%s} ns, fractions {%s}, -j %d" \
+              [dict get $o netlist] [dict get $o corner] [dict get $o temp] [dict get $o spec_corner] \
+              [dict get $o vbn] [dict get $o rtag] [dict get $o period] [dict get $o period_how] \
+              [dict get $o vrefs] [dict get $o holds] [dict get $o fractions] [dict get $o j]]
     set t0 [clock milliseconds]
     set ungated [run $ungated [dict get $o j] [dict get $o timeout]]
     if {[catch {gated_jobs $o $sz $ungated} gated]} {
@@ -229,6 +331,7 @@ proc cmprestart::main {argv} {
     set gated [run $gated [dict get $o j] [dict get $o timeout]]
     set jobs [concat $ungated $gated]
     puts -nonewline [table $gated]
+    foreach line [ungated_lines $ungated] {puts $line}
     foreach line [cs::bench::op_notes $jobs] {puts $line}
     set w [worst $gated]
     if {$w ne ""} {
