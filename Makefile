@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 J ?= 2
 
 .PHONY: stage check views cells update-views check-comparator check-comparator-extracted \
-        check-headroom check-predictions check-bias check-bias-predictions check-bias-extracted comparator-corners comparator-corners-extracted bench-char plot-char signoff test lock clean pending
+        check-headroom check-predictions check-bias check-bias-predictions check-bias-extracted check-restart-extracted comparator-corners comparator-corners-extracted bench-char plot-char signoff test lock clean pending
 
 stage views:
 	$(TCLSH) designs/stage.tcl -j $(J)
@@ -56,6 +56,22 @@ check-comparator-extracted:
 	    -outdir build/bench/comparator_extracted_$${p}_$${t}_$$r -j $(J) || rc=1; \
 	  $(TCLSH) checks/comparator_enable.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
 	    -corner $$p -temp $$t -res $$r -outdir build/bench/enable_extracted_$${p}_$${t}_$$r -j $(J) || rc=1; \
+	done; exit $$rc
+
+# the restart check (checks/comparator_restart.tcl: stops of 50 and 500 ns
+# at 0.1 to 0.95 t_d after the crossing, each restart_err_pct within the
+# specification's restart_shift) on signoff's extracted comparator with
+# VBN from signoff's extracted bias, at each corner:temp:resistors of
+# EXTRACTED_CORNERS; T from build/size/constgm.json (make views). VREF
+# 0.9 V only: VREF is the stage's threshold leg, the typical 0.9 V until
+# cs::size relaxosc sets each corner's. Not in `make test` yet.
+check-restart-extracted:
+	signoff extract signoff/stage.toml comparator
+	signoff extract signoff/stage.toml bias
+	@rc=0; for c in $(EXTRACTED_CORNERS); do \
+	  IFS=: read p t r <<< "$$c"; \
+	  $(TCLSH) checks/comparator_restart.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
+	    -corner $$p -temp $$t -res $$r -vrefs 0.9 -outdir build/bench/restart_extracted_$${p}_$${t}_$$r -j $(J) || rc=1; \
 	done; exit $$rc
 
 # cs::size comparator's predictions (each stage's gm and gain, the delay,
@@ -118,8 +134,9 @@ comparator-corners:
 	  echo "$$p $$t headroom: $$(tail -1 build/bench/corners/headroom_$${p}_$${t}.txt)"; \
 	done; done
 
-# a characterisation run, not part of `make test`: the comparator test and
-# the enable check (build/bench/corners_extracted/enable_NAME.txt) on
+# a characterisation run, not part of `make test`: the comparator test, the
+# enable check (build/bench/corners_extracted/enable_NAME.txt) and the
+# restart check at VREF 0.9 V (restart_NAME.txt, as check-restart-extracted) on
 # signoff's extracted comparator with VBN from signoff's extracted bias (the
 # corner's own current, no kx) at each process corner at -40, 27 and 125 C
 # with nominal resistors and at the specification's four rc corners
@@ -133,7 +150,7 @@ comparator-corners-extracted:
 	signoff extract signoff/stage.toml comparator
 	signoff extract signoff/stage.toml bias
 	mkdir -p build/bench/corners_extracted
-	rm -f build/bench/corners_extracted/test_*.txt build/bench/corners_extracted/enable_*.txt
+	rm -f build/bench/corners_extracted/test_*.txt build/bench/corners_extracted/enable_*.txt build/bench/corners_extracted/restart_*.txt
 	for c in $(foreach p,$(CORNERS),$(foreach t,$(TEMPS),$(p):$(t):nom)) $(RC_CORNERS); do \
 	  IFS=: read p t r <<< "$$c"; n=$${p}_$${t/-/m}; [ $$r = nom ] || n=$${n}_rc$$r; \
 	  $(TCLSH) checks/comparator_test.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
@@ -144,6 +161,10 @@ comparator-corners-extracted:
 	    -corner $$p -temp $$t -res $$r -outdir build/bench/corners_extracted/enable_$$n -j $(J) \
 	    > build/bench/corners_extracted/enable_$$n.txt 2>&1; \
 	  echo "$$n enable: $$(tail -1 build/bench/corners_extracted/enable_$$n.txt)"; \
+	  $(TCLSH) checks/comparator_restart.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
+	    -corner $$p -temp $$t -res $$r -vrefs 0.9 -outdir build/bench/corners_extracted/restart_$$n -j $(J) \
+	    > build/bench/corners_extracted/restart_$$n.txt 2>&1; \
+	  echo "$$n restart: $$(tail -1 build/bench/corners_extracted/restart_$$n.txt)"; \
 	done
 	$(TCLSH) tools/corners_table.tcl build/bench/corners_extracted > build/bench/corners_extracted/summary.txt
 	cat build/bench/corners_extracted/summary.txt
