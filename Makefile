@@ -1,6 +1,6 @@
 # coordsize -- the stage from its sizing to signed-off cells.
 #   make stage    the main job (tclsh designs/stage.tcl): builds what exists
-#   make test     the README's test command: check, views, comparator tests,
+#   make test     the README's test command: views, check, comparator tests,
 #                 the bias check, signoff run, then the pending list
 # J: the ngspice runs started at once, by every target that runs ngspice
 # (make check too).
@@ -64,7 +64,9 @@ check-comparator-extracted:
 # VBN from signoff's extracted bias, at each corner:temp:resistors of
 # EXTRACTED_CORNERS; T from build/size/constgm.json (make views). VREF
 # 0.9 V only: VREF is the stage's threshold leg, the typical 0.9 V until
-# cs::size relaxosc sets each corner's. Not in `make test` yet.
+# cs::size relaxosc sets each corner's. Not a target of `make test`: the
+# suite's restart-extracted cases (tests/comparator_restart.test) run the
+# check at tt 27 C, ss -40 C and ss_125_rclow, listed misses while they fail.
 check-restart-extracted:
 	signoff extract signoff/stage.toml comparator
 	signoff extract signoff/stage.toml bias
@@ -190,7 +192,7 @@ pending:
 	@echo "== signoff/pending: unmet figures and unbuilt parts =="
 	@cat signoff/pending
 
-test: check views check-comparator check-comparator-extracted check-predictions check-headroom check-bias check-bias-predictions check-bias-extracted signoff pending
+test: views check check-comparator check-comparator-extracted check-predictions check-headroom check-bias check-bias-predictions check-bias-extracted signoff pending
 
 # the only place that names the shared lock
 lock:

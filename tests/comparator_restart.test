@@ -256,4 +256,36 @@ foreach {name corner temp kx} {tt27 tt 27 1.0 ss125 ss 125 1.65 ssm40 ss -40 0.8
     } -result {0 {}}
 }
 
+# ---- the drawn comparator, extracted (issue 13) ----
+
+# The comparator and bias that make views drew (build/mag), extracted by
+# signoff, VBN from the extracted bias; T from make views' constgm.json;
+# vref 0.9, stops of 50 and 500 ns at f = 0.1 .. 0.95. A missing view or
+# file fails the case: make test runs make views before the suite.
+proc rs_extracted {corner temp res} {
+    foreach cell {comparator bias} {
+        exec signoff extract [file join $::root signoff stage.toml] $cell 2>@1
+    }
+    set c [catch {exec tclsh [file join $::root checks comparator_restart.tcl] \
+                      -netlist [file join $::root build extracted comparator.spice] \
+                      -bias [file join $::root build extracted bias.spice] \
+                      -constgm [file join $::root build size constgm.json] \
+                      -corner $corner -temp $temp -res $res -vrefs 0.9 -j [testutil::jobs] \
+                      -outdir [file join $::rdir extracted_${corner}_${temp}_$res]} out o]
+    return [list [expr {$c ? [lindex [dict get $o -errorcode] 2] : 0}] $out]
+}
+
+# The restart rule at tt 27 C, at the worst cold corner of the extracted
+# comparator test (ss -40 C, its longest delay) and at ss_125_rclow, the
+# hot corner with the shortest period (T 13.4 ns): every restart_err_pct
+# <= 3 %, no OUT edge inside a stop.
+foreach {name corner temp res} {tt27 tt 27 nom ssm40 ss -40 nom ss125rclow ss 125 low} {
+    test restart-extracted-$name "the drawn comparator, extracted, $corner $temp C, resistors $res: restart_err_pct <= 3 % at f 0.1 .. 0.95, stops of 50 and 500 ns" -body {
+        lassign [rs_extracted $corner $temp $res] rc out
+        list $rc [lsearch -all -inline [split $out \n] FAIL:*]
+    } -cleanup {
+        puts $out
+    } -result {0 {}}
+}
+
 cleanupTests

@@ -13,7 +13,7 @@ ngspice" and "Risk 8" are about it.
 
 ## Circuit
 
-    INP,INN -> stage1 -> stage2 -> stage3 -> stage4 -> dec -> NAND(dec, frzb) -> inverter -> OUT
+    INP,INN -> stage1 -> stage2 -> stage3 -> stage4 -> dec -> inverter -> NOR(decb, FRZ) -> OUT
                (lvt)                         (clamps, freeze)
 
 | part | devices | what it does |
@@ -23,7 +23,7 @@ ngspice" and "Risk 8" are about it.
 | freeze (the paper's M6) | MF: pfet_01v8 from VDD to stage 4's OUTN, gate FRZB | while FRZ is high, OUTN is held at VDD: the pre-decision state, so no decision can complete |
 | enable | the stages' MEN, inverter MENP/MENN (enb); RF (res_xhigh_po_0p35, 4 squares) from VBN to vbnf, the tails' and the sink's gates, and the MOS capacitor MCD (nfet_01v8, 720 um2 of gate) on vbnf | EN low: no tail current, the comparator draws leakage only; the tails' channel charge, which moves when they switch, goes mostly into MCD, and what reaches VBN and another comparator's tails is low-passed by both RF (until 2026-12-20 the tails' gates were switched between VBN and VSS: design review finding L3) |
 | FRZ inverter | MFZP/MFZN | FRZ to frzb |
-| output | MCS (gate stage 4's OUTN; pfet_01v8_lvt in the drawn sizing, pfet_01v8 in the hand one), its source through the header MHDR (pfet_01v8, gate enb: off while EN is low), with sink MSINK (gate vbt) and reset MRST (gate enb) into `dec`; NAND of dec and frzb (MI1P, MI1Q, MI1N, MI1M), inverter MI2 | `dec` rises when OUTN drops by about a PMOS threshold; OUT follows `dec` while FRZ is low, and stays low while FRZ is high even when a decision had passed stage 4 before FRZ rose |
+| output | MCS (gate stage 4's OUTN; pfet_01v8_lvt in the drawn sizing, pfet_01v8 in the hand one), its source through the header MHDR (pfet_01v8, gate enb: off while EN is low), with sink MSINK (gate vbt) and reset MRST (gate enb) into `dec`; inverter MI1P/MI1N (dec to decb), then OUT = NOR(decb, FRZ) (MNP1, MNP2 in series, MNN1, MNN2) | `dec` rises when OUTN drops by about a PMOS threshold; OUT follows `dec` while FRZ is low, and stays low while FRZ is high even when a decision had passed stage 4 before FRZ rose: FRZ gates the last gate (until 2026-12-20 a NAND of dec and frzb and an inverter, which let OUT rise inside a stop at f = 0.9: section Freeze and restart) |
 
 OUT rises when INP crosses above INN. The tails mirror the bias cell's
 VBN; until the bias cell exists the bench feeds VBN from an NMOS of the
@@ -661,3 +661,90 @@ NAND as drawn, f = 0.5 and 0.7 were within 0.73 % but f = 0.9 still rose
 inside the stop. Not run on it: the other corners, f = 0.95, the 500 ns
 stop, the comparator and enable tests. It is the starting point for
 finding L2.
+
+### The restart check as issue 13 asks, on the drawn comparator (2026-12-20)
+
+`checks/comparator_restart.tcl` now takes `-bias` (VBN from the bias
+cell's netlist at the corner's own current) and `-res`, runs every
+fraction 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 at stops of 50 and 500 ns
+(`-holds`; the 500 ns stop for leakage at 125 C), and takes T at each
+corner of the specification as 18.2 ns times that corner's R_b over
+tt_27's (build/size/constgm.json, the bias predictions) times the kit's
+MiM area-capacitance ratio at its cap skew (0.89 low, 1.115 high), but
+13.4 ns at ss_125_rclow (the plan's figure until the stage exists). The
+freeze decks take a maximum time step of 0.03 ns (condition
+freeze_tmax_ns: the restart figures of the hand sizing's topology netlist
+moved by at most 1.26 ps, 0.0094 % of 13.4 ns, against runs at the print
+step; a 500 ns deck took 15 to 16 s instead of 33 to 35 s). One ungated
+deck per VREF, as long as the longest stop, gives t_d for every row.
+
+The comparator drawn at this landing (OUT = NOR(decb, FRZ), stage 4's MF
+as before; `make check-restart-extracted J=8 EXTRACTED_CORNERS="tt:27:nom
+ss:-40:nom ss:125:high"` and the suite's restart-extracted cases,
+2026-12-20 about 15:30 to 15:45 UTC; signoff extract's netlists, VBN from
+the extracted bias, VREF 0.9 V; errors in % of T, + late):
+
+| corner | T (ns) | t_d (ns) | edge after release (ns) | f 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 | 500 ns stop |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 18.2 | 0.971 | 0.90 to 0.96 | +0.15 | +1.33 | +2.53 | +3.63 | +4.71 | +4.98 | within 0.03 % of the 50 ns figures |
+| ss_m40 | 18.17 | 1.092 | 1.26 to 1.37 | +1.54 | +3.14 | +4.45 | +5.67 | +6.87 | +7.17 | within 0.07 % |
+| ss_125_rchigh | 23.09 | 1.080 | 0.89 to 0.93 | -0.35 | +0.60 | +1.63 | +2.59 | +3.54 | +3.78 | within 0.02 % |
+
+ss_125_rclow (T 13.4 ns) is in the table of the suite's case
+restart-extracted-ss125rclow (tests/misses gives its figures). No OUT
+edge came inside any stop at these corners: with the NAND of dec and frzb
+the same check gave an edge inside the stop at f = 0.9 and 0.95 at tt
+27 C (a run of the restart-check branch, 2026-12-20 about 15:00 UTC); the
+NOR moved the ungated delay from 0.936 to 0.946 ns at tt 27 C (ideal VBN
+x1.0, VREF 0.9 V). What limits the figures: the freeze holds stage 4's
+OUTN at VDD, so after the release stages 1 to 3 have settled and the
+edge comes a nearly fixed d_r later (0.90 to 0.96 ns at tt 27 C, 1.26 to
+1.37 ns at ss -40 C, where d_r exceeds t_d: stage 4 and the output stage
+start again from the held pre-decision state); the error is
+d_r - (1 - f) t_d, from about d_r - t_d at small f to about d_r at large
+f, so it fits 3 % of T only if both d_r and t_d - d_r do, which t_d near
+1 ns does not allow at T 13.4 to 18.2 ns.
+
+### Freezes that hold every stage, tried on the drawn sizing (not landed)
+
+Each was drawn by the main job's layout generator in the working copy
+(`make cells`; every cell extracted by `signoff extract`), and judged by
+the restart check at tt 27 C with the ideal VBN reference x1.0, VREF
+0.9 V, f 0.1 to 0.95, 50 ns stops (runs of 2026-12-20, 13:30 to 15:20
+UTC); none is drawn at this landing.
+
+| trial | what holds the state | t_d (ns) | errors, % of 18.2 ns |
+|---|---|---|---|
+| A | each load through its own PMOS switch (pfet_01v8_hvt W 2, gate FRZ), the tail switches on run = NOR(enb, FRZ), dec held (a second header on FRZ, the sink through a switch on run), OUT = NOR(decb, FRZ) | 1.428 | +3.0, +4.0, +4.6, +1.7, -0.2, +0.2 |
+| B | the tails keep running: each pair device reaches its output through an NMOS switch (W 1, gate frzb) and is steered to VDD by an NMOS (W 1, gate FRZ) while frozen; loads switched as in A; dec held and OUT as in A | 1.719 | 0.0, +1.2, -3.8, -2.1, -0.2, +0.2 |
+| B, switches placed beside their loads (a placement rule for slow devices) | as B | 1.298 | +1.5, +2.8, +3.8, +4.1, -0.4, 0.0 |
+| B, loads and steering on frzd (FRZ through two inverters, W 6 / 3) | as B | 1.298 | +1.8, +3.1, +4.1, +4.4, -0.4, 0.0 |
+
+B on its topology netlist (no wiring) held within 0.78 % at tt 27 C
+x1.0, 1.30 % at ss -40 C x0.8 and 0.98 % at ss 125 C x1.65 (t_d 0.70,
+0.77, 0.67 ns). After extraction two things broke it, read off the
+waveforms of the f = 0.3 and 0.5 decks: (1) in A the tails' NOR rose and
+fell over about 1 ns (run carries all four tail switches and was
+overdriven to 2.2 V by FRZ's edge), and while the loads were on and the
+tails not yet, every output ran to VDD; in B the cascode switches need
+their gate within about a threshold of VDD (their sources sit near 1.1 V),
+so they turn on at the end of frzb's slow rise (about 0.15 ns on the
+extracted 93 to 131 fF of frzb), after the loads: the outputs ran to VDD
+again and each stage lost its state (stage 1's differential 0.14 V before
+the stop, 0.00 V 0.35 ns after the release); (2) FRZ's edge, through the
+load switches' overlap and the wiring (0.16 to 0.36 fF from FRZ to each
+output and load node), and the charge the load's top node shares with its
+output once no current flows, lift every output by 0.1 to 0.15 V in a
+stop, and stage 4's OUTN, which the output PMOS reads single-ended, moved
+from 1.45 to 1.57 V (late). Each stage also got slower (stage delays
+0.16, 0.18, 0.18, 0.39 ns against 0.10, 0.11, 0.11, 0.29 ns: the cascode
+switch's source node, about 5 fF behind 1/gm of a W 1 device at 10 uA).
+What a freeze of every stage needs, from these runs: the loads' and the
+pair's switches turned on and off by complementary edges that arrive
+together at every stage (drivers sized for the extracted nets), switch
+overlap and wiring balanced on each output (or dummies), the clamps off
+the switched node, stage 4's OUTN held as well as its differential, and
+a stage delay budget that includes the switches; hvt load switches for
+the 500 ns stop at 125 C (the tables give 54 pA/um for pfet_01v8_hvt at
+ff 125 C with V_GS 0, V_DS 0.9 V, against 24 nA/um for pfet_01v8).
+

@@ -22,7 +22,7 @@ bring it. A row says "open: comes with PART" until that part lands.
 
 | case | where | state here |
 |---|---|---|
-| 1: freezing only the last comparator stage lets stages 1 to 3 settle during a stop, so the edge after restart comes early; the bench's stop at t_d/2 hides it | comparator freeze, restart_shift | held in part, run at comparator level: `tclsh checks/comparator_restart.tcl` stops the ramp and raises FRZ at 0.1, 0.3, 0.5, 0.7 and 0.9 t_d after the crossing for 50 ns (tests/comparator_restart.test, restart-case1-*). The first design (freeze on stage 4 only) let OUT rise during the stop at 0.9 t_d at every corner run; the error is early at small fractions and late at large ones (stage 4 restarts from its held state, about 0.2 to 0.6 ns). OUT is now also gated by FRZ (NAND of dec and frzb): tt 27 C and ff -40 C hold 3 % at every fraction; ss 125 C (x1.65) still rises during the stop at 0.9 t_d (59 ps before the edge) and ss -40 C (x0.8) is 3.96 % late at 0.9 t_d (schematic netlist with junctions, runs of 2026-12-20; 51 ps and 3.08 % without them): listed misses restart-case1-ss125 and restart-case1-ssm40. The restart bench, when built, takes the stops at 0.1 to 0.9 t_d after both ramps' crossings |
+| 1: freezing only the last comparator stage lets stages 1 to 3 settle during a stop, so the edge after restart comes early; the bench's stop at t_d/2 hides it | comparator freeze, restart_shift | held, not met: `checks/comparator_restart.tcl` stops the ramp and raises FRZ at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after the crossing for 50 and 500 ns, with VBN from the bias cell's netlist (-bias) and T per corner from the bias predictions (13.4 ns at ss_125_rclow). On the hand sizing's topology netlist (restart-case1-*, 50 ns, f 0.1 to 0.9) tt 27 C, ss 125 C and ff -40 C now hold 3 % (worst 2.29, 1.59, 2.78 %) and ss -40 C x0.8 does not (4.33 % at f 0.9: listed miss restart-case1-ssm40); restart-case1-ss125 was dropped from the listed misses when it passed (run of 2026-12-20 about 15:45 UTC, T 18.03 ns from the bias predictions). The drawn comparator after extraction: finding L2 below |
 | 2: frequency from an edge count over four periods is too coarse for rc_ratio | osc bench | not built yet. Rule for the osc bench: f from the interpolated times of the first and last same-direction CLK edges over the whole periods between them; the edge count only prints f = 0 when too few edges come |
 | 3: alterparam and a reload draw a new mismatch sample for the second restart pass | restart bench | not built yet. Rule for the restart bench: keep the circuit loaded and change the EN source's PWL with `alter`; fail a run whose free period before stop 0 differs from pass 1 by over 0.1 % |
 
@@ -31,13 +31,13 @@ bring it. A row says "open: comes with PART" until that part lands.
 | rule | from |
 |---|---|
 | enable: a comparator whose ramp crosses T/2 - t_d after its EN rises (5.6 ns at the shortest period) decides within 10 % of its settled delay, and the other comparator's EN edge at that crossing moves the delay by at most 2 %; the osc bench takes its crossings right after each enable and both comparators on the one VBN of the extracted bias | finding L3; checks/comparator_enable.tcl (conditions enable_lead_ns, enable_delay_pct, neighbour_shift_pct) |
-| restart: stops at 0.1 to 0.95 t_d after each comparator's crossing, 50 ns and 500 ns long, no OUT edge inside a stop | second review case 1, finding L2; not met yet (L2 above) |
+| restart: stops at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after each comparator's crossing, 50 ns and 500 ns long, no OUT edge inside a stop, T of the corner (until the stage exists: 18.2 ns times R_b at the corner over tt_27's from the bias predictions, times the MiM ratio at the cap skew; 13.4 ns at ss_125_rclow); the 500 ns stop at 125 C for leakage | second review case 1, finding L2; checks/comparator_restart.tcl (conditions freeze_holds_ns, freeze_fractions, freeze_periods, freeze_cap_ratios); no edge inside a stop met, the 3 % not met yet (L2 above) |
 
 ## Findings at the review of the first landing (runs on the extracted comparator)
 
 | id | finding (short) | test or run that shows it fixed |
 |---|---|---|
 | L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | comparator part covered now: the comparator that cs::size comparator sizes (tails as fingers of the bias's M1, stage 4's load set so that its clamps hold the swing, an lvt output PMOS) gives 0.962 ns at tt 27 C and at most 1.079 ns (ss -40 C) over the specification's 19 corners on `signoff extract`'s netlist with 10 fF on OUT and VBN from the extracted bias (`make comparator-corners-extracted J=6`, 2026-12-20 09:23 to 09:34 UTC, docs/comparator.md). `make check-comparator-extracted` (in `make test`) runs tt 27 C, ss -40 C and ss 125 C with the resistors high, and fails a delay over 1.3 ns (tests/comparator_test.test, comparator-judge-5: 1.299 passes, 1.301 fails, in both orders). The stage's comp_delay (with the latch) is open: comes with the osc bench |
-| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | open: comes with a freeze that holds every stage. `tclsh checks/comparator_restart.tcl -netlist build/extracted/comparator.spice -sizing build/size/comparator.size -vrefs 0.9` on the drawn comparator (2026-12-20 about 08:52 UTC) gave edges inside the 50 ns stop from f = 0.7 (tt 27 C x1.0, ss -40 C x0.8) and f = 0.5 (ss 125 C x1.65): a probe of the tt 27 C, f 0.7 deck showed frzb falling 0.29 ns after FRZ rose, after `dec` had risen, since the minimum FRZ inverter now drives the wider NAND. With the FRZ inverter at W 3 / 1.5 (run of about 09:27 UTC) only f = 0.9 gives an edge inside the stop (0.09 to 0.11 ns before the edge; the NAND gates OUT one gate before it), and the error after release is 0.2 to 3.5 % at tt 27 C, 1.4 to 5.4 % at ss -40 C x0.8, 0.5 to 3.5 % at ss 125 C x1.65 (f 0.1 to 0.7), rising with f: the freeze holds only stage 4's OUTN, so the delay after the release stays about 0.9 ns whatever is left. A trial that holds every stage (load switches on FRZ, tail switches on NOR(enb, FRZ), OUT a NOR with FRZ; docs/comparator.md, Freeze and restart; not drawn) gave no edge inside the stop and 1.70, 2.83 and 3.30 % at most at those three points |
+| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | in part: no OUT edge inside any stop at tt 27 C, ss -40 C, ss_125_rclow and ss_125_rchigh since OUT = NOR(decb, FRZ) (FRZ gates the last gate; with NAND(dec, frzb) and an inverter the edge came inside the stop at f 0.9 and 0.95, tt 27 C); the error is not met: the suite's cases restart-extracted-tt27, -ssm40 and -ss125rclow (tests/comparator_restart.test: signoff extract's netlists, VBN from the extracted bias, VREF 0.9 V, f 0.1 to 0.95, 50 and 500 ns stops) give at most 4.98, 7.17 and 5.25 % of T, late at large f, and are listed misses (run of 2026-12-20 about 15:45 UTC). The freeze holds only stage 4, so the edge comes a nearly fixed 0.9 to 1.4 ns after the release. Four freezes that hold every stage were drawn and extracted (docs/comparator.md, Freeze and restart): within 1.3 % on their topology netlists, 3.8 to 4.6 % after extraction, with t_d 1.30 to 1.72 ns against 0.95: the switches' drive and timing on the extracted nets, FRZ's coupling and the load nodes' charge sharing; none is drawn. Open |
 | L3 | a crossing 4 ns after EN took 2.8 ns; VBN fell to about 0 V at the EN edge | comparator part covered now: the tails' current is switched (MEN), not their gates, and their gates hang on VBN through RF onto MCD (docs/comparator.md, Enable). `checks/comparator_enable.tcl` on the extracted comparators and bias at all 19 corners (`make comparator-corners-extracted`, 2026-12-20 09:23 to 09:34 UTC): with the crossing 5.6 ns after EN rises the delay is 2.3 to 8.4 % below the settled one (limit 10 %), a neighbour's EN edge at the crossing moves it by at most 0.01 % (limit 2 %), VBN moves by at most 2.2 mV; `make check-comparator-extracted` (in `make test`) runs it at tt 27 C, ss -40 C and ss 125 C, R high; its judgement is held by tests/comparator_enable.test (just inside and past 10 % and 2 %, both orders) and its VBN measure against a hand value by tests/enable.test. The stage's part (EN from the latch) is open: comes with the osc bench |
 | L4 | schematic netlists carried no ad/as/pd/ps | covered now: every MOS line of xschem's netlists and of cs::topology::spice carries them from cs::kit::mos_junctions (the generator's drawn diffusion); tests/topology.test (topology-3 to topology-6: stage 1 pair, stage 2 pair, stage 4 pair and tail, MI2N against a hand calculation) and tests/xschem.test (xschem-5a, xschem-5b) |
