@@ -68,30 +68,7 @@ proc cmprestart::options {args} {
                       constgm [file join $root build size constgm.json] outdir "" j 4 timeout 600 \
                       vrefs $cs::bench::vrefs holds $cs::bench::freeze_holds_ns \
                       fractions $cs::bench::freeze_fractions]
-    # what was given, before the defaults that depend on it
-    set given [cs::options comparator_restart $defaults $args]
-    if {[dict get $given bias] ne "" && [dict get $given kx] ne ""} {
-        cs::fail "comparator_restart: -kx with -bias: the bias cell sets the current, kx is not used"
-    }
-    if {[dict get $given bias] eq ""} {
-        dict set defaults kx 1.0
-        set name restart_%s_%s_kx%s
-        set keys {corner temp kx}
-    } else {
-        set name restart_%s_%s_bias
-        set keys {corner temp}
-    }
-    if {[dict get $given res] ne "nom"} {
-        append name _r%s
-        lappend keys res
-    }
-    set o [cs::bench::check_options comparator_restart $defaults $args [list $name {*}$keys]]
-    if {[dict get $o res] ni {nom low high}} {
-        cs::fail "comparator_restart: -res is nom, low or high, not '[dict get $o res]'"
-    }
-    if {[dict get $o bias] ne "" && ![file readable [dict get $o bias]]} {
-        cs::fail "comparator_restart: bias netlist '[dict get $o bias]' is missing"
-    }
+    set o [cs::bench::vbn_options comparator_restart restart $defaults $args]
     if {[dict get $o bias] eq ""} {cs::bench::check_number "comparator_restart: -kx" [dict get $o kx]}
     foreach k {vrefs holds fractions} {
         if {[catch {llength [dict get $o $k]} n] || $n < 1} {

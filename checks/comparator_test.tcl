@@ -52,30 +52,7 @@ proc cmptest::options {args} {
     set defaults [dict create netlist "" corner tt temp 27 res nom kx "" bias "" \
                       sizing [file join $cmptest::root tests cases comparator.size] outdir "" j 4 timeout 600 \
                       vrefs $cs::bench::vrefs modes $cs::bench::modes delay_max ""]
-    # what was given, before the defaults that depend on it
-    set given [cs::options comparator_test $defaults $args]
-    if {[dict get $given bias] ne "" && [dict get $given kx] ne ""} {
-        cs::fail "comparator_test: -kx with -bias: the bias cell sets the current, kx is not used"
-    }
-    if {[dict get $given bias] eq ""} {
-        dict set defaults kx 1.0
-        set name comparator_%s_%s_kx%s
-        set keys {corner temp kx}
-    } else {
-        set name comparator_%s_%s_bias
-        set keys {corner temp}
-    }
-    if {[dict get $given res] ne "nom"} {
-        append name _r%s
-        lappend keys res
-    }
-    set o [cs::bench::check_options comparator_test $defaults $args [list $name {*}$keys]]
-    if {[dict get $o res] ni {nom low high}} {
-        cs::fail "comparator_test: -res is nom, low or high, not '[dict get $o res]'"
-    }
-    if {[dict get $o bias] ne "" && ![file readable [dict get $o bias]]} {
-        cs::fail "comparator_test: bias netlist '[dict get $o bias]' is missing"
-    }
+    set o [cs::bench::vbn_options comparator_test comparator $defaults $args]
     # the header's words for VBN and the resistors
     dict set o vbn [expr {[dict get $o bias] eq "" ? "kx [dict get $o kx]" : "VBN from bias [dict get $o bias]"}]
     dict set o rtag [expr {[dict get $o res] eq "nom" ? "" : ", resistors [dict get $o res]"}]

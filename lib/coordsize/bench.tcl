@@ -18,7 +18,7 @@
 
 namespace eval cs::bench {
     namespace export check_number fmt models op_control with_op_method run_decks op_notes \
-        ramp ramp_sources comparator_dut comparator_dut_bias tran_reached \
+        ramp ramp_sources comparator_dut comparator_dut_bias dut_with_vbn tran_reached \
         comparator_stimulus tran done need crossing meas_delay meas_freeze \
         average meas_idd_on meas_idd_off meas_idd_bias comparator_figures comparator_deck
     # the comparator bench's modes; its conditions are in conditions.tcl
@@ -445,6 +445,25 @@ proc cs::bench::comparator_figures {mode {bias ""}} {
     return $f
 }
 
+# cs::bench::dut_with_vbn NETLIST SIZING KX BIAS RES -- {dut vbn rtag}:
+# the device under test with VBN from the bias cell of BIAS
+# (comparator_dut_bias; KX must then be "") or, with BIAS "", from the
+# ideal reference at KX (comparator_dut); the deck head's words for VBN
+# and for the resistors at RES (nom, low or high).
+proc cs::bench::dut_with_vbn {netlist sz kx bias res} {
+    if {$res ni {nom low high}} {cs::fail "unknown resistor corner '$res' (nom, low or high)"}
+    if {$bias ne ""} {
+        if {$kx ne ""} {cs::fail "kx $kx with -bias: the bias cell sets the current, kx is not used"}
+        set vbn "VBN from the bias of [file tail $bias]"
+        set dut [comparator_dut_bias $netlist $bias]
+    } else {
+        check_number kx $kx
+        set vbn "kx [fmt $kx]"
+        set dut [comparator_dut $netlist $sz $kx]
+    }
+    return [list $dut $vbn [expr {$res eq "nom" ? "" : ", resistors $res"}]]
+}
+
 # cs::bench::comparator_deck NETLIST SIZING CORNER TEMP KX VREF MODE
 # ?-res nom|low|high? ?-bias BIAS? -- the whole comparator deck of one mode
 # at one vref, the resistors at -res (cs::bench::models). Without -bias
@@ -458,18 +477,8 @@ proc cs::bench::comparator_deck {netlist sz corner temp kx vref mode args} {
     set res [dict get $o res]
     set bias [dict get $o bias]
     check_number temp $temp
-    if {$res ni {nom low high}} {cs::fail "unknown resistor corner '$res' (nom, low or high)"}
-    if {$bias ne ""} {
-        if {$kx ne ""} {cs::fail "kx $kx with -bias: the bias cell sets the current, kx is not used"}
-        set vbn "VBN from the bias of [file tail $bias]"
-        set dut [comparator_dut_bias $netlist $bias]
-    } else {
-        check_number kx $kx
-        set vbn "kx [fmt $kx]"
-        set dut [comparator_dut $netlist $sz $kx]
-    }
+    lassign [dut_with_vbn $netlist $sz $kx $bias $res] dut vbn rtag
     set r [ramp $vref]
-    set rtag [expr {$res eq "nom" ? "" : ", resistors $res"}]
     set deck "* comparator $mode, vref [fmt $vref] V, $corner [fmt $temp] C, $vbn$rtag\n"
     append deck [models $corner $temp $res]
     append deck $dut

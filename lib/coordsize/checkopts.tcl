@@ -5,7 +5,7 @@
 # judgement.
 
 namespace eval cs::bench {
-    namespace export script_start check_options wants_help check_usage check_main
+    namespace export script_start check_options vbn_options wants_help check_usage check_main
 }
 
 # cs::bench::check_options CHECK DEFAULTS ARGS OUTNAME ?LISTKEYS? -- ARGS
@@ -45,6 +45,41 @@ proc cs::bench::check_options {check defaults argv outname {listkeys {}}} {
         cs::fail "$check: -outdir '[dict get $o outdir]' is not inside build/"
     }
     dict set o outdir $out
+    return $o
+}
+
+# cs::bench::vbn_options CHECK PREFIX DEFAULTS ARGS ?LISTKEYS? -- the
+# options of a check whose VBN comes from the ideal reference (-kx, default
+# 1.0) or from a bias netlist (-bias; -kx with it stops), with the
+# resistors at -res nom|low|high: check_options with the default folder
+# build/bench/PREFIX_CORNER_TEMP_kxKX, or PREFIX_CORNER_TEMP_bias, with
+# _rRES for a resistor skew. DEFAULTS holds corner, temp, res, kx ("")
+# and bias (""). Stops with one line that starts "CHECK: ".
+proc cs::bench::vbn_options {check prefix defaults argv {listkeys {}}} {
+    # what was given, before the defaults that depend on it
+    set given [cs::options $check $defaults $argv]
+    if {[dict get $given bias] ne "" && [dict get $given kx] ne ""} {
+        cs::fail "$check: -kx with -bias: the bias cell sets the current, kx is not used"
+    }
+    if {[dict get $given bias] eq ""} {
+        dict set defaults kx 1.0
+        set name ${prefix}_%s_%s_kx%s
+        set keys {corner temp kx}
+    } else {
+        set name ${prefix}_%s_%s_bias
+        set keys {corner temp}
+    }
+    if {[dict get $given res] ne "nom"} {
+        append name _r%s
+        lappend keys res
+    }
+    set o [check_options $check $defaults $argv [list $name {*}$keys] $listkeys]
+    if {[dict get $o res] ni {nom low high}} {
+        cs::fail "$check: -res is nom, low or high, not '[dict get $o res]'"
+    }
+    if {[dict get $o bias] ne "" && ![file readable [dict get $o bias]]} {
+        cs::fail "$check: bias netlist '[dict get $o bias]' is missing"
+    }
     return $o
 }
 

@@ -279,18 +279,9 @@ proc cs::bench::freeze_deck {netlist sz corner temp kx vref args} {
     check_number temp $temp
     if {$res ni {nom low high}} {cs::fail "unknown resistor corner '$res' (nom, low or high)"}
     if {($f eq "") != ($td eq "")} {cs::fail "freeze deck: give both the fraction and t_d, or neither"}
-    if {$bias ne ""} {
-        if {$kx ne ""} {cs::fail "kx $kx with -bias: the bias cell sets the current, kx is not used"}
-        set vbn "VBN from the bias of [file tail $bias]"
-        set dut [comparator_dut_bias $netlist $bias]
-    } else {
-        check_number kx $kx
-        set vbn "kx [fmt $kx]"
-        set dut [comparator_dut $netlist $sz $kx]
-    }
+    lassign [dut_with_vbn $netlist $sz $kx $bias $res] dut vbn rtag
     set r [freeze_times $vref $f $td $hold]
     set mode [expr {$f eq "" ? "ungated" : "gated"}]
-    set rtag [expr {$res eq "nom" ? "" : ", resistors $res"}]
     set what [expr {$mode eq "ungated" ? "run as a hold of [fmt $hold] ns" : "hold [fmt $hold] ns"}]
     set deck "* comparator freeze-and-restart, $mode, vref [fmt $vref] V, $corner [fmt $temp] C, $vbn$rtag, $what\n"
     append deck [models $corner $temp $res]
