@@ -681,7 +681,7 @@ deck per VREF, as long as the longest stop, gives t_d for every row.
 The comparator drawn at this landing (OUT = NOR(decb, FRZ), stage 4's MF
 as before; `make check-restart-extracted J=8 EXTRACTED_CORNERS="tt:27:nom
 ss:-40:nom ss:125:high"` and the suite's restart-extracted cases,
-2026-12-20 about 15:30 to 15:45 UTC; signoff extract's netlists, VBN from
+2026-12-20 13:58 to 14:06 UTC; signoff extract's netlists, VBN from
 the extracted bias, VREF 0.9 V; errors in % of T, + late):
 
 | corner | T (ns) | t_d (ns) | edge after release (ns) | f 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 | 500 ns stop |
@@ -694,7 +694,7 @@ ss_125_rclow (T 13.4 ns) is in the table of the suite's case
 restart-extracted-ss125rclow (tests/misses gives its figures). No OUT
 edge came inside any stop at these corners: with the NAND of dec and frzb
 the same check gave an edge inside the stop at f = 0.9 and 0.95 at tt
-27 C (a run of the restart-check branch, 2026-12-20 about 15:00 UTC); the
+27 C (a run of the check's own branch, before the NOR, 2026-12-20 about 13:56 UTC); the
 NOR moved the ungated delay from 0.936 to 0.946 ns at tt 27 C (ideal VBN
 x1.0, VREF 0.9 V). What limits the figures: the freeze holds stage 4's
 OUTN at VDD, so after the release stages 1 to 3 have settled and the
@@ -710,7 +710,7 @@ f, so it fits 3 % of T only if both d_r and t_d - d_r do, which t_d near
 Each was drawn by the main job's layout generator in the working copy
 (`make cells`; every cell extracted by `signoff extract`), and judged by
 the restart check at tt 27 C with the ideal VBN reference x1.0, VREF
-0.9 V, f 0.1 to 0.95, 50 ns stops (runs of 2026-12-20, 13:30 to 15:20
+0.9 V, f 0.1 to 0.95, 50 ns stops (runs of 2026-12-20, 13:30 to 13:53
 UTC); none is drawn at this landing.
 
 | trial | what holds the state | t_d (ns) | errors, % of 18.2 ns |
