@@ -48,15 +48,9 @@ proc biaspred::options {args} {
 # biaspred::predictions PATH -- dict corner -> {i_ua gm1_us} of a
 # constgm.json; stops when the file is missing or not constgm's.
 proc biaspred::predictions {path} {
-    package require json
-    set text [cs::read_text $path "constgm.json"]
-    if {[catch {json::json2dict $text} j]} {
-        cs::fail "bias_predictions: '$path' is not JSON: [lindex [split $j \n] 0]"
-    }
-    if {![dict exists $j predictions]} {cs::fail "bias_predictions: '$path' has no predictions"}
     set out [dict create]
-    foreach p [dict get $j predictions] {
-        dict set out [dict get $p corner] [dict create i_ua [dict get $p i_ua] gm1_us [dict get $p gm1_us]]
+    dict for {name p} [cs::size::bias_predictions $path bias_predictions:] {
+        dict set out $name [dict create i_ua [dict get $p i_ua] gm1_us [dict get $p gm1_us]]
     }
     return $out
 }

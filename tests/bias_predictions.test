@@ -29,9 +29,9 @@ test bias_predictions-json-1 {constgm.json's predictions by corner; a missing fi
     cs::write_atomic [file join $pdir none.json] {{"k": 4}}
     list [biaspred::predictions [file join $pdir ok.json]] \
         [string map [list $pdir/ ""] [error_of {biaspred::predictions [file join $pdir missing.json]}]] \
-        [string match {coordsize: bias_predictions: '*bad.json' is not JSON: *} [error_of {biaspred::predictions [file join $pdir bad.json]}]] \
+        [string match {coordsize: bias_predictions: '*bad.json' is not JSON} [error_of {biaspred::predictions [file join $pdir bad.json]}]] \
         [string map [list $pdir/ ""] [error_of {biaspred::predictions [file join $pdir none.json]}]]
-} -result {{tt_27 {i_ua 19.9 gm1_us 279.1}} {coordsize: constgm.json 'missing.json' is missing} 1 {coordsize: bias_predictions: 'none.json' has no predictions}}
+} -result {{tt_27 {i_ua 19.9 gm1_us 279.1}} {coordsize: constgm.json 'missing.json' is missing} 1 {coordsize: bias_predictions: 'none.json' holds no bias predictions}}
 
 test bias_predictions-judge-1 {within 30 % of the simulated value both ways passes; just past it either way fails, for I and for gm1 (100 against 76.9 is +30.04 %, against 143 is -30.07 %); a run that cannot run fails} -body {
     biaspred::judge [list \

@@ -111,7 +111,7 @@ test restart-period-3 {a missing, garbled or incomplete constgm.json, a corner i
 } -result {coordsize: constgm.json 'bad.json' is not JSON
 coordsize: constgm.json 'bad.json' holds no bias predictions
 coordsize: constgm.json 'bad.json': rb_ohm of tt_27 is not a positive number: '-3'
-coordsize: constgm.json 'bad.json': prediction 1 has no corner or no rb_ohm
+coordsize: constgm.json 'bad.json': the prediction at tt_27 has no rb_ohm
 coordsize: constgm.json 'bad.json' has no bias prediction at tt_27
 coordsize: constgm.json 'nosuch.json' is missing
 coordsize: constgm.json 'RDIR' is a folder, not a constgm.json
@@ -224,5 +224,12 @@ test restart-missing-3 {FRZ that never falls after the crossing: no value, exit 
     set j [rs_standin miss_rel "[pwl 0 {55.5 1.8}]\nvfrz frz 0 [pwl 0 {5 1.8}]" {^v(en|frz) }]
     list [dict get $j rc] [rs_printed $j]
 } -result {1 {}}
+
+test restart-period-4 {a prediction without a corner stops in one line (cs::size::bias_predictions)} -body {
+    set bad [file join $::rdir nocorner.json]
+    cs::write_atomic $bad "\{\"predictions\": \[\{\"rb_ohm\": 3340\}\]\}"
+    catch {cs::bench::freeze_period tt 27 nom $bad} m
+    string map [list $::rdir/ {}] $m
+} -result {coordsize: constgm.json 'nocorner.json': prediction 1 has no corner}
 
 cleanupTests

@@ -250,15 +250,21 @@ proc cs::bench::op_notes {jobs} {
     return $out
 }
 
-# cs::bench::tran TSTOP_NS -- start of the .control code: one thread, the
-# operating point (op_control), the transient to TSTOP_NS, and a check that
-# it reached TSTOP_NS.
-proc cs::bench::tran {tstop} {
+# cs::bench::tran TSTOP_NS ?TMAX_NS? -- start of the .control code: one
+# thread, the operating point (op_control), the transient to TSTOP_NS (with
+# the max step TMAX_NS when given; else ngspice steps at most tstep_ns),
+# and a check that it reached TSTOP_NS.
+proc cs::bench::tran {tstop {tmax ""}} {
     variable tstep_ns
     check_number tstop $tstop
     set ts [fmt [expr {$tstop * 1e-9}]]
+    set line "tran [fmt $tstep_ns]n [fmt $tstop]n"
+    if {$tmax ne ""} {
+        check_number tmax $tmax
+        append line " 0 [fmt $tmax]n"
+    }
     return [string cat ".control\nset num_threads=1\n" [op_control] \
-                "tran [fmt $tstep_ns]n [fmt $tstop]n\n" [tran_reached $ts "[fmt $tstop] ns"]]
+                "$line\n" [tran_reached $ts "[fmt $tstop] ns"]]
 }
 
 # cs::bench::tran_reached TS_S WHEN -- control code that quits ngspice with

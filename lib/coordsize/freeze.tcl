@@ -20,14 +20,14 @@
 # period at the specification's corner (cs::bench::freeze_period_at: the
 # typical period scaled by R_b from the bias predictions of constgm.json and
 # by the MiM capacitance at the corner's cap skew). Every freeze deck runs
-# with the max step freeze_tmax_ns (freeze_tran), the ungated one too, so
+# with the max step freeze_tmax_ns (cs::bench::tran), the ungated one too, so
 # that the long quiet hold costs little and t_d is taken as the gated decks
 # are. Uses the deck pieces of bench.tcl (models with the resistor skew,
 # comparator_dut or comparator_dut_bias, tran, meas_delay, meas_idd_bias).
 
 namespace eval cs::bench {
     namespace export freeze_corner_name freeze_constgm freeze_period_at freeze_period freeze_times \
-        freeze_hold freeze_stimulus freeze_meas freeze_figures freeze_tran freeze_deck
+        freeze_hold freeze_stimulus freeze_meas freeze_figures freeze_deck
     # its conditions (freeze_holds_ns, freeze_tr_ns, freeze_window_ns,
     # freeze_fractions, freeze_periods, freeze_period_typ_ns,
     # freeze_cap_ratios, freeze_tmax_ns) are in conditions.tcl
@@ -48,31 +48,21 @@ proc cs::bench::freeze_corner_name {corner temp {res nom}} {
     return $name
 }
 
-# cs::bench::freeze_constgm PATH -- the bias predictions of a constgm.json
-# (cs::size constgm): a dict corner name -> R_b (ohm). Stops with one line
-# on a missing or unreadable file, text that is not JSON, no "predictions"
-# list or an empty one, or a prediction without a corner or a positive
-# rb_ohm.
+# cs::bench::freeze_constgm PATH -- R_b (ohm) by corner name from the bias
+# predictions of a constgm.json (cs::size::bias_predictions, which stops on
+# a file that is missing, not JSON or without predictions); stops with one
+# line on a prediction without a positive rb_ohm.
 proc cs::bench::freeze_constgm {path} {
-    package require json
-    set text [cs::read_text $path "constgm.json"]
-    if {[catch {json::json2dict $text} d]} {cs::fail "constgm.json '$path' is not JSON"}
-    if {[catch {dict exists $d predictions} has] || !$has} {
-        cs::fail "constgm.json '$path' holds no bias predictions"
-    }
     set rb [dict create]
-    set k 0
-    foreach p [dict get $d predictions] {
-        incr k
-        if {[catch {dict get $p corner} name] || [catch {dict get $p rb_ohm} r]} {
-            cs::fail "constgm.json '$path': prediction $k has no corner or no rb_ohm"
+    dict for {name p} [cs::size::bias_predictions $path] {
+        if {[catch {dict get $p rb_ohm} r]} {
+            cs::fail "constgm.json '$path': the prediction at $name has no rb_ohm"
         }
         if {![string is double -strict $r] || [regexp -nocase {nan|inf} $r] || $r <= 0} {
             cs::fail "constgm.json '$path': rb_ohm of $name is not a positive number: '$r'"
         }
         dict set rb $name $r
     }
-    if {![dict size $rb]} {cs::fail "constgm.json '$path' holds no bias predictions"}
     return $rb
 }
 
@@ -243,16 +233,6 @@ proc cs::bench::freeze_figures {mode {bias ""}} {
     return $f
 }
 
-# cs::bench::freeze_tran TSTOP_NS -- cs::bench::tran with the max step
-# freeze_tmax_ns on its tran line (tran TSTEP TSTOP 0 TMAX): the freeze
-# decks' only change to the bench's transient.
-proc cs::bench::freeze_tran {tstop} {
-    variable freeze_tmax_ns
-    set n [regsub -line {^(tran \S+ \S+)$} [tran $tstop] "\\1 0 [fmt $freeze_tmax_ns]n" out]
-    if {$n != 1} {cs::fail "freeze deck: cs::bench::tran gave $n tran lines, not one"}
-    return $out
-}
-
 # cs::bench::freeze_deck NETLIST SIZING CORNER TEMP KX VREF ?F TD?
 # ?-res nom|low|high? ?-bias BIAS? ?-hold NS? ?-constgm PATH? -- the
 # ungated deck (no F, TD: prints comp_sense, comp_delay_ns) or the gated
@@ -266,6 +246,7 @@ proc cs::bench::freeze_tran {tstop} {
 # deck's T is freeze_period at the corner with -res, from -constgm
 # (default build/size/constgm.json).
 proc cs::bench::freeze_deck {netlist sz corner temp kx vref args} {
+    variable freeze_tmax_ns
     set pos {}
     while {[llength $args] && [llength $pos] < 2 && ![regexp {^-[a-z]} [lindex $args 0]]} {
         lappend pos [lindex $args 0]
@@ -287,7 +268,7 @@ proc cs::bench::freeze_deck {netlist sz corner temp kx vref args} {
     append deck [models $corner $temp $res]
     append deck $dut
     append deck [freeze_stimulus $vref $f $td $hold]
-    append deck [freeze_tran [dict get $r tstop]]
+    append deck [tran [dict get $r tstop] $freeze_tmax_ns]
     if {$mode eq "ungated"} {
         append deck [meas_delay]
     } else {

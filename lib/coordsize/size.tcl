@@ -99,6 +99,29 @@ proc cs::size::locked_corners {{path ""}} {
     return $out
 }
 
+# cs::size::bias_predictions PATH ?WHO? -- the bias predictions of a
+# constgm.json (cs::size constgm): a dict corner name -> that corner's
+# prediction (a dict: corner, res, rb_ohm, i_ua, gm1_us, ...). Stops with
+# one line that starts with WHO (default "constgm.json") on a missing or
+# unreadable file, text that is not JSON, no "predictions" list or an
+# empty one, or a prediction without a corner.
+proc cs::size::bias_predictions {path {who constgm.json}} {
+    package require json
+    set text [cs::read_text $path "constgm.json"]
+    if {[catch {json::json2dict $text} d]} {cs::fail "$who '$path' is not JSON"}
+    if {[catch {dict exists $d predictions} has] || !$has || [catch {llength [dict get $d predictions]} n] || !$n} {
+        cs::fail "$who '$path' holds no bias predictions"
+    }
+    set out [dict create]
+    set k 0
+    foreach p [dict get $d predictions] {
+        incr k
+        if {[catch {dict get $p corner} name]} {cs::fail "$who '$path': prediction $k has no corner"}
+        dict set out $name $p
+    }
+    return $out
+}
+
 # cs::size::held NAME PREDICTED SIMULATED ?PCT? -- "" when PREDICTED lies
 # within PCT % (default predict_pct) of SIMULATED, else a line that says
 # by how much it misses; stops when either is not a number.
@@ -575,13 +598,7 @@ proc cs::size::cmp_options {argv} {
     set bz [cs::sizing::read [dict get $o bias]]
     if {[dict get $bz cell] ne "bias"} {cs::fail "size: comparator: -bias '[dict get $o bias]' is a sizing of '[dict get $bz cell]'"}
     dict set o bias_sizing $bz
-    package require json
-    set text [cs::read_text [dict get $o constgm] "constgm.json"]
-    if {[catch {json::json2dict $text} cj] || ![dict exists $cj predictions]} {
-        cs::fail "size: comparator: -constgm '[dict get $o constgm]' holds no bias predictions"
-    }
-    dict set o ratios [dict create]
-    foreach p [dict get $cj predictions] {dict set o ratios [dict get $p corner] $p}
+    dict set o ratios [bias_predictions [dict get $o constgm] "size: comparator: -constgm"]
     set all [corner_selection [dict get $o corners]]
     foreach c $all {
         if {![dict exists $o ratios [dict get $c name]]} {
