@@ -85,9 +85,6 @@ proc cmprestart::options {args} {
             cs::fail "comparator_restart: hold '$h' is not a positive number of ns"
         }
     }
-    # the header's words for VBN and the resistors
-    dict set o vbn [expr {[dict get $o bias] eq "" ? "kx [dict get $o kx]" : "VBN from bias [dict get $o bias]"}]
-    dict set o rtag [expr {[dict get $o res] eq "nom" ? "" : ", resistors [dict get $o res]"}]
     # T at the corner; also checks the corner, the temperature and constgm.json
     set p [cs::bench::freeze_period_at [dict get $o corner] [dict get $o temp] [dict get $o res] \
                [dict get $o constgm]]

@@ -53,9 +53,6 @@ proc cmptest::options {args} {
                       sizing [file join $cmptest::root tests cases comparator.size] outdir "" j 4 timeout 600 \
                       vrefs $cs::bench::vrefs modes $cs::bench::modes delay_max ""]
     set o [cs::bench::vbn_options comparator_test comparator $defaults $args]
-    # the header's words for VBN and the resistors
-    dict set o vbn [expr {[dict get $o bias] eq "" ? "kx [dict get $o kx]" : "VBN from bias [dict get $o bias]"}]
-    dict set o rtag [expr {[dict get $o res] eq "nom" ? "" : ", resistors [dict get $o res]"}]
     foreach k {vrefs modes} {
         if {[catch {llength [dict get $o $k]} n] || $n < 1} {
             cs::fail "comparator_test: -$k is empty: no deck would run"

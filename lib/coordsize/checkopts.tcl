@@ -53,8 +53,9 @@ proc cs::bench::check_options {check defaults argv outname {listkeys {}}} {
 # 1.0) or from a bias netlist (-bias; -kx with it stops), with the
 # resistors at -res nom|low|high: check_options with the default folder
 # build/bench/PREFIX_CORNER_TEMP_kxKX, or PREFIX_CORNER_TEMP_bias, with
-# _rRES for a resistor skew. DEFAULTS holds corner, temp, res, kx ("")
-# and bias (""). Stops with one line that starts "CHECK: ".
+# _rRES for a resistor skew; vbn and rtag added, the words a check's head
+# line gives for VBN and the resistors. DEFAULTS holds corner, temp, res,
+# kx ("") and bias (""). Stops with one line that starts "CHECK: ".
 proc cs::bench::vbn_options {check prefix defaults argv {listkeys {}}} {
     # what was given, before the defaults that depend on it
     set given [cs::options $check $defaults $argv]
@@ -80,6 +81,9 @@ proc cs::bench::vbn_options {check prefix defaults argv {listkeys {}}} {
     if {[dict get $o bias] ne "" && ![file readable [dict get $o bias]]} {
         cs::fail "$check: bias netlist '[dict get $o bias]' is missing"
     }
+    # the header's words for VBN and the resistors
+    dict set o vbn [expr {[dict get $o bias] eq "" ? "kx [dict get $o kx]" : "VBN from bias [dict get $o bias]"}]
+    dict set o rtag [expr {[dict get $o res] eq "nom" ? "" : ", resistors [dict get $o res]"}]
     return $o
 }
 
