@@ -748,3 +748,49 @@ a stage delay budget that includes the switches; hvt load switches for
 the 500 ns stop at 125 C (the tables give 54 pA/um for pfet_01v8_hvt at
 ff 125 C with V_GS 0, V_DS 0.9 V, against 24 nA/um for pfet_01v8).
 
+
+### What limits a freeze of part of the chain (2026-12-20, later)
+
+With stages 1 to 3 settled during the stop and the held part started
+again at the release, the edge comes a nearly fixed d_r after the release
+and the error is e(f) = d_r - (1 - f) t_d (the tables above). Over the
+fractions 0.1 to 0.95 it spans 0.85 t_d whatever d_r is, so the least worst
+error is 0.425 t_d / T, reached at d_r = 0.475 t_d. With the extracted
+figures of the table above (a hand calculation on them): 2.27 % at tt_27
+(t_d 0.971 ns, T 18.2 ns), 2.55 % at ss_m40 (1.092, 18.17), 2.74 % at
+ss_125_rclow (0.863, 13.4) and 1.99 % at ss_125_rchigh (1.080, 23.09).
+No freeze of part of the chain meets the 2 % share of the design review
+(comparator freeze 2 %, ramp 1 %) at the first three; 3 % needs d_r
+between 0.9 t_d - 0.03 T and 0.05 t_d + 0.03 T: 0.33 to 0.60 ns at tt_27,
+0.44 to 0.60 ns at ss_m40 and 0.38 to 0.45 ns at ss_125_rclow.
+
+What is held sets d_r. Stage 4's OUTN held at VDD (as drawn): 0.90 to
+1.37 ns, above every window. Stage 4's two outputs tied together while
+frozen (trial C: MF from OUTN to OUTP instead of to VDD, the rest as
+drawn; `make cells`, `signoff extract signoff/stage.toml comparator` and
+`tclsh checks/comparator_restart.tcl -netlist build/extracted/comparator.spice
+-sizing build/size/comparator.size -corner tt -temp 27 -kx 1.0 -vrefs 0.9
+-fractions "0.1 0.3 0.5 0.7 0.9 0.95"`, ideal VBN reference, 2026-12-20
+15:44 to 15:46 UTC): t_d 0.946 ns, the edge 0.091 to 0.095 ns after every
+release, errors -4.18, -3.14, -2.10, -1.06, 0.02, 0.24 % (50 ns) and
+-4.15 to 0.26 % (500 ns), early: at balance OUTN already turns MCS on, so
+`dec` rose during the stop and only the NOR was left after the release.
+The same freeze would put `dec` high in a stop before the crossing, since
+it ties stage 4's outputs whatever its input is (not run: the check's
+fractions are after the crossing). A level held between VDD and balance
+would have to keep MCS off at every corner and still land d_r in a window
+70 ps wide at ss_125_rclow; not tried.
+
+A freeze of every stage is what can meet 2 %. From trials A and B: a gap
+Delta between a stage's loads and its tail turning on or off moves that
+stage's differential by about Delta / (R_L C) of its value (R_L C about
+0.12 ns for stage 1 by the hand table: 19.8 kohm and 6 fF), so each
+stage's load switches and current switches have to turn within about
+10 ps of each other, loads off first at the stop and tails on first at the
+release, on the extracted nets of every stage; trial A's NOR took about
+1 ns and trial B's NMOS switches turned on 0.15 ns after the loads. That,
+the coupling and the delay the switches add (t_d 1.30 to 1.72 ns against
+0.95) are what the four trials of the table above missed; the layout of
+the MOS groups (issue 20 of the project's list) changes every net they
+depend on. The restart-extracted-* cases stay listed misses with the
+figures of the drawn comparator.
