@@ -11,6 +11,11 @@
 #                       share of the reference; min 0.9
 #   startup.t90_us      from the start of a 10 us supply ramp to 90 % of
 #                       the reference; 30 when never within 30 us; max 12
+# and, for a sizing with a start-up (msu), whether it has switched off:
+#   isu_op_pct          MSU's current at the reference op (on a replica of
+#                       the sizing's msu driven with the cell's V(sug) and
+#                       V(VBN)) in % of the bias current; max 1 (the
+#                       conditions table's startup_off_max_pct)
 # The reference is the operating-point current of a .nodeset op at the
 # corner, in each deck before its transient, never a late value of the
 # run. The bias current is the current in the R_b branch, read on a
@@ -64,7 +69,8 @@ proc biasstart::jobs {o} {
     foreach mode [cs::bench::bias_modes] {
         set deck [cs::bench::bias_deck [dict get $o netlist] $sz [dict get $o corner] [dict get $o temp] $mode]
         lappend jobs [dict create mode $mode deck $deck dir [file join [dict get $o outdir] $mode] \
-                          figures [cs::bench::bias_figures $mode]]
+                          figures [cs::bench::bias_figures $mode [dict exists $sz startup msu]] \
+                          startup [dict exists $sz startup msu]]
     }
     return $jobs
 }
@@ -104,6 +110,13 @@ proc biasstart::judge {jobs} {
             lappend fails "$at: the reference op is outside the supply: [join $off {, }]"
             continue
         }
+        if {[dict get $job startup]} {
+            set su [dict get $v isu_op_pct]
+            if {$su > $cs::bench::startup_off_max_pct} {
+                lappend fails [format "%s: isu_op_pct = %.4g: the start-up still drives %.4g uA into VBN at the operating point, over %g %% of ib_op_ua = %.4g" \
+                                   $at $su [dict get $v isu_op_ua] $cs::bench::startup_off_max_pct $iop]
+            }
+        }
         switch -- $at {
             dcsweep {
                 set r [dict get $v bias_ratio]
@@ -131,8 +144,8 @@ proc biasstart::judge {jobs} {
 # biasstart::table JOBS -- the parsed JOBS as a text table, "-" where a
 # deck does not print a figure.
 proc biasstart::table {jobs} {
-    set cols {ib_op_ua vbn_op_v vbp_op_v vrb_op_v ib_up_ua ib_turn_ua bias_ratio t90_us ib_end_ua}
-    set fmt "%-8s %9s %9s %9s %9s %9s %10s %10s %8s %10s %7s"
+    set cols {ib_op_ua vbn_op_v vbp_op_v vrb_op_v isu_op_pct ib_up_ua ib_turn_ua bias_ratio t90_us ib_end_ua}
+    set fmt "%-8s %9s %9s %9s %9s %10s %9s %10s %10s %8s %10s %7s"
     set out [format $fmt deck {*}$cols seconds]\n
     foreach job $jobs {
         set row [list [dict get $job mode]]
@@ -156,9 +169,25 @@ proc biasstart::table {jobs} {
 }
 
 # biasstart::figures JOBS -- the two specification figures with their
-# limits, a line each, "-" for a deck without a value.
+# limits, a line each, "-" for a deck without a value; then the start-up's
+# share of the bias current at the operating point, the greatest of the
+# decks' (the same op in each), or that the sizing has no start-up.
 proc biasstart::figures {jobs} {
     set out {}
+    set su {}
+    set has 0
+    foreach job $jobs {
+        if {[dict get $job startup]} {set has 1}
+        if {[dict exists $job values isu_op_pct]} {lappend su [dict get $job values isu_op_pct]}
+    }
+    if {!$has} {
+        set suline "startup off: none measured, the sizing has no start-up (no msu)"
+    } elseif {![llength $su]} {
+        set suline "startup off: isu_op_pct = - (max $cs::bench::startup_off_max_pct %)"
+    } else {
+        set suline [format "startup off: isu_op_pct = %.4g (max %g %%)" \
+                        [tcl::mathfunc::max {*}$su] $cs::bench::startup_off_max_pct]
+    }
     foreach job $jobs {
         switch -- [dict get $job mode] {
             dcsweep {set row bias_no_zero; set name dcsweep.bias_ratio; set key bias_ratio
@@ -170,6 +199,7 @@ proc biasstart::figures {jobs} {
         if {[dict exists $job values $key]} {set x [format $fmt [dict get $job values $key]]}
         lappend out "$row: $name = $x ($lim)"
     }
+    lappend out $suline
     return $out
 }
 

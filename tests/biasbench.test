@@ -32,6 +32,18 @@ test biasbench-deck-2 {models, one thread, the .nodeset, the DUT and the replica
                {{set num_threads=1}} \
                {{xdut vdd 0 vbp vbn vrb bias} {erbc rbc 0 vrb 0 1} {vib rbc rbi 0} {xrbc rbi 0 0 sky130_fd_pr__res_xhigh_po_0p69 L=1.38 m=1}}]
 
+test biasbench-deck-6 {a sizing with a start-up adds the replica of msu on V(sug) and V(VBN) with its ammeter visu, and its op figures; one without adds neither} -body {
+    set nl [file join $::sdir bias.spice]
+    cs::write_atomic $nl [cs::topology::spice_all $::sz]
+    set bare $::sz
+    dict unset bare startup
+    set d [cs::bench::bias_deck $nl $::sz tt 27 startup]
+    set d0 [cs::bench::bias_deck $nl $bare tt 27 startup]
+    list [lines_like $d {^(esug|esus|visu|xsuc) }] [lines_like $d {^let isu_op}] \
+        [lines_like $d0 {^(esug|esus|visu|xsuc) |isu_op}] \
+        [cs::bench::bias_figures startup 1] [cs::bench::bias_figures startup]
+} -result {{{esug sug_r 0 xdut.sug 0 1} {esus sus_r 0 vbn 0 1} {visu vdd sud_r 0} {xsuc sud_r sug_r sus_r 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1}} {{let isu_op_ua = i(visu) * 1e6} {let isu_op_pct = 100 * i(visu) / i(vib)}} {} {ib_op_ua vbn_op_v vbp_op_v vrb_op_v isu_op_ua isu_op_pct t90_us ib_end_ua} {ib_op_ua vbn_op_v vbp_op_v vrb_op_v t90_us ib_end_ua}}
+
 test biasbench-deck-3 {the reference op runs before the transient, the measurement after it} -body {
     set lines [split [deck_of dcsweep] \n]
     set op [lsearch -exact $lines op]
@@ -42,7 +54,7 @@ test biasbench-deck-3 {the reference op runs before the transient, the measureme
 
 test biasbench-deck-4 {ports in another order and on continuation lines are wired by name} -body {
     set nl [file join $::sdir order.spice]
-    cs::write_atomic $nl "* x\n.SUBCKT bias vrb VBN\n+ vbp VSS\n+ VDD\nR1 VDD VSS 1k\n.ENDS\n"
+    cs::write_atomic $nl "* x\n.SUBCKT bias vrb VBN\n+ vbp VSS\n+ VDD\nR1 VDD VSS 1k\nR2 sug VSS 1k\n.ENDS\n"
     lines_like [cs::bench::bias_dut $nl $::sz] {^xdut }
 } -result {{xdut vrb vbn vbp 0 vdd bias}}
 
@@ -186,5 +198,32 @@ test biasbench-cross-1 {ib_op_ua equals the R_b branch's own current to 0.1 % an
     list [dict get $ja problem] [dict get $jb problem] [expr {abs($iop / $idir - 1) < 1e-3}] \
         [expr {abs($iop / $ihand - 1) < 0.15}] [expr {$iop > 10 && $iop < 40}]
 } -result {{} {} 1 1 1}
+
+# Deck A as above on the bias with MSN at the kit's weakest (W 0.42 L 20:
+# the startup_never_off case, MSU left on); deck B: a plain op on the same
+# netlist with an ammeter in MSU's drain inside the subcircuit.
+
+test biasbench-cross-2 {isu_op_ua, read on the replica of msu, equals MSU's own drain current to 0.1 % (4.70 uA on this sizing with MSN at W 0.42 L 20, run of 2026-12-20)} -body {
+    set sz $::sz
+    dict set sz startup msn {dev nfet_01v8 W 0.42 L 20 nf 1 m 1}
+    set text [cs::topology::spice_all $sz]
+    set nl [file join $::sdir bias_never_off.spice]
+    cs::write_atomic $nl $text
+    set am [file join $::sdir bias_never_off_ammeter.spice]
+    if {[regsub -line {^XMSU VDD } $text "VSUAM VDD suam 0\nXMSU suam " text] != 1} {error "no XMSU line"}
+    cs::write_atomic $am $text
+    set a "* deck A\n[cs::bench::models tt 27][cs::bench::bias_dut $nl $sz][cs::bench::bias_supply startup][cs::bench::bias_op 1][cs::bench::done]"
+    set b "* deck B\n[cs::bench::models tt 27].include \"$am\"\nxdut vdd 0 vbp vbn vrb bias\nvdd vdd 0 1.8\n"
+    append b ".nodeset v(vbn)=0.6 v(vbp)=1.0\n.control\nset num_threads=1\nop\n"
+    append b "let isu_direct_ua = i(v.xdut.vsuam) * 1e6\nprint isu_direct_ua\nquit 0\n.endc\n.end\n"
+    set jobs [cs::ngspice::run_all [list \
+        [dict create dir [file join $::sdir cross2A] deck $a figures {ib_op_ua isu_op_ua isu_op_pct}] \
+        [dict create dir [file join $::sdir cross2B] deck $b figures {isu_direct_ua}]] [testutil::jobs] 120]
+    lassign [lmap j $jobs {cs::ngspice::result $j}] ja jb
+    set isu [dict get $ja values isu_op_ua]
+    set idir [dict get $jb values isu_direct_ua]
+    puts [format "biasbench-cross-2: isu_op_ua %.5g, MSU's drain %.5g uA, isu_op_pct %.4g" $isu $idir [dict get $ja values isu_op_pct]]
+    list [dict get $ja problem] [dict get $jb problem] [expr {abs($isu / $idir - 1) < 1e-3}] [expr {$isu > 1 && $isu < 30}]
+} -result {{} {} 1 1}
 
 cleanupTests

@@ -87,15 +87,17 @@ proc ::testutil::restart_standin {dir name out {drop {^ven }} {block ""}} {
     return [lindex [cs::ngspice::run_all [list $job] 1 60] 0]
 }
 
-# testutil::bias_standin DIR NAME MODE IB ?BLOCK? ?FIXED? -- run a stand-in
-# of a bias deck (cs::bench::bias_deck) through the package's runner, in
-# DIR/NAME: the supply of MODE, the nets vbn, vbp and vrb held by the
-# sources FIXED, and in place of the bias and the replica of R_b a current
-# source of value IB (its dc value is the reference op's current, its PWL
-# the transient's) through the ammeter vib; then the reference op, the
-# transient of MODE and BLOCK (default: MODE's measurement block). No
-# models are loaded. Returns the job as the runner leaves it (not parsed).
-proc ::testutil::bias_standin {dir name mode ib {block ""} {fixed ""}} {
+# testutil::bias_standin DIR NAME MODE IB ?BLOCK? ?FIXED? ?ISU? -- run a
+# stand-in of a bias deck (cs::bench::bias_deck) through the package's
+# runner, in DIR/NAME: the supply of MODE, the nets vbn, vbp and vrb held
+# by the sources FIXED, and in place of the bias and the replica of R_b a
+# current source of value IB (its dc value is the reference op's current,
+# its PWL the transient's) through the ammeter vib; with ISU, in place of
+# the replica of MSU a current source of value ISU from vdd through the
+# ammeter visu; then the reference op, the transient of MODE and BLOCK
+# (default: MODE's measurement block). No models are loaded. Returns the
+# job as the runner leaves it (not parsed), with its startup flag.
+proc ::testutil::bias_standin {dir name mode ib {block ""} {fixed ""} {isu ""}} {
     if {$fixed eq ""} {set fixed "vvbn vbn 0 0.78\nvvbp vbp 0 0.54\nvvrb vrb 0 0.09\n"}
     if {$block eq ""} {
         set block [expr {$mode eq "dcsweep" ? [cs::bench::meas_bias_sweep] : [cs::bench::meas_bias_startup]}]
@@ -103,7 +105,10 @@ proc ::testutil::bias_standin {dir name mode ib {block ""} {fixed ""}} {
     set deck "* stand-in $name\n"
     append deck [cs::bench::bias_supply $mode] $fixed
     append deck "vrbc rbc 0 0\nvib rbc rbi 0\nisb rbi 0 $ib\n"
-    append deck [cs::bench::bias_op] [cs::bench::bias_tran $mode] $block [cs::bench::done]
-    set job [dict create mode $mode deck $deck dir [file join $dir $name] figures [cs::bench::bias_figures $mode]]
+    set su [expr {$isu ne ""}]
+    if {$su} {append deck "visu vdd sud 0\nisu sud 0 $isu\n"}
+    append deck [cs::bench::bias_op $su] [cs::bench::bias_tran $mode] $block [cs::bench::done]
+    set job [dict create mode $mode deck $deck dir [file join $dir $name] \
+                 figures [cs::bench::bias_figures $mode $su] startup $su]
     return [lindex [cs::ngspice::run_all [list $job] 1 60] 0]
 }

@@ -70,6 +70,27 @@ proc cs::bench::bias_ports {netlist} {
     return [lindex $found 0]
 }
 
+# cs::bench::bias_nets NETLIST -- the nets of the netlist's .subckt bias:
+# every word of its element lines after the instance name, parameters
+# (name=value) left out, lower case; so model names come too, which is
+# enough to ask whether a net is there.
+proc cs::bench::bias_nets {netlist} {
+    set text [cs::read_text $netlist netlist]
+    regsub -all {\n\+} $text { } text
+    set nets {}
+    set in 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+bias\s} $line]} {set in 1; continue}
+        if {!$in} continue
+        if {[regexp -nocase {^\s*\.ends} $line]} break
+        if {[regexp {^\s*[*.]} $line]} continue
+        foreach w [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {[string first = $w] < 0} {lappend nets [string tolower $w]}
+        }
+    }
+    return [lsort -unique $nets]
+}
+
 # cs::bench::bias_conns NETLIST NETS -- the nets of an instance of the
 # netlist's .subckt bias in the order of its ports: NETS is a dict port ->
 # net with the ports VDD VSS VBP VBN VRB (upper case; the file's names are
@@ -94,8 +115,9 @@ proc cs::bench::bias_conns {netlist nets} {
 
 # cs::bench::bias_dut NETLIST SIZING -- the bias from NETLIST (a file with
 # .subckt bias; its ports, in its own order, on the bench's nets vdd, 0,
-# vbp, vbn, vrb), the replica of R_b with its ammeter vib, and the
-# reference op's .nodeset.
+# vbp, vbn, vrb), the replica of R_b with its ammeter vib, with a
+# start-up in SIZING the replica of its MSU (bias_startup_replica), and
+# the reference op's .nodeset.
 proc cs::bench::bias_dut {netlist sz} {
     variable bias_nodeset_vbn_v
     variable bias_nodeset_vbp_v
@@ -110,8 +132,31 @@ proc cs::bench::bias_dut {netlist sz} {
     append out "erbc rbc 0 vrb 0 1\n"
     append out "vib rbc rbi 0\n"
     append out "xrbc rbi 0 0 [dict get $kd model] [cs::sizing::spice_params $rb]\n"
+    if {[dict exists $sz startup msu] && "sug" ni [bias_nets $netlist]} {
+        cs::fail "netlist '$netlist': .subckt bias has no net sug (the start-up's gate), though the sizing has a start-up"
+    }
+    append out [bias_startup_replica $sz]
     append out "* the reference op's starting guess\n"
     append out ".nodeset v(vbn)=[fmt $bias_nodeset_vbn_v] v(vbp)=[fmt $bias_nodeset_vbp_v]\n"
+    return $out
+}
+
+# cs::bench::bias_startup_replica SIZING -- with a start-up in SIZING,
+# MSU's current: the cell's V(sug) (the net xdut.sug, the start-up's
+# gate in the topology) and V(VBN) copied by VCVSs onto a replica of the
+# sizing's msu, its drain on vdd through the ammeter visu and its body at
+# 0 V as MSU's on VSS; i(visu) is then MSU's current. Empty without one.
+# (bias_dut stops on a netlist without the net sug.)
+proc cs::bench::bias_startup_replica {sz} {
+    if {![dict exists $sz startup msu]} {return ""}
+    set msu [dict get $sz startup msu]
+    set kd [cs::kit::device [dict get $msu dev]]
+    if {[dict get $kd type] ne "nmos"} {cs::fail "msu '[dict get $msu dev]' is not an NMOS"}
+    set out "* MSU's current: V(sug) and V(VBN) on a replica of msu, through the ammeter visu\n"
+    append out "esug sug_r 0 xdut.sug 0 1\n"
+    append out "esus sus_r 0 vbn 0 1\n"
+    append out "visu vdd sud_r 0\n"
+    append out "xsuc sud_r sug_r sus_r 0 [dict get $kd model] [cs::sizing::spice_params $msu]\n"
     return $out
 }
 
@@ -138,11 +183,21 @@ proc cs::bench::bias_supply {mode} {
     return "* supply: dc for the reference op, $mode PWL for the transient\nvdd vdd 0 dc [fmt $vdd] $pwl\n"
 }
 
-# cs::bench::bias_op -- start of the .control code: one thread, the
-# reference op (.nodeset, VDD at its dc value), its figures, and the
+# cs::bench::bias_op ?STARTUP? -- start of the .control code: one thread,
+# the reference op (.nodeset, VDD at its dc value), its figures, with
+# STARTUP (1: the deck has bias_startup_replica's ammeter) MSU's current
+# isu_op_ua and its share of the bias current isu_op_pct, and the
 # reference current in the variable cb_ibop (A, 6 digits) for the blocks
 # that run after the transient; quits 1 if the current is not positive.
-proc cs::bench::bias_op {} {
+proc cs::bench::bias_op {{startup 0}} {
+    set su ""
+    if {$startup} {
+        set su [string cat "* isu_op_ua, isu_op_pct\n" [need i(visu)] {let isu_op_ua = i(visu) * 1e6
+let isu_op_pct = 100 * i(visu) / i(vib)
+print isu_op_ua
+print isu_op_pct
+}]
+    }
     return [string cat ".control\nset num_threads=1\nop\n* ib_op_ua, vbn_op_v, vbp_op_v, vrb_op_v\n" \
                 [need i(vib) v(vbn) v(vbp) v(vrb)] {let cb_ibop = i(vib)
 let ib_op_ua = cb_ibop * 1e6
@@ -157,7 +212,7 @@ if cb_ibop le 0
   echo "error: the reference op current is not positive"
   quit 1
 end
-set cb_ibop = "$&cb_ibop"
+} $su {set cb_ibop = "$&cb_ibop"
 }]
 }
 
@@ -258,7 +313,7 @@ proc cs::bench::bias_op_deck {netlist sz corner temp res {m1 ""}} {
     variable vdd
     set deck "* bias reference op, $corner [fmt $temp] C, resistors $res\n"
     append deck [models $corner $temp $res] [bias_dut $netlist $sz]
-    append deck "vdd vdd 0 dc [fmt $vdd]\n" [bias_op]
+    append deck "vdd vdd 0 dc [fmt $vdd]\n" [bias_op [dict exists $sz startup msu]]
     append deck "let idd_ua = -i(vdd) * 1e6\nprint idd_ua\n"
     if {$m1 ne ""} {
         set probe "@m.$m1.[cs::kit::mos_inner [dict get [cs::kit::device [dict get $sz core m1 dev]] model]]\[gm\]"
@@ -268,9 +323,11 @@ proc cs::bench::bias_op_deck {netlist sz corner temp res {m1 ""}} {
     return $deck
 }
 
-# cs::bench::bias_figures MODE -- the names a bias deck of MODE prints.
-proc cs::bench::bias_figures {mode} {
+# cs::bench::bias_figures MODE ?STARTUP? -- the names a bias deck of MODE
+# prints (with STARTUP 1, MSU's current as well).
+proc cs::bench::bias_figures {mode {startup 0}} {
     set op {ib_op_ua vbn_op_v vbp_op_v vrb_op_v}
+    if {$startup} {lappend op isu_op_ua isu_op_pct}
     switch -- $mode {
         dcsweep {return [concat $op {ib_up_ua ib_turn_ua bias_ratio_up bias_ratio_turn bias_ratio}]}
         startup {return [concat $op {t90_us ib_end_ua}]}
@@ -287,7 +344,7 @@ proc cs::bench::bias_deck {netlist sz corner temp mode} {
     append deck [models $corner $temp]
     append deck [bias_dut $netlist $sz]
     append deck [bias_supply $mode]
-    append deck [bias_op]
+    append deck [bias_op [dict exists $sz startup msu]]
     append deck [bias_tran $mode]
     switch -- $mode {
         dcsweep {append deck [meas_bias_sweep]}

@@ -129,6 +129,8 @@ namespace eval cs::bench {
             {bench: simulator setting, the sweep transient's print step}
         bias_ratio_min 0.9 {}
             {specification row bias_no_zero (min 0.9)}
+        startup_off_max_pct 1 %
+            {bench: a start-up that has switched off: its current at the operating point under 1 % of the bias current (review of the landings of issues 9 to 12, case startup_never_off: with MSN at W 0.42 L 20 MSU injected 14.4 uA and the bias ran at 29.36 against 18.94 uA; the sized start-up injects about 2 pA at tt 27 C, a replica op of 2026-12-20)}
     }
     cs::conditions_vars ::cs::bench $conditions
 }

@@ -149,17 +149,63 @@ check's tests) without its start-up section (`tools/topology_netlist.tcl
 | ss 125 C | 0.9999 | 12.147 | FAIL t90 only: leakage starts the core at 125 C |
 | ff -40 C | 3.3e-7 | 30 | FAIL both |
 
-The weak_startup fault (tests/faults/weak_startup.patch) shrinks MSU in
-constgm's rule to the weakest device the kit's minimum width and our
-longest L allow, W 0.42 L 20 um. It does not make the bias rest at zero:
-the sized bias with that MSU reads bias_ratio 1.000 and t90 7.62 us at tt
-27 C and 7.81 us at ff -40 C (checks/bias_startup.tcl on its topology
-netlist, about 03:04 UTC), and tests/bias_startup.test, bias_startup-fault-weak,
-which plants the patch in a copy of the package, sizes the bias with it
+The kit's weakest MSU (tests/cases/weak_startup_kitmin.patch: MSU in
+constgm's rule at W 0.42 L 20 um, the least the kit's minimum width and
+our longest L allow) does not make the bias rest at zero: the sized bias
+with that MSU reads bias_ratio 1.000 and t90 7.62 us at tt 27 C and
+7.81 us at ff -40 C (checks/bias_startup.tcl on its topology netlist,
+about 03:04 UTC), and tests/bias_startup.test, bias_startup-fault-weak,
+which plants that patch in a copy of the package, sizes the bias with it
 and expects the sweep to read about 0, fails: it is a listed miss
-(tests/misses). Why: at zero current the core's loop gain is about K = 4
-(M2 carries K times M1's current at the same V_GS while I R_b is
-negligible), so any current MSU drives into VBN grows until the operating
-point; in ngspice only an exactly-zero current rests there. The fault is
-therefore not in signoff/stage.toml's [[fault]] list (it would not fail),
-and todo:fault-weak-startup stays on signoff/pending.
+(tests/misses). Why: at the zero state VBN is about 0 V, so MSN is off,
+sug sits at VDD and MSU, however small, drives microamps into VBN, which
+the core's loop gain (about K = 4 at low current: M2 carries K times M1's
+current at the same V_GS while I R_b is negligible) grows to the
+operating point within the supply ramp.
+
+Without any start-up current the zero state is not a resting state in
+ngspice either, but a slow escape whose pace follows the leakage: the
+sized bias (build/size/bias.size) without its start-up section, VDD 0 to
+1.8 V in 100 us and then held (decks through the package's runner,
+build/explore/zero/run2.tcl, not kept; 2026-12-20 about 16:05 UTC):
+
+| corner | reference op | at 100 us | at 110 us | later |
+|---|---|---|---|---|
+| tt 27 C | 18.94 uA | 0.157 nA | 0.166 nA | 0.458 nA at 150 us, 18.94 uA at 200 us |
+| ff -40 C | 15.44 uA | 19.5 pA | 1.76 pA | 1.79 pA at 200 us, 2.06 pA at 1 ms, 3.68 pA at 3 ms |
+| ss 125 C | 24.88 uA | 24.88 uA | 24.88 uA | leakage starts the core on the way up |
+
+So the slow sweep (bias_ratio at 100 and 110 us) finds the zero state
+where leakage is small, cold and at 27 C, and not at 125 C. (Until this
+landing this section said that in ngspice only an exactly-zero current
+rests there; the runs above show otherwise.)
+
+The specification's weak_startup fault shrinks the start-up device until
+the bias can rest at zero; with this start-up that point is reached only
+when MSU drives nothing, so tests/faults/weak_startup.patch leaves MSU
+out of the bias's topology (its first lines say why a kit-legal MSU
+cannot stand in). It is a `[[fault]]` of signoff/stage.toml: its build
+redraws the views from the sizings in build/size, and `make check-bias
+BIAS_CORNERS="tt:27 ff:-40"` must fail on bias_ratio.
+
+### A start-up that never switches off (startup_never_off)
+
+MSN pulls sug low once the bias runs, and so switches MSU off. At the
+kit's weakest (W 0.42 L 20 um) it no longer does: with it, the sized bias
+at tt 27 C has sug at 1.77 V, MSU drives 14.44 uA into VBN and the bias
+runs at 29.36 uA against 18.94 uA (+55 %), while bias_ratio (0.9999) and
+t90 (9.62 us) pass, since their reference op holds the fault too
+(`tclsh checks/bias_startup.tcl` on xschem's netlist with that MSN,
+2026-12-20 about 15:55 UTC). The check now also prints MSU's current at
+the reference op, isu_op_pct, in % of the bias current, at every corner
+it runs, and fails it over 1 % (condition startup_off_max_pct): V(sug)
+and V(VBN) are copied onto a replica of the sizing's msu through an
+ammeter (cs::bench::bias_startup_replica; the replica's current equals
+MSU's own drain current to 0.1 %: tests/biasbench.test, biasbench-cross-2),
+and a netlist without the net sug is refused when the sizing has a
+start-up. The sized bias reads 9.5e-6 % at tt 27 C (about 1.8 pA). The
+case is tests/bias_startup.test, bias_startup-real-3 (the hand sizing,
+tt 27 C), and the `[[fault]]` startup_never_off
+(tests/faults/startup_never_off.patch: MSN in constgm's rule; its build
+sizes the bias again and redraws; `make check-bias BIAS_CORNERS=tt:27`
+must fail on isu_op_pct).
