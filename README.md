@@ -22,7 +22,12 @@ for the stage; signoff/pending lists every row and part not built or met.
 
 The package works from tclsh, from xschem's Tcl and from Magic's (the
 layout procs need Magic's own commands). Paste into tclsh from the
-project's root:
+project's root, after `make views`: this section's code (this block and
+the two below it, in order) writes only under build/example/, never into
+the main job's build/xschem, netlist, mag or size; the size steps read
+the main job's gm/ID tables in build/char (read only), the `cs::lut` line
+the example's own small set. tests/readme.test runs this section's code as
+it stands here:
 
     lappend auto_path [file join [pwd] lib]
     package require coordsize
@@ -36,28 +41,28 @@ project's root:
     puts [cs::topology::spice_all $sz]
 
     # xschem schematics and symbols, and xschem's LVS netlist of one cell
-    cs::xschem::write_cells $sz build/xschem
-    cs::xschem::netlist comparator build/xschem build/netlist
+    cs::xschem::write_cells $sz build/example/xschem
+    cs::xschem::netlist comparator build/example/xschem build/example/netlist
 
     # the Magic layout (runs Magic in batch)
-    cs::layout::run tests/cases/comparator.size build/mag
+    cs::layout::run tests/cases/comparator.size build/example/mag
 
     # the bias: the same calls on its sizing dict; both layouts in one Magic run
     set bz [cs::sizing::read tests/cases/bias.size]
-    cs::xschem::write_cells $bz build/xschem
-    cs::xschem::netlist bias build/xschem build/netlist
-    cs::layout::run_files {tests/cases/comparator.size tests/cases/bias.size} build/mag
+    cs::xschem::write_cells $bz build/example/xschem
+    cs::xschem::netlist bias build/example/xschem build/example/netlist
+    cs::layout::run_files {tests/cases/comparator.size tests/cases/bias.size} build/example/mag
 
     # one comparator deck (ramp through VREF 0.9 V at tt 27 C), run and read
-    set deck [cs::bench::comparator_deck build/netlist/comparator.spice $sz tt 27 1.0 0.9 ramp]
-    set job [dict create dir build/bench/example deck $deck figures [cs::bench::comparator_figures ramp]]
+    set deck [cs::bench::comparator_deck build/example/netlist/comparator.spice $sz tt 27 1.0 0.9 ramp]
+    set job [dict create dir build/example/bench deck $deck figures [cs::bench::comparator_figures ramp]]
     set job [cs::ngspice::result [lindex [cs::ngspice::run_all [list $job] 1 600] 0]]
     puts [dict get $job values]
 
     # the same with VBN from the bias cell's netlist (no kx: the bias sets
     # the current) and the resistors at their low skew (ss_125_rclow)
-    set deck [cs::bench::comparator_deck build/netlist/comparator.spice $sz ss 125 "" 0.9 ramp \
-                  -res low -bias build/netlist/bias.spice]
+    set deck [cs::bench::comparator_deck build/example/netlist/comparator.spice $sz ss 125 "" 0.9 ramp \
+                  -res low -bias build/example/netlist/bias.spice]
 
     # the benches' conditions and budgets, each with its source
     puts [cs::bench::conditions_table]
@@ -96,10 +101,14 @@ yes? ?-k 4? ?-L 1? ?-char build/char? ?-out build/size? ?-corners all? ?-j 2?`
 solves the beta multiplier V_GS1(I) - V_GS2(I) = I R_b from the tables
 (M1 at the gm/ID, M2 = K M1 with its V_SB), turns R_b into a length of
 res_xhigh_po from ngspice runs of the resistor at every corner, predicts
-I and gm of M1 at every corner of the specification and writes
-build/size/constgm.json and build/size/bias.size (docs/bias.md):
+I and gm of M1 at every corner of the specification (or at those of
+-corners) and writes OUT/constgm.json and OUT/bias.size (docs/bias.md).
+The example's call (from the project's root, after the block above):
+the tables of `make views`, read only; two corners, tt_27 and
+ss_125_rclow, the two that cs::size comparator's current budgets need;
+its own folder:
 
-    set r [cs::size constgm -corners {tt_27 ss_125_rclow}]
+    set r [cs::size constgm -corners {tt_27 ss_125_rclow} -char build/char -out build/example/size]
     puts [cs::size::report $r]
 
 `cs::size comparator ?-stages 4? ?-gain_db {10 10 10 20}? ?-itail {40u 40u
@@ -112,11 +121,16 @@ gm/ID and the tail, R_L from the gain, W from I_D/W, tails as fingers of
 the bias's M1, stage 4's load so that its clamps set the swing), predicts
 each stage's gm, gain and time constant, the delay on the schematic and
 after extraction at tt 27 C and at every corner, and writes
-build/size/comparator.json and comparator.size (docs/comparator.md). The
-defaults are the plan's example, which does not fit the budget; the main
-job's call is in designs/stage.tcl:
+OUT/comparator.json and comparator.size (docs/comparator.md). It needs a
+bias prediction at each of its -corners in -constgm, so the example asks
+for the corners the call above predicted, with that call's bias and
+predictions. The defaults are the plan's example, which does not fit the
+budget; the first line's options are the main job's
+(stage::comparator_args in designs/stage.tcl):
 
-    set c [cs::size comparator -gain_db {8 8 8 8} -itail {20u 20u 20u 20u} -gmid {20 14 14 14} -L 0.15]
+    set c [cs::size comparator -gain_db {8 8 8 8} -itail {20u 20u 20u 20u} -gmid {20 14 14 14} -L 0.15 \
+               -corners {tt_27 ss_125_rclow} -bias build/example/size/bias.size \
+               -constgm build/example/size/constgm.json -char build/char -out build/example/size]
     puts [cs::size::cmp_report $c]
 
 Not built yet, so not to be looked for (signoff/pending
