@@ -81,6 +81,35 @@ test layout-6 {a magic that exits non-zero stops the run in one line} -setup {
     unset -nocomplain ::auto_execs(magic)
 } -result {{coordsize: magic stopped (exit 3): broken on purpose; see OUT/magic.log} {}}
 
+test layout-6a {Magic itself stopping with no LAYOUT-ERROR line (a planted script in place of the layout's, its error on stderr): the message gives the log's last line and names the log, which holds Magic's stdout and stderr; an exit 0 with no cells drawn says the same} -setup {
+    set path $::env(PATH)
+    set real [auto_execok magic]
+    set fake [file join $work fakebin2]
+    file mkdir $fake
+    # the real Magic, on the planted script in place of write_cells.tcl (its last argument)
+    set planted [file join $work planted.tcl]
+    cs::write_atomic $planted "puts \"planted: drawing\"\nputs stderr \"Error: planted: Magic stops here\"\nexit \$::env(PLANTED_STATUS)\n"
+    cs::write_atomic [file join $fake magic] "#!/bin/sh\nexec $real -dnull -noconsole -rcfile \"\$4\" $planted < /dev/null\n"
+    file attributes [file join $fake magic] -permissions 0755
+    set ::env(PATH) $fake:$path
+    unset -nocomplain ::auto_execs(magic)
+} -body {
+    set r {}
+    foreach status {1 0} {
+        set ::env(PLANTED_STATUS) $status
+        set out [file join $work plantedmagic$status]
+        catch {cs::layout::run [file join $cases comparator.size] $out} m
+        set log [cs::read_text [file join $out magic.log] log]
+        lappend r [string map [list $out OUT] $m] [regexp -line {^Magic \d} $log] \
+            [regexp -line {^planted: drawing$} $log]
+    }
+    set r
+} -cleanup {
+    set ::env(PATH) $path
+    unset -nocomplain ::env(PLANTED_STATUS)
+    unset -nocomplain ::auto_execs(magic)
+} -result {{coordsize: magic stopped (exit 1): no LAYOUT-ERROR line, its last line: Error: planted: Magic stops here; see OUT/magic.log} 1 1 {coordsize: magic ended without drawing the cells, its last line: Error: planted: Magic stops here; see OUT/magic.log} 1 1}
+
 # the layout of comparator.size, drawn once for the tests that read it
 proc layout_out {} {
     set out [file join $::work comparator]

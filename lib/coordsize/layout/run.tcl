@@ -12,10 +12,11 @@ proc cs::layout::run {sizefile {outdir {}}} {
 # OUTDIR (default build/mag under the project root) gets CELL.mag for every
 # cell, the generators' device cells (a device cell that two files share is
 # drawn once, in the first), the script (write_cells.tcl) and Magic's log
-# (magic.log). Returns the paths of the cells' .mag files. Stops with one
-# line when a sizing is bad (nothing written), when two files hold a cell
-# of one name, when magic is missing or exits non-zero, or when a cell's
-# .mag was not written by this run.
+# (magic.log, stdout and stderr). Returns the paths of the cells' .mag
+# files. Stops with one line when a sizing is bad (nothing written), when
+# two files hold a cell of one name, when magic is missing or exits
+# non-zero (the script's LAYOUT-ERROR line, else the log's last line, and
+# the log's path), or when a cell's .mag was not written by this run.
 proc cs::layout::run_files {sizefiles {outdir {}}} {
     set cells {}
     set files {}
@@ -72,14 +73,17 @@ proc cs::layout::run_files {sizefiles {outdir {}}} {
     set f [open $log r]
     set text [read $f]
     close $f
+    # what Magic said last (its stderr is in the log too)
+    set said [lindex [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}] end]
+    set said [expr {$said eq "" ? "its log is empty" : "its last line: [string trim $said]"}]
     if {$status ne "0"} {
         set why [lindex [regexp -inline -line {^LAYOUT-ERROR (.*)$} $text] 1]
-        if {$why eq ""} {set why "no message"}
+        if {$why eq ""} {set why "no LAYOUT-ERROR line, $said"}
         regsub {^coordsize: } $why {} why
         cs::fail "magic stopped ($status): $why; see $log"
     }
     if {![regexp -line {^LAYOUT-WROTE } $text]} {
-        cs::fail "magic ended without drawing the cells; see $log"
+        cs::fail "magic ended without drawing the cells, $said; see $log"
     }
     set paths {}
     foreach c $cells {
