@@ -154,15 +154,25 @@ whole stage's layout) and `cs::signoff`.
 
 `tclsh designs/stage.tcl -help` says what the main job reads: `-sizing`
 (default generated: the comparator.size that `cs::size comparator` writes
-in the same run, from the bias just sized; or a file such as the hand
-sizing tests/cases/comparator.size), `-bias` (default generated: the
-bias.size that `cs::size constgm` writes in the same run; or a file),
-`-build` (default build), `-char` (yes; no keeps build/char and sizes the
-bias from it, as fault builds do) and `-j`
-(ngspice runs at once for the gm/ID tables, default 2; make passes J). It
-checks the sizing whole before it writes anything, makes every view in
-build/.stage and moves them into build/ only when all were made, and prints
-each folder's files and a closing line.
+in the same run, against the drawn bias and its predictions; or a file
+such as the hand sizing tests/cases/comparator.size), `-bias` (default
+generated: the bias.size that `cs::size constgm` writes in the same run;
+or a file), `-constgm` (with a `-bias` file: the constgm.json of that same
+bias, its predicted current at every corner, which a generated comparator
+needs; the run stops at once when it is missing there, or when the json
+predicts another bias), `-build` (default build), `-char` (yes; no keeps
+build/char and sizes from it, as fault builds do) and `-j` (ngspice runs
+at once for the gm/ID tables, default 2; make passes J). A size step runs
+only when its sizing is drawn, and build/size holds what is drawn: the
+sizings written in the run or copies of the files (and of the
+`-constgm` json), nothing else; so `-sizing tests/cases/comparator.size
+-bias tests/cases/bias.size -char no` runs no size step, and
+`make check-comparator` then tests the hand sizing. It checks every input
+whole before it writes anything, makes every view in build/.stage and
+moves them into build/ only when all were made, and prints each folder's
+files and a closing line. A run that fails after that keeps its staging
+folder as build/failed (the tools' logs and scripts); the failure names
+the log and prints its last lines; the next run removes build/failed.
 
 `.ci/run` installs tcllib when it is missing, makes `$HOME/.xschem`, and
 calls `make test`.
