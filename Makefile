@@ -8,7 +8,7 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 J ?= 2
 
-.PHONY: stage check views cells update-views check-comparator check-comparator-extracted \
+.PHONY: stage check views cells redraw resize-bias update-views check-comparator check-comparator-extracted \
         check-headroom check-predictions check-bias check-bias-predictions check-bias-extracted check-restart-extracted comparator-corners comparator-corners-extracted bench-char plot-char signoff test lock clean pending
 
 stage views:
@@ -18,6 +18,20 @@ stage views:
 # fault's build needs (design review R9: fault builds never rebuild the tables)
 cells:
 	$(TCLSH) designs/stage.tcl -char no
+
+# the views drawn again from the sizings in build/size: no sizing run, no
+# tables (the build of a fault that changes only what is drawn); build/size
+# then holds the two sizings and constgm.json, and comparator.json (cs::size
+# comparator's predictions) is gone until `make views`
+redraw:
+	$(TCLSH) designs/stage.tcl -sizing build/size/comparator.size -bias build/size/bias.size \
+	    -constgm build/size/constgm.json -char no
+
+# the bias sized again (cs::size constgm) and the views drawn, the
+# comparator from build/size (the build of a fault in the bias's sizing);
+# comparator.json is gone until `make views`, as with redraw
+resize-bias:
+	$(TCLSH) designs/stage.tcl -sizing build/size/comparator.size -char no
 
 check:
 	$(TCLSH) tests/all.tcl -j $(J)
