@@ -107,3 +107,85 @@ proc ::testutil::bias_standin {dir name mode ib {block ""} {fixed ""}} {
     set job [dict create mode $mode deck $deck dir [file join $dir $name] figures [cs::bench::bias_figures $mode]]
     return [lindex [cs::ngspice::run_all [list $job] 1 60] 0]
 }
+
+# testutil::counting SCRIPT -- SCRIPT run at the caller's level with the
+# ngspice runner stubbed (cs::ngspice::run_all starts nothing, counts the
+# jobs it is given and stops with "stub: no ngspice run") and the table
+# reads counted (cs::lut::lookup and cs::lut::read_table, which still
+# work); returns {message jobs lookups reads}: SCRIPT's error ("" when
+# none), the ngspice jobs asked for, the lookups and table reads made.
+proc ::testutil::counting {script} {
+    variable count
+    array set count {jobs 0 lookup 0 read_table 0}
+    rename ::cs::ngspice::run_all ::cs::ngspice::run_all_real
+    proc ::cs::ngspice::run_all {jobs j timeout} {
+        incr ::testutil::count(jobs) [llength $jobs]
+        error "stub: no ngspice run"
+    }
+    foreach p {lookup read_table} {
+        rename ::cs::lut::$p ::cs::lut::${p}_real
+        proc ::cs::lut::$p {args} [format {incr ::testutil::count(%s); %s_real {*}$args} $p $p]
+    }
+    try {
+        set bad [catch {uplevel 1 $script} m]
+    } finally {
+        rename ::cs::ngspice::run_all {}
+        rename ::cs::ngspice::run_all_real ::cs::ngspice::run_all
+        foreach p {lookup read_table} {
+            rename ::cs::lut::$p {}
+            rename ::cs::lut::${p}_real ::cs::lut::$p
+        }
+    }
+    return [list [expr {$bad ? $m : ""}] $count(jobs) $count(lookup) $count(read_table)]
+}
+
+# testutil::readme_call PREFIX -- the README's call of a command: the text
+# of the code span that opens with PREFIX (`cs::char DEVICE`, ...), its
+# lines joined; stops when the README has none.
+proc ::testutil::readme_call {prefix} {
+    variable root
+    set f [open [file join $root README.md]]
+    set text [read $f]
+    close $f
+    set i [string first "`$prefix" $text]
+    if {$i < 0} {error "README.md has no call `$prefix"}
+    set j [string first "`" $text [expr {$i + 1}]]
+    return [regsub -all {\s+} [string range $text [expr {$i + 1}] [expr {$j - 1}]] " "]
+}
+
+# testutil::options_missing CALL TABLE -- the options of TABLE (name
+# default unit meaning ...) that the text CALL does not name as -NAME.
+proc ::testutil::options_missing {call table} {
+    set out {}
+    foreach {name value unit meaning} $table {
+        if {![regexp "(^|\[\\s?(\])-${name}(\[\\s?)\]|$)" $call]} {lappend out -$name}
+    }
+    return $out
+}
+
+# testutil::stdout_of SCRIPT -- SCRIPT run at the caller's level with what
+# it writes to stdout caught (a channel transform): {code result text}.
+namespace eval ::testutil::catcher {
+    variable text ""
+    proc initialize {h mode} {return {initialize finalize write}}
+    proc finalize {h} {}
+    proc write {h data} {
+        variable text
+        append text $data
+        return ""
+    }
+    namespace export *
+    namespace ensemble create
+}
+proc ::testutil::stdout_of {script} {
+    set ::testutil::catcher::text ""
+    flush stdout
+    chan push stdout ::testutil::catcher
+    try {
+        set code [catch {uplevel 1 $script} r]
+        flush stdout
+    } finally {
+        chan pop stdout
+    }
+    return [list $code $r $::testutil::catcher::text]
+}

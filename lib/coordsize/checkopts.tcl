@@ -5,7 +5,7 @@
 # judgement.
 
 namespace eval cs::bench {
-    namespace export script_start check_options vbn_options wants_help check_usage check_main
+    namespace export script_start check_options vbn_options check_usage check_main
 }
 
 # cs::bench::check_options CHECK DEFAULTS ARGS OUTNAME ?LISTKEYS? -- ARGS
@@ -87,15 +87,6 @@ proc cs::bench::vbn_options {check prefix defaults argv {listkeys {}}} {
     return $o
 }
 
-# cs::bench::wants_help ARGS -- 1 if ARGS asks for the usage text (-help,
-# --help or -h anywhere), else 0.
-proc cs::bench::wants_help {argv} {
-    foreach a $argv {
-        if {$a in {-help --help -h}} {return 1}
-    }
-    return 0
-}
-
 # cs::bench::check_usage SCRIPT -- the usage text of a check: the comment
 # block that opens SCRIPT, without its "# " marks.
 proc cs::bench::check_usage {script} {
@@ -114,7 +105,7 @@ proc cs::bench::check_usage {script} {
 # runs SETUP in the caller (the options parsed into its variables), and if
 # SETUP stops, prints its one line on stderr and returns 2; else "".
 proc cs::bench::script_start {script argv setup} {
-    if {[wants_help $argv]} {
+    if {[cs::wants_help $argv]} {
         puts [check_usage $script]
         return 0
     }

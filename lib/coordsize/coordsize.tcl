@@ -7,7 +7,8 @@
 package require Tcl 8.6
 
 namespace eval cs {
-    namespace export fail options conditions_vars write_atomic read_text root char lut size
+    namespace export fail options conditions_vars write_atomic read_text root char lut size \
+        wants_help option_defaults usage out_folder
     variable libdir [file dirname [file normalize [info script]]]
     variable version 0.1
 }
@@ -29,6 +30,64 @@ proc cs::options {who defaults argv} {
         dict set o $name $v
     }
     return $o
+}
+
+# cs::wants_help ARGS -- 1 if ARGS asks for the usage text (-help, --help
+# or -h anywhere), else 0.
+proc cs::wants_help {argv} {
+    foreach a $argv {
+        if {$a in {-help --help -h}} {return 1}
+    }
+    return 0
+}
+
+# cs::option_defaults TABLE -- the defaults of a command's options table
+# (name default unit meaning ...) as a dict, for cs::options.
+proc cs::option_defaults {table} {
+    set d [dict create]
+    foreach {name value unit meaning} $table {dict set d $name $value}
+    return $d
+}
+
+# cs::usage CALL ABOUT TABLE ?AFTER? -- a command's usage text: the call
+# line CALL, what it does (ABOUT), a line per option of TABLE (name default
+# unit meaning ...: the default as the command takes it, with its unit),
+# -help, and the lines AFTER.
+proc cs::usage {call about table {after ""}} {
+    set t "$call\n$about\n"
+    foreach {name value unit meaning} $table {
+        set d [expr {$value eq "" ? "(none)" : [list $value]}]
+        append t [format "  %-10s %-26s %s\n" -$name [string trim "$d $unit"] $meaning]
+    }
+    append t [format "  %-10s %-26s %s\n" -help "" "this text; runs nothing"]
+    if {$after ne ""} {append t [string trimright $after \n] \n}
+    return $t
+}
+
+# cs::out_folder WHO OPT PATH -- PATH normalised, when it is a folder that
+# can be written, or can be made in one that can; else stop with one line
+# "WHO: OPT 'PATH' ...": empty, a file, under a file, or in a folder that
+# cannot be written. Nothing is made: a file is made and deleted in PATH
+# (or in its nearest folder that exists) to learn whether it can be
+# written, as that is what the command will do.
+proc cs::out_folder {who opt path} {
+    if {$path eq ""} {cs::fail "$who: $opt is empty"}
+    set full [file normalize $path]
+    set up $full
+    while {![file exists $up] && [file dirname $up] ne $up} {set up [file dirname $up]}
+    if {![file isdirectory $up]} {
+        if {$up eq $full} {cs::fail "$who: $opt '$path' is a file, not a folder"}
+        cs::fail "$who: $opt '$path' is under '$up', a file, not a folder"
+    }
+    set probe [file join $up .coordsize_probe.[pid]]
+    if {[catch {open $probe w} f]} {
+        regsub {^couldn't open "[^"]*": } $f {} why
+        if {$up eq $full} {cs::fail "$who: $opt '$path' cannot be written: $why"}
+        cs::fail "$who: $opt '$path' cannot be made: its folder '$up' cannot be written: $why"
+    }
+    close $f
+    file delete $probe
+    return $full
 }
 
 # cs::conditions_vars NS TABLE -- each name of a conditions table (name
