@@ -151,6 +151,39 @@ coordsize: char: no device given
 coordsize: char: option '-L' has no value
 0}
 
+test char-out-1 {an -out that is a file, under a file, in a folder that cannot be written (/proc, the kernel's) or empty stops in one line before any ngspice run; nothing is made} -body {
+    set f [file join $cdir afile.txt]
+    cs::write_atomic $f "not a folder\n"
+    set r {}
+    foreach out [list $f [file join $f sub] /proc /proc/coordsize_out ""] {
+        lassign [testutil::counting {cs::char nfet_01v8 -L 0.3 -corners tt -temps 27 -out $out}] m jobs
+        lappend r "[string map [list $cdir/ ""] $m] / $jobs"
+    }
+    lappend r [string trim [cs::read_text $f file]] [glob -nocomplain -directory $cdir .coordsize_probe* *.tsv */*.tsv]
+    join $r \n
+} -match glob -result {coordsize: char: -out 'afile.txt' is a file, not a folder / 0
+coordsize: char: -out 'afile.txt/sub' is under 'afile.txt', a file, not a folder / 0
+coordsize: char: -out '/proc' cannot be written: * / 0
+coordsize: char: -out '/proc/coordsize_out' cannot be made: its folder '/proc' cannot be written: * / 0
+coordsize: char: -out is empty / 0
+not a folder
+}
+
+test char-help-1 {cs::char -help prints its usage and runs nothing (no ngspice run, no folder), with devices and options before it too; the usage names every option with its default and unit, -help and the kit's MOS; the README's call names every option} -body {
+    set r {}
+    foreach call [list {cs::char -help} [list cs::char nfet_01v8 -L 0.3 -out [file join $cdir help] -help]] {
+        lassign [testutil::stdout_of {testutil::counting $call}] code counts text
+        lappend r $code $counts [expr {$text eq [cs::char::usage]}]
+    }
+    set u [cs::char::usage]
+    foreach {name value unit meaning} $cs::char::option_table {
+        if {![string match "*  -$name *[string trim "[list $value] $unit"] *" $u]} {lappend r "-$name"}
+    }
+    lappend r [string match "*  -help *" $u] [string match "*nfet_01v8, nfet_01v8_lvt*pfet_01v8_lvt*" $u] \
+        [testutil::options_missing [testutil::readme_call "cs::char DEVICE"] $cs::char::option_table] \
+        [file exists [file join $cdir help]]
+} -result {0 {{} 0 0 0} 1 0 {{} 0 0 0} 1 1 1 {} 0}
+
 test char-options-2 {every corner of the kit's list is a section of the model library} -body {
     set lib [cs::read_text [cs::kit::path models] library]
     lmap c $cs::kit::corners {regexp -line "^\\.lib $c\\s*$" $lib}

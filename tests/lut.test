@@ -109,6 +109,21 @@ coordsize: lut: -gmid is not a number: 'x'
 coordsize: lut: corner 'xx' is not in the model library (its corners: tt ss ff sf fs)
 coordsize: lut: unknown option '-vgs'}
 
+test lut-help-1 {cs::lut -help prints its usage and reads no table, with a device and options before it too; the usage names every option with its default and unit, and -help; the README's call names every option} -body {
+    set r {}
+    foreach call [list {cs::lut -help} [list cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14 -dir $cases -help]] {
+        lassign [testutil::stdout_of {testutil::counting $call}] code counts text
+        lappend r $code $counts [expr {$text eq [cs::lut::usage]}]
+    }
+    set u [cs::lut::usage]
+    foreach {name value unit meaning} $cs::lut::option_table {
+        set d [expr {$value eq "" ? "(none)" : [list $value]}]
+        if {![string match "*  -$name *[string trim "$d $unit"] *" $u]} {lappend r "-$name"}
+    }
+    lappend r [string match "*  -help *" $u] \
+        [testutil::options_missing [testutil::readme_call "cs::lut DEVICE"] $cs::lut::option_table]
+} -result {0 {{} 0 0 0} 1 0 {{} 0 0 0} 1 1 {}}
+
 test lut-10 {a missing table stops and names what makes it} -body {
     error_of {cs::lut nfet_01v8 -corner ss -temp 27 -L 0.3 -gmid 14 -dir $cases}
 } -match glob -result {coordsize: lut: no table of nfet_01v8 at corner ss: '*/tests/cases/lut/nfet_01v8/ss.tsv' is missing (cs::char nfet_01v8 -corners ss makes it)}

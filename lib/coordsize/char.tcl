@@ -3,6 +3,7 @@
 #   cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-corners {tt ss ff sf fs}?
 #       ?-temps {-40 27 125}? ?-vsb {0 0.2 0.4 0.6 0.8 1.0 1.2}? ?-kit sky130?
 #       ?-j 2? ?-out build/char? ?-split corner|temp|L?
+#   cs::char -help      the options, their defaults and units (option_table)
 #
 # One ngspice process per corner loads the kit's combined model library
 # once (.lib ... CORNER) and holds one instance of every DEVICE at every L
@@ -65,10 +66,37 @@ namespace eval cs::char {
     variable written {cb_vds cb_vgs cb_id_w cb_gm_id cb_gm_gds cb_ft cb_cgg_w cb_cgd_w cb_cdd_w cb_vth}
     # the split modes of run
     variable splits {corner temp L}
+    # the options of cs::char: name, default, unit, meaning (the defaults
+    # of the call and its usage text, cs::char -help)
+    variable option_table [list \
+        L $L_um um {channel lengths, each within the device's L range} \
+        corners $corners {} {process corners of the model library} \
+        temps $temps C {temperatures} \
+        vsb $vsb_v V {source-bulk voltages, 0 to vdd} \
+        kit sky130 {} {the kit} \
+        j 2 {} {ngspice runs at once, one thread each} \
+        out build/char {} {folder of the tables, OUT/DEVICE/CORNER.tsv} \
+        split corner {} {one ngspice process per corner; temp: per corner and temperature; L: per corner, temperature and L}]
+}
+
+# cs::char::usage -- the usage text of cs::char.
+proc cs::char::usage {} {
+    variable option_table
+    set devs [lmap d [dict keys $cs::kit::devices] {
+        expr {[dict get $cs::kit::devices $d class] eq "mos" ? $d : [continue]}
+    }]
+    return [cs::usage "cs::char DEVICE ... ?option value ...?" \
+                "gm/ID tables of each DEVICE from ngspice, one per device and corner: I_D/W (uA/um), gm/ID (1/V), gm/gds, f_T (GHz), C_gg/W, C_gd/W, C_dd/W (fF/um), V_th (V) against L, temperature, V_SB, V_DS and V_GS" \
+                $option_table "  DEVICE     a MOS of the kit: [join $devs {, }]"]
 }
 
 # cs::char DEVICE ... ?option value ...? -- make the tables; see above.
+# With -help: prints the usage and runs nothing.
 proc cs::char {args} {
+    if {[cs::wants_help $args]} {
+        puts -nonewline [cs::char::usage]
+        return
+    }
     return [cs::char::run {*}$args]
 }
 
@@ -79,21 +107,18 @@ proc cs::char::condition {name} {
 }
 
 # cs::char::options ARGS -- the devices and options of a cs::char call,
-# checked whole: a dict devices, L, corners, temps, vsb, kit, j, out,
-# split. Stops with one line on the first bad value.
+# checked whole: a dict devices, L, corners, temps, vsb, kit, j, out
+# (normalised), split. Stops with one line on the first bad value: an -out
+# that is a file, under one, or in a folder that cannot be written too.
 proc cs::char::options {argv} {
-    variable L_um
-    variable corners
-    variable temps
-    variable vsb_v
     variable splits
+    variable option_table
     set devices {}
     while {[llength $argv] && [string index [lindex $argv 0] 0] ne "-"} {
         set argv [lassign $argv dev]
         lappend devices $dev
     }
-    set o [cs::options char [dict create L $L_um corners $corners temps $temps vsb $vsb_v \
-                                 kit sky130 j 2 out build/char split corner] $argv]
+    set o [cs::options char [cs::option_defaults $option_table] $argv]
     cs::kit::check [dict get $o kit]
     if {![llength $devices]} {cs::fail "char: no device given"}
     if {[llength [lsort -unique $devices]] != [llength $devices]} {
@@ -137,7 +162,8 @@ proc cs::char::options {argv} {
     if {[dict get $o split] ni $splits} {
         cs::fail "char: -split is one of $splits, not '[dict get $o split]'"
     }
-    if {[dict get $o out] eq ""} {cs::fail "char: -out is empty"}
+    # the tables' folder last, so that a bad call leaves nothing made
+    dict set o out [cs::out_folder char -out [dict get $o out]]
     # the axes in numeric order, each value once, as the tables hold them
     foreach key {L temps vsb} {
         dict set o $key [lsort -real -unique [lmap v [dict get $o $key] {expr {double($v)}}]]

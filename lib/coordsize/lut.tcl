@@ -2,6 +2,7 @@
 #
 #   cs::lut DEVICE -corner C -temp T -L L -gmid X ?-vds 0.9? ?-vsb 0? ?-dir build/char?
 #   cs::lut DEVICE -corner C -temp T -L L -idw Y ...   (the point at I_D/W = Y uA/um)
+#   cs::lut -help      the options, their defaults and units (option_table)
 #
 # Returns a dict: device corner l temp vsb vds gm_id, and id_w (uA/um),
 # gm_gds, ft (GHz), cgg_w cgd_w cdd_w (fF/um), vgs vth (V), in the table's
@@ -29,10 +30,34 @@ namespace eval cs::lut {
     variable cache [dict create]
     # the values interpolated in their logarithm along V_GS
     variable logvalues {id_w ft}
+    # the options of cs::lut: name, default, unit, meaning (the defaults
+    # of the call and its usage text, cs::lut -help)
+    variable option_table [list \
+        corner "" {} {process corner of the table (required)} \
+        temp "" C {temperature (required)} \
+        L "" um {channel length (required)} \
+        gmid "" 1/V {the point at this gm/ID, on the strong-inversion side (this or -idw)} \
+        idw "" uA/um {the point at this I_D/W (this or -gmid)} \
+        vds $cs::char::vds_lut_v V {drain-source voltage} \
+        vsb 0 V {source-bulk voltage} \
+        dir build/char {} {folder of cs::char's tables, DIR/DEVICE/CORNER.tsv}]
 }
 
-# cs::lut DEVICE ?option value ...? -- see above.
+# cs::lut::usage -- the usage text of cs::lut.
+proc cs::lut::usage {} {
+    variable option_table
+    return [cs::usage "cs::lut DEVICE -corner C -temp T -L L (-gmid X | -idw Y) ?option value ...?" \
+                "a device's values at one point of cs::char's table, between its points (never outside them): a dict of id_w (uA/um), gm_id (1/V), gm_gds, ft (GHz), cgg_w, cgd_w, cdd_w (fF/um), vgs, vth (V); PMOS in magnitudes" \
+                $option_table]
+}
+
+# cs::lut DEVICE ?option value ...? -- see above. With -help: prints the
+# usage and runs nothing.
 proc cs::lut {device args} {
+    if {[cs::wants_help [list $device {*}$args]]} {
+        puts -nonewline [cs::lut::usage]
+        return
+    }
     return [cs::lut::lookup $device {*}$args]
 }
 
@@ -231,8 +256,8 @@ proc cs::lut::curve_at_idw {rows idw where} {
 # cs::lut::lookup DEVICE ?option value ...? -- the body of cs::lut.
 proc cs::lut::lookup {device args} {
     cs::kit::device $device
-    set o [cs::options lut [dict create corner "" temp "" L "" gmid "" idw "" \
-                                vds $cs::char::vds_lut_v vsb 0 dir build/char] $args]
+    variable option_table
+    set o [cs::options lut [cs::option_defaults $option_table] $args]
     foreach k {corner temp L} {
         if {[dict get $o $k] eq ""} {cs::fail "lut: -$k is not given"}
     }

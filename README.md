@@ -75,7 +75,10 @@ schematics, symbols and layout, netlist them, run the comparator's
 benches (polarity, delay, freeze, enable, headroom, restart) through one
 ngspice runner, and make and read gm/ID tables.
 
-`cs::char DEVICE ... ?-L? ?-corners? ?-temps? ?-vsb? ?-j N? ?-out build/char?`
+`cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-corners {tt ss ff sf fs}?
+?-temps {-40 27 125}? ?-vsb {0 0.2 0.4 0.6 0.8 1.0 1.2}? ?-kit sky130? ?-j 2?
+?-out build/char? ?-split corner?` (an -out that is a file, under a file or
+in a folder that cannot be written stops in one line before any run)
 runs one ngspice process per corner (the kit's combined model library
 loaded once) with every device at every L, and nested DC sweeps of V_GS
 (0 to 1.8 V, 25 mV) and V_DS (0.15 to 1.8 V, 0.15 V) for each temperature
@@ -84,7 +87,7 @@ f_T (GHz), C_gg/W, C_gd/W, C_dd/W (fF/um, the drain's intrinsic, overlap
 and junction capacitance), V_th; PMOS in magnitudes. A header line names
 device, corner, L, temperatures, sweeps, W and the ngspice version; the
 file is the same byte for byte run to run. `cs::lut DEVICE -corner C -temp
-T -L L -gmid X ?-vds 0.9? ?-vsb 0?` interpolates between the table's points
+T -L L -gmid X (or -idw Y) ?-vds 0.9? ?-vsb 0? ?-dir build/char?` interpolates between the table's points
 and stops, in one line, outside them. tests/char.test holds table points
 within 1 % of lone ngspice runs of the devices (operating point, and AC
 currents for the capacitances). `make bench-char` times the tables against
