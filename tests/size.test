@@ -15,11 +15,126 @@ proc error_of {script} {
     return ""
 }
 
-test size-si-1 {SI suffixes; zero, negative, a word or an unknown suffix stop} -body {
-    list [cs::size::si -iref 20u] [cs::size::si -iref 1.5m] [cs::size::si -iref 2e-5] \
-        [error_of {cs::size::si -iref 0}] [error_of {cs::size::si -iref -1u}] \
-        [error_of {cs::size::si -iref abc}] [error_of {cs::size::si -iref 20x}]
-} -result {2e-05 0.0015 2e-05 {coordsize: size: -iref must be above 0: '0'} {coordsize: size: -iref must be above 0: '-1u'} {coordsize: size: -iref is not a number: 'abc'} {coordsize: size: -iref is not a number: '20x'}}
+# a range as cs::size::current takes it, wide, with its made-up sources
+set wide {0.001 1e6 {low source} {high source}}
+
+test size-current-1 {a current needs its unit: a prefix, A or both; a bare number (it would be A), a word, an unknown suffix, a space or nothing stop in one line} -body {
+    set r [list [cs::size::current constgm -iref 20u $wide] [cs::size::current constgm -iref 20uA $wide] \
+               [cs::size::current constgm -iref 1.5m $wide] [cs::size::current constgm -iref 2e-5A $wide] \
+               [cs::size::current constgm -iref 500n $wide] [cs::size::current constgm -iref .5uA $wide]]
+    foreach v {20 2e-5 abc 20x {20 uA} 20ua {} u} {
+        lappend r [error_of {cs::size::current constgm -iref $v $wide}]
+    }
+    join $r \n
+} -result {2e-05
+2e-05
+0.0015
+2e-05
+5e-07
+5e-07
+coordsize: size: constgm: -iref '20' has no unit: a bare number would be A; give 20u or 20uA for 20 uA
+coordsize: size: constgm: -iref '2e-5' has no unit: a bare number would be A; give 2e-5u or 2e-5uA for 2e-5 uA
+coordsize: size: constgm: -iref 'abc' is not a current: give a number and its unit, as 20u or 20uA for 20 uA
+coordsize: size: constgm: -iref '20x' is not a current: give a number and its unit, as 20u or 20uA for 20 uA
+coordsize: size: constgm: -iref '20 uA' is not a current: give a number and its unit, as 20u or 20uA for 20 uA
+coordsize: size: constgm: -iref '20ua' is not a current: give a number and its unit, as 20u or 20uA for 20 uA
+coordsize: size: constgm: -iref '' is not a current: give a number and its unit, as 20u or 20uA for 20 uA
+coordsize: size: constgm: -iref 'u' is not a current: give a number and its unit, as 20u or 20uA for 20 uA}
+
+test size-current-2 {the range: its ends are taken, just past either end stops with the end and its source; zero and a negative current are under it} -body {
+    set range {5 82.5 {why low} {why high}}
+    set r [list [cs::size::current comparator -itail 5u $range] [cs::size::current comparator -itail 82.5uA $range] \
+               [cs::size::current comparator -itail 5000n $range]]
+    foreach v {4.99u 82.51u 0u -20u} {
+        lappend r [error_of {cs::size::current comparator -itail $v $range}]
+    }
+    join $r \n
+} -result {5e-06
+8.25e-05
+5e-06
+coordsize: size: comparator: -itail 4.99u (4.99 uA) is under 5 uA: why low
+coordsize: size: comparator: -itail 82.51u (82.51 uA) is above 82.5 uA: why high
+coordsize: size: comparator: -itail 0u (0 uA) is under 5 uA: why low
+coordsize: size: comparator: -itail -20u (-20 uA) is under 5 uA: why low}
+
+test size-iref-1 {-iref's range by hand: (350 - 20 x 1.36) / (5 x 1.65) = 39.127 uA, to 0.01 down: 39.12; 1 / 0.8 = 1.25 uA; the sources name the specification's supply_current, the plan's factors and bias_op_min_ua; the README gives the same range} -body {
+    lassign [cs::size::iref_range] lo hi why_lo why_hi
+    list $lo $hi [string match "*x0.8*bias_op_min_ua*" $why_lo] [string match "*5 I*x1.65*27.2 uA*supply_current of 350 uA*" $why_hi] \
+        [string match "*from $lo to $hi uA*" [regsub -all {\s+} [cs::read_text [file join [cs::root] README.md] README] " "]]
+} -result {1.25 39.12 1 1 1}
+
+test size-iref-2 {-iref just past its range stops with the source of the end it passes; its ends pass the options; -iref 20 (20 A), 2m and a word stop in one line before any table is read or ngspice run} -body {
+    set r {}
+    foreach v {1.24u 39.13u 20 2m abc} {
+        lassign [testutil::counting {cs::size constgm -iref $v -corners tt_27 -out [file join $sdir iref]}] m jobs lookups
+        lappend r "[string map [list $sdir/ ""] $m] / $jobs $lookups"
+    }
+    foreach v {1.25u 39.12u} {
+        lappend r [dict get [cs::size::constgm_options [list -iref $v -out [file join $sdir iref]]] iref_a]
+    }
+    lappend r [file exists [file join $sdir iref]]
+    join $r \n
+} -result {coordsize: size: constgm: -iref 1.24u (1.24 uA) is under 1.25 uA: at the plan's least bias factor x0.8 it would carry under the 1.0 uA that the bias checks read as the zero-current state (bias_op_min_ua) / 0 0
+coordsize: size: constgm: -iref 39.13u (39.13 uA) is above 39.12 uA: the bias's branches, its threshold legs and the ramp source (5 I at the plan's greatest bias factor x1.65) and the logic's 27.2 uA pass the specification's supply_current of 350 uA with nothing left for the comparator / 0 0
+coordsize: size: constgm: -iref '20' has no unit: a bare number would be A; give 20u or 20uA for 20 uA / 0 0
+coordsize: size: constgm: -iref 2m (2000 uA) is above 39.12 uA: the bias's branches, its threshold legs and the ramp source (5 I at the plan's greatest bias factor x1.65) and the logic's 27.2 uA pass the specification's supply_current of 350 uA with nothing left for the comparator / 0 0
+coordsize: size: constgm: -iref 'abc' is not a current: give a number and its unit, as 20u or 20uA for 20 uA / 0 0
+1.25e-06
+3.912e-05
+0}
+
+test size-step-1 {a step that stops names the step and the options that led to it, with their values, then its own line (cs::size's and cs::lut's words dropped once)} -body {
+    set o {gmid 6 k 4 corners {tt_27 ss_125_rclow}}
+    list [error_of {cs::size::step constgm "the prediction at ss_125_rclow" $o {gmid k} {cs::fail "lut: V_DS 0.1 V is outside"}}] \
+        [error_of {cs::size::step constgm "R_b" $o {corners} {cs::fail "size: constgm: no R_b"}}] \
+        [cs::size::step constgm "R_b" $o {gmid} {expr {6 * 7}}]
+} -result {{coordsize: size: constgm: step 'the prediction at ss_125_rclow' failed with -gmid 6 -k 4: lut: V_DS 0.1 V is outside} {coordsize: size: constgm: step 'R_b' failed with -corners {tt_27 ss_125_rclow}: no R_b} 42}
+
+test size-out-1 {constgm: an -out that is a file, under a file, or in a folder that cannot be written (/proc, the kernel's) stops in one line before any table is read or ngspice run; nothing is made} -body {
+    set f [file join $sdir afile.txt]
+    cs::write_atomic $f "not a folder\n"
+    set r {}
+    foreach out [list $f [file join $f sub] /proc /proc/coordsize_out] {
+        lassign [testutil::counting {cs::size constgm -out $out}] m jobs lookups
+        lappend r "[string map [list $sdir/ ""] $m] / $jobs $lookups"
+    }
+    lappend r [string trim [cs::read_text $f file]] [glob -nocomplain -directory $sdir .coordsize_probe*]
+    join $r \n
+} -match glob -result {coordsize: size: constgm: -out 'afile.txt' is a file, not a folder / 0 0
+coordsize: size: constgm: -out 'afile.txt/sub' is under 'afile.txt', a file, not a folder / 0 0
+coordsize: size: constgm: -out '/proc' cannot be written: * / 0 0
+coordsize: size: constgm: -out '/proc/coordsize_out' cannot be made: its folder '/proc' cannot be written: * / 0 0
+not a folder
+}
+
+test size-help-1 {cs::size -help, cs::size constgm -help and cs::size comparator -help print their usage and run nothing: no table read, no ngspice run, no folder made, even with other options} -body {
+    set r {}
+    foreach call [list {cs::size -help} {cs::size constgm -help} [list cs::size constgm -iref 20 -out [file join $sdir help] -help] \
+                      {cs::size comparator -help} {cs::size comparator --help}] {
+        lassign [testutil::stdout_of {testutil::counting $call}] c counts text
+        lappend r [list $c $counts $text]
+    }
+    list [lmap x $r {lrange $x 0 1}] \
+        [expr {[lindex $r 0 2] eq [cs::size::usage]}] \
+        [expr {[lindex $r 1 2] eq [cs::size::usage constgm] && [lindex $r 2 2] eq [cs::size::usage constgm]}] \
+        [expr {[lindex $r 3 2] eq [cs::size::usage comparator] && [lindex $r 4 2] eq [cs::size::usage comparator]}] \
+        [file exists [file join $sdir help]]
+} -result {{{0 {{} 0 0 0}} {0 {{} 0 0 0}} {0 {{} 0 0 0}} {0 {{} 0 0 0}} {0 {{} 0 0 0}}} 1 1 1 0}
+
+test size-help-2 {each usage names every option with its default and unit, the -iref range and -help; the README's calls name every option} -body {
+    set r {}
+    foreach {cell table} [list constgm $cs::size::constgm_table comparator $cs::size::cmp_table] {
+        set u [cs::size::usage $cell]
+        foreach {name value unit meaning} $table {
+            if {![string match "*  -$name *[string trim "[list $value] $unit"] *" $u]} {lappend r "$cell -$name"}
+        }
+        lappend r [string match "*  -help *" $u] \
+            [testutil::options_missing [testutil::readme_call "cs::size $cell ?"] $table]
+    }
+    lassign [cs::size::iref_range] lo hi
+    lappend r [string match "*-iref is taken from $lo to $hi uA*" [cs::size::usage constgm]] \
+        [error_of {cs::size::usage relaxosc}]
+} -result {1 {} 1 {} 1 {coordsize: size: unknown cell 'relaxosc' (constgm, comparator)}}
 
 test size-held-1 {a prediction within 30 % of ngspice holds; just past it either way, it misses; a missing value stops} -body {
     list [cs::size::held I 13.0 10.0] [cs::size::held I 7.0 10.0] \
@@ -46,7 +161,7 @@ test size-bad-1 {bad calls stop in one line and write nothing} -body {
     set out [file join $sdir bad]
     set r {}
     foreach args {
-        {-iref 0}
+        {-iref 0u}
         {-iref -1u}
         {-gmid 40}
         {-rbias res_foo}
@@ -59,9 +174,9 @@ test size-bad-1 {bad calls stop in one line and write nothing} -body {
     }
     lappend r [error_of {cs::size relaxosc}] [error_of {cs::size bandgap}] [file exists $out]
     join $r \n
-} -result {coordsize: size: -iref must be above 0: '0'
-coordsize: size: -iref must be above 0: '-1u'
-coordsize: size: constgm: -gmid 40 at tt 27 C, L 1 um: lut: gm/ID 40 1/V is above the largest of the table, 28.515 1/V (nfet_01v8 tt, L 1 um, 27 C, V_SB 0 V, V_DS 0.9 V)
+} -match glob -result {coordsize: size: constgm: -iref 0u (0 uA) is under 1.25 uA: *
+coordsize: size: constgm: -iref -1u (-1 uA) is under 1.25 uA: *
+coordsize: size: constgm: step 'M1 at tt 27 C' failed with -gmid 40 -L 1: lut: gm/ID 40 1/V is above the largest of the table, 28.515 1/V (nfet_01v8 tt, L 1 um, 27 C, V_SB 0 V, V_DS 0.9 V)
 coordsize: size: -rbias: unknown resistor kind 'res_foo' (res_xhigh_po, res_xhigh_po_0p69, res_xhigh_po_0p35)
 coordsize: size: -startup is yes or no, not 'maybe'
 coordsize: size: -k must be an integer of 2 or more: '1'
@@ -70,6 +185,24 @@ coordsize: size constgm: unknown option '-bogus'
 coordsize: size: relaxosc is not built yet (signoff/pending)
 coordsize: size: unknown cell 'bandgap' (constgm, comparator)
 0}
+
+test size-steps-1 {constgm's steps from the tables stop before any ngspice run, naming the step and its options: -gmid 28.52 just past the table's largest (28.515 at L 1 um, tt 27 C), 25 (M1 in 134 fingers), 4.55 just under the least whose predictions' span (10 to 40 uA) stays in the tables at tt 27 C, and 2; -gmid 4.56 and 14 pass every step from the tables and reach the resistor runs} -body {
+    set r {}
+    foreach g {28.52 25 4.55 2 4.56 14} {
+        lassign [testutil::counting {cs::size constgm -gmid $g -char $chardir -corners tt_27 -out [file join $sdir steps]}] m jobs
+        lappend r "[regsub {(failed with [^:]*:).*} $m {\1}] / $jobs"
+    }
+    join $r \n
+} -result {coordsize: size: constgm: step 'M1 at tt 27 C' failed with -gmid 28.52 -L 1: / 0
+coordsize: size: constgm: step 'M1 and M2 in fingers for 20 uA' failed with -iref 20u -gmid 25 -k 4 -L 1: / 0
+coordsize: size: constgm: step 'the predictions' span at tt 27 C, 10 to 40 uA with R_b * ohm' failed with -iref 20u -gmid 4.55 -k 4 -L 1: / 0
+coordsize: size: constgm: step 'the predictions' span at tt 27 C, 10 to 40 uA with R_b * ohm' failed with -iref 20u -gmid 2 -k 4 -L 1: / 0
+coordsize: size: constgm: step 'the resistor runs (ngspice)' failed with -rbias res_xhigh_po -corners tt_27: / 1
+coordsize: size: constgm: step 'the resistor runs (ngspice)' failed with -rbias res_xhigh_po -corners tt_27: / 1} -match glob
+
+test size-steps-2 {the M2 step's line says why: M2's V_DS2 = VDD - V_SG4 - I R_b at the span's top, 40 uA, under the table's 0.15 V} -body {
+    lindex [testutil::counting {cs::size constgm -gmid 2 -char $chardir -corners tt_27 -out [file join $sdir steps]}] 0
+} -match glob -result {*failed with -iref 20u -gmid 2 -k 4 -L 1: M2 at 40 uA has V_DS2 = VDD - V_SG4 - I R_b = -0.0* V, V_SB2 0.* V: lut: V_DS of nfet_01v8 at tt: -0.0* V is outside the table's 0.15 .. 1.8 V}
 
 set out [file join $sdir a]
 set r [cs::size constgm -iref 20u -gmid 14 -rbias res_xhigh_po -startup yes -char $chardir \
@@ -138,11 +271,11 @@ cs::char pfet_01v8_hvt -L 0.15 -corners tt -out $chardir -j [testutil::jobs]
 set cmpargs [list -char $chardir -bias [file join $out bias.size] -constgm [file join $out constgm.json] \
                  -corners tt_27 -j [testutil::jobs]]
 
-test size-cmp-bad-1 {bad comparator calls stop in one line and write nothing: list lengths, a tail of 0, three stages, a gain the stage cannot reach (its intrinsic gain; stage 4's clamps), a gm/ID list of 3 and a gm/ID of 0, the plan's 200 uA of tails over the comparator's 85 uA, a missing table, a bias file of another cell, no bias prediction at a corner} -body {
+test size-cmp-bad-1 {bad comparator calls stop in one line and write nothing: list lengths, a tail of 0 uA, three stages, a gain the stage cannot reach (its intrinsic gain; stage 4's clamps), a gm/ID list of 3 and a gm/ID of 0, the plan's 200 uA of tails over the comparator's 85 uA, a missing table, a bias file of another cell, no bias prediction at a corner} -body {
     set o [file join $sdir cmpbad]
     set r {}
     foreach args [list \
-        {-gain_db {10 10 10}} {-itail {20u 20u 0 20u}} {-stages 3 -gain_db {10 10 10} -itail {20u 20u 20u}} \
+        {-gain_db {10 10 10}} {-itail {20u 20u 0u 20u}} {-stages 3 -gain_db {10 10 10} -itail {20u 20u 20u}} \
         {-gain_db {10 10 10 40} -L 0.15} {-gain_db {8 8 8 14}} {-gmid {20 14 14}} {-gmid {20 14 0 14}} \
         {-itail {40u 40u 40u 80u}} \
         [list -char [file join $sdir nochar]] \
@@ -152,9 +285,9 @@ test size-cmp-bad-1 {bad comparator calls stop in one line and write nothing: li
     lappend r [llength [glob -nocomplain -directory $o * .run_cmp]]
     join $r \n
 } -match glob -result {coordsize: size: comparator: -gain_db has 3 values, not -stages 4
-coordsize: size: -itail must be above 0: '0'
+coordsize: size: comparator: -itail 0u (0 uA) is under 5 uA: the tails are whole fingers of the bias's M1 (10 uA each in *bias.size), and under half a finger the nearest whole number of fingers is none
 coordsize: size: comparator: -stages 3: only the four-stage comparator is drawn (cs::topology::comparator)
-coordsize: size: comparator: stage 4 cannot reach 40 dB at L 0.15 um: its intrinsic gain gm/gds is *
+coordsize: size: comparator: stage 4 cannot give 40 dB: the most the tables give is * dB, its pair's intrinsic gain gm/gds * (nfet_01v8 at L 0.15 um, gm/ID 14, tt 27 C, V_DS * V, V_SB * V)
 coordsize: size: comparator: stage 4 cannot reach 14 dB at 20 uA and gm/ID 14: its clamps hold it to * dB
 coordsize: size: comparator: -gmid has 3 values, not 1 or -stages 4
 coordsize: size: comparator: -gmid 0 is not positive
@@ -163,6 +296,71 @@ coordsize: size: comparator: stage 1 at gm/ID 14: lut: no table of nfet_01v8_lvt
 coordsize: size: comparator: -bias '*comparator.size' is a sizing of 'comparator'
 coordsize: size: comparator: -constgm has no bias prediction at ss_27
 0}
+
+test size-cmp-gain-1 {-gain_db {60 8 8 8} stops in one line before any ngspice run: stage 1, the 60 dB asked and the most the tables give (its pair's gm/gds at L 0.15 um and gm/ID 20); a stage after the first (stage 3 at 40 dB) is named too} -body {
+    set r {}
+    foreach g {{60 8 8 8} {8 8 40 8}} {
+        lassign [testutil::counting {cs::size comparator {*}$cmpargs -gain_db $g -itail {20u 20u 20u 20u} -gmid {20 14 14 14} -L 0.15 -out [file join $sdir cmpgain]}] m jobs
+        lappend r "$m / $jobs"
+    }
+    join $r \n
+} -match glob -result {coordsize: size: comparator: stage 1 cannot give 60 dB: the most the tables give is * dB, its pair's intrinsic gain gm/gds * (nfet_01v8_lvt at L 0.15 um, gm/ID 20, tt 27 C, V_DS * V, V_SB * V) / 0
+coordsize: size: comparator: stage 3 cannot give 40 dB: the most the tables give is * dB, its pair's intrinsic gain gm/gds * (nfet_01v8 at L 0.15 um, gm/ID 14, tt 27 C, V_DS * V, V_SB * V) / 0}
+
+test size-cmp-gain-2 {the most the tables give: stage 1's gm/gds the greatest over the table's V_DS up to VDD - V_S (lookups at 0.15, 0.9 V and at the top are no greater); 0.01 dB past it stops, 0.01 dB under it passes that check (and stops later on the load's headroom, still before any ngspice run); gain_over by hand at gm/gds 10 (20 dB)} -body {
+    set most [cs::size::gain_most nfet_01v8_lvt tt 27 0.15 20 0.9 $chardir]
+    set most_db [expr {20 * log10([dict get $most gm_gds])}]
+    set vs [dict get $most vs]
+    set others [lmap vds [list 0.15 0.9 [expr {1.8 - $vs}]] {
+        expr {[dict get [cs::lut nfet_01v8_lvt -corner tt -temp 27 -L 0.15 -gmid 20 -vds $vds -vsb $vs -dir $chardir] gm_gds] <= [dict get $most gm_gds]}
+    }]
+    set r [list $others]
+    foreach d {0.01 -0.01} {
+        set g [format %.4f [expr {$most_db + $d}]]
+        lassign [testutil::counting {cs::size comparator {*}$cmpargs -gain_db [list $g 8 8 8] -itail {20u 20u 20u 20u} -gmid {20 14 14 14} -L 0.15 -out [file join $sdir cmpgain]}] m jobs
+        lappend r [string match "*stage 1 cannot give $g dB: the most the tables give*" $m] [expr {$m ne ""}] $jobs
+    }
+    lappend r [cs::size::gain_over 2 19.99 nfet_01v8 0.15 14 {gm_gds 10 vds 1.2 vs 0.3}] \
+        [string match "stage 2 cannot give 20 dB: the most the tables give is 20 dB, *" [cs::size::gain_over 2 20 nfet_01v8 0.15 14 {gm_gds 10 vds 1.2 vs 0.3}]] \
+        [cs::size::gain_over 2 20.01 nfet_01v8 0.15 14 {gm_gds 10 vds 1.2 vs 0.3}]
+} -result {{1 1 1} 1 1 0 0 1 0 {} 1 {stage 2 cannot give 20.01 dB: the most the tables give is 20 dB, its pair's intrinsic gain gm/gds 10 (nfet_01v8 at L 0.15 um, gm/ID 14, tt 27 C, V_DS 1.2 V, V_SB 0.3 V)}}
+
+test size-cmp-gain-3 {a gain stage 4's clamps cannot give (14 dB at 20 uA, gm/ID 14) stops before any ngspice run} -body {
+    testutil::counting {cs::size comparator {*}$cmpargs -gain_db {8 8 8 14} -itail {20u 20u 20u 20u} -out [file join $sdir cmpgain]}
+} -match glob -result {{coordsize: size: comparator: stage 4 cannot reach 14 dB at 20 uA and gm/ID 14: its clamps hold it to * dB} 0 *}
+
+test size-itail-1 {-itail: half a finger of the bias's M1 (20 uA in 2 fingers: 5 uA) and 82.5 uA are taken, just past either stops with its source; a tail without a unit (20 A) or garbled stops; all before any table is read or ngspice run} -body {
+    set r {}
+    foreach t {{5u 20u 20u 20u} {82.5u 20u 20u 20u}} {
+        lappend r [dict get [cs::size::cmp_options [list {*}$cmpargs -itail $t -out [file join $sdir cmpitail]]] itail_a]
+    }
+    foreach t {{4.99u 20u 20u 20u} {82.51u 20u 20u 20u} {20u 20u 20 20u} {20u 20u 20u 2O}} {
+        lassign [testutil::counting {cs::size comparator {*}$cmpargs -itail $t -out [file join $sdir cmpitail]}] m jobs lookups
+        lappend r "[string map [list $out/ ""] $m] / $jobs $lookups"
+    }
+    lappend r [file exists [file join $sdir cmpitail]]
+    join $r \n
+} -result {5e-06 2e-05 2e-05 2e-05
+8.25e-05 2e-05 2e-05 2e-05
+coordsize: size: comparator: -itail 4.99u (4.99 uA) is under 5 uA: the tails are whole fingers of the bias's M1 (10 uA each in bias.size), and under half a finger the nearest whole number of fingers is none / 0 0
+coordsize: size: comparator: -itail 82.51u (82.51 uA) is above 82.5 uA: one tail with the output stage's 2.5 uA would fill the comparator's 85 uA at tt 27 C (plan, section 1 budgets) / 0 0
+coordsize: size: comparator: -itail '20' has no unit: a bare number would be A; give 20u or 20uA for 20 uA / 0 0
+coordsize: size: comparator: -itail '2O' is not a current: give a number and its unit, as 20u or 20uA for 20 uA / 0 0
+0}
+
+test size-cmp-out-1 {comparator: an -out that is a file, under a file, or in a folder that cannot be written stops in one line before any table is read or ngspice run} -body {
+    set f [file join $sdir afile.txt]
+    cs::write_atomic $f "not a folder\n"
+    set r {}
+    foreach o [list $f [file join $f sub] /proc /proc/coordsize_out] {
+        lassign [testutil::counting {cs::size comparator {*}$cmpargs -itail {20u 20u 20u 20u} -out $o}] m jobs lookups
+        lappend r "[string map [list $sdir/ ""] $m] / $jobs $lookups"
+    }
+    join $r \n
+} -match glob -result {coordsize: size: comparator: -out 'afile.txt' is a file, not a folder / 0 0
+coordsize: size: comparator: -out 'afile.txt/sub' is under 'afile.txt', a file, not a folder / 0 0
+coordsize: size: comparator: -out '/proc' cannot be written: * / 0 0
+coordsize: size: comparator: -out '/proc/coordsize_out' cannot be made: its folder '/proc' cannot be written: * / 0 0}
 
 set co [file join $sdir cmp]
 set rc [cs::size comparator {*}$cmpargs -gain_db {8 8 8 8} -itail {20u 20u 20u 20u} -gmid {20 14 14 14} -L 0.15 -out $co]

@@ -2,6 +2,8 @@
 #
 #   cs::size constgm ?-iref 20u? ?-gmid 14? ?-rbias res_xhigh_po? ?-startup yes?
 #       ?-k 4? ?-L 1? ?-char build/char? ?-out build/size? ?-corners {...}? ?-j 2?
+#   cs::size -help, cs::size constgm -help, cs::size comparator -help
+#       the options, their defaults and units (constgm_table, cmp_table)
 #
 # constgm solves the constant-gm beta multiplier (the plan, section 1):
 # M1 (diode on VBN) and M2 (K units of M1, source on VRB) both carry I
@@ -20,7 +22,7 @@
 # only when everything was solved.
 
 namespace eval cs::size {
-    namespace export constgm si locked_corners held report
+    namespace export constgm current locked_corners held report
     # name  value  unit  source
     variable conditions {
         mirror_gmid 8 1/V
@@ -48,28 +50,145 @@ namespace eval cs::size {
     # resistor kinds of -rbias and the device each means
     variable rkinds {res_xhigh_po res_xhigh_po_0p69 res_xhigh_po_0p69 res_xhigh_po_0p69
         res_xhigh_po_0p35 res_xhigh_po_0p35}
+    # the options of cs::size constgm: name, default, unit, meaning (the
+    # defaults of the call and its usage text, cs::size constgm -help)
+    variable constgm_table {
+        iref 20u A {the bias current at tt 27 C, with its unit: 20u or 20uA (a bare number is refused)}
+        gmid 14 1/V {gm/ID of M1 at tt 27 C}
+        rbias res_xhigh_po {} {R_b's resistor: res_xhigh_po (the 0.69 um one), res_xhigh_po_0p69 or res_xhigh_po_0p35}
+        startup yes {} {yes: with the start-up (MSU, MSP, MSN); no: without}
+        k 4 {} {M2 is K units of M1, an integer of 2 or more}
+        L 1 um {L of M1 to M4}
+        char build/char {} {folder of the gm/ID tables (cs::char)}
+        out build/size {} {folder of constgm.json and bias.size}
+        corners all {} {the specification's corners to predict (names of signoff/stage.limits.toml), or all}
+        j 2 {} {ngspice runs at once (the resistor runs), one thread each}
+    }
 }
 
-# cs::size WHAT ?option value ...? -- size a cell: constgm (the others are
-# not built yet).
+# cs::size WHAT ?option value ...? -- size a cell: constgm or comparator
+# (relaxosc is not built yet). With -help: prints the usage (of the cell
+# when one is named) and runs nothing.
 proc cs::size {what args} {
+    if {[cs::wants_help $what]} {
+        puts -nonewline [cs::size::usage]
+        return
+    }
     switch -- $what {
-        constgm {return [cs::size::constgm {*}$args]}
-        comparator {return [cs::size::comparator {*}$args]}
+        constgm - comparator {
+            if {[cs::wants_help $args]} {
+                puts -nonewline [cs::size::usage $what]
+                return
+            }
+            return [cs::size::$what {*}$args]
+        }
         relaxosc {cs::fail "size: $what is not built yet (signoff/pending)"}
     }
     cs::fail "size: unknown cell '$what' (constgm, comparator)"
 }
 
-# cs::size::si WHAT VALUE -- VALUE with an SI suffix (f p n u m k) as a
-# number; stops unless it is a positive number.
-proc cs::size::si {what value} {
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnumk]?)$} $value -> num suf]} {
-        cs::fail "size: $what is not a number: '$value'"
+# cs::size::usage ?CELL? -- the usage text of cs::size CELL (constgm or
+# comparator), or of cs::size with each cell's call line.
+proc cs::size::usage {{cell ""}} {
+    variable constgm_table
+    variable cmp_table
+    switch -- $cell {
+        constgm {
+            lassign [iref_range] lo hi why_lo why_hi
+            return [cs::usage "cs::size constgm ?option value ...?" \
+                "the constant-gm bias with its start-up, sized from the gm/ID tables: writes OUT/constgm.json (sizes, R_b, predicted I and gm of M1 at each corner) and OUT/bias.size" \
+                $constgm_table "  -iref is taken from $lo to $hi uA: under $lo uA $why_lo; above $hi uA $why_hi"]
+        }
+        comparator {
+            return [cs::usage "cs::size comparator ?option value ...?" \
+                "the four-stage comparator, sized from the gm/ID tables and the bias's sizing: writes OUT/comparator.json (stages, predicted delay and current) and OUT/comparator.size" \
+                $cmp_table "  -itail: each tail from half a finger of the bias's M1 (the tails are whole fingers of it) to [expr {$cs::size::cmp_limit_ua - $cs::size::out_idd_ua}] uA (the comparator's $cs::size::cmp_limit_ua uA at tt 27 C less the output stage's $cs::size::out_idd_ua uA)"]
+        }
+        "" {
+            return "cs::size CELL ?option value ...?\nsize a cell from the gm/ID tables (cs::char) and write its sizing dict\n  constgm      the constant-gm bias (cs::size constgm -help)\n  comparator   the threshold comparator (cs::size comparator -help)\n  relaxosc     not built yet (signoff/pending)\n"
+        }
     }
-    set x [format %.10g [expr {$num * [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3} $suf]}]]
-    if {$x <= 0} {cs::fail "size: $what must be above 0: '$value'"}
-    return $x
+    cs::fail "size: unknown cell '$cell' (constgm, comparator)"
+}
+
+# cs::size::current WHO OPT VALUE RANGE -- the current VALUE in A. A
+# current is a number with its unit: an SI prefix (f p n u m), A, or both
+# (20u, 20uA, 2e-5A). RANGE is {MIN_UA MAX_UA WHY_MIN WHY_MAX}: the least
+# and the most current taken (uA) and where each comes from. Stops with
+# one line "size: WHO: OPT ..." on a number without a unit, a value that
+# is not a current, or one outside RANGE (the limit it passes and why).
+proc cs::size::current {who opt value range} {
+    lassign $range lo hi why_lo why_hi
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnum]?)(A?)$} $value -> num pre a]} {
+        cs::fail "size: $who: $opt '$value' is not a current: give a number and its unit, as 20u or 20uA for 20 uA"
+    }
+    if {$pre eq "" && $a eq ""} {
+        cs::fail "size: $who: $opt '$value' has no unit: a bare number would be A; give ${num}u or ${num}uA for $num uA"
+    }
+    set ua [expr {$num * [dict get {"" 1e6 f 1e-9 p 1e-6 n 1e-3 u 1.0 m 1e3} $pre]}]
+    if {$ua < $lo * (1 - 1e-9)} {
+        cs::fail "size: $who: $opt $value ([format %.4g $ua] uA) is under $lo uA: $why_lo"
+    }
+    if {$ua > $hi * (1 + 1e-9)} {
+        cs::fail "size: $who: $opt $value ([format %.4g $ua] uA) is above $hi uA: $why_hi"
+    }
+    return [format %.10g [expr {$ua * 1e-6}]]
+}
+
+# cs::size::iref_range -- {MIN_UA MAX_UA WHY_MIN WHY_MAX} of constgm's
+# -iref; the plan's 20 uA lies inside. The most: the stage's supply
+# current (specification row supply_current, 350 uA at every corner) as
+# the plan counts it (cmp_budget): the bias's two branches, its two
+# threshold legs and the ramp source, 5 I at the plan's greatest bias
+# factor x1.65 (kx_span), and the logic's 20 uA x1.36 leave no current
+# for the comparator above (350 - 27.2) / (5 x 1.65) = 39.12 uA (to
+# 0.01 uA, down). The least: at the plan's least factor x0.8 the bias
+# must still carry the 1 uA (bias_op_min_ua) under which the bias checks
+# read the zero-current state: 1 / 0.8 = 1.25 uA (to 0.01 uA, up).
+proc cs::size::iref_range {} {
+    variable stage_limit_ua
+    variable logic_ua
+    variable logic_x
+    lassign $cs::bench::kx_span kx_lo kx_hi
+    set logic [expr {$logic_ua * $logic_x}]
+    set hi [expr {floor(($stage_limit_ua - $logic) / (5 * $kx_hi) * 100 + 1e-9) / 100.0}]
+    set lo [expr {ceil($cs::bench::bias_op_min_ua / $kx_lo * 100 - 1e-9) / 100.0}]
+    return [list [format %.10g $lo] [format %.10g $hi] \
+        "at the plan's least bias factor x$kx_lo it would carry under the $cs::bench::bias_op_min_ua uA that the bias checks read as the zero-current state (bias_op_min_ua)" \
+        "the bias's branches, its threshold legs and the ramp source (5 I at the plan's greatest bias factor x$kx_hi) and the logic's [format %.4g $logic] uA pass the specification's supply_current of $stage_limit_ua uA with nothing left for the comparator"]
+}
+
+# cs::size::itail_range BZ BIASFILE -- {MIN_UA MAX_UA WHY_MIN WHY_MAX} of
+# each of the comparator's -itail, for the bias sizing BZ (read from
+# BIASFILE). The least: half a finger of the bias's M1, as the tails are
+# whole fingers of it, rounded to the nearest, and under half a finger the
+# nearest is none. The most: the comparator's 85 uA at tt 27 C
+# (cmp_limit_ua, plan, section 1 budgets) less the output stage's 2.5 uA
+# (out_idd_ua): one tail that alone fills it.
+proc cs::size::itail_range {bz biasfile} {
+    variable cmp_limit_ua
+    variable out_idd_ua
+    set m1 [dict get $bz core m1]
+    set finger [expr {[dict get $bz iref_ua] / double([dict get $m1 nf])}]
+    set lo [format %.4g [expr {$finger / 2.0}]]
+    set hi [format %.4g [expr {$cmp_limit_ua - $out_idd_ua}]]
+    return [list $lo $hi \
+        "the tails are whole fingers of the bias's M1 ([format %.4g $finger] uA each in $biasfile), and under half a finger the nearest whole number of fingers is none" \
+        "one tail with the output stage's $out_idd_ua uA would fill the comparator's $cmp_limit_ua uA at tt 27 C (plan, section 1 budgets)"]
+}
+
+# cs::size::step WHO NAME O KEYS SCRIPT -- SCRIPT's result, run in the
+# caller; when SCRIPT stops, stop with one line that names the step NAME
+# of cs::size WHO, the options KEYS of O that led to it, with their values,
+# and SCRIPT's own line.
+proc cs::size::step {who name o keys script} {
+    if {[catch {uplevel 1 $script} r]} {
+        regsub {^coordsize: } [lindex [split $r \n] 0] {} why
+        regsub "^size: ($who: )?" $why {} why
+        set given [join [lmap k $keys {list -$k [dict get $o $k]}]]
+        cs::fail "size: $who: step '$name' failed with $given: $why"
+    }
+    return $r
 }
 
 # cs::size::locked_corners ?PATH? -- the corners of the locked
@@ -173,8 +292,11 @@ proc cs::size::branch {sz corner temp i rb dir} {
     set m4 [diode [dict get $sz dev_p] $corner $temp [dict get $sz lp] idw [expr {$ua / [dict get $sz w4]}] $dir]
     set vrb [expr {$i * $rb}]
     set vds2 [expr {$cs::bench::vdd - [dict get $m4 vgs] - $vrb}]
-    set m2 [cs::lut [dict get $sz dev_n] -corner $corner -temp $temp -L [dict get $sz l] \
-                -idw [expr {$ua / [dict get $sz w2]}] -vds $vds2 -vsb $vrb -dir $dir]
+    if {[catch {cs::lut [dict get $sz dev_n] -corner $corner -temp $temp -L [dict get $sz l] \
+                    -idw [expr {$ua / [dict get $sz w2]}] -vds $vds2 -vsb $vrb -dir $dir} m2]} {
+        regsub {^coordsize: } $m2 {} why
+        cs::fail [format "M2 at %.4g uA has V_DS2 = VDD - V_SG4 - I R_b = %.4g V, V_SB2 %.4g V: %s" $ua $vds2 $vrb $why]
+    }
     return [dict create vgs1 [dict get $m1 vgs] vgs2 [dict get $m2 vgs] vsg4 [dict get $m4 vgs] \
                 vrb $vrb vds2 $vds2 gm1 [expr {[dict get $m1 gm_id] * $i}] gm_id1 [dict get $m1 gm_id] \
                 f [expr {[dict get $m1 vgs] - [dict get $m2 vgs] - $vrb}]]
@@ -269,12 +391,14 @@ proc cs::size::rb_lines {corners dev outdir j} {
     return $lines
 }
 
-# cs::size::constgm_options ARGS -- the checked options of cs::size constgm.
+# cs::size::constgm_options ARGS -- the checked options of cs::size
+# constgm, all before any table is read or ngspice run: iref_a (A), rdev,
+# corner_list and out (normalised) added.
 proc cs::size::constgm_options {argv} {
     variable rkinds
-    set o [cs::options "size constgm" [dict create iref 20u gmid 14 rbias res_xhigh_po startup yes \
-              k 4 L 1 char build/char out build/size corners all j 2] $argv]
-    dict set o iref_a [si -iref [dict get $o iref]]
+    variable constgm_table
+    set o [cs::options "size constgm" [cs::option_defaults $constgm_table] $argv]
+    dict set o iref_a [current constgm -iref [dict get $o iref] [iref_range]]
     cs::bench::check_number "size: -gmid" [dict get $o gmid]
     if {[dict get $o gmid] <= 0} {cs::fail "size: -gmid must be above 0: '[dict get $o gmid]'"}
     if {![dict exists $rkinds [dict get $o rbias]]} {
@@ -292,6 +416,7 @@ proc cs::size::constgm_options {argv} {
         cs::fail "size: -j must be a positive integer: '[dict get $o j]'"
     }
     dict set o corner_list [corner_selection [dict get $o corners]]
+    dict set o out [cs::out_folder "size: constgm" -out [dict get $o out]]
     return $o
 }
 
@@ -323,50 +448,74 @@ proc cs::size::constgm {args} {
     set devn nfet_01v8
     set devp pfet_01v8
     set rdev [dict get $o rdev]
-    # M1 at the wanted gm/ID, tt 27 C
-    if {[catch {diode $devn tt 27 $l gmid [dict get $o gmid] $dir} m1]} {
-        regsub {^coordsize: } $m1 {} why
-        cs::fail "size: constgm: -gmid [dict get $o gmid] at tt 27 C, L $l um: $why"
+    set ua [cs::char::num [expr {$iref * 1e6}]]
+    # Each step's failure names the step and the options that led to it.
+    # The steps from the tables come before any ngspice run.
+    set m1 [step constgm "M1 at tt 27 C" $o {gmid L} {
+        diode $devn tt 27 $l gmid [dict get $o gmid] $dir
+    }]
+    step constgm "M1 and M2 in fingers for $ua uA" $o {iref gmid k L} {
+        lassign [fingers [expr {$iref * 1e6 / [dict get $m1 id_w]}]] w1 nf1
+        set wf1 [expr {$w1 / $nf1}]
+        set w2 [format %.2f [expr {$k * $w1}]]
+        set nf2 [expr {$k * $nf1}]
+        cs::sizing::device M1 [dict create dev $devn W $w1 L $l nf $nf1 m 1] nmos
+        cs::sizing::device M2 [dict create dev $devn W $w2 L $l nf $nf2 m 1] nmos
     }
-    lassign [fingers [expr {$iref * 1e6 / [dict get $m1 id_w]}]] w1 nf1
-    set wf1 [expr {$w1 / $nf1}]
-    set w2 [format %.2f [expr {$k * $w1}]]
-    set nf2 [expr {$k * $nf1}]
     # the mirror at mirror_gmid
-    set m4 [diode $devp tt 27 $l gmid $mirror_gmid $dir]
-    lassign [fingers [expr {$iref * 1e6 / [dict get $m4 id_w]}]] w4 nf4
+    step constgm "the mirror M3, M4 at gm/ID $mirror_gmid, tt 27 C" $o {iref L} {
+        set m4 [diode $devp tt 27 $l gmid $mirror_gmid $dir]
+        lassign [fingers [expr {$iref * 1e6 / [dict get $m4 id_w]}]] w4 nf4
+        cs::sizing::device M4 [dict create dev $devp W $w4 L $l nf $nf4 m 1] pmos
+    }
     set sz [dict create w1 $w1 w2 $w2 w4 $w4 l $l lp $l dev_n $devn dev_p $devp]
     # R_b at iref: V_GS1 - V_GS2 with V_SB2 = V_RB, iterated
-    set rb 0.0
-    for {set n 0} {$n < 20} {incr n} {
-        set b [branch $sz tt 27 $iref $rb $dir]
-        set new [expr {([dict get $b vgs1] - [dict get $b vgs2]) / $iref}]
-        if {$new <= 0} {cs::fail "size: constgm: V_GS1 <= V_GS2 at K $k: no R_b"}
-        if {abs($new - $rb) < 1e-3 * $new} {set rb $new; break}
-        set rb $new
+    set rb [step constgm "R_b at $ua uA, tt 27 C" $o {iref gmid k L} {
+        set rb 0.0
+        for {set n 0} {$n < 20} {incr n} {
+            set b [branch $sz tt 27 $iref $rb $dir]
+            set new [expr {([dict get $b vgs1] - [dict get $b vgs2]) / $iref}]
+            if {$new <= 0} {cs::fail "V_GS1 <= V_GS2 at K $k: no R_b"}
+            if {abs($new - $rb) < 1e-3 * $new} {set rb $new; break}
+            set rb $new
+        }
+        set rb
+    }]
+    # the span the predictions search (solve_current), at tt 27 C with this
+    # R_b: its ends in the tables, so that the prediction at tt 27 C does
+    # not stop there after the resistor runs (another corner still can: its
+    # R_b comes from those runs)
+    step constgm "the predictions' span at tt 27 C, [cs::char::num [expr {$iref * 5e5}]] to [cs::char::num [expr {$iref * 2e6}]] uA with R_b [cs::char::num $rb] ohm" $o {iref gmid k L} {
+        foreach i [list [expr {$iref / 2.0}] [expr {$iref * 2.0}]] {branch $sz tt 27 $i $rb $dir}
     }
     # the resistor's lines from ngspice, its length on the grid
     set corners [dict get $o corner_list]
-    set rundir [file join [file normalize [dict get $o out]] .run]
-    set lines [rb_lines $corners $rdev $rundir [dict get $o j]]
+    set rundir [file join [dict get $o out] .run]
+    set lines [step constgm "the resistor runs (ngspice)" $o {rbias corners} {
+        rb_lines $corners $rdev $rundir [dict get $o j]
+    }]
     lassign [dict get $lines tt,nom,27] r0 slope
     set kd [cs::kit::device $rdev]
     set lrb [grid [expr {($rb - $r0) / $slope}]]
     if {$lrb < [dict get $kd lmin]} {
-        cs::fail "size: constgm: R_b [cs::char::num $rb] ohm needs $lrb um of $rdev, below its [dict get $kd lmin] um"
+        cs::fail "size: constgm: R_b [cs::char::num $rb] ohm needs $lrb um of $rdev, below its [dict get $kd lmin] um (-iref [dict get $o iref], -rbias [dict get $o rbias])"
     }
     set sq [format %.10g [expr {$lrb / [dict get $kd w]}]]
     if {$sq > [dict get $kd sqmax]} {
-        cs::fail "size: constgm: R_b [cs::char::num $rb] ohm needs $sq squares of $rdev, above its [dict get $kd sqmax]"
+        cs::fail "size: constgm: R_b [cs::char::num $rb] ohm needs $sq squares of $rdev, above its [dict get $kd sqmax] (-iref [dict get $o iref], -rbias [dict get $o rbias])"
     }
     set rb_drawn [expr {$r0 + $slope * $lrb}]
     # predictions: tt 27 C, then every corner
-    set typ [solve_current $sz tt 27 $rb_drawn $iref $dir]
+    set typ [step constgm "the prediction at tt 27 C" $o {iref gmid k L} {
+        solve_current $sz tt 27 $rb_drawn $iref $dir
+    }]
     set preds {}
     foreach c $corners {
         lassign [dict get $lines [dict get $c process],[dict get $c res],[cs::char::num [dict get $c temp]]] cr0 cslope
         set rbc [expr {$cr0 + $cslope * $lrb}]
-        set p [solve_current $sz [dict get $c process] [dict get $c temp] $rbc $iref $dir]
+        set p [step constgm "the prediction at [dict get $c name]" $o {iref gmid k L} {
+            solve_current $sz [dict get $c process] [dict get $c temp] $rbc $iref $dir
+        }]
         lappend preds [dict create corner [dict get $c name] process [dict get $c process] \
             temp [dict get $c temp] res [dict get $c res] rb_ohm [cs::char::num $rbc] \
             i_ua [cs::char::num [expr {[dict get $p i] * 1e6}]] \
@@ -400,7 +549,7 @@ proc cs::size::constgm {args} {
                  vsg4 [cs::char::num [dict get $typ vsg4]] vrb [cs::char::num [dict get $typ vrb]] \
                  vds2 [cs::char::num [dict get $typ vds2]]] \
         sizing $bias predictions $preds]
-    set out [file normalize [dict get $o out]]
+    set out [dict get $o out]
     set json [json_text $result]
     set size [sizing_text $bias "cs::size constgm $args"]
     cs::write_atomic [file join $out constgm.json] $json
@@ -497,8 +646,8 @@ proc cs::size::json_text {r} {
 # ---- cs::size comparator ----
 #
 #   cs::size comparator ?-stages 4? ?-gain_db {10 10 10 20}? ?-itail {40u 40u 40u 80u}?
-#       ?-gmid 14 (or one per stage)? ?-L {0.15 0.15 0.15 0.3} (or one for all)? ?-bias build/size/bias.size? ?-char build/char?
-#       ?-out build/size? ?-corners all? ?-j 2?
+#       ?-gmid 14 (or one per stage)? ?-L {0.15 0.15 0.15 0.3} (or one for all)? ?-bias build/size/bias.size?
+#       ?-constgm build/size/constgm.json? ?-char build/char? ?-out build/size? ?-corners all? ?-j 2?
 #
 # Per stage k: I_D = I_tail,k / 2, gm_k = (gm/ID) I_D from the tables at
 # L (stage 1 an nfet_01v8_lvt pair, for its headroom at the lowest VREF;
@@ -561,13 +710,30 @@ namespace eval cs::size {
             {bench: the enable, output, clamp and freeze devices of the hand sizing (docs/comparator.md), kept until they are sized from the tables; but the output PMOS csp, a pfet_01v8_lvt (a lower |V_th|: the explored sizing c3 against c2 decided 0.31 ns sooner after extraction), the output gates that drive OUT's 10 fF: an inverter (dec to decb) at twice the hand sizing's NAND widths and OUT = NOR(decb, FRZ), its series PMOS at twice the width of the earlier output inverter (explored sizings A against g1 for that inverter; with NAND(dec, frzb) and an inverter, OUT rose inside a stop at f = 0.9 in checks/comparator_restart.tcl on the extracted netlist, and with the NOR no OUT edge came inside any stop at tt 27 C, VREF 0.9 V, the delay 0.946 against 0.936 ns, run of 2026-12-20 about 13:56 UTC; docs/review.md, finding L2), the FRZ inverter at the earlier output inverter's widths (it drives stage 4's MF; with the hand sizing's, frzb fell 0.29 ns after FRZ rose and OUT rose inside the stop from f = 0.5 to 0.7), the sink at 3.2 times the hand sizing's width, so that it takes the lvt MCS's leakage at fs 125 C (W 1.1 did not: explored sizing s5), and the header MHDR, which keeps the comparator's current with EN low under 1 uA at ff 125 C (docs/comparator.md); each stage's tail switch (nfet_01v8 W 2 L 0.15: about 5 mV at 20 uA, a hand calculation) in place of the tail-gate switches, and the tails' gates fed through the filter RF (4 squares, about 10 kohm) with the decap MCD behind it (nfet_01v8 W 24 L 15 nf 2 m 2, 720 um2 of gate, about 6 pF): the enable check on the extracted netlists (docs/comparator.md) gave, with two comparators on VBN, a neighbour's EN edge moving the delay by 3.2 % at tt 27 C with a decap of 360 um2 and no RF, 0.00 % with RF, and the comparator's own enable -5.8 % (tt 27 C) and -8.8 % (ss -40 C) with RF and 360 um2, -3.7 % and -5.7 % with RF and 720 um2}
     }
     cs::conditions_vars ::cs::size $cmp_conditions
+    # the options of cs::size comparator: name, default, unit, meaning (the
+    # defaults of the call and its usage text, cs::size comparator -help);
+    # the defaults are the plan's example, over the comparator's budget
+    variable cmp_table {
+        stages 4 {} {gain stages; only the four-stage comparator is drawn}
+        gain_db {10 10 10 20} dB {each stage's gain, stage 1 first}
+        itail {40u 40u 40u 80u} A {each stage's tail current, with its unit: 20u or 20uA (a bare number is refused)}
+        gmid 14 1/V {each pair's gm/ID at tt 27 C: one for all stages, or one per stage}
+        L {0.15 0.15 0.15 0.3} um {each pair's L: one for all stages, or one per stage}
+        bias build/size/bias.size {} {the bias's sizing (cs::size constgm): the tails are whole fingers of its M1}
+        constgm build/size/constgm.json {} {the bias's predictions at each corner (cs::size constgm)}
+        char build/char {} {folder of the gm/ID tables (cs::char)}
+        out build/size {} {folder of comparator.json and comparator.size}
+        corners all {} {the specification's corners to predict (names of signoff/stage.limits.toml), or all}
+        j 2 {} {ngspice runs at once (the resistor runs), one thread each}
+    }
 }
 
-# cs::size::cmp_options ARGS -- the checked options of cs::size comparator.
+# cs::size::cmp_options ARGS -- the checked options of cs::size
+# comparator, all before any table is read or ngspice run: bias_sizing,
+# itail_a (A), ratios, corner_list and out (normalised) added.
 proc cs::size::cmp_options {argv} {
-    set o [cs::options "size comparator" [dict create stages 4 gain_db {10 10 10 20} \
-              itail {40u 40u 40u 80u} gmid 14 L {0.15 0.15 0.15 0.3} bias build/size/bias.size \
-              constgm build/size/constgm.json char build/char out build/size corners all j 2] $argv]
+    variable cmp_table
+    set o [cs::options "size comparator" [cs::option_defaults $cmp_table] $argv]
     set n [dict get $o stages]
     if {![string is integer -strict $n] || $n < 1} {cs::fail "size: -stages must be a positive integer: '$n'"}
     if {$n != 4} {cs::fail "size: comparator: -stages $n: only the four-stage comparator is drawn (cs::topology::comparator)"}
@@ -580,7 +746,6 @@ proc cs::size::cmp_options {argv} {
         cs::bench::check_number "size: -gain_db" $g
         if {$g <= 0} {cs::fail "size: comparator: a stage gain of $g dB is not a gain"}
     }
-    dict set o itail_a [lmap i [dict get $o itail] {si -itail $i}]
     foreach key {gmid L} {
         if {![string is list [dict get $o $key]]} {cs::fail "size: comparator: -$key is not a list"}
         if {[llength [dict get $o $key]] == 1} {dict set o $key [lrepeat $n [dict get $o $key]]}
@@ -598,6 +763,9 @@ proc cs::size::cmp_options {argv} {
     set bz [cs::sizing::read [dict get $o bias]]
     if {[dict get $bz cell] ne "bias"} {cs::fail "size: comparator: -bias '[dict get $o bias]' is a sizing of '[dict get $bz cell]'"}
     dict set o bias_sizing $bz
+    # the tails once the bias is known: they are whole fingers of its M1
+    set range [itail_range $bz [dict get $o bias]]
+    dict set o itail_a [lmap i [dict get $o itail] {current comparator -itail $i $range}]
     dict set o ratios [bias_predictions [dict get $o constgm] "size: comparator: -constgm"]
     set all [corner_selection [dict get $o corners]]
     foreach c $all {
@@ -606,6 +774,7 @@ proc cs::size::cmp_options {argv} {
         }
     }
     dict set o corner_list $all
+    dict set o out [cs::out_folder "size: comparator" -out [dict get $o out]]
     return $o
 }
 
@@ -729,6 +898,40 @@ proc cs::size::pair_point {dev corner temp l gmid vcm vout dir} {
     return $p
 }
 
+# cs::size::gain_most DEV CORNER TEMP L GMID VCM DIR -- the most gain the
+# tables give a pair device DEV at gm/ID GMID with its gate at VCM: its
+# intrinsic gain gm/gds (no load gives more), the greatest over V_DS from
+# the table's least to VDD - V_S (its drain at most at VDD; at most the
+# table's greatest), at V_S and
+# V_SB of pair_point with the drain at VDD - 0.3 V. cs::lut is linear in
+# V_DS between the table's curves, so the greatest is at one of them or at
+# VDD - V_S. A dict gm_gds, vds, vs.
+proc cs::size::gain_most {dev corner temp l gmid vcm dir} {
+    set vdd $cs::bench::vdd
+    set vs [dict get [pair_point $dev $corner $temp $l $gmid $vcm [expr {$vdd - 0.3}] $dir] vs]
+    set axis [dict get [cs::lut::read_table [cs::lut::table_path $dir $dev $corner] $dev $corner] axes vds]
+    set top [expr {min($vdd - $vs, [lindex $axis end])}]
+    set best {}
+    foreach vds [concat [lmap v $axis {expr {$v < $top ? $v : [continue]}}] $top] {
+        set q [cs::lut $dev -corner $corner -temp $temp -L $l -gmid $gmid -vds $vds -vsb [expr {max(0.0, $vs)}] -dir $dir]
+        if {![llength $best] || [dict get $q gm_gds] > [dict get $best gm_gds]} {
+            set best [dict create gm_gds [dict get $q gm_gds] vds [cs::char::num $vds] vs [cs::char::num $vs]]
+        }
+    }
+    return $best
+}
+
+# cs::size::gain_over K G_DB DEV L GMID MOST -- "" when stage K's gain of
+# G_DB (dB) lies under the most its pair gives (MOST, of gain_most), else
+# the line that refuses it: the stage, the gain asked and the most.
+proc cs::size::gain_over {k g dev l gmid most} {
+    set most_db [expr {20 * log10([dict get $most gm_gds])}]
+    if {$g < $most_db} {return ""}
+    return [format "stage %s cannot give %s dB: the most the tables give is %.4g dB, its pair's intrinsic gain gm/gds %s (%s at L %s um, gm/ID %s, tt 27 C, V_DS %s V, V_SB %s V)" \
+                $k [cs::char::num $g] $most_db [dict get $most gm_gds] $dev [cs::char::num $l] [cs::char::num $gmid] \
+                [dict get $most vds] [dict get $most vs]]
+}
+
 # cs::size::comparator ?option value ...? -- see above. Returns the dict
 # written to comparator.json.
 proc cs::size::comparator {args} {
@@ -761,23 +964,28 @@ proc cs::size::comparator {args} {
     set idd0 [expr {[tcl::mathop::+ {*}[lmap t $tails {dict get $t i}]] * 1e6 + $cs::size::out_idd_ua}]
     set over [cmp_over_budget $idd0 [dict get $bz iref_ua] [dict get $o ratios]]
     if {$over ne ""} {cs::fail "size: comparator: $over"}
-    # the resistor's line at tt 27 C
     set rdev res_xhigh_po_0p35
-    set rundir [file join [file normalize [dict get $o out]] .run_cmp]
+    set rundir [file join [dict get $o out] .run_cmp]
     # the resistor runs' folder goes whatever happens
     try {
-        set lines [rb_lines [dict get $o corner_list] $rdev $rundir [dict get $o j]]
-        lassign [dict get $lines tt,nom,27] r0 slope
-        set kd [cs::kit::device $rdev]
         set csp [dict get $cmp_fixed output csp]
-        # stage by stage from the input; the common mode follows the loads
+        # Stage by stage from the input, from the tables alone (before any
+        # ngspice run): each pair's point, R_L from the gain, the common
+        # mode its load sets for the next stage.
         set vcm $vref_typ_v
-        set stages {}
+        set points {}
         foreach k {1 2 3 4} g [dict get $o gain_db] t $tails l [dict get $o L] gmid [dict get $o gmid] {
             set dev [expr {$k == 1 ? "nfet_01v8_lvt" : "nfet_01v8"}]
             set a [expr {pow(10.0, $g / 20.0)}]
             set id [expr {[dict get $t i] / 2.0}]
             set gm [expr {$gmid * $id}]
+            # no load gives more than the pair's intrinsic gain
+            if {[catch {gain_most $dev tt 27 $l $gmid $vcm $dir} most]} {
+                regsub {^coordsize: } $most {} why
+                cs::fail "size: comparator: stage $k at gm/ID $gmid: $why"
+            }
+            set over [gain_over $k $g $dev $l $gmid $most]
+            if {$over ne ""} {cs::fail "size: comparator: $over"}
             # R_L and the output common mode together
             set vout [expr {$vdd - 0.3}]
             for {set n 0} {$n < 10} {incr n} {
@@ -787,7 +995,8 @@ proc cs::size::comparator {args} {
                 }
                 set gds [expr {$gm / [dict get $p gm_gds]}]
                 if {$a * $gds >= $gm} {
-                    cs::fail "size: comparator: stage $k cannot reach [cs::char::num $g] dB at L $l um: its intrinsic gain gm/gds is [cs::char::num [dict get $p gm_gds]]"
+                    cs::fail [format "size: comparator: stage %s cannot give %s dB with its load: its pair's intrinsic gain gm/gds at V_DS %.3g V is %s (%.4g dB)" \
+                                  $k [cs::char::num $g] [expr {$vout - [dict get $p vs]}] [cs::char::num [dict get $p gm_gds]] [expr {20 * log10([dict get $p gm_gds])}]]
                 }
                 set rl [expr {$a / ($gm - $a * $gds)}]
                 set gm_c 0.0
@@ -807,6 +1016,27 @@ proc cs::size::comparator {args} {
                 if {abs($new - $vout) < 1e-4} break
                 set vout $new
             }
+            # stage 4's clamps take their share (gm_c): its gain with the
+            # load as solved, before the load is drawn on the grid
+            set a_load [expr {$gm / (1.0 / $rl + $gds + $gm_c)}]
+            if {$a_load < $a * 0.99} {
+                cs::fail "size: comparator: stage $k cannot reach [cs::char::num $g] dB at [cs::char::num [expr {$id * 2e6}]] uA and gm/ID $gmid: its clamps hold it to [format %.3g [expr {20 * log10($a_load)}]] dB"
+            }
+            lappend points [dict create k $k g $g t $t l $l gmid $gmid dev $dev id $id gm $gm p $p gds $gds \
+                                rl $rl gm_c $gm_c vcm $vcm vout $vout]
+            set vcm $vout
+        }
+        # the output PMOS from the tables
+        set pc [cs::lut [dict get $csp dev] -corner tt -temp 27 -L [dict get $csp L] -gmid $csp_gmid -dir $dir]
+        set csp_cgg [expr {[dict get $pc cgg_w] * [dict get $csp W]}]
+        set v_on [csp_on $csp tt 27 $dir]
+        # the resistor's lines (ngspice); each R_L on the grid, drawn
+        set lines [rb_lines [dict get $o corner_list] $rdev $rundir [dict get $o j]]
+        lassign [dict get $lines tt,nom,27] r0 slope
+        set kd [cs::kit::device $rdev]
+        set stages {}
+        foreach pt $points {
+            dict with pt {}
             lassign [fingers [expr {$id * 1e6 / [dict get $p id_w]}]] w nf
             set len [grid [expr {($rl - $r0) / $slope}]]
             if {$len < [dict get $kd lmin]} {set len [format %.2f [dict get $kd lmin]]}
@@ -826,12 +1056,8 @@ proc cs::size::comparator {args} {
                 cgg_w [dict get $p cgg_w] cgd_w [dict get $p cgd_w] cdd_w [dict get $p cdd_w] \
                 pair [dict create dev $dev W $w L $l nf $nf m 1] tail [dict get $t spec] \
                 load [dict create dev $rdev sq $sq m 1]]
-            set vcm $vout
         }
         # loads, time constants, the delay at tt 27 C; then at every corner
-        set pc [cs::lut [dict get $csp dev] -corner tt -temp 27 -L [dict get $csp L] -gmid $csp_gmid -dir $dir]
-        set csp_cgg [expr {[dict get $pc cgg_w] * [dict get $csp W]}]
-        set v_on [csp_on $csp tt 27 $dir]
         lassign [cmp_delay $stages $csp_cgg $v_on 0 $out_ns] - delay_sch
         lassign [cmp_delay $stages $csp_cgg $v_on] stages delay sum_tau t_gain
         set worst [dict create corner tt_27 delay_ns $delay]
@@ -874,7 +1100,7 @@ proc cs::size::comparator {args} {
             budget [expr {[dict exists $o ratios ss_125_rclow] ? [cmp_budget [dict create predictions [dict create idd_ua $idd]] \
                                             [dict get $bz iref_ua] [dict get $o ratios]] : {}}] \
             sizing $sz]
-        set out [file normalize [dict get $o out]]
+        set out [dict get $o out]
         cs::write_atomic [file join $out comparator.json] [cmp_json_text $result]
         cs::write_atomic [file join $out comparator.size] [sizing_text $sz "cs::size comparator $args"]
         file delete -force $rundir

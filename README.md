@@ -87,8 +87,9 @@ f_T (GHz), C_gg/W, C_gd/W, C_dd/W (fF/um, the drain's intrinsic, overlap
 and junction capacitance), V_th; PMOS in magnitudes. A header line names
 device, corner, L, temperatures, sweeps, W and the ngspice version; the
 file is the same byte for byte run to run. `cs::lut DEVICE -corner C -temp
-T -L L -gmid X (or -idw Y) ?-vds 0.9? ?-vsb 0? ?-dir build/char?` interpolates between the table's points
-and stops, in one line, outside them. tests/char.test holds table points
+T -L L -gmid X (or -idw Y) ?-vds 0.9? ?-vsb 0? ?-dir build/char?`
+interpolates between the table's points and stops, in one line, outside
+them. tests/char.test holds table points
 within 1 % of lone ngspice runs of the devices (operating point, and AC
 currents for the capacitances). `make bench-char` times the tables against
 one model load per corner and temperature, and per L
@@ -96,21 +97,33 @@ one model load per corner and temperature, and per L
 
 `cs::size constgm ?-iref 20u? ?-gmid 14? ?-rbias res_xhigh_po? ?-startup
 yes? ?-k 4? ?-L 1? ?-char build/char? ?-out build/size? ?-corners all? ?-j 2?`
+takes -iref with its unit (20u or 20uA; a bare number, which would be
+amperes, stops) from 1.25 to 39.12 uA (under it the bias at the plan's
+x0.8 would read as off to the bias checks; above it the bias, its legs,
+the ramp source and the logic alone pass the stage's 350 uA at x1.65),
 solves the beta multiplier V_GS1(I) - V_GS2(I) = I R_b from the tables
 (M1 at the gm/ID, M2 = K M1 with its V_SB), turns R_b into a length of
 res_xhigh_po from ngspice runs of the resistor at every corner, predicts
 I and gm of M1 at every corner of the specification and writes
-build/size/constgm.json and build/size/bias.size (docs/bias.md):
+build/size/constgm.json and build/size/bias.size (docs/bias.md). The
+steps from the tables (M1, the mirror, R_b, the predictions' span at tt
+27 C) come before the resistor runs; a step that stops names itself and
+the options that led to it (the prediction at another corner needs that
+corner's R_b from the runs, so it can still stop after them):
 
     set r [cs::size constgm -corners {tt_27 ss_125_rclow}]
     puts [cs::size::report $r]
 
 `cs::size comparator ?-stages 4? ?-gain_db {10 10 10 20}? ?-itail {40u 40u
-40u 80u}? ?-gmid 14 (or one per stage)? ?-L (one, or one per stage)?
-?-bias build/size/bias.size? ?-constgm build/size/constgm.json? ?-char
-build/char? ?-out build/size? ?-corners all? ?-j 2?` checks the current
-budgets first (the comparator at most 85 uA at tt 27 C, the stage at most
-350 uA at ss_125_rclow), then sizes each stage from the tables (gm from
+40u 80u}? ?-gmid 14 (or one per stage)? ?-L {0.15 0.15 0.15 0.3} (or one
+for all)? ?-bias build/size/bias.size? ?-constgm build/size/constgm.json?
+?-char build/char? ?-out build/size? ?-corners all? ?-j 2?` checks the
+tails first (each with its unit, from half a finger of the bias's M1 to
+82.5 uA) and the current budgets (the comparator at most 85 uA at tt 27
+C, the stage at most 350 uA at ss_125_rclow), then, before any ngspice
+run, each stage's gain against the most the tables give (its pair's
+intrinsic gain gm/gds at the L and gm/ID asked; stage 4's clamps); then
+sizes each stage from the tables (gm from
 gm/ID and the tail, R_L from the gain, W from I_D/W, tails as fingers of
 the bias's M1, stage 4's load so that its clamps set the swing), predicts
 each stage's gm, gain and time constant, the delay on the schematic and
@@ -121,6 +134,10 @@ job's call is in designs/stage.tcl:
 
     set c [cs::size comparator -gain_db {8 8 8 8} -itail {20u 20u 20u 20u} -gmid {20 14 14 14} -L 0.15]
     puts [cs::size::cmp_report $c]
+
+`cs::char -help`, `cs::lut -help`, `cs::size -help`, `cs::size constgm
+-help` and `cs::size comparator -help` print the options with their
+defaults and units, and run nothing.
 
 Not built yet, so not to be looked for (signoff/pending
 lists them): `cs::size` relaxosc (and constgm's threshold

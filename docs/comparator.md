@@ -200,8 +200,9 @@ c_l_ff and tau_ns are printed, not measured. Only tt 27 C was run.
 
 ## Sized from the tables: `cs::size comparator` (the drawn comparator)
 
-`cs::size comparator ?-gain_db? ?-itail? ?-gmid (one, or one per stage)?
+`cs::size comparator ?-stages? ?-gain_db? ?-itail? ?-gmid (one, or one per stage)?
 ?-L (one, or one per stage)? ?-bias? ?-constgm? ?-char? ?-out? ?-corners? ?-j?`
+(`cs::size comparator -help` gives each with its default and unit)
 (lib/coordsize/size.tcl) sizes the four stages from the gm/ID tables and
 writes build/size/comparator.json (relations, per stage gm, gain, R_L,
 C_L, tau; the predicted delay after extraction and on the schematic, the
