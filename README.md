@@ -80,7 +80,10 @@ schematics, symbols and layout, netlist them, run the comparator's
 benches (polarity, delay, freeze, enable, headroom, restart) through one
 ngspice runner, and make and read gm/ID tables.
 
-`cs::char DEVICE ... ?-L? ?-corners? ?-temps? ?-vsb? ?-j N? ?-out build/char?`
+`cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-corners {tt ss ff sf fs}?
+?-temps {-40 27 125}? ?-vsb {0 0.2 0.4 0.6 0.8 1.0 1.2}? ?-kit sky130? ?-j 2?
+?-out build/char? ?-split corner?` (an -out that is a file, under a file or
+in a folder that cannot be written stops in one line before any run)
 runs one ngspice process per corner (the kit's combined model library
 loaded once) with every device at every L, and nested DC sweeps of V_GS
 (0 to 1.8 V, 25 mV) and V_DS (0.15 to 1.8 V, 0.15 V) for each temperature
@@ -89,8 +92,9 @@ f_T (GHz), C_gg/W, C_gd/W, C_dd/W (fF/um, the drain's intrinsic, overlap
 and junction capacitance), V_th; PMOS in magnitudes. A header line names
 device, corner, L, temperatures, sweeps, W and the ngspice version; the
 file is the same byte for byte run to run. `cs::lut DEVICE -corner C -temp
-T -L L -gmid X ?-vds 0.9? ?-vsb 0?` interpolates between the table's points
-and stops, in one line, outside them. tests/char.test holds table points
+T -L L -gmid X (or -idw Y) ?-vds 0.9? ?-vsb 0? ?-dir build/char?`
+interpolates between the table's points and stops, in one line, outside
+them. tests/char.test holds table points
 within 1 % of lone ngspice runs of the devices (operating point, and AC
 currents for the capacitances). `make bench-char` times the tables against
 one model load per corner and temperature, and per L
@@ -98,11 +102,19 @@ one model load per corner and temperature, and per L
 
 `cs::size constgm ?-iref 20u? ?-gmid 14? ?-rbias res_xhigh_po? ?-startup
 yes? ?-k 4? ?-L 1? ?-char build/char? ?-out build/size? ?-corners all? ?-j 2?`
+takes -iref with its unit (20u or 20uA; a bare number, which would be
+amperes, stops) from 1.25 to 39.12 uA (under it the bias at the plan's
+x0.8 would read as off to the bias checks; above it the bias, its legs,
+the ramp source and the logic alone pass the stage's 350 uA at x1.65),
 solves the beta multiplier V_GS1(I) - V_GS2(I) = I R_b from the tables
 (M1 at the gm/ID, M2 = K M1 with its V_SB), turns R_b into a length of
 res_xhigh_po from ngspice runs of the resistor at every corner, predicts
 I and gm of M1 at every corner of the specification (or at those of
 -corners) and writes OUT/constgm.json and OUT/bias.size (docs/bias.md).
+The steps from the tables (M1, the mirror, R_b, the predictions' span at
+tt 27 C) come before the resistor runs; a step that stops names itself and
+the options that led to it (the prediction at another corner needs that
+corner's R_b from the runs, so it can still stop after them).
 The example's call (from the project's root, after the block above):
 the tables of `make views`, read only; two corners, tt_27 and
 ss_125_rclow, the two that cs::size comparator's current budgets need;
@@ -112,11 +124,15 @@ its own folder:
     puts [cs::size::report $r]
 
 `cs::size comparator ?-stages 4? ?-gain_db {10 10 10 20}? ?-itail {40u 40u
-40u 80u}? ?-gmid 14 (or one per stage)? ?-L (one, or one per stage)?
-?-bias build/size/bias.size? ?-constgm build/size/constgm.json? ?-char
-build/char? ?-out build/size? ?-corners all? ?-j 2?` checks the current
-budgets first (the comparator at most 85 uA at tt 27 C, the stage at most
-350 uA at ss_125_rclow), then sizes each stage from the tables (gm from
+40u 80u}? ?-gmid 14 (or one per stage)? ?-L {0.15 0.15 0.15 0.3} (or one
+for all)? ?-bias build/size/bias.size? ?-constgm build/size/constgm.json?
+?-char build/char? ?-out build/size? ?-corners all? ?-j 2?` checks the
+tails first (each with its unit, from half a finger of the bias's M1 to
+82.5 uA) and the current budgets (the comparator at most 85 uA at tt 27
+C, the stage at most 350 uA at ss_125_rclow), then, before any ngspice
+run, each stage's gain against the most the tables give (its pair's
+intrinsic gain gm/gds at the L and gm/ID asked; stage 4's clamps); then
+sizes each stage from the tables (gm from
 gm/ID and the tail, R_L from the gain, W from I_D/W, tails as fingers of
 the bias's M1, stage 4's load so that its clamps set the swing), predicts
 each stage's gm, gain and time constant, the delay on the schematic and
@@ -132,6 +148,10 @@ budget; the first line's options are the main job's
                -corners {tt_27 ss_125_rclow} -bias build/example/size/bias.size \
                -constgm build/example/size/constgm.json -char build/char -out build/example/size]
     puts [cs::size::cmp_report $c]
+
+`cs::char -help`, `cs::lut -help`, `cs::size -help`, `cs::size constgm
+-help` and `cs::size comparator -help` print the options with their
+defaults and units, and run nothing.
 
 Not built yet, so not to be looked for (signoff/pending
 lists them): `cs::size` relaxosc (and constgm's threshold
