@@ -6,7 +6,7 @@ bring it. A row says "open: comes with PART" until that part lands.
 
 | id | finding (short) | test or run that shows it fixed |
 |---|---|---|
-| R1 | `.dc` finds the bias operating point with no start-up; bias_no_zero could not fail | cell part covered now: `make check-bias` (checks/bias_startup.tcl) runs the supply sweep as a transient (0 to 1.8 V in 100 us, 10 us held, back in 100 us) and prints dcsweep.bias_ratio; the bias of tests/cases/bias.size without its start-up reads 5e-6 of its op current at tt 27 C and fails (tests/bias_startup.test, bias_startup-real-2; docs/bias.md). The bias that cs::size constgm sizes passes on xschem's and on the extracted netlist at tt 27, ss 125 and ff -40 C (`make check-bias`, `make check-bias-extracted`, both in `make test`). The weak_startup fault (MSU at W 0.42 L 20 um) does not fail the sweep: listed miss bias_startup-fault-weak with the analysis in docs/bias.md. Open: the row on the extracted stage with the stage's dcsweep bench |
+| R1 | `.dc` finds the bias operating point with no start-up; bias_no_zero could not fail | cell part covered now: `make check-bias` (checks/bias_startup.tcl) runs the supply sweep as a transient (0 to 1.8 V in 100 us, 10 us held, back in 100 us) and prints dcsweep.bias_ratio; the bias of tests/cases/bias.size without its start-up reads 5e-6 of its op current at tt 27 C and fails (tests/bias_startup.test, bias_startup-real-2; docs/bias.md). The bias that cs::size constgm sizes passes on xschem's and on the extracted netlist at tt 27, ss 125 and ff -40 C (`make check-bias`, `make check-bias-extracted`, both in `make test`). The kit's weakest MSU (W 0.42 L 20 um) does not fail the sweep: listed miss bias_startup-fault-weak with the analysis in docs/bias.md; the weak_startup fault leaves MSU out and fails it (F1 below). Open: the row on the extracted stage with the stage's dcsweep bench |
 | R2 | sampled rows judged at one corner only | open: comes with the stage benches (`signoff run` then lists 19 corner values per binding row and 10 samples per mc_ row; the rows are in the locked limits already) |
 | R3 | supply current over 350 uA at ss_125_rclow | comparator part covered now: cs::size comparator stops on a comparator over 85 uA at tt 27 C or a stage over 350 uA at ss_125_rclow (the plan's count of bias, legs, ramp source, comparator and logic at the bias's predicted factor) and prints the stage total, 321.8 uA for the drawn comparator (tests/size.test, size-cmp-3 and size-cmp-6); `make check-predictions` holds its 82.5 uA against ngspice, 79.3 uA at tt 27 C (+4.0 %); extracted with VBN from the extracted bias it draws at most 121.4 uA at ss_125_rclow (docs/comparator.md). Bias part: cs::size constgm predicts the bias current at every corner of the specification, x1.61 of tt 27 C at ss_125_rclow (the greatest), and `make check-bias-predictions` holds tt_27 and ss_125_rclow against ngspice within 30 % (+5.1 % and +4.4 %; docs/bias.md). The stage's supply_current row is open: comes with the stage |
 | R4 | bias_startup took 90 % of a late value; a bias at zero passed | cell part covered now: each bias deck's reference is the current of a .nodeset op at the corner, run before its transient (ib_op_ua, held against the R_b branch's own current to 0.1 % in tests/biasbench.test, biasbench-cross-1); a current that never holds 90 % of it within 30 us prints 30 and fails (biasbench-t90-2: at zero; biasbench-t90-3: settling at half the op value). Open: the row on the extracted stage with the stage's startup bench |
@@ -41,3 +41,18 @@ bring it. A row says "open: comes with PART" until that part lands.
 | L2 | restart error 5.1 % of T and an edge inside the stop, extracted | in part: no OUT edge inside any stop at tt 27 C, ss -40 C, ss_125_rclow and ss_125_rchigh since OUT = NOR(decb, FRZ) (FRZ gates the last gate; with NAND(dec, frzb) and an inverter the edge came inside the stop at f 0.9 and 0.95, tt 27 C); the error is not met: the suite's cases restart-extracted-tt27, -ssm40 and -ss125rclow (tests/comparator_restart.test: signoff extract's netlists, VBN from the extracted bias, VREF 0.9 V, f 0.1 to 0.95, 50 and 500 ns stops) give at most 4.98, 7.17 and 5.25 % of T, late at large f, and are listed misses (run of 2026-12-20 about 14:05 UTC). The freeze holds only stage 4, so the edge comes a nearly fixed 0.9 to 1.4 ns after the release. Four freezes that hold every stage were drawn and extracted (docs/comparator.md, Freeze and restart): within 1.3 % on their topology netlists, 3.8 to 4.6 % after extraction, with t_d 1.30 to 1.72 ns against 0.95: the switches' drive and timing on the extracted nets, FRZ's coupling and the load nodes' charge sharing; none is drawn. A freeze of part of the chain leaves an error that spans 0.85 t_d over f 0.1 to 0.95, at best 0.425 t_d / T: 2.27, 2.55 and 2.74 % at tt_27, ss_m40 and ss_125_rclow on the figures above (a hand calculation), so only a freeze of every stage can meet the 2 % share; stage 4's outputs tied together while frozen (trial C, extracted, tt 27 C, 2026-12-20 15:44 UTC) gave -4.18 % (early) at f 0.1, as `dec` rose during the stop (docs/comparator.md, What limits a freeze of part of the chain). Open: the restart-extracted-* cases are listed misses |
 | L3 | a crossing 4 ns after EN took 2.8 ns; VBN fell to about 0 V at the EN edge | comparator part covered now: the tails' current is switched (MEN), not their gates, and their gates hang on VBN through RF onto MCD (docs/comparator.md, Enable). `checks/comparator_enable.tcl` on the extracted comparators and bias at all 19 corners (`make comparator-corners-extracted`, 2026-12-20 09:23 to 09:34 UTC): with the crossing 5.6 ns after EN rises the delay is 2.3 to 8.4 % below the settled one (limit 10 %), a neighbour's EN edge at the crossing moves it by at most 0.01 % (limit 2 %), VBN moves by at most 2.2 mV; `make check-comparator-extracted` (in `make test`) runs it at tt 27 C, ss -40 C and ss 125 C, R high; its judgement is held by tests/comparator_enable.test (just inside and past 10 % and 2 %, both orders) and its VBN measure against a hand value by tests/enable.test. The stage's part (EN from the latch) is open: comes with the osc bench |
 | L4 | schematic netlists carried no ad/as/pd/ps | covered now: every MOS line of xschem's netlists and of cs::topology::spice carries them from cs::kit::mos_junctions (the generator's drawn diffusion); tests/topology.test (topology-3 to topology-6: stage 1 pair, stage 2 pair, stage 4 pair and tail, MI2N against a hand calculation) and tests/xschem.test (xschem-5a, xschem-5b) |
+
+## Findings at the review of the landings of issues 9 to 12 (issue 18)
+
+| id | finding (short) | test or run that shows it fixed |
+|---|---|---|
+| F1 | the weak_startup fault was planted where the bias cannot rest at zero; docs/bias.md said only an exactly-zero current rests there | covered: without start-up current the zero state is a slow escape paced by leakage (the sized bias without its start-up: 0.157 nA at 100 us and 18.94 uA at 200 us at tt 27 C, 1.76 pA at 110 us and 3.68 pA at 3 ms at ff -40 C, running by 100 us at ss 125 C; runs of 2026-12-20 in docs/bias.md); tests/faults/weak_startup.patch leaves MSU out of the topology, and its `[[fault]]` (build `make redraw`, `make check-bias` at tt 27 C and ff -40 C) must print "dcsweep: bias_ratio" (`signoff run --only faults`); the kit's weakest MSU stays the listed miss bias_startup-fault-weak with its corrected reason (tests/cases/weak_startup_kitmin.patch) |
+| F2 | a start-up that never switches off (MSN at W 0.42 L 20) ran the bias 55 % high, and bias_ratio and t90 could not see it | covered: the bias check prints isu_op_pct, MSU's current at the reference op in % of the bias current, at every corner it runs, and fails it over 1 % (tests/bias_startup.test: bias_startup-judge-5 at 1 % and 1.001 % in either deck, bias_startup-figures-1 the greater of two in both orders, bias_startup-standin-3 on stand-in decks and a deck without the ammeter, bias_startup-options-3 a netlist without sug, bias_startup-real-3 the case on the hand sizing: fails in both decks); its replica reads MSU's own drain current to 0.1 % (tests/biasbench.test, biasbench-cross-2); the `[[fault]]` startup_never_off (build `make resize-bias`, `make check-bias` at tt 27 C) must print "the start-up still drives" |
+| F3 | the README's Tcl example overwrote the main build and stopped at tt_m40 | covered: it writes only under build/example/, reads build/char read-only after `make views`, and the comparator asks for the corners constgm predicted, with its bias and json (tests/readme.test: readme-1 the code comes from README.md, readme-2 the steps agree and the options are the main job's, readme-3 runs it as written and no other file under build/ changes) |
+| F4 | `-sizing FILE -bias FILE` ran constgm and left build/size different from what was drawn | covered: a size step runs only when its sizing is drawn, build/size holds copies of the files and nothing else, and a generated comparator with a bias file needs `-constgm` (that bias's json, checked against it) (tests/stage.test: stage-7, stage-9 to stage-13) |
+| F5 | a Magic failure named a deleted log and said "no message" | covered: a failed run keeps BUILD/failed, the message names the log there and prints its last lines, and the Magic message gives the log's last line; xschem failures quote xschem's own line (tests/stage.test stage-14, a planted Magic failure, and stage-15, a planted xschem failure; tests/layout.test layout-6a) |
+| F6 | a current without a unit (`-iref 20`, `-iref 2m`) was taken, and refused late | covered: `cs::size::current` (one parser for `-iref` and `-itail`) refuses a bare number, a garbled value, `-iref` outside 1.25 to 39.12 uA (iref_range: the plan's x0.8 over bias_op_min_ua; the supply_current limit less the logic's share, over five bias currents at x1.65) and an `-itail` outside half a finger of the bias's M1 to 82.5 uA (itail_range), in one line before any table or ngspice run (tests/size.test size-current-1, size-current-2, size-iref-1, size-iref-2, size-itail-1) |
+| F7 | `cs::size constgm -gmid 2` stopped with a bare cs::lut message | covered: each constgm step stops naming itself and its option values (`cs::size::step`); the fingers and the predictions' span at tt 27 C are checked before the resistor runs (tests/size.test size-step-1, size-steps-1: -gmid 4.55 refused, 4.56 taken, 28.52 past the table; size-steps-2). Open: a -gmid that holds at tt 27 C can still stop at another corner's prediction after the resistor runs (the step is named) |
+| F8 | no -help on the package's commands | covered: `cs::char`, `cs::lut`, `cs::size`, `cs::size constgm` and `cs::size comparator -help` print their options with defaults and units from one options table each, and run nothing (tests/char.test char-help-1, tests/lut.test lut-help-1, tests/size.test size-help-1, size-help-2) |
+| F9 | an -out that is a file or cannot be written gave raw Tcl errors | covered: `cs::out_folder` (cs::char, cs::size constgm, cs::size comparator) stops in one line on an -out that is a file, under a file, in a folder that cannot be written, or empty, before any run (tests/char.test char-out-1, tests/size.test size-out-1, size-cmp-out-1) |
+| F10 | `-gain_db {60 8 8 8}` was refused only after 36.9 s of ngspice runs | covered: every stage's table work comes before the resistor runs, and a gain at or past the most the tables give (the pair's gm/gds at the L and gm/ID asked) stops in one line naming the stage, the gain asked and that most, with no ngspice run (tests/size.test size-cmp-gain-1, size-cmp-gain-2: 0.01 dB either side, size-cmp-gain-3, size-cmp-bad-1) |
