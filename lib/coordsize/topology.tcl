@@ -32,48 +32,55 @@ proc cs::topology::sub {name cell conns} {
 }
 
 # cs::topology::stage SIZING K -- gain stage K: a resistor-loaded NMOS pair,
-# tail mirrored from VBT, switched by MEN (gate EN) between the pair and the
-# tail's drain: EN low stops the current while the tail's gate stays on
-# VBT, so that enabling takes no gate charge from the bias's VBN (design
-# review finding L3). The last stage's loads are each shunted by a
-# diode-connected PMOS clamp (MCLP, MCLN) that bounds its swing at any bias
-# current, so its pair leaves the pre-decision state only on its input; the
-# output PMOS mirrors MCLN. Its freeze device MF (the paper's M6)
-# is a PMOS clamp that holds OUTN at VDD while FRZB is low, so the output
-# stays in its pre-decision state whatever the earlier stages do.
+# tail mirrored from VBT, switched by MEN (gate RUN) between the pair and
+# the tail's drain: RUN low stops the current while the tail's gate stays
+# on VBT, so that enabling takes no gate charge from the bias's VBN (design
+# review finding L3), and freezing stops it (finding L2). Each load reaches VDD through its own PMOS
+# switch (MLSP, MLSN; gate FRZL): while frozen (RUN low, FRZL high) OUTP
+# and OUTN are cut from both the loads and the tail and keep their charge.
+# FRZL follows RUN through one gate, so the tail goes off first and the
+# loads a gate delay later at the stop (the state decays for that delay),
+# and at the release the tail comes on first and the loads the same delay
+# later (the state grows as long): the two cancel to first order. The last
+# stage's loads are each shunted by a diode-connected PMOS clamp (MCLP,
+# MCLN, sources on the switched load tops, so off while frozen) that bounds
+# its swing at any bias current; the output PMOS mirrors MCLN.
 proc cs::topology::stage {sz k} {
     set s [dict get $sz stage$k]
-    set ports {VDD VSS INP INN OUTP OUTN VBT EN}
+    set ports {VDD VSS INP INN OUTP OUTN VBT RUN FRZL}
     set inst [list \
-        [res RLP [dict get $s load] VDD OUTP VSS] \
-        [res RLN [dict get $s load] VDD OUTN VSS] \
+        [mos MLSP [dict get $s loadsw] tp FRZL VDD VDD] \
+        [mos MLSN [dict get $s loadsw] tn FRZL VDD VDD] \
+        [res RLP [dict get $s load] tp OUTP VSS] \
+        [res RLN [dict get $s load] tn OUTN VSS] \
         [mos MPA [dict get $s pair] OUTN INP TAIL VSS] \
         [mos MPB [dict get $s pair] OUTP INN TAIL VSS] \
-        [mos MEN [dict get $s switch] TAIL EN TD VSS] \
+        [mos MEN [dict get $s switch] TAIL RUN TD VSS] \
         [mos MT  [dict get $s tail] TD VBT VSS VSS]]
     if {[dict exists $s clamp]} {
-        lappend inst [mos MCLP [dict get $s clamp] OUTP OUTP VDD VDD] \
-                     [mos MCLN [dict get $s clamp] OUTN OUTN VDD VDD]
-    }
-    if {[dict exists $s freeze]} {
-        lappend ports FRZB
-        lappend inst [mos MF [dict get $s freeze] OUTN FRZB VDD VDD]
+        lappend inst [mos MCLP [dict get $s clamp] OUTP OUTP tp VDD] \
+                     [mos MCLN [dict get $s clamp] OUTN OUTN tn VDD]
     }
     return [dict create name cmp_stage$k ports $ports instances $inst]
 }
 
 # cs::topology::comparator SIZING -- the comparator top cell: four stages
-# with their switches on EN and their tails' gates on vbnf, VBN through the
-# resistor RF onto the MOS capacitor MCD: the tails' channel charge, which
-# moves when the tails switch, then goes mostly into MCD, and what reaches
-# VBN, and through another comparator's RF its tails, is low-passed twice;
-# EN inverted to enb, FRZ inverted to stage 4's
-# FRZB, and the output: a PMOS common-source stage (MCS) on stage 4's OUTN
-# with a sink mirrored from vbnf as the tails are (MSINK) into dec, strong enough to
-# take MCS's leakage at 125 C; a PMOS header (MHDR, gate enb) cuts MCS off
-# VDD while EN is low; then an inverter to decb and OUT = NOR(decb, FRZ),
-# so that OUT also stays low while frozen when a decision had passed stage
-# 4 before FRZ rose: FRZ gates the last gate, not one before it.
+# with their tails' gates on vbnf, VBN through the resistor RF onto the MOS
+# capacitor MCD: the tails' channel charge, which moves when the tails
+# switch, then goes mostly into MCD, and what reaches VBN, and through
+# another comparator's RF its tails, is low-passed twice. EN inverted to
+# enb; run = NOR(enb, FRZ) (MRP1, MRP2, MRN1, MRN2) drives the stages' tail
+# switches and the output's sink switch; frzl = NOR(enb, run) = EN and FRZ
+# (MZP1, MZP2, MZN1, MZN2, its rise and fall about equal) drives the
+# stages' load switches and the output's second header: run leads frzl by
+# the same gate delay at the stop and at the release. The output: a PMOS
+# common-source stage (MCS) on stage 4's OUTN into dec, fed through the
+# header MHDR (gate enb: off while EN is low) and MHDF (gate frzl), with a
+# sink mirrored from vbnf as the tails are (MSINK, strong enough to take
+# MCS's leakage at 125 C) through its switch MSKR (gate run), so that dec
+# keeps its charge while frozen; MRST (gate enb) resets dec while EN is
+# low. Then an inverter to decb and OUT = NOR(decb, FRZ): OUT stays low
+# while FRZ is high, whatever dec does.
 proc cs::topology::comparator {sz} {
     set pm [dict get $sz pinmap]
     set en [dict get $sz enable]
@@ -82,8 +89,7 @@ proc cs::topology::comparator {sz} {
     set prev [list [dict get $pm inp] [dict get $pm inn]]
     foreach k {1 2 3 4} {
         set conns [dict create VDD VDD VSS VSS INP [lindex $prev 0] INN [lindex $prev 1] \
-                       OUTP s${k}p OUTN s${k}n VBT vbnf EN EN]
-        if {[dict exists $sz stage$k freeze]} {dict set conns FRZB frzb}
+                       OUTP s${k}p OUTN s${k}n VBT vbnf RUN run FRZL frzl]
         lappend inst [sub XS$k cmp_stage$k $conns]
         set prev [list s${k}p s${k}n]
     }
@@ -92,11 +98,19 @@ proc cs::topology::comparator {sz} {
         [mos MENN  [dict get $en invn]     enb EN  VSS VSS] \
         [res RF    [dict get $en filter]   VBN vbnf VSS] \
         [mos MCD   [dict get $en decap]    VSS vbnf VSS VSS] \
-        [mos MFZP  [dict get $en frz_invp] frzb FRZ VDD VDD] \
-        [mos MFZN  [dict get $en frz_invn] frzb FRZ VSS VSS] \
-        [mos MHDR  [dict get $o header]    vcs enb VDD VDD] \
+        [mos MRP1  [dict get $en run_p]    rnp FRZ VDD VDD] \
+        [mos MRP2  [dict get $en run_p]    run enb rnp VDD] \
+        [mos MRN1  [dict get $en run_n]    run enb VSS VSS] \
+        [mos MRN2  [dict get $en run_n]    run FRZ VSS VSS] \
+        [mos MZP1  [dict get $en frzl_p]   zlp enb VDD VDD] \
+        [mos MZP2  [dict get $en frzl_p]   frzl run zlp VDD] \
+        [mos MZN1  [dict get $en frzl_n]   frzl enb VSS VSS] \
+        [mos MZN2  [dict get $en frzl_n]   frzl run VSS VSS] \
+        [mos MHDR  [dict get $o header]    vhd enb VDD VDD] \
+        [mos MHDF  [dict get $o header_frzl] vcs frzl vhd VDD] \
         [mos MCS   [dict get $o csp]       dec s4n vcs VDD] \
-        [mos MSINK [dict get $o sink]      dec vbnf VSS VSS] \
+        [mos MSKR  [dict get $o sink_run]  dec run nsk VSS] \
+        [mos MSINK [dict get $o sink]      nsk vbnf VSS VSS] \
         [mos MRST  [dict get $o reset]     dec enb VSS VSS] \
         [mos MI1P  [dict get $o inv1p]     decb dec VDD VDD] \
         [mos MI1N  [dict get $o inv1n]     decb dec VSS VSS] \

@@ -7,6 +7,8 @@
 #   - an instance reached at level L (a net of level L on its MOS gate, or
 #     on a port of a cell) is a driver of rank 2L, in that net's band; the
 #     nets it drives (MOS drain; the ports a cell drives) get level L+1;
+#     so is a pass switch, a MOS with a net of level L on its source and
+#     no signal net on its gate: its drain gets level L+1;
 #   - an instance not reached with a drain, source or resistor end on a
 #     net of level L is a load of that net: rank 2L-1, the net's band,
 #     placed right after the net's driver;
@@ -159,10 +161,21 @@ proc cs::layout::flow {cell inputs bycell supplies} {
                     dict set level $d [expr {$l + 1}]
                     dict set band $d $b
                 }
+            } elseif {[dict exists $cn G] && [dict get $cn S] in $front && ![dict exists $level [dict get $cn G]]} {
+                # a pass switch (its gate on no signal net): the signal goes
+                # on from its source to its drain
+                set b [dict get $band [dict get $cn S]]
+                dict set insts $iname [dict create rank [expr {2 * $l}] band $b]
+                set d [dict get $cn D]
+                if {![dict exists $level $d] && $d ni $supplies} {
+                    dict set level $d [expr {$l + 1}]
+                    dict set band $d $b
+                }
             }
         }
     }
     # loads and slow instances
+    set slow {}
     foreach inst [dict get $cell instances] {
         set iname [dict get $inst name]
         if {[dict exists $insts $iname]} continue
@@ -172,11 +185,32 @@ proc cs::layout::flow {cell inputs bycell supplies} {
             if {$best eq "" || [dict get $level $n] > [dict get $level $best]} {set best $n}
         }
         if {$best eq ""} {
-            dict set insts $iname [dict create rank -1 band 0]
+            lappend slow $inst
         } else {
             dict set insts $iname [dict create rank [expr {2 * [dict get $level $best] - 1}] \
                                         band [dict get $band $best]]
         }
+    }
+    # a slow instance that shares a drain, source or resistor end (not a
+    # supply) with a device placed by the signal sits beside it (a load's
+    # switch beside its load); the rest go first
+    foreach inst $slow {
+        set iname [dict get $inst name]
+        set at {}
+        dict for {t n} [dict get $inst conns] {
+            if {$t in {G B} || $n in $supplies} continue
+            foreach other [dict get $cell instances] {
+                set oname [dict get $other name]
+                if {$oname eq $iname || [dict get $other kind] ne "device" || ![dict exists $insts $oname]} continue
+                if {[dict get $insts $oname rank] < 0} continue
+                dict for {ot on} [dict get $other conns] {
+                    if {$ot ni {G B} && $on eq $n} {set at [dict get $insts $oname]; break}
+                }
+                if {$at ne ""} break
+            }
+            if {$at ne ""} break
+        }
+        dict set insts $iname [expr {$at eq "" ? [dict create rank -1 band 0] : $at}]
     }
     set outputs [dict create]
     foreach p [dict get $cell ports] {
