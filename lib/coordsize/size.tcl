@@ -548,8 +548,7 @@ namespace eval cs::size {
             {plan, section 1 budgets: the logic current follows f, up to x1.36 at ss_125_rclow}
         cmp_fixed {
             enable {invp {dev pfet_01v8 W 0.84 L 0.15 nf 1 m 1} filter {dev res_xhigh_po_0p35 sq 4 m 1} decap {dev nfet_01v8 W 24 L 15 nf 2 m 2} invn {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1}
-                    run_p {dev pfet_01v8 W 10 L 0.15 nf 1 m 1} run_n {dev nfet_01v8 W 3 L 0.15 nf 1 m 1}
-                    frzl_p {dev pfet_01v8 W 8 L 0.15 nf 1 m 1} frzl_n {dev nfet_01v8 W 1.5 L 0.15 nf 1 m 1}}
+                    run_p {dev pfet_01v8 W 40 L 0.15 nf 4 m 1} run_n {dev nfet_01v8 W 10 L 0.15 nf 2 m 1}}
             output {header {dev pfet_01v8 W 3 L 0.15 nf 1 m 1} header_frzl {dev pfet_01v8 W 3 L 0.15 nf 1 m 1}
                     csp {dev pfet_01v8_lvt W 3 L 0.35 nf 1 m 1} sink {dev nfet_01v8 W 1.6 L 0.5 nf 1 m 1}
                     sink_run {dev nfet_01v8 W 2 L 0.15 nf 1 m 1}
@@ -559,6 +558,8 @@ namespace eval cs::size {
             switch {dev nfet_01v8 W 2 L 0.15 nf 1 m 1}
             clamp {dev pfet_01v8_hvt W 1 L 0.15 nf 1 m 1}
             loadsw {dev pfet_01v8_hvt W 2 L 0.15 nf 1 m 1}
+            frzl_p {dev pfet_01v8 W 4 L 0.15 nf 1 m 1}
+            frzl_n {dev nfet_01v8 W 0.84 L 0.15 nf 1 m 1}
         } {}
             {bench: the enable, output, clamp and freeze devices of the hand sizing (docs/comparator.md), kept until they are sized from the tables; but the output PMOS csp, a pfet_01v8_lvt (a lower |V_th|: the explored sizing c3 against c2 decided 0.31 ns sooner after extraction), the output gates that drive OUT's 10 fF: an inverter (dec to decb) at twice the hand sizing's NAND widths and OUT = NOR(decb, FRZ), its series PMOS at twice the width of the earlier output inverter (explored sizings A against g1 for that inverter; with NAND(dec, frzb) and an inverter, OUT rose inside a stop at f = 0.9 in checks/comparator_restart.tcl on the extracted netlist, and with the NOR no OUT edge came inside any stop at tt 27 C, VREF 0.9 V, the delay 0.946 against 0.936 ns, run of 2026-12-20 about 13:56 UTC; docs/review.md, finding L2), the FRZ inverter at the earlier output inverter's widths (it drives stage 4's MF; with the hand sizing's, frzb fell 0.29 ns after FRZ rose and OUT rose inside the stop from f = 0.5 to 0.7), the sink at 3.2 times the hand sizing's width, so that it takes the lvt MCS's leakage at fs 125 C (W 1.1 did not: explored sizing s5), and the header MHDR, which keeps the comparator's current with EN low under 1 uA at ff 125 C (docs/comparator.md); each stage's tail switch (nfet_01v8 W 2 L 0.15: about 5 mV at 20 uA, a hand calculation) in place of the tail-gate switches, and the tails' gates fed through the filter RF (4 squares, about 10 kohm) with the decap MCD behind it (nfet_01v8 W 24 L 15 nf 2 m 2, 720 um2 of gate, about 6 pF): the enable check on the extracted netlists (docs/comparator.md) gave, with two comparators on VBN, a neighbour's EN edge moving the delay by 3.2 % at tt 27 C with a decap of 360 um2 and no RF, 0.00 % with RF, and the comparator's own enable -5.8 % (tt 27 C) and -8.8 % (ss -40 C) with RF and 360 um2, -3.7 % and -5.7 % with RF and 720 um2}
     }
@@ -853,7 +854,8 @@ proc cs::size::comparator {args} {
             pinmap {inp INP inn INN} ibias_ua [dict get $bz iref_ua] vbn_ref $m1]
         foreach s $stages {
             set sec [dict create pair [dict get $s pair] tail [dict get $s tail] switch [dict get $cmp_fixed switch] \
-                         load [dict get $s load] loadsw [dict get $cmp_fixed loadsw]]
+                         load [dict get $s load] loadsw [dict get $cmp_fixed loadsw] \
+                         frzl_p [dict get $cmp_fixed frzl_p] frzl_n [dict get $cmp_fixed frzl_n]]
             if {[dict get $s k] == 4} {
                 dict set sec clamp [dict get $cmp_fixed clamp]
             }

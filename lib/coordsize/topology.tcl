@@ -35,22 +35,30 @@ proc cs::topology::sub {name cell conns} {
 # tail mirrored from VBT, switched by MEN (gate RUN) between the pair and
 # the tail's drain: RUN low stops the current while the tail's gate stays
 # on VBT, so that enabling takes no gate charge from the bias's VBN (design
-# review finding L3), and freezing stops it (finding L2). Each load reaches VDD through its own PMOS
-# switch (MLSP, MLSN; gate FRZL): while frozen (RUN low, FRZL high) OUTP
-# and OUTN are cut from both the loads and the tail and keep their charge.
-# FRZL follows RUN through one gate, so the tail goes off first and the
-# loads a gate delay later at the stop (the state decays for that delay),
-# and at the release the tail comes on first and the loads the same delay
-# later (the state grows as long): the two cancel to first order. The last
-# stage's loads are each shunted by a diode-connected PMOS clamp (MCLP,
-# MCLN, sources on the switched load tops, so off while frozen) that bounds
-# its swing at any bias current; the output PMOS mirrors MCLN.
+# review finding L3), and freezing stops it (finding L2). Each load reaches
+# VDD through its own PMOS switch (MLSP, MLSN; gate frzl): while frozen
+# (RUN low, frzl high) OUTP and OUTN are cut from both the loads and the
+# tail and keep their charge. The stage makes its own frzl = NOR(ENB, RUN)
+# (MZP1, MZP2, MZN1, MZN2; its rise and fall about equal), so that at the
+# stop the tail goes off first and the loads one short gate delay later
+# (the state decays for that delay) and at the release the tail comes on
+# first and the loads the same delay later (the state grows as long): the
+# two cancel to first order. The last stage's loads are each shunted by a
+# diode-connected PMOS clamp (MCLP, MCLN, sources on the switched load
+# tops, so off while frozen) that bounds its swing at any bias current; the
+# output PMOS mirrors MCLN; its frzl is also a port (FRZL), for the output's
+# header.
 proc cs::topology::stage {sz k} {
     set s [dict get $sz stage$k]
-    set ports {VDD VSS INP INN OUTP OUTN VBT RUN FRZL}
+    set ports {VDD VSS INP INN OUTP OUTN VBT RUN ENB}
+    set fz [expr {[dict exists $s clamp] ? "FRZL" : "frzl"}]
     set inst [list \
-        [mos MLSP [dict get $s loadsw] tp FRZL VDD VDD] \
-        [mos MLSN [dict get $s loadsw] tn FRZL VDD VDD] \
+        [mos MZP1 [dict get $s frzl_p] zlp ENB VDD VDD] \
+        [mos MZP2 [dict get $s frzl_p] $fz RUN zlp VDD] \
+        [mos MZN1 [dict get $s frzl_n] $fz ENB VSS VSS] \
+        [mos MZN2 [dict get $s frzl_n] $fz RUN VSS VSS] \
+        [mos MLSP [dict get $s loadsw] tp $fz VDD VDD] \
+        [mos MLSN [dict get $s loadsw] tn $fz VDD VDD] \
         [res RLP [dict get $s load] tp OUTP VSS] \
         [res RLN [dict get $s load] tn OUTN VSS] \
         [mos MPA [dict get $s pair] OUTN INP TAIL VSS] \
@@ -58,10 +66,13 @@ proc cs::topology::stage {sz k} {
         [mos MEN [dict get $s switch] TAIL RUN TD VSS] \
         [mos MT  [dict get $s tail] TD VBT VSS VSS]]
     if {[dict exists $s clamp]} {
+        lappend ports FRZL
         lappend inst [mos MCLP [dict get $s clamp] OUTP OUTP tp VDD] \
                      [mos MCLN [dict get $s clamp] OUTN OUTN tn VDD]
     }
-    return [dict create name cmp_stage$k ports $ports instances $inst]
+    set cell [dict create name cmp_stage$k ports $ports instances $inst]
+    if {"FRZL" in $ports} {dict set cell outputs {FRZL}}
+    return $cell
 }
 
 # cs::topology::comparator SIZING -- the comparator top cell: four stages
@@ -69,11 +80,10 @@ proc cs::topology::stage {sz k} {
 # capacitor MCD: the tails' channel charge, which moves when the tails
 # switch, then goes mostly into MCD, and what reaches VBN, and through
 # another comparator's RF its tails, is low-passed twice. EN inverted to
-# enb; run = NOR(enb, FRZ) (MRP1, MRP2, MRN1, MRN2) drives the stages' tail
-# switches and the output's sink switch; frzl = NOR(enb, run) = EN and FRZ
-# (MZP1, MZP2, MZN1, MZN2, its rise and fall about equal) drives the
-# stages' load switches and the output's second header: run leads frzl by
-# the same gate delay at the stop and at the release. The output: a PMOS
+# enb; run = NOR(enb, FRZ) (MRP1, MRP2, MRN1, MRN2, strong: run is a long
+# net) drives the stages' tail switches and the output's sink switch; each
+# stage makes its own frzl from run and enb, stage 4's also for the
+# output's second header. The output: a PMOS
 # common-source stage (MCS) on stage 4's OUTN into dec, fed through the
 # header MHDR (gate enb: off while EN is low) and MHDF (gate frzl), with a
 # sink mirrored from vbnf as the tails are (MSINK, strong enough to take
@@ -89,7 +99,8 @@ proc cs::topology::comparator {sz} {
     set prev [list [dict get $pm inp] [dict get $pm inn]]
     foreach k {1 2 3 4} {
         set conns [dict create VDD VDD VSS VSS INP [lindex $prev 0] INN [lindex $prev 1] \
-                       OUTP s${k}p OUTN s${k}n VBT vbnf RUN run FRZL frzl]
+                       OUTP s${k}p OUTN s${k}n VBT vbnf RUN run ENB enb]
+        if {[dict exists $sz stage$k clamp]} {dict set conns FRZL frzl}
         lappend inst [sub XS$k cmp_stage$k $conns]
         set prev [list s${k}p s${k}n]
     }
@@ -102,10 +113,6 @@ proc cs::topology::comparator {sz} {
         [mos MRP2  [dict get $en run_p]    run enb rnp VDD] \
         [mos MRN1  [dict get $en run_n]    run enb VSS VSS] \
         [mos MRN2  [dict get $en run_n]    run FRZ VSS VSS] \
-        [mos MZP1  [dict get $en frzl_p]   zlp enb VDD VDD] \
-        [mos MZP2  [dict get $en frzl_p]   frzl run zlp VDD] \
-        [mos MZN1  [dict get $en frzl_n]   frzl enb VSS VSS] \
-        [mos MZN2  [dict get $en frzl_n]   frzl run VSS VSS] \
         [mos MHDR  [dict get $o header]    vhd enb VDD VDD] \
         [mos MHDF  [dict get $o header_frzl] vcs frzl vhd VDD] \
         [mos MCS   [dict get $o csp]       dec s4n vcs VDD] \
