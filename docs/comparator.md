@@ -794,3 +794,93 @@ the coupling and the delay the switches add (t_d 1.30 to 1.72 ns against
 the MOS groups (issue 20 of the project's list) changes every net they
 depend on. The restart-extracted-* cases stay listed misses with the
 figures of the drawn comparator.
+
+### Trial D: every stage frozen with ordered edges (branch freeze-d, not landed)
+
+What changes against the drawn comparator (lib/coordsize/topology.tcl on
+this branch): each load reaches VDD through its own PMOS switch (MLSP,
+MLSN, pfet_01v8_hvt W 2 L 0.15, gate frzl) and stage 4's clamps sit on the
+switched load tops; the tail switches MEN and a switch MSKR (W 2) in series
+with the output's sink take run = NOR(enb, FRZ); frzl = NOR(enb, run) (EN
+and FRZ) also drives a second header MHDF (W 3) in series with MHDR, so
+that `dec` holds; stage 4's MF and the FRZ inverter are gone; OUT =
+NOR(decb, FRZ) as drawn. At the stop the tail goes off first and the loads
+a gate delay d later (the state decays for d), at the release the tail
+comes on first and the loads d later (it grows for d); the two cancel to
+first order when d is short and the same at both edges. plan.tcl takes
+trial B's two placement rules (a pass switch; a slow instance beside the
+device it shares a drain or source with).
+
+Runs (2026-12-20, UTC): `bash build/iter.sh TAG [CORNER TEMP KX]` (`make
+cells`, `signoff extract signoff/stage.toml comparator`, then
+`tclsh checks/comparator_restart.tcl -netlist build/extracted/comparator.spice
+-sizing build/size/comparator.size -corner C -temp T -kx K -vrefs 0.9
+-fractions "0.1 0.3 0.5 0.7 0.9 0.95" -j 3`), ideal VBN reference, VREF
+0.9 V, stops of 50 and 500 ns; errors in % of T (18.2 ns at tt 27 C, 18.17
+at ss -40 C, 18.03 at ss 125 C), + late. No OUT edge came inside any stop.
+
+| variant | corner | t_d (ns) | hold | f 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 |
+|---|---|---|---|---|---|---|---|---|---|
+| d1: one frzl NOR (W 8 / 1.5) and run's NOR (W 10 / 3) for the whole comparator | tt 27 C x1.0 (16:00 to 16:03) | 1.124 | 50 | -0.66 | +0.25 | +1.07 | -1.49 | -0.26 | +0.05 |
+| | | | 500 | -0.75 | +0.23 | +1.06 | -1.49 | -0.26 | +0.05 |
+| | ss -40 C x0.8 (16:03 to 16:05) | 1.271 | 50 | -0.57 | +0.59 | +1.56 | -1.65 | -0.27 | +0.08 |
+| | | | 500 | -0.66 | +0.53 | +1.53 | -1.64 | -0.27 | +0.08 |
+| | ss 125 C x1.65 (16:05 to 16:06) | 1.054 | 50 | +0.19 | +0.95 | -2.48 | -1.36 | -0.19 | +0.10 |
+| | | | 500 | +0.10 | +0.90 | -2.50 | -1.36 | -0.19 | +0.10 |
+| d2: each stage its own frzl NOR (W 4 / 0.84), stage 4's also for MHDF; run's NOR W 40 nf 4 / W 10 nf 2 | tt 27 C x1.0 (16:13 to 16:16) | 1.165 | 50 | -1.92 | -1.25 | -0.30 | +0.46 | -0.29 | +0.03 |
+| | | | 500 | -2.09 | -1.29 | -0.32 | +0.45 | -0.28 | +0.04 |
+| d3: as d2, each frzl NOR W 2.2 / 0.42 | tt 27 C x1.0 (16:22 to 16:26) | 1.165 | 50 | -1.56 | -0.82 | +0.18 | +0.82 | -0.29 | +0.03 |
+| | | | 500 | -1.74 | -0.85 | +0.16 | +0.78 | -0.28 | +0.04 |
+| | ss -40 C x0.8 (16:26 to 16:27) | 1.302 | 50 | -1.51 | -0.55 | +0.61 | +1.45 | -0.29 | +0.06 |
+| | | | 500 | -1.72 | -0.61 | +0.57 | +1.44 | -0.29 | +0.07 |
+| | ss 125 C x1.65 (16:27 to 16:28) | 1.097 | 50 | -0.79 | -0.05 | +0.76 | -1.42 | -0.22 | +0.09 |
+| | | | 500 | -0.97 | -0.11 | +0.70 | -1.42 | -0.22 | +0.09 |
+
+d3 is the best of the three (worst 1.74 % at tt 27 C, 1.72 % at ss -40 C,
+1.42 % at ss 125 C, all at f = 0.1 or 0.7); `tclsh checks/comparator_test.tcl
+-netlist build/extracted/comparator.spice -sizing build/size/comparator.size
+-outdir build/bench/cmp_ext -j 3` on it (tt 27 C, 16:28 UTC): PASS, sense
+right at VREF 0.74, 0.9, 1.29 V, delay 1.167, 1.165, 1.162 ns, no edge
+under freeze, idd_on 77.4 to 79.6 uA, idd_off 0.7 to 2.1 nA. Its ungated
+delay is 0.22 ns (23 %) above the drawn comparator's 0.946 ns (tt 27 C,
+ideal VBN, extracted); d1's 1.124 ns is 0.18 ns above.
+
+What limited each, read off copies of the decks with `wrdata` of every
+stage's outputs, tails and load tops, run, frzl and dec (edges timed at
+0.9 V from FRZ's):
+- d1: the extracted run and frzl are long nets (103 and 97 fF of wiring;
+  40 fF from run to vbnf, 23 fF from frzl to FRZ). run fell 0.11 ns and
+  rose 0.18 ns after FRZ, frzl came 0.23 ns (stop) and 0.29 ns (release)
+  after run: d was longer than the stages' R_L C. In the growth window
+  after the release the outputs fell 0.6 to 0.9 V (s2n, s3n, s4n to about
+  0.55 V at f = 0.5), and with the sink off and MHDF still on `dec` rose during the
+  stop's window (to 0.57 V at f = 0.5; at ss 125 C f = 0.5 the edge came
+  0.08 ns after the release, -2.5 %).
+- d2: d about 0.12 ns at both edges, run 0.054 / 0.075 ns after FRZ; the
+  errors turned early at small f. The tail switch leaves the pair's common
+  source floating: run's falling edge pulls it down (2.2 fF from run to
+  stage 1's tail on d2's and d3's netlists, 1.0 fF on d1's; 2.5 fF from
+  the stage's own frzl), the pair draws the
+  tail node's charge from the outputs, split as a subthreshold pair splits
+  its current, and goes on doing so while the node charges up through the
+  hold. At f = 0.1 (input 12 mV above VREF) stage 1's differential went
+  from -0.010 to +0.082 V within 0.1 ns of the stop (ungated: +0.02 V),
+  and stage 2's from -0.105 to +0.219 V by the release: the stop decides
+  the sign early. The same deck with a 5 ns hold gave -0.311 ns (50 ns:
+  -0.349, 500 ns: -0.381). Explored on copies of d2's netlist only
+  (not drawn): capacitors from each stage's frzl to its tail of 1.5, 3,
+  5 fF gave -0.319, -0.260, -0.202 ns at f = 0.1; MOS capacitors (nfet
+  W 1, L 0.5 or 1) -0.330 and -0.318 ns; MEN at W 0.84 -0.346 ns.
+- d3: d about 0.18 ns at the stop and 0.20 ns at the release (0.9 V;
+  0.22 and 0.17 ns at the switches' own levels, run 0.6 V and frzl
+  1.2 V). Early at f = 0.1 as d2, less so; late at f = 0.5 to 0.7 at
+  tt and ss -40 C (outputs collapse in the growth window and `dec` is
+  pulled down by the sink while MHDF is still off); at ss 125 C f = 0.7
+  `dec` crossed 0.9 V 0.22 ns into the stop (MCS charging it with the sink
+  already off), decb fell inside the stop and only the NOR was left after
+  the release (-1.42 %).
+
+Not run: other corners and VREFs, the extracted bias (-bias), the suite;
+DRC and LVS (xschem/ on the branch holds d3's schematics and symbols, as
+`make cells` wrote them). The hand sizing tests/cases/comparator.size has none of
+the new roles, so cs::sizing::validate refuses it on this branch.
