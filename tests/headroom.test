@@ -86,18 +86,18 @@ test headroom-deck-6 {a stage without a tail under its pair is refused} -body {
     set m
 } -result {coordsize: cmp_stage2: 0 devices drain the pair's source 'TD', not one tail}
 
-test headroom-deck-7 {the tail is found through the enable switch (MEN, gate EN), which is not among the judged devices; a second switch in series is refused} -body {
+test headroom-deck-7 {the tail is found through the tail switch (MEN, gate RUN), which is not among the judged devices; a second switch in series is refused} -body {
     set sz [sizing]
     set st [lindex [cs::bench::headroom_stages $sz] 0]
     set names [lmap d [cs::bench::headroom_devices $st] {list [dict get $d role] [dict get $d name]}]
     set insts [lmap i [dict get $st cell instances] {
-        if {[dict get $i name] eq "MT"} {dict set i conns G EN}
+        if {[dict get $i name] eq "MT"} {dict set i conns G RUN}
         set i
     }]
     dict set st cell instances $insts
     catch {cs::bench::headroom_devices $st} m
     list $names $m
-} -result {{{pair MPA} {pair MPB} {tail MT}} {coordsize: cmp_stage1: two enable switches in series under the pair}}
+} -result {{{pair MPA} {pair MPB} {tail MT}} {coordsize: cmp_stage1: two tail switches in series under the pair}}
 
 # ---- decks that must give no value: ngspice runs ----
 

@@ -48,8 +48,9 @@ proc cs::bench::headroom_stages {sz} {
 # dicts role (pair or tail), name (instance name), model (kit SPICE
 # model) and conns (terminal -> stage net). The pair is the two MOS gated
 # by the stage's INP and INN, the tail the MOS whose drain is the pair's
-# common source, or, where that is the enable switch (gate EN, in triode
-# while on, not judged), the MOS whose drain is the switch's source.
+# common source, or, where that is the tail switch (gate RUN: EN and not
+# FRZ; in triode while on, not judged), the MOS whose drain is the
+# switch's source.
 proc cs::bench::headroom_devices {stage} {
     set pair {}
     set tail {}
@@ -63,8 +64,8 @@ proc cs::bench::headroom_devices {stage} {
     if {[llength $pair] != 2} {cs::fail "$cell: [llength $pair] devices gated by INP and INN, not a pair"}
     set src [lsort -unique [lmap i $pair {dict get $i conns S}]]
     if {[llength $src] != 1} {cs::fail "$cell: the pair has sources '$src', not one common source"}
-    # the tail drains the pair's source, through the enable switch (a MOS
-    # gated by EN) where the stage has one
+    # the tail drains the pair's source, through the tail switch (a MOS
+    # gated by RUN) where the stage has one
     foreach hop {1 2} {
         set tail {}
         foreach i $insts {
@@ -73,10 +74,10 @@ proc cs::bench::headroom_devices {stage} {
                 && [dict get $i conns D] eq $src} {lappend tail $i}
         }
         if {[llength $tail] != 1} {cs::fail "$cell: [llength $tail] devices drain the pair's source '$src', not one tail"}
-        if {$hop == 2 || [dict get [lindex $tail 0] conns G] ne "EN"} break
+        if {$hop == 2 || [dict get [lindex $tail 0] conns G] ne "RUN"} break
         set src [dict get [lindex $tail 0] conns S]
     }
-    if {[dict get [lindex $tail 0] conns G] eq "EN"} {cs::fail "$cell: two enable switches in series under the pair"}
+    if {[dict get [lindex $tail 0] conns G] eq "RUN"} {cs::fail "$cell: two tail switches in series under the pair"}
     set out {}
     foreach {role list} [list pair $pair tail $tail] {
         foreach i $list {
