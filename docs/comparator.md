@@ -881,6 +881,117 @@ stage's outputs, tails and load tops, run, frzl and dec (edges timed at
   the release (-1.42 %).
 
 Not run: other corners and VREFs, the extracted bias (-bias), the suite;
-DRC and LVS (xschem/ on the branch holds d3's schematics and symbols, as
+DRC and LVS (xschem/ held d3's schematics and symbols, as
 `make cells` wrote them). The hand sizing tests/cases/comparator.size has none of
 the new roles, so cs::sizing::validate refuses it on this branch.
+
+#### Where d3's extra delay went, and d4 to d6
+
+Per-stage delays on the ungated deck (a copy of
+build/explore/d3_tt_27/v0.9_ungated/deck.sp cut to 12 ns, max step 0.01 ns,
+pointed at each extracted netlist; build/explore/pd/mk.sh, tab.sh; ps from
+the input's crossing to each stage's differential crossing zero, then to
+`dec` rising and `decb` falling through 0.9 V and OUT rising through 0.9 V;
+run 2026-12-20 16:31 to 16:58 UTC). Its totals come out about 15 ps above
+the restart check's t_d (0.960 against 0.946 ns for main).
+
+| netlist | corner | s1 | s2 | s3 | s4 | dec | decb | OUT | total | vcs min (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| main | tt 27 C x1.0 | 99.8 | 109.0 | 111.4 | 289.0 | 194.6 | 97.1 | 59.5 | 960.4 | 1.737 |
+| d3 | tt 27 C x1.0 | 139.6 | 143.2 | 149.0 | 280.6 | 297.7 | 105.3 | 67.2 | 1182.5 | 1.667 |
+| d5 | tt 27 C x1.0 | 139.6 | 143.2 | 149.4 | 284.3 | 192.5 | 96.1 | 64.3 | 1069.4 | 1.734 |
+| d6 | tt 27 C x1.0 | 133.1 | 143.4 | 138.7 | 331.3 | 180.3 | 97.6 | 64.8 | 1089.4 | 1.735 |
+| main | ss -40 C x0.8 | 104.9 | 111.2 | 114.6 | 286.5 | 294.9 | 119.7 | 79.4 | 1111.1 | 1.748 |
+| d3 | ss -40 C x0.8 | 148.0 | 145.9 | 151.2 | 276.7 | 412.3 | 128.2 | 89.0 | 1351.4 | 1.690 |
+| d5 | ss -40 C x0.8 | 148.0 | 145.9 | 151.6 | 278.9 | 271.0 | 115.5 | 84.6 | 1195.5 | 1.746 |
+
+d3 against main at tt 27 C: +222 ps, of which +112 ps in stages 1 to 3
+(+35 to +40 ps each), -8 ps in stage 4, +103 ps from stage 4's crossing
+to `dec` and +16 ps in decb and OUT. What made each (copies of d3's
+netlist with one change, same deck; not drawn):
+- `dec`: the sink's switch MSKR (W 2) sits on dec's side of the sink and
+  carries its channel, two junctions and nsk's wiring (1.8 fF) with dec,
+  about 5 fF more: MSKR at W 0.42 gave 229 ps for dec (-69), MSKR removed
+  169 ps. The two headers in series (MHDR, MHDF, both W 3) let MCS's
+  source fall to 1.667 V against main's 1.737 V: MHDF at W 30 gave 246 ps
+  (-52), both at W 6 255 ps, and W 6 with MSKR at W 0.42 196 ps (main:
+  195). MHDR W 12 with MHDF W 3 gave 210 ps; vhd's 62 fF of wiring
+  (26 fF of it to run, from MHDR placed first) does not matter for the
+  delay (its C lines removed: 198 against 196 ps).
+- stages 1 to 3: each stage node carries 1.5 to 2.6 fF more wiring than
+  on main (s1p 3.88 to 5.56 fF, s1n 3.96 to 6.52, s2p 3.59 to 5.11, s2n
+  3.51 to 5.24, s3p 3.60 to 5.34, s3n 3.69 to 6.18; C lines of the two
+  netlists summed per net): more to VSS (+0.35 to +0.94 fF) and VDD (+0.2 to +0.5 fF; the stage cells
+  are 34.8 um apart against 17.0 um on main, the frzl NOR placed first in
+  band 0 of each stage), to the run and enb tracks that now pass every
+  stage (0.3 to 0.6 fF each on s1n, s2p, s3n) and to the loads' switched
+  tops (0.31 fF). Main's netlist with 2 fF added on each of s1p to s3n gave
+  124.0, 142.3, 141.6 ps (+92 ps in all): the wiring is most of the 112 ps. The
+  loads' switches (pfet_01v8_hvt W 2) add their on-resistance to R_L: at W
+  20 stages 1 to 3 came 26 ps sooner but stage 4 and `dec` 34 ps later
+  (stage 4's switched tops drop less, so s4n falls less), no gain.
+
+Variants (`bash build/iter.sh dN [CORNER TEMP KX]` as above, J=3; dN's
+netlist and sizing kept as build/explore/dN_comparator.spice and .size):
+- d4: the headers MHDR and MHDF at W 6 (in series one W 3, as main's one
+  header), the sink's switch MSKR at W 0.42.
+- d5: d4 with stage 4's frzl NOR at W 4.4 / 0.84 (frzl4_p, frzl4_n; the
+  other stages keep W 2.2 / 0.42): at ss 125 C f = 0.5 d4's `dec` crossed
+  0.9 V in the stop's window (the sink already off, MHDF still on), and
+  only decb and the NOR were left after the release (-2.30 %); the same
+  deck on a copy of d4's netlist with stage 4's NOR doubled gave -0.02 %
+  (16:40 UTC).
+- d6: d5 with a placement rule in plan.tcl: a slow MOS whose drain only
+  drives gates of devices placed in the cell sits beside the first of them
+  in the band with fewer instances, and the slow-beside rule repeated until
+  nothing moves (each stage's frzl NOR beside its load switch in the
+  pair's shorter band, MHDR beside MHDF); stage pitch 27.0 um against
+  34.8. (Its first build, 16:48, stopped in Magic: the new proc's name
+  clashed with draw.tcl's cs::layout::beside; renamed, rebuilt 16:50.) Only s1n and s3n lost wiring (-1.1 and -1.3 fF), s4p gained 1.9
+  fF (the NOR between MPB and MCLP in stage 4's band 0) and s4n 0.8 fF
+  (0.79 fF to frzl): stage 4 took 47 ps more, and `dec` crossed in the
+  stop's window at tt f = 0.5. Rejected: plan.tcl is back as in d3 (the
+  rule is kept as build/explore/d6_plan.patch, not committed).
+
+| variant | corner | t_d (ns) | hold | f 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 |
+|---|---|---|---|---|---|---|---|---|---|
+| d4 | tt 27 C x1.0 (16:34 to 16:37) | 1.053 | 50 | -1.32 | -0.76 | +0.05 | -1.38 | -0.23 | +0.06 |
+| | | | 500 | -1.52 | -0.79 | +0.03 | -1.38 | -0.23 | +0.06 |
+| | ss -40 C x0.8 (16:37 to 16:38) | 1.150 | 50 | -1.18 | -0.49 | +0.45 | -1.47 | -0.21 | +0.10 |
+| | | | 500 | -1.41 | -0.53 | +0.43 | -1.46 | -0.21 | +0.11 |
+| | ss 125 C x1.65 (16:38 to 16:39) | 0.985 | 50 | -0.62 | -0.09 | -2.21 | -1.25 | -0.16 | +0.12 |
+| | | | 500 | -0.81 | -0.14 | -2.30 | -1.25 | -0.16 | +0.12 |
+| d5 | tt 27 C x1.0 (16:40 to 16:44) | 1.053 | 50 | -1.55 | -1.16 | -0.32 | -1.36 | -0.23 | +0.06 |
+| | | | 500 | -1.78 | -1.20 | -0.35 | -1.37 | -0.23 | +0.06 |
+| | ss -40 C x0.8 (16:44 to 16:45) | 1.150 | 50 | -1.40 | -1.14 | -0.13 | -1.40 | -0.21 | +0.10 |
+| | | | 500 | -1.72 | -1.18 | -0.16 | -1.42 | -0.21 | +0.11 |
+| | ss 125 C x1.65 (16:45 to 16:47) | 0.985 | 50 | -0.90 | -0.66 | +0.04 | -1.25 | -0.16 | +0.12 |
+| | | | 500 | -1.13 | -0.73 | -0.03 | -1.24 | -0.16 | +0.12 |
+| d6 | tt 27 C x1.0 (16:50 to 16:53) | 1.073 | 50 | -1.22 | -1.22 | -2.35 | -1.41 | -0.24 | +0.06 |
+| | | | 500 | -1.39 | -1.27 | -2.49 | -1.41 | -0.24 | +0.06 |
+
+No OUT edge came inside any stop in these runs. d5 is the branch's sizing
+now: t_d 1.053 ns at tt 27 C (d3: 1.165; main: 0.946), 1.150 ns at ss
+-40 C x0.8 (d3: 1.302), 0.985 ns at ss 125 C x1.65 (d3: 1.097); worst
+restart error 1.78 % (tt, f = 0.1, 500 ns). The errors at f = 0.7 are
+now early at every corner (-1.25 to -1.47 %: `dec` crosses 0.9 V in the
+stop's window and only decb and the NOR are left after the release),
+where d3's were late at tt and ss -40 C. About 0.11 ns of d5's delay
+above main's is still in stages 1 to 3 (the stage nodes' wiring).
+`make cells` and `signoff extract signoff/stage.toml comparator` on d5
+(16:53 to 16:55 UTC) ran clean (exit 0) and wrote the same netlist as
+d5's run; `tclsh checks/comparator_test.tcl -netlist
+build/extracted/comparator.spice -sizing build/size/comparator.size
+-outdir build/bench/cmp_ext -j 3` (tt 27 C, 16:55 UTC): PASS, sense
+right at VREF 0.74, 0.9, 1.29 V, delay 1.055, 1.053, 1.050 ns, no edge
+under freeze, idd_on 77.5 to 79.6 uA, idd_off 0.6 to 2.0 nA. xschem/
+holds d5's schematics and symbols, as `make cells` wrote them.
+`tclsh tests/all.tcl -j 3 size.test sizing.test topology.test
+layout.test` (16:55 UTC): 27 passed, 46 failed, the same tests as on d3's
+commit (16:57 UTC; the hand sizing has no loadsw).
+
+Not run for d4 to d6: other corners (ff, fs, sf, the rc corners) and
+VREFs, the extracted bias, checks/comparator_enable.tcl (MHDR's gate on
+enb is now W 6), EN-low leakage at ff 125 C through the wider MHDR, the
+suite, DRC and LVS (`signoff run`).
+
