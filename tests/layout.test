@@ -216,10 +216,10 @@ test layout-plan-1 {the signal enters each stage in the bands the stage before l
     }
 } -result {{cmp_stage1 {INP 0 INN 1} {OUTP 1 OUTN 0}} {cmp_stage2 {INP 1 INN 0} {OUTP 0 OUTN 1}} {cmp_stage3 {INP 0 INN 1} {OUTP 1 OUTN 0}} {cmp_stage4 {INP 1 INN 0} {OUTP 0 OUTN 1}} {comparator {INP 0 INN 1} {OUT 1}}}
 
-test layout-plan-2 {a stage's pair drives, its loads follow in the band of their net, the tail is slow} -body {
+test layout-plan-2 {a stage's pair drives, its loads follow in the band of their net, each load's switch beside its load, the tail switch and the slow tail beside the pair, the frzl NOR first} -body {
     set p [dict get [cs::layout::plan $sz] cmp_stage1 insts]
-    lmap i {MT MPA MPB RLN RLP} {list $i [dict get $p $i rank] [dict get $p $i band]}
-} -result {{MT -1 0} {MPA 0 0} {MPB 0 1} {RLN 1 0} {RLP 1 1}}
+    lmap i {MZP1 MZN2 MT MEN MPA MPB RLN RLP MLSN MLSP} {list $i [dict get $p $i rank] [dict get $p $i band]}
+} -result {{MZP1 -1 0} {MZN2 -1 0} {MT 0 0} {MEN 0 0} {MPA 0 0} {MPB 0 1} {RLN 1 0} {RLP 1 1} {MLSN 1 0} {MLSP 1 1}}
 
 test layout-plan-3 {the comparator places its stages in signal order, enable and freeze first} -body {
     set p [dict get [cs::layout::plan $sz] comparator insts]

@@ -38,12 +38,18 @@ proc near {got want} {
 
 test topology-1 {stage 1 as SPICE: the subcircuit line, each device's nets, model and parameters in order} -body {
     cs::topology::spice [cs::topology::stage $sizing 1]
-} -result {.subckt cmp_stage1 VDD VSS INP INN OUTP OUTN VBT EN
-XRLP VDD OUTP VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.80 m=1
-XRLN VDD OUTN VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.80 m=1
+} -result {.subckt cmp_stage1 VDD VSS INP INN OUTP OUTN VBT RUN ENB
+XMZP1 zlp ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1
+XMZP2 frzl RUN zlp VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1
+XMZN1 frzl ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMZN2 frzl RUN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMLSP tp frzl VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
+XMLSN tn frzl VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
+XRLP tp OUTP VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.80 m=1
+XRLN tn OUTN VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.80 m=1
 XMPA OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.32 as=1.9 pd=9.32 ps=13.9 m=1
 XMPB OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.32 as=1.9 pd=9.32 ps=13.9 m=1
-XMEN TAIL EN TD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMEN TAIL RUN TD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMT TD VBT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 .ends cmp_stage1
 }
@@ -59,7 +65,7 @@ test topology-2 {every MOS line of every cell: D G S B, the model, then L W nf a
         }
     }
     list $n $bad
-} -result {34 {}}
+} -result {61 {}}
 
 # Hand calculation. The generator draws nf + 1 contact columns of width
 # W/nf; draw.tcl's mos_pins puts the sources on the even columns from the
@@ -114,7 +120,7 @@ test topology-7 {the junctions scale with m as SPICE's m does: the same per unit
 
 test topology-8 {a resistor's line carries L and m only} -body {
     device_line [cs::topology::stage $sizing 4] RLP
-} -result {XRLP VDD OUTP VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.60 m=1}
+} -result {XRLP tp OUTP VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.60 m=1}
 
 test topology-9 {the junctions of a resistor are refused in one line} -body {
     list [catch {cs::kit::mos_junctions res_xhigh_po_0p35 1 1 1} m] $m

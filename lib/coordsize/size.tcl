@@ -706,7 +706,7 @@ namespace eval cs::size {
                     nor_n {dev nfet_01v8 W 1.5 L 0.15 nf 1 m 1}}
             switch {dev nfet_01v8 W 2 L 0.15 nf 1 m 1}
             clamp {dev pfet_01v8_hvt W 1 L 0.15 nf 1 m 1}
-            loadsw {dev pfet_01v8_hvt W 2 L 0.15 nf 1 m 1}
+            loadsw {dev pfet_01v8_hvt W 6 L 0.15 nf 1 m 1}
             frzl_p {dev pfet_01v8 W 2.2 L 0.15 nf 1 m 1}
             frzl_n {dev nfet_01v8 W 0.42 L 0.15 nf 1 m 1}
             frzl4_p {dev pfet_01v8 W 4.4 L 0.15 nf 1 m 1}
