@@ -22,7 +22,7 @@ bring it. A row says "open: comes with PART" until that part lands.
 
 | case | where | state here |
 |---|---|---|
-| 1: freezing only the last comparator stage lets stages 1 to 3 settle during a stop, so the edge after restart comes early; the bench's stop at t_d/2 hides it | comparator freeze, restart_shift | held, not met: `checks/comparator_restart.tcl` stops the ramp and raises FRZ at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after the crossing for 50 and 500 ns, with VBN from the bias cell's netlist (-bias) and T per corner from the bias predictions (13.4 ns at ss_125_rclow). On the hand sizing's topology netlist (restart-case1-*, 50 ns, f 0.1 to 0.9) tt 27 C, ss 125 C and ff -40 C now hold 3 % (worst 2.29, 1.59, 2.78 %) and ss -40 C x0.8 does not (4.33 % at f 0.9: listed miss restart-case1-ssm40); restart-case1-ss125 was dropped from the listed misses when it passed (run of 2026-12-20 about 14:05 UTC, T 18.03 ns from the bias predictions). The drawn comparator after extraction: finding L2 below |
+| 1: freezing only the last comparator stage lets stages 1 to 3 settle during a stop, so the edge after restart comes early; the bench's stop at t_d/2 hides it | comparator freeze, restart_shift | comparator part covered now: the comparator freezes every stage (finding L2 below), and `checks/comparator_restart.tcl` stops the ramp and raises FRZ at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after the crossing for 50 and 500 ns, with VBN from the bias cell's netlist (-bias) and T per corner from the bias predictions (13.4 ns at ss_125_rclow). On the hand sizing's topology netlist (restart-case1-*, 50 ns, f 0.1 to 0.9, `tclsh tests/all.tcl -j 4` of 2026-12-20 about 17:15 UTC) the worst is 1.46 % at tt 27 C, 1.21 % at ss 125 C x1.65, 2.00 % at ss -40 C x0.8 and 0.87 % at ff -40 C x0.8: restart-case1-ssm40 passes and left the listed misses. The stage's restart bench: open, comes with the stage |
 | 2: frequency from an edge count over four periods is too coarse for rc_ratio | osc bench | not built yet. Rule for the osc bench: f from the interpolated times of the first and last same-direction CLK edges over the whole periods between them; the edge count only prints f = 0 when too few edges come |
 | 3: alterparam and a reload draw a new mismatch sample for the second restart pass | restart bench | not built yet. Rule for the restart bench: keep the circuit loaded and change the EN source's PWL with `alter`; fail a run whose free period before stop 0 differs from pass 1 by over 0.1 % |
 
@@ -31,14 +31,14 @@ bring it. A row says "open: comes with PART" until that part lands.
 | rule | from |
 |---|---|
 | enable: a comparator whose ramp crosses T/2 - t_d after its EN rises (5.6 ns at the shortest period) decides within 10 % of its settled delay, and the other comparator's EN edge at that crossing moves the delay by at most 2 %; the osc bench takes its crossings right after each enable and both comparators on the one VBN of the extracted bias | finding L3; checks/comparator_enable.tcl (conditions enable_lead_ns, enable_delay_pct, neighbour_shift_pct) |
-| restart: stops at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after each comparator's crossing, 50 ns and 500 ns long, no OUT edge inside a stop, T of the corner (until the stage exists: 18.2 ns times R_b at the corner over tt_27's from the bias predictions, times the MiM ratio at the cap skew; 13.4 ns at ss_125_rclow); the 500 ns stop at 125 C for leakage | second review case 1, finding L2; checks/comparator_restart.tcl (conditions freeze_holds_ns, freeze_fractions, freeze_periods, freeze_cap_ratios); no edge inside a stop met, the 3 % not met yet (L2 above) |
+| restart: stops at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after each comparator's crossing, 50 ns and 500 ns long, no OUT edge inside a stop, T of the corner (until the stage exists: 18.2 ns times R_b at the corner over tt_27's from the bias predictions, times the MiM ratio at the cap skew; 13.4 ns at ss_125_rclow); the 500 ns stop at 125 C for leakage | second review case 1, finding L2; checks/comparator_restart.tcl (conditions freeze_holds_ns, freeze_fractions, freeze_periods, freeze_cap_ratios); no edge inside a stop met, met on the extracted comparator at tt 27 C, ss -40 C and ss_125_rclow (L2 above) |
 
 ## Findings at the review of the first landing (runs on the extracted comparator)
 
 | id | finding (short) | test or run that shows it fixed |
 |---|---|---|
 | L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | comparator part covered now: the comparator that cs::size comparator sizes (tails as fingers of the bias's M1, stage 4's load set so that its clamps hold the swing, an lvt output PMOS) gives 0.962 ns at tt 27 C and at most 1.079 ns (ss -40 C) over the specification's 19 corners on `signoff extract`'s netlist with 10 fF on OUT and VBN from the extracted bias (`make comparator-corners-extracted J=6`, 2026-12-20 09:23 to 09:34 UTC, docs/comparator.md). `make check-comparator-extracted` (in `make test`) runs tt 27 C, ss -40 C and ss 125 C with the resistors high, and fails a delay over 1.3 ns (tests/comparator_test.test, comparator-judge-5: 1.299 passes, 1.301 fails, in both orders). The stage's comp_delay (with the latch) is open: comes with the osc bench |
-| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | in part: no OUT edge inside any stop at tt 27 C, ss -40 C, ss_125_rclow and ss_125_rchigh since OUT = NOR(decb, FRZ) (FRZ gates the last gate; with NAND(dec, frzb) and an inverter the edge came inside the stop at f 0.9 and 0.95, tt 27 C); the error is not met: the suite's cases restart-extracted-tt27, -ssm40 and -ss125rclow (tests/comparator_restart.test: signoff extract's netlists, VBN from the extracted bias, VREF 0.9 V, f 0.1 to 0.95, 50 and 500 ns stops) give at most 4.98, 7.17 and 5.25 % of T, late at large f, and are listed misses (run of 2026-12-20 about 14:05 UTC). The freeze holds only stage 4, so the edge comes a nearly fixed 0.9 to 1.4 ns after the release. Four freezes that hold every stage were drawn and extracted (docs/comparator.md, Freeze and restart): within 1.3 % on their topology netlists, 3.8 to 4.6 % after extraction, with t_d 1.30 to 1.72 ns against 0.95: the switches' drive and timing on the extracted nets, FRZ's coupling and the load nodes' charge sharing; none is drawn. A freeze of part of the chain leaves an error that spans 0.85 t_d over f 0.1 to 0.95, at best 0.425 t_d / T: 2.27, 2.55 and 2.74 % at tt_27, ss_m40 and ss_125_rclow on the figures above (a hand calculation), so only a freeze of every stage can meet the 2 % share; stage 4's outputs tied together while frozen (trial C, extracted, tt 27 C, 2026-12-20 15:44 UTC) gave -4.18 % (early) at f 0.1, as `dec` rose during the stop (docs/comparator.md, What limits a freeze of part of the chain). Open: the restart-extracted-* cases are listed misses |
+| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | comparator part covered now: every stage and `dec` are frozen (run = NOR(enb, FRZ) on the tail switches and the sink's switch, each stage's frzl = NOR(ENB, RUN) on its loads' own switches and the output's second header: at the stop the tails go off a gate delay before the loads, at the release they come on a gate delay before them, so the decay and the growth of each stage's state cancel to first order; trial D in docs/comparator.md, Freeze and restart), and OUT = NOR(decb, FRZ). The suite's cases restart-extracted-tt27, -ssm40 and -ss125rclow (tests/comparator_restart.test: signoff extract's netlists, VBN from the extracted bias, VREF 0.9 V, f 0.1 to 0.95, 50 and 500 ns stops, in `make test`) give at most 1.78, 1.77 and 2.77 % of T with no OUT edge inside a stop (`tclsh tests/all.tcl -j 4` of 2026-12-20 about 17:15 UTC) and left the listed misses. Before: the freeze held stage 4 alone and the same cases gave 4.98, 7.17 and 5.25 %, late (run of 14:05 UTC); a freeze of part of the chain leaves an error that spans 0.85 t_d over f 0.1 to 0.95, at best 0.425 t_d / T (2.27 to 2.74 % at those corners, a hand calculation); stage 4's outputs tied together while frozen gave -4.18 % (trial C); four earlier freezes of every stage lost their state after extraction (switch timing, coupling). The cost: the ungated delay rose from 0.962 to about 1.08 ns at tt 27 C with the extracted bias (the stage nodes' wiring, docs/comparator.md). Open: ss_125_rclow holds 3 % but not the review's 2 % share for the comparator; the stage's restart_shift comes with the restart bench |
 | L3 | a crossing 4 ns after EN took 2.8 ns; VBN fell to about 0 V at the EN edge | comparator part covered now: the tails' current is switched (MEN), not their gates, and their gates hang on VBN through RF onto MCD (docs/comparator.md, Enable). `checks/comparator_enable.tcl` on the extracted comparators and bias at all 19 corners (`make comparator-corners-extracted`, 2026-12-20 09:23 to 09:34 UTC): with the crossing 5.6 ns after EN rises the delay is 2.3 to 8.4 % below the settled one (limit 10 %), a neighbour's EN edge at the crossing moves it by at most 0.01 % (limit 2 %), VBN moves by at most 2.2 mV; `make check-comparator-extracted` (in `make test`) runs it at tt 27 C, ss -40 C and ss 125 C, R high; its judgement is held by tests/comparator_enable.test (just inside and past 10 % and 2 %, both orders) and its VBN measure against a hand value by tests/enable.test. The stage's part (EN from the latch) is open: comes with the osc bench |
 | L4 | schematic netlists carried no ad/as/pd/ps | covered now: every MOS line of xschem's netlists and of cs::topology::spice carries them from cs::kit::mos_junctions (the generator's drawn diffusion); tests/topology.test (topology-3 to topology-6: stage 1 pair, stage 2 pair, stage 4 pair and tail, MI2N against a hand calculation) and tests/xschem.test (xschem-5a, xschem-5b) |
 
