@@ -7,13 +7,14 @@
 #   - an instance reached at level L (a net of level L on its MOS gate, or
 #     on a port of a cell) is a driver of rank 2L, in that net's band; the
 #     nets it drives (MOS drain; the ports a cell drives) get level L+1;
-#     so is a pass switch, a MOS with a net of level L on its source and
-#     no signal net on its gate: its drain gets level L+1;
 #   - an instance not reached with a drain, source or resistor end on a
 #     net of level L is a load of that net: rank 2L-1, the net's band,
 #     placed right after the net's driver;
-#   - every other instance is slow (bias, enable, freeze): rank -1, band 0,
-#     placed first.
+#   - every other instance is slow (bias, enable, freeze); a slow instance
+#     with a drain, source or resistor end (not a supply) on a net of an
+#     instance placed by the rules above takes that instance's rank and
+#     band (a load's switch beside its load, a tail beside its switch),
+#     any other goes first: rank -1, band 0.
 # A cell's ports that the signal enters are its inputs (left side), those
 # it drives its outputs (right side). Supply nets (every net on a device's
 # body terminal) carry no signal.
@@ -155,16 +156,6 @@ proc cs::layout::flow {cell inputs bycell supplies} {
                 }
             } elseif {[dict exists $cn G] && [dict get $cn G] in $front} {
                 set b [dict get $band [dict get $cn G]]
-                dict set insts $iname [dict create rank [expr {2 * $l}] band $b]
-                set d [dict get $cn D]
-                if {![dict exists $level $d] && $d ni $supplies} {
-                    dict set level $d [expr {$l + 1}]
-                    dict set band $d $b
-                }
-            } elseif {[dict exists $cn G] && [dict get $cn S] in $front && ![dict exists $level [dict get $cn G]]} {
-                # a pass switch (its gate on no signal net): the signal goes
-                # on from its source to its drain
-                set b [dict get $band [dict get $cn S]]
                 dict set insts $iname [dict create rank [expr {2 * $l}] band $b]
                 set d [dict get $cn D]
                 if {![dict exists $level $d] && $d ni $supplies} {

@@ -9,7 +9,9 @@ the section "Sized from the tables" below), and the schematic writer
 cells and nets are lib/coordsize/topology.tcl. The hand calculation that
 came first (tests/cases/comparator.size) is now a test input of the unit
 tests; the sections from "Hand calculation" to "Predictions held against
-ngspice" and "Risk 8" are about it.
+ngspice" and "Risk 8" are about it, with the runs of their dates: since the
+freeze of every stage (2026-12-20 about 17:00 UTC) the hand sizing carries
+the drawn comparator's freeze devices, and those runs came before it.
 
 ## Circuit
 
@@ -258,10 +260,13 @@ The output stage keeps the hand sizing's devices but: the output PMOS MCS
 is a pfet_01v8_lvt W 3 L 0.35 (a lower |V_th|), the NAND and the inverter
 driving OUT are two and three times wider, the sink MSINK is W 1.6 L 0.5
 (3.2 times the hand sizing's) so that it takes MCS's leakage at fs 125 C,
-and a header MHDR (pfet_01v8 W 3 L 0.15, gate enb) cuts MCS off VDD while
+and a header MHDR (pfet_01v8 W 3 L 0.15, gate enb; W 6 since the freeze of
+every stage, in series with MHDF, W 6, gate frzl) cuts MCS off VDD while
 EN is low. The enable switches each tail's current rather than its gate,
 and the tails' gates hang on VBN through a filter (the section "Enable"
-below).
+below). The freeze devices (each load's switch, the NORs of run and frzl,
+MHDF and the sink's switch MSKR) are fixed ones too (section Freeze and
+restart, trial D).
 
 ### Why the plan's example does not fit
 
