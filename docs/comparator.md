@@ -23,7 +23,7 @@ the drawn comparator's freeze devices, and those runs came before it.
 |---|---|---|
 | gain stage k (cells cmp_stage1..4) | NMOS pair MPA/MPB, tail MT (gate VBT), switch MEN (gate RUN) between the pair and the tail's drain, load resistors RLP/RLN (res_xhigh_po_0p35) from the load tops tp/tn, each top on VDD through its own switch MLSP/MLSN (pfet_01v8_hvt W 6, gate frzl) | A_k = gm_k (R_L,k parallel r_o); MPA (gate INP) drives OUTN, so OUTP - OUTN follows INP - INN; RUN low stops the tail's current while its gate stays biased |
 | stage 4 extra | MCLP/MCLN: diode-connected pfet_01v8_hvt across each load, from the switched tops | bound the swing at any bias current (see risk 8 below); off while frozen |
-| freeze of every stage (since 2026-12-20; until then the paper's M6 alone, MF holding stage 4's OUTN at VDD) | run's NOR MRP1, MRP2, MRN1, MRN2 (run = NOR(enb, FRZ)) on every MEN and on the sink's switch MSKR; in each stage a NOR MZP1, MZP2, MZN1, MZN2 (frzl = NOR(ENB, RUN), that is EN and FRZ) on its load switches, stage 4's also on the output's second header MHDF | while FRZ is high no current flows into or out of any stage's outputs or `dec`, so each keeps its charge: at the stop the tail goes off first and the loads a gate delay d later (the state decays for d), at the release the tail comes on first and the loads d later (it grows for d), which cancel to first order (section Freeze and restart, trial D) |
+| freeze of every stage (since 2026-12-20; until then the paper's M6 alone, MF holding stage 4's OUTN at VDD) | run's NOR MRP1, MRP2, MRN1, MRN2 (run = NOR(enb, FRZ)) on every MEN and on the sink's switch MSKR; in each stage a NOR MZP1, MZP2, MZN1, MZN2 (frzl = NOR(ENB, RUN), that is EN and FRZ) on its load switches, stage 4's also on the output's second header MHDF; the NORs' PMOS and MHDF are pfet_01v8_hvt (their leakage at 125 C, with EN low and in a 500 ns stop) | while FRZ is high no current flows into or out of any stage's outputs or `dec`, so each keeps its charge: at the stop the tail goes off first and the loads a gate delay d later (the state decays for d), at the release the tail comes on first and the loads d later (it grows for d), which cancel to first order (section Freeze and restart, trial D) |
 | enable | the stages' MEN (through run), inverter MENP/MENN (enb); RF (res_xhigh_po_0p35, 4 squares) from VBN to vbnf, the tails' and the sink's gates, and the MOS capacitor MCD (nfet_01v8, 720 um2 of gate) on vbnf | EN low: no tail current, the loads on (frzl low), the comparator draws leakage only; the tails' channel charge, which moves when they switch, goes mostly into MCD, and what reaches VBN and another comparator's tails is low-passed by both RF (until 2026-12-20 the tails' gates were switched between VBN and VSS: design review finding L3) |
 | output | MCS (gate stage 4's OUTN; pfet_01v8_lvt in the drawn sizing, pfet_01v8 in the hand one), its source through the headers MHDR (gate enb: off while EN is low) and MHDF (gate frzl), with sink MSINK (gate vbt) through its switch MSKR (gate run) and reset MRST (gate enb) into `dec`; inverter MI1P/MI1N (dec to decb), then OUT = NOR(decb, FRZ) (MNP1, MNP2 in series, MNN1, MNN2) | `dec` rises when OUTN drops by about a PMOS threshold, and holds its charge while frozen; OUT follows `dec` while FRZ is low, and stays low while FRZ is high even when a decision had passed stage 4 before FRZ rose: FRZ gates the last gate (until 2026-12-20 a NAND of dec and frzb and an inverter, which let OUT rise inside a stop at f = 0.9: section Freeze and restart) |
 
