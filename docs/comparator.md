@@ -996,38 +996,58 @@ holds d5's schematics and symbols, as `make cells` wrote them.
 On the trial's branch the suite's size, sizing, topology and layout tests
 failed (16:55 UTC), as the hand sizing had no loadsw then.
 
-#### As drawn: d5 with each load's switch at W 6
+#### As drawn: d5 with each load's switch at W 6 and the freeze logic's PMOS hvt
 
-The landing draws d5 with the loads' switches at pfet_01v8_hvt W 6: at W 2
-their on-resistance, about 2 kohm, was a tenth of stage 1's R_L (the hand
-sizing's stage 1 gain came 7.4 % above gm (R_L parallel r_o), its stages 2
-and 3 at 11.0 and 11.1 dB against their 10 dB; tests/comparator_headroom.test
-on the topology netlist, 2026-12-20 about 17:00 UTC); at W 6 they read
-+2.2 % and 10.6, 10.7 dB. The hand sizing tests/cases/comparator.size and
-tests/cases/comparator.json carry the same freeze devices. The restart check
-as for d5 (`bash build/iter.sh w6 [CORNER TEMP KX]`, ideal VBN, VREF 0.9 V;
-2026-12-20 about 17:00 to 17:08 UTC), errors in % of T, + late:
+Two changes on d5 before it was drawn:
+- each load's switch at pfet_01v8_hvt W 6: at W 2 its on-resistance,
+  about 2 kohm, was a tenth of stage 1's R_L (the hand sizing's stage 1
+  gain came 7.4 % above gm (R_L parallel r_o), its stages 2 and 3 at 11.0
+  and 11.1 dB against their 10 dB; tests/comparator_headroom.test on the
+  topology netlist, 2026-12-20 about 17:00 UTC); at W 6 they read +2.2 %
+  and 10.6, 10.7 dB;
+- the PMOS of run's NOR, of each frzl NOR and the second header MHDF as
+  pfet_01v8_hvt (the frzl NORs' at twice the width: W 4.4, stage 4's
+  W 8.8): the 19-corner run of the standard-Vt devices (`make
+  comparator-corners-extracted J=8`, 2026-12-20 about 17:34 to 18:04 UTC,
+  stopped after 17 corners once ff 125 C had failed) gave 6.27 uA with
+  EN low at ff 125 C, against the enable rule's 1 uA (an op of that deck
+  on xschem's netlist: 4.88 uA through run's NOR's PMOS, 0.62 uA through
+  the frzl NORs', 0.68 uA through the output NOR's), and -4.37 % at f 0.1
+  in the 500 ns stop at ff 125 C, the edge 0.056 ns after the release:
+  MHDF's leakage had taken `dec` over the inverter's threshold during the
+  stop. With these PMOS hvt at the same widths (a copy of the extracted
+  netlist): 0.75 uA and errors within 2.30 % at ff 125 C; with the frzl
+  NORs' at twice the width within 1.32 % there and 1.58 % at tt 27 C.
+
+The hand sizing tests/cases/comparator.size and tests/cases/comparator.json
+carry the same freeze devices. The drawn comparator, extracted (`bash
+build/iter.sh hv [CORNER TEMP KX]`, ideal VBN, and at ff 125 C VBN from the
+extracted bias, `tclsh checks/comparator_restart.tcl -netlist
+build/extracted/comparator.spice -bias build/extracted/bias.spice -corner ff
+-temp 125 -vrefs 0.9`; VREF 0.9 V; 2026-12-20 18:11 to 18:18 UTC), errors
+in % of T, + late, no OUT edge inside a stop:
 
 | corner | t_d (ns) | hold | f 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 |
 |---|---|---|---|---|---|---|---|---|
-| tt 27 C x1.0 | 1.051 | 50 | -1.41 | -1.03 | -0.18 | -1.37 | -0.23 | +0.06 |
-| | | 500 | -1.67 | -1.07 | -0.20 | -1.37 | -0.22 | +0.06 |
-| ss -40 C x0.8 | 1.160 | 50 | -1.23 | -0.98 | +0.03 | -1.44 | -0.22 | +0.10 |
-| | | 500 | -1.66 | -1.02 | +0.00 | -1.44 | -0.21 | +0.11 |
-| ss 125 C x1.65 | 0.984 | 50 | -0.92 | -0.51 | +0.16 | -1.25 | -0.16 | +0.12 |
-| | | 500 | -1.15 | -0.58 | +0.08 | -1.24 | -0.16 | +0.12 |
+| tt 27 C x1.0 | 1.055 | 50 | -1.31 | -0.59 | +0.36 | -1.36 | -0.23 | +0.06 |
+| | | 500 | -1.47 | -0.62 | +0.34 | -1.36 | -0.23 | +0.06 |
+| ss -40 C x0.8 | 1.166 | 50 | -1.20 | -0.37 | +0.72 | -1.40 | -0.22 | +0.10 |
+| | | 500 | -1.41 | -0.42 | +0.68 | -1.41 | -0.22 | +0.10 |
+| ss 125 C x1.65 | 0.987 | 50 | -0.68 | +0.02 | +0.83 | -1.25 | -0.16 | +0.12 |
+| | | 500 | -0.81 | +0.00 | +0.82 | -1.25 | -0.16 | +0.12 |
+| ff 125 C, bias | 0.944 | 50 | -1.15 | -0.56 | +0.18 | -1.27 | -0.23 | +0.04 |
+| | | 500 | -1.30 | -0.61 | +0.15 | -1.27 | -0.23 | +0.04 |
 
-With VBN from the extracted bias (the suite's restart-extracted cases,
-tests/comparator_restart.test, `tclsh tests/all.tcl -j 4` of 2026-12-20
-about 17:15 UTC; T 18.2, 18.17 and 13.4 ns): the worst error is 1.78 % at
-tt 27 C (t_d 1.079 ns, f 0.1, 500 ns), 1.77 % at ss -40 C (t_d 1.186 ns,
-f 0.1, 500 ns) and 2.77 % at ss_125_rclow (t_d 0.963 ns, f 0.5, 500 ns),
-no OUT edge inside a stop: the three cases pass and left the listed
-misses. ss_125_rclow, the shortest period, holds 3 % but not the 2 % share
-of the design review. On the hand sizing's topology netlist
-(restart-case1-*, 50 ns, f 0.1 to 0.9, same run) the worst is 1.46 % at
-tt 27 C, 1.21 % at ss 125 C x1.65, 2.00 % at ss -40 C x0.8 (left the
-listed misses too) and 0.87 % at ff -40 C x0.8.
+The comparator test at ff 125 C on the same netlist and bias
+(`tclsh checks/comparator_test.tcl ... -corner ff -temp 125`, 18:18 UTC):
+PASS, 0.75 uA with EN low at each VREF, delay 0.944 to 0.945 ns.
+The error is early at f 0.1 and 0.7 and about 1.2 to 1.5 % of T at every
+corner: at f 0.7 `dec` has passed the inverter's threshold before the
+stop, so after the release only decb and the NOR are left (about
+0.06 ns) of the (1 - f) t_d still due; at f 0.1 the pair's common source,
+floating once the tail switch opens, draws charge from the outputs as a
+subthreshold pair splits its current, which moves each stage's state
+ahead (trial D, d2 above).
 
 @CORNERS@
 
