@@ -1006,48 +1006,53 @@ Two changes on d5 before it was drawn:
   topology netlist, 2026-12-20 about 17:00 UTC); at W 6 they read +2.2 %
   and 10.6, 10.7 dB;
 - the PMOS of run's NOR, of each frzl NOR and the second header MHDF as
-  pfet_01v8_hvt (the frzl NORs' at twice the width: W 4.4, stage 4's
-  W 8.8): the 19-corner run of the standard-Vt devices (`make
-  comparator-corners-extracted J=8`, 2026-12-20 about 17:34 to 18:04 UTC,
-  stopped after 17 corners once ff 125 C had failed) gave 6.27 uA with
-  EN low at ff 125 C, against the enable rule's 1 uA (an op of that deck
-  on xschem's netlist: 4.88 uA through run's NOR's PMOS, 0.62 uA through
-  the frzl NORs', 0.68 uA through the output NOR's), and -4.37 % at f 0.1
-  in the 500 ns stop at ff 125 C, the edge 0.056 ns after the release:
-  MHDF's leakage had taken `dec` over the inverter's threshold during the
-  stop. With these PMOS hvt at the same widths (a copy of the extracted
-  netlist): 0.75 uA and errors within 2.30 % at ff 125 C; with the frzl
-  NORs' at twice the width within 1.32 % there and 1.58 % at tt 27 C.
+  pfet_01v8_hvt, at d5's widths: the 19-corner run of the standard-Vt
+  devices (`make comparator-corners-extracted J=8`, 2026-12-20 about
+  17:34 to 18:04 UTC, stopped after 17 corners once ff 125 C had failed)
+  gave 6.27 uA with EN low at ff 125 C, against the enable rule's 1 uA
+  (an op of that deck on xschem's netlist: 4.88 uA through run's NOR's
+  PMOS, 0.62 uA through the frzl NORs', 0.68 uA through the output NOR's),
+  and -4.37 % at f 0.1 in the 500 ns stop at ff 125 C, the edge 0.056 ns
+  after the release: MHDF's leakage had taken `dec` over the inverter's
+  threshold during the stop. With these PMOS hvt: 0.75 uA, and within
+  2.30 % in that stop. The frzl NORs' PMOS at twice the width (drawn and
+  extracted, 18:11 to 18:18 UTC) gave 1.32 % at ff 125 C but, in the
+  19-corner run that followed, an enable at ss -40 C 10.5 % sooner than
+  settled (limit 10 %): stage 1's tail node, which floats up to about
+  0.62 V while EN is low, took about 5 ns to come down after EN rose, and
+  vbnf stood 10 mV high at the crossing. At d5's widths the same check
+  reads +1.2 % (18:37 UTC), so they stay at W 2.2 (stage 4's W 4.4).
 
 The hand sizing tests/cases/comparator.size and tests/cases/comparator.json
 carry the same freeze devices. The drawn comparator, extracted (`bash
-build/iter.sh hv [CORNER TEMP KX]`, ideal VBN, and at ff 125 C VBN from the
-extracted bias, `tclsh checks/comparator_restart.tcl -netlist
-build/extracted/comparator.spice -bias build/extracted/bias.spice -corner ff
--temp 125 -vrefs 0.9`; VREF 0.9 V; 2026-12-20 18:11 to 18:18 UTC), errors
-in % of T, + late, no OUT edge inside a stop:
+build/iter.sh h1 [CORNER TEMP KX]` with NOBUILD=1 after `make cells` and
+`signoff extract`, ideal VBN; at ff 125 C VBN from the extracted bias,
+`tclsh checks/comparator_restart.tcl -netlist build/extracted/comparator.spice
+-bias build/extracted/bias.spice -corner ff -temp 125 -vrefs 0.9`; VREF
+0.9 V; 2026-12-20 about 18:33 to 18:40 UTC), errors in % of T, + late, no
+OUT edge inside a stop:
 
 | corner | t_d (ns) | hold | f 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 |
 |---|---|---|---|---|---|---|---|---|
-| tt 27 C x1.0 | 1.055 | 50 | -1.31 | -0.59 | +0.36 | -1.36 | -0.23 | +0.06 |
-| | | 500 | -1.47 | -0.62 | +0.34 | -1.36 | -0.23 | +0.06 |
-| ss -40 C x0.8 | 1.166 | 50 | -1.20 | -0.37 | +0.72 | -1.40 | -0.22 | +0.10 |
-| | | 500 | -1.41 | -0.42 | +0.68 | -1.41 | -0.22 | +0.10 |
-| ss 125 C x1.65 | 0.987 | 50 | -0.68 | +0.02 | +0.83 | -1.25 | -0.16 | +0.12 |
-| | | 500 | -0.81 | +0.00 | +0.82 | -1.25 | -0.16 | +0.12 |
-| ff 125 C, bias | 0.944 | 50 | -1.15 | -0.56 | +0.18 | -1.27 | -0.23 | +0.04 |
-| | | 500 | -1.30 | -0.61 | +0.15 | -1.27 | -0.23 | +0.04 |
+| tt 27 C x1.0 | 1.055 | 50 | -1.21 | -0.81 | +0.04 | -1.38 | -0.23 | +0.06 |
+| | | 500 | -1.47 | -0.85 | +0.02 | -1.38 | -0.23 | +0.06 |
+| ss -40 C x0.8 | 1.164 | 50 | -0.91 | -0.66 | +0.31 | -1.47 | -0.22 | +0.10 |
+| | | 500 | -1.40 | -0.72 | +0.28 | -1.47 | -0.22 | +0.10 |
+| ss 125 C x1.65 | 0.987 | 50 | -0.69 | -0.23 | +0.44 | -1.25 | -0.16 | +0.11 |
+| | | 500 | -0.87 | -0.26 | +0.40 | -1.25 | -0.16 | +0.12 |
+| ff 125 C, bias | 0.944 | 50 | -1.19 | -0.80 | -2.28 | -1.27 | -0.23 | +0.03 |
+| | | 500 | -1.35 | -0.86 | -2.30 | -1.27 | -0.23 | +0.04 |
 
 The comparator test at ff 125 C on the same netlist and bias
-(`tclsh checks/comparator_test.tcl ... -corner ff -temp 125`, 18:18 UTC):
-PASS, 0.75 uA with EN low at each VREF, delay 0.944 to 0.945 ns.
-The error is early at f 0.1 and 0.7 and about 1.2 to 1.5 % of T at every
-corner: at f 0.7 `dec` has passed the inverter's threshold before the
-stop, so after the release only decb and the NOR are left (about
-0.06 ns) of the (1 - f) t_d still due; at f 0.1 the pair's common source,
-floating once the tail switch opens, draws charge from the outputs as a
-subthreshold pair splits its current, which moves each stage's state
-ahead (trial D, d2 above).
+(`tclsh checks/comparator_test.tcl ... -corner ff -temp 125`, 18:40 UTC):
+PASS, 0.75 uA with EN low, delay 0.944 ns. The error is early at f 0.1
+and 0.7 and about 1.2 to 1.5 % of T at every corner: at f 0.7 `dec` has
+passed the inverter's threshold before the stop, so after the release only
+decb and the NOR are left (about 0.06 ns) of the (1 - f) t_d still due; at
+f 0.1 the pair's common source, floating once the tail switch opens, draws
+charge from the outputs as a subthreshold pair splits its current, which
+moves each stage's state ahead (trial D, d2 above). At ff 125 C f 0.5
+`dec` crosses in the stop's window and only the NOR is left (-2.30 %).
 
 @CORNERS@
 
