@@ -795,3 +795,281 @@ the coupling and the delay the switches add (t_d 1.30 to 1.72 ns against
 the MOS groups (issue 20 of the project's list) changes every net they
 depend on. The restart-extracted-* cases stay listed misses with the
 figures of the drawn comparator.
+### Trial D: every stage frozen with ordered edges (branch land-d, not landed)
+
+What changes against the drawn comparator (lib/coordsize/topology.tcl on
+this branch): each load reaches VDD through its own PMOS switch (MLSP,
+MLSN, pfet_01v8_hvt W 2 L 0.15, gate frzl) and stage 4's clamps sit on the
+switched load tops; the tail switches MEN and a switch MSKR (W 2) in series
+with the output's sink take run = NOR(enb, FRZ); frzl = NOR(enb, run) (EN
+and FRZ) also drives a second header MHDF (W 3) in series with MHDR, so
+that `dec` holds; stage 4's MF and the FRZ inverter are gone; OUT =
+NOR(decb, FRZ) as drawn. At the stop the tail goes off first and the loads
+a gate delay d later (the state decays for d), at the release the tail
+comes on first and the loads d later (it grows for d); the two cancel to
+first order when d is short and the same at both edges. plan.tcl takes
+trial B's two placement rules (a pass switch; a slow instance beside the
+device it shares a drain or source with).
+
+Runs (2026-12-20, UTC): `bash build/iter.sh TAG [CORNER TEMP KX]` (`make
+cells`, `signoff extract signoff/stage.toml comparator`, then
+`tclsh checks/comparator_restart.tcl -netlist build/extracted/comparator.spice
+-sizing build/size/comparator.size -corner C -temp T -kx K -vrefs 0.9
+-fractions "0.1 0.3 0.5 0.7 0.9 0.95" -j 3`), ideal VBN reference, VREF
+0.9 V, stops of 50 and 500 ns; errors in % of T (18.2 ns at tt 27 C, 18.17
+at ss -40 C, 18.03 at ss 125 C), + late. No OUT edge came inside any stop.
+
+| variant | corner | t_d (ns) | hold | f 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 |
+|---|---|---|---|---|---|---|---|---|---|
+| d1: one frzl NOR (W 8 / 1.5) and run's NOR (W 10 / 3) for the whole comparator | tt 27 C x1.0 (16:00 to 16:03) | 1.124 | 50 | -0.66 | +0.25 | +1.07 | -1.49 | -0.26 | +0.05 |
+| | | | 500 | -0.75 | +0.23 | +1.06 | -1.49 | -0.26 | +0.05 |
+| | ss -40 C x0.8 (16:03 to 16:05) | 1.271 | 50 | -0.57 | +0.59 | +1.56 | -1.65 | -0.27 | +0.08 |
+| | | | 500 | -0.66 | +0.53 | +1.53 | -1.64 | -0.27 | +0.08 |
+| | ss 125 C x1.65 (16:05 to 16:06) | 1.054 | 50 | +0.19 | +0.95 | -2.48 | -1.36 | -0.19 | +0.10 |
+| | | | 500 | +0.10 | +0.90 | -2.50 | -1.36 | -0.19 | +0.10 |
+| d2: each stage its own frzl NOR (W 4 / 0.84), stage 4's also for MHDF; run's NOR W 40 nf 4 / W 10 nf 2 | tt 27 C x1.0 (16:13 to 16:16) | 1.165 | 50 | -1.92 | -1.25 | -0.30 | +0.46 | -0.29 | +0.03 |
+| | | | 500 | -2.09 | -1.29 | -0.32 | +0.45 | -0.28 | +0.04 |
+| d3: as d2, each frzl NOR W 2.2 / 0.42 | tt 27 C x1.0 (16:22 to 16:26) | 1.165 | 50 | -1.56 | -0.82 | +0.18 | +0.82 | -0.29 | +0.03 |
+| | | | 500 | -1.74 | -0.85 | +0.16 | +0.78 | -0.28 | +0.04 |
+| | ss -40 C x0.8 (16:26 to 16:27) | 1.302 | 50 | -1.51 | -0.55 | +0.61 | +1.45 | -0.29 | +0.06 |
+| | | | 500 | -1.72 | -0.61 | +0.57 | +1.44 | -0.29 | +0.07 |
+| | ss 125 C x1.65 (16:27 to 16:28) | 1.097 | 50 | -0.79 | -0.05 | +0.76 | -1.42 | -0.22 | +0.09 |
+| | | | 500 | -0.97 | -0.11 | +0.70 | -1.42 | -0.22 | +0.09 |
+
+d3 is the best of the three (worst 1.74 % at tt 27 C, 1.72 % at ss -40 C,
+1.42 % at ss 125 C, all at f = 0.1 or 0.7); `tclsh checks/comparator_test.tcl
+-netlist build/extracted/comparator.spice -sizing build/size/comparator.size
+-outdir build/bench/cmp_ext -j 3` on it (tt 27 C, 16:28 UTC): PASS, sense
+right at VREF 0.74, 0.9, 1.29 V, delay 1.167, 1.165, 1.162 ns, no edge
+under freeze, idd_on 77.4 to 79.6 uA, idd_off 0.7 to 2.1 nA. Its ungated
+delay is 0.22 ns (23 %) above the drawn comparator's 0.946 ns (tt 27 C,
+ideal VBN, extracted); d1's 1.124 ns is 0.18 ns above.
+
+What limited each, read off copies of the decks with `wrdata` of every
+stage's outputs, tails and load tops, run, frzl and dec (edges timed at
+0.9 V from FRZ's):
+- d1: the extracted run and frzl are long nets (103 and 97 fF of wiring;
+  40 fF from run to vbnf, 23 fF from frzl to FRZ). run fell 0.11 ns and
+  rose 0.18 ns after FRZ, frzl came 0.23 ns (stop) and 0.29 ns (release)
+  after run: d was longer than the stages' R_L C. In the growth window
+  after the release the outputs fell 0.6 to 0.9 V (s2n, s3n, s4n to about
+  0.55 V at f = 0.5), and with the sink off and MHDF still on `dec` rose during the
+  stop's window (to 0.57 V at f = 0.5; at ss 125 C f = 0.5 the edge came
+  0.08 ns after the release, -2.5 %).
+- d2: d about 0.12 ns at both edges, run 0.054 / 0.075 ns after FRZ; the
+  errors turned early at small f. The tail switch leaves the pair's common
+  source floating: run's falling edge pulls it down (2.2 fF from run to
+  stage 1's tail on d2's and d3's netlists, 1.0 fF on d1's; 2.5 fF from
+  the stage's own frzl), the pair draws the
+  tail node's charge from the outputs, split as a subthreshold pair splits
+  its current, and goes on doing so while the node charges up through the
+  hold. At f = 0.1 (input 12 mV above VREF) stage 1's differential went
+  from -0.010 to +0.082 V within 0.1 ns of the stop (ungated: +0.02 V),
+  and stage 2's from -0.105 to +0.219 V by the release: the stop decides
+  the sign early. The same deck with a 5 ns hold gave -0.311 ns (50 ns:
+  -0.349, 500 ns: -0.381). Explored on copies of d2's netlist only
+  (not drawn): capacitors from each stage's frzl to its tail of 1.5, 3,
+  5 fF gave -0.319, -0.260, -0.202 ns at f = 0.1; MOS capacitors (nfet
+  W 1, L 0.5 or 1) -0.330 and -0.318 ns; MEN at W 0.84 -0.346 ns.
+- d3: d about 0.18 ns at the stop and 0.20 ns at the release (0.9 V;
+  0.22 and 0.17 ns at the switches' own levels, run 0.6 V and frzl
+  1.2 V). Early at f = 0.1 as d2, less so; late at f = 0.5 to 0.7 at
+  tt and ss -40 C (outputs collapse in the growth window and `dec` is
+  pulled down by the sink while MHDF is still off); at ss 125 C f = 0.7
+  `dec` crossed 0.9 V 0.22 ns into the stop (MCS charging it with the sink
+  already off), decb fell inside the stop and only the NOR was left after
+  the release (-1.42 %).
+
+Not run: other corners and VREFs, the extracted bias (-bias), the suite;
+DRC and LVS (xschem/ held d3's schematics and symbols, as
+`make cells` wrote them). The hand sizing tests/cases/comparator.size had none of
+the new roles then, so cs::sizing::validate refused it on the trial's branch
+(the landing gave it the drawn comparator's freeze devices).
+
+#### Where d3's extra delay went, and d4 to d6
+
+Per-stage delays on the ungated deck (a copy of
+build/explore/d3_tt_27/v0.9_ungated/deck.sp cut to 12 ns, max step 0.01 ns,
+pointed at each extracted netlist; build/explore/pd/mk.sh, tab.sh; ps from
+the input's crossing to each stage's differential crossing zero, then to
+`dec` rising and `decb` falling through 0.9 V and OUT rising through 0.9 V;
+run 2026-12-20 16:31 to 16:58 UTC). Its totals come out about 15 ps above
+the restart check's t_d (0.960 against 0.946 ns for main).
+
+| netlist | corner | s1 | s2 | s3 | s4 | dec | decb | OUT | total | vcs min (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| main | tt 27 C x1.0 | 99.8 | 109.0 | 111.4 | 289.0 | 194.6 | 97.1 | 59.5 | 960.4 | 1.737 |
+| d3 | tt 27 C x1.0 | 139.6 | 143.2 | 149.0 | 280.6 | 297.7 | 105.3 | 67.2 | 1182.5 | 1.667 |
+| d5 | tt 27 C x1.0 | 139.6 | 143.2 | 149.4 | 284.3 | 192.5 | 96.1 | 64.3 | 1069.4 | 1.734 |
+| d6 | tt 27 C x1.0 | 133.1 | 143.4 | 138.7 | 331.3 | 180.3 | 97.6 | 64.8 | 1089.4 | 1.735 |
+| main | ss -40 C x0.8 | 104.9 | 111.2 | 114.6 | 286.5 | 294.9 | 119.7 | 79.4 | 1111.1 | 1.748 |
+| d3 | ss -40 C x0.8 | 148.0 | 145.9 | 151.2 | 276.7 | 412.3 | 128.2 | 89.0 | 1351.4 | 1.690 |
+| d5 | ss -40 C x0.8 | 148.0 | 145.9 | 151.6 | 278.9 | 271.0 | 115.5 | 84.6 | 1195.5 | 1.746 |
+
+d3 against main at tt 27 C: +222 ps, of which +112 ps in stages 1 to 3
+(+35 to +40 ps each), -8 ps in stage 4, +103 ps from stage 4's crossing
+to `dec` and +16 ps in decb and OUT. What made each (copies of d3's
+netlist with one change, same deck; not drawn):
+- `dec`: the sink's switch MSKR (W 2) sits on dec's side of the sink and
+  carries its channel, two junctions and nsk's wiring (1.8 fF) with dec,
+  about 5 fF more: MSKR at W 0.42 gave 229 ps for dec (-69), MSKR removed
+  169 ps. The two headers in series (MHDR, MHDF, both W 3) let MCS's
+  source fall to 1.667 V against main's 1.737 V: MHDF at W 30 gave 246 ps
+  (-52), both at W 6 255 ps, and W 6 with MSKR at W 0.42 196 ps (main:
+  195). MHDR W 12 with MHDF W 3 gave 210 ps; vhd's 62 fF of wiring
+  (26 fF of it to run, from MHDR placed first) does not matter for the
+  delay (its C lines removed: 198 against 196 ps).
+- stages 1 to 3: each stage node carries 1.5 to 2.6 fF more wiring than
+  on main (s1p 3.88 to 5.56 fF, s1n 3.96 to 6.52, s2p 3.59 to 5.11, s2n
+  3.51 to 5.24, s3p 3.60 to 5.34, s3n 3.69 to 6.18; C lines of the two
+  netlists summed per net): more to VSS (+0.35 to +0.94 fF) and VDD (+0.2 to +0.5 fF; the stage cells
+  are 34.8 um apart against 17.0 um on main, the frzl NOR placed first in
+  band 0 of each stage), to the run and enb tracks that now pass every
+  stage (0.3 to 0.6 fF each on s1n, s2p, s3n) and to the loads' switched
+  tops (0.31 fF). Main's netlist with 2 fF added on each of s1p to s3n gave
+  124.0, 142.3, 141.6 ps (+92 ps in all): the wiring is most of the 112 ps. The
+  loads' switches (pfet_01v8_hvt W 2) add their on-resistance to R_L: at W
+  20 stages 1 to 3 came 26 ps sooner but stage 4 and `dec` 34 ps later
+  (stage 4's switched tops drop less, so s4n falls less), no gain.
+
+Variants (`bash build/iter.sh dN [CORNER TEMP KX]` as above, J=3; dN's
+netlist and sizing kept as build/explore/dN_comparator.spice and .size):
+- d4: the headers MHDR and MHDF at W 6 (in series one W 3, as main's one
+  header), the sink's switch MSKR at W 0.42.
+- d5: d4 with stage 4's frzl NOR at W 4.4 / 0.84 (frzl4_p, frzl4_n; the
+  other stages keep W 2.2 / 0.42): at ss 125 C f = 0.5 d4's `dec` crossed
+  0.9 V in the stop's window (the sink already off, MHDF still on), and
+  only decb and the NOR were left after the release (-2.30 %); the same
+  deck on a copy of d4's netlist with stage 4's NOR doubled gave -0.02 %
+  (16:40 UTC).
+- d6: d5 with a placement rule in plan.tcl: a slow MOS whose drain only
+  drives gates of devices placed in the cell sits beside the first of them
+  in the band with fewer instances, and the slow-beside rule repeated until
+  nothing moves (each stage's frzl NOR beside its load switch in the
+  pair's shorter band, MHDR beside MHDF); stage pitch 27.0 um against
+  34.8. (Its first build, 16:48, stopped in Magic: the new proc's name
+  clashed with draw.tcl's cs::layout::beside; renamed, rebuilt 16:50.) Only s1n and s3n lost wiring (-1.1 and -1.3 fF), s4p gained 1.9
+  fF (the NOR between MPB and MCLP in stage 4's band 0) and s4n 0.8 fF
+  (0.79 fF to frzl): stage 4 took 47 ps more, and `dec` crossed in the
+  stop's window at tt f = 0.5. Rejected: plan.tcl is back as in d3 (the
+  rule is kept as build/explore/d6_plan.patch, not committed).
+
+| variant | corner | t_d (ns) | hold | f 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 |
+|---|---|---|---|---|---|---|---|---|---|
+| d4 | tt 27 C x1.0 (16:34 to 16:37) | 1.053 | 50 | -1.32 | -0.76 | +0.05 | -1.38 | -0.23 | +0.06 |
+| | | | 500 | -1.52 | -0.79 | +0.03 | -1.38 | -0.23 | +0.06 |
+| | ss -40 C x0.8 (16:37 to 16:38) | 1.150 | 50 | -1.18 | -0.49 | +0.45 | -1.47 | -0.21 | +0.10 |
+| | | | 500 | -1.41 | -0.53 | +0.43 | -1.46 | -0.21 | +0.11 |
+| | ss 125 C x1.65 (16:38 to 16:39) | 0.985 | 50 | -0.62 | -0.09 | -2.21 | -1.25 | -0.16 | +0.12 |
+| | | | 500 | -0.81 | -0.14 | -2.30 | -1.25 | -0.16 | +0.12 |
+| d5 | tt 27 C x1.0 (16:40 to 16:44) | 1.053 | 50 | -1.55 | -1.16 | -0.32 | -1.36 | -0.23 | +0.06 |
+| | | | 500 | -1.78 | -1.20 | -0.35 | -1.37 | -0.23 | +0.06 |
+| | ss -40 C x0.8 (16:44 to 16:45) | 1.150 | 50 | -1.40 | -1.14 | -0.13 | -1.40 | -0.21 | +0.10 |
+| | | | 500 | -1.72 | -1.18 | -0.16 | -1.42 | -0.21 | +0.11 |
+| | ss 125 C x1.65 (16:45 to 16:47) | 0.985 | 50 | -0.90 | -0.66 | +0.04 | -1.25 | -0.16 | +0.12 |
+| | | | 500 | -1.13 | -0.73 | -0.03 | -1.24 | -0.16 | +0.12 |
+| d6 | tt 27 C x1.0 (16:50 to 16:53) | 1.073 | 50 | -1.22 | -1.22 | -2.35 | -1.41 | -0.24 | +0.06 |
+| | | | 500 | -1.39 | -1.27 | -2.49 | -1.41 | -0.24 | +0.06 |
+
+No OUT edge came inside any stop in these runs. d5 is the branch's sizing
+now: t_d 1.053 ns at tt 27 C (d3: 1.165; main: 0.946), 1.150 ns at ss
+-40 C x0.8 (d3: 1.302), 0.985 ns at ss 125 C x1.65 (d3: 1.097); worst
+restart error 1.78 % (tt, f = 0.1, 500 ns). The errors at f = 0.7 are
+now early at every corner (-1.25 to -1.47 %: `dec` crosses 0.9 V in the
+stop's window and only decb and the NOR are left after the release),
+where d3's were late at tt and ss -40 C. About 0.11 ns of d5's delay
+above main's is still in stages 1 to 3 (the stage nodes' wiring).
+`make cells` and `signoff extract signoff/stage.toml comparator` on d5
+(16:53 to 16:55 UTC) ran clean (exit 0) and wrote the same netlist as
+d5's run; `tclsh checks/comparator_test.tcl -netlist
+build/extracted/comparator.spice -sizing build/size/comparator.size
+-outdir build/bench/cmp_ext -j 3` (tt 27 C, 16:55 UTC): PASS, sense
+right at VREF 0.74, 0.9, 1.29 V, delay 1.055, 1.053, 1.050 ns, no edge
+under freeze, idd_on 77.5 to 79.6 uA, idd_off 0.6 to 2.0 nA. xschem/
+holds d5's schematics and symbols, as `make cells` wrote them.
+On the trial's branch the suite's size, sizing, topology and layout tests
+failed (16:55 UTC), as the hand sizing had no loadsw then.
+
+#### On branch land-d: d5 with each load's switch at W 6 and the freeze logic's PMOS hvt
+
+Two changes on d5 on the branch land-d (topology, fixed devices, hand sizing and its json, tests):
+- each load's switch at pfet_01v8_hvt W 6: at W 2 its on-resistance,
+  about 2 kohm, was a tenth of stage 1's R_L (the hand sizing's stage 1
+  gain came 7.4 % above gm (R_L parallel r_o), its stages 2 and 3 at 11.0
+  and 11.1 dB against their 10 dB; tests/comparator_headroom.test on the
+  topology netlist, 2026-12-20 about 17:00 UTC); at W 6 they read +2.2 %
+  and 10.6, 10.7 dB;
+- the PMOS of run's NOR, of each frzl NOR and the second header MHDF as
+  pfet_01v8_hvt, at d5's widths: the 19-corner run of the standard-Vt
+  devices (`make comparator-corners-extracted J=8`, 2026-12-20 about
+  17:34 to 18:04 UTC, stopped after 17 corners once ff 125 C had failed)
+  gave 6.27 uA with EN low at ff 125 C, against the enable rule's 1 uA
+  (an op of that deck on xschem's netlist: 4.88 uA through run's NOR's
+  PMOS, 0.62 uA through the frzl NORs', 0.68 uA through the output NOR's),
+  and -4.37 % at f 0.1 in the 500 ns stop at ff 125 C, the edge 0.056 ns
+  after the release: MHDF's leakage had taken `dec` over the inverter's
+  threshold during the stop. With these PMOS hvt: 0.75 uA, and within
+  2.30 % in that stop. The frzl NORs' PMOS at twice the width (drawn and
+  extracted, 18:11 to 18:18 UTC) gave 1.32 % at ff 125 C but, in the
+  19-corner run that followed, an enable at ss -40 C 10.5 % sooner than
+  settled (limit 10 %): stage 1's tail node, which floats up to about
+  0.62 V while EN is low, took about 5 ns to come down after EN rose, and
+  vbnf stood 10 mV high at the crossing. At d5's widths the same check
+  reads +1.2 % (18:37 UTC), so the branch keeps them at W 2.2 (stage 4's W 4.4).
+
+On the branch the hand sizing tests/cases/comparator.size and
+tests/cases/comparator.json carry the same freeze devices. Its comparator, extracted (`bash
+build/iter.sh h1 [CORNER TEMP KX]` with NOBUILD=1 after `make cells` and
+`signoff extract`, ideal VBN; at ff 125 C VBN from the extracted bias,
+`tclsh checks/comparator_restart.tcl -netlist build/extracted/comparator.spice
+-bias build/extracted/bias.spice -corner ff -temp 125 -vrefs 0.9`; VREF
+0.9 V; 2026-12-20 about 18:33 to 18:40 UTC), errors in % of T, + late, no
+OUT edge inside a stop:
+
+| corner | t_d (ns) | hold | f 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C x1.0 | 1.055 | 50 | -1.21 | -0.81 | +0.04 | -1.38 | -0.23 | +0.06 |
+| | | 500 | -1.47 | -0.85 | +0.02 | -1.38 | -0.23 | +0.06 |
+| ss -40 C x0.8 | 1.164 | 50 | -0.91 | -0.66 | +0.31 | -1.47 | -0.22 | +0.10 |
+| | | 500 | -1.40 | -0.72 | +0.28 | -1.47 | -0.22 | +0.10 |
+| ss 125 C x1.65 | 0.987 | 50 | -0.69 | -0.23 | +0.44 | -1.25 | -0.16 | +0.11 |
+| | | 500 | -0.87 | -0.26 | +0.40 | -1.25 | -0.16 | +0.12 |
+| ff 125 C, bias | 0.944 | 50 | -1.19 | -0.80 | -2.28 | -1.27 | -0.23 | +0.03 |
+| | | 500 | -1.35 | -0.86 | -2.30 | -1.27 | -0.23 | +0.04 |
+
+The comparator test at ff 125 C on the same netlist and bias
+(`tclsh checks/comparator_test.tcl ... -corner ff -temp 125`, 18:40 UTC):
+PASS, 0.75 uA with EN low, delay 0.944 ns. The error is early at f 0.1
+and 0.7 and about 1.2 to 1.5 % of T at every corner: at f 0.7 `dec` has
+passed the inverter's threshold before the stop, so after the release only
+decb and the NOR are left (about 0.06 ns) of the (1 - f) t_d still due; at
+f 0.1 the pair's common source, floating once the tail switch opens, draws
+charge from the outputs as a subthreshold pair splits its current, which
+moves each stage's state ahead (trial D, d2 above). At ff 125 C f 0.5
+`dec` crosses in the stop's window and only the NOR is left (-2.30 %).
+
+Over the 19 corners (`make comparator-corners-extracted J=6` on the
+branch, 2026-12-20 18:40 to 19:13 UTC; signoff extract's comparator and
+bias, VBN from the extracted bias): the restart check passes at every
+corner, worst 2.90 % at ss_125_rclow (T 13.4 ns, t_d 0.966 ns), 2.32 % at
+fs 125 C, 2.30 % at ff 125 C, 2.24 % at fs -40 C and at most 1.85 % at the
+other 15, no OUT edge inside any stop; the comparator test passes at every
+corner (sense, delay at most 1.194 ns cold, ss -40 C, and 1.211 ns hot,
+ss_125_rchigh, no edge under freeze, EN-low current within 1 uA); the
+enable check passes at 18 corners and fails at fs 125 C: at VREF 0.74 and
+0.9 V the freshly enabled comparator gave a wrong-sense edge, at 1.29 V a
+delay 11.5 % under the settled one. Read off the topology, not yet off
+waveforms: when EN rises, enb falls at once, which releases `dec`'s reset
+MRST and turns the header MHDR on, while the sink's switch MSKR and the
+tails wait for run, one NOR (with hvt PMOS) later; in that gap `dec` has
+no pull-down, and the lvt MCS, leaky at 125 C, with stage 4's outputs
+still coming down from VDD, can charge it. A reset held until run is high
+(MRST on NOR(run, FRZ), which also leaves `dec` alone while frozen) is the
+fix to try; it was not drawn here, and so trial D is not landed: the
+drawn comparator keeps the freeze of stage 4 alone, and the listed misses
+restart-extracted-* and restart-case1-ssm40 stay (on the branch all four
+pass). The branch also fails tests/readme.test's check that no build file
+changed (a corner run was writing build/ during that suite run) and
+tests/topology.test, topology-1 (its expected stage 1 text predates the
+hvt NOR); neither was mended there.
+

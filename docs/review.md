@@ -38,7 +38,7 @@ bring it. A row says "open: comes with PART" until that part lands.
 | id | finding (short) | test or run that shows it fixed |
 |---|---|---|
 | L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | comparator part covered now: the comparator that cs::size comparator sizes (tails as fingers of the bias's M1, stage 4's load set so that its clamps hold the swing, an lvt output PMOS) gives 0.962 ns at tt 27 C and at most 1.079 ns (ss -40 C) over the specification's 19 corners on `signoff extract`'s netlist with 10 fF on OUT and VBN from the extracted bias (`make comparator-corners-extracted J=6`, 2026-12-20 09:23 to 09:34 UTC, docs/comparator.md). `make check-comparator-extracted` (in `make test`) runs tt 27 C, ss -40 C and ss 125 C with the resistors high, and fails a delay over 1.3 ns (tests/comparator_test.test, comparator-judge-5: 1.299 passes, 1.301 fails, in both orders). The stage's comp_delay (with the latch) is open: comes with the osc bench |
-| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | in part: no OUT edge inside any stop at tt 27 C, ss -40 C, ss_125_rclow and ss_125_rchigh since OUT = NOR(decb, FRZ) (FRZ gates the last gate; with NAND(dec, frzb) and an inverter the edge came inside the stop at f 0.9 and 0.95, tt 27 C); the error is not met: the suite's cases restart-extracted-tt27, -ssm40 and -ss125rclow (tests/comparator_restart.test: signoff extract's netlists, VBN from the extracted bias, VREF 0.9 V, f 0.1 to 0.95, 50 and 500 ns stops) give at most 4.98, 7.17 and 5.25 % of T, late at large f, and are listed misses (run of 2026-12-20 about 14:05 UTC). The freeze holds only stage 4, so the edge comes a nearly fixed 0.9 to 1.4 ns after the release. Four freezes that hold every stage were drawn and extracted (docs/comparator.md, Freeze and restart): within 1.3 % on their topology netlists, 3.8 to 4.6 % after extraction, with t_d 1.30 to 1.72 ns against 0.95: the switches' drive and timing on the extracted nets, FRZ's coupling and the load nodes' charge sharing; none is drawn. A freeze of part of the chain leaves an error that spans 0.85 t_d over f 0.1 to 0.95, at best 0.425 t_d / T: 2.27, 2.55 and 2.74 % at tt_27, ss_m40 and ss_125_rclow on the figures above (a hand calculation), so only a freeze of every stage can meet the 2 % share; stage 4's outputs tied together while frozen (trial C, extracted, tt 27 C, 2026-12-20 15:44 UTC) gave -4.18 % (early) at f 0.1, as `dec` rose during the stop (docs/comparator.md, What limits a freeze of part of the chain). Open: the restart-extracted-* cases are listed misses |
+| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | in part: no OUT edge inside any stop at tt 27 C, ss -40 C, ss_125_rclow and ss_125_rchigh since OUT = NOR(decb, FRZ) (FRZ gates the last gate; with NAND(dec, frzb) and an inverter the edge came inside the stop at f 0.9 and 0.95, tt 27 C); the error is not met: the suite's cases restart-extracted-tt27, -ssm40 and -ss125rclow (tests/comparator_restart.test: signoff extract's netlists, VBN from the extracted bias, VREF 0.9 V, f 0.1 to 0.95, 50 and 500 ns stops) give at most 4.98, 7.17 and 5.25 % of T, late at large f, and are listed misses (run of 2026-12-20 about 14:05 UTC). The freeze holds only stage 4, so the edge comes a nearly fixed 0.9 to 1.4 ns after the release. Four freezes that hold every stage were drawn and extracted (docs/comparator.md, Freeze and restart): within 1.3 % on their topology netlists, 3.8 to 4.6 % after extraction, with t_d 1.30 to 1.72 ns against 0.95: the switches' drive and timing on the extracted nets, FRZ's coupling and the load nodes' charge sharing; none is drawn. A freeze of part of the chain leaves an error that spans 0.85 t_d over f 0.1 to 0.95, at best 0.425 t_d / T: 2.27, 2.55 and 2.74 % at tt_27, ss_m40 and ss_125_rclow on the figures above (a hand calculation), so only a freeze of every stage can meet the 2 % share; stage 4's outputs tied together while frozen (trial C, extracted, tt 27 C, 2026-12-20 15:44 UTC) gave -4.18 % (early) at f 0.1, as `dec` rose during the stop (docs/comparator.md, What limits a freeze of part of the chain). Trial D, a freeze of every stage with ordered edges (the tails go off a gate delay before the loads and come on a gate delay before them, so the decay and growth of each stage's state cancel to first order), on the branch land-d: within 3 % at all 19 corners after extraction with VBN from the extracted bias (worst 2.90 % at ss_125_rclow, at most 2.32 % elsewhere; 2026-12-20 18:40 to 19:13 UTC), but its enable check fails at fs 125 C (a wrong-sense edge right after EN rises: `dec` has no pull-down between enb falling and run rising), so it is not drawn (docs/comparator.md, Trial D). Open: the restart-extracted-* cases are listed misses |
 | L3 | a crossing 4 ns after EN took 2.8 ns; VBN fell to about 0 V at the EN edge | comparator part covered now: the tails' current is switched (MEN), not their gates, and their gates hang on VBN through RF onto MCD (docs/comparator.md, Enable). `checks/comparator_enable.tcl` on the extracted comparators and bias at all 19 corners (`make comparator-corners-extracted`, 2026-12-20 09:23 to 09:34 UTC): with the crossing 5.6 ns after EN rises the delay is 2.3 to 8.4 % below the settled one (limit 10 %), a neighbour's EN edge at the crossing moves it by at most 0.01 % (limit 2 %), VBN moves by at most 2.2 mV; `make check-comparator-extracted` (in `make test`) runs it at tt 27 C, ss -40 C and ss 125 C, R high; its judgement is held by tests/comparator_enable.test (just inside and past 10 % and 2 %, both orders) and its VBN measure against a hand value by tests/enable.test. The stage's part (EN from the latch) is open: comes with the osc bench |
 | L4 | schematic netlists carried no ad/as/pd/ps | covered now: every MOS line of xschem's netlists and of cs::topology::spice carries them from cs::kit::mos_junctions (the generator's drawn diffusion); tests/topology.test (topology-3 to topology-6: stage 1 pair, stage 2 pair, stage 4 pair and tail, MI2N against a hand calculation) and tests/xschem.test (xschem-5a, xschem-5b) |
 
