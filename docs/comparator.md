@@ -881,16 +881,17 @@ stage's outputs, tails and load tops, run, frzl and dec (edges timed at
   the release (-1.42 %).
 
 Not run: other corners and VREFs, the extracted bias (-bias), the suite;
-DRC and LVS (xschem/ held d3's schematics and symbols, as
+DRC and LVS (the branch's xschem/ held d3's schematics and symbols, as
 `make cells` wrote them). The hand sizing tests/cases/comparator.size had none of
 the new roles then, so cs::sizing::validate refused it on the trial's branch
-(the landing gave it the drawn comparator's freeze devices).
+(later commits of the branch land-d gave it the trial's freeze devices).
 
 #### Where d3's extra delay went, and d4 to d6
 
-Per-stage delays on the ungated deck (a copy of
-build/explore/d3_tt_27/v0.9_ungated/deck.sp cut to 12 ns, max step 0.01 ns,
-pointed at each extracted netlist; build/explore/pd/mk.sh, tab.sh; ps from
+Per-stage delays on the ungated deck (a copy of the restart check's
+ungated deck of d3 at tt 27 C cut to 12 ns, max step 0.01 ns,
+pointed at each extracted netlist, with scripts of the trial's work folder,
+not kept; ps from
 the input's crossing to each stage's differential crossing zero, then to
 `dec` rising and `decb` falling through 0.9 V and OUT rising through 0.9 V;
 run 2026-12-20 16:31 to 16:58 UTC). Its totals come out about 15 ps above
@@ -933,7 +934,7 @@ netlist with one change, same deck; not drawn):
   (stage 4's switched tops drop less, so s4n falls less), no gain.
 
 Variants (`bash build/iter.sh dN [CORNER TEMP KX]` as above, J=3; dN's
-netlist and sizing kept as build/explore/dN_comparator.spice and .size):
+netlist and sizing were kept in the trial's work folder, not kept since):
 - d4: the headers MHDR and MHDF at W 6 (in series one W 3, as main's one
   header), the sink's switch MSKR at W 0.42.
 - d5: d4 with stage 4's frzl NOR at W 4.4 / 0.84 (frzl4_p, frzl4_n; the
@@ -952,7 +953,7 @@ netlist and sizing kept as build/explore/dN_comparator.spice and .size):
   fF (the NOR between MPB and MCLP in stage 4's band 0) and s4n 0.8 fF
   (0.79 fF to frzl): stage 4 took 47 ps more, and `dec` crossed in the
   stop's window at tt f = 0.5. Rejected: plan.tcl is back as in d3 (the
-  rule is kept as build/explore/d6_plan.patch, not committed).
+  rule was kept in the trial's work folder, not committed nor kept).
 
 | variant | corner | t_d (ns) | hold | f 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -985,8 +986,8 @@ d5's run; `tclsh checks/comparator_test.tcl -netlist
 build/extracted/comparator.spice -sizing build/size/comparator.size
 -outdir build/bench/cmp_ext -j 3` (tt 27 C, 16:55 UTC): PASS, sense
 right at VREF 0.74, 0.9, 1.29 V, delay 1.055, 1.053, 1.050 ns, no edge
-under freeze, idd_on 77.5 to 79.6 uA, idd_off 0.6 to 2.0 nA. xschem/
-holds d5's schematics and symbols, as `make cells` wrote them.
+under freeze, idd_on 77.5 to 79.6 uA, idd_off 0.6 to 2.0 nA. The
+branch's xschem/ held d5's schematics and symbols, as `make cells` wrote them.
 On the trial's branch the suite's size, sizing, topology and layout tests
 failed (16:55 UTC), as the hand sizing had no loadsw then.
 
