@@ -52,14 +52,16 @@ check-comparator:
 
 # the same on the netlist that signoff extracts from the layout, with VBN
 # from the bias cell's extracted netlist at the corner's own current, at
-# each corner:temp:resistors of EXTRACTED_CORNERS: tt 27 C and the coldest
-# and hottest worst corners of `make comparator-corners-extracted`
-# (docs/comparator.md); a ramp delay above cmp_delay_max_ns (1.3 ns, the
+# each corner:temp:resistors of EXTRACTED_CORNERS: tt 27 C, the coldest
+# and hottest worst corners of `make comparator-corners-extracted` for the
+# delay (ss -40 C, ss 125 C resistors high), the worst for the enable (sf
+# -40 C) and fs 125 C, where the lvt output PMOS leaks most against the
+# sink (docs/comparator.md); a ramp delay above cmp_delay_max_ns (1.3 ns, the
 # conditions table) fails. At each point also the enable check
 # (checks/comparator_enable.tcl: ready within 10 % of the settled delay when
 # the crossing comes enable_lead_ns after EN rises; another comparator's EN
 # edge on the same VBN moves the delay by at most 2 %).
-EXTRACTED_CORNERS ?= tt:27:nom ss:-40:nom ss:125:high
+EXTRACTED_CORNERS ?= tt:27:nom ss:-40:nom ss:125:high sf:-40:nom fs:125:nom
 check-comparator-extracted:
 	signoff extract signoff/stage.toml comparator
 	signoff extract signoff/stage.toml bias
@@ -80,7 +82,7 @@ check-comparator-extracted:
 # 0.9 V only: VREF is the stage's threshold leg, the typical 0.9 V until
 # cs::size relaxosc sets each corner's. Not a target of `make test`: the
 # suite's restart-extracted cases (tests/comparator_restart.test) run the
-# check at tt 27 C, ss -40 C and ss_125_rclow, listed misses while they fail.
+# check at tt 27 C, ss -40 C, ss_125_rclow and fs -40 C.
 check-restart-extracted:
 	signoff extract signoff/stage.toml comparator
 	signoff extract signoff/stage.toml bias

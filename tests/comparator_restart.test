@@ -276,10 +276,12 @@ proc rs_extracted {corner temp res} {
 }
 
 # The restart rule at tt 27 C, at the worst cold corner of the extracted
-# comparator test (ss -40 C, its longest delay) and at ss_125_rclow, the
-# hot corner with the shortest period (T 13.4 ns): every restart_err_pct
-# <= 3 %, no OUT edge inside a stop.
-foreach {name corner temp res} {tt27 tt 27 nom ssm40 ss -40 nom ss125rclow ss 125 low} {
+# comparator test (ss -40 C, its longest delay), at ss_125_rclow, the hot
+# corner with the shortest period (T 13.4 ns), and at fs -40 C, the corner
+# with the largest restart error over the 19 of `make
+# comparator-corners-extracted` (2.33 %, docs/comparator.md): every
+# restart_err_pct <= 3 %, no OUT edge inside a stop.
+foreach {name corner temp res} {tt27 tt 27 nom ssm40 ss -40 nom ss125rclow ss 125 low fsm40 fs -40 nom} {
     test restart-extracted-$name "the drawn comparator, extracted, $corner $temp C, resistors $res: restart_err_pct <= 3 % at f 0.1 .. 0.95, stops of 50 and 500 ns" -body {
         lassign [rs_extracted $corner $temp $res] rc out
         list $rc [lsearch -all -inline [split $out \n] FAIL:*]

@@ -233,6 +233,56 @@ test layout-plan-4 {a pinmap that names no port stops in one line} -body {
     set m
 } -result {coordsize: pinmap inp names 'INX', which is not a port of comparator}
 
+test layout-quiet-1 {the quiet nets of comparator.size: the tails' gates behind the filter in the top, VBT in each stage; no port of the top, no supply, no net a drain or source reaches} -body {
+    set p [cs::layout::plan $sz]
+    lmap c {cmp_stage1 cmp_stage4 comparator} {list $c [dict get $p $c quiet]}
+} -result {{cmp_stage1 VBT} {cmp_stage4 VBT} {comparator vbnf}}
+
+# qcell NAME PORTS INSTS -- a topology cell for cs::layout::quiet_nets; INSTS
+# is a list of {name kind ref conns}
+proc qcell {name ports insts} {
+    dict create name $name ports $ports \
+        instances [lmap i $insts {lassign $i n k r c; dict create name $n kind $k ref $r conns $c}]
+}
+test layout-quiet-2 {a net that a drain reaches inside a cell placed here is not quiet; a gate-only net is; a port on a quiet net in one parent and a loud one in another is not quiet, nor what it reaches below} -body {
+    set leaf [qcell leaf {A G VSS} {{M1 device nfet {D A G G S VSS B VSS}}}]
+    set mid [qcell mid {X Y VSS} {{XL1 cell leaf {A x G X VSS VSS}} {XL2 cell leaf {A Y G g2 VSS VSS}}
+        {M2 device nfet {D VSS G x S VSS B VSS}} {M3 device nfet {D VSS G g2 S VSS B VSS}}}]
+    set top [qcell top {P Q VSS} {{XM1 cell mid {X b Y P VSS VSS}} {XM2 cell mid {X c Y Q VSS VSS}}
+        {M4 device nfet {D c G Q S VSS B VSS}} {M5 device nfet {D VSS G b S VSS B VSS}}}]
+    set q [cs::layout::quiet_nets [list $leaf $mid $top] {VSS}]
+    lmap c {leaf mid top} {list $c [dict get $q $c]}
+} -result {{leaf {}} {mid g2} {top b}}
+test layout-quiet-2a {the same cells with the two instances of mid in the other order} -body {
+    set top2 [qcell top {P Q VSS} {{XM2 cell mid {X c Y Q VSS VSS}} {XM1 cell mid {X b Y P VSS VSS}}
+        {M4 device nfet {D c G Q S VSS B VSS}} {M5 device nfet {D VSS G b S VSS B VSS}}}]
+    set q [cs::layout::quiet_nets [list $leaf $mid $top2] {VSS}]
+    lmap c {leaf mid top} {list $c [dict get $q $c]}
+} -result {{leaf {}} {mid g2} {top b}}
+test layout-quiet-2b {with X on a gate-only net in both parents, X is quiet in mid and G in leaf} -body {
+    set top3 [qcell top {P Q VSS} {{XM1 cell mid {X b Y P VSS VSS}} {XM2 cell mid {X b2 Y Q VSS VSS}}
+        {M4 device nfet {D c G Q S VSS B VSS}} {M5 device nfet {D VSS G b S VSS B VSS}}
+        {M6 device nfet {D VSS G b2 S VSS B VSS}}}]
+    set q [cs::layout::quiet_nets [list $leaf $mid $top3] {VSS}]
+    lmap c {leaf mid top} {list $c [dict get $q $c]}
+} -result {{leaf G} {mid {X g2}} {top {b b2}}}
+test layout-quiet-3 {a cell placed before it is planned (the list not leaves first) stops in one line} -body {
+    catch {cs::layout::quiet_nets [list $mid $leaf $top] {VSS}} m
+    set m
+} -result {coordsize: mid: cell leaf is placed before it is planned}
+test layout-quiet-4 {a cell that nothing places has no quiet port} -body {
+    dict get [cs::layout::quiet_nets [list $leaf] {VSS}] leaf
+} -result {}
+
+test layout-spaced-1 {a quiet net's margin column gets an empty column beside it unless the neighbour is a supply, in either order} -body {
+    list [cs::layout::spaced {VDD VSS VBT RUN ENB} VBT {VDD VSS}] \
+        [cs::layout::spaced {RUN VBT ENB} VBT {VDD VSS}] \
+        [cs::layout::spaced {ENB VBT RUN} VBT {VDD VSS}] \
+        [cs::layout::spaced {VBT VSS} VBT {VDD VSS}] \
+        [cs::layout::spaced {VBT} VBT {VDD VSS}] \
+        [cs::layout::spaced {a b} VBT {VDD VSS}]
+} -result {{VDD VSS VBT {} RUN ENB} {RUN {} VBT {} ENB} {ENB {} VBT {} RUN} {VBT VSS} VBT {a b}}
+
 test layout-order-1 {within a rank an item with the n-well state of the last one goes first} -body {
     set items {}
     foreach {n r w} {A 0 1 B 1 0 C 1 1 D 1 0} {
@@ -255,6 +305,11 @@ test layout-row-3 {a track in the next row beside a span is found, one two rows 
     set t {{240 0 500}}
     list [cs::layout::beside $t 370 100 200] [cs::layout::beside $t 500 100 200] [cs::layout::beside $t 370 500 900]
 } -result {1 0 0}
+test layout-row-4 {within two rows: a track two rows away is found, three rows away or in the same row is not} -body {
+    set t {{240 0 500}}
+    list [cs::layout::beside $t 500 100 200 2] [cs::layout::beside $t 630 100 200 2] [cs::layout::beside $t 240 100 200 2] \
+        [cs::layout::beside $t -20 100 200 2]
+} -result {1 0 0 1}
 
 # ---- the bias: no pinmap, NMOS and PMOS bands ----
 

@@ -161,7 +161,7 @@ test sizing-file-4 {a stray closing brace is named by its line} -body {
 } -result "coordsize: sizing file 'WORK/brace.size' is not a Tcl dict: the '\}' on line 19 closes no brace; the last whole entry read is 'frzl_n', ending on line 18"
 test sizing-file-5 {a last key without a value is refused} -body {
     read_file odd.size "[join [case_lines] \n]extra\n"
-} -result {coordsize: sizing file 'WORK/odd.size' is not a Tcl dict: it holds 25 words, an odd count: a key has no value; the last whole entry read is 'output', ending on line 69}
+} -result {coordsize: sizing file 'WORK/odd.size' is not a Tcl dict: it holds 25 words, an odd count: a key has no value; the last whole entry read is 'output', ending on line 71}
 test sizing-file-6 {a file of comments only is refused} -body {
     read_file comments.size "# nothing here\n  # nor here\n"
 } -result {coordsize: sizing file 'WORK/comments.size' holds only comments}

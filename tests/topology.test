@@ -39,8 +39,8 @@ proc near {got want} {
 test topology-1 {stage 1 as SPICE: the subcircuit line, each device's nets, model and parameters in order} -body {
     cs::topology::spice [cs::topology::stage $sizing 1]
 } -result {.subckt cmp_stage1 VDD VSS INP INN OUTP OUTN VBT RUN ENB
-XMZP1 zlp ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1
-XMZP2 frzl RUN zlp VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1
+XMZP1 zlp ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1
+XMZP2 frzl RUN zlp VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1
 XMZN1 frzl ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XMZN2 frzl RUN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XMLSP tp frzl VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
@@ -65,7 +65,7 @@ test topology-2 {every MOS line of every cell: D G S B, the model, then L W nf a
         }
     }
     list $n $bad
-} -result {61 {}}
+} -result {63 {}}
 
 # Hand calculation. The generator draws nf + 1 contact columns of width
 # W/nf; draw.tcl's mos_pins puts the sources on the even columns from the

@@ -204,7 +204,7 @@ proc mos_junctions {text} {
 
 test xschem-5a {every MOS line of the netlist carries its junctions ad, as, pd, ps} -body {
     mos_junctions [slurp $netlist]
-} -result {61 {}}
+} -result {63 {}}
 
 test xschem-5b {every MOS of the schematics carries ad, as, pd, ps and an lvs_format that prints them with m=} -body {
     set n 0
@@ -223,7 +223,7 @@ test xschem-5b {every MOS of the schematics carries ad, as, pd, ps and an lvs_fo
         }
     }
     list $n $bad
-} -result {61 {}}
+} -result {63 {}}
 
 test xschem-6 {the comparison sees a changed size, a swapped net and a missing device} -body {
     set w0 [dict get $sizing stage1 tail W]

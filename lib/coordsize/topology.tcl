@@ -47,7 +47,7 @@ proc cs::topology::sub {name cell conns} {
 # diode-connected PMOS clamp (MCLP, MCLN, sources on the switched load
 # tops, so off while frozen) that bounds its swing at any bias current; the
 # output PMOS mirrors MCLN; its frzl is also a port (FRZL), for the output's
-# header.
+# header and, inverted, the sink's switch.
 proc cs::topology::stage {sz k} {
     set s [dict get $sz stage$k]
     set ports {VDD VSS INP INN OUTP OUTN VBT RUN ENB}
@@ -81,16 +81,19 @@ proc cs::topology::stage {sz k} {
 # switch, then goes mostly into MCD, and what reaches VBN, and through
 # another comparator's RF its tails, is low-passed twice. EN inverted to
 # enb; run = NOR(enb, FRZ) (MRP1, MRP2, MRN1, MRN2, strong: run is a long
-# net) drives the stages' tail switches and the output's sink switch; each
-# stage makes its own frzl from run and enb, stage 4's also for the
-# output's second header. The output: a PMOS
-# common-source stage (MCS) on stage 4's OUTN into dec, fed through the
+# net) drives the stages' tail switches; each stage makes its own frzl
+# from run and enb, stage 4's also for the output's second header and the
+# sink's switch. The output: a PMOS common-source stage (MCS) on stage 4's
+# OUTN into dec, fed through the
 # header MHDR (gate enb: off while EN is low) and MHDF (gate frzl), with a
 # sink mirrored from vbnf as the tails are (MSINK, strong enough to take
-# MCS's leakage at 125 C) through its switch MSKR (gate run), so that dec
-# keeps its charge while frozen; MRST (gate enb) resets dec while EN is
-# low. Then an inverter to decb and OUT = NOR(decb, FRZ): OUT stays low
-# while FRZ is high, whatever dec does.
+# MCS's leakage at 125 C) through its switch MSKR, gated by frzlb, stage
+# 4's frzl inverted (MFBP, MFBN), so that dec keeps its charge while
+# frozen: at a stop the sink goes off an inverter delay after MHDF, so
+# that MCS never charges dec against no sink while stage 4 settles behind
+# its tail switch, and at a release it comes on that delay after MHDF;
+# MRST (gate enb) resets dec while EN is low. Then an inverter to decb and
+# OUT = NOR(decb, FRZ): OUT stays low while FRZ is high, whatever dec does.
 proc cs::topology::comparator {sz} {
     set pm [dict get $sz pinmap]
     set en [dict get $sz enable]
@@ -116,7 +119,9 @@ proc cs::topology::comparator {sz} {
         [mos MHDR  [dict get $o header]    vhd enb VDD VDD] \
         [mos MHDF  [dict get $o header_frzl] vcs frzl vhd VDD] \
         [mos MCS   [dict get $o csp]       dec s4n vcs VDD] \
-        [mos MSKR  [dict get $o sink_run]  dec run nsk VSS] \
+        [mos MSKR  [dict get $o sink_run]  dec frzlb nsk VSS] \
+        [mos MFBP  [dict get $o frzlb_p]   frzlb frzl VDD VDD] \
+        [mos MFBN  [dict get $o frzlb_n]   frzlb frzl VSS VSS] \
         [mos MSINK [dict get $o sink]      nsk vbnf VSS VSS] \
         [mos MRST  [dict get $o reset]     dec enb VSS VSS] \
         [mos MI1P  [dict get $o inv1p]     decb dec VDD VDD] \

@@ -19,7 +19,14 @@
 # vertical metal2 risers are shortest. Signal nets (those the flow reaches)
 # get rows first, each group short tracks first; a slow net takes a row
 # next to a signal track only where no other row is free, a signal net
-# only where any other row would cost it two more rows of riser.
+# only where any other row would cost it two more rows of riser. A quiet
+# net (the plan's: a bias net such as the tails' gates behind their
+# filter, which no MOS drain or source reaches) takes its row with the
+# signal nets, two rows clear of every track but the supplies' as a slow
+# net keeps clear of signal tracks, and every other net but a supply keeps
+# two rows clear of it the same way: a switching track near it couples its
+# edges into the bias (the extracted comparator's enable moved by 10 %
+# with enb's track beside the tails' gates, 2026-12-20).
 # Connections:
 #   - a source or drain contact column, or a resistor's upper head: via1
 #     anywhere along its metal1, straight under or over the track;
@@ -567,13 +574,32 @@ proc cs::layout::row_free {used obst y lo hi net} {
     return 1
 }
 
-# cs::layout::beside TRACKS Y LO HI -- 1 if one of TRACKS ({y lo hi}) lies
-# in the row next to Y and overlaps [LO, HI].
-proc cs::layout::beside {tracks y lo hi} {
+# cs::layout::spaced COLS QUIET SUPPLIES -- the margin columns COLS (nets,
+# in order) with an empty column ("") put beside each net of QUIET wherever
+# its neighbour would be neither empty nor one of SUPPLIES.
+proc cs::layout::spaced {cols quiet supplies} {
+    set out {}
+    set n [llength $cols]
+    for {set i 0} {$i < $n} {incr i} {
+        set c [lindex $cols $i]
+        set prev [lindex $out end]
+        set shield [concat [list ""] $supplies]
+        if {$i > 0 && ($c in $quiet && $prev ni $shield || $prev in $quiet && $c ni $shield)} {
+            lappend out ""
+        }
+        lappend out $c
+    }
+    return $out
+}
+
+# cs::layout::beside TRACKS Y LO HI ?ROWS? -- 1 if one of TRACKS ({y lo
+# hi}) lies within ROWS rows of Y (default 1: the next row) and overlaps
+# [LO, HI].
+proc cs::layout::beside {tracks y lo hi {rows 1}} {
     variable pitch
     foreach t $tracks {
         lassign $t ty tlo thi
-        if {abs($ty - $y) <= $pitch && $ty != $y && $lo < $thi && $tlo < $hi} {return 1}
+        if {abs($ty - $y) <= $rows * $pitch && $ty != $y && $lo < $thi && $tlo < $hi} {return 1}
     }
     return 0
 }
@@ -692,9 +718,14 @@ proc cs::layout::draw_cell {cell plan} {
     }
     set pins $fixed
 
+    # the quiet nets (not the signal's) and the supplies
+    set quiet [lmap n [dict get $pl quiet] {expr {$n in [dict get $pl signal] ? [continue] : $n}}]
+    set supplies [supply_nets [list $cell]]
+
     # signal ports in one band run to the cell's edge (inputs left, outputs
     # right) in row edgerow; other ports, and nets with tracks in both bands,
-    # get margin columns
+    # get margin columns (a quiet net's with a free column on each side that
+    # is not a supply's)
     set edge [dict create]
     foreach n $ports {
         if {[llength [dict get $bands $n]] != 1} continue
@@ -724,12 +755,14 @@ proc cs::layout::draw_cell {cell plan} {
     # ports outermost on both sides
     set rightcols [concat [lmap n $rightcols {expr {$n in $ports ? [continue] : $n}}] \
                        [lmap n $rightcols {expr {$n in $ports ? $n : [continue]}}]]
+    set leftcols [spaced $leftcols $quiet $supplies]
+    set rightcols [spaced $rightcols $quiet $supplies]
     set xs [expr {70 + [llength $leftcols] * $col}]
     set colx [dict create]
     set i 0
-    foreach n $leftcols {dict set colx $n [expr {70 + $i * $col}]; incr i}
+    foreach n $leftcols {if {$n ne ""} {dict set colx $n [expr {70 + $i * $col}]}; incr i}
     set i 0
-    foreach n $rightcols {incr i; dict set colx $n [expr {$xs + $right + $i * $col}]}
+    foreach n $rightcols {incr i; if {$n ne ""} {dict set colx $n [expr {$xs + $right + $i * $col}]}}
     set width [expr {$xs + $right + [llength $rightcols] * $col + 70}]
     # everything else moves right by the left margin
     set moved {}
@@ -772,16 +805,22 @@ proc cs::layout::draw_cell {cell plan} {
             set xs_ [lmap p $bps {pin_x $p}]
             set lo [expr {[tcl::mathfunc::min {*}$xs_] - $reach}]
             set hi [expr {max([tcl::mathfunc::max {*}$xs_] + $reach, $lo + 160)}]
-            set slow [expr {$n ni [dict get $pl signal]}]
+            set slow [expr {$n ni [dict get $pl signal] && $n ni $quiet}]
             set key [expr {($force eq "" ? 1000000 : 0) + $slow * 1000000 + $hi - $lo}]
             lappend todo [list $key [llength $todo] $n $lo $hi $bps [lindex $force 0]]
         }
         set used [dict create]
         set fast [lmap o [lindex $obst $b] {
             expr {[lindex $o 3] in [dict get $pl signal] ? [lrange $o 0 2] : [continue]}}]
+        # every track of the band so far but the supplies', and the quiet ones
+        set every [lmap o [lindex $obst $b] {
+            expr {[lindex $o 3] in $supplies ? [continue] : [lrange $o 0 2]}}]
+        set hush [lmap o [lindex $obst $b] {
+            expr {[lindex $o 3] in $quiet ? [lrange $o 0 2] : [continue]}}]
         foreach t [lsort -integer -index 0 [lsort -integer -index 1 $todo]] {
             lassign $t len k n lo hi bps force
             set slow [expr {$n ni [dict get $pl signal]}]
+            set isquiet [expr {$n in $quiet}]
             set best {}
             for {set r 0} {$r < 200} {incr r} {
                 set y [expr {[lindex $Y $b] + $ybase + $r * $pitch}]
@@ -793,7 +832,13 @@ proc cs::layout::draw_cell {cell plan} {
                 foreach p $bps {incr cost [pin_cost $p $b $y]}
                 # a slow net keeps a row away from signal tracks when it can;
                 # a signal net when that costs it less than two rows of riser
-                set near [beside $fast $y $lo $hi]
+                if {$isquiet} {
+                    set near [beside $every $y $lo $hi 2]
+                } elseif {$n in $supplies} {
+                    set near [beside $fast $y $lo $hi]
+                } else {
+                    set near [expr {[beside $fast $y $lo $hi] || [beside $hush $y $lo $hi 2]}]
+                }
                 if {$slow} {
                     set score [list $near $cost]
                 } else {
@@ -812,6 +857,8 @@ proc cs::layout::draw_cell {cell plan} {
             lassign $best near score r y
             dict lappend used $r [list $lo $hi]
             if {!$slow} {lappend fast [list $y $lo $hi]}
+            if {$n ni $supplies} {lappend every [list $y $lo $hi]}
+            if {$isquiet} {lappend hush [list $y $lo $hi]}
             dict set tracks [list $n $b] [list $y $lo $hi $bps]
         }
     }

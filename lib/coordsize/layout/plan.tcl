@@ -27,8 +27,9 @@ namespace eval cs::layout {
 }
 
 # cs::layout::plan SIZING -- dict: cell name -> {insts {NAME {rank R band B}}
-# inputs {PORT BAND} outputs {PORT BAND} signal {NET ...}}, for every cell
-# of the topology (signal: the nets the signal reaches).
+# inputs {PORT BAND} outputs {PORT BAND} signal {NET ...} quiet {NET ...}},
+# for every cell of the topology (signal: the nets the signal reaches;
+# quiet: cs::layout::quiet_nets).
 proc cs::layout::plan {sz} {
     if {![dict exists $sz pinmap]} {return [plan_bands $sz]}
     set cells [cs::topology::cells $sz]
@@ -46,13 +47,15 @@ proc cs::layout::plan {sz} {
         incr i
     }
     set cellin [dict create [dict get $top name] $inputs]
+    set quiet [quiet_nets $cells $supplies]
     set plans [dict create]
     foreach c [lreverse $cells] {
         set name [dict get $c name]
         set in [expr {[dict exists $cellin $name] ? [dict get $cellin $name] : {}}]
         set f [flow $c $in $bycell $supplies]
         dict set plans $name [dict create insts [dict get $f insts] inputs $in \
-                                  outputs [dict get $f outputs] signal [dict keys [dict get $f level]]]
+                                  outputs [dict get $f outputs] signal [dict keys [dict get $f level]] \
+                                  quiet [dict get $quiet $name]]
         dict for {iname cin} [dict get $f childin] {
             set ref [dict get [instance $c $iname] ref]
             set old [expr {[dict exists $cellin $ref] ? [dict get $cellin $ref] : {}}]
@@ -87,9 +90,66 @@ proc cs::layout::plan_bands {sz} {
                 default {cs::fail "[dict get $c name]: no placement rule for $iname ([dict get $inst ref])"}
             }
         }
-        dict set plans [dict get $c name] [dict create insts $insts inputs {} outputs {} signal {}]
+        dict set plans [dict get $c name] [dict create insts $insts inputs {} outputs {} signal {} quiet {}]
     }
     return $plans
+}
+
+# cs::layout::quiet_nets CELLS SUPPLIES -- dict: cell name -> its quiet
+# nets, those that no MOS drain or source reaches anywhere in the
+# hierarchy (gates, resistor ends and capacitors only: a bias net such as
+# the tails' gates behind their filter). CELLS leaves first, the top last.
+# The top's ports are never quiet (what drives them is outside); a port of
+# a cell placed in another is quiet when the net on it is quiet in every
+# parent, supplies never.
+proc cs::layout::quiet_nets {cells supplies} {
+    # loud: nets that a drain or source reaches, here or inside a child
+    set loud [dict create]
+    set nets [dict create]
+    foreach c $cells {
+        set name [dict get $c name]
+        set l {}
+        set all {}
+        foreach inst [dict get $c instances] {
+            dict for {t n} [dict get $inst conns] {
+                if {$n ni $all} {lappend all $n}
+                if {[dict get $inst kind] eq "cell"} {
+                    set ref [dict get $inst ref]
+                    if {![dict exists $loud $ref]} {cs::fail "$name: cell $ref is placed before it is planned"}
+                    if {$t in [dict get $loud $ref] && $n ni $l} {lappend l $n}
+                } elseif {$t in {D S} && $n ni $l} {
+                    lappend l $n
+                }
+            }
+        }
+        dict set loud $name $l
+        dict set nets $name $all
+    }
+    # from the top down: a child's port is quiet only if its net is in every parent
+    set notq [dict create]     ;# cell -> its ports with a net not quiet in some parent
+    set placed [dict create]   ;# cells placed in another
+    set out [dict create]
+    set top [dict get [lindex $cells end] name]
+    foreach c [lreverse $cells] {
+        set name [dict get $c name]
+        set no [concat $supplies [dict get $loud $name]]
+        if {$name eq $top || ![dict exists $placed $name]} {
+            lappend no {*}[dict get $c ports]
+        } elseif {[dict exists $notq $name]} {
+            lappend no {*}[dict get $notq $name]
+        }
+        set q [lmap n [dict get $nets $name] {expr {$n in $no ? [continue] : $n}}]
+        dict set out $name [lsort $q]
+        foreach inst [dict get $c instances] {
+            if {[dict get $inst kind] ne "cell"} continue
+            set ref [dict get $inst ref]
+            dict set placed $ref 1
+            dict for {p n} [dict get $inst conns] {
+                if {$n ni $q} {dict lappend notq $ref $p}
+            }
+        }
+    }
+    return $out
 }
 
 # cs::layout::supply_nets CELLS -- every net on a device's body terminal.

@@ -208,8 +208,8 @@ calls `make test`.
 | `resize-bias` | the bias sized again (cs::size constgm) and every view drawn, the comparator from build/size (a fault's build when it changes the bias's sizing) |
 | `update-views` | copies build/xschem/ over the committed xschem/ |
 | `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist of the drawn comparator (build/size/comparator.size), VBN from the ideal reference |
-| `check-comparator-extracted` | the same on `signoff extract`'s netlist of the comparator's layout, VBN from `signoff extract`'s netlist of the bias at the corner's own current, at tt 27 C, ss -40 C and ss 125 C with the resistors high (EXTRACTED_CORNERS: the worst cold and the worst hot corner of `make comparator-corners-extracted`, docs/comparator.md); a ramp delay over 1.3 ns (cmp_delay_max_ns, the plan's share of comp_delay) fails; at the same points the enable check (checks/comparator_enable.tcl, two comparators on one VBN from the extracted bias): the delay when the crossing comes 5.6 ns (T/2 - t_d at the shortest period) after EN rises within 10 % of the settled delay, and within 2 % when the other comparator's EN rises or falls at the crossing; VBN's deviation and settling printed |
-| `check-restart-extracted` | the restart check (checks/comparator_restart.tcl: stops of 50 and 500 ns at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after the crossing, VREF 0.9 V; the error of the first OUT edge after the release against its ungated place, in % of the period T at the corner: 18.2 ns times that corner's R_b from build/size/constgm.json over tt_27's, times the kit's MiM ratio at its cap skew, 13.4 ns at ss_125_rclow; an edge inside a stop or over 3 % fails) on the extracted comparator with VBN from the extracted bias at each point of EXTRACTED_CORNERS; not in `make test` as a target: the suite's restart-extracted cases run it at tt 27 C, ss -40 C and ss_125_rclow, listed misses while they fail (docs/comparator.md, Freeze and restart) |
+| `check-comparator-extracted` | the same on `signoff extract`'s netlist of the comparator's layout, VBN from `signoff extract`'s netlist of the bias at the corner's own current, at tt 27 C, ss -40 C, ss 125 C with the resistors high, sf -40 C and fs 125 C (EXTRACTED_CORNERS: the worst cold and the worst hot corner of `make comparator-corners-extracted` for the delay, the worst for the enable, and the corner where the output PMOS leaks most against its sink, docs/comparator.md); a ramp delay over 1.3 ns (cmp_delay_max_ns, the plan's share of comp_delay) fails; at the same points the enable check (checks/comparator_enable.tcl, two comparators on one VBN from the extracted bias): the delay when the crossing comes 5.6 ns (T/2 - t_d at the shortest period) after EN rises within 10 % of the settled delay, and within 2 % when the other comparator's EN rises or falls at the crossing; VBN's deviation and settling printed |
+| `check-restart-extracted` | the restart check (checks/comparator_restart.tcl: stops of 50 and 500 ns at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after the crossing, VREF 0.9 V; the error of the first OUT edge after the release against its ungated place, in % of the period T at the corner: 18.2 ns times that corner's R_b from build/size/constgm.json over tt_27's, times the kit's MiM ratio at its cap skew, 13.4 ns at ss_125_rclow; an edge inside a stop or over 3 % fails) on the extracted comparator with VBN from the extracted bias at each point of EXTRACTED_CORNERS; not in `make test` as a target: the suite's restart-extracted cases run it at tt 27 C, ss -40 C, ss_125_rclow and fs -40 C (docs/comparator.md, Freeze and restart) |
 | `check-predictions` | build/size/comparator.json's stage gm and gain, delay and supply current against ngspice at tt 27 C, each within 30 %, on xschem's netlist (the json's schematic delay) and on `signoff extract`'s (its extracted delay) |
 | `check-headroom` | saturation margins of every pair and tail, and the stage gains, at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65 (tt 27 C) |
 | `check-bias` | the bias cell's start-up (startup.t90_us), slow supply sweep (dcsweep.bias_ratio) and start-up current at the operating point (isu_op_pct, at most 1 % of the bias current) at tt 27 C, ss 125 C and ff -40 C (BIAS_CORNERS), on xschem's netlist of the sized bias (docs/bias.md) |

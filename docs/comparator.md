@@ -23,9 +23,9 @@ the drawn comparator's freeze devices, and those runs came before it.
 |---|---|---|
 | gain stage k (cells cmp_stage1..4) | NMOS pair MPA/MPB, tail MT (gate VBT), switch MEN (gate RUN) between the pair and the tail's drain, load resistors RLP/RLN (res_xhigh_po_0p35) from the load tops tp/tn, each top on VDD through its own switch MLSP/MLSN (pfet_01v8_hvt W 6, gate frzl) | A_k = gm_k (R_L,k parallel r_o); MPA (gate INP) drives OUTN, so OUTP - OUTN follows INP - INN; RUN low stops the tail's current while its gate stays biased |
 | stage 4 extra | MCLP/MCLN: diode-connected pfet_01v8_hvt across each load, from the switched tops | bound the swing at any bias current (see risk 8 below); off while frozen |
-| freeze of every stage (since 2026-12-20; until then the paper's M6 alone, MF holding stage 4's OUTN at VDD) | run's NOR MRP1, MRP2, MRN1, MRN2 (run = NOR(enb, FRZ)) on every MEN and on the sink's switch MSKR; in each stage a NOR MZP1, MZP2, MZN1, MZN2 (frzl = NOR(ENB, RUN), that is EN and FRZ) on its load switches, stage 4's also on the output's second header MHDF; the NORs' PMOS and MHDF are pfet_01v8_hvt (their leakage at 125 C, with EN low and in a 500 ns stop) | while FRZ is high no current flows into or out of any stage's outputs or `dec`, so each keeps its charge: at the stop the tail goes off first and the loads a gate delay d later (the state decays for d), at the release the tail comes on first and the loads d later (it grows for d), which cancel to first order (section Freeze and restart, trial D) |
-| enable | the stages' MEN (through run), inverter MENP/MENN (enb); RF (res_xhigh_po_0p35, 4 squares) from VBN to vbnf, the tails' and the sink's gates, and the MOS capacitor MCD (nfet_01v8, 720 um2 of gate) on vbnf | EN low: no tail current, the loads on (frzl low), the comparator draws leakage only; the tails' channel charge, which moves when they switch, goes mostly into MCD, and what reaches VBN and another comparator's tails is low-passed by both RF (until 2026-12-20 the tails' gates were switched between VBN and VSS: design review finding L3) |
-| output | MCS (gate stage 4's OUTN; pfet_01v8_lvt in the drawn sizing, pfet_01v8 in the hand one), its source through the headers MHDR (gate enb: off while EN is low) and MHDF (gate frzl), with sink MSINK (gate vbt) through its switch MSKR (gate run) and reset MRST (gate enb) into `dec`; inverter MI1P/MI1N (dec to decb), then OUT = NOR(decb, FRZ) (MNP1, MNP2 in series, MNN1, MNN2) | `dec` rises when OUTN drops by about a PMOS threshold, and holds its charge while frozen; OUT follows `dec` while FRZ is low, and stays low while FRZ is high even when a decision had passed stage 4 before FRZ rose: FRZ gates the last gate (until 2026-12-20 a NAND of dec and frzb and an inverter, which let OUT rise inside a stop at f = 0.9: section Freeze and restart) |
+| freeze of every stage (since 2026-12-20; until then the paper's M6 alone, MF holding stage 4's OUTN at VDD) | run's NOR MRP1, MRP2, MRN1, MRN2 (run = NOR(enb, FRZ)) on every MEN; in each stage a NOR MZP1, MZP2, MZN1, MZN2 (frzl = NOR(ENB, RUN), that is EN and FRZ) on its load switches, stage 4's also on the output's second header MHDF and, inverted (MFBP, MFBN: frzlb), on the sink's switch MSKR; the NORs' PMOS and MHDF are pfet_01v8_hvt (their leakage at 125 C, with EN low and in a 500 ns stop) | while FRZ is high no current flows into or out of any stage's outputs or `dec`, so each keeps its charge: at the stop the tail goes off first and the loads a gate delay d later (the state decays for d), at the release the tail comes on first and the loads d later (it grows for d), which cancel to first order (section Freeze and restart, trial D) |
+| enable | the stages' MEN (through run), inverter MENP/MENN (enb; W 4 / 2 in the drawn sizing: enb drives the gates of run's NOR, the frzl NORs, MHDR and MRST); RF (res_xhigh_po_0p35, 4 squares) from VBN to vbnf, the tails' and the sink's gates, and the MOS capacitor MCD (nfet_01v8, 1440 um2 of gate in the drawn sizing, 720 um2 until the freeze of every stage) on vbnf | EN low: no tail current, the loads on (frzl low), the comparator draws leakage only; the tails' channel charge, which moves when they switch, goes mostly into MCD, and what reaches VBN and another comparator's tails is low-passed by both RF (until 2026-12-20 the tails' gates were switched between VBN and VSS: design review finding L3) |
+| output | MCS (gate stage 4's OUTN; pfet_01v8_lvt in the drawn sizing, pfet_01v8 in the hand one), its source through the headers MHDR (gate enb: off while EN is low) and MHDF (gate frzl), with sink MSINK (gate vbt) through its switch MSKR (gate frzlb: off an inverter delay after MHDF at a stop, on that delay after it at a release) and reset MRST (gate enb) into `dec`; inverter MI1P/MI1N (dec to decb), then OUT = NOR(decb, FRZ) (MNP1, MNP2 in series, MNN1, MNN2) | `dec` rises when OUTN drops by about a PMOS threshold, and holds its charge while frozen; OUT follows `dec` while FRZ is low, and stays low while FRZ is high even when a decision had passed stage 4 before FRZ rose: FRZ gates the last gate (until 2026-12-20 a NAND of dec and frzb and an inverter, which let OUT rise inside a stop at f = 0.9: section Freeze and restart) |
 
 OUT rises when INP crosses above INN. The tails mirror the bias cell's
 VBN; until the bias cell exists the bench feeds VBN from an NMOS of the
@@ -259,8 +259,10 @@ printed:
 The output stage keeps the hand sizing's devices but: the output PMOS MCS
 is a pfet_01v8_lvt W 3 L 0.35 (a lower |V_th|), the NAND and the inverter
 driving OUT are two and three times wider, the sink MSINK is W 1.6 L 0.5
-(3.2 times the hand sizing's) so that it takes MCS's leakage at fs 125 C,
-and a header MHDR (pfet_01v8 W 3 L 0.15, gate enb; W 6 since the freeze of
+(3.2 times the hand sizing's) so that it takes MCS's leakage at fs 125 C
+(W 3.2 since the freeze of every stage: section Freeze and restart, "The
+enable at fs 125 C"), the inverter MENP/MENN W 4 / 2 (from W 0.84 / 0.42,
+the same section), and a header MHDR (pfet_01v8 W 3 L 0.15, gate enb; W 6 since the freeze of
 every stage, in series with MHDF, W 6, gate frzl) cuts MCS off VDD while
 EN is low. The enable switches each tail's current rather than its gate,
 and the tails' gates hang on VBN through a filter (the section "Enable"
@@ -469,7 +471,8 @@ Their channel charge still moves when they switch (from triode at
 V_DS = 0 to saturation), so their gates (vbnf, with the sink's) hang on
 VBN through RF (res_xhigh_po_0p35, 4 squares, about 10 kohm) and carry
 MCD, a MOS capacitor (nfet_01v8 W 24 L 15 nf 2 m 2, 720 um2 of gate,
-about 6 pF): the charge goes mostly into MCD, and what reaches VBN and
+about 6 pF; m 4 since the freeze of every stage, section Freeze and
+restart): the charge goes mostly into MCD, and what reaches VBN and
 another comparator's tails passes two RF-MCD low-passes.
 
 `checks/comparator_enable.tcl` (lib/coordsize/enable.tcl) puts two
@@ -492,7 +495,7 @@ Runs on the extracted netlists, tt 27 C, VREF 0.9 V (2026-12-20 08:35 to
 | MCD of 360 um2 on VBN, no RF | -2.7 % | -3.2 % | +1.7 % | 4.9 mV |
 | MCD of 720 um2 on VBN, no RF | -1.8 % | -1.9 % | +1.0 % | 3.0 mV |
 | MCD 360 um2 behind RF | -5.8 % | 0.00 % | 0.00 % | 3.1 mV |
-| MCD 720 um2 behind RF (drawn) | -3.7 % | 0.00 % | 0.00 % | 1.8 mV |
+| MCD 720 um2 behind RF (drawn then; 1440 um2 since the freeze of every stage) | -3.7 % | 0.00 % | 0.00 % | 1.8 mV |
 
 At ss -40 C the last two rows gave -8.8 % and -5.7 % for the enable
 deck, and MCD of 720 um2 without RF gave 2.3 to 2.6 % for nb_rise (VREF
@@ -894,9 +897,10 @@ the new roles then, so cs::sizing::validate refused it on the trial's branch
 
 #### Where d3's extra delay went, and d4 to d6
 
-Per-stage delays on the ungated deck (a copy of
-build/explore/d3_tt_27/v0.9_ungated/deck.sp cut to 12 ns, max step 0.01 ns,
-pointed at each extracted netlist; build/explore/pd/mk.sh, tab.sh; ps from
+Per-stage delays on the ungated deck (a copy of the restart check's
+ungated deck of d3 at tt 27 C cut to 12 ns, max step 0.01 ns,
+pointed at each extracted netlist, with scripts of the trial's work folder,
+not kept; ps from
 the input's crossing to each stage's differential crossing zero, then to
 `dec` rising and `decb` falling through 0.9 V and OUT rising through 0.9 V;
 run 2026-12-20 16:31 to 16:58 UTC). Its totals come out about 15 ps above
@@ -939,7 +943,7 @@ netlist with one change, same deck; not drawn):
   (stage 4's switched tops drop less, so s4n falls less), no gain.
 
 Variants (`bash build/iter.sh dN [CORNER TEMP KX]` as above, J=3; dN's
-netlist and sizing kept as build/explore/dN_comparator.spice and .size):
+netlist and sizing were kept in the trial's work folder, not kept since):
 - d4: the headers MHDR and MHDF at W 6 (in series one W 3, as main's one
   header), the sink's switch MSKR at W 0.42.
 - d5: d4 with stage 4's frzl NOR at W 4.4 / 0.84 (frzl4_p, frzl4_n; the
@@ -958,7 +962,7 @@ netlist and sizing kept as build/explore/dN_comparator.spice and .size):
   fF (the NOR between MPB and MCLP in stage 4's band 0) and s4n 0.8 fF
   (0.79 fF to frzl): stage 4 took 47 ps more, and `dec` crossed in the
   stop's window at tt f = 0.5. Rejected: plan.tcl is back as in d3 (the
-  rule is kept as build/explore/d6_plan.patch, not committed).
+  rule was kept in the trial's work folder, not committed nor kept).
 
 | variant | corner | t_d (ns) | hold | f 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -996,9 +1000,9 @@ holds d5's schematics and symbols, as `make cells` wrote them.
 On the trial's branch the suite's size, sizing, topology and layout tests
 failed (16:55 UTC), as the hand sizing had no loadsw then.
 
-#### As drawn: d5 with each load's switch at W 6 and the freeze logic's PMOS hvt
+#### d5 with each load's switch at W 6 and the freeze logic's PMOS hvt
 
-Two changes on d5 before it was drawn:
+Two changes on d5 (then three more, in the next section, before it was drawn):
 - each load's switch at pfet_01v8_hvt W 6: at W 2 its on-resistance,
   about 2 kohm, was a tenth of stage 1's R_L (the hand sizing's stage 1
   gain came 7.4 % above gm (R_L parallel r_o), its stages 2 and 3 at 11.0
@@ -1024,7 +1028,7 @@ Two changes on d5 before it was drawn:
   reads +1.2 % (18:37 UTC), so they stay at W 2.2 (stage 4's W 4.4).
 
 The hand sizing tests/cases/comparator.size and tests/cases/comparator.json
-carry the same freeze devices. The drawn comparator, extracted (`bash
+carry the same freeze devices. This comparator, extracted (`bash
 build/iter.sh h1 [CORNER TEMP KX]` with NOBUILD=1 after `make cells` and
 `signoff extract`, ideal VBN; at ff 125 C VBN from the extracted bias,
 `tclsh checks/comparator_restart.tcl -netlist build/extracted/comparator.spice
@@ -1054,5 +1058,142 @@ charge from the outputs as a subthreshold pair splits its current, which
 moves each stage's state ahead (trial D, d2 above). At ff 125 C f 0.5
 `dec` crosses in the stop's window and only the NOR is left (-2.30 %).
 
-@CORNERS@
+Over the 19 corners (`make comparator-corners-extracted J=6`,
+2026-12-20 18:40 to 19:13 UTC; signoff extract's comparator and bias, VBN
+from the extracted bias): the restart check passed at every corner, worst
+2.90 % at ss_125_rclow (T 13.4 ns, t_d 0.966 ns), 2.32 % at fs 125 C,
+2.30 % at ff 125 C, 2.24 % at fs -40 C and at most 1.85 % at the other
+15, no OUT edge inside any stop; the comparator test passed at every
+corner (delay at most 1.194 ns cold, ss -40 C, and 1.211 ns hot,
+ss_125_rchigh; EN-low current within 1 uA); the enable check passed at 18
+corners and failed at fs 125 C: at VREF 0.74 and 0.9 V the freshly
+enabled comparator gave a wrong-sense edge, at 1.29 V a delay 11.5 %
+under the settled one. Three changes followed before this comparator was
+drawn (next section).
+
+#### As drawn: the enable at fs 125 C, the sink's switch and the tails' gate net
+
+Runs of 2026-12-20, 20:44 to about 22:10 UTC, on signoff extract's
+netlists with VBN from the extracted bias unless a copy is named; a copy
+is the extracted netlist with the devices named changed in place (their
+wiring as drawn before), run through the same checks.
+
+*The enable at fs 125 C.* The nodes of the enable deck at VREF 0.9 V
+(a copy of the check's deck writing stage 4's outputs, `dec`, enb, run
+and frzl): enb, driven by the inverter MENP/MENN at W 0.84 / 0.42 into the
+gates of run's NOR, the frzl NORs, MHDR and MRST, fell over about 2 ns
+(1.8 V at 1.0 ns, 0.63 V at 3.0 ns) and run rose 1.7 ns after EN; stage
+4's outputs, both at VDD while EN was low, dipped when the tails came on
+(s4n 1.52 V at 3.0 ns) and s4n came back with the time constant of its
+load (16 squares with about 16 fF: about 1.5 ns), 1.77 V at the crossing.
+At fs 125 C the lvt MCS (W 3 L 0.35) conducts 3.28 uA at V_SG 0 against
+the W 1.6 sink's 3.87 uA (an op of the two devices at vbnf 0.699 V), so
+s4n some 20 mV under VDD is enough to hold `dec` over the inverter's
+threshold: `dec` reached 0.98 V at 4 ns and stayed near 1.0 V. The gap
+between enb and run that the topology suggested (previous section) was
+not the cause: frzl is high in that gap and MHDF holds MCS off. Copies
+at fs 125 C (`tclsh checks/comparator_enable.tcl`):
+
+| copy | change | enable at VREF 0.74 / 0.9 / 1.29 V |
+|---|---|---|
+| e1 | MENP/MENN W 4 / 2 | wrong sense / wrong sense / -9.96 % |
+| e2 | the sink MSINK W 3.2 | -3.72 / -1.65 / -1.03 % |
+| e3 | both | -0.92 / -0.78 / -0.65 % |
+| e4 | both, the sink W 2.4 | wrong sense / -4.56 / -1.13 % |
+
+The sink's cost, on the ramp decks (`checks/comparator_test.tcl -modes
+ramp`, VREF 0.74 V): 1.194 to 1.222 ns at ss -40 C and 1.211 to 1.244 ns
+at ss_125_rchigh (e3 against the drawn netlist). Drawn: e3 (MSINK W 3.2,
+MENP/MENN W 4 / 2).
+
+*The sink's switch.* e3 drawn, over the 19 corners (a script of the
+trial's work folder running the three checks of `make
+comparator-corners-extracted` on four corners at a time with -j 2,
+20:44 to 21:10 UTC): the enable check passed everywhere (at most 1.93 %,
+sf -40 C) and the restart check at 18 corners; at ss_125_rclow it gave
+3.15 % at f 0.5 (-0.42 ns, OUT 0.10 ns after the release), with 2.77 % at
+ff_m40_rclow, 2.49 % at fs 125 C and 2.43 % at ff 125 C, all at f 0.5.
+The nodes of the ff 125 C deck at f 0.5, 50 ns (a copy as above): run
+fell at 4.55 ns and frzl rose over the next 0.3 to 0.5 ns (0.5 V at 4.70,
+1.5 V at 5.0 ns); in that window MSKR (gate run) had cut the sink while
+MHDF was still on, stage 4's s4n sank from 1.54 to 1.27 V (its pair's
+common source, floating once the tail switch opens, took charge from
+OUTN), and `dec` rose from 0.09 to 0.98 V by 5.0 ns, over the inverter's
+threshold. Two orders were tried on copies (restart check, VREF 0.9 V,
+worst row of the twelve):
+
+| copy | change | ss_125_rclow | ff 125 C | tt 27 C | fs -40 C | enable fs 125 C |
+|---|---|---|---|---|---|---|
+| e3 (drawn then) | MSKR on run, MHDF on frzl | 3.15 % | 2.43 % | 1.62 % | 2.33 % | pass |
+| oa | MSKR on frzlb, stage 4's frzl inverted (MFBP, MFBN W 0.84 / 0.42): the sink goes off after MHDF at a stop | 1.72 % | 2.32 % | 1.67 % | 2.35 % | pass |
+| oc | MHDF on FRZ: MCS cut before the tails | 1.68 % | 1.96 % | 2.04 % | 2.68 % | pass |
+
+oa was drawn (the worst of its four rows lower than oc's). Over the 19
+corners (21:17 to 21:38 UTC, as above): the restart check passed
+everywhere, worst 2.34 % at ff 125 C, and the enable check failed at sf
+-40 C, +11.45, +11.11 and +10.55 % at VREF 0.74, 0.9 and 1.29 V (at most
++7.67 % elsewhere, ss -40 C).
+
+*The tails' gate net.* Its wiring in that layout lay beside enb's and
+run's: the extracted netlist coupled vbnf to enb by 47.7 fF, to frzlb by
+31.8 fF and to run by 21.1 fF, against about 6 pF on vbnf (MCD). An
+enable moves enb down and run up: with MSKR on run (e3) the two couplings,
+46 and 32 fF, nearly cancelled, and with MSKR on the static frzlb (oa)
+run's fell to 21 fF and vbnf came out of the edge about 4 mV low, for the
+filter's RF MCD, about 60 ns, to recover (a copy of the sf -40 C deck:
+vbnf 0.682 V before EN, 0.678 V from 1.5 ns on, against 0.682 V in e3).
+A copy of oa's netlist without those three couplings gave -5.97, -6.16
+and -6.44 %. The layout generator now keeps a quiet net (one that no MOS
+drain or source reaches anywhere in the hierarchy: vbnf in the top cell,
+VBT in each stage; lib/coordsize/layout/plan.tcl, cs::layout::quiet_nets)
+two track rows clear of every track but a supply's, and every other
+track two rows clear of it, and gives its margin column an empty column
+on each side that is not a supply's (cs::layout::spaced). With that
+layout: enb 2.5 fF, run 10.1 fF, frzlb 6.4 fF, and the enable at sf -40 C
+-9.10, -9.25 and -9.44 % (21:40 UTC); a copy with the decap MCD doubled
+gave -5.04, -5.13 and -5.25 %. Drawn: MCD at m 4 (W 24 L 15 nf 2, 1440
+um2 of gate, about 12 pF; RF MCD about 120 ns).
+
+The drawn comparator (e3 with oa, the quiet-net layout and MCD at m 4)
+over the 19 corners (the script as above, four corners at a time with
+-j 2, 21:45 to 22:06 UTC; `make comparator-corners-extracted` runs the
+same three checks one corner after another): every check passed at every
+corner. Delay: the ramp decks at VREF 0.74 and 1.29 V; restart: the
+largest error of the twelve rows at VREF 0.9 V (all early), no OUT edge
+inside any stop; enable: the delay when the crossing comes 5.6 ns after
+EN rises against the settled one at VREF 0.74 / 0.9 / 1.29 V, a
+neighbour's EN edge moved it by at most 0.01 % everywhere; EN low: the
+largest idd_off of the disable decks.
+
+| corner | t_d (ns) | restart, worst (% of T) | enable (%) | EN low (uA) |
+|---|---|---|---|---|
+| tt_m40 | 1.1454 / 1.1403 | 1.795 (f 0.1, 500 ns) | -4.07 / -4.16 / -4.23 | 0.015 |
+| tt_27 | 1.1253 / 1.1207 | 1.728 (f 0.1, 500 ns) | -2.96 / -3.00 / -3.02 | 0.002 |
+| tt_125 | 1.0707 / 1.0669 | 1.550 (f 0.1, 500 ns) | -2.15 / -2.17 / -2.16 | 0.118 |
+| ss_m40 | 1.2377 / 1.2290 | 1.642 (f 0.1, 500 ns) | -4.45 / -4.74 / -4.83 | 0.017 |
+| ss_27 | 1.1924 / 1.1850 | 1.530 (f 0.7, 500 ns) | -2.93 / -3.09 / -3.11 | 0.000 |
+| ss_125 | 1.1399 / 1.1335 | 1.489 (f 0.7, 50 ns) | -2.07 / -2.17 / -2.16 | 0.031 |
+| ff_m40 | 1.0929 / 1.0891 | 1.865 (f 0.1, 500 ns) | -3.74 / -3.77 / -3.82 | 0.012 |
+| ff_27 | 1.0615 / 1.0584 | 1.805 (f 0.1, 500 ns) | -2.93 / -2.94 / -2.95 | 0.014 |
+| ff_125 | 0.9945 / 0.9925 | 1.499 (f 0.1, 500 ns) | -2.13 / -2.11 / -2.09 | 0.757 |
+| sf_m40 | 0.9824 / 0.9770 | 1.186 (f 0.7, 50 ns) | -5.89 / -5.97 / -6.07 | 0.013 |
+| sf_27 | 0.9983 / 0.9941 | 1.240 (f 0.7, 50 ns) | -2.36 / -2.38 / -2.40 | 0.001 |
+| sf_125 | 1.0459 / 1.0421 | 1.358 (f 0.7, 500 ns) | -1.87 / -1.88 / -1.89 | 0.074 |
+| fs_m40 | 1.2322 / 1.2319 | 2.328 (f 0.1, 500 ns) | -3.74 / -3.86 / -3.90 | 0.016 |
+| fs_27 | 1.1415 / 1.1396 | 1.892 (f 0.1, 500 ns) | -2.83 / -2.88 / -2.86 | 0.004 |
+| fs_125 | 1.0481 / 1.0458 | 1.472 (f 0.1, 500 ns) | -2.13 / -2.08 / -1.96 | 0.257 |
+| ss_125_rclow | 1.0140 / 1.0078 | 1.719 (f 0.7, 500 ns) | -1.67 / -1.81 / -1.84 | 0.031 |
+| ss_125_rchigh | 1.2588 / 1.2529 | 1.470 (f 0.1, 500 ns) | -2.47 / -2.53 / -2.47 | 0.031 |
+| ff_m40_rclow | 0.9659 / 0.9622 | 1.754 (f 0.1, 500 ns) | -3.43 / -3.47 / -3.53 | 0.012 |
+| ff_m40_rchigh | 1.2159 / 1.2119 | 1.862 (f 0.1, 500 ns) | -4.05 / -4.04 / -4.05 | 0.012 |
+
+The restart error stays within the review's 2 % share at 18 corners and
+reaches 2.33 % at fs -40 C (f 0.1, the pairs' common sources drawing
+charge from the outputs at the stop, d2 above); the f 0.5 rows, where
+`dec` had crossed in the stop's window, read at most 1.59 % (ss_125_rclow, 50 ns). The longest
+delay is 1.259 ns (ss_125_rchigh, against cmp_delay_max_ns 1.3 ns; 1.211
+ns before these three changes, 0.962 ns with the freeze of stage 4
+alone), 1.125 ns at tt 27 C. `make check-comparator-extracted` (in `make
+test`) now also runs sf -40 C and fs 125 C, and the suite's
+restart-extracted cases also fs -40 C.
 

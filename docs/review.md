@@ -22,7 +22,7 @@ bring it. A row says "open: comes with PART" until that part lands.
 
 | case | where | state here |
 |---|---|---|
-| 1: freezing only the last comparator stage lets stages 1 to 3 settle during a stop, so the edge after restart comes early; the bench's stop at t_d/2 hides it | comparator freeze, restart_shift | comparator part covered now: the comparator freezes every stage (finding L2 below), and `checks/comparator_restart.tcl` stops the ramp and raises FRZ at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after the crossing for 50 and 500 ns, with VBN from the bias cell's netlist (-bias) and T per corner from the bias predictions (13.4 ns at ss_125_rclow). On the hand sizing's topology netlist (restart-case1-*, 50 ns, f 0.1 to 0.9, `tclsh tests/all.tcl -j 4` of 2026-12-20 about 17:15 UTC) the worst is 1.46 % at tt 27 C, 1.21 % at ss 125 C x1.65, 2.00 % at ss -40 C x0.8 and 0.87 % at ff -40 C x0.8: restart-case1-ssm40 passes and left the listed misses. The stage's restart bench: open, comes with the stage |
+| 1: freezing only the last comparator stage lets stages 1 to 3 settle during a stop, so the edge after restart comes early; the bench's stop at t_d/2 hides it | comparator freeze, restart_shift | comparator part covered now: the comparator freezes every stage and `dec` (finding L2 below), and `checks/comparator_restart.tcl` stops the ramp and raises FRZ at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after the crossing for 50 and 500 ns, with VBN from the bias cell's netlist (-bias) and T per corner from the bias predictions (13.4 ns at ss_125_rclow). On the hand sizing's topology netlist (restart-case1-*, 50 ns, f 0.1 to 0.9, `tclsh tests/all.tcl -j 8` of 2026-12-20 about 22:10 UTC) the worst is 0.73 % at tt 27 C, 1.19 % at ss 125 C x1.65, 1.18 % at ss -40 C x0.8 and 0.88 % at ff -40 C x0.8; restart-case1-ssm40 left the listed misses when it passed (2026-12-20 about 17:15 UTC). The stage's restart bench: open, comes with the stage |
 | 2: frequency from an edge count over four periods is too coarse for rc_ratio | osc bench | not built yet. Rule for the osc bench: f from the interpolated times of the first and last same-direction CLK edges over the whole periods between them; the edge count only prints f = 0 when too few edges come |
 | 3: alterparam and a reload draw a new mismatch sample for the second restart pass | restart bench | not built yet. Rule for the restart bench: keep the circuit loaded and change the EN source's PWL with `alter`; fail a run whose free period before stop 0 differs from pass 1 by over 0.1 % |
 
@@ -31,15 +31,15 @@ bring it. A row says "open: comes with PART" until that part lands.
 | rule | from |
 |---|---|
 | enable: a comparator whose ramp crosses T/2 - t_d after its EN rises (5.6 ns at the shortest period) decides within 10 % of its settled delay, and the other comparator's EN edge at that crossing moves the delay by at most 2 %; the osc bench takes its crossings right after each enable and both comparators on the one VBN of the extracted bias | finding L3; checks/comparator_enable.tcl (conditions enable_lead_ns, enable_delay_pct, neighbour_shift_pct) |
-| restart: stops at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after each comparator's crossing, 50 ns and 500 ns long, no OUT edge inside a stop, T of the corner (until the stage exists: 18.2 ns times R_b at the corner over tt_27's from the bias predictions, times the MiM ratio at the cap skew; 13.4 ns at ss_125_rclow); the 500 ns stop at 125 C for leakage | second review case 1, finding L2; checks/comparator_restart.tcl (conditions freeze_holds_ns, freeze_fractions, freeze_periods, freeze_cap_ratios); no edge inside a stop met, met on the extracted comparator at tt 27 C, ss -40 C and ss_125_rclow (L2 above) |
+| restart: stops at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after each comparator's crossing, 50 ns and 500 ns long, no OUT edge inside a stop, T of the corner (until the stage exists: 18.2 ns times R_b at the corner over tt_27's from the bias predictions, times the MiM ratio at the cap skew; 13.4 ns at ss_125_rclow); the 500 ns stop at 125 C for leakage | second review case 1, finding L2; checks/comparator_restart.tcl (conditions freeze_holds_ns, freeze_fractions, freeze_periods, freeze_cap_ratios); met on the extracted comparator at all 19 corners, at most 2.33 % (L2 above) |
 
 ## Findings at the review of the first landing (runs on the extracted comparator)
 
 | id | finding (short) | test or run that shows it fixed |
 |---|---|---|
-| L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | comparator part covered now: the comparator that cs::size comparator sizes (tails as fingers of the bias's M1, stage 4's load set so that its clamps hold the swing, an lvt output PMOS) gives 0.962 ns at tt 27 C and at most 1.079 ns (ss -40 C) over the specification's 19 corners on `signoff extract`'s netlist with 10 fF on OUT and VBN from the extracted bias (`make comparator-corners-extracted J=6`, 2026-12-20 09:23 to 09:34 UTC, docs/comparator.md). `make check-comparator-extracted` (in `make test`) runs tt 27 C, ss -40 C and ss 125 C with the resistors high, and fails a delay over 1.3 ns (tests/comparator_test.test, comparator-judge-5: 1.299 passes, 1.301 fails, in both orders). The stage's comp_delay (with the latch) is open: comes with the osc bench |
-| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | comparator part covered now: every stage and `dec` are frozen (run = NOR(enb, FRZ) on the tail switches and the sink's switch, each stage's frzl = NOR(ENB, RUN) on its loads' own switches and the output's second header: at the stop the tails go off a gate delay before the loads, at the release they come on a gate delay before them, so the decay and the growth of each stage's state cancel to first order; trial D in docs/comparator.md, Freeze and restart), and OUT = NOR(decb, FRZ). The suite's cases restart-extracted-tt27, -ssm40 and -ss125rclow (tests/comparator_restart.test: signoff extract's netlists, VBN from the extracted bias, VREF 0.9 V, f 0.1 to 0.95, 50 and 500 ns stops, in `make test`) give at most 1.78, 1.77 and 2.77 % of T with no OUT edge inside a stop (`tclsh tests/all.tcl -j 4` of 2026-12-20 about 17:15 UTC) and left the listed misses. Before: the freeze held stage 4 alone and the same cases gave 4.98, 7.17 and 5.25 %, late (run of 14:05 UTC); a freeze of part of the chain leaves an error that spans 0.85 t_d over f 0.1 to 0.95, at best 0.425 t_d / T (2.27 to 2.74 % at those corners, a hand calculation); stage 4's outputs tied together while frozen gave -4.18 % (trial C); four earlier freezes of every stage lost their state after extraction (switch timing, coupling). The cost: the ungated delay rose from 0.962 to about 1.08 ns at tt 27 C with the extracted bias (the stage nodes' wiring, docs/comparator.md). Open: ss_125_rclow holds 3 % but not the review's 2 % share for the comparator; the stage's restart_shift comes with the restart bench |
-| L3 | a crossing 4 ns after EN took 2.8 ns; VBN fell to about 0 V at the EN edge | comparator part covered now: the tails' current is switched (MEN), not their gates, and their gates hang on VBN through RF onto MCD (docs/comparator.md, Enable). `checks/comparator_enable.tcl` on the extracted comparators and bias at all 19 corners (`make comparator-corners-extracted`, 2026-12-20 09:23 to 09:34 UTC): with the crossing 5.6 ns after EN rises the delay is 2.3 to 8.4 % below the settled one (limit 10 %), a neighbour's EN edge at the crossing moves it by at most 0.01 % (limit 2 %), VBN moves by at most 2.2 mV; `make check-comparator-extracted` (in `make test`) runs it at tt 27 C, ss -40 C and ss 125 C, R high; its judgement is held by tests/comparator_enable.test (just inside and past 10 % and 2 %, both orders) and its VBN measure against a hand value by tests/enable.test. The stage's part (EN from the latch) is open: comes with the osc bench |
+| L1 | extracted delay 1.68 ns at ss -40 C (x0.8), over comp_delay's 1.5 ns | comparator part covered now: the comparator that cs::size comparator sizes (tails as fingers of the bias's M1, stage 4's load set so that its clamps hold the swing, an lvt output PMOS) gave 0.962 ns at tt 27 C and at most 1.079 ns (ss -40 C) over the specification's 19 corners on `signoff extract`'s netlist with 10 fF on OUT and VBN from the extracted bias (`make comparator-corners-extracted J=6`, 2026-12-20 09:23 to 09:34 UTC, docs/comparator.md); with the freeze of every stage (L2) it gives 1.125 ns at tt 27 C and at most 1.259 ns (ss_125_rchigh; the same three checks on four corners at a time, 2026-12-20 21:45 to 22:06 UTC, docs/comparator.md, Freeze and restart). `make check-comparator-extracted` (in `make test`) runs tt 27 C, ss -40 C, ss 125 C with the resistors high, sf -40 C and fs 125 C, and fails a delay over 1.3 ns (tests/comparator_test.test, comparator-judge-5: 1.299 passes, 1.301 fails, in both orders). The stage's comp_delay (with the latch) is open: comes with the osc bench |
+| L2 | restart error 5.1 % of T and an edge inside the stop, extracted | comparator part covered now: every stage and `dec` are frozen (run = NOR(enb, FRZ) on the tail switches; each stage's frzl = NOR(ENB, RUN) on its loads' own switches, stage 4's also on the output's second header MHDF and, inverted, on the sink's switch MSKR: at the stop the tails go off a gate delay before the loads, at the release they come on a gate delay before them, so the decay and the growth of each stage's state cancel to first order, and the sink goes off after MHDF, so that MCS cannot take `dec` over the inverter's threshold in the stop's window; trial D in docs/comparator.md, Freeze and restart), and OUT = NOR(decb, FRZ). Over the 19 corners (signoff extract's netlists, VBN from the extracted bias, VREF 0.9 V, f 0.1 to 0.95, 50 and 500 ns stops; 2026-12-20 21:45 to 22:06 UTC) the error is at most 2.33 % of T (fs -40 C, f 0.1, early), within 2 % at the other 18, no OUT edge inside a stop. The suite's cases restart-extracted-tt27, -ssm40, -ss125rclow and -fsm40 (tests/comparator_restart.test, in `make test`) give at most 1.73, 1.64, 1.72 and 2.33 % of T with no OUT edge inside a stop (`tclsh tests/all.tcl -j 8` of 2026-12-20 about 22:10 UTC). Before: the freeze held stage 4 alone and the first three cases gave 4.98, 7.17 and 5.25 %, late (run of 14:05 UTC); a freeze of part of the chain leaves an error that spans 0.85 t_d over f 0.1 to 0.95, at best 0.425 t_d / T (2.27 to 2.74 % at those corners, a hand calculation); stage 4's outputs tied together while frozen gave -4.18 % (trial C); four earlier freezes of every stage lost their state after extraction (switch timing, coupling); with the sink's switch on run, `dec` crossed in the stop's window, 3.15 % at ss_125_rclow. The cost: the ungated delay rose from 0.962 to 1.125 ns at tt 27 C with the extracted bias (the stage nodes' wiring and the sink at twice its width, docs/comparator.md). Open: fs -40 C holds 3 % but not the review's 2 % share for the comparator; the stage's restart_shift comes with the restart bench |
+| L3 | a crossing 4 ns after EN took 2.8 ns; VBN fell to about 0 V at the EN edge | comparator part covered now: the tails' current is switched (MEN), not their gates, and their gates hang on VBN through RF onto MCD (docs/comparator.md, Enable). With the freeze of every stage three more findings (docs/comparator.md, Freeze and restart, "As drawn"): at fs 125 C the lvt MCS leaked 3.3 uA with V_SG 0 against the sink's 3.9 uA, so stage 4's OUTN, still some 20 mV under VDD after an enable, held `dec` high (a wrong-sense edge): the sink is now W 3.2; enb, under the gates of the freeze logic, fell over 2 ns: its inverter is now W 4 / 2; the tails' gate net vbnf ran beside enb's and run's tracks (47.7 and 21.1 fF against its 6 pF), which moved the enable at sf -40 C by +11.5 %: the layout generator now keeps a quiet net two track rows clear of other tracks and its margin column a column clear (cs::layout::quiet_nets, cs::layout::spaced; tests/layout.test, layout-quiet-*, layout-spaced-1, layout-row-4), and MCD is twice the size. `checks/comparator_enable.tcl` on the extracted comparator and bias at all 19 corners (2026-12-20 21:45 to 22:06 UTC): with the crossing 5.6 ns after EN rises the delay is 1.7 to 6.1 % below the settled one (limit 10 %; sf -40 C the largest), a neighbour's EN edge at the crossing moves it by at most 0.01 % (limit 2 %), VBN moves by at most 4.6 mV; `make check-comparator-extracted` (in `make test`) runs it at tt 27 C, ss -40 C, ss 125 C with R high, sf -40 C and fs 125 C; its judgement is held by tests/comparator_enable.test (just inside and past 10 % and 2 %, both orders) and its VBN measure against a hand value by tests/enable.test. The stage's part (EN from the latch) is open: comes with the osc bench |
 | L4 | schematic netlists carried no ad/as/pd/ps | covered now: every MOS line of xschem's netlists and of cs::topology::spice carries them from cs::kit::mos_junctions (the generator's drawn diffusion); tests/topology.test (topology-3 to topology-6: stage 1 pair, stage 2 pair, stage 4 pair and tail, MI2N against a hand calculation) and tests/xschem.test (xschem-5a, xschem-5b) |
 
 ## Findings at the review of the landings of issues 9 to 12 (issue 18)
