@@ -84,9 +84,8 @@ proc cs::topology::stage {sz k} {
 # net) drives the stages' tail switches; each stage makes its own frzl
 # from run and enb, stage 4's also for the output's second header and the
 # sink's switch. The output: a PMOS common-source stage (MCS) on stage 4's
-# OUTN into dec, fed through the
-# header MHDR (gate enb: off while EN is low) and MHDF (gate frzl), with a
-# sink mirrored from vbnf as the tails are (MSINK, strong enough to take
+# OUTN into dec, fed through the header MHDR (gate enb: off while EN is
+# low) and MHDF (gate frzl), with a sink mirrored from vbnf as the tails are (MSINK, strong enough to take
 # MCS's leakage at 125 C) through its switch MSKR, gated by frzlb, stage
 # 4's frzl inverted (MFBP, MFBN), so that dec keeps its charge while
 # frozen: at a stop the sink goes off an inverter delay after MHDF, so

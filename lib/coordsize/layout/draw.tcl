@@ -578,13 +578,11 @@ proc cs::layout::row_free {used obst y lo hi net} {
 # in order) with an empty column ("") put beside each net of QUIET wherever
 # its neighbour would be neither empty nor one of SUPPLIES.
 proc cs::layout::spaced {cols quiet supplies} {
+    set shield [concat [list ""] $supplies]
     set out {}
-    set n [llength $cols]
-    for {set i 0} {$i < $n} {incr i} {
-        set c [lindex $cols $i]
+    foreach c $cols {
         set prev [lindex $out end]
-        set shield [concat [list ""] $supplies]
-        if {$i > 0 && ($c in $quiet && $prev ni $shield || $prev in $quiet && $c ni $shield)} {
+        if {[llength $out] && ($c in $quiet && $prev ni $shield || $prev in $quiet && $c ni $shield)} {
             lappend out ""
         }
         lappend out $c

@@ -636,7 +636,8 @@ junctions), both at f = 0.9. At ss 125 C x1.65 a stop 59 ps before the edge
 (t_d 0.59 ns) still lets OUT rise during the stop (f = 0.1 to 0.7 within
 1.8 %), and at ss -40 C x0.8 the edge at f = 0.9 is 0.72 ns (3.96 %) late
 (f = 0.1 to 0.7 within 2.9 %; it was 0.56 ns, 3.08 %, without junctions):
-both are listed misses of tests/comparator_restart.test. The restart check
+both were listed misses of tests/comparator_restart.test (both pass since
+the freeze of every stage: docs/review.md, case 1). The restart check
 was not run at other corners or VREF.
 
 On the drawn comparator after extraction (`tclsh checks/comparator_restart.tcl
@@ -700,7 +701,8 @@ the extracted bias, VREF 0.9 V; errors in % of T, + late):
 | ss_125_rchigh | 23.09 | 1.080 | 0.89 to 0.93 | -0.35 | +0.60 | +1.63 | +2.59 | +3.54 | +3.78 | within 0.02 % |
 
 ss_125_rclow (T 13.4 ns) is in the table of the suite's case
-restart-extracted-ss125rclow (tests/misses gives its figures). No OUT
+restart-extracted-ss125rclow, then a listed miss (late by 3.60, 4.92 and
+5.25 % at f 0.7, 0.9 and 0.95, 50 ns stops). No OUT
 edge came inside any stop at these corners: with the NAND of dec and frzb
 the same check gave an edge inside the stop at f = 0.9 and 0.95 at tt
 27 C (a run of the check's own branch, before the NOR, 2026-12-20 about 13:56 UTC); the
@@ -1190,10 +1192,10 @@ largest idd_off of the disable decks.
 The restart error stays within the review's 2 % share at 18 corners and
 reaches 2.33 % at fs -40 C (f 0.1, the pairs' common sources drawing
 charge from the outputs at the stop, d2 above); the f 0.5 rows, where
-`dec` had crossed in the stop's window, read at most 1.59 % (ss_125_rclow, 50 ns). The longest
-delay is 1.259 ns (ss_125_rchigh, against cmp_delay_max_ns 1.3 ns; 1.211
-ns before these three changes, 0.962 ns with the freeze of stage 4
-alone), 1.125 ns at tt 27 C. `make check-comparator-extracted` (in `make
-test`) now also runs sf -40 C and fs 125 C, and the suite's
-restart-extracted cases also fs -40 C.
+`dec` had crossed in the stop's window, read at most 1.59 %
+(ss_125_rclow, 50 ns). The longest delay is 1.259 ns (ss_125_rchigh,
+against cmp_delay_max_ns 1.3 ns; 1.211 ns before these three changes,
+0.962 ns with the freeze of stage 4 alone), 1.125 ns at tt 27 C. `make
+check-comparator-extracted` (in `make test`) now also runs sf -40 C and
+fs 125 C, and the suite's restart-extracted cases also fs -40 C.
 
