@@ -54,14 +54,16 @@ check-comparator:
 # from the bias cell's extracted netlist at the corner's own current, at
 # each corner:temp:resistors of EXTRACTED_CORNERS: tt 27 C, the coldest
 # and hottest worst corners of `make comparator-corners-extracted` for the
-# delay (ss -40 C, ss 125 C resistors high), the worst for the enable (sf
-# -40 C) and fs 125 C, where the lvt output PMOS leaks most against the
-# sink (docs/comparator.md); a ramp delay above cmp_delay_max_ns (1.3 ns, the
+# delay (fs -40 C, ss 125 C resistors high: the run of 2026-12-21; ss -40 C
+# was the coldest worst before the pairs were drawn at the widths they are
+# looked up at), the worst for the enable (sf -40 C) and fs 125 C, where
+# the lvt output PMOS leaks most against the sink (docs/comparator.md); a
+# ramp delay above cmp_delay_max_ns (1.3 ns, the
 # conditions table) fails. At each point also the enable check
 # (checks/comparator_enable.tcl: ready within 10 % of the settled delay when
 # the crossing comes enable_lead_ns after EN rises; another comparator's EN
 # edge on the same VBN moves the delay by at most 2 %).
-EXTRACTED_CORNERS ?= tt:27:nom ss:-40:nom ss:125:high sf:-40:nom fs:125:nom
+EXTRACTED_CORNERS ?= tt:27:nom fs:-40:nom ss:125:high sf:-40:nom fs:125:nom
 check-comparator-extracted:
 	signoff extract signoff/stage.toml comparator
 	signoff extract signoff/stage.toml bias
@@ -162,7 +164,11 @@ comparator-corners:
 # VREF 0.74, 0.9 and 1.29 V; printouts in
 # build/bench/corners_extracted/test_NAME.txt (NAME as the specification
 # names the corner: tt_m40, ss_125_rclow), the ramp decks sorted by delay
-# in build/bench/corners_extracted/summary.txt (tools/corners_table.tcl)
+# and cs::size comparator's corner predictions beside each corner's
+# longest delay in build/bench/corners_extracted/summary.txt
+# (tools/corners_table.tcl), and that longest delay with the sizing's
+# digest in tests/cases/corners_extracted.tsv (committed: the suite holds
+# the predictions against it, tests/corners_table.test)
 RC_CORNERS ?= ss:125:low ss:125:high ff:-40:low ff:-40:high
 comparator-corners-extracted:
 	signoff extract signoff/stage.toml comparator
@@ -184,7 +190,8 @@ comparator-corners-extracted:
 	    > build/bench/corners_extracted/restart_$$n.txt 2>&1; \
 	  echo "$$n restart: $$(tail -1 build/bench/corners_extracted/restart_$$n.txt)"; \
 	done
-	$(TCLSH) tools/corners_table.tcl build/bench/corners_extracted > build/bench/corners_extracted/summary.txt
+	$(TCLSH) tools/corners_table.tcl -json build/size/comparator.json -record tests/cases/corners_extracted.tsv \
+	  -sizing build/size/comparator.size build/bench/corners_extracted > build/bench/corners_extracted/summary.txt
 	cat build/bench/corners_extracted/summary.txt
 
 # a benchmark, not part of `make test`: cs::char's full call (nfet_01v8 and

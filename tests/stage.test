@@ -46,16 +46,16 @@ test stage-1 {-help prints the usage and exits 0; a bad option stops in one line
         $rc2 $m2 $rc3 $m3 $rc4 $m4
 } -result {0 1 1 2 {coordsize: stage: unknown option '-bogus'} 2 {coordsize: stage: option '-sizing' has no value} 2 {coordsize: stage: -j must be a positive integer: '0'}}
 
-test stage-2 {a build prints each folder's files (the comparator's five cells and the bias in xschem, netlist and mag; the gm/ID tables of five MOS devices at five corners; both sizings and their json) and cs::size comparator's report, and a closing line; no staging folder stays} -body {
+test stage-2 {a build prints each folder's files (the comparator's five cells and the bias in xschem, netlist and mag; the gm/ID tables of five MOS devices at five corners and three widths; both sizings and their json) and cs::size comparator's report, and a closing line; no staging folder stays} -body {
     lassign [stage -build [file join $tdir good] -j [testutil::jobs]] rc m
     set lines [split $m \n]
     list $rc [llength [lsearch -all $lines {stage: */xschem: 12 files: bias.sch bias.sym cmp_stage1.sch *}]] \
         [llength [lsearch -all $lines {stage: */netlist: 6 files: bias.spice cmp_stage1.spice *}]] \
         [llength [lsearch -all $lines {stage: */mag: * files: bias.mag *comparator.mag*}]] \
-        [llength [lsearch -all $lines {stage: */char: 25 files: nfet_01v8/ff.tsv * pfet_01v8_lvt/tt.tsv}]] \
+        [llength [lsearch -all $lines {stage: */char: 75 files: nfet_01v8/ff_w0p42.tsv * pfet_01v8_lvt/tt_w10.tsv}]] \
         [llength [lsearch -all $lines {stage: */size: 4 files: bias.size comparator.json comparator.size constgm.json}]] \
         [llength [lsearch -all $lines {comparator: predicted delay * ns after extraction *}]] \
-        [string match {stage: built from */size/comparator.size (cs::size comparator) and */size/bias.size (cs::size constgm): 12 in xschem, 6 in netlist, * in mag, 25 in char, 4 in size (*)} [lindex $lines end]] \
+        [string match {stage: built from */size/comparator.size (cs::size comparator) and */size/bias.size (cs::size constgm): 12 in xschem, 6 in netlist, * in mag, 75 in char, 4 in size (*)} [lindex $lines end]] \
         [file exists [file join $tdir good .stage]] [file exists [file join $tdir good char .run]]
 } -result {0 1 1 1 1 1 1 1 0 0}
 

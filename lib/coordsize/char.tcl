@@ -1,20 +1,25 @@
 # char.tcl -- cs::char: gm/ID and intrinsic-gain tables of MOS devices from ngspice.
 #
-#   cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-corners {tt ss ff sf fs}?
-#       ?-temps {-40 27 125}? ?-vsb {0 0.2 0.4 0.6 0.8 1.0 1.2}? ?-kit sky130?
-#       ?-j 2? ?-out build/char? ?-split corner|temp|L?
+#   cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-W {0.42 1 10}?
+#       ?-corners {tt ss ff sf fs}? ?-temps {-40 27 125}?
+#       ?-vsb {0 0.2 0.4 0.6 0.8 1.0 1.2}? ?-kit sky130? ?-j 2? ?-out build/char?
+#       ?-split corner|temp|L?
 #   cs::char -help      the options, their defaults and units (option_table)
 #
 # One ngspice process per corner loads the kit's combined model library
 # once (.lib ... CORNER) and holds one instance of every DEVICE at every L
-# (W w_um in one finger, with the junctions that the kit's Magic generator
-# draws); for each temperature (`option temp`) and V_SB (the bulk source
+# and every finger width W (one finger, with the junctions that the kit's
+# Magic generator draws); for each temperature (`option temp`) and V_SB (the bulk source
 # altered) it runs one nested DC sweep of V_GS and V_DS, computes each
 # instance's table columns from its operating-point values as ngspice
 # vectors (cs::char::columns_control) and writes them (wrdata, 6
 # significant digits). Tcl then puts the blocks together, one table per
-# device and corner, OUT/DEVICE/CORNER.tsv: a header line, the column
-# names, and a row per (L, temp, V_SB, V_DS, V_GS). PMOS have their source
+# device, corner and W, OUT/DEVICE/CORNER_wW.tsv (table_file: W as num
+# writes it, its point a p, tt_w0p42.tsv): a header line that names the W
+# and the call's widths, the column names, and a row per (L, temp, V_SB,
+# V_DS, V_GS). A table per W, not a W column, so that cs::lut reads only
+# the one or two widths around the W it is asked for (a table of the main
+# job's L list is about 10 MB, read in about a second). PMOS have their source
 # at 0 and gate, drain and bulk at minus the NMOS's voltages, so that their
 # tables hold magnitudes.
 #
@@ -27,7 +32,7 @@
 # and parsed, so a failure leaves OUT's tables as they were.
 
 namespace eval cs::char {
-    namespace export run options condition deck jobs columns_control block_text table_text header
+    namespace export run options condition deck jobs columns_control block_text table_text header table_file
     # name  value  unit  source
     variable conditions {
         L_um {0.15 0.3 0.5 1.0} um
@@ -38,8 +43,8 @@ namespace eval cs::char {
             {specification: the temperatures of the corners list}
         vsb_v {0 0.2 0.4 0.6 0.8 1.0 1.2} V
             {plan, design review R7: the comparator's input pair has its source 0.2 to 0.7 V above the substrate; cs::size comparator: the later stages' pairs, fed from the loads' common mode, up to about 1.1 V (docs/comparator.md)}
-        w_um 2 um
-            {bench: one finger of 2 um, the finger width of the comparator's pairs (tests/cases/comparator.size)}
+        w_um {0.42 1 10} um
+            {bench: the finger widths, one finger each: the kit's models are binned in W (combined/continuous/models_fet.spice: bins from 0.42, 0.55, 1, 3, 5 and 7 um for every MOS of the tables, at every L), and the size commands draw fingers from the kit's least 0.42 um to cs::size's finger_max_um of 10 um; the two ends and 1 um, the bin edge next to the widths the comparator's pairs of stages 2 to 4 and its clamps are drawn with (1 to 1.1 um); three widths for the issue's budget of 3 CPU minutes more in CI (five cost about twice that: docs/performance.md); cs::lut is linear in log W between them (docs/char.md, the W study, where {0.42 2 10} was weighed too)}
         vgs_step_v 0.025 V
             {bench: V_GS from 0 to vdd; cs::lut interpolates between these points (tests/char.test holds a point within 1 % of a lone .op)}
         vds_start_v 0.15 V
@@ -70,6 +75,7 @@ namespace eval cs::char {
     # of the call and its usage text, cs::char -help)
     variable option_table [list \
         L $L_um um {channel lengths, each within the device's L range} \
+        W $w_um um {finger widths (one finger each), each within the device's W range and on the grid} \
         corners $corners {} {process corners of the model library} \
         temps $temps C {temperatures} \
         vsb $vsb_v V {source-bulk voltages, 0 to vdd} \
@@ -107,7 +113,7 @@ proc cs::char::condition {name} {
 }
 
 # cs::char::options ARGS -- the devices and options of a cs::char call,
-# checked whole: a dict devices, L, corners, temps, vsb, kit, j, out
+# checked whole: a dict devices, L, W, corners, temps, vsb, kit, j, out
 # (normalised), split. Stops with one line on the first bad value: an -out
 # that is a file, under one, or in a folder that cannot be written too.
 proc cs::char::options {argv} {
@@ -128,7 +134,7 @@ proc cs::char::options {argv} {
         set d [cs::kit::device $dev]
         if {[dict get $d class] ne "mos"} {cs::fail "char: device '$dev' is not a MOS"}
     }
-    foreach key {L corners temps vsb} {
+    foreach key {L W corners temps vsb} {
         if {![string is list [dict get $o $key]] || ![llength [dict get $o $key]]} {
             cs::fail "char: -$key is empty or not a list"
         }
@@ -143,6 +149,19 @@ proc cs::char::options {argv} {
             }
             if {$l > [dict get $d lmax]} {
                 cs::fail "char: L $l um is above the maximum [dict get $d lmax] um of $dev"
+            }
+        }
+    }
+    foreach w [dict get $o W] {
+        cs::bench::check_number "char: W" $w
+        if {$w <= 0 || ![cs::kit::on_grid $w]} {cs::fail "char: W $w um is not a positive width on the [cs::kit::grid] um grid"}
+        foreach dev $devices {
+            set d [cs::kit::device $dev]
+            if {$w < [dict get $d wmin]} {
+                cs::fail "char: W $w um is below the minimum [dict get $d wmin] um of $dev"
+            }
+            if {$w > [dict get $d wmax]} {
+                cs::fail "char: W $w um is above the maximum [dict get $d wmax] um of a finger of $dev"
             }
         }
     }
@@ -165,7 +184,7 @@ proc cs::char::options {argv} {
     # the tables' folder last, so that a bad call leaves nothing made
     dict set o out [cs::out_folder char -out [dict get $o out]]
     # the axes in numeric order, each value once, as the tables hold them
-    foreach key {L temps vsb} {
+    foreach key {L W temps vsb} {
         dict set o $key [lsort -real -unique [lmap v [dict get $o $key] {expr {double($v)}}]]
     }
     dict set o corners [lsort -unique [dict get $o corners]]
@@ -178,16 +197,23 @@ proc cs::char::num {x} {
     return [format %.6g $x]
 }
 
-# cs::char::instance DEV L -- the instance name of DEV at L in a deck.
-proc cs::char::instance {dev l} {
-    return x[string map {. p - m} "${dev}_[num $l]"]
+# cs::char::instance DEV L W -- the instance name of DEV at L and finger
+# width W in a deck.
+proc cs::char::instance {dev l w} {
+    return x[string map {. p - m} "${dev}_[num $l]_w[num $w]"]
 }
 
-# cs::char::probe DEV L PARAM -- the ngspice vector of an instance's
+# cs::char::table_file DEV CORNER W -- the table's path under the tables'
+# folder: DEV/CORNER_wW.tsv, W as num writes it with p for its point.
+proc cs::char::table_file {dev corner w} {
+    return [file join $dev ${corner}_w[string map {. p} [num $w]].tsv]
+}
+
+# cs::char::probe DEV L W PARAM -- the ngspice vector of an instance's
 # operating-point value PARAM.
-proc cs::char::probe {dev l param} {
+proc cs::char::probe {dev l w param} {
     set model [dict get [cs::kit::device $dev] model]
-    return "@m.[instance $dev $l].[cs::kit::mos_inner $model]\[$param\]"
+    return "@m.[instance $dev $l $w].[cs::kit::mos_inner $model]\[$param\]"
 }
 
 # cs::char::sweep_counts -- {number of V_GS points, number of V_DS points}
@@ -202,19 +228,19 @@ proc cs::char::sweep_counts {} {
     return [list $ng $nd]
 }
 
-# cs::char::deck DEVICES LS CORNER TEMPS VSBS -- the ngspice deck of one
-# process: every device at every L of LS, the corner's models loaded once,
-# one DC sweep per temperature and V_SB, each instance's values written to
-# raw_T_B_INSTANCE.txt (T, B the indices into TEMPS and VSBS).
-proc cs::char::deck {devices ls corner temps vsbs} {
-    variable w_um
+# cs::char::deck DEVICES LS WS CORNER TEMPS VSBS -- the ngspice deck of one
+# process: every device at every L of LS and finger width of WS, the
+# corner's models loaded once, one DC sweep per temperature and V_SB, each
+# instance's values written to raw_T_B_INSTANCE.txt (T, B the indices into
+# TEMPS and VSBS).
+proc cs::char::deck {devices ls ws corner temps vsbs} {
     variable vgs_step_v
     variable vds_start_v
     variable vds_step_v
     variable raw
     variable written
     set vdd $cs::bench::vdd
-    set d "* cs::char: [join $devices { }] at L [join [lmap l $ls {num $l}] { }] um, corner $corner\n"
+    set d "* cs::char: [join $devices { }] at L [join [lmap l $ls {num $l}] { }] um, W [join [lmap w $ws {num $w}] { }] um, corner $corner\n"
     append d ".lib \"[cs::kit::path models]\" $corner\n"
     append d "vg g 0 0\nvd d 0 0\nvb b 0 0\n"
     append d "* PMOS: gate, drain and bulk at minus the NMOS's voltages\n"
@@ -223,16 +249,20 @@ proc cs::char::deck {devices ls corner temps vsbs} {
         set k [cs::kit::device $dev]
         set nodes [expr {[dict get $k type] eq "pmos" ? "dp gp 0 bp" : "d g 0 b"}]
         foreach l $ls {
-            set j [cs::kit::mos_junctions $dev $w_um $l 1]
-            append d "[instance $dev $l] $nodes [dict get $k model] W=[num $w_um] L=[num $l] nf=1" \
-                " ad=[dict get $j ad] as=[dict get $j as] pd=[dict get $j pd] ps=[dict get $j ps]\n"
+            foreach w $ws {
+                set j [cs::kit::mos_junctions $dev $w $l 1]
+                append d "[instance $dev $l $w] $nodes [dict get $k model] W=[num $w] L=[num $l] nf=1" \
+                    " ad=[dict get $j ad] as=[dict get $j as] pd=[dict get $j pd] ps=[dict get $j ps]\n"
+            }
         }
     }
     append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=5\n"
     append d "save v(d) v(g)\n"
     foreach dev $devices {
         foreach l $ls {
-            append d "save [join [lmap p $raw {probe $dev $l $p}] { }]\n"
+            foreach w $ws {
+                append d "save [join [lmap p $raw {probe $dev $l $w $p}] { }]\n"
+            }
         }
     }
     set dc "dc vg 0 [num $vdd] [num $vgs_step_v] vd [num $vds_start_v] [num $vdd] [num $vds_step_v]"
@@ -242,8 +272,15 @@ proc cs::char::deck {devices ls corner temps vsbs} {
             append d "let cb_vds = v(d)\nlet cb_vgs = v(g)\nsetscale cb_vds\n"
             foreach dev $devices {
                 foreach l $ls {
-                    append d [columns_control $dev $l]
-                    append d "wrdata raw_${ti}_${bi}_[instance $dev $l].txt [join [lrange $written 1 end] { }]\n"
+                    foreach w $ws {
+                        append d [columns_control $dev $l $w]
+                        append d "wrdata raw_${ti}_${bi}_[instance $dev $l $w].txt [join [lrange $written 1 end] { }]\n"
+                        # let go of this instance's vectors: ngspice looks
+                        # each name up in the plot, so a plot that keeps
+                        # every instance's makes the lets cost grow as the
+                        # square of the instances
+                        append d "unlet [join [concat cb_cgt [lrange $written 2 end]] { }]\n"
+                    }
                 }
             }
             append d "destroy all\n"
@@ -276,15 +313,15 @@ proc cs::char::jobs {o rundir} {
             if {[dict get $o split] ne "corner"} {append name _t[num [lindex $ts 0]]}
             if {[dict get $o split] eq "L"} {append name _L[num [lindex $ls 0]]}
             lappend out [dict create dir [file join $rundir $name] corner $c temps $ts L $ls \
-                             deck [deck [dict get $o devices] $ls $c $ts [dict get $o vsb]]]
+                             deck [deck [dict get $o devices] $ls [dict get $o W] $c $ts [dict get $o vsb]]]
         }
     }
     return $out
 }
 
-# cs::char::columns_control DEV L -- the control code that computes the
-# table's columns of the instance of DEV at L from its operating-point
-# values, after a sweep (W the bench's w_um), in magnitudes:
+# cs::char::columns_control DEV L W -- the control code that computes the
+# table's columns of the instance of DEV at L and finger width W from its
+# operating-point values, after a sweep, in magnitudes:
 #   id_w   |id| / W (uA/um)          gm_id  |gm| / |id|      gm_gds |gm| / |gds|
 #   ft     |gm| / (2 pi C_gg) (GHz)  cgg_w  C_gg / W         cgd_w  C_gd / W
 #   cdd_w  C_dd / W (fF/um)          vth    |vth|
@@ -292,11 +329,9 @@ proc cs::char::jobs {o rundir} {
 # cgdo - cgd (ngspice's cgd is dQg/dVd), C_dd = cdd + cgdo + capbd (the
 # drain's own: intrinsic, overlap, junction); these are what an AC current
 # into the gate or the drain gives (tests/char.test, char-ac-1 and -2).
-proc cs::char::columns_control {dev l} {
-    variable w_um
-    set w [num $w_um]
-    foreach p {id gm gds cgg cgd cdd cgdo cgso cgbo capbd vth} {set $p [probe $dev $l $p]}
-    return [string map [list @W@ $w @ID@ $id @GM@ $gm @GDS@ $gds @CGG@ $cgg @CGD@ $cgd \
+proc cs::char::columns_control {dev l w} {
+    foreach p {id gm gds cgg cgd cdd cgdo cgso cgbo capbd vth} {set $p [probe $dev $l $w $p]}
+    return [string map [list @W@ [num $w] @ID@ $id @GM@ $gm @GDS@ $gds @CGG@ $cgg @CGD@ $cgd \
         @CDD@ $cdd @CGDO@ $cgdo @CGSO@ $cgso @CGBO@ $cgbo @CAPBD@ $capbd @VTH@ $vth] {let cb_cgt = @CGG@ + @CGDO@ + @CGSO@ + @CGBO@
 let cb_id_w = abs(@ID@) / @W@ * 1e6
 let cb_gm_id = abs(@GM@) / abs(@ID@)
@@ -341,11 +376,11 @@ proc cs::char::block_text {path lead ng nd} {
     return $body
 }
 
-# cs::char::header DEV CORNER O VERSION -- the table's first line: device,
-# model and kit, corner, L list, temperatures, V_SB, sweeps, width and the
-# ngspice version; then the line of column names.
-proc cs::char::header {dev corner o version} {
-    variable w_um
+# cs::char::header DEV CORNER W O VERSION -- the table's first line:
+# device, model and kit, corner, L list, temperatures, V_SB, sweeps, its
+# finger width W and the call's widths, and the ngspice version; then the
+# line of column names.
+proc cs::char::header {dev corner w o version} {
     variable vgs_step_v
     variable vds_start_v
     variable vds_step_v
@@ -357,7 +392,8 @@ proc cs::char::header {dev corner o version} {
     append h " V_SB [join [lmap v [dict get $o vsb] {num $v}] { }] V;"
     append h " V_DS [num $vds_start_v] to [num $vdd] V step [num $vds_step_v];"
     append h " V_GS 0 to [num $vdd] V step [num $vgs_step_v];"
-    append h " W [num $w_um] um, 1 finger, junctions as drawn; [dict get $k type]"
+    append h " W [num $w] um, 1 finger, junctions as drawn (widths [join [lmap x [dict get $o W] {num $x}] { }] um);"
+    append h " [dict get $k type]"
     append h [expr {[dict get $k type] eq "pmos" ? " in magnitudes" : ""}]
     append h "; ngspice-$version\n"
     set names {}
@@ -368,18 +404,19 @@ proc cs::char::header {dev corner o version} {
     return $h
 }
 
-# cs::char::table_text DEV CORNER O VERSION BLOCKS -- the table of DEV at
-# CORNER: its header, then a row per (L, temp, V_SB, V_DS, V_GS) in that
-# order (V_DS and V_GS in the sweep's order, each rising). BLOCKS: dict "L,T,VSB" (as num writes them) -> the raw rows of
-# that block's rows (cs::char::block_text).
-proc cs::char::table_text {dev corner o version blocks} {
-    set text [header $dev $corner $o $version]
+# cs::char::table_text DEV CORNER W O VERSION BLOCKS -- the table of DEV
+# at CORNER and finger width W: its header, then a row per (L, temp, V_SB,
+# V_DS, V_GS) in that order (V_DS and V_GS in the sweep's order, each
+# rising). BLOCKS: dict "L,T,VSB" (as num writes them) -> that block's rows
+# (cs::char::block_text).
+proc cs::char::table_text {dev corner w o version blocks} {
+    set text [header $dev $corner $w $o $version]
     foreach l [dict get $o L] {
         foreach t [dict get $o temps] {
             foreach vsb [dict get $o vsb] {
                 set key [num $l],[num $t],[num $vsb]
                 if {![dict exists $blocks $key]} {
-                    cs::fail "char: no sweep of $dev at L [num $l] um, [num $t] C, V_SB [num $vsb] V, corner $corner"
+                    cs::fail "char: no sweep of $dev at L [num $l] um, W [num $w] um, [num $t] C, V_SB [num $vsb] V, corner $corner"
                 }
                 append text [dict get $blocks $key]
             }
@@ -426,41 +463,49 @@ proc cs::char::parse_and_place {o jobs out newdir} {
     lassign [sweep_counts] ng nd
     set psec 0.0
     set version ""
-    # blocks(DEV,CORNER): dict "L,T,VSB" -> the rows of that block
-    array set blocks {}
-    foreach job $jobs {
-        set where [file tail [dict get $job dir]]
-        set problem [cs::ngspice::exit_problem $job void]
-        if {$problem eq ""} {
-            set why [cs::ngspice::first_error $job void]
-            if {$why ne ""} {set problem "ngspice: $why"}
-        }
-        if {$problem ne ""} {
-            cs::fail "char: $where: $problem (logs in [dict get $job dir])"
-        }
-        set v [version $job]
-        if {$version ne "" && $v ne $version} {cs::fail "char: $where ran ngspice-$v, another ngspice-$version"}
-        set version $v
-        set psec [expr {$psec + [dict get $job seconds]}]
-        set c [dict get $job corner]
-        foreach t [dict get $job temps] ti [lsearch -all [dict get $job temps] *] {
-            foreach vsb [dict get $o vsb] bi [lsearch -all [dict get $o vsb] *] {
-                foreach dev [dict get $o devices] {
-                    foreach l [dict get $job L] {
-                        set f [file join [dict get $job dir] raw_${ti}_${bi}_[instance $dev $l].txt]
-                        set lead [join [list [num $l] [num $t] [num $vsb]] \t]
-                        dict set blocks($dev,$c) [num $l],[num $t],[num $vsb] [block_text $f $lead $ng $nd]
+    # a corner's tables are written once its jobs are read, and its blocks
+    # let go, so that only one corner's rows are held at a time
+    set by_corner [dict create]
+    foreach job $jobs {dict lappend by_corner [dict get $job corner] $job}
+    set made {}
+    dict for {c cjobs} $by_corner {
+        # blocks(DEV,W): dict "L,T,VSB" -> the rows of that block
+        array unset blocks
+        array set blocks {}
+        foreach job $cjobs {
+            set where [file tail [dict get $job dir]]
+            set problem [cs::ngspice::exit_problem $job void]
+            if {$problem eq ""} {
+                set why [cs::ngspice::first_error $job void]
+                if {$why ne ""} {set problem "ngspice: $why"}
+            }
+            if {$problem ne ""} {
+                cs::fail "char: $where: $problem (logs in [dict get $job dir])"
+            }
+            set v [version $job]
+            if {$version ne "" && $v ne $version} {cs::fail "char: $where ran ngspice-$v, another ngspice-$version"}
+            set version $v
+            set psec [expr {$psec + [dict get $job seconds]}]
+            foreach t [dict get $job temps] ti [lsearch -all [dict get $job temps] *] {
+                foreach vsb [dict get $o vsb] bi [lsearch -all [dict get $o vsb] *] {
+                    foreach dev [dict get $o devices] {
+                        foreach l [dict get $job L] {
+                            foreach w [dict get $o W] {
+                                set f [file join [dict get $job dir] raw_${ti}_${bi}_[instance $dev $l $w].txt]
+                                set lead [join [list [num $l] [num $t] [num $vsb]] \t]
+                                dict set blocks($dev,[num $w]) [num $l],[num $t],[num $vsb] [block_text $f $lead $ng $nd]
+                            }
+                        }
                     }
                 }
             }
         }
-    }
-    set made {}
-    foreach dev [dict get $o devices] {
-        foreach c [dict get $o corners] {
-            set path [file join $newdir $dev $c.tsv]
-            cs::write_atomic $path [table_text $dev $c $o $version $blocks($dev,$c)]
-            lappend made [list $path [file join $out $dev $c.tsv]]
+        foreach dev [dict get $o devices] {
+            foreach w [dict get $o W] {
+                set path [file join $newdir [table_file $dev $c $w]]
+                cs::write_atomic $path [table_text $dev $c $w $o $version $blocks($dev,[num $w])]
+                lappend made [list $path [file join $out [table_file $dev $c $w]]]
+            }
         }
     }
     set tables {}

@@ -41,6 +41,12 @@ namespace eval cs::size {
             {bench: MSN is one finger of M1 (same W/nf and L): it sinks about I/nf1 once the bias runs, far more than MSP gives, so sug falls and MSU is off}
         solve_steps 30 {}
             {bench: bisection steps of the prediction's current (I within 1e-9 of its span)}
+        settle_steps 12 {}
+            {bench: runs of the look-up at the finger width drawn (cs::size::settle); a device's width settles on the grid in 2 to 4 (make views, 2026-12-21)}
+        settle_pct 0.5 %
+            {bench: a finger width drawn within this of the one looked up stands (9.96 against 10 um, a device that swings between two finger counts); the tables' I_D/W moves far less than that over it}
+        settle_from_um 2 um
+            {bench: the finger width of a device's first look-up, the middle of cs::char's widths}
         predict_pct 30 %
             {plan, section 1 (every prediction held against ngspice): I and gm of M1 within 30 % at tt 27 C}
         timeout_s 600 s
@@ -255,6 +261,11 @@ proc cs::size::held {name pred sim {pct ""}} {
     return [format "%s predicted %s, simulated %s: %+.2f %% (limit %s %%)" $name $pred $sim $dev $pct]
 }
 
+# cs::size::finger_w SPEC -- the finger width (um) of a sizing entry: W / nf.
+proc cs::size::finger_w {spec} {
+    return [expr {[dict get $spec W] / double([dict get $spec nf])}]
+}
+
 # cs::size::grid X -- X (um) on the kit's grid, to the nearest point.
 proc cs::size::grid {x} {
     set g [cs::kit::grid]
@@ -271,12 +282,38 @@ proc cs::size::fingers {w} {
     return [list [format %.2f [expr {$wf * $nf}]] $nf]
 }
 
-# cs::size::diode DEV CORNER TEMP L KEY VALUE DIR -- cs::lut of a
-# diode-connected device (V_DS = V_GS) at KEY (gmid or idw) = VALUE.
-proc cs::size::diode {dev corner temp l key value dir} {
+# cs::size::settle WHAT VAR SCRIPT -- {W nf} of a device looked up at its
+# own finger width: SCRIPT, run in the caller, looks the device up at the
+# finger width in the caller's variable VAR (um) and returns the {W nf} it
+# draws (cs::size::fingers); VAR takes W / nf and SCRIPT runs again until
+# the finger width it draws stands within one grid step, or within
+# settle_pct of it, of the one it was looked up at (VAR then holds the
+# width of the last look-up: rounding can swing between two neighbouring
+# grid points, and a wide device between two finger counts, 9.96 and 10 um
+# at 130 and 131 fingers). Stops with one line that names WHAT and the
+# widths tried when it has not settled after settle_steps runs.
+proc cs::size::settle {what var script} {
+    variable settle_steps
+    variable settle_pct
+    upvar 1 $var wf
+    set tried {}
+    for {set n 0} {$n < $settle_steps} {incr n} {
+        lassign [uplevel 1 $script] w nf
+        set new [grid [expr {$w / double($nf)}]]
+        if {abs($new - $wf) <= max([cs::kit::grid] * 1.001, $wf * $settle_pct / 100.0)} {return [list $w $nf]}
+        lappend tried [cs::char::num $wf]
+        set wf $new
+    }
+    cs::fail "$what: its finger width does not settle on the [cs::kit::grid] um grid: looked up at [join $tried {, }] um"
+}
+
+# cs::size::diode DEV CORNER TEMP L WF KEY VALUE DIR -- cs::lut of a
+# diode-connected device (V_DS = V_GS) of finger width WF at KEY (gmid or
+# idw) = VALUE.
+proc cs::size::diode {dev corner temp l wf key value dir} {
     set vds 0.9
     for {set i 0} {$i < 8} {incr i} {
-        set p [cs::lut $dev -corner $corner -temp $temp -L $l -$key $value -vds $vds -dir $dir]
+        set p [cs::lut $dev -corner $corner -temp $temp -L $l -W $wf -$key $value -vds $vds -dir $dir]
         if {abs([dict get $p vgs] - $vds) < 1e-4} break
         set vds [dict get $p vgs]
     }
@@ -284,15 +321,16 @@ proc cs::size::diode {dev corner temp l key value dir} {
 }
 
 # cs::size::branch SZ CORNER TEMP I RB DIR -- the relation's two sides at
-# current I (A) for the sizes SZ (dict w1 w2 w4 l lp dev_n dev_p): a dict
-# vgs1 vgs2 vsg4 vrb gm1 (S) and f = vgs1 - vgs2 - I RB (V).
+# current I (A) for the sizes SZ (dict w1 w2 w4, their finger widths wf1
+# wf2 wf4, l lp dev_n dev_p; each device looked up at its finger width): a
+# dict vgs1 vgs2 vsg4 vrb gm1 (S) and f = vgs1 - vgs2 - I RB (V).
 proc cs::size::branch {sz corner temp i rb dir} {
     set ua [expr {$i * 1e6}]
-    set m1 [diode [dict get $sz dev_n] $corner $temp [dict get $sz l] idw [expr {$ua / [dict get $sz w1]}] $dir]
-    set m4 [diode [dict get $sz dev_p] $corner $temp [dict get $sz lp] idw [expr {$ua / [dict get $sz w4]}] $dir]
+    set m1 [diode [dict get $sz dev_n] $corner $temp [dict get $sz l] [dict get $sz wf1] idw [expr {$ua / [dict get $sz w1]}] $dir]
+    set m4 [diode [dict get $sz dev_p] $corner $temp [dict get $sz lp] [dict get $sz wf4] idw [expr {$ua / [dict get $sz w4]}] $dir]
     set vrb [expr {$i * $rb}]
     set vds2 [expr {$cs::bench::vdd - [dict get $m4 vgs] - $vrb}]
-    if {[catch {cs::lut [dict get $sz dev_n] -corner $corner -temp $temp -L [dict get $sz l] \
+    if {[catch {cs::lut [dict get $sz dev_n] -corner $corner -temp $temp -L [dict get $sz l] -W [dict get $sz wf2] \
                     -idw [expr {$ua / [dict get $sz w2]}] -vds $vds2 -vsb $vrb -dir $dir} m2]} {
         regsub {^coordsize: } $m2 {} why
         cs::fail [format "M2 at %.4g uA has V_DS2 = VDD - V_SG4 - I R_b = %.4g V, V_SB2 %.4g V: %s" $ua $vds2 $vrb $why]
@@ -440,6 +478,7 @@ proc cs::size::constgm {args} {
     variable msu
     variable msp
     variable msn_units
+    variable settle_from_um
     set o [constgm_options $args]
     set iref [dict get $o iref_a]
     set dir [dict get $o char]
@@ -451,24 +490,36 @@ proc cs::size::constgm {args} {
     set ua [cs::char::num [expr {$iref * 1e6}]]
     # Each step's failure names the step and the options that led to it.
     # The steps from the tables come before any ngspice run.
-    set m1 [step constgm "M1 at tt 27 C" $o {gmid L} {
-        diode $devn tt 27 $l gmid [dict get $o gmid] $dir
-    }]
-    step constgm "M1 and M2 in fingers for $ua uA" $o {iref gmid k L} {
-        lassign [fingers [expr {$iref * 1e6 / [dict get $m1 id_w]}]] w1 nf1
-        set wf1 [expr {$w1 / $nf1}]
+    # M1 at gm/ID -gmid, looked up at the finger width it is drawn with
+    set wf1 $settle_from_um
+    step constgm "M1 at tt 27 C, in fingers for $ua uA" $o {iref gmid L} {
+        lassign [settle M1 wf1 {
+            set m1 [diode $devn tt 27 $l $wf1 gmid [dict get $o gmid] $dir]
+            fingers [expr {$iref * 1e6 / [dict get $m1 id_w]}]
+        }] w1 nf1
+        # from here on M1's finger as drawn (MSN is one of them)
+        set wf1 [expr {$w1 / double($nf1)}]
+    }
+    step constgm "M2 in fingers for $ua uA" $o {iref gmid k L} {
         set w2 [format %.2f [expr {$k * $w1}]]
         set nf2 [expr {$k * $nf1}]
         cs::sizing::device M1 [dict create dev $devn W $w1 L $l nf $nf1 m 1] nmos
         cs::sizing::device M2 [dict create dev $devn W $w2 L $l nf $nf2 m 1] nmos
     }
     # the mirror at mirror_gmid
+    set wf4 $settle_from_um
     step constgm "the mirror M3, M4 at gm/ID $mirror_gmid, tt 27 C" $o {iref L} {
-        set m4 [diode $devp tt 27 $l gmid $mirror_gmid $dir]
-        lassign [fingers [expr {$iref * 1e6 / [dict get $m4 id_w]}]] w4 nf4
+        lassign [settle M4 wf4 {
+            set m4 [diode $devp tt 27 $l $wf4 gmid $mirror_gmid $dir]
+            fingers [expr {$iref * 1e6 / [dict get $m4 id_w]}]
+        }] w4 nf4
         cs::sizing::device M4 [dict create dev $devp W $w4 L $l nf $nf4 m 1] pmos
     }
-    set sz [dict create w1 $w1 w2 $w2 w4 $w4 l $l lp $l dev_n $devn dev_p $devp]
+    # from here on each device is looked up at its finger width as drawn
+    # (settle's last look-up was within one grid step of it)
+    set sz [dict create w1 $w1 w2 $w2 w4 $w4 wf1 [expr {$w1 / double($nf1)}] wf2 [expr {$w2 / double($nf2)}] \
+                wf4 [expr {$w4 / double($nf4)}] \
+                l $l lp $l dev_n $devn dev_p $devp]
     # R_b at iref: V_GS1 - V_GS2 with V_SB2 = V_RB, iterated
     set rb [step constgm "R_b at $ua uA, tt 27 C" $o {iref gmid k L} {
         set rb 0.0
@@ -543,6 +594,7 @@ proc cs::size::constgm {args} {
         relation "V_GS1(I) - V_GS2(I) = I R_b; M1 diode at gm/ID [dict get $o gmid], M2 = K M1 with V_SB2 = I R_b, V_DS2 = VDD - V_SG4 - I R_b; 1:1 PMOS mirror" \
         iref_ua [cs::char::num [expr {$iref * 1e6}]] gmid [dict get $o gmid] k $k \
         rb_ohm [cs::char::num $rb] rb_drawn_ohm [cs::char::num $rb_drawn] rb_len_um $lrb rb_dev $rdev \
+        lookup_w_um [dict create m1 [cs::char::num [dict get $sz wf1]] m2 [cs::char::num [dict get $sz wf2]] m4 [cs::char::num [dict get $sz wf4]]] \
         typ [dict create i_ua [cs::char::num [expr {[dict get $typ i] * 1e6}]] \
                  gm1_us [cs::char::num [expr {[dict get $typ gm1] * 1e6}]] \
                  vgs1 [cs::char::num [dict get $typ vgs1]] vgs2 [cs::char::num [dict get $typ vgs2]] \
@@ -569,6 +621,9 @@ proc cs::size::report {r} {
         }
     }
     append t "  R_b [dict get $r rb_ohm] ohm solved, [dict get $r rb_drawn_ohm] ohm drawn ([dict get $r rb_len_um] um of [dict get $r rb_dev])\n"
+    if {[dict exists $r lookup_w_um]} {
+        append t "  looked up at the finger widths drawn: [join [lmap {role w} [dict get $r lookup_w_um] {string cat [string toupper $role] " " $w}] {, }] um\n"
+    }
     set typ [dict get $r typ]
     append t "  tt 27 C: I [dict get $typ i_ua] uA, gm1 [dict get $typ gm1_us] uS, V_GS1 [dict get $typ vgs1] V,\
  V_GS2 [dict get $typ vgs2] V, V_SG4 [dict get $typ vsg4] V, V_RB [dict get $typ vrb] V, V_DS2 [dict get $typ vds2] V\n"
@@ -627,6 +682,7 @@ proc cs::size::json_text {r} {
     foreach key {command relation iref_ua gmid k rb_ohm rb_drawn_ohm rb_len_um rb_dev} {
         lappend pairs $key [{*}$str [dict get $r $key]]
     }
+    lappend pairs lookup_w_um [{*}$obj $str [dict get $r lookup_w_um]]
     lappend pairs typ [{*}$obj $str [dict get $r typ]]
     set sz {}
     dict for {key v} [dict get $r sizing] {
@@ -661,7 +717,8 @@ proc cs::size::json_text {r} {
 # and cnode_ff for the layout's wiring; tau_k = R_L,k C_L,k. Stage 4's
 # load drops out_drop_v at balance, so that its hvt clamps set its swing.
 # Predicted delay: tau_1 + tau_2 + tau_3, stage 4's lag (cmp_delay: its
-# OUTN falling by the output PMOS's V_SG), the time the cascade's gain
+# OUTN falling from where it rests before the crossing, stage4_start,
+# to where the output PMOS carries dec_ua), the time the cascade's gain
 # needs to bring the ramp's overdrive to out_swing_v, and out_ns
 # (out_ext_ns after extraction) for the output stage.
 
@@ -675,14 +732,16 @@ namespace eval cs::size {
             {bench: stage 4's differential swing that turns the output PMOS on (about its V_th less V_DS headroom)}
         csp_gmid 5 1/V
             {bench: the output PMOS's C_gg read from the tables at gm/ID 5 (strong inversion, where it is once on; pfet_01v8_lvt at L 0.35 um reaches no more than 9.7 at fs 125 C)}
-        csp_on_ua 8 uA
-            {bench: the output PMOS is on (V_ON of stage 4's lag) when it carries 8 uA, above its sink's current (the sink, nfet_01v8 W 1.6 L 0.5 mirrored from the tails' gate: about 6 uA at tt 27 C from a hand calculation, 3.2 times the hand sizing's W 0.5 sink)}
+        dec_ua 55 uA
+            {bench: the output PMOS's current when dec rises through 0.9 V, where the model puts the decision: 42 to 71 uA over the 19 corners (signoff extract's netlists of 54f343a, VBN from the extracted bias, VREF 0.9 V, the ramp decks with the devices' currents saved, 2026-12-21 02:35 UTC; docs/comparator.md, the model's corners); the decision needs more than the sink's few uA: dec's capacitance is charged through it}
+        hdr_drop_v 0.07 V
+            {bench: the drop across the output's two header switches (MHDR, MHDF) at that current: their node vcs at 1.70 to 1.75 V when dec crosses (the same runs)}
         out_drop_v 1.18 V
             {bench: stage 4's load drops 1.18 V at balance (I_tail / 2 of the bias's iref): its hvt clamps, not I R_L, then set the swing that turns the output PMOS on, at every corner; explored sizings on signoff extract's netlist with 10 fF, VBN from the extracted bias (docs/comparator.md): 0.49, 0.88, 1.18, 1.54 V gave 1.18, 1.04, 0.99, 0.94 ns at tt 27 C, and 1.54 V a wrong sense (OUT high before the crossing) at ss and sf -40 C (the off side's leakage through R_L turns the output PMOS on before the crossing)}
         out_ns 0.10 ns
-            {bench: the output stage (PMOS common source, NAND, inverter) on xschem's netlist with 10 fF on OUT: what remains of the ramp deck's 0.509 ns at tt 27 C, VREF 0.9 V, the ideal VBN at x1.0, after the model's 0.412 ns for the stages (sizing s1, the main job's, docs/comparator.md)}
+            {bench: the output stage (PMOS common source, NAND, inverter) on xschem's netlist with 10 fF on OUT: what remained of the ramp deck's 0.509 ns at tt 27 C, VREF 0.9 V, the ideal VBN at x1.0, after the model of that time's 0.412 ns for the stages (sizing s1, docs/comparator.md); kept with the model of stage 4's start and slew: it predicts the drawn comparator's schematic delay 17 % long (make check-predictions, 2026-12-21 03:13 UTC, docs/comparator.md)}
         out_ext_ns 0.21 ns
-            {bench: the same on signoff extract's netlist, with 10 fF on OUT: what remains of the ramp deck's 0.898 ns at tt 27 C, VREF 0.9 V, VBN from the extracted bias, after the model's 0.684 ns for the stages (explored sizing s1, the main job's, docs/comparator.md)}
+            {bench: the same on signoff extract's netlist, with 10 fF on OUT: what remained of the ramp deck's 0.898 ns at tt 27 C, VREF 0.9 V, VBN from the extracted bias, after the model of that time's 0.684 ns for the stages (explored sizing s1, docs/comparator.md); kept with the model of stage 4's start and slew, whose extracted delays it holds within 2.0 % at tt 27 C (make check-predictions, 2026-12-21 03:13 UTC) and within 15 % at the 19 corners (tests/cases/corners_extracted.tsv)}
         vref_typ_v 0.9 V
             {plan, section 1: the typical threshold}
         out_idd_ua 2.5 uA
@@ -784,21 +843,26 @@ proc cs::size::cmp_options {argv} {
     return $o
 }
 
-# cs::size::cmp_delay STAGES CSP_CGG V_ON ?CNODE_FF? ?OUT_NS? -- STAGES
-# (dicts with W, cdd_w, cgg_w, cgd_w, gain, r_l_ohm, itail_ua: the pair's
-# values at one corner) with c_l_ff, tau_ns and lag_ns added, and the
-# predicted delay (ns): the lags of stages 1 to 3 (tau_k), the last
+# cs::size::cmp_delay STAGES CSP_CGG V_START V_THR ?CNODE_FF? ?OUT_NS? --
+# STAGES (dicts with W, cdd_w, cgg_w, cgd_w, gain, r_l_ohm, itail_ua: the
+# pair's values at one corner) with c_l_ff, tau_ns and lag_ns added, and
+# the predicted delay (ns): the lags of stages 1 to 3 (tau_k), the last
 # stage's lag, the time the cascade's gain needs to bring the ramp's
-# overdrive to out_swing_v, and the output stage's OUT_NS. The last stage
-# is saturated by the stages before it when the ramp crosses: it steers
-# its whole tail current, and its OUTN falls from VDD toward
-# VDD - I_tail R_L with tau_4; its lag is the time to fall by V_ON (the
-# output PMOS's V_SG once on, csp_on), tau_4 ln(1 / (1 - V_ON / (I_tail R_L))).
-# CSP_CGG: the output PMOS's gate (fF), part of stage 4's load. Defaults:
-# the layout's cnode_ff and out_ext_ns (after extraction); 0 and out_ns
-# give the schematic's. Stops when I_tail R_L is not above V_ON (the
+# overdrive to out_swing_v, and the output stage's OUT_NS. Once the stages
+# before it have steered the last stage's tail to the other side (the gain
+# term), its OUTN falls from V_START (where it rests before the crossing,
+# stage4_start) at the slew I_tail / C_L,4 to V_THR, where the output PMOS
+# carries its decision current (dec_level): lag (V_START - V_THR) C_L,4 /
+# I_tail, none when OUTN rests below V_THR already. A slew, not the
+# exponential toward VDD - I_tail R_L with tau_4 = R_L C_L: R_L is so large
+# (about 118 kohm) that the exponential's bend is a property of the model
+# alone, and it made the cold corners' lags 0.05 to 0.17 ns too long against
+# the extracted decks (docs/comparator.md, the model's corners). CSP_CGG:
+# the output PMOS's gate (fF), part of stage 4's load. Defaults: the
+# layout's cnode_ff and out_ext_ns (after extraction); 0 and out_ns give the
+# schematic's. Stops when V_END = VDD - I_tail R_L is not below V_THR (the
 # output PMOS would never turn on).
-proc cs::size::cmp_delay {stages csp_cgg v_on {cnode_ff ""} {out_ns ""}} {
+proc cs::size::cmp_delay {stages csp_cgg v_start v_thr {cnode_ff ""} {out_ns ""}} {
     variable out_swing_v
     if {$cnode_ff eq ""} {set cnode_ff $cs::size::cnode_ff}
     if {$out_ns eq ""} {set out_ns $cs::size::out_ext_ns}
@@ -816,11 +880,11 @@ proc cs::size::cmp_delay {stages csp_cgg v_on {cnode_ff ""} {out_ns ""}} {
         if {$i < 3} {
             set lag $tau
         } else {
-            set drop [expr {[dict get $s itail_ua] * 1e-6 * [dict get $s r_l_ohm]}]
-            if {$drop <= $v_on} {
-                cs::fail [format "size: comparator: stage 4's whole tail current drops %.3g V across R_L, not above the output PMOS's V_SG %.3g V: it would never turn on" $drop $v_on]
+            set v_end [expr {$cs::bench::vdd - [dict get $s itail_ua] * 1e-6 * [dict get $s r_l_ohm]}]
+            if {$v_end >= $v_thr} {
+                cs::fail [format "size: comparator: stage 4's whole tail current takes its OUTN to %.3g V, not below %.3g V where the output PMOS carries %s uA: it would never turn on" $v_end $v_thr $cs::size::dec_ua]
             }
-            set lag [expr {$tau * log(1.0 / (1.0 - $v_on / $drop))}]
+            set lag [expr {max(0.0, $v_start - $v_thr) * $c / [dict get $s itail_ua]}]
         }
         lset stages $i [dict merge $s [dict create c_l_ff $c tau_ns $tau lag_ns $lag]]
         set sum_tau [expr {$sum_tau + $lag}]
@@ -828,6 +892,79 @@ proc cs::size::cmp_delay {stages csp_cgg v_on {cnode_ff ""} {out_ns ""}} {
     }
     set t_gain [expr {$out_swing_v / ($gtot * $cs::bench::slew_v_per_ns)}]
     return [list $stages [expr {$sum_tau + $t_gain + $out_ns}] $sum_tau $t_gain]
+}
+
+# cs::size::pair_current SPEC CORNER TEMP VGS VDS VSB DIR -- the current
+# (A) of a pair device SPEC (a sizing entry) at V_GS, V_DS, V_SB from the
+# tables: V_GS and V_SB held to the tables' 0 .. 1.8 V and 0 .. 1.2 V, V_DS
+# below the tables' least (0.15 V) taken in proportion to V_DS (the linear
+# region), above 1.8 V at 1.8 V.
+proc cs::size::pair_current {spec corner temp vgs vds vsb dir} {
+    set q [cs::lut [dict get $spec dev] -corner $corner -temp $temp -L [dict get $spec L] -W [finger_w $spec] \
+               -vgs [expr {max(0.0, min(1.8, $vgs))}] -vds [expr {max(0.15, min(1.8, $vds))}] \
+               -vsb [expr {max(0.0, min(1.2, $vsb))}] -dir $dir]
+    set i [expr {[dict get $q id_w] * [dict get $spec W] * 1e-6}]
+    if {$vds < 0.15} {set i [expr {$i * max(0.0, $vds) / 0.15}]}
+    return $i
+}
+
+# cs::size::stage4_start STAGES CLAMP CORNER TEMP DIR -- where stage 4's
+# OUTN rests before the crossing (V), for the stages' values at a corner
+# (itail_ua, r_l_ohm, pair): stage 3 steers its whole tail, so stage 4's
+# gates sit at VDD (on side) and VDD - I_tail,3 R_L,3 (off side). The
+# common source V_S is where the on side carries what the off side leaves
+# of the tail: its drain at VDD less the drop of that current in R_L with
+# the clamp CLAMP across it (load_drop), its current from pair_current
+# (where the clamp's drop puts its drain near V_S it is in its linear
+# region), by bisection on V_S; OUTN at VDD less the drop of the off
+# side's current. A dict v_start, i_off (A), v_s, v_on_drain.
+proc cs::size::stage4_start {stages clamp corner temp dir} {
+    set vdd $cs::bench::vdd
+    lassign [lrange $stages 2 3] s3 s4
+    set vlo3 [expr {$vdd - [dict get $s3 itail_ua] * 1e-6 * [dict get $s3 r_l_ohm]}]
+    set i4 [expr {[dict get $s4 itail_ua] * 1e-6}]
+    set rl4 [dict get $s4 r_l_ohm]
+    set pair [dict get $s4 pair]
+    set lo 0.0
+    set hi $vdd
+    for {set n 0} {$n < 30} {incr n} {
+        set vs [expr {($lo + $hi) / 2.0}]
+        set ioff [pair_current $pair $corner $temp [expr {$vlo3 - $vs}] [expr {$vdd - $vs}] $vs $dir]
+        set want [expr {max(0.0, $i4 - $ioff)}]
+        set vdon [expr {$vdd - [load_drop $clamp $corner $temp $want $rl4 $dir]}]
+        set ion [pair_current $pair $corner $temp [expr {$vdd - $vs}] [expr {$vdon - $vs}] $vs $dir]
+        if {$ion > $want} {set lo $vs} else {set hi $vs}
+    }
+    set drop [load_drop $clamp $corner $temp $ioff $rl4 $dir]
+    return [dict create v_start [expr {$vdd - $drop}] i_off $ioff v_s $vs v_on_drain $vdon]
+}
+
+# cs::size::load_drop CLAMP CORNER TEMP I RL DIR -- the drop (V) below VDD
+# of a stage-4 output that takes I (A) through R_L (RL, ohm) and the
+# diode-connected clamp CLAMP beside it: I = V / RL + I_clamp(V_SG = V),
+# by bisection on V (the clamp's current from pair_current at V_SD = V_SG,
+# so also where it is far below the tables' least I_D/W).
+proc cs::size::load_drop {clamp corner temp i rl dir} {
+    set lo 0.0
+    set hi [expr {min($i * $rl, $cs::bench::vdd)}]
+    for {set n 0} {$n < 30} {incr n} {
+        set v [expr {($lo + $hi) / 2.0}]
+        if {$v / $rl + [pair_current $clamp $corner $temp $v $v 0 $dir] > $i} {set hi $v} else {set lo $v}
+    }
+    return [expr {($lo + $hi) / 2.0}]
+}
+
+# cs::size::dec_level CSP CORNER TEMP RATIO DIR -- stage 4's OUTN level
+# (V) at which the output PMOS CSP carries its decision current, dec_ua
+# times the bias's factor RATIO at the corner (the sink it overcomes and
+# the slew that dec follows both scale with the bias): VDD less the
+# headers' drop (hdr_drop_v) and CSP's V_SG at that current.
+proc cs::size::dec_level {csp corner temp ratio dir} {
+    variable dec_ua
+    variable hdr_drop_v
+    set q [cs::lut [dict get $csp dev] -corner $corner -temp $temp -L [dict get $csp L] -W [finger_w $csp] \
+               -idw [expr {$dec_ua * $ratio / double([dict get $csp W])}] -dir $dir]
+    return [expr {$cs::bench::vdd - $hdr_drop_v - [dict get $q vgs]}]
 }
 
 # cs::size::cmp_at_corner STAGES CORNER LINES RATIO CSP DIR -- the sized
@@ -845,7 +982,7 @@ proc cs::size::cmp_at_corner {stages c lines ratio csp dir} {
         set id [expr {[dict get $s itail_ua] / 2.0 * $ratio}]
         set w [dict get $s W]
         set vs [dict get $s vs]
-        set q [cs::lut [dict get $s dev] -corner $p -temp $t -L [dict get $s pair L] -idw [expr {$id / $w}]                    -vds [expr {max(0.15, [dict get $s vcm_out] - $vs)}] -vsb [expr {max(0.0, $vs)}] -dir $dir]
+        set q [cs::lut [dict get $s dev] -corner $p -temp $t -L [dict get $s pair L] -W [finger_w [dict get $s pair]] -idw [expr {$id / $w}] -vds [expr {max(0.15, [dict get $s vcm_out] - $vs)}] -vsb [expr {max(0.0, $vs)}] -dir $dir]
         set gm [expr {[dict get $q gm_id] * $id * 1e-6}]
         set gds [expr {$gm / [dict get $q gm_gds]}]
         set rl [expr {$r0 + $slope * [dict get $s len_um]}]
@@ -855,16 +992,10 @@ proc cs::size::cmp_at_corner {stages c lines ratio csp dir} {
         }
         lappend out [dict merge $s [dict create cgg_w [dict get $q cgg_w] cgd_w [dict get $q cgd_w]             cdd_w [dict get $q cdd_w] r_l_ohm $rl gm_us [expr {$gm * 1e6}]             itail_ua [expr {[dict get $s itail_ua] * $ratio}] gain [expr {$gm / (1.0 / $rl + $gds + $gm_c)}]]]
     }
-    set pc [cs::lut [dict get $csp dev] -corner $p -temp $t -L [dict get $csp L] -gmid $csp_gmid -dir $dir]
-    return [cmp_delay $out [expr {[dict get $pc cgg_w] * [dict get $csp W]}] [csp_on $csp $p $t $dir]]
-}
-
-# cs::size::csp_on CSP CORNER TEMP DIR -- the output PMOS CSP's V_SG (V)
-# when it carries csp_on_ua.
-proc cs::size::csp_on {csp corner temp dir} {
-    variable csp_on_ua
-    return [dict get [cs::lut [dict get $csp dev] -corner $corner -temp $temp -L [dict get $csp L] \
-                          -idw [expr {$csp_on_ua / double([dict get $csp W])}] -dir $dir] vgs]
+    set pc [cs::lut [dict get $csp dev] -corner $p -temp $t -L [dict get $csp L] -W [finger_w $csp] -gmid $csp_gmid -dir $dir]
+    set start [stage4_start $out [dict get $cs::size::cmp_fixed clamp] $p $t $dir]
+    return [cmp_delay $out [expr {[dict get $pc cgg_w] * [dict get $csp W]}] [dict get $start v_start] \
+                [dec_level $csp $p $t $ratio $dir]]
 }
 
 # cs::size::clamp_point CLAMP CORNER TEMP ID RL DIR -- stage 4's balance:
@@ -879,7 +1010,7 @@ proc cs::size::clamp_point {clamp corner temp id rl dir} {
     for {set n 0} {$n < 40} {incr n} {
         set ic [expr {($lo + $hi) / 2.0}]
         set q [cs::lut [dict get $clamp dev] -corner $corner -temp $temp -L [dict get $clamp L] \
-                   -idw [expr {max($ic, 1e-12) * 1e6 / $w}] -vds $vds -dir $dir]
+                   -W [finger_w $clamp] -idw [expr {max($ic, 1e-12) * 1e6 / $w}] -vds $vds -dir $dir]
         set v [dict get $q vgs]
         set vds [expr {min(1.8, max(0.15, $v))}]
         if {$ic + $v / $rl > $id} {set hi $ic} else {set lo $ic}
@@ -887,15 +1018,15 @@ proc cs::size::clamp_point {clamp corner temp id rl dir} {
     return [dict create drop $v i_c $ic gm_c [expr {[dict get $q gm_id] * $ic}]]
 }
 
-# cs::size::pair_point DEV CORNER TEMP L GMID ID VCM VOUT DIR -- a pair
-# device at gm/ID GMID carrying ID (A) with its gate at VCM and its drain
-# at VOUT: cs::lut's dict with vs (its source), iterated on V_SB = V_S and
-# V_DS = VOUT - V_S.
-proc cs::size::pair_point {dev corner temp l gmid vcm vout dir} {
+# cs::size::pair_point DEV CORNER TEMP L WF GMID VCM VOUT DIR -- a pair
+# device of finger width WF at gm/ID GMID with its gate at VCM and its
+# drain at VOUT: cs::lut's dict with vs (its source), iterated on V_SB =
+# V_S and V_DS = VOUT - V_S.
+proc cs::size::pair_point {dev corner temp l wf gmid vcm vout dir} {
     set vs 0.3
     for {set n 0} {$n < 10} {incr n} {
         set vds [expr {max(0.15, $vout - $vs)}]
-        set p [cs::lut $dev -corner $corner -temp $temp -L $l -gmid $gmid -vds $vds -vsb [expr {max(0.0, $vs)}] -dir $dir]
+        set p [cs::lut $dev -corner $corner -temp $temp -L $l -W $wf -gmid $gmid -vds $vds -vsb [expr {max(0.0, $vs)}] -dir $dir]
         set new [expr {$vcm - [dict get $p vgs]}]
         if {abs($new - $vs) < 1e-4} break
         set vs $new
@@ -904,22 +1035,24 @@ proc cs::size::pair_point {dev corner temp l gmid vcm vout dir} {
     return $p
 }
 
-# cs::size::gain_most DEV CORNER TEMP L GMID VCM DIR -- the most gain the
-# tables give a pair device DEV at gm/ID GMID with its gate at VCM: its
+# cs::size::gain_most DEV CORNER TEMP L WF GMID VCM DIR -- the most gain
+# the tables give a pair device DEV of finger width WF at gm/ID GMID with
+# its gate at VCM: its
 # intrinsic gain gm/gds (no load gives more), the greatest over V_DS from
 # the table's least to VDD - V_S (its drain at most at VDD; at most the
 # table's greatest), at V_S and
 # V_SB of pair_point with the drain at VDD - 0.3 V. cs::lut is linear in
 # V_DS between the table's curves, so the greatest is at one of them or at
 # VDD - V_S. A dict gm_gds, vds, vs.
-proc cs::size::gain_most {dev corner temp l gmid vcm dir} {
+proc cs::size::gain_most {dev corner temp l wf gmid vcm dir} {
     set vdd $cs::bench::vdd
-    set vs [dict get [pair_point $dev $corner $temp $l $gmid $vcm [expr {$vdd - 0.3}] $dir] vs]
-    set axis [dict get [cs::lut::read_table [cs::lut::table_path $dir $dev $corner] $dev $corner] axes vds]
+    set vs [dict get [pair_point $dev $corner $temp $l $wf $gmid $vcm [expr {$vdd - 0.3}] $dir] vs]
+    set w0 [lindex [cs::lut::widths $dir $dev $corner] 0]
+    set axis [dict get [cs::lut::read_table [cs::lut::table_path $dir $dev $corner $w0] $dev $corner $w0] axes vds]
     set top [expr {min($vdd - $vs, [lindex $axis end])}]
     set best {}
     foreach vds [concat [lmap v $axis {expr {$v < $top ? $v : [continue]}}] $top] {
-        set q [cs::lut $dev -corner $corner -temp $temp -L $l -gmid $gmid -vds $vds -vsb [expr {max(0.0, $vs)}] -dir $dir]
+        set q [cs::lut $dev -corner $corner -temp $temp -L $l -W $wf -gmid $gmid -vds $vds -vsb [expr {max(0.0, $vs)}] -dir $dir]
         if {![llength $best] || [dict get $q gm_gds] > [dict get $best gm_gds]} {
             set best [dict create gm_gds [dict get $q gm_gds] vds [cs::char::num $vds] vs [cs::char::num $vs]]
         }
@@ -927,15 +1060,16 @@ proc cs::size::gain_most {dev corner temp l gmid vcm dir} {
     return $best
 }
 
-# cs::size::gain_over K G_DB DEV L GMID MOST -- "" when stage K's gain of
-# G_DB (dB) lies under the most its pair gives (MOST, of gain_most), else
-# the line that refuses it: the stage, the gain asked and the most.
-proc cs::size::gain_over {k g dev l gmid most} {
+# cs::size::gain_over K G_DB DEV L GMID MOST WF -- "" when stage K's gain
+# of G_DB (dB) lies under the most its pair of finger width WF gives (MOST,
+# of gain_most), else the line that refuses it: the stage, the gain asked
+# and the most.
+proc cs::size::gain_over {k g dev l gmid most wf} {
     set most_db [expr {20 * log10([dict get $most gm_gds])}]
     if {$g < $most_db} {return ""}
-    return [format "stage %s cannot give %s dB: the most the tables give is %.4g dB, its pair's intrinsic gain gm/gds %s (%s at L %s um, gm/ID %s, tt 27 C, V_DS %s V, V_SB %s V)" \
-                $k [cs::char::num $g] $most_db [dict get $most gm_gds] $dev [cs::char::num $l] [cs::char::num $gmid] \
-                [dict get $most vds] [dict get $most vs]]
+    return [format "stage %s cannot give %s dB: the most the tables give is %.4g dB, its pair's intrinsic gain gm/gds %s (%s at L %s um, W %s um, gm/ID %s, tt 27 C, V_DS %s V, V_SB %s V)" \
+                $k [cs::char::num $g] $most_db [dict get $most gm_gds] $dev [cs::char::num $l] [cs::char::num $wf] \
+                [cs::char::num $gmid] [dict get $most vds] [dict get $most vs]]
 }
 
 # cs::size::comparator ?option value ...? -- see above. Returns the dict
@@ -949,6 +1083,7 @@ proc cs::size::comparator {args} {
     variable out_drop_v
     variable out_ext_ns
     variable csp_gmid
+    variable settle_from_um
     set o [cmp_options $args]
     set dir [dict get $o char]
     set bz [dict get $o bias_sizing]
@@ -985,17 +1120,47 @@ proc cs::size::comparator {args} {
             set a [expr {pow(10.0, $g / 20.0)}]
             set id [expr {[dict get $t i] / 2.0}]
             set gm [expr {$gmid * $id}]
-            # no load gives more than the pair's intrinsic gain
-            if {[catch {gain_most $dev tt 27 $l $gmid $vcm $dir} most]} {
+            # the pair looked up at the finger width it is drawn with: R_L
+            # and the output common mode at that width, W from I_D / (I_D/W)
+            # there, until the width settles (settle); while it settles the
+            # gain is held under the pair's intrinsic gain there (so that a
+            # width on the way cannot refuse it), then checked and solved
+            # at the width drawn
+            set wf $settle_from_um
+            settle "size: comparator: stage $k's pair" wf {
+                if {[catch {gain_most $dev tt 27 $l $wf $gmid $vcm $dir} most]} {
+                    regsub {^coordsize: } $most {} why
+                    cs::fail "size: comparator: stage $k at gm/ID $gmid: $why"
+                }
+                set a_try [expr {min($a, 0.95 * [dict get $most gm_gds])}]
+                set vout [expr {$vdd - 0.3}]
+                for {set n 0} {$n < 10} {incr n} {
+                    set p [pair_point $dev tt 27 $l $wf $gmid $vcm $vout $dir]
+                    set gds [expr {$gm / [dict get $p gm_gds]}]
+                    if {$a_try * $gds >= $gm} break
+                    set rl [expr {$a_try / ($gm - $a_try * $gds)}]
+                    if {$k == 4} {
+                        set rl [expr {max($rl, $out_drop_v / $id)}]
+                        set new [expr {$vdd - [dict get [clamp_point [dict get $cmp_fixed clamp] tt 27 $id $rl $dir] drop]}]
+                    } else {
+                        set new [expr {$vdd - $id * $rl}]
+                    }
+                    if {abs($new - $vout) < 1e-4 || $new - [dict get $p vs] < 0.15} break
+                    set vout $new
+                }
+                fingers [expr {$id * 1e6 / [dict get $p id_w]}]
+            }
+            # no load gives more than the pair's intrinsic gain at its width
+            if {[catch {gain_most $dev tt 27 $l $wf $gmid $vcm $dir} most]} {
                 regsub {^coordsize: } $most {} why
                 cs::fail "size: comparator: stage $k at gm/ID $gmid: $why"
             }
-            set over [gain_over $k $g $dev $l $gmid $most]
+            set over [gain_over $k $g $dev $l $gmid $most $wf]
             if {$over ne ""} {cs::fail "size: comparator: $over"}
-            # R_L and the output common mode together
+            # R_L and the output common mode together, at the width drawn
             set vout [expr {$vdd - 0.3}]
             for {set n 0} {$n < 10} {incr n} {
-                if {[catch {pair_point $dev tt 27 $l $gmid $vcm $vout $dir} p]} {
+                if {[catch {pair_point $dev tt 27 $l $wf $gmid $vcm $vout $dir} p]} {
                     regsub {^coordsize: } $p {} why
                     cs::fail "size: comparator: stage $k at gm/ID $gmid: $why"
                 }
@@ -1022,6 +1187,7 @@ proc cs::size::comparator {args} {
                 if {abs($new - $vout) < 1e-4} break
                 set vout $new
             }
+            lassign [fingers [expr {$id * 1e6 / [dict get $p id_w]}]] w nf
             # stage 4's clamps take their share (gm_c): its gain with the
             # load as solved, before the load is drawn on the grid
             set a_load [expr {$gm / (1.0 / $rl + $gds + $gm_c)}]
@@ -1029,13 +1195,13 @@ proc cs::size::comparator {args} {
                 cs::fail "size: comparator: stage $k cannot reach [cs::char::num $g] dB at [cs::char::num [expr {$id * 2e6}]] uA and gm/ID $gmid: its clamps hold it to [format %.3g [expr {20 * log10($a_load)}]] dB"
             }
             lappend points [dict create k $k g $g t $t l $l gmid $gmid dev $dev id $id gm $gm p $p gds $gds \
-                                rl $rl gm_c $gm_c vcm $vcm vout $vout]
+                                rl $rl gm_c $gm_c vcm $vcm vout $vout w $w nf $nf wf $wf]
             set vcm $vout
         }
         # the output PMOS from the tables
-        set pc [cs::lut [dict get $csp dev] -corner tt -temp 27 -L [dict get $csp L] -gmid $csp_gmid -dir $dir]
+        set pc [cs::lut [dict get $csp dev] -corner tt -temp 27 -L [dict get $csp L] -W [finger_w $csp] -gmid $csp_gmid -dir $dir]
         set csp_cgg [expr {[dict get $pc cgg_w] * [dict get $csp W]}]
-        set v_on [csp_on $csp tt 27 $dir]
+        set v_thr [dec_level $csp tt 27 1.0 $dir]
         # the resistor's lines (ngspice); each R_L on the grid, drawn
         set lines [rb_lines [dict get $o corner_list] $rdev $rundir [dict get $o j]]
         lassign [dict get $lines tt,nom,27] r0 slope
@@ -1043,7 +1209,6 @@ proc cs::size::comparator {args} {
         set stages {}
         foreach pt $points {
             dict with pt {}
-            lassign [fingers [expr {$id * 1e6 / [dict get $p id_w]}]] w nf
             set len [grid [expr {($rl - $r0) / $slope}]]
             if {$len < [dict get $kd lmin]} {set len [format %.2f [dict get $kd lmin]]}
             set sq [format %.15g [expr {$len / [dict get $kd w]}]]
@@ -1064,8 +1229,9 @@ proc cs::size::comparator {args} {
                 load [dict create dev $rdev sq $sq m 1]]
         }
         # loads, time constants, the delay at tt 27 C; then at every corner
-        lassign [cmp_delay $stages $csp_cgg $v_on 0 $out_ns] - delay_sch
-        lassign [cmp_delay $stages $csp_cgg $v_on] stages delay sum_tau t_gain
+        set v_start [dict get [stage4_start $stages [dict get $cmp_fixed clamp] tt 27 $dir] v_start]
+        lassign [cmp_delay $stages $csp_cgg $v_start $v_thr 0 $out_ns] - delay_sch
+        lassign [cmp_delay $stages $csp_cgg $v_start $v_thr] stages delay sum_tau t_gain
         set worst [dict create corner tt_27 delay_ns $delay]
         set by_corner {}
         foreach c [dict get $o corner_list] {
@@ -1096,7 +1262,7 @@ proc cs::size::comparator {args} {
         dict set sz output [dict get $cmp_fixed output]
         cs::sizing::validate $sz
         set result [dict create command "cs::size comparator $args" \
-            relation "gm_k = (gm/ID) I_tail,k / 2; A_k = gm_k (R_L,k || r_o); tau_k = R_L,k C_L,k; t_d = tau_1 + tau_2 + tau_3 + tau_4 ln(1 / (1 - V_SG,out / (I_tail,4 R_L,4))) + out_swing / (prod A_k * slew) + out_ns" \
+            relation "gm_k = (gm/ID) I_tail,k / 2; A_k = gm_k (R_L,k || r_o); tau_k = R_L,k C_L,k; t_d = tau_1 + tau_2 + tau_3 + (V_start - V_dec) C_L,4 / I_tail,4 + out_swing / (prod A_k * slew) + out_ns; V_start stage 4's OUTN before the crossing, V_dec = VDD - V_hdr - V_SG,out(dec_ua x the bias's factor)" \
             stages [lmap s $stages {dict create k [dict get $s k] dev [dict get $s dev] gain_db [dict get $s gain_db] \
                         gain [num3 [dict get $s gain]] itail_ua [num3 [dict get $s itail_ua]] gm_us [num3 [dict get $s gm_us]] \
                         gm_gds [num3 [dict get $s gm_gds]] r_l_ohm [num3 [dict get $s r_l_ohm]] c_l_ff [num3 [dict get $s c_l_ff]] \
@@ -1105,6 +1271,7 @@ proc cs::size::comparator {args} {
                              sum_tau_ns [num3 $sum_tau] gain_ns [num3 $t_gain] out_ns $out_ext_ns cnode_ff $cnode_ff \
                              worst_corner [dict get $worst corner] worst_delay_ns [num3 [dict get $worst delay_ns]]] \
             corners $by_corner \
+            lookup_w_um [lookup_widths $stages $cmp_fixed] \
             budget [expr {[dict exists $o ratios ss_125_rclow] ? [cmp_budget [dict create predictions [dict create idd_ua $idd]] \
                                             [dict get $bz iref_ua] [dict get $o ratios]] : {}}] \
             sizing $sz]
@@ -1119,6 +1286,20 @@ proc cs::size::comparator {args} {
     }
 }
 
+# cs::size::lookup_widths STAGES FIXED -- the finger width (um) at which
+# each device the comparator's sizing looks up was looked up: each stage's
+# pair (stage1 .. stage4), stage 4's clamp and the output PMOS (FIXED:
+# cmp_fixed); a dict.
+proc cs::size::lookup_widths {stages fixed} {
+    set out [dict create]
+    foreach s $stages {
+        dict set out stage[dict get $s k] [cs::char::num [finger_w [dict get $s pair]]]
+    }
+    dict set out clamp [cs::char::num [finger_w [dict get $fixed clamp]]]
+    dict set out csp [cs::char::num [finger_w [dict get $fixed output csp]]]
+    return $out
+}
+
 # cs::size::cmp_json_text RESULT -- comparator.json's text.
 proc cs::size::cmp_json_text {r} {
     package require json::write
@@ -1127,6 +1308,9 @@ proc cs::size::cmp_json_text {r} {
     set pairs [list command [{*}$str [dict get $r command]] relation [{*}$str [dict get $r relation]]]
     lappend pairs stages [json::write array {*}[lmap s [dict get $r stages] {{*}$obj $str $s}]]
     lappend pairs predictions [{*}$obj $str [dict get $r predictions]]
+    if {[dict exists $r lookup_w_um]} {
+        lappend pairs lookup_w_um [{*}$obj $str [dict get $r lookup_w_um]]
+    }
     set cs {}
     foreach c [dict get $r corners] {
         lappend cs [json::write object corner [json::write string [dict get $c corner]] \

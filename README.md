@@ -67,36 +67,46 @@ it stands here:
     # the benches' conditions and budgets, each with its source
     puts [cs::bench::conditions_table]
 
-    # gm/ID tables: one ngspice process per corner (about 5 s each), one
-    # table per device and corner, OUT/DEVICE/CORNER.tsv
+    # gm/ID tables: one ngspice process per corner (about 10 s each), one
+    # table per device, corner and finger width, OUT/DEVICE/CORNER_wW.tsv
     # (here into a folder of its own: make views keeps the full set in build/char)
-    cs::char nfet_01v8 pfet_01v8 -L {0.15 0.3 0.5 1.0} -corners tt -temps {27} -j 2 -out build/example/char
-    # a device's values at a gm/ID, between the table's points
-    puts [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -gmid 14 -dir build/example/char]
-    # -> ... id_w 5.84918 gm_gds 75.4904 ft 6.33283 ... vgs 0.756412 vth 0.659907
+    cs::char nfet_01v8 pfet_01v8 -L {0.15 0.3 0.5 1.0} -W {0.42 1 10} -corners tt -temps {27} -j 2 -out build/example/char
+    # a device's values at a gm/ID and a finger width, between the tables'
+    # points and widths (2 um: between the tables of 1 and 10 um, linear in
+    # log W; a lone ngspice run gives I_D/W 5.85 uA/um there, docs/char.md)
+    puts [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -W 2 -gmid 14 -vds 0.9 -vsb 0 -dir build/example/char]
+    # -> ... id_w 5.39387 gm_gds 69.3622 ft 5.86966 ... vgs 0.750358 vth 0.667691
 
 What it can do today: read and check a comparator sizing dict, draw its
 schematics, symbols and layout, netlist them, run the comparator's
 benches (polarity, delay, freeze, enable, headroom, restart) through one
-ngspice runner, and make and read gm/ID tables.
+ngspice runner, and make and read gm/ID tables across L, W, corner,
+temperature, V_SB, V_DS and V_GS.
 
-`cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-corners {tt ss ff sf fs}?
-?-temps {-40 27 125}? ?-vsb {0 0.2 0.4 0.6 0.8 1.0 1.2}? ?-kit sky130? ?-j 2?
-?-out build/char? ?-split corner?` (an -out that is a file, under a file or
-in a folder that cannot be written stops in one line before any run)
-runs one ngspice process per corner (the kit's combined model library
-loaded once) with every device at every L, and nested DC sweeps of V_GS
+`cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-W {0.42 1 10}? ?-corners {tt
+ss ff sf fs}? ?-temps {-40 27 125}? ?-vsb {0 0.2 0.4 0.6 0.8 1.0 1.2}? ?-kit
+sky130? ?-j 2? ?-out build/char? ?-split corner?` (an -out that is a file,
+under a file or in a folder that cannot be written stops in one line
+before any run) runs one ngspice process per corner (the kit's combined
+model library loaded once) with every device at every L and every finger
+width W (one finger each: the kit's models are binned in W, and I_D/W at a
+gm/ID moves by up to about 40 % between 0.42 and 10 um: docs/char.md), and nested DC sweeps of V_GS
 (0 to 1.8 V, 25 mV) and V_DS (0.15 to 1.8 V, 0.15 V) for each temperature
 and V_SB (0 to 1.2 V); each table row holds I_D/W (uA/um), gm/ID, gm/gds,
 f_T (GHz), C_gg/W, C_gd/W, C_dd/W (fF/um, the drain's intrinsic, overlap
-and junction capacitance), V_th; PMOS in magnitudes. A header line names
-device, corner, L, temperatures, sweeps, W and the ngspice version; the
-file is the same byte for byte run to run. `cs::lut DEVICE -corner C -temp
-T -L L -gmid X (or -idw Y) ?-vds 0.9? ?-vsb 0? ?-dir build/char?`
-interpolates between the table's points and stops, in one line, outside
-them. tests/char.test holds table points
-within 1 % of lone ngspice runs of the devices (operating point, and AC
-currents for the capacitances). `make bench-char` times the tables against
+and junction capacitance), V_th; PMOS in magnitudes; one table per device,
+corner and W, OUT/DEVICE/CORNER_wW.tsv (tt_w0p42.tsv). A header line names
+device, corner, L, temperatures, sweeps, the table's W and the call's
+widths, and the ngspice version; the file is the same byte for byte run to
+run. `cs::lut DEVICE -corner C -temp T -L L -W W -gmid X (or -idw Y, or
+-vgs V) ?-vds 0.9? ?-vsb 0? ?-dir build/char?` interpolates between the
+tables' points, and across W linearly in log W between the two tables
+around it (tighter against lone runs than the nearest table in the kit's W
+bin: docs/char.md, the W study), and stops, in one line, outside them.
+tests/char.test holds table points at W 0.42, 2 and 10 um within 1 % of
+lone ngspice runs of the devices (operating point, and AC currents for the
+capacitances), and a W between two tables' within cs::lut's stated error
+(I_D/W at a gm/ID within 30 %, the W study's 99th percentile). `make bench-char` times the tables against
 one model load per corner and temperature, and per L
 (docs/performance.md).
 
@@ -107,7 +117,9 @@ amperes, stops) from 1.25 to 39.12 uA (under it the bias at the plan's
 x0.8 would read as off to the bias checks; above it the bias, its legs,
 the ramp source and the logic alone pass the stage's 350 uA at x1.65),
 solves the beta multiplier V_GS1(I) - V_GS2(I) = I R_b from the tables
-(M1 at the gm/ID, M2 = K M1 with its V_SB), turns R_b into a length of
+(M1 at the gm/ID, M2 = K M1 with its V_SB; each device looked up at the
+finger width it is drawn with, the look-up and the width iterated until
+the width stands on the grid; the widths in the json's lookup_w_um), turns R_b into a length of
 res_xhigh_po from ngspice runs of the resistor at every corner, predicts
 I and gm of M1 at every corner of the specification (or at those of
 -corners) and writes OUT/constgm.json and OUT/bias.size (docs/bias.md).
@@ -133,7 +145,8 @@ C, the stage at most 350 uA at ss_125_rclow), then, before any ngspice
 run, each stage's gain against the most the tables give (its pair's
 intrinsic gain gm/gds at the L and gm/ID asked; stage 4's clamps); then
 sizes each stage from the tables (gm from
-gm/ID and the tail, R_L from the gain, W from I_D/W, tails as fingers of
+gm/ID and the tail, R_L from the gain, W from I_D/W at the finger width
+drawn, iterated as constgm's, tails as fingers of
 the bias's M1, stage 4's load so that its clamps set the swing), predicts
 each stage's gm, gain and time constant, the delay on the schematic and
 after extraction at tt 27 C and at every corner, and writes
@@ -208,7 +221,7 @@ calls `make test`.
 | `resize-bias` | the bias sized again (cs::size constgm) and every view drawn, the comparator from build/size (a fault's build when it changes the bias's sizing) |
 | `update-views` | copies build/xschem/ over the committed xschem/ |
 | `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist of the drawn comparator (build/size/comparator.size), VBN from the ideal reference |
-| `check-comparator-extracted` | the same on `signoff extract`'s netlist of the comparator's layout, VBN from `signoff extract`'s netlist of the bias at the corner's own current, at tt 27 C, ss -40 C, ss 125 C with the resistors high, sf -40 C and fs 125 C (EXTRACTED_CORNERS: the worst cold and the worst hot corner of `make comparator-corners-extracted` for the delay, the worst for the enable, and the corner where the output PMOS leaks most against its sink, docs/comparator.md); a ramp delay over 1.3 ns (cmp_delay_max_ns, the plan's share of comp_delay) fails; at the same points the enable check (checks/comparator_enable.tcl, two comparators on one VBN from the extracted bias): the delay when the crossing comes 5.6 ns (T/2 - t_d at the shortest period) after EN rises within 10 % of the settled delay, and within 2 % when the other comparator's EN rises or falls at the crossing; VBN's deviation and settling printed |
+| `check-comparator-extracted` | the same on `signoff extract`'s netlist of the comparator's layout, VBN from `signoff extract`'s netlist of the bias at the corner's own current, at tt 27 C, fs -40 C, ss 125 C with the resistors high, sf -40 C and fs 125 C (EXTRACTED_CORNERS: the worst cold and the worst hot corner of `make comparator-corners-extracted` for the delay, the worst for the enable, and the corner where the output PMOS leaks most against its sink, docs/comparator.md); a ramp delay over 1.3 ns (cmp_delay_max_ns, the plan's share of comp_delay) fails; at the same points the enable check (checks/comparator_enable.tcl, two comparators on one VBN from the extracted bias): the delay when the crossing comes 5.6 ns (T/2 - t_d at the shortest period) after EN rises within 10 % of the settled delay, and within 2 % when the other comparator's EN rises or falls at the crossing; VBN's deviation and settling printed |
 | `check-restart-extracted` | the restart check (checks/comparator_restart.tcl: stops of 50 and 500 ns at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after the crossing, VREF 0.9 V; the error of the first OUT edge after the release against its ungated place, in % of the period T at the corner: 18.2 ns times that corner's R_b from build/size/constgm.json over tt_27's, times the kit's MiM ratio at its cap skew, 13.4 ns at ss_125_rclow; an edge inside a stop or over 3 % fails) on the extracted comparator with VBN from the extracted bias at each point of EXTRACTED_CORNERS; not in `make test` as a target: the suite's restart-extracted cases run it at tt 27 C, ss -40 C, ss_125_rclow and fs -40 C (docs/comparator.md, Freeze and restart) |
 | `check-predictions` | build/size/comparator.json's stage gm and gain, delay and supply current against ngspice at tt 27 C, each within 30 %, on xschem's netlist (the json's schematic delay) and on `signoff extract`'s (its extracted delay) |
 | `check-headroom` | saturation margins of every pair and tail, and the stage gains, at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65 (tt 27 C) |
@@ -216,7 +229,7 @@ calls `make test`.
 | `check-bias-predictions` | cs::size constgm's predicted I and gm of M1 against the ngspice operating point at tt_27 and ss_125_rclow, within 30 % |
 | `check-bias-extracted` | the start-up and sweep on `signoff extract`'s netlist of the bias layout |
 | `comparator-corners` | characterisation, not in `make test`: the comparator test and the headroom check at every process corner, -40, 27 and 125 C, bias x0.8 to x1.65 |
-| `comparator-corners-extracted` | characterisation, not in `make test`: the comparator test, the enable check and the restart check on the extracted comparator with VBN from the extracted bias at the specification's 19 corners (the four rc corners with the resistors at their skew), VREF 0.74, 0.9, 1.29 V; build/bench/corners_extracted/summary.txt sorts the ramp decks by delay (tools/corners_table.tcl) |
+| `comparator-corners-extracted` | characterisation, not in `make test`: the comparator test, the enable check and the restart check on the extracted comparator with VBN from the extracted bias at the specification's 19 corners (the four rc corners with the resistors at their skew), VREF 0.74, 0.9, 1.29 V; build/bench/corners_extracted/summary.txt sorts the ramp decks by delay and puts cs::size comparator's corner predictions beside each corner's longest delay (tools/corners_table.tcl), which it also writes with the sizing's digest to tests/cases/corners_extracted.tsv, the record that `make check` holds the predictions against (each within 15 %, tests/corners_table.test; a record of another sizing fails) |
 | `signoff` | `signoff run signoff/stage.toml` |
 | `test` | `views`, then `check` and the other checks above but the characterisation runs, then prints signoff/pending |
 | `lock` | copies the locked specification into the project |
@@ -241,7 +254,10 @@ calls `make test`.
                               test input since cs::size comparator sizes the drawn one;
                               comparator.json: its hand values in cs::size comparator's
                               shape, a test input; bias.size: the bias's hand estimate;
-                              lut/: hand-made gm/ID tables for tests/lut.test)
+                              lut/: hand-made gm/ID tables for tests/lut.test, two widths of
+                              nfet_01v8 at tt; corners_extracted.tsv: the extracted
+                              comparator's longest delay at each corner, written by
+                              tools/corners_table.tcl)
     tests/faults/             deliberate test bugs, applied by signoff's fault check
     checks/                   the project's own checks, thin scripts (options, decks,
                               judgement; -help prints their usage): comparator_test.tcl
@@ -256,7 +272,9 @@ calls `make test`.
                               ngspice)
     tools/                    helper scripts: topology_netlist.tcl, bench_char.tcl,
                               plot_char.tcl, corners_table.tcl (the summary of
-                              make comparator-corners-extracted)
+                              make comparator-corners-extracted, and its record
+                              tests/cases/corners_extracted.tsv), w_study.tcl (the
+                              tables' widths against lone sweeps, docs/char.md)
     xschem/                   committed copies of the generated schematics and symbols
     signoff/                  stage.toml, the locked stage.limits.toml, pending
     docs/                     comparator.md (hand calculation and runs), bias.md (the

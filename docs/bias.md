@@ -96,6 +96,39 @@ from tables made in the test against an operating point of the topology
 netlist in the same way. The ngspice ratio ss_125_rclow / tt_27 is
 30.78 / 18.94 = 1.63.
 
+### Looked up at the widths drawn (issue 19)
+
+cs::char's tables now hold a table per finger width (0.42, 1 and 10 um;
+docs/char.md, the W study), and cs::size constgm looks M1 and M4 up at
+the finger width they are drawn with, iterated until it stands on the
+grid (M2 at M1's finger; constgm.json's lookup_w_um). At L 1 um the
+tables of W 2 had put nfet_01v8's I_D/W at gm/ID 14 some 4 % under its
+value at 5 um (1.82 against 1.91 uA/um, lone sweeps of the W study's
+run). `make views J=7` (2026-12-21 03:10 UTC) drew:
+
+| device | before (tables of W 2) | now |
+|---|---|---|
+| M1 | nfet_01v8 W 11.1 L 1 nf 2 | W 10.5 nf 2 (looked up at 5.25 um) |
+| M2 | nfet_01v8 W 44.4 L 1 nf 8 | W 42 nf 8 (5.25 um) |
+| M3, M4 | pfet_01v8 W 10.38 L 1 nf 2 | W 10.1 nf 2 (5.05 um) |
+| R_b | 1.07 um, 3372 ohm drawn | 1.06 um, 3340 ohm drawn |
+| MSN | W 5.55 L 1 | W 5.25 L 1 |
+
+Predicted I at tt_27 20.01 uA (19.90 before), x1.624 at ss_125_rclow
+(x1.614), x0.690 at ff_m40_rchigh (x0.698). `make check-bias-predictions`
+before (a worktree of 54f343a, `make views J=3` then the check, 2026-12-21
+03:39 to 03:42 UTC) and now (2026-12-21 03:21 UTC):
+
+| corner | I: predicted, ngspice, dev | gm1: predicted, ngspice, dev |
+|---|---|---|
+| tt_27 before | 19.9, 18.94 uA, +5.1 % | 279.1, 276.4 uS, +1.0 % |
+| tt_27 now | 20.01, 19.57 uA, +2.2 % | 280.6, 276.4 uS, +1.5 % |
+| ss_125_rclow before | 32.12, 30.78 uA, +4.4 % | 316.7, 320.2 uS, -1.1 % |
+| ss_125_rclow now | 32.49, 31.98 uA, +1.6 % | 320.7, 319.3 uS, +0.4 % |
+
+The cell's supply current now: 40.48 uA at tt_27, 65.1 uA at
+ss_125_rclow (the same run).
+
 ## Start-up and supply sweep: `checks/bias_startup.tcl`
 
 `tclsh checks/bias_startup.tcl -netlist PATH -sizing build/size/bias.size`

@@ -366,14 +366,13 @@ The bias draws 27.8 (ff -40 C, R high) to 62.5 uA (ss 125 C, R low). The
 run of 08:04 to 08:11 UTC, on s4 before the enable was changed, gave
 0.963 ns at tt 27 C and 1.098 ns at ss -40 C, the same corners worst.
 
-The predicted worst corner is sf -40 C (1.206 ns); the runs put sf -40 C
-among the fastest (0.817 ns) and ss -40 C last. The model reads the lvt
-output PMOS's V_SG at sf -40 C from the tables as the largest of all
-corners (0.68 V at 2 uA/um against 0.63 V at ss -40 C), while in the
-decks stage 4 reaches `dec` fastest there (0.41 ns from stage 3's
-crossing against 0.61 ns at ss -40 C, probes on s4); the reason was not
-found. Its delay at tt 27 C holds (the predictions below); its corner
-figures are predictions only.
+The predicted worst corner was sf -40 C (1.206 ns); the runs put sf -40 C
+among the fastest (0.817 ns) and ss -40 C last. The cause, found later
+(section "The model's corners", at the end): the model let stage 4's
+OUTN fall from VDD until the output PMOS carried 8 uA, while in the decks
+OUTN rests well under VDD before the crossing wherever the off side of
+stage 4 conducts (sf -40 C), and `dec` crosses only when the output PMOS
+carries some 40 to 70 uA. The model now follows both.
 
 ### Predictions held against ngspice
 
@@ -1199,3 +1198,193 @@ against cmp_delay_max_ns 1.3 ns; 1.211 ns before these three changes,
 check-comparator-extracted` (in `make test`) now also runs sf -40 C and
 fs 125 C, and the suite's restart-extracted cases also fs -40 C.
 
+
+## Looked up at the widths drawn, and the model's corners (issue 19)
+
+### The sizing at the widths drawn
+
+cs::char now makes a table per finger width (0.42, 1 and 10 um by default;
+docs/char.md, the W study) and cs::size comparator looks each pair up at
+the finger width it draws, iterated until the width stands on the grid
+(cs::size::settle); the clamp (W 1) and the output PMOS (W 3) at theirs.
+comparator.json's lookup_w_um gives the widths. `make views J=7`
+(2026-12-21 03:10 UTC) drew the same call as before:
+
+    comparator: predicted delay 1.128 ns after extraction (0.6775 ns schematic), tt 27 C; worst ff_m40_rchigh 1.25 ns; supply 82.5 uA; C_in 5.087 fF
+      stage  gain_dB     I_uA     gm_uS  R_L_ohm   C_L_fF   tau_ns
+      1        8.014       20       200 1.476e+04    7.385    0.109
+      2        7.997       20       140 2.14e+04    6.431   0.1376
+      3        7.988       20       140 2.118e+04    6.876   0.1456
+      4        8.239       20       140 1.18e+05    10.71    1.264
+      stage at ss_125_rclow (x1.624): bias and legs 129.9 + ramp 32.5 + comparator 134.0 + logic 27.2 = 323.6 uA against 350 uA
+
+| pair | before (tables of W 2 only) | now (at the width drawn) |
+|---|---|---|
+| stage 1, nfet_01v8_lvt L 0.15 | W 3.04 | W 3.07 |
+| stage 2, nfet_01v8 L 0.15 | W 1.02 | W 1.22 |
+| stage 3 | W 1.01 | W 1.21 |
+| stage 4 | W 1.22 | W 1.36 |
+
+At about 1.1 um the tables of W 2 had put I_D/W some 20 % high (nfet_01v8
+at L 0.15 um, gm/ID 14: 9.40 uA/um at W 2 against 7.71 at W 1, lone
+sweeps of the W study's run), so the pairs of stages 2 to 4 were drawn
+about 20 % narrow. The tails are fingers of the bias's M1, now W 5.25 um
+(docs/bias.md).
+
+### Held against ngspice at tt 27 C, before and after
+
+`make check-predictions` (ideal VBN at x1.0, VREF 0.9 V): before, on the
+comparator of 54f343a drawn from tables of W 2 (a worktree of that commit,
+`make views J=3` and `make check-predictions J=3`, 2026-12-21 03:39 to
+03:42 UTC); after, on the comparator drawn now (a copy of the work tree,
+03:13 UTC):
+
+| figure | before: predicted, schematic, extracted | after: predicted, schematic, extracted |
+|---|---|---|
+| stage 1 gm (uS) | 200, 193.2 (+3.5 %), 193.2 (+3.5 %) | 200, 193.4 (+3.4 %), 193.4 (+3.4 %) |
+| stage 2 gm | 140, 132.3 (+5.8 %), 132.3 (+5.8 %) | 140, 141.3 (-0.9 %), 141.3 (-0.9 %) |
+| stage 3 gm | 140, 131.8 (+6.2 %), 131.8 (+6.2 %) | 140, 140.9 (-0.7 %), 140.9 (-0.7 %) |
+| stage 4 gm | 140, 136.5 (+2.5 %), 136.5 (+2.5 %) | 140, 141.6 (-1.2 %), 141.6 (-1.2 %) |
+| stage 1 gain | 2.512, 2.5 (+0.5 %), 2.5 (+0.5 %) | 2.516, 2.465 (+2.1 %), 2.465 (+2.1 %) |
+| stage 2 gain | 2.511, 2.442 (+2.8 %), 2.442 (+2.8 %) | 2.511, 2.598 (-3.4 %), 2.599 (-3.4 %) |
+| stage 3 gain | 2.513, 2.438 (+3.1 %), 2.438 (+3.1 %) | 2.508, 2.593 (-3.3 %), 2.594 (-3.3 %) |
+| stage 4 gain | 2.56, 2.607 (-1.8 %), 2.606 (-1.8 %) | 2.582, 2.663 (-3.0 %), 2.662 (-3.0 %) |
+| delay (ns) | 0.5445, 0.5608 (-2.9 %); 0.942, 1.094 (-13.9 %) | 0.6775, 0.5786 (+17.1 %); 1.128, 1.106 (+2.0 %) |
+| supply current (uA) | 82.5, 79.1 (+4.3 %), 78.79 (+4.7 %) | 82.5, 79.13 (+4.3 %), 78.83 (+4.7 %) |
+
+The delays after are those of the model below; the schematic's is 17 %
+long (out_ns kept at its calibration on sizing s1), within the 30 % bound;
+before, the extracted delay was 13.9 % short (what was drawn after
+out_ext_ns was set, trial D's freeze and the enable's fixes, had added
+some 0.15 ns, and the old model did not see it). The pairs' gm of
+stages 2 and 3, 5.8 and 6.2 % under the prediction before, are within
+1.2 % now that the pairs are drawn at the widths they are looked up at.
+
+### The model's corners
+
+The runs behind the model: helper probes of the ramp decks on `signoff
+extract`'s comparator and bias of 54f343a (the comparator before the
+resize above), VBN from the extracted bias, VREF 0.74 and 0.9 V, all 19
+corners (2026-12-21 02:28 to 02:36 UTC, scripts and results in a work
+folder outside the project, not kept): the time each stage's differential
+output crosses zero, the fall of stage 4's OUTN (s4n), `dec`, `decb` and
+OUT, and the devices' currents. What they showed, at VREF 0.9 V:
+
+- stages 1 to 3 take 0.39 to 0.43 ns from the ramp's crossing at every
+  nominal-resistor corner; the spread is from stage 3's crossing to `dec`
+  rising through 0.9 V (0.407 ns at sf -40 C, 0.647 ns at fs -40 C);
+- s4n does not start from VDD: at the ramp's crossing it sits at 1.252 V
+  at sf -40 C against 1.785 V at fs -40 C. In this kit's library the
+  section sf gives the faster NMOS and the slower PMOS (nfet_01v8 V_th
+  0.691 V at sf 27 C against 0.740 V at tt; pfet_01v8_lvt 0.468 against
+  0.291 V, the tables): stage 4's slow hvt clamps let the on side's drain
+  fall near its common source, that device runs in its linear region, the
+  common source sits at 0.667 V and the off side, at V_GS 0.79 V, carries
+  4.07 uA into its 118 kohm load;
+- `dec` crosses when the output PMOS carries 42 to 71 uA, not 8 uA: VDD -
+  v(s4n) is then 0.77 to 0.99 V (0.29 to 0.73 V over the model's V_ON of
+  that time) and moves little with temperature (0.904 V at tt -40 C,
+  0.876 V at tt 125 C); the PMOS's source vcs, behind the two headers,
+  is at 1.70 to 1.75 V.
+
+The model (cs::size::cmp_delay, stage4_start, dec_level) now takes:
+
+- stage 4's start (stage4_start): stage 3 steering its whole tail, stage
+  4's gates at VDD and VDD - I_tail R_L,3; the common source where the on
+  side (in its linear region below the tables' V_DS of 0.15 V, in
+  proportion) carries what the off side leaves of the tail, its drain at
+  the drop of R_L with the clamp; OUTN at the drop of the off side's
+  current. Its V_start against the decks' s4n at the crossing: 1.734
+  against 1.721 V at tt 27 C, 1.130 against 1.252 V at sf -40 C, 1.789
+  against 1.785 V at fs -40 C (the model on the tables of this landing,
+  the decks on 54f343a's comparator);
+- the decision level (dec_level): VDD less the headers' drop (hdr_drop_v,
+  0.07 V) and the output PMOS's V_SG at dec_ua = 55 uA times the bias's
+  factor at the corner. VDD - V_dec: 0.861 against 0.897 V at tt 27 C,
+  1.009 against 0.991 V at sf -40 C, 0.752 against 0.777 V at fs -40 C,
+  0.856 against 0.876 V at tt 125 C (the same two);
+- stage 4's lag as a slew, (V_start - V_dec) C_L,4 / I_tail, in place of
+  the exponential toward VDD - I_tail R_L with tau_4: with R_L of 118 kohm
+  the exponential's bend made the cold corners' lags 0.05 to 0.17 ns too
+  long (tt -40 C 0.700 against the decks' 0.568 ns from stage 3's crossing
+  to `dec`, ss -40 C 0.780 against 0.610 ns), the slew plus the gain term
+  0.59 and 0.61 ns.
+
+The comparator drawn now over the 19 corners (`make
+comparator-corners-extracted J=6` in a copy of the work tree, 2026-12-21
+03:13 to 03:39 UTC, beside other work; summary by tools/corners_table.tcl,
+the longest delay of each corner in tests/cases/corners_extracted.tsv),
+against the predictions of the model before (comparator.json of 54f343a's
+`make views`, the comparator before the resize, and its own 19-corner run
+of 2026-12-20 21:45 to 22:06 UTC above) and now (build/size/comparator.json
+of this landing):
+
+| corner | model before | extracted before | dev | model now | extracted now | dev |
+|---|---|---|---|---|---|---|
+| tt_m40 | 1.080 | 1.1454 | -5.7 % | 1.130 | 1.1288 | +0.1 % |
+| tt_27 | 0.942 | 1.1253 | -16.3 % | 1.128 | 1.1198 | +0.7 % |
+| tt_125 | 0.837 | 1.0707 | -21.8 % | 1.058 | 1.0734 | -1.4 % |
+| ss_m40 | 1.177 | 1.2377 | -4.9 % | 1.154 | 1.2108 | -4.7 % |
+| ss_27 | 1.006 | 1.1924 | -15.6 % | 1.146 | 1.1809 | -3.0 % |
+| ss_125 | 0.884 | 1.1399 | -22.4 % | 1.092 | 1.1392 | -4.1 % |
+| ff_m40 | 0.993 | 1.0929 | -9.1 % | 1.130 | 1.0867 | +4.0 % |
+| ff_27 | 0.881 | 1.0615 | -17.0 % | 1.098 | 1.0620 | +3.4 % |
+| ff_125 | 0.795 | 0.9945 | -20.1 % | 1.023 | 1.0016 | +2.1 % |
+| sf_m40 | 1.206 | 0.9824 | +22.8 % | 0.917 | 0.9536 | -3.9 % |
+| sf_27 | 1.021 | 0.9983 | +2.3 % | 1.002 | 0.9919 | +1.0 % |
+| sf_125 | 0.891 | 1.0459 | -14.8 % | 1.060 | 1.0486 | +1.1 % |
+| fs_m40 | 0.967 | 1.2322 | -21.5 % | 1.188 | 1.2320 | -3.6 % |
+| fs_27 | 0.864 | 1.1415 | -24.3 % | 1.114 | 1.1441 | -2.6 % |
+| fs_125 | 0.782 | 1.0481 | -25.4 % | 1.030 | 1.0563 | -2.5 % |
+| ss_125_rclow | 0.806 | 1.0140 | -20.6 % | 0.991 | 1.0137 | -2.3 % |
+| ss_125_rchigh | 0.965 | 1.2588 | -23.4 % | 1.194 | 1.2587 | -5.1 % |
+| ff_m40_rclow | 0.879 | 0.9659 | -9.0 % | 1.010 | 0.9589 | +5.3 % |
+| ff_m40_rchigh | 1.105 | 1.2159 | -9.1 % | 1.250 | 1.2105 | +3.3 % |
+
+(ns; "extracted" the longest of VREF 0.74, 0.9 and 1.29 V.) Every corner
+is now within 5.3 % (the issue's bound is 15 %; none is a listed miss).
+The predicted worst corners are ff_m40_rchigh (1.250 ns) and ss_125_rchigh
+(1.194 ns), the extracted ones ss_125_rchigh (1.2587 ns) and fs_m40
+(1.2320 ns); what the model still leaves out: the logic from `dec` to OUT
+(0.14 to 0.20 ns in the probes, slower at ss, faster at ff), which it
+takes as the fixed out_ext_ns. `make check` holds each corner within 15 %
+(tests/corners_table.test, corners_table-held-NAME) against the record,
+and fails when the record is of another sizing than `make views` drew.
+
+The same run's other checks, every one passed at every corner (t_d: the
+ramp decks at VREF 0.74 and 1.29 V; restart: the largest error of the
+twelve rows at VREF 0.9 V, none with an OUT edge inside a stop; enable: the
+delay when the crossing comes 5.6 ns after EN rises against the settled
+one at VREF 0.74 / 0.9 / 1.29 V, a neighbour's EN edge moved it by at most
+0.01 % everywhere; EN low: the largest idd_off of the disable decks):
+
+| corner | t_d (ns) | restart, worst (% of T) | enable (%) | EN low (uA) |
+|---|---|---|---|---|
+| tt_m40 | 1.1288 / 1.1233 | 1.673 (f 0.1, 500 ns) | -3.62 / -3.71 / -3.75 | 0.015 |
+| tt_27 | 1.1198 / 1.1146 | 1.670 (f 0.1, 500 ns) | -2.73 / -2.77 / -2.78 | 0.002 |
+| tt_125 | 1.0734 / 1.0691 | 1.538 (f 0.1, 500 ns) | -2.02 / -2.05 / -2.03 | 0.118 |
+| ss_m40 | 1.2108 / 1.2006 | 1.507 (f 0.7, 500 ns) | -3.90 / -4.16 / -4.23 | 0.017 |
+| ss_27 | 1.1809 / 1.1721 | 1.505 (f 0.7, 500 ns) | -2.63 / -2.78 / -2.79 | 0.000 |
+| ss_125 | 1.1392 / 1.1310 | 1.482 (f 0.7, 500 ns) | -1.92 / -2.02 / -2.02 | 0.031 |
+| ff_m40 | 1.0867 / 1.0826 | 1.794 (f 0.1, 500 ns) | -3.44 / -3.46 / -3.50 | 0.012 |
+| ff_27 | 1.0620 / 1.0586 | 1.777 (f 0.1, 500 ns) | -2.76 / -2.77 / -2.78 | 0.014 |
+| ff_125 | 1.0016 / 0.9992 | 1.515 (f 0.1, 500 ns) | -2.05 / -2.03 / -2.00 | 0.757 |
+| sf_m40 | 0.9536 / 0.9485 | 1.139 (f 0.7, 50 ns) | -4.89 / -4.97 / -5.05 | 0.012 |
+| sf_27 | 0.9919 / 0.9874 | 1.226 (f 0.7, 50 ns) | -1.97 / -1.99 / -2.01 | 0.001 |
+| sf_125 | 1.0486 / 1.0443 | 1.359 (f 0.7, 500 ns) | -1.74 / -1.75 / -1.75 | 0.074 |
+| fs_m40 | 1.2314 / 1.2298 | 2.281 (f 0.1, 500 ns) | -3.57 / -3.69 / -3.72 | 0.016 |
+| fs_27 | 1.1441 / 1.1413 | 1.872 (f 0.1, 500 ns) | -2.68 / -2.74 / -2.72 | 0.004 |
+| fs_125 | 1.0563 / 1.0528 | 1.486 (f 0.1, 500 ns) | -1.99 / -1.98 / -1.88 | 0.257 |
+| ss_125_rclow | 1.0137 / 1.0048 | 1.704 (f 0.7, 500 ns) | -1.53 / -1.67 / -1.69 | 0.031 |
+| ss_125_rchigh | 1.2587 / 1.2516 | 1.437 (f 0.1, 500 ns) | -2.32 / -2.38 / -2.33 | 0.031 |
+| ff_m40_rclow | 0.9589 / 0.9551 | 1.683 (f 0.1, 500 ns) | -3.11 / -3.15 / -3.21 | 0.012 |
+| ff_m40_rchigh | 1.2105 / 1.2063 | 1.797 (f 0.1, 500 ns) | -3.76 / -3.75 / -3.75 | 0.012 |
+
+The longest delay is 1.2587 ns (ss_125_rchigh, against cmp_delay_max_ns
+1.3 ns; 1.2588 ns before the resize), 1.1198 ns at tt 27 C (1.1253 ns
+before). The restart error stays within 2.28 % (fs -40 C; 2.33 % before),
+the enable within -5.05 % (sf -40 C; -6.07 % before).
+fs -40 C is now the worst cold corner for the delay (1.2320 against ss -40
+C's 1.2108 ns): `make check-comparator-extracted` runs it in place of ss
+-40 C (EXTRACTED_CORNERS: tt 27 C, fs -40 C, ss 125 C with the resistors
+high, sf -40 C, fs 125 C).

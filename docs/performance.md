@@ -56,11 +56,62 @@ values in tests/bench_char.test.
 (`ngspice -v`), Tcl 8.6.16, one thread per ngspice run (cs::char sets
 `num_threads=1`).
 
-## Results (second series, 2026-12-20 02:05 to 02:20 UTC, clean)
+## With three widths (2026-12-21, issue 19)
+
+cs::char now makes every table at each of its widths (-W, default 0.42, 1
+and 10 um; docs/char.md), one table per device, corner and width, so each
+process holds three times the instances: the call above now makes 30
+tables (2 devices x 5 corners x 3 widths), each still 4 L x 3
+temperatures x 7 V_SB x 12 V_DS x 73 V_GS rows (V_SB at cs::char's default
+since 2026-12-20, 0 to 1.2 V in 7 points), 9.6 MB each, 289 MB in all; the
+main job's build/char holds 75 tables, 655 MB (219 MB with one width).
+
+Run r3-j2, `make bench-char J=2`, started 2026-12-21 03:45 UTC, nothing
+else of mine running (the other processes sampled: 0.07 on average at
+most):
+
+    -split corner   5 processes,    52.3 s wall,     66.4 s summed; other processes running: mean 0.07, max 1 over 40 samples
+    -split temp    15 processes,    98.0 s wall,    155.6 s summed; other processes running: mean 0.02, max 1 over 83 samples
+    -split L       60 processes,   226.4 s wall,    428.8 s summed; other processes running: mean 0.06, max 2 over 214 samples
+    bench_char: the 30 tables of each way are byte-identical
+
+| way | ngspice processes | wall s | summed process s | wall / corner | summed / corner |
+|---|---:|---:|---:|---:|---:|
+| corner | 5 | 52.3 | 66.4 | 1.00 | 1.00 |
+| temp | 15 | 98.0 | 155.6 | 1.87 | 2.34 |
+| L | 60 | 226.4 | 428.8 | 4.33 | 6.46 |
+
+Against the goal (L / corner >= 5): on the work done (summed) it is met,
+6.46; on wall time at -j 2 it is **not** met, 4.33 (5.74 with one width,
+r2-j2 below). A run at -j 2 the minute before (03:40 UTC) shared the
+machine (other processes 1.56 and 2.53 on average in the corner and temp
+ways) and gave 3.35 and 4.84; it is not quoted. Why the ratio fell:
+
+- a corner-way process now holds 24 instances, an L-way process 6; ngspice
+  looks each saved @-vector and each `let` up by name in the plot, so the
+  work of a process grows faster than its instances (one process of the
+  main job's four devices at 4 L, tt: 13 s for 1 width, 21 s for 2, 35 s
+  for 3, 65 s for 5; decks of cs::char::deck run alone, 2026-12-21 about
+  02:50 UTC, not kept). cs::char now drops each instance's computed
+  vectors (`unlet`) once they are written, which took the 5-width deck
+  from 65 to 60 s; the saved @-vectors stay, as the sweeps need them;
+- the Tcl work of reading the runs and writing the tables (serial, the
+  same for all three ways) has tripled with the tables.
+
+What the widths cost CI: the main job's tables (designs/stage.tcl: the
+four devices at 4 L and pfet_01v8_lvt at 3 L, 5 corners) took 241 CPU-s
+against 109 CPU-s with one width (user + sys of the same two cs::char
+calls run side by side at -j 3, 2026-12-21 02:57 UTC, widths 0.42, 2 and
+10 um, the same count of instances as the defaults); `make views` at -j 7
+spent 49.4 + 11.8 s wall in them (22.5 + 7.6 s with one width, 02:09
+UTC). The closing note of the landing gives the whole CI run.
+
+## Results with one width (second series, 2026-12-20 02:05 to 02:20 UTC, clean)
 
 The three runs one after another, nothing else of mine running; the
 other processes sampled during each way were 0.08 on average at most.
-These are the figures to quote.
+These were the figures to quote with tables of one width (2 um); the
+runs of three widths are above.
 
 Run r2-j8, `make bench-char J=8`, started 02:05 UTC:
 
@@ -98,7 +149,7 @@ Run r2-j1, `make bench-char J=1`, started 02:10 UTC:
 | temp | 15 | 87.2 | 84.3 | 2.56 | 2.70 |
 | L | 60 | 336.9 | 334.0 | 9.89 | 10.69 |
 
-## Against the goal
+## Against the goal (one width)
 
 Goal: the corner way at least 5x faster than one model load per corner,
 temperature and L, that is L / corner >= 5.

@@ -8,7 +8,7 @@ bring it. A row says "open: comes with PART" until that part lands.
 |---|---|---|
 | R1 | `.dc` finds the bias operating point with no start-up; bias_no_zero could not fail | cell part covered now: `make check-bias` (checks/bias_startup.tcl) runs the supply sweep as a transient (0 to 1.8 V in 100 us, 10 us held, back in 100 us) and prints dcsweep.bias_ratio; the bias of tests/cases/bias.size without its start-up reads 5e-6 of its op current at tt 27 C and fails (tests/bias_startup.test, bias_startup-real-2; docs/bias.md). The bias that cs::size constgm sizes passes on xschem's and on the extracted netlist at tt 27, ss 125 and ff -40 C (`make check-bias`, `make check-bias-extracted`, both in `make test`). The kit's weakest MSU (W 0.42 L 20 um) does not fail the sweep: listed miss bias_startup-fault-weak with the analysis in docs/bias.md; the weak_startup fault leaves MSU out and fails it (F1 below). Open: the row on the extracted stage with the stage's dcsweep bench |
 | R2 | sampled rows judged at one corner only | open: comes with the stage benches (`signoff run` then lists 19 corner values per binding row and 10 samples per mc_ row; the rows are in the locked limits already) |
-| R3 | supply current over 350 uA at ss_125_rclow | comparator part covered now: cs::size comparator stops on a comparator over 85 uA at tt 27 C or a stage over 350 uA at ss_125_rclow (the plan's count of bias, legs, ramp source, comparator and logic at the bias's predicted factor) and prints the stage total, 321.8 uA for the drawn comparator (tests/size.test, size-cmp-3 and size-cmp-6); `make check-predictions` holds its 82.5 uA against ngspice, 79.3 uA at tt 27 C (+4.0 %); extracted with VBN from the extracted bias it draws at most 121.4 uA at ss_125_rclow (docs/comparator.md). Bias part: cs::size constgm predicts the bias current at every corner of the specification, x1.61 of tt 27 C at ss_125_rclow (the greatest), and `make check-bias-predictions` holds tt_27 and ss_125_rclow against ngspice within 30 % (+5.1 % and +4.4 %; docs/bias.md). The stage's supply_current row is open: comes with the stage |
+| R3 | supply current over 350 uA at ss_125_rclow | comparator part covered now: cs::size comparator stops on a comparator over 85 uA at tt 27 C or a stage over 350 uA at ss_125_rclow (the plan's count of bias, legs, ramp source, comparator and logic at the bias's predicted factor) and prints the stage total, 323.6 uA for the drawn comparator (tests/size.test, size-cmp-3 and size-cmp-6); `make check-predictions` holds its 82.5 uA against ngspice, 79.13 uA at tt 27 C (+4.3 %); extracted with VBN from the extracted bias it draws at most 125.8 uA at ss_125_rclow (docs/comparator.md, the 19-corner run of 2026-12-21). Bias part: cs::size constgm predicts the bias current at every corner of the specification, x1.62 of tt 27 C at ss_125_rclow (the greatest), and `make check-bias-predictions` holds tt_27 and ss_125_rclow against ngspice within 30 % (+2.2 % and +1.6 %, 2026-12-21; docs/bias.md). The stage's supply_current row is open: comes with the stage |
 | R4 | bias_startup took 90 % of a late value; a bias at zero passed | cell part covered now: each bias deck's reference is the current of a .nodeset op at the corner, run before its transient (ib_op_ua, held against the R_b branch's own current to 0.1 % in tests/biasbench.test, biasbench-cross-1); a current that never holds 90 % of it within 30 us prints 30 and fails (biasbench-t90-2: at zero; biasbench-t90-3: settling at half the op value). Open: the row on the extracted stage with the stage's startup bench |
 | R5 | swapped_inputs overwritten by `make views` or only caught by LVS; a missing event gave no value | comparator part, covered now: the swapped_inputs fault patches the pin map that cs::size comparator writes into the sizing dict (lib/coordsize/size.tcl), the one source of schematic and layout; its `[[fault]]` rebuilds the views and `make check-comparator` must print "wrong sense". The delay measure prints the 3 ns window when no edge comes (tests/bench.test, bench-delay cases); a missing vector prints nothing and exits non-zero (bench-missing cases). Stage part (spec:rc_ratio from an edge count) open: comes with the osc bench |
 | R6 | probed nets were inner nets of core and bias | bias part covered now: VBP, VBN and VRB are ports of the bias cell (cs::topology::bias; its symbol and layout pins), and the bias checks read only ports (checks/bias_startup.tcl reads R_b's current on a replica driven by V(VRB)). Core part open: comes with the stage schematic |
