@@ -139,32 +139,8 @@ proc cs::char::options {argv} {
             cs::fail "char: -$key is empty or not a list"
         }
     }
-    foreach l [dict get $o L] {
-        cs::bench::check_number "char: L" $l
-        if {$l <= 0 || ![cs::kit::on_grid $l]} {cs::fail "char: L $l um is not a positive length on the [cs::kit::grid] um grid"}
-        foreach dev $devices {
-            set d [cs::kit::device $dev]
-            if {$l < [dict get $d lmin]} {
-                cs::fail "char: L $l um is below the minimum [dict get $d lmin] um of $dev"
-            }
-            if {$l > [dict get $d lmax]} {
-                cs::fail "char: L $l um is above the maximum [dict get $d lmax] um of $dev"
-            }
-        }
-    }
-    foreach w [dict get $o W] {
-        cs::bench::check_number "char: W" $w
-        if {$w <= 0 || ![cs::kit::on_grid $w]} {cs::fail "char: W $w um is not a positive width on the [cs::kit::grid] um grid"}
-        foreach dev $devices {
-            set d [cs::kit::device $dev]
-            if {$w < [dict get $d wmin]} {
-                cs::fail "char: W $w um is below the minimum [dict get $d wmin] um of $dev"
-            }
-            if {$w > [dict get $d wmax]} {
-                cs::fail "char: W $w um is above the maximum [dict get $d wmax] um of a finger of $dev"
-            }
-        }
-    }
+    check_sizes L length [dict get $o L] $devices lmin lmax ""
+    check_sizes W width [dict get $o W] $devices wmin wmax "a finger of "
     foreach c [dict get $o corners] {
         if {$c ni $cs::kit::corners} {
             cs::fail "char: corner '$c' is not in the model library (its corners: $cs::kit::corners)"
@@ -190,6 +166,27 @@ proc cs::char::options {argv} {
     dict set o corners [lsort -unique [dict get $o corners]]
     dict set o devices $devices
     return $o
+}
+
+# cs::char::check_sizes WHAT NOUN VALUES DEVICES MINKEY MAXKEY OF -- stop
+# with one line unless each of VALUES (um; WHAT names them, L or W, and
+# NOUN what they are) is a positive number on the kit's grid within every
+# device's MINKEY .. MAXKEY (OF: what the maximum is of, before the
+# device's name).
+proc cs::char::check_sizes {what noun values devices minkey maxkey of} {
+    foreach v $values {
+        cs::bench::check_number "char: $what" $v
+        if {$v <= 0 || ![cs::kit::on_grid $v]} {cs::fail "char: $what $v um is not a positive $noun on the [cs::kit::grid] um grid"}
+        foreach dev $devices {
+            set d [cs::kit::device $dev]
+            if {$v < [dict get $d $minkey]} {
+                cs::fail "char: $what $v um is below the minimum [dict get $d $minkey] um of $dev"
+            }
+            if {$v > [dict get $d $maxkey]} {
+                cs::fail "char: $what $v um is above the maximum [dict get $d $maxkey] um of $of$dev"
+            }
+        }
+    }
 }
 
 # cs::char::num X -- a number as the tables and decks write it.

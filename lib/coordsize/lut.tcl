@@ -250,7 +250,6 @@ proc cs::lut::bracket {what axis x unit} {
 # WHERE names the curve in the message when GMID is above the curve's
 # largest gm/ID or below its value at the last V_GS.
 proc cs::lut::curve_at {rows gmid where} {
-    variable logvalues
     set names {vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth}
     set gi [lsearch -exact $names gm_id]
     set peak 0
@@ -281,12 +280,20 @@ proc cs::lut::curve_at {rows gmid where} {
             break
         }
     }
-    set t [expr {$ga == $gb ? 0.0 : ($ga - $gmid) / double($ga - $gb)}]
+    set out [blend_rows $a $b [expr {$ga == $gb ? 0.0 : ($ga - $gmid) / double($ga - $gb)}]]
+    dict set out gm_id [expr {double($gmid)}]
+    return $out
+}
+
+# cs::lut::blend_rows A B T -- the values between two rows A and B of a
+# curve ({vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth}) a fraction T
+# of the way from A: id_w and ft in their logarithm (where both are above
+# 0), the others linear; a dict.
+proc cs::lut::blend_rows {a b t} {
+    variable logvalues
     set out [dict create]
-    foreach name $names va $a vb $b {
-        if {$name eq "gm_id"} {
-            dict set out $name [expr {double($gmid)}]
-        } elseif {$name in $logvalues && $va > 0 && $vb > 0} {
+    foreach name {vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth} va $a vb $b {
+        if {$name in $logvalues && $va > 0 && $vb > 0} {
             dict set out $name [expr {exp((1.0 - $t) * log($va) + $t * log($vb))}]
         } else {
             dict set out $name [expr {(1.0 - $t) * $va + $t * $vb}]
@@ -300,8 +307,6 @@ proc cs::lut::curve_at {rows gmid where} {
 # t from the logarithm of I_D/W; id_w and ft in their logarithm, the others
 # linear. Stops when IDW is outside the curve's I_D/W.
 proc cs::lut::curve_at_idw {rows idw where} {
-    variable logvalues
-    set names {vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth}
     set lo [lindex $rows 0 1]
     set hi [lindex $rows end 1]
     if {$idw <= 0 || $idw < $lo || $idw > $hi} {
@@ -314,16 +319,7 @@ proc cs::lut::curve_at_idw {rows idw where} {
     }
     set la [expr {log([lindex $a 1])}]
     set lb [expr {log([lindex $b 1])}]
-    set t [expr {$lb == $la ? 0.0 : (log($idw) - $la) / ($lb - $la)}]
-    set out [dict create]
-    foreach name $names va $a vb $b {
-        if {$name in $logvalues && $va > 0 && $vb > 0} {
-            dict set out $name [expr {exp((1.0 - $t) * log($va) + $t * log($vb))}]
-        } else {
-            dict set out $name [expr {(1.0 - $t) * $va + $t * $vb}]
-        }
-    }
-    return $out
+    return [blend_rows $a $b [expr {$lb == $la ? 0.0 : (log($idw) - $la) / ($lb - $la)}]]
 }
 
 # cs::lut::curve_at_vgs ROWS VGS WHERE -- the values of one curve (as
@@ -331,8 +327,6 @@ proc cs::lut::curve_at_idw {rows idw where} {
 # their logarithm, the others linear. Stops when VGS is outside the
 # curve's V_GS.
 proc cs::lut::curve_at_vgs {rows vgs where} {
-    variable logvalues
-    set names {vgs id_w gm_id gm_gds ft cgg_w cgd_w cdd_w vth}
     set lo [lindex $rows 0 0]
     set hi [lindex $rows end 0]
     if {$vgs < $lo - 1e-9 || $vgs > $hi + 1e-9} {
@@ -343,16 +337,7 @@ proc cs::lut::curve_at_vgs {rows vgs where} {
     }
     set a [lindex $rows $j]
     set b [lindex $rows $j+1]
-    set t [expr {min(1.0, max(0.0, ($vgs - [lindex $a 0]) / double([lindex $b 0] - [lindex $a 0])))}]
-    set out [dict create]
-    foreach name $names va $a vb $b {
-        if {$name in $logvalues && $va > 0 && $vb > 0} {
-            dict set out $name [expr {exp((1.0 - $t) * log($va) + $t * log($vb))}]
-        } else {
-            dict set out $name [expr {(1.0 - $t) * $va + $t * $vb}]
-        }
-    }
-    return $out
+    return [blend_rows $a $b [expr {min(1.0, max(0.0, ($vgs - [lindex $a 0]) / double([lindex $b 0] - [lindex $a 0])))}]]
 }
 
 # cs::lut::lookup DEVICE ?option value ...? -- the body of cs::lut.
