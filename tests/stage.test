@@ -95,7 +95,7 @@ test stage-6 {-char no rebuilds the cells' views and leaves the tables of the la
         [expr {[lsearch -all -inline -glob $after {char/*}] eq $before}] [llength $before] \
         [expr {[file mtime [file join $tdir good xschem comparator.sch]] > $sch}] \
         $rc2 $m2
-} -result {0 1 1 25 1 2 {coordsize: stage: -char is yes or no, not 'maybe'}}
+} -result {0 1 1 75 1 2 {coordsize: stage: -char is yes or no, not 'maybe'}}
 
 # write_dict PATH D -- the dict D as a sizing file PATH; returns PATH.
 proc write_dict {path d} {
@@ -148,17 +148,17 @@ test stage-11 {predictions hold for a bias of the same K, iref and core (numbers
     set js [dict get [json::json2dict [cs::read_text [file join $tdir good_constgm.json] j]] sizing]
     set bz [cs::sizing::read [file join $tdir nostartup.size]]
     set r [list [stage::same_bias $bz $js]]
-    dict set bz core m1 W 11.100
+    dict set bz core m1 W 10.500
     lappend r [stage::same_bias $bz $js]
     dict set bz core m1 W 4
     lappend r [stage::same_bias $bz $js]
-    dict set bz core m1 W 11.10
+    dict set bz core m1 W 10.50
     dict set bz iref_ua 10
     lappend r [stage::same_bias $bz $js]
     dict set bz iref_ua 20
     dict unset bz core rb
     lappend r [stage::same_bias $bz $js]
-} -result {{} {} {core m1 W 4 against 11.1} {iref_ua 10 against 20} {core rb dev (none) against res_xhigh_po_0p69}}
+} -result {{} {} {core m1 W 4 against 10.5} {iref_ua 10 against 20} {core rb dev (none) against res_xhigh_po_0p69}}
 
 test stage-12 {a -constgm that is missing, not JSON, without predictions, without the sizing of its bias, of another bias, or without a corner that the generated comparator needs stops in one line (exit 1) and leaves the last good build as it was} -setup {
     cs::write_atomic [file join $tdir garbled.json] "\{\"predictions\": \[\{\"corner\" \n"
@@ -179,7 +179,7 @@ test stage-12 {a -constgm that is missing, not JSON, without predictions, withou
     1 "stage: FAIL: stage: -constgm 'garbled.json' is not JSON; nothing moved into good/ (its views are those of the last good build)" \
     1 "stage: FAIL: stage: -constgm 'nopred.json' holds no bias predictions; nothing moved into good/ (its views are those of the last good build)" \
     1 "stage: FAIL: stage: -constgm tests/cases/constgm.json holds no bias sizing, so nothing ties its predictions to -bias nostartup.size; nothing moved into good/ (its views are those of the last good build)" \
-    1 "stage: FAIL: stage: -constgm good_constgm.json predicts another bias than -bias tests/cases/bias.size (core m1 W 4 against 11.1); nothing moved into good/ (its views are those of the last good build)" \
+    1 "stage: FAIL: stage: -constgm good_constgm.json predicts another bias than -bias tests/cases/bias.size (core m1 W 4 against 10.5); nothing moved into good/ (its views are those of the last good build)" \
     1 "stage: FAIL: stage: -constgm nottm40.json has no bias prediction at tt_m40, and cs::size comparator sizes at every corner of the specification; nothing moved into good/ (its views are those of the last good build)" \
     1]
 
