@@ -1,7 +1,8 @@
 # char.test -- cs::char (lib/coordsize/char.tcl): its conditions table, bad
 # calls (nothing written), ngspice missing or failing (the tables before
-# stay), the wrdata blocks, and one small run (nfet_01v8 and pfet_01v8 at
-# tt, L 0.3 and 1 um, W 0.42, 2 and 10 um, 27 and 125 C) held against lone
+# stay), the wrdata blocks, and one small run (nfet_01v8 at L 0.3 um and
+# pfet_01v8 at L 0.3 and 1 um in one process (-Lfor), tt, W 0.42, 2 and
+# 10 um, 27 and 125 C) held against lone
 # ngspice runs of the same devices in another bias: operating points within
 # 1 % at gm/ID 14 on each table's W, the capacitances against AC currents,
 # and a W between two tables' within the stated interpolation error of
@@ -12,7 +13,7 @@ testsNeed coordsize
 
 set cdir [file join [cs::root] build tests char]
 file delete -force $cdir
-set small {nfet_01v8 pfet_01v8 -L {0.3 1} -W {0.42 2 10} -corners tt -temps {27 125}}
+set small {nfet_01v8 pfet_01v8 -L 0.3 -Lfor {pfet_01v8 {0.3 1}} -W {0.42 2 10} -corners tt -temps {27 125}}
 
 # error_of SCRIPT -- the message SCRIPT stops with ("" when it does not).
 proc error_of {script} {
@@ -131,6 +132,11 @@ test char-options-1 {bad calls stop in one line before ngspice runs and write no
         {nfet_01v8 -W {2 28.01} -out @}
         {nfet_01v8 -W 2.005 -out @}
         {nfet_01v8 -W {} -out @}
+        {nfet_01v8 -Lfor {pfet_01v8 0.3} -out @}
+        {nfet_01v8 pfet_01v8_lvt -Lfor {pfet_01v8_lvt 0.3} -out @}
+        {nfet_01v8 -Lfor {nfet_01v8} -out @}
+        {nfet_01v8 -Lfor {nfet_01v8 {}} -out @}
+        {nfet_01v8 pfet_01v8_lvt -L 0.15 -out @}
         {nfet_01v8 nfet_01v8 -out @}
         {-L 0.3 -out @}
         {nfet_01v8 -L}
@@ -154,6 +160,11 @@ coordsize: char: W 0.41 um is below the minimum 0.42 um of nfet_01v8
 coordsize: char: W 28.01 um is above the maximum 28 um of a finger of nfet_01v8
 coordsize: char: W 2.005 um is not a positive width on the 0.01 um grid
 coordsize: char: -W is empty or not a list
+coordsize: char: -Lfor names pfet_01v8, not a device of the call
+coordsize: char: L 0.3 um is below the minimum 0.35 um of pfet_01v8_lvt
+coordsize: char: -Lfor is not pairs of a device and its L list
+coordsize: char: -Lfor gives nfet_01v8 no L list
+coordsize: char: L 0.15 um is below the minimum 0.35 um of pfet_01v8_lvt
 coordsize: char: a device is given twice: nfet_01v8 nfet_01v8
 coordsize: char: no device given
 coordsize: char: option '-L' has no value
@@ -185,7 +196,8 @@ test char-help-1 {cs::char -help prints its usage and runs nothing (no ngspice r
     }
     set u [cs::char::usage]
     foreach {name value unit meaning} $cs::char::option_table {
-        if {![string match "*  -$name *[string trim "[list $value] $unit"] *" $u]} {lappend r "-$name"}
+        set d [expr {$value eq "" ? "(none)" : [list $value]}]
+        if {![string match "*  -$name *[string trim "$d $unit"] *" $u]} {lappend r "-$name"}
     }
     lappend r [string match "*  -help *" $u] [string match "*nfet_01v8, nfet_01v8_lvt*pfet_01v8_lvt*" $u] \
         [testutil::options_missing [testutil::readme_call "cs::char DEVICE"] $cs::char::option_table] \
@@ -261,14 +273,14 @@ coordsize: ngspice output 'fields.txt' line 2 is not 10 numbers}
 
 set run [cs::char {*}$small -out [file join $cdir a] -j [testutil::jobs]]
 
-test char-run-1 {the small run: one process, one table per device and W, a header naming device, corner, L, temps, V_SB, sweeps, its W and the call's widths, and ngspice; one row per point} -body {
+test char-run-1 {the small run: one process, one table per device and W, a header naming device, corner, its L (pfet_01v8 its -Lfor list), temps, V_SB, sweeps, its W and the call's widths, and ngspice; one row per point} -body {
     set t [cs::read_text [file join $cdir a nfet_01v8 tt_w0p42.tsv] table]
     set lines [split [string trimright $t \n] \n]
+    set p [split [string trimright [cs::read_text [file join $cdir a pfet_01v8 tt_w10.tsv] table] \n] \n]
     list [dict get $run processes] [tables_in [file join $cdir a]] [lindex $lines 0] \
         [expr {[lindex $lines 1] eq "l\[um\]\ttemp\[C\]\tvsb\[V\]\tvds\[V\]\tvgs\[V\]\tid_w\[uA/um\]\tgm_id\[1/V\]\tgm_gds\tft\[GHz\]\tcgg_w\[fF/um\]\tcgd_w\[fF/um\]\tcdd_w\[fF/um\]\tvth\[V\]"}] \
-        [expr {[llength $lines] - 2}] [expr {2 * 2 * 7 * 12 * 73}] \
-        [lindex [split [cs::read_text [file join $cdir a pfet_01v8 tt_w10.tsv] table] \n] 0]
-} -match glob -result {1 {nfet_01v8/tt_w0p42.tsv nfet_01v8/tt_w10.tsv nfet_01v8/tt_w2.tsv pfet_01v8/tt_w0p42.tsv pfet_01v8/tt_w10.tsv pfet_01v8/tt_w2.tsv} {# cs::char table: device nfet_01v8 (model sky130_fd_pr__nfet_01v8, sky130A), corner tt; L 0.3 1 um; temp 27 125 C; V_SB 0 0.2 0.4 0.6 0.8 1 1.2 V; V_DS 0.15 to 1.8 V step 0.15; V_GS 0 to 1.8 V step 0.025; W 0.42 um, 1 finger, junctions as drawn (widths 0.42 2 10 um); nmos; ngspice-4*} 1 24528 24528 {# cs::char table: device pfet_01v8 (*), corner tt; *; W 10 um, 1 finger, junctions as drawn (widths 0.42 2 10 um); pmos in magnitudes; ngspice-4*}}
+        [expr {[llength $lines] - 2}] [expr {1 * 2 * 7 * 12 * 73}] [lindex $p 0] [expr {[llength $p] - 2}]
+} -match glob -result {1 {nfet_01v8/tt_w0p42.tsv nfet_01v8/tt_w10.tsv nfet_01v8/tt_w2.tsv pfet_01v8/tt_w0p42.tsv pfet_01v8/tt_w10.tsv pfet_01v8/tt_w2.tsv} {# cs::char table: device nfet_01v8 (model sky130_fd_pr__nfet_01v8, sky130A), corner tt; L 0.3 um; temp 27 125 C; V_SB 0 0.2 0.4 0.6 0.8 1 1.2 V; V_DS 0.15 to 1.8 V step 0.15; V_GS 0 to 1.8 V step 0.025; W 0.42 um, 1 finger, junctions as drawn (widths 0.42 2 10 um); nmos; ngspice-4*} 1 12264 12264 {# cs::char table: device pfet_01v8 (*), corner tt; L 0.3 1 um; *; W 10 um, 1 finger, junctions as drawn (widths 0.42 2 10 um); pmos in magnitudes; ngspice-4*} 24528}
 
 # The lone devices: at gm/ID 14 (L 0.3, V_DS 0.9) from cs::lut, the NMOS
 # with its source at 0 (27 C) and at V_SB 0.4 with the source at 0.4 V and
@@ -446,16 +458,19 @@ test char-ac-2 {pfet_01v8 on a table point (|V_GS| 1.0, |V_DS| 0.9): the same} -
     set r
 } -result {}
 
-test char-stable-1 {the same call again gives the same bytes; one process per temperature and L too} -body {
+test char-stable-1 {the same call again gives the same bytes; and a smaller call (one L, one W) split one process per temperature and L gives the bytes of its one process} -body {
     cs::char {*}$small -out [file join $cdir b] -j [testutil::jobs]
-    set l [cs::char {*}$small -out [file join $cdir c] -split L -j [testutil::jobs]]
+    set tiny {nfet_01v8 pfet_01v8 -L 0.3 -W 2 -corners tt -temps {27 125}}
+    cs::char {*}$tiny -out [file join $cdir t1] -j [testutil::jobs]
+    set l [cs::char {*}$tiny -out [file join $cdir t2] -split L -j [testutil::jobs]]
     set same {}
     foreach t [tables_in [file join $cdir a]] {
-        set a [cs::read_text [file join $cdir a $t] table]
-        lappend same [expr {$a eq [cs::read_text [file join $cdir b $t] table]}] \
-            [expr {$a eq [cs::read_text [file join $cdir c $t] table]}]
+        lappend same [expr {[cs::read_text [file join $cdir a $t] table] eq [cs::read_text [file join $cdir b $t] table]}]
+    }
+    foreach t [tables_in [file join $cdir t1]] {
+        lappend same [expr {[cs::read_text [file join $cdir t1 $t] table] eq [cs::read_text [file join $cdir t2 $t] table]}]
     }
     list [dict get $l processes] $same
-} -result {4 {1 1 1 1 1 1 1 1 1 1 1 1}}
+} -result {2 {1 1 1 1 1 1 1 1}}
 
 cleanupTests

@@ -1,6 +1,6 @@
 # char.tcl -- cs::char: gm/ID and intrinsic-gain tables of MOS devices from ngspice.
 #
-#   cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-W {0.42 1 10}?
+#   cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-Lfor {DEVICE {L ...} ...}? ?-W {0.42 1 10}?
 #       ?-corners {tt ss ff sf fs}? ?-temps {-40 27 125}?
 #       ?-vsb {0 0.2 0.4 0.6 0.8 1.0 1.2}? ?-kit sky130? ?-j 2? ?-out build/char?
 #       ?-split corner|temp|L?
@@ -8,7 +8,8 @@
 #
 # One ngspice process per corner loads the kit's combined model library
 # once (.lib ... CORNER) and holds one instance of every DEVICE at every L
-# and every finger width W (one finger, with the junctions that the kit's
+# (its own list where -Lfor names it, so that devices of other L ranges
+# share the process) and every finger width W (one finger, with the junctions that the kit's
 # Magic generator draws); for each temperature (`option temp`) and V_SB (the bulk source
 # altered) it runs one nested DC sweep of V_GS and V_DS, computes each
 # instance's table columns from its operating-point values as ngspice
@@ -75,6 +76,7 @@ namespace eval cs::char {
     # of the call and its usage text, cs::char -help)
     variable option_table [list \
         L $L_um um {channel lengths, each within the device's L range} \
+        Lfor {} um {for the devices it names, their own channel lengths in place of -L: DEVICE {L ...} ...} \
         W $w_um um {finger widths (one finger each), each within the device's W range and on the grid} \
         corners $corners {} {process corners of the model library} \
         temps $temps C {temperatures} \
@@ -113,7 +115,8 @@ proc cs::char::condition {name} {
 }
 
 # cs::char::options ARGS -- the devices and options of a cs::char call,
-# checked whole: a dict devices, L, W, corners, temps, vsb, kit, j, out
+# checked whole: a dict devices, L (every L of the call), ls_of (device ->
+# its Ls: -Lfor's, else -L), W, corners, temps, vsb, kit, j, out
 # (normalised), split. Stops with one line on the first bad value: an -out
 # that is a file, under one, or in a folder that cannot be written too.
 proc cs::char::options {argv} {
@@ -139,7 +142,14 @@ proc cs::char::options {argv} {
             cs::fail "char: -$key is empty or not a list"
         }
     }
-    check_sizes L length [dict get $o L] $devices lmin lmax ""
+    set lfor [dict get $o Lfor]
+    if {![string is list $lfor] || [llength $lfor] % 2} {cs::fail "char: -Lfor is not pairs of a device and its L list"}
+    foreach {dev ls} $lfor {
+        if {$dev ni $devices} {cs::fail "char: -Lfor names $dev, not a device of the call"}
+        if {![string is list $ls] || ![llength $ls]} {cs::fail "char: -Lfor gives $dev no L list"}
+        check_sizes L length $ls [list $dev] lmin lmax ""
+    }
+    check_sizes L length [dict get $o L] [lmap d $devices {expr {[dict exists $lfor $d] ? [continue] : $d}}] lmin lmax ""
     check_sizes W width [dict get $o W] $devices wmin wmax "a finger of "
     foreach c [dict get $o corners] {
         if {$c ni $cs::kit::corners} {
@@ -163,6 +173,13 @@ proc cs::char::options {argv} {
     foreach key {L W temps vsb} {
         dict set o $key [lsort -real -unique [lmap v [dict get $o $key] {expr {double($v)}}]]
     }
+    set ls_of [dict create]
+    foreach dev $devices {
+        set ls [expr {[dict exists $lfor $dev] ? [dict get $lfor $dev] : [dict get $o L]}]
+        dict set ls_of $dev [lsort -real -unique [lmap v $ls {expr {double($v)}}]]
+    }
+    dict set o ls_of $ls_of
+    dict set o L [lsort -real -unique [concat {*}[dict values $ls_of]]]
     dict set o corners [lsort -unique [dict get $o corners]]
     dict set o devices $devices
     return $o
@@ -225,19 +242,21 @@ proc cs::char::sweep_counts {} {
     return [list $ng $nd]
 }
 
-# cs::char::deck DEVICES LS WS CORNER TEMPS VSBS -- the ngspice deck of one
-# process: every device at every L of LS and finger width of WS, the
-# corner's models loaded once, one DC sweep per temperature and V_SB, each
-# instance's values written to raw_T_B_INSTANCE.txt (T, B the indices into
-# TEMPS and VSBS).
-proc cs::char::deck {devices ls ws corner temps vsbs} {
+# cs::char::deck LS_OF WS CORNER TEMPS VSBS -- the ngspice deck of one
+# process: every device of LS_OF (device -> its Ls) at each of its Ls and
+# every finger width of WS, the corner's models loaded once, one DC sweep
+# per temperature and V_SB, each instance's values written to
+# raw_T_B_INSTANCE.txt (T, B the indices into TEMPS and VSBS).
+proc cs::char::deck {ls_of ws corner temps vsbs} {
+    set devices [dict keys $ls_of]
+    set all [lsort -real -unique [concat {*}[dict values $ls_of]]]
     variable vgs_step_v
     variable vds_start_v
     variable vds_step_v
     variable raw
     variable written
     set vdd $cs::bench::vdd
-    set d "* cs::char: [join $devices { }] at L [join [lmap l $ls {num $l}] { }] um, W [join [lmap w $ws {num $w}] { }] um, corner $corner\n"
+    set d "* cs::char: [join $devices { }] at L [join [lmap l $all {num $l}] { }] um, W [join [lmap w $ws {num $w}] { }] um, corner $corner\n"
     append d ".lib \"[cs::kit::path models]\" $corner\n"
     append d "vg g 0 0\nvd d 0 0\nvb b 0 0\n"
     append d "* PMOS: gate, drain and bulk at minus the NMOS's voltages\n"
@@ -245,7 +264,7 @@ proc cs::char::deck {devices ls ws corner temps vsbs} {
     foreach dev $devices {
         set k [cs::kit::device $dev]
         set nodes [expr {[dict get $k type] eq "pmos" ? "dp gp 0 bp" : "d g 0 b"}]
-        foreach l $ls {
+        foreach l [dict get $ls_of $dev] {
             foreach w $ws {
                 set j [cs::kit::mos_junctions $dev $w $l 1]
                 append d "[instance $dev $l $w] $nodes [dict get $k model] W=[num $w] L=[num $l] nf=1" \
@@ -256,7 +275,7 @@ proc cs::char::deck {devices ls ws corner temps vsbs} {
     append d ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=5\n"
     append d "save v(d) v(g)\n"
     foreach dev $devices {
-        foreach l $ls {
+        foreach l [dict get $ls_of $dev] {
             foreach w $ws {
                 append d "save [join [lmap p $raw {probe $dev $l $w $p}] { }]\n"
             }
@@ -268,7 +287,7 @@ proc cs::char::deck {devices ls ws corner temps vsbs} {
             append d "option temp=[num $t]\nalter vb dc=[num [expr {-$vsb}]]\n$dc\n"
             append d "let cb_vds = v(d)\nlet cb_vgs = v(g)\nsetscale cb_vds\n"
             foreach dev $devices {
-                foreach l $ls {
+                foreach l [dict get $ls_of $dev] {
                     foreach w $ws {
                         append d [columns_control $dev $l $w]
                         append d "wrdata raw_${ti}_${bi}_[instance $dev $l $w].txt [join [lrange $written 1 end] { }]\n"
@@ -290,7 +309,8 @@ proc cs::char::deck {devices ls ws corner temps vsbs} {
 # cs::char::jobs O RUNDIR -- the runner's jobs of a checked call O: one per
 # corner (split corner), per corner and temperature (temp), or per corner,
 # temperature and L (L), each in its own folder of RUNDIR with its corner,
-# temps and Ls.
+# temps and ls_of (each device at those of its Ls that the job holds; a
+# device with none is left out of it).
 proc cs::char::jobs {o rundir} {
     set out {}
     foreach c [dict get $o corners] {
@@ -309,8 +329,13 @@ proc cs::char::jobs {o rundir} {
             set name $c
             if {[dict get $o split] ne "corner"} {append name _t[num [lindex $ts 0]]}
             if {[dict get $o split] eq "L"} {append name _L[num [lindex $ls 0]]}
-            lappend out [dict create dir [file join $rundir $name] corner $c temps $ts L $ls \
-                             deck [deck [dict get $o devices] $ls [dict get $o W] $c $ts [dict get $o vsb]]]
+            set ls_of [dict create]
+            dict for {dev mine} [dict get $o ls_of] {
+                set here [lmap l $mine {expr {$l in $ls ? $l : [continue]}}]
+                if {[llength $here]} {dict set ls_of $dev $here}
+            }
+            lappend out [dict create dir [file join $rundir $name] corner $c temps $ts ls_of $ls_of \
+                             deck [deck $ls_of [dict get $o W] $c $ts [dict get $o vsb]]]
         }
     }
     return $out
@@ -356,7 +381,9 @@ proc cs::char::block_text {path lead ng nd} {
         cs::fail "ngspice output '$path': line 1 is not the header of [join $written { }]"
     }
     set body [string range $text $nl+1 end]
-    set rows [regexp -all {\n} $body]
+    # the rows counted by split (a regexp count of the newlines took a fifth
+    # of this proc's time)
+    set rows [expr {[llength [split $body \n]] - 1}]
     if {$rows != $ng * $nd || [string index $body end] ne "\n"} {
         cs::fail "ngspice output '$path': $rows rows, not $ng x $nd"
     }
@@ -385,7 +412,7 @@ proc cs::char::header {dev corner w o version} {
     set vdd $cs::bench::vdd
     set k [cs::kit::device $dev]
     set h "# cs::char table: device $dev (model [dict get $k model], $cs::kit::variant), corner $corner;"
-    append h " L [join [lmap l [dict get $o L] {num $l}] { }] um; temp [join [lmap t [dict get $o temps] {num $t}] { }] C;"
+    append h " L [join [lmap l [dict get $o ls_of $dev] {num $l}] { }] um; temp [join [lmap t [dict get $o temps] {num $t}] { }] C;"
     append h " V_SB [join [lmap v [dict get $o vsb] {num $v}] { }] V;"
     append h " V_DS [num $vds_start_v] to [num $vdd] V step [num $vds_step_v];"
     append h " V_GS 0 to [num $vdd] V step [num $vgs_step_v];"
@@ -408,7 +435,7 @@ proc cs::char::header {dev corner w o version} {
 # (cs::char::block_text).
 proc cs::char::table_text {dev corner w o version blocks} {
     set text [header $dev $corner $w $o $version]
-    foreach l [dict get $o L] {
+    foreach l [dict get $o ls_of $dev] {
         foreach t [dict get $o temps] {
             foreach vsb [dict get $o vsb] {
                 set key [num $l],[num $t],[num $vsb]
@@ -485,8 +512,8 @@ proc cs::char::parse_and_place {o jobs out newdir} {
             set psec [expr {$psec + [dict get $job seconds]}]
             foreach t [dict get $job temps] ti [lsearch -all [dict get $job temps] *] {
                 foreach vsb [dict get $o vsb] bi [lsearch -all [dict get $o vsb] *] {
-                    foreach dev [dict get $o devices] {
-                        foreach l [dict get $job L] {
+                    dict for {dev ls} [dict get $job ls_of] {
+                        foreach l $ls {
                             foreach w [dict get $o W] {
                                 set f [file join [dict get $job dir] raw_${ti}_${bi}_[instance $dev $l $w].txt]
                                 set lead [join [list [num $l] [num $t] [num $vsb]] \t]

@@ -70,7 +70,7 @@ it stands here:
     # gm/ID tables: one ngspice process per corner (about 10 s each), one
     # table per device, corner and finger width, OUT/DEVICE/CORNER_wW.tsv
     # (here into a folder of its own: make views keeps the full set in build/char)
-    cs::char nfet_01v8 pfet_01v8 -L {0.15 0.3 0.5 1.0} -W {0.42 1 10} -corners tt -temps {27} -j 2 -out build/example/char
+    cs::char nfet_01v8 pfet_01v8 -L {0.15 0.3 0.5 1.0} -W {1 10} -corners tt -temps {27} -j 2 -out build/example/char
     # a device's values at a gm/ID and a finger width, between the tables'
     # points and widths (2 um: between the tables of 1 and 10 um, linear in
     # log W; a lone ngspice run gives I_D/W 5.85 uA/um there, docs/char.md)
@@ -83,12 +83,16 @@ benches (polarity, delay, freeze, enable, headroom, restart) through one
 ngspice runner, and make and read gm/ID tables across L, W, corner,
 temperature, V_SB, V_DS and V_GS.
 
-`cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-W {0.42 1 10}? ?-corners {tt
-ss ff sf fs}? ?-temps {-40 27 125}? ?-vsb {0 0.2 0.4 0.6 0.8 1.0 1.2}? ?-kit
-sky130? ?-j 2? ?-out build/char? ?-split corner?` (an -out that is a file,
-under a file or in a folder that cannot be written stops in one line
-before any run) runs one ngspice process per corner (the kit's combined
-model library loaded once) with every device at every L and every finger
+`cs::char DEVICE ... ?-L {0.15 0.3 0.5 1.0}? ?-Lfor {DEVICE {L ...} ...}?
+?-W {0.42 1 10}? ?-corners {tt ss ff sf fs}? ?-temps {-40 27 125}? ?-vsb {0
+0.2 0.4 0.6 0.8 1.0 1.2}? ?-kit sky130? ?-j 2? ?-out build/char? ?-split
+corner?` (an -out that is a file, under a file or in a folder that cannot
+be written stops in one line before any run) runs one ngspice process per
+corner (the kit's combined model library loaded once) with every device
+at every L (-Lfor gives the devices it names their own L list, so that a
+device of another L range, pfet_01v8_lvt from 0.35 um, can share the
+process; the main job keeps pfet_01v8_lvt in a call of its own, which
+costs less: docs/performance.md) and every finger
 width W (one finger each: the kit's models are binned in W, and I_D/W at a
 gm/ID moves by up to about 40 % between 0.42 and 10 um: docs/char.md), and nested DC sweeps of V_GS
 (0 to 1.8 V, 25 mV) and V_DS (0.15 to 1.8 V, 0.15 V) for each temperature

@@ -104,7 +104,7 @@ the finger width they are drawn with, iterated until it stands on the
 grid (M2 at M1's finger; constgm.json's lookup_w_um). At L 1 um the
 tables of W 2 had put nfet_01v8's I_D/W at gm/ID 14 some 4 % under its
 value at 5 um (1.82 against 1.91 uA/um, lone sweeps of the W study's
-run). `make views J=7` (2026-12-21 03:10 UTC) drew:
+first scripts, docs/char.md). `make views J=7` (2026-12-21 03:10 UTC) drew:
 
 | device | before (tables of W 2) | now |
 |---|---|---|

@@ -51,7 +51,8 @@ loads (combined/continuous/models_fet.spice) every family of the tables
 bins from 0.42, 0.55 (not nfet_01v8_lvt), 1, 3, 5 and 7 um, at every L
 bin (tools/w_study.tcl, wstudy::bins; tests/w_study.test holds two of
 them). A device's I_D/W at a gm/ID moves with W: lone sweeps of one
-finger at tt 27 C, V_DS 0.9 V, gm/ID 14 (the study's run below) give
+finger at tt 27 C, V_DS 0.9 V, gm/ID 14 (the study's first scripts, V_GS in
+5 mV steps, 2026-12-21 02:40 UTC, not kept) give
 nfet_01v8 at L 0.3 um 5.64, 4.89, 5.86, 6.53 and 6.77 uA/um at W 0.42, 1,
 2, 5 and 10 um, and at L 0.15 um 7.67, 7.71, 9.40, 10.82 and 8.35 uA/um:
 not monotonic, with steps at the bins' edges.

@@ -1227,7 +1227,7 @@ comparator.json's lookup_w_um gives the widths. `make views J=7`
 
 At about 1.1 um the tables of W 2 had put I_D/W some 20 % high (nfet_01v8
 at L 0.15 um, gm/ID 14: 9.40 uA/um at W 2 against 7.71 at W 1, lone
-sweeps of the W study's run), so the pairs of stages 2 to 4 were drawn
+sweeps of the W study's first scripts, docs/char.md), so the pairs of stages 2 to 4 were drawn
 about 20 % narrow. The tails are fingers of the bias's M1, now W 5.25 um
 (docs/bias.md).
 

@@ -98,6 +98,13 @@ ways) and gave 3.35 and 4.84; it is not quoted. Why the ratio fell:
 - the Tcl work of reading the runs and writing the tables (serial, the
   same for all three ways) has tripled with the tables.
 
+One process for all five devices of the main job (cs::char -Lfor, which
+lets pfet_01v8_lvt keep its own L from 0.35 um) would save five model
+loads, but its 57 instances cost more than the two calls' 48 and 9: 225
+against 217 CPU-s (user + sys of the two ways at -j 5 one after another,
+2026-12-21 04:50 UTC; the tables byte-identical), so designs/stage.tcl
+keeps the two calls.
+
 What the widths cost CI: the main job's tables (designs/stage.tcl: the
 four devices at 4 L and pfet_01v8_lvt at 3 L, 5 corners) took 241 CPU-s
 against 109 CPU-s with one width (user + sys of the same two cs::char
