@@ -213,4 +213,71 @@ test lut-vgs-2 {a V_GS just outside the table's stops} -body {
         [error_of {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -W 2 -vgs 0.81 -vds 0.45 -dir $cases}]
 } -result {{coordsize: lut: V_GS 0.49 V is outside the table's 0.5 .. 0.8 V (nfet_01v8 tt, L 0.3 um, W 2 um, 27 C, V_SB 0 V, V_DS 0.45 V)} {coordsize: lut: V_GS 0.81 V is outside the table's 0.5 .. 0.8 V (nfet_01v8 tt, L 0.3 um, W 2 um, 27 C, V_SB 0 V, V_DS 0.45 V)}}
 
+# ---- the checked tables kept on disk
+
+# parses SCRIPT -- {result number-of-parses}: SCRIPT's result and how many
+# tables cs::lut parsed (not taken from memory or from disk) while it ran.
+proc parses {script} {
+    rename cs::lut::parse_table cs::lut::parse_table_counted
+    set ::nparse 0
+    proc cs::lut::parse_table {args} {incr ::nparse; cs::lut::parse_table_counted {*}$args}
+    try {
+        set r [uplevel 1 $script]
+    } finally {
+        rename cs::lut::parse_table {}
+        rename cs::lut::parse_table_counted cs::lut::parse_table
+    }
+    list $r $::nparse
+}
+set cs::lut::disk_cache [file join $ldir diskcache]
+
+test lut-disk-1 {a table read once is kept on disk; another process (here: the memory emptied) takes it from there, parsing nothing, with the same values} -body {
+    set dir [bad disk1 {apply {{l} {set l}}}]
+    set path [cs::lut::table_path $dir nfet_01v8 tt 2]
+    lassign [parses {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -W 2 -gmid 14 -vds 0.45 -dir $dir}] a n1
+    set cs::lut::cache [dict create]
+    lassign [parses {cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -W 2 -gmid 14 -vds 0.45 -dir $dir}] b n2
+    list $n1 [file exists [cs::lut::disk_file $path]] $n2 [expr {$a eq $b}]
+} -result {1 1 0 1}
+
+test lut-disk-2 {a table changed on disk is parsed again, its kept form of the old table not taken} -body {
+    set dir [bad disk2 {apply {{l} {set l}}}]
+    cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -W 2 -gmid 16 -vds 0.45 -dir $dir
+    after 1100
+    bad disk2 {apply {{l} {lset l 3 [string map {"\t4\t16\t" "\t5\t16\t"} [lindex $l 3]]; set l}}}
+    set cs::lut::cache [dict create]
+    lassign [parses {dict get [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -W 2 -gmid 16 -vds 0.45 -dir $dir] id_w}] v n
+    list $v $n
+} -result {5 1}
+
+test lut-disk-3 {a kept form that is cut short, or of another device, is not taken: the table is parsed again} -body {
+    set dir [bad disk3 {apply {{l} {set l}}}]
+    set path [cs::lut::table_path $dir nfet_01v8 tt 2]
+    cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -W 2 -gmid 16 -vds 0.45 -dir $dir
+    set f [cs::lut::disk_file $path]
+    set text [cs::read_text $f kept]
+    cs::write_atomic $f [string range $text 0 end-200]
+    set cs::lut::cache [dict create]
+    lassign [parses {dict get [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -W 2 -gmid 16 -vds 0.45 -dir $dir] id_w}] v1 n1
+    cs::write_atomic $f [string map {"device nfet_01v8" "device pfet_01v8"} [cs::read_text $f kept]]
+    set cs::lut::cache [dict create]
+    lassign [parses {dict get [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -W 2 -gmid 16 -vds 0.45 -dir $dir] id_w}] v2 n2
+    list $v1 $n1 $v2 $n2
+} -result {4 1 4 1}
+
+test lut-disk-4 {a disk cache that cannot be written (a file where its folder would be) keeps nothing and is no error} -body {
+    set dir [bad disk4 {apply {{l} {set l}}}]
+    set keep $cs::lut::disk_cache
+    set cs::lut::disk_cache [file join $ldir afile]
+    cs::write_atomic $cs::lut::disk_cache "not a folder\n"
+    set cs::lut::cache [dict create]
+    try {
+        lassign [parses {dict get [cs::lut nfet_01v8 -corner tt -temp 27 -L 0.3 -W 2 -gmid 16 -vds 0.45 -dir $dir] id_w}] v n
+    } finally {
+        set cs::lut::disk_cache $keep
+    }
+    list $v $n [cs::read_text [file join $ldir afile] f]
+} -result {4 1 {not a folder
+}}
+
 cleanupTests

@@ -59,7 +59,8 @@ proc build_tree {} {
             set tail [file tail $p]
             if {$tail in {. ..}} continue
             set rel [string range $p [string length $::root/] end]
-            if {$rel in {build/example build/tests}} continue
+            # build/lut_cache: cs::lut's checked tables, kept for any reader
+            if {$rel in {build/example build/tests build/lut_cache}} continue
             if {[file isdirectory $p]} {lappend todo $p; continue}
             lappend out [list $rel [file size $p] [file mtime $p]]
         }
@@ -100,7 +101,7 @@ test readme-2 {the example's steps agree: cs::size comparator asks for the corne
         [error_of {call_options "puts 1" comparator}]
 } -result {1 {tt_27 ss_125_rclow} build/example/size/bias.size build/example/size/constgm.json build/example/size build/example/size build/char build/char 1 {coordsize: README.md's code has no 'cs::size comparator' call}}
 
-test readme-3 {the section's code runs top to bottom from the project's root (exit 0; 41 to 46 s, 50 to 57 CPU-s in two runs of 2026-12-21 with its tables at two widths: 2 Magic runs, 2 xschem runs, 6 ngspice runs); the lut line prints what the README shows; the views, the deck's run, the tables and both sizings land under build/example; no other file under build/ was written} -setup {
+test readme-3 {the section's code runs top to bottom from the project's root (exit 0; 41 to 46 s, 50 to 57 CPU-s in two runs of 2026-12-21 with its tables at two widths: 2 Magic runs, 2 xschem runs, 6 ngspice runs); the lut line prints what the README shows; the views, the deck's run, the tables and both sizings land under build/example; no other file under build/ was written (but cs::lut's checked tables in build/lut_cache)} -setup {
     # the size steps need the tables of make views; their absence fails here
     foreach t {nfet_01v8/tt_w1.tsv nfet_01v8/ss_w10.tsv pfet_01v8/ss_w10.tsv nfet_01v8_lvt/ss_w10.tsv pfet_01v8_lvt/ss_w10.tsv pfet_01v8_hvt/ss_w0p42.tsv} {
         if {![file exists [file join $root build char $t]]} {error "build/char/$t is missing: make views makes the tables this example reads"}

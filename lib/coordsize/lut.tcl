@@ -34,9 +34,17 @@
 #
 # Tables are read once per file (again when the file changes) and checked
 # whole: header, column names, every row 13 numbers, every curve present
-# with the same V_GS points.
+# with the same V_GS points. The checked form is also kept on disk
+# (disk_cache: build/lut_cache, one file per table's path, with the
+# table's size and mtime), so that another process that reads the same
+# unchanged table takes it from there: a parse costs about 0.7 s a table,
+# the cached form about 0.07 s, and the size commands, their fault builds
+# and the tests read the same tables in many processes.
 
 namespace eval cs::lut {
+    # the folder of the checked tables kept on disk ("" for the project's
+    # build/lut_cache)
+    variable disk_cache ""
     namespace export read_table table_path widths curve_at curve_at_idw curve_at_vgs bracket w_bracket at_width lookup
     # path -> {mtime size table}
     variable cache [dict create]
@@ -127,13 +135,64 @@ proc cs::lut::read_table {path device corner {w ""}} {
     if {[dict exists $cache $path] && [lrange [dict get $cache $path] 0 1] eq $stamp} {
         set table [lindex [dict get $cache $path] 2]
     } else {
-        set table [parse_table $path $device $corner]
+        set table [from_disk $path $stamp $device $corner]
+        if {$table eq ""} {
+            set table [parse_table $path $device $corner]
+            to_disk $path $stamp $table
+        }
         dict set cache $path [list {*}$stamp $table]
     }
     if {$w ne "" && abs([dict get $table w] - $w) > 1e-9} {
         cs::fail "lut: table '$path' is of W [dict get $table w] um, not $w um"
     }
     return $table
+}
+
+# cs::lut::disk_file PATH -- where the checked form of the table at PATH is
+# kept: a file of the disk cache named by the md5 of PATH's full name.
+proc cs::lut::disk_file {path} {
+    variable disk_cache
+    package require md5
+    set dir [expr {$disk_cache eq "" ? [file join [cs::root] build lut_cache] : $disk_cache}]
+    return [file join $dir [string tolower [md5::md5 -hex [file normalize $path]]].dict]
+}
+
+# cs::lut::disk_head PATH STAMP -- the first line of the kept form of the
+# table at PATH with STAMP ({mtime size}): the form's version, the stamp
+# and the full name.
+proc cs::lut::disk_head {path stamp} {
+    return "cs::lut checked table 1\t[join $stamp \t]\t[file normalize $path]"
+}
+
+# cs::lut::from_disk PATH STAMP DEVICE CORNER -- the kept checked form of
+# the table at PATH when its first line names this table as it is now
+# (STAMP) and it holds a table of DEVICE at CORNER; else "" (no file, an
+# older table, a file that is not such a form: the table is parsed again).
+proc cs::lut::from_disk {path stamp device corner} {
+    set f [disk_file $path]
+    if {![file exists $f] || [catch {
+        set ch [open $f r]
+        try {set text [read $ch]} finally {close $ch}
+    }]} {
+        return ""
+    }
+    set nl [string first \n $text]
+    if {$nl < 0 || [string range $text 0 $nl-1] ne [disk_head $path $stamp]} {return ""}
+    set table [string range $text $nl+1 end]
+    if {[catch {
+        foreach k {device corner w axes vgs curves} {dict get $table $k}
+        dict size [dict get $table curves]
+    }] || [dict get $table device] ne $device || [dict get $table corner] ne $corner} {
+        return ""
+    }
+    return $table
+}
+
+# cs::lut::to_disk PATH STAMP TABLE -- keep the checked TABLE of PATH on
+# disk; a folder that cannot be written keeps nothing (the next process
+# parses the table again), it is not an error.
+proc cs::lut::to_disk {path stamp table} {
+    catch {cs::write_atomic [disk_file $path] "[disk_head $path $stamp]\n$table"}
 }
 
 # cs::lut::field_fault PATH N FIELDS NCOL -- the line that names the first

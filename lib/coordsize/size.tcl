@@ -927,7 +927,8 @@ proc cs::size::stage4_start {stages clamp corner temp dir} {
     set pair [dict get $s4 pair]
     set lo 0.0
     set hi $vdd
-    for {set n 0} {$n < 30} {incr n} {
+    # 20 halvings: V_S within 1.8 V / 2^20, about 2 uV
+    for {set n 0} {$n < 20} {incr n} {
         set vs [expr {($lo + $hi) / 2.0}]
         set ioff [pair_current $pair $corner $temp [expr {$vlo3 - $vs}] [expr {$vdd - $vs}] $vs $dir]
         set want [expr {max(0.0, $i4 - $ioff)}]
@@ -947,7 +948,8 @@ proc cs::size::stage4_start {stages clamp corner temp dir} {
 proc cs::size::load_drop {clamp corner temp i rl dir} {
     set lo 0.0
     set hi [expr {min($i * $rl, $cs::bench::vdd)}]
-    for {set n 0} {$n < 30} {incr n} {
+    # 20 halvings: the drop within 1.8 V / 2^20, about 2 uV
+    for {set n 0} {$n < 20} {incr n} {
         set v [expr {($lo + $hi) / 2.0}]
         if {$v / $rl + [pair_current $clamp $corner $temp $v $v 0 $dir] > $i} {set hi $v} else {set lo $v}
     }

@@ -26,7 +26,9 @@ project's root, after `make views`: this section's code (this block and
 the two below it, in order) writes only under build/example/, never into
 the main job's build/xschem, netlist, mag or size; the size steps read
 the main job's gm/ID tables in build/char (read only), the `cs::lut` line
-the example's own small set. tests/readme.test runs this section's code as
+the example's own small set (cs::lut keeps the checked form of every
+table it reads in build/lut_cache, so that the next process reads it in a
+tenth of the time). tests/readme.test runs this section's code as
 it stands here:
 
     lappend auto_path [file join [pwd] lib]
