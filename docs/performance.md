@@ -111,7 +111,48 @@ against 109 CPU-s with one width (user + sys of the same two cs::char
 calls run side by side at -j 3, 2026-12-21 02:57 UTC, widths 0.42, 2 and
 10 um, the same count of instances as the defaults); `make views` at -j 7
 spent 49.4 + 11.8 s wall in them (22.5 + 7.6 s with one width, 02:09
-UTC). The closing note of the landing gives the whole CI run.
+UTC).
+
+The whole CI run, `.ci/run` on clean clones with an empty HOME, each alone
+on this machine (8 cores), one after the other, 2026-12-21 06:29 to 07:11
+UTC; the CPU counted from /proc/stat over the run (every process on the
+machine; /usr/bin/time's user + sys, which counts only the processes the
+run waited for, in brackets):
+
+| commit | make test wall | whole run wall | CPU |
+|---|---:|---:|---:|
+| 54f343a (before) | 1167 s | 1168 s | 3305 s, 55.1 min (3287 s) |
+| 3a22fb4 (three widths, the tables kept on disk) | 1226 s | 1226 s | 3379 s, 56.3 min (3358 s) |
+
+The three widths add 74 CPU-s (1.2 min) to CI: the tables cost about
+100 CPU-s more in each of the two builds that make them (`make views` and
+tests/stage.test's build, measured part by part, each part of the two
+commits one after the other, 05:46 to about 06:15
+UTC, the machine's speed varying by 20 % between repeats), and cs::lut's
+tables kept on disk save about as much in the processes that read them
+again. Runs of the two commits side by side (not alone) gave 71.1 against
+67.8 and 62.0 against 57.7 CPU-min by /usr/bin/time; those undercount and
+are not quoted.
+
+## Reading the tables (cs::lut)
+
+A table of the main job (4 L, 7 V_SB, 12 V_DS, 73 V_GS; 9.6 MB) took
+1.23 s to read and check in Tcl with one width (a lone read of
+nfet_01v8/tt.tsv, 2026-12-21 02:12 UTC); cs::lut::parse_table now checks
+the rows with one sum per row and makes a curve's key only where it
+changes: 0.57 to 0.80 s (lone reads of nfet_01v8/tt_w2.tsv and
+tt_w1.tsv, 2026-12-21 02:58, 04:53 and 06:09 UTC, the machine's speed
+varying). The size
+commands read two tables per device and corner where a width lies between
+two, and many processes read the same tables (the main job, its fault
+builds, the tests), so cs::lut keeps each checked table on disk
+(build/lut_cache) and another process reads it back in about 0.07 s (the
+same table, 06:09 UTC: 0.74 s parsed). `cs::size comparator` with the main
+job's call on build/char, run twice one after the other (about 06:12 UTC):
+48.6 s with 37 tables parsed, then 23.5 s with none parsed, of which about
+9 s were look-ups, most of them the bisections of stage 4's start level;
+with those at 20 halvings in place of 30, 20.3 s (06:15 UTC, the same
+predictions to the digits the json keeps).
 
 ## Results with one width (second series, 2026-12-20 02:05 to 02:20 UTC, clean)
 
