@@ -9,7 +9,8 @@ TCLSH ?= tclsh
 J ?= 2
 
 .PHONY: stage check views cells redraw resize-bias update-views check-comparator check-comparator-extracted \
-        check-headroom check-predictions check-bias check-bias-predictions check-bias-extracted check-restart-extracted comparator-corners comparator-corners-extracted bench-char plot-char signoff test lock clean pending
+        check-headroom check-predictions check-bias check-bias-predictions check-bias-extracted check-restart-extracted \
+        check-enable-mc check-enable-mc-schematic enable-mc-corners comparator-corners comparator-corners-extracted bench-char plot-char signoff test lock clean pending
 
 stage views:
 	$(TCLSH) designs/stage.tcl -j $(J)
@@ -75,6 +76,53 @@ check-comparator-extracted:
 	  $(TCLSH) checks/comparator_enable.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
 	    -corner $$p -temp $$t -res $$r -outdir build/bench/enable_extracted_$${p}_$${t}_$$r -j $(J) || rc=1; \
 	done; exit $$rc
+
+# the comparator's enable from its off state on mismatch samples
+# (checks/comparator_enable_mc.tcl: with INP held at 0 V, far under INN =
+# VREF 0.74 V, OUT must not rise after EN does) on signoff's extracted
+# comparator and bias at each corner:temp:resistors of MC_CORNERS, the
+# seeds MC_SEEDS, modes dc (the enable from the DC state with EN low) and
+# half (after half a period off, from a decision): fs -40 C, where the
+# comparator without its presets rose (docs/comparator.md, Held while EN is
+# low), and tt 27 C
+MC_CORNERS ?= fs:-40:nom tt:27:nom
+MC_SEEDS ?= 1 2 3 4 5 6 7 8
+check-enable-mc:
+	signoff extract signoff/stage.toml comparator
+	signoff extract signoff/stage.toml bias
+	@rc=0; for c in $(MC_CORNERS); do \
+	  IFS=: read p t r <<< "$$c"; \
+	  $(TCLSH) checks/comparator_enable_mc.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
+	    -corner $$p -temp $$t -res $$r -seeds "$(MC_SEEDS)" -modes "dc half" \
+	    -outdir build/bench/enable_mc_extracted_$${p}_$${t}_$$r -j $(J) || rc=1; \
+	done; exit $$rc
+
+# the same on xschem's netlists at fs -40 C, dc mode, the seeds
+# MC_SCHEMATIC_SEEDS: the command of the [[fault]] no_preset
+# (signoff/stage.toml), which draws stages 1 to 3 without their presets;
+# on that netlist these seeds rise (docs/comparator.md, Held while EN is low)
+MC_SCHEMATIC_SEEDS ?= 1 2 3
+check-enable-mc-schematic:
+	$(TCLSH) checks/comparator_enable_mc.tcl -netlist build/netlist/comparator.spice -bias build/netlist/bias.spice \
+	  -corner fs -temp -40 -seeds "$(MC_SCHEMATIC_SEEDS)" -modes dc \
+	  -outdir build/bench/enable_mc_schematic_fs_-40 -j $(J)
+
+# a characterisation run, not part of `make test`: the same check on
+# signoff's extracted netlists with the characterisation's samples (seeds
+# 1 to 40): dc and half mode at fs -40 C and tt 27 C, and the idle mode
+# (EN low for 100 us) at fs -40 C; printouts in
+# build/bench/enable_mc_corners/*.txt (docs/comparator.md quotes them)
+enable-mc-corners:
+	signoff extract signoff/stage.toml comparator
+	signoff extract signoff/stage.toml bias
+	mkdir -p build/bench/enable_mc_corners
+	for c in fs:-40:dc_half tt:27:dc_half fs:-40:idle; do \
+	  IFS=: read p t m <<< "$$c"; \
+	  $(TCLSH) checks/comparator_enable_mc.tcl -netlist build/extracted/comparator.spice -bias build/extracted/bias.spice \
+	    -corner $$p -temp $$t -modes "$${m/_/ }" -outdir build/bench/enable_mc_corners/$${p}_$${t}_$$m -j $(J) \
+	    > build/bench/enable_mc_corners/$${p}_$${t}_$$m.txt 2>&1; \
+	  echo "$$p $$t $$m: $$(tail -1 build/bench/enable_mc_corners/$${p}_$${t}_$$m.txt)"; \
+	done
 
 # the restart check (checks/comparator_restart.tcl: stops of 50 and 500 ns
 # at 0.1 to 0.95 t_d after the crossing, each restart_err_pct within the
@@ -215,7 +263,7 @@ pending:
 	@echo "== signoff/pending: unmet figures and unbuilt parts =="
 	@cat signoff/pending
 
-test: views check check-comparator check-comparator-extracted check-predictions check-headroom check-bias check-bias-predictions check-bias-extracted signoff pending
+test: views check check-comparator check-comparator-extracted check-enable-mc check-predictions check-headroom check-bias check-bias-predictions check-bias-extracted signoff pending
 
 # the only place that names the shared lock
 lock:

@@ -69,10 +69,10 @@ test conditions-3 {every specification row that a source names is a row of the l
     set missing
 } -result {}
 
-test conditions-4 {the benches keep no variable beside the table (and the bench modes, the enable deck's modes and operating-point methods)} -body {
+test conditions-4 {the benches keep no variable beside the table (and the bench modes, the enable and enable_mc decks' modes and operating-point methods)} -body {
     set table [lmap {n v u s} $cs::bench::conditions {set n}]
     set vars [lmap v [info vars ::cs::bench::*] {namespace tail $v}]
-    lsort [lmap v $vars {expr {$v in $table || $v in {conditions modes enable_modes op_methods} ? [continue] : $v}}]
+    lsort [lmap v $vars {expr {$v in $table || $v in {conditions modes enable_modes enable_mc_modes op_methods} ? [continue] : $v}}]
 } -result {}
 
 test conditions-5 {a condition reads by name with its unit and source; an unknown name stops} -body {

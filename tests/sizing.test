@@ -86,7 +86,7 @@ test sizing-key-3 {a misspelt key of a resistor entry is refused} -body {
 } -result {coordsize: sizing dict: stage2 load has an unknown key 'sqr' (it knows dev sq m)}
 test sizing-key-4 {a misspelt role is refused with the roles of its section} -body {
     bad_dict {dict set d stage2 tial [dict get $d stage2 tail]; dict unset d stage2 tail}
-} -result {coordsize: sizing dict: stage2 has an unknown key 'tial' (it knows pair tail switch load loadsw frzl_p frzl_n)}
+} -result {coordsize: sizing dict: stage2 has an unknown key 'tial' (it knows pair tail switch load loadsw frzl_p frzl_n preset_n preset_p)}
 test sizing-key-5 {a misspelt pinmap key is refused} -body {
     bad_dict {dict set d pinmap {inp INP inm INN}}
 } -result {coordsize: sizing dict: pinmap has an unknown key 'inm' (it knows inp inn)}
@@ -153,15 +153,15 @@ test sizing-file-2 {a folder is refused as a folder} -body {
     string map [list $work WORK] $m
 } -result {coordsize: sizing file 'WORK/folder.size' is a folder, not a sizing file}
 test sizing-file-3 {a file cut inside stage4 names the unclosed brace and the last whole entry} -body {
-    read_file truncated.size [join [lrange [case_lines] 0 38] \n]\n
-} -result "coordsize: sizing file 'WORK/truncated.size' is not a Tcl dict: the '\{' on line 37 is never closed; the last whole entry read is 'stage3', ending on line 36"
+    read_file truncated.size [join [lrange [case_lines] 0 43] \n]\n
+} -result "coordsize: sizing file 'WORK/truncated.size' is not a Tcl dict: the '\{' on line 42 is never closed; the last whole entry read is 'stage3', ending on line 41"
 test sizing-file-4 {a stray closing brace is named by its line} -body {
     set l [case_lines]
     read_file brace.size [join [linsert $l 11 "\}"] \n]
-} -result "coordsize: sizing file 'WORK/brace.size' is not a Tcl dict: the '\}' on line 19 closes no brace; the last whole entry read is 'frzl_n', ending on line 18"
+} -result "coordsize: sizing file 'WORK/brace.size' is not a Tcl dict: the '\}' on line 20 closes no brace; the last whole entry read is 'preset_n', ending on line 19"
 test sizing-file-5 {a last key without a value is refused} -body {
     read_file odd.size "[join [case_lines] \n]extra\n"
-} -result {coordsize: sizing file 'WORK/odd.size' is not a Tcl dict: it holds 25 words, an odd count: a key has no value; the last whole entry read is 'output', ending on line 71}
+} -result {coordsize: sizing file 'WORK/odd.size' is not a Tcl dict: it holds 25 words, an odd count: a key has no value; the last whole entry read is 'output', ending on line 77}
 test sizing-file-6 {a file of comments only is refused} -body {
     read_file comments.size "# nothing here\n  # nor here\n"
 } -result {coordsize: sizing file 'WORK/comments.size' holds only comments}

@@ -39,9 +39,8 @@ proc near {got want} {
 test topology-1 {stage 1 as SPICE: the subcircuit line, each device's nets, model and parameters in order} -body {
     cs::topology::spice [cs::topology::stage $sizing 1]
 } -result {.subckt cmp_stage1 VDD VSS INP INN OUTP OUTN VBT RUN ENB
-XMZP1 zlp ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1
+XMZP1 zlp VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1
 XMZP2 frzl RUN zlp VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1
-XMZN1 frzl ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XMZN2 frzl RUN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XMLSP tp frzl VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
 XMLSN tn frzl VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
@@ -51,8 +50,23 @@ XMPA OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.32 as=1.
 XMPB OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.32 as=1.9 pd=9.32 ps=13.9 m=1
 XMEN TAIL RUN TD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMT TD VBT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMPSP tp ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMPSN tn ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 .ends cmp_stage1
 }
+
+test topology-preset-1 {the presets: stage 2 holds tp at VSS (gate ENB) and tn at VDD (a PMOS, gate EN, a port), its frzl NOT RUN; stage 4 has none and its frzl is NOR(ENB, RUN); the top cell ties stage 2's and 3's EN to EN} -body {
+    set s2 [cs::topology::stage $sizing 2]
+    set s4 [cs::topology::stage $sizing 4]
+    set top [cs::topology::comparator $sizing]
+    set ens {}
+    foreach i [dict get $top instances] {
+        if {[dict get $i kind] eq "cell" && [dict exists $i conns EN]} {lappend ens [dict get $i name] [dict get $i conns EN]}
+    }
+    list [dict get $s2 ports] \
+        [testutil::lines_like [cs::topology::spice $s2] {^XM(PS|ZP1|ZN1)}] \
+        [testutil::lines_like [cs::topology::spice $s4] {^XM(PS|ZP1|ZN1)}] $ens
+} -result {{VDD VSS INP INN OUTP OUTN VBT RUN ENB EN} {{XMZP1 zlp VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1} {XMPSP tp ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1} {XMPSN tn EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1}} {{XMZP1 zlp ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 m=1} {XMZN1 FRZL ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1}} {XS2 EN XS3 EN}}
 
 test topology-2 {every MOS line of every cell: D G S B, the model, then L W nf ad as pd ps m; no mult=} -body {
     set n 0
@@ -65,7 +79,7 @@ test topology-2 {every MOS line of every cell: D G S B, the model, then L W nf a
         }
     }
     list $n $bad
-} -result {63 {}}
+} -result {66 {}}
 
 # Hand calculation. The generator draws nf + 1 contact columns of width
 # W/nf; draw.tcl's mos_pins puts the sources on the even columns from the

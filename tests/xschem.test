@@ -204,7 +204,7 @@ proc mos_junctions {text} {
 
 test xschem-5a {every MOS line of the netlist carries its junctions ad, as, pd, ps} -body {
     mos_junctions [slurp $netlist]
-} -result {63 {}}
+} -result {66 {}}
 
 test xschem-5b {every MOS of the schematics carries ad, as, pd, ps and an lvs_format that prints them with m=} -body {
     set n 0
@@ -223,12 +223,12 @@ test xschem-5b {every MOS of the schematics carries ad, as, pd, ps and an lvs_fo
         }
     }
     list $n $bad
-} -result {63 {}}
+} -result {66 {}}
 
 test xschem-6 {the comparison sees a changed size, a swapped net and a missing device} -body {
     set w0 [dict get $sizing stage1 tail W]
     set got [spoilt [spice_cells [cs::topology::spice_all $sizing]] [spice_cells [slurp $netlist]]]
-    expr {$got eq [list "cmp_stage1 XMT: W=[expr {$w0 + 0.01}], not $w0" {cmp_stage1 XMT: net VBT, not TD} {cmp_stage1: devices XMEN XMLSN XMLSP XMPA XMPB XMZN1 XMZN2 XMZP1 XMZP2 XRLN XRLP, not XMEN XMLSN XMLSP XMPA XMPB XMT XMZN1 XMZN2 XMZP1 XMZP2 XRLN XRLP}] ? "ok" : $got}
+    expr {$got eq [list "cmp_stage1 XMT: W=[expr {$w0 + 0.01}], not $w0" {cmp_stage1 XMT: net VBT, not TD} {cmp_stage1: devices XMEN XMLSN XMLSP XMPA XMPB XMPSN XMPSP XMZN2 XMZP1 XMZP2 XRLN XRLP, not XMEN XMLSN XMLSP XMPA XMPB XMPSN XMPSP XMT XMZN2 XMZP1 XMZP2 XRLN XRLP}] ? "ok" : $got}
 } -result ok
 
 test xschem-7 {writing twice gives the same bytes} -body {

@@ -40,18 +40,30 @@ proc cs::bench::fmt {x} {
     return [format %.6g $x]
 }
 
-# cs::bench::models CORNER TEMP ?RES? -- the kit's models at a process
-# corner, the resistors at RES (nom, or the low or high skew of the
-# specification's rc corners), the temperature and the simulator options.
-proc cs::bench::models {corner temp {res nom}} {
+# cs::bench::models CORNER TEMP ?RES? ?SEED? -- the kit's models at a
+# process corner, the resistors at RES (nom, or the low or high skew of the
+# specification's rc corners), the temperature and the simulator options;
+# with a SEED (a positive integer), the corner's section with the kit's
+# mismatch on (CORNER_mm, cs::kit::mismatch_section) and .options seed=SEED,
+# which fixes the draws of one sample.
+proc cs::bench::models {corner temp {res nom} {seed ""}} {
     variable reltol
     if {$corner ni $cs::kit::corners} {
         cs::fail "unknown corner '$corner' (the kit has $cs::kit::corners)"
     }
     check_number temp $temp
     set skew [expr {$res eq "nom" ? "" : ".include \"[cs::kit::res_skew $res]\"\n"}]
+    set section $corner
+    set opts "reltol=$reltol method=gear"
+    if {$seed ne ""} {
+        if {![string is integer -strict $seed] || $seed < 1} {
+            cs::fail "seed must be a positive integer: '$seed'"
+        }
+        set section [cs::kit::mismatch_section $corner]
+        append opts " seed=$seed"
+    }
     # the operating point: cs::bench::op_control, in the .control code
-    return ".lib \"[cs::kit::path models]\" $corner\n$skew.temp [fmt $temp]\n.options reltol=$reltol method=gear\n"
+    return ".lib \"[cs::kit::path models]\" $section\n$skew.temp [fmt $temp]\n.options $opts\n"
 }
 
 # cs::bench::ramp VREF -- the comparator ramp: a dict of its start, crossing

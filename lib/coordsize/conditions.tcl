@@ -99,6 +99,20 @@ namespace eval cs::bench {
             {bench: ready means a delay within 10 % of the settled one (the enable rule for the stage's benches, docs/review.md)}
         neighbour_shift_pct 2 %
             {bench: a neighbour's EN edge on the same VBN moves the delay by at most 2 % (the enable rule for the stage's benches, docs/review.md)}
+        enable_mc_vref 0.74 V
+            {plan, section 1 budgets: VREF 0.74 V, the low end of vrefs; VREF = I R_th follows the bias current, about 0.74 V at -40 C (x0.82 of tt 27 C in the bias predictions, docs/bias.md), and the comparator runs at it at every corner}
+        enable_mc_rth_kohm 45 kohm
+            {plan, section 1: INN from its threshold leg, VREF = I R_th: 0.9 V (-vth 0.9) at the bias's 20 uA (ibias_ua of the sizing), R_th 45 kohm behind INN}
+        enable_mc_cramp_pf 0.2 pF
+            {plan, section 1 budgets: INP on its ramp capacitor, R_th C_mim / m = 9.09 ns with m 1: C_mim 0.2 pF}
+        enable_mc_rreset_kohm 1 kohm
+            {bench: the ramp's reset switch holding INP at 0 V while EN is low, about 1 kohm}
+        enable_mc_idle_us 100 us
+            {bench: an idle between input pulses, EN low for 100 us (the time after which a sample of 84d6450 fired again at fs -40 C, issue 33)}
+        enable_mc_idle_tmax_ns 10 ns
+            {bench: simulator setting, the idle deck's max step (100 us at tstep_ns would be 10^7 steps; ngspice's step control takes the edges)}
+        enable_mc_seeds 40 {}
+            {bench: the mismatch samples of each corner in make enable-mc-corners, seeds 1 to 40 (the characterisation's count)}
         vbn_settle_pct 1 %
             {bench: VBN has settled once it stays within 1 % of its value at the edge}
         bias_nodeset_vbn_v 0.6 V

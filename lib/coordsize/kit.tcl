@@ -5,7 +5,7 @@
 # device generator and the kit's minimum sizes.
 
 namespace eval cs::kit {
-    namespace export check pdk_root path device res_length has_device grid on_grid \
+    namespace export check pdk_root path mismatch_section device res_length has_device grid on_grid \
         mos_inner spiceinit magic_generator magic_library res_lvs_format mos_junctions res_skew
     variable name sky130
     variable variant sky130A
@@ -114,6 +114,20 @@ proc cs::kit::res_skew {skew} {
     set p [file join [pdk_root] $cs::kit::variant libs.tech combined continuous parameters_res_$skew.spice]
     if {![file exists $p]} {cs::fail "kit file for resistor skew '$skew' is missing: $p"}
     return $p
+}
+
+# cs::kit::mismatch_section CORNER -- the section of the combined model
+# library that is CORNER with the kit's mismatch models on (CORNER_mm:
+# MC_MM_SWITCH=1 in sky130.lib.spice); stops unless the library has it.
+proc cs::kit::mismatch_section {corner} {
+    variable corners
+    if {$corner ni $corners} {cs::fail "unknown corner '$corner' (the kit has $corners)"}
+    set lib [path models]
+    set text [cs::read_text $lib "model library"]
+    if {![regexp -line "^\\.lib ${corner}_mm\\s*\$" $text]} {
+        cs::fail "model library '$lib' has no section ${corner}_mm"
+    }
+    return ${corner}_mm
 }
 
 # cs::kit::device NAME -- the kit's facts for a device short name.

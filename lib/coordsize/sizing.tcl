@@ -18,9 +18,9 @@ namespace eval cs::sizing {
             top {kit cell ports pinmap ibias_ua vbn_ref}
             ports {VDD VSS INP INN VBN EN FRZ OUT}
             roles {
-                stage1 {pair nmos tail nmos switch nmos load poly loadsw pmos frzl_p pmos frzl_n nmos}
-                stage2 {pair nmos tail nmos switch nmos load poly loadsw pmos frzl_p pmos frzl_n nmos}
-                stage3 {pair nmos tail nmos switch nmos load poly loadsw pmos frzl_p pmos frzl_n nmos}
+                stage1 {pair nmos tail nmos switch nmos load poly loadsw pmos frzl_p pmos frzl_n nmos preset_n nmos}
+                stage2 {pair nmos tail nmos switch nmos load poly loadsw pmos frzl_p pmos frzl_n nmos preset_n nmos preset_p pmos}
+                stage3 {pair nmos tail nmos switch nmos load poly loadsw pmos frzl_p pmos frzl_n nmos preset_n nmos preset_p pmos}
                 stage4 {pair nmos tail nmos switch nmos load poly loadsw pmos frzl_p pmos frzl_n nmos clamp pmos}
                 enable {invp pmos invn nmos filter poly decap nmos run_p pmos run_n nmos}
                 output {header pmos header_frzl pmos csp pmos sink nmos sink_run nmos frzlb_p pmos frzlb_n nmos reset nmos inv1p pmos inv1n nmos nor_p pmos nor_n nmos}

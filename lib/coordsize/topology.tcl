@@ -38,24 +38,42 @@ proc cs::topology::sub {name cell conns} {
 # review finding L3), and freezing stops it (finding L2). Each load reaches
 # VDD through its own PMOS switch (MLSP, MLSN; gate frzl): while frozen
 # (RUN low, frzl high) OUTP and OUTN are cut from both the loads and the
-# tail and keep their charge. The stage makes its own frzl = NOR(ENB, RUN)
-# (MZP1, MZP2, MZN1, MZN2; its rise and fall about equal), so that at the
-# stop the tail goes off first and the loads one short gate delay later
-# (the state decays for that delay) and at the release the tail comes on
-# first and the loads the same delay later (the state grows as long): the
-# two cancel to first order. The last stage's loads are each shunted by a
-# diode-connected PMOS clamp (MCLP, MCLN, sources on the switched load
-# tops, so off while frozen) that bounds its swing at any bias current; the
-# output PMOS mirrors MCLN; its frzl is also a port (FRZL), for the output's
-# header and, inverted, the sink's switch.
+# tail and keep their charge. The stage makes its own frzl (MZP1, MZP2,
+# MZN2; its rise and fall about equal), so that at the stop the tail goes
+# off first and the loads one short gate delay later (the state decays for
+# that delay) and at the release the tail comes on first and the loads the
+# same delay later (the state grows as long): the two cancel to first
+# order.
+# A stage whose sizing has preset_n (stages 1 to 3) is also preset while
+# EN is low: frzl = NOT RUN (MZP1 always on, its gate on VSS, keeps the
+# two-high pull-up), so its loads' switches are open, and MPSP (gate ENB)
+# holds OUTP at VSS through its load, from the load's top tp; with
+# preset_p MPSN (a PMOS, gate EN) holds OUTN at VDD through the other
+# load, else (stage 1, whose INP is the ramp and may stand above INN
+# while EN is low) MPSN (an NMOS, gate ENB) holds OUTN at VSS too, so
+# that no current flows through the pair. The presets sit on the loads'
+# tops, which the switches tie to VDD while the stage runs, so that their
+# junctions and wiring load no output. The next stage's pair then rests
+# with its INP gate at VSS: its tail cannot charge through it, and at the
+# enable the chain starts from the state that INP under INN gives. A stage without
+# preset_n (the last) makes frzl = NOR(ENB, RUN) (MZN1 too): its loads
+# hold both outputs at VDD while EN is low. The last stage's loads are
+# each shunted by a diode-connected PMOS clamp (MCLP, MCLN, sources on
+# the switched load tops, so off while frozen) that bounds its swing at
+# any bias current; the output PMOS mirrors MCLN; its frzl is also a port
+# (FRZL), for the output's header and, inverted, the sink's switch.
 proc cs::topology::stage {sz k} {
     set s [dict get $sz stage$k]
     set ports {VDD VSS INP INN OUTP OUTN VBT RUN ENB}
     set fz [expr {[dict exists $s clamp] ? "FRZL" : "frzl"}]
+    set preset [dict exists $s preset_n]
     set inst [list \
-        [mos MZP1 [dict get $s frzl_p] zlp ENB VDD VDD] \
-        [mos MZP2 [dict get $s frzl_p] $fz RUN zlp VDD] \
-        [mos MZN1 [dict get $s frzl_n] $fz ENB VSS VSS] \
+        [mos MZP1 [dict get $s frzl_p] zlp [expr {$preset ? "VSS" : "ENB"}] VDD VDD] \
+        [mos MZP2 [dict get $s frzl_p] $fz RUN zlp VDD]]
+    if {!$preset} {
+        lappend inst [mos MZN1 [dict get $s frzl_n] $fz ENB VSS VSS]
+    }
+    lappend inst \
         [mos MZN2 [dict get $s frzl_n] $fz RUN VSS VSS] \
         [mos MLSP [dict get $s loadsw] tp $fz VDD VDD] \
         [mos MLSN [dict get $s loadsw] tn $fz VDD VDD] \
@@ -64,7 +82,16 @@ proc cs::topology::stage {sz k} {
         [mos MPA [dict get $s pair] OUTN INP TAIL VSS] \
         [mos MPB [dict get $s pair] OUTP INN TAIL VSS] \
         [mos MEN [dict get $s switch] TAIL RUN TD VSS] \
-        [mos MT  [dict get $s tail] TD VBT VSS VSS]]
+        [mos MT  [dict get $s tail] TD VBT VSS VSS]
+    if {$preset} {
+        lappend inst [mos MPSP [dict get $s preset_n] tp ENB VSS VSS]
+        if {[dict exists $s preset_p]} {
+            lappend ports EN
+            lappend inst [mos MPSN [dict get $s preset_p] tn EN VDD VDD]
+        } else {
+            lappend inst [mos MPSN [dict get $s preset_n] tn ENB VSS VSS]
+        }
+    }
     if {[dict exists $s clamp]} {
         lappend ports FRZL
         lappend inst [mos MCLP [dict get $s clamp] OUTP OUTP tp VDD] \
@@ -102,6 +129,7 @@ proc cs::topology::comparator {sz} {
     foreach k {1 2 3 4} {
         set conns [dict create VDD VDD VSS VSS INP [lindex $prev 0] INN [lindex $prev 1] \
                        OUTP s${k}p OUTN s${k}n VBT vbnf RUN run ENB enb]
+        if {[dict exists $sz stage$k preset_p]} {dict set conns EN EN}
         if {[dict exists $sz stage$k clamp]} {dict set conns FRZL frzl}
         lappend inst [sub XS$k cmp_stage$k $conns]
         set prev [list s${k}p s${k}n]

@@ -189,7 +189,7 @@ whole stage's layout) and `cs::signoff`.
 ## Set-up on a fresh machine
 
     make stage     # the main job: tclsh designs/stage.tcl (builds what exists)
-    make test      # the test command: check, views, comparator tests, predictions, headroom, bias check, signoff run, pending list
+    make test      # the test command: check, views, comparator tests, the enable under mismatch, predictions, headroom, bias check, signoff run, pending list
 
 `tclsh designs/stage.tcl -help` says what the main job reads: `-sizing`
 (default generated: the comparator.size that `cs::size comparator` writes
@@ -228,6 +228,9 @@ calls `make test`.
 | `update-views` | copies build/xschem/ over the committed xschem/ |
 | `check-comparator` | polarity, delay, freeze and enable test on xschem's netlist of the drawn comparator (build/size/comparator.size), VBN from the ideal reference |
 | `check-comparator-extracted` | the same on `signoff extract`'s netlist of the comparator's layout, VBN from `signoff extract`'s netlist of the bias at the corner's own current, at tt 27 C, fs -40 C, ss 125 C with the resistors high, sf -40 C and fs 125 C (EXTRACTED_CORNERS: the worst cold and the worst hot corner of `make comparator-corners-extracted` for the delay, the worst for the enable, and the corner where the output PMOS leaks most against its sink, docs/comparator.md); a ramp delay over 1.3 ns (cmp_delay_max_ns, the plan's share of comp_delay) fails; at the same points the enable check (checks/comparator_enable.tcl, two comparators on one VBN from the extracted bias): the delay when the crossing comes 5.6 ns (T/2 - t_d at the shortest period) after EN rises within 10 % of the settled delay, and within 2 % when the other comparator's EN rises or falls at the crossing; VBN's deviation and settling printed |
+| `check-enable-mc` | the enable from the off state on mismatch samples (checks/comparator_enable_mc.tcl: the kit's mismatch models, `.options seed=N`, two comparators on one VBN from the extracted bias, INN from VREF 0.74 V through R_th, INP held at 0 V on its ramp capacitor): from the DC state with EN low (dc) and after half a period off from a decision (half), OUT must not rise after EN does; on the extracted comparator at fs -40 C and tt 27 C, seeds 1 to 8 (MC_SEEDS); prints each deck's peak of `dec` and the count of samples that rose |
+| `check-enable-mc-schematic` | the same check on xschem's netlists at fs -40 C, dc mode, seeds 1 to 3 (MC_SCHEMATIC_SEEDS): the command of the `[[fault]]` no_preset (tests/faults/no_preset.patch, stages 1 to 3 drawn without their presets) |
+| `enable-mc-corners` | characterisation, not in `make test`: the same check with seeds 1 to 40 in dc and half mode at fs -40 C and tt 27 C, and after 100 us with EN low (idle) at fs -40 C (docs/comparator.md, Held while EN is low) |
 | `check-restart-extracted` | the restart check (checks/comparator_restart.tcl: stops of 50 and 500 ns at 0.1, 0.3, 0.5, 0.7, 0.9 and 0.95 t_d after the crossing, VREF 0.9 V; the error of the first OUT edge after the release against its ungated place, in % of the period T at the corner: 18.2 ns times that corner's R_b from build/size/constgm.json over tt_27's, times the kit's MiM ratio at its cap skew, 13.4 ns at ss_125_rclow; an edge inside a stop or over 3 % fails) on the extracted comparator with VBN from the extracted bias at each point of EXTRACTED_CORNERS; not in `make test` as a target: the suite's restart-extracted cases run it at tt 27 C, ss -40 C, ss_125_rclow and fs -40 C (docs/comparator.md, Freeze and restart) |
 | `check-predictions` | build/size/comparator.json's stage gm and gain, delay and supply current against ngspice at tt 27 C, each within 30 %, on xschem's netlist (the json's schematic delay) and on `signoff extract`'s (its extracted delay) |
 | `check-headroom` | saturation margins of every pair and tail, and the stage gains, at VREF 0.74, 0.9, 1.29 V and bias x0.8, x1.0, x1.65 (tt 27 C) |
@@ -269,7 +272,9 @@ calls `make test`.
                               judgement; -help prints their usage): comparator_test.tcl
                               (polarity, delay, freeze, leakage with EN low),
                               comparator_enable.tcl (ready after EN, a neighbour's EN
-                              edge on the same VBN), comparator_headroom.tcl
+                              edge on the same VBN), comparator_enable_mc.tcl (no
+                              decision at an enable, on mismatch samples),
+                              comparator_headroom.tcl
                               (saturation, gains), comparator_restart.tcl (error of the
                               first edge after a freeze), bias_startup.tcl (the bias
                               cell's start-up and supply sweep), bias_predictions.tcl

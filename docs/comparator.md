@@ -17,14 +17,16 @@ the drawn comparator's freeze devices, and those runs came before it.
 
     INP,INN -> stage1 -> stage2 -> stage3 -> stage4 -> dec -> inverter -> NOR(decb, FRZ) -> OUT
                (lvt)                         (clamps)
-    every stage and dec held while FRZ is high (run = NOR(enb, FRZ), frzl = NOR(enb, run))
+    every stage and dec held while FRZ is high (run = NOR(enb, FRZ); frzl = NOT run in
+    stages 1 to 3, NOR(enb, run) in stage 4); stages 1 to 3 preset while EN is low
 
 | part | devices | what it does |
 |---|---|---|
 | gain stage k (cells cmp_stage1..4) | NMOS pair MPA/MPB, tail MT (gate VBT), switch MEN (gate RUN) between the pair and the tail's drain, load resistors RLP/RLN (res_xhigh_po_0p35) from the load tops tp/tn, each top on VDD through its own switch MLSP/MLSN (pfet_01v8_hvt W 6, gate frzl) | A_k = gm_k (R_L,k parallel r_o); MPA (gate INP) drives OUTN, so OUTP - OUTN follows INP - INN; RUN low stops the tail's current while its gate stays biased |
 | stage 4 extra | MCLP/MCLN: diode-connected pfet_01v8_hvt across each load, from the switched tops | bound the swing at any bias current (see risk 8 below); off while frozen |
-| freeze of every stage (since 2026-12-20; until then the paper's M6 alone, MF holding stage 4's OUTN at VDD) | run's NOR MRP1, MRP2, MRN1, MRN2 (run = NOR(enb, FRZ)) on every MEN; in each stage a NOR MZP1, MZP2, MZN1, MZN2 (frzl = NOR(ENB, RUN), that is EN and FRZ) on its load switches, stage 4's also on the output's second header MHDF and, inverted (MFBP, MFBN: frzlb), on the sink's switch MSKR; the NORs' PMOS and MHDF are pfet_01v8_hvt (their leakage at 125 C, with EN low and in a 500 ns stop) | while FRZ is high no current flows into or out of any stage's outputs or `dec`, so each keeps its charge: at the stop the tail goes off first and the loads a gate delay d later (the state decays for d), at the release the tail comes on first and the loads d later (it grows for d), which cancel to first order (section Freeze and restart, trial D) |
-| enable | the stages' MEN (through run), inverter MENP/MENN (enb; W 4 / 2 in the drawn sizing: enb drives the gates of run's NOR, the frzl NORs, MHDR and MRST); RF (res_xhigh_po_0p35, 4 squares) from VBN to vbnf, the tails' and the sink's gates, and the MOS capacitor MCD (nfet_01v8, 1440 um2 of gate in the drawn sizing, 720 um2 until the freeze of every stage) on vbnf | EN low: no tail current, the loads on (frzl low), the comparator draws leakage only; the tails' channel charge, which moves when they switch, goes mostly into MCD, and what reaches VBN and another comparator's tails is low-passed by both RF (until 2026-12-20 the tails' gates were switched between VBN and VSS: design review finding L3) |
+| freeze of every stage (since 2026-12-20; until then the paper's M6 alone, MF holding stage 4's OUTN at VDD) | run's NOR MRP1, MRP2, MRN1, MRN2 (run = NOR(enb, FRZ)) on every MEN; in each stage frzl on its load switches: in stage 4 a NOR MZP1, MZP2, MZN1, MZN2 (frzl = NOR(ENB, RUN), that is EN and FRZ), in stages 1 to 3 NOT RUN (MZP1 always on, MZP2, MZN2; high also while EN is low), stage 4's also on the output's second header MHDF and, inverted (MFBP, MFBN: frzlb), on the sink's switch MSKR; the NORs' PMOS and MHDF are pfet_01v8_hvt (their leakage at 125 C, with EN low and in a 500 ns stop) | while FRZ is high no current flows into or out of any stage's outputs or `dec`, so each keeps its charge: at the stop the tail goes off first and the loads a gate delay d later (the state decays for d), at the release the tail comes on first and the loads d later (it grows for d), which cancel to first order (section Freeze and restart, trial D) |
+| preset of stages 1 to 3 (since issue 33) | MPSP (nfet_01v8 W 0.42, gate ENB) on the load top tp; MPSN on tn: a pfet_01v8 W 0.42 with gate EN in stages 2 and 3, an nfet_01v8 W 0.42 with gate ENB in stage 1 | while EN is low their load switches are open and the presets hold, through the loads, stage 1's outputs at VSS and stage 2's and 3's OUTP at VSS and OUTN at VDD: the pairs of stages 2 to 4 rest with their INP gate at VSS, so no tail charges through both devices, and at the enable each stage starts in the state that INP under INN gives; with INP high or low no current flows through a pair; on the tops, the presets load no output |
+| enable | the stages' MEN (through run), inverter MENP/MENN (enb; W 4 / 2 in the drawn sizing: enb drives the gates of run's NOR, stage 4's frzl NOR, the presets, MHDR and MRST); RF (res_xhigh_po_0p35, 4 squares) from VBN to vbnf, the tails' and the sink's gates, and the MOS capacitor MCD (nfet_01v8, 1440 um2 of gate in the drawn sizing, 720 um2 until the freeze of every stage) on vbnf | EN low: no tail current, stage 4's loads on (its frzl low), stages 1 to 3 preset (above), the comparator draws leakage only; the tails' channel charge, which moves when they switch, goes mostly into MCD, and what reaches VBN and another comparator's tails is low-passed by both RF (until 2026-12-20 the tails' gates were switched between VBN and VSS: design review finding L3) |
 | output | MCS (gate stage 4's OUTN; pfet_01v8_lvt in the drawn sizing, pfet_01v8 in the hand one), its source through the headers MHDR (gate enb: off while EN is low) and MHDF (gate frzl), with sink MSINK (gate vbt) through its switch MSKR (gate frzlb: off an inverter delay after MHDF at a stop, on that delay after it at a release) and reset MRST (gate enb) into `dec`; inverter MI1P/MI1N (dec to decb), then OUT = NOR(decb, FRZ) (MNP1, MNP2 in series, MNN1, MNN2) | `dec` rises when OUTN drops by about a PMOS threshold, and holds its charge while frozen; OUT follows `dec` while FRZ is low, and stays low while FRZ is high even when a decision had passed stage 4 before FRZ rose: FRZ gates the last gate (until 2026-12-20 a NAND of dec and frzb and an inverter, which let OUT rise inside a stop at f = 0.9: section Freeze and restart) |
 
 OUT rises when INP crosses above INN. The tails mirror the bias cell's
@@ -1388,3 +1390,105 @@ fs -40 C is now the worst cold corner for the delay (1.2320 against ss -40
 C's 1.2108 ns): `make check-comparator-extracted` runs it in place of ss
 -40 C (EXTRACTED_CORNERS: tt 27 C, fs -40 C, ss 125 C with the resistors
 high, sf -40 C, fs 125 C).
+
+## Held while EN is low: the presets of stages 1 to 3 (issue 33)
+
+While EN is low no tail current flows. A stage whose loads hold both
+outputs at VDD leaves the next stage's pair with both gates at VDD: its
+tail node charges through both devices toward VDD less a threshold, and
+at the enable MEN draws that charge through both at once, a common-mode
+dip on both outputs that the pairs' offsets turn into a difference of
+either sign before stage 1 has taken over; MCS senses stage 4's OUTN
+alone, so a dip of the wrong sign raises `dec`. The presets (Circuit,
+above) take the cause away: stage 1's outputs at VSS, stage 2's and 3's
+OUTP at VSS and OUTN at VDD, each through its load from the load's top
+while the load's switch is open. Each next pair then rests with its INP
+gate at VSS, its tail charges through MPB alone and discharges into OUTP,
+the side that INP under INN pulls down anyway. Stage 4 keeps its loads
+on: its inputs are preset, so its tail discharges into s4p alone and
+s4n, MCS's gate, stays at VDD.
+
+The check (checks/comparator_enable_mc.tcl, decks in
+lib/coordsize/enable_mc.tcl, conditions enable_mc_* in conditions.tcl):
+two comparators of one netlist on VBN from the bias, the kit's mismatch
+(the corner's `_mm` section, `.options seed=N`, one sample per deck), INN
+from VREF 0.74 V through R_th (45 kohm), INP on its ramp capacitor (0.2
+pF) held at 0 V through 1 kohm, OUT into 10 fF. Modes: dc, the enable from
+the DC state with EN low; half, from a decision, EN low for T/2 (T at the
+corner as in the restart check) while INP is reset; idle, EN low for 100
+us. OUT above VDD/2 after EN rises, up to 8.6 ns later (the enable's 5.6
+ns lead and the 3 ns window), fails; each deck prints the peak of `dec`.
+The idle deck steps at most 10 ns: half decks of two samples of the
+comparator without its presets at fs -40 C gave a `dec` peak of 1.313 V
+and 0.5363 V at the print step and 1.279 V and 0.5360 V at a 10 ns max
+step, the same false rise (1 and 0) in each (build/idle_step.tcl, a
+one-off script, 2026-12-21 about 16:40 UTC).
+
+On the drawn comparator (`signoff extract`'s netlists of this landing,
+VBN from the extracted bias; the check run with the options of `make
+enable-mc-corners`, seeds 1 to 40, 2026-12-21 16:21 to 17:05 UTC):
+
+| corner | mode | samples whose OUT rose | greatest `dec` peak |
+|---|---|---|---|
+| fs -40 C | dc | 0 of 40 | 0.011 V |
+| fs -40 C | half | 0 of 40 | 0.011 V |
+| fs -40 C | idle | 0 of 40 | 0.023 V |
+| tt 27 C | dc | 0 of 40 | 0.012 V |
+| tt 27 C | half | 0 of 40 | 0.012 V |
+
+`make check-enable-mc` (in `make test`) runs dc and half at fs -40 C and
+tt 27 C with seeds 1 to 8 (32 decks). The `[[fault]]` no_preset
+(tests/faults/no_preset.patch) draws stages 1 to 3 without their presets,
+which gives xschem's netlist of 84d6450's comparator line for line; on
+that netlist at fs -40 C, dc, OUT rose in 22 of the seeds 1 to 40, 1, 2
+and 3 among them, with `dec` up to 1.79 V (the check, 2026-12-21 about
+16:15 UTC); the fault's command runs seeds 1 to 3, and on the drawn
+comparator's xschem netlist the same three give a `dec` peak of 0.001 V.
+
+The drawn comparator over the 19 corners (the three checks of `make
+comparator-corners-extracted`, three corners at a time with -j 2,
+2026-12-21 16:34 to 17:15 UTC; delay: the ramp decks at VREF 0.74 and 1.29
+V; restart: the largest error of the twelve rows at VREF 0.9 V, none with
+an OUT edge inside a stop; enable: the delay when the crossing comes 5.6
+ns after EN rises against the settled one at VREF 0.74 / 0.9 / 1.29 V, a
+neighbour's EN edge moving it by at most 0.01 %; EN low: the largest
+idd_off of the disable decks, 0 where all are under 0.0005 uA; idd_on: the
+largest current before the crossing):
+
+| corner | t_d (ns) | restart, worst (% of T) | enable (%) | EN low (uA) | idd_on (uA) |
+|---|---|---|---|---|---|
+| tt_m40 | 1.1463 / 1.1409 | 1.920 (f 0.1, 500 ns) | -3.88 / -4.01 / -4.13 | 0.000 | 63.0 |
+| tt_27 | 1.1373 / 1.1323 | 1.837 (f 0.1, 500 ns) | -2.81 / -2.90 / -2.99 | 0.000 | 77.5 |
+| tt_125 | 1.0911 / 1.0869 | 1.589 (f 0.1, 500 ns) | -1.96 / -2.02 / -2.09 | 0.091 | 102.3 |
+| ss_m40 | 1.2283 / 1.2190 | 1.742 (f 0.1, 500 ns) | -4.19 / -4.55 / -4.71 | 0.000 | 62.5 |
+| ss_27 | 1.1982 / 1.1901 | 1.597 (f 0.1, 500 ns) | -2.67 / -2.89 / -3.00 | 0.000 | 77.0 |
+| ss_125 | 1.1565 / 1.1492 | 1.509 (f 0.7, 500 ns) | -1.85 / -2.01 / -2.09 | 0.007 | 101.5 |
+| ff_m40 | 1.1036 / 1.0996 | 1.999 (f 0.1, 500 ns) | -3.68 / -3.73 / -3.83 | 0.000 | 63.5 |
+| ff_27 | 1.0791 / 1.0757 | 1.919 (f 0.1, 500 ns) | -2.85 / -2.90 / -2.98 | 0.010 | 78.1 |
+| ff_125 | 1.0188 / 1.0164 | 1.548 (f 0.1, 50 ns) | -1.92 / -1.95 / -2.00 | 0.717 | 105.1 |
+| sf_m40 | 0.9697 / 0.9646 | 1.161 (f 0.7, 500 ns) | -5.42 / -5.52 / -5.68 | 0.000 | 64.0 |
+| sf_27 | 1.0081 / 1.0035 | 1.250 (f 0.7, 50 ns) | -1.97 / -2.02 / -2.12 | 0.000 | 77.8 |
+| sf_125 | 1.0656 / 1.0614 | 1.450 (f 0.1, 500 ns) | -1.70 / -1.74 / -1.81 | 0.030 | 101.8 |
+| fs_m40 | 1.2487 / 1.2477 | 2.517 (f 0.1, 500 ns) | -3.69 / -3.92 / -4.04 | 0.000 | 62.7 |
+| fs_27 | 1.1615 / 1.1592 | 2.041 (f 0.1, 500 ns) | -2.64 / -2.78 / -2.86 | 0.001 | 77.6 |
+| fs_125 | 1.0735 / 1.0707 | 1.497 (f 0.1, 50 ns) | -1.60 / -1.71 / -1.77 | 0.239 | 105.2 |
+| ss_125_rclow | 1.0287 / 1.0205 | 1.734 (f 0.7, 500 ns) | -1.58 / -1.75 / -1.82 | 0.006 | 125.5 |
+| ss_125_rchigh | 1.2786 / 1.2722 | 1.554 (f 0.1, 500 ns) | -2.08 / -2.21 / -2.29 | 0.009 | 85.0 |
+| ff_m40_rclow | 0.9735 / 0.9697 | 1.878 (f 0.1, 500 ns) | -3.44 / -3.49 / -3.59 | 0.000 | 77.9 |
+| ff_m40_rchigh | 1.2298 / 1.2254 | 2.007 (f 0.1, 500 ns) | -3.81 / -3.87 / -3.98 | 0.000 | 53.5 |
+
+Every check passed at every corner (tt_m40, tt_27 and tt_125 by `make
+comparator-corners-extracted J=6`, one corner after another, 16:23 to
+16:33 UTC). Against the same checks before the presets (the table of the
+section above): the longest delay is 1.2786 ns (ss_125_rchigh, against
+cmp_delay_max_ns 1.3 ns; 1.2587 ns before), 1.1373 ns at tt 27 C (1.1198
+ns); with the presets the extracted netlist carries 0.1 to 0.9 fF more
+on each of s1p to s3n (the stages' wiring as drawn again) and 1.4 to 1.9
+fF more on each load top (the presets' junctions and nets), against
+84d6450's. The restart error is at most 2.517 % of T (fs -40 C,
+f 0.1, early; 2.281 % before), within the review's 2 % share at 16 of the
+19 corners; the enable within -5.68 % (sf -40 C; -5.05 % before); the
+current with EN low at most 0.717 uA (ff 125 C; 0.757 uA before).
+cs::size comparator's corner model is within 6.6 % of these delays
+(ss_125_rchigh, -6.6 %; build/bench/corners_extracted/summary.txt), and
+tests/cases/corners_extracted.tsv holds them with the sizing's digest.

@@ -56,3 +56,9 @@ bring it. A row says "open: comes with PART" until that part lands.
 | F8 | no -help on the package's commands | covered: `cs::char`, `cs::lut`, `cs::size`, `cs::size constgm` and `cs::size comparator -help` print their options with defaults and units from one options table each, and run nothing (tests/char.test char-help-1, tests/lut.test lut-help-1, tests/size.test size-help-1, size-help-2) |
 | F9 | an -out that is a file or cannot be written gave raw Tcl errors | covered: `cs::out_folder` (cs::char, cs::size constgm, cs::size comparator) stops in one line on an -out that is a file, under a file, in a folder that cannot be written, or empty, before any run (tests/char.test char-out-1, tests/size.test size-out-1, size-cmp-out-1) |
 | F10 | `-gain_db {60 8 8 8}` was refused only after 36.9 s of ngspice runs | covered: every stage's table work comes before the resistor runs, and a gain at or past the most the tables give (the pair's gm/gds at the L and gm/ID asked) stops in one line naming the stage, the gain asked and that most, with no ngspice run (tests/size.test size-cmp-gain-1, size-cmp-gain-2: 0.01 dB either side, size-cmp-gain-3, size-cmp-bad-1) |
+
+## Findings after the landing of issue 19
+
+| id | finding (short) | test or run that shows it fixed |
+|---|---|---|
+| M1 | OUT rose at an enable with INP far under INN, on mismatch samples (fs -40 C) | stages 1 to 3 preset while EN is low; `make check-enable-mc` (in `make test`); fault no_preset; docs/comparator.md, Held while EN is low |
