@@ -69,7 +69,7 @@ test enable-deck-1 {the deck: both comparators of the netlist on one VBN from th
         [catch {cs::bench::enable_deck [file join $edir none.spice] $bl tt 27 nom 0.9 settled} m1] $m1 \
         [catch {cs::bench::enable_deck $nl [file join $edir none.spice] tt 27 nom 0.9 settled} m2] [string map [list $edir/ ""] $m2] \
         [catch {cs::bench::enable_deck $nl $bl tt 27 mid 0.9 settled} m3] $m3
-} -result [list {{xdut vdd 0 inp inn vbn en frz out comparator} {cload out 0 10f} {xnb vdd 0 inp_nb inn vbn en_nb frz out_nb comparator} {cload_nb out_nb 0 10f} {xbias vddbias 0 vbp vbn vrb bias}} \
+} -result [list {{xdut vdd 0 inp inn vbn en frz out comparator} {cload out 0 10f} {xbias vddbias 0 vbp vbn vrb bias} {xnb vdd 0 inp_nb inn vbn en_nb frz out_nb comparator} {cload_nb out_nb 0 10f}} \
                1 "coordsize: netlist '[file join $edir none.spice]' is missing" 1 {coordsize: bias netlist 'none.spice' is missing} \
                1 {coordsize: unknown resistor corner 'mid' (nom, low or high)}]
 

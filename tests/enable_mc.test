@@ -91,6 +91,6 @@ test enable_mc-deck-1 {a whole deck: mismatch models with its seed, both compara
     list [llength [testutil::lines_like $d {^\.lib .* tt_mm$}]] [llength [testutil::lines_like $d {seed=3$}]] \
         [testutil::lines_like $d {^x}] [testutil::lines_like $i {^tran }] \
         [catch {cs::bench::enable_mc_deck [file join $mdir none.spice] $bl tt 27 nom 0.74 dc 3} m] [string map [list $mdir/ ""] $m]
-} -result {1 1 {{xdut vdd 0 inp inn vbn en frz out comparator} {xnb vdd 0 inp_nb inn vbn en_nb frz out_nb comparator} {xbias vddbias 0 vbp vbn vrb bias}} {{tran 0.01n 100010n 0 10n}} 1 {coordsize: netlist 'none.spice' is missing}}
+} -result {1 1 {{xdut vdd 0 inp inn vbn en frz out comparator} {xbias vddbias 0 vbp vbn vrb bias} {xnb vdd 0 inp_nb inn vbn en_nb frz out_nb comparator}} {{tran 0.01n 100010n 0 10n}} 1 {coordsize: netlist 'none.spice' is missing}}
 
 cleanupTests

@@ -23,7 +23,7 @@
 # enable_t0_ns in enable mode, at the crossing in nb_rise and nb_fall.
 
 namespace eval cs::bench {
-    namespace export enable_modes enable_times enable_stimulus meas_vbn enable_figures enable_deck
+    namespace export enable_modes enable_times enable_stimulus meas_vbn enable_figures comparator_pair enable_deck
     # its conditions (enable_lead_ns, enable_t0_ns, enable_tr_ns,
     # enable_delay_pct, neighbour_shift_pct, vbn_settle_pct) are in conditions.tcl
     variable enable_modes {settled enable nb_rise nb_fall}
@@ -124,13 +124,24 @@ proc cs::bench::enable_figures {mode} {
     return [concat $f idd_bias_ua]
 }
 
+# cs::bench::comparator_pair NETLIST BIAS -- two comparators of NETLIST:
+# xdut with VBN from the bias cell of BIAS (comparator_dut_bias), and its
+# neighbour xnb (INP inp_nb, EN en_nb, OUT out_nb into cload_ff) on the
+# same supply, INN, FRZ and VBN.
+proc cs::bench::comparator_pair {netlist bias} {
+    variable cload_ff
+    set out [comparator_dut_bias $netlist $bias]
+    append out "* its neighbour on the same INN, FRZ and VBN\n"
+    append out "xnb vdd 0 inp_nb inn vbn en_nb frz out_nb comparator\n"
+    append out "cload_nb out_nb 0 ${cload_ff}f\n"
+    return $out
+}
+
 # cs::bench::enable_deck NETLIST BIAS CORNER TEMP RES VREF MODE -- the
 # whole enable deck: the two comparators of NETLIST, VBN from the bias
 # cell of BIAS at the corner's own current, the resistors at RES (nom,
 # low, high).
 proc cs::bench::enable_deck {netlist bias corner temp res vref mode} {
-    variable vdd
-    variable cload_ff
     check_number temp $temp
     if {$res ni {nom low high}} {cs::fail "unknown resistor corner '$res' (nom, low or high)"}
     if {![file readable $netlist]} {cs::fail "netlist '$netlist' is missing"}
@@ -140,19 +151,7 @@ proc cs::bench::enable_deck {netlist bias corner temp res vref mode} {
     set rtag [expr {$res eq "nom" ? "" : ", resistors $res"}]
     set deck "* comparator enable, mode $mode, vref [fmt $vref] V, $corner [fmt $temp] C, VBN from the bias of [file tail $bias]$rtag\n"
     append deck [models $corner $temp $res]
-    append deck "* the comparator measured and its neighbour on the same VBN\n"
-    append deck ".include \"[file normalize $netlist]\"\n"
-    append deck "vdd vdd 0 [fmt $vdd]\n"
-    append deck "xdut vdd 0 inp inn vbn en frz out comparator\n"
-    append deck "cload out 0 ${cload_ff}f\n"
-    append deck "xnb vdd 0 inp_nb inn vbn en_nb frz out_nb comparator\n"
-    append deck "cload_nb out_nb 0 ${cload_ff}f\n"
-    append deck "* VBN from the bias cell, on its own supply vddbias\n"
-    if {[file normalize $bias] ne [file normalize $netlist]} {
-        append deck ".include \"[file normalize $bias]\"\n"
-    }
-    append deck "vddbias vddbias 0 [fmt $vdd]\n"
-    append deck "xbias [bias_conns $bias {VDD vddbias VSS 0 VBP vbp VBN vbn VRB vrb}] bias\n"
+    append deck [comparator_pair $netlist $bias]
     append deck $stim
     append deck [tran [dict get $r tstop]]
     append deck [meas_delay]

@@ -152,8 +152,6 @@ proc cs::bench::enable_mc_figures {mode} {
 # steps at most enable_mc_idle_tmax_ns (its EN edges and what follows are
 # stepped by ngspice's time-step control), the others at most tstep_ns.
 proc cs::bench::enable_mc_deck {netlist bias corner temp res vref mode seed {period ""}} {
-    variable cload_ff
-    variable vdd
     variable enable_mc_idle_tmax_ns
     check_number temp $temp
     if {$res ni {nom low high}} {cs::fail "unknown resistor corner '$res' (nom, low or high)"}
@@ -163,19 +161,7 @@ proc cs::bench::enable_mc_deck {netlist bias corner temp res vref mode seed {per
     set rtag [expr {$res eq "nom" ? "" : ", resistors $res"}]
     set deck "* comparator enable under mismatch, mode $mode, seed $seed, vref [fmt $vref] V, $corner [fmt $temp] C, VBN from the bias of [file tail $bias]$rtag\n"
     append deck [models $corner $temp $res $seed]
-    append deck "* the comparator judged and its neighbour, disabled, on the same VBN and VREF\n"
-    append deck ".include \"[file normalize $netlist]\"\n"
-    append deck "vdd vdd 0 [fmt $vdd]\n"
-    append deck "xdut vdd 0 inp inn vbn en frz out comparator\n"
-    append deck "cload out 0 ${cload_ff}f\n"
-    append deck "xnb vdd 0 inp_nb inn vbn en_nb frz out_nb comparator\n"
-    append deck "cload_nb out_nb 0 ${cload_ff}f\n"
-    append deck "* VBN from the bias cell, on its own supply vddbias\n"
-    if {[file normalize $bias] ne [file normalize $netlist]} {
-        append deck ".include \"[file normalize $bias]\"\n"
-    }
-    append deck "vddbias vddbias 0 [fmt $vdd]\n"
-    append deck "xbias [bias_conns $bias {VDD vddbias VSS 0 VBP vbp VBN vbn VRB vrb}] bias\n"
+    append deck [comparator_pair $netlist $bias]
     append deck [enable_mc_stimulus $vref $mode $times]
     if {$mode eq "idle"} {
         append deck [tran [dict get $times tstop] $enable_mc_idle_tmax_ns]
