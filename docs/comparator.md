@@ -1447,7 +1447,7 @@ comparator's xschem netlist the same three give a `dec` peak of 0.001 V.
 
 The drawn comparator over the 19 corners (the three checks of `make
 comparator-corners-extracted`, three corners at a time with -j 2,
-2026-12-21 16:34 to 17:15 UTC; delay: the ramp decks at VREF 0.74 and 1.29
+2026-12-21 16:34 to 17:10 UTC; delay: the ramp decks at VREF 0.74 and 1.29
 V; restart: the largest error of the twelve rows at VREF 0.9 V, none with
 an OUT edge inside a stop; enable: the delay when the crossing comes 5.6
 ns after EN rises against the settled one at VREF 0.74 / 0.9 / 1.29 V, a

@@ -134,6 +134,23 @@ again. Runs of the two commits side by side (not alone) gave 71.1 against
 67.8 and 62.0 against 57.7 CPU-min by /usr/bin/time; those undercount and
 are not quoted.
 
+The presets and the enable under mismatch (issue 33; `make
+check-enable-mc`, 32 decks, and the `[[fault]]` no_preset in `signoff
+run`): `.ci/run` on clean clones with an empty HOME, each alone on this
+machine (8 cores), one after the other, 2026-12-21 17:23 to 18:39 UTC,
+CPU from /proc/stat:
+
+| commit | make test wall | CPU |
+|---|---:|---:|
+| 84d6450 (before) | 2240 s | 6370 s, 106.2 min |
+| 9facd82 (the presets, check-enable-mc, fault no_preset) | 2260 s | 6721 s, 112.0 min |
+
+They add 351 CPU-s (5.9 min) and 20 s of wall time. 84d6450's CI took
+almost twice the CPU of 54f343a's and 3a22fb4's above (6370 against
+3305 and 3379 s), which an earlier session measured on the machine it
+had then; the cause was not looked into. On 2 cores of this speed the run
+would take about 56 minutes of CPU per core; not timed on 2 cores.
+
 ## Reading the tables (cs::lut)
 
 A table of the main job (4 L, 7 V_SB, 12 V_DS, 73 V_GS; 9.6 MB) took
