@@ -42,25 +42,10 @@ namespace eval cmpen {
 proc cmpen::options {args} {
     set defaults [dict create netlist "" bias "" corner tt temp 27 res nom outdir "" j 4 timeout 600 \
                       vrefs $cs::bench::vrefs]
-    set given [cs::options comparator_enable $defaults $args]
-    set name enable_%s_%s
-    set keys {corner temp}
-    if {[dict get $given res] ne "nom"} {
-        append name _r%s
-        lappend keys res
-    }
-    set o [cs::bench::check_options comparator_enable $defaults $args [list $name {*}$keys]]
-    if {[dict get $o bias] eq ""} {cs::fail "comparator_enable: -bias BIASNETLIST is required (VBN from the bias cell)"}
-    if {![file readable [dict get $o bias]]} {
-        cs::fail "comparator_enable: bias netlist '[dict get $o bias]' is missing"
-    }
-    if {[dict get $o res] ni {nom low high}} {
-        cs::fail "comparator_enable: -res is nom, low or high, not '[dict get $o res]'"
-    }
+    set o [cs::bench::bias_options comparator_enable enable $defaults $args]
     if {[catch {llength [dict get $o vrefs]} n] || $n < 1} {
         cs::fail "comparator_enable: -vrefs is empty: no deck would run"
     }
-    dict set o rtag [expr {[dict get $o res] eq "nom" ? "" : ", resistors [dict get $o res]"}]
     return $o
 }
 

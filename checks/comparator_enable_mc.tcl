@@ -47,21 +47,7 @@ proc cmpmc::options {args} {
     set defaults [dict create netlist "" bias "" corner fs temp -40 res nom vref $cs::bench::enable_mc_vref \
                       seeds "" modes {dc half} constgm [file join $root build size constgm.json] \
                       outdir "" j 4 timeout 900]
-    set given [cs::options comparator_enable_mc $defaults $args]
-    set name enable_mc_%s_%s
-    set keys {corner temp}
-    if {[dict get $given res] ne "nom"} {
-        append name _r%s
-        lappend keys res
-    }
-    set o [cs::bench::check_options comparator_enable_mc $defaults $args [list $name {*}$keys]]
-    if {[dict get $o bias] eq ""} {cs::fail "comparator_enable_mc: -bias BIASNETLIST is required (VBN from the bias cell)"}
-    if {![file readable [dict get $o bias]]} {
-        cs::fail "comparator_enable_mc: bias netlist '[dict get $o bias]' is missing"
-    }
-    if {[dict get $o res] ni {nom low high}} {
-        cs::fail "comparator_enable_mc: -res is nom, low or high, not '[dict get $o res]'"
-    }
+    set o [cs::bench::bias_options comparator_enable_mc enable_mc $defaults $args]
     set seeds [dict get $o seeds]
     if {$seeds eq ""} {
         # the characterisation's samples, seeds 1 to enable_mc_seeds
@@ -94,7 +80,6 @@ proc cmpmc::options {args} {
         dict set o period [cs::bench::freeze_period [dict get $o corner] [dict get $o temp] \
                                [dict get $o res] [dict get $o constgm]]
     }
-    dict set o rtag [expr {[dict get $o res] eq "nom" ? "" : ", resistors [dict get $o res]"}]
     return $o
 }
 

@@ -5,7 +5,7 @@
 # judgement.
 
 namespace eval cs::bench {
-    namespace export script_start check_options vbn_options check_usage check_main
+    namespace export script_start check_options vbn_options bias_options check_usage check_main
 }
 
 # cs::bench::check_options CHECK DEFAULTS ARGS OUTNAME ?LISTKEYS? -- ARGS
@@ -83,6 +83,33 @@ proc cs::bench::vbn_options {check prefix defaults argv {listkeys {}}} {
     }
     # the header's words for VBN and the resistors
     dict set o vbn [expr {[dict get $o bias] eq "" ? "kx [dict get $o kx]" : "VBN from bias [dict get $o bias]"}]
+    dict set o rtag [expr {[dict get $o res] eq "nom" ? "" : ", resistors [dict get $o res]"}]
+    return $o
+}
+
+# cs::bench::bias_options CHECK PREFIX DEFAULTS ARGS -- the options of a
+# check whose VBN comes from a bias netlist (-bias, required) with the
+# resistors at -res nom|low|high: check_options with the default folder
+# build/bench/PREFIX_CORNER_TEMP, with _rRES for a resistor skew; rtag
+# added, the words a check's head line gives for the resistors. DEFAULTS
+# holds corner, temp, res and bias (""). Stops with one line that starts
+# "CHECK: ".
+proc cs::bench::bias_options {check prefix defaults argv} {
+    set given [cs::options $check $defaults $argv]
+    set name ${prefix}_%s_%s
+    set keys {corner temp}
+    if {[dict get $given res] ne "nom"} {
+        append name _r%s
+        lappend keys res
+    }
+    set o [check_options $check $defaults $argv [list $name {*}$keys]]
+    if {[dict get $o bias] eq ""} {cs::fail "$check: -bias BIASNETLIST is required (VBN from the bias cell)"}
+    if {![file readable [dict get $o bias]]} {
+        cs::fail "$check: bias netlist '[dict get $o bias]' is missing"
+    }
+    if {[dict get $o res] ni {nom low high}} {
+        cs::fail "$check: -res is nom, low or high, not '[dict get $o res]'"
+    }
     dict set o rtag [expr {[dict get $o res] eq "nom" ? "" : ", resistors [dict get $o res]"}]
     return $o
 }

@@ -46,19 +46,19 @@ proc cs::topology::sub {name cell conns} {
 # order.
 # A stage whose sizing has preset_n (stages 1 to 3) is also preset while
 # EN is low: frzl = NOT RUN (MZP1 always on, its gate on VSS, keeps the
-# two-high pull-up), so its loads' switches are open, and MPSP (gate ENB)
-# holds OUTP at VSS through its load, from the load's top tp; with
-# preset_p MPSN (a PMOS, gate EN) holds OUTN at VDD through the other
-# load, else (stage 1, whose INP is the ramp and may stand above INN
-# while EN is low) MPSN (an NMOS, gate ENB) holds OUTN at VSS too, so
-# that no current flows through the pair. The presets sit on the loads'
-# tops, which the switches tie to VDD while the stage runs, so that their
+# pull-up two PMOS in series), so its loads' switches are open, and MPSP
+# (gate ENB) holds OUTP at VSS through its load, from the load's top tp;
+# with preset_p MPSN (a PMOS, gate EN) holds OUTN at VDD through the other
+# load, else (stage 1, whose INP is the ramp and may stand above INN while
+# EN is low) MPSN (an NMOS, gate ENB) holds OUTN at VSS too, so that no
+# current flows through the pair. The presets sit on the loads' tops,
+# which the switches tie to VDD while the stage runs, so that their
 # junctions and wiring load no output. The next stage's pair then rests
 # with its INP gate at VSS: its tail cannot charge through it, and at the
-# enable the chain starts from the state that INP under INN gives. A stage without
-# preset_n (the last) makes frzl = NOR(ENB, RUN) (MZN1 too): its loads
-# hold both outputs at VDD while EN is low. The last stage's loads are
-# each shunted by a diode-connected PMOS clamp (MCLP, MCLN, sources on
+# enable the chain starts from the state that INP under INN gives. A stage
+# without preset_n (the last) makes frzl = NOR(ENB, RUN) (MZN1 too): its
+# loads hold both outputs at VDD while EN is low. The last stage's loads
+# are each shunted by a diode-connected PMOS clamp (MCLP, MCLN, sources on
 # the switched load tops, so off while frozen) that bounds its swing at
 # any bias current; the output PMOS mirrors MCLN; its frzl is also a port
 # (FRZL), for the output's header and, inverted, the sink's switch.
