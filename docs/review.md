@@ -63,3 +63,4 @@ bring it. A row says "open: comes with PART" until that part lands.
 |---|---|---|
 | M1 | OUT rose at an enable with INP far under INN, on mismatch samples (fs -40 C) | stages 1 to 3 preset while EN is low; `make check-enable-mc` (in `make test`); fault no_preset; docs/comparator.md, Held while EN is low |
 | M2 | three statements claimed more than the cells hold (stretch rows comp_gm and freq_sigma, OUT as FRZ rises) | words only: signoff/pending's two reasons; docs/comparator.md, Circuit, the output row (a runt the latch must tolerate) |
+| M3 | EN's load grew with the presets of stages 2 and 3, and a small driver's slow EN edge moves the next edge past the restart row at a handover | words only: docs/comparator.md, Circuit, the enable row (EN's load and its driver) |
