@@ -26,7 +26,7 @@ the drawn comparator's freeze devices, and those runs came before it.
 | stage 4 extra | MCLP/MCLN: diode-connected pfet_01v8_hvt across each load, from the switched tops | bound the swing at any bias current (see risk 8 below); off while frozen |
 | freeze of every stage (since 2026-12-20; until then the paper's M6 alone, MF holding stage 4's OUTN at VDD) | run's NOR MRP1, MRP2, MRN1, MRN2 (run = NOR(enb, FRZ)) on every MEN; in each stage frzl on its load switches: in stage 4 a NOR MZP1, MZP2, MZN1, MZN2 (frzl = NOR(ENB, RUN), that is EN and FRZ), in stages 1 to 3 NOT RUN (MZP1 always on, MZP2, MZN2; high also while EN is low), stage 4's also on the output's second header MHDF and, inverted (MFBP, MFBN: frzlb), on the sink's switch MSKR; the NORs' PMOS and MHDF are pfet_01v8_hvt (their leakage at 125 C, with EN low and in a 500 ns stop) | while FRZ is high no current flows into or out of any stage's outputs or `dec`, so each keeps its charge: at the stop the tail goes off first and the loads a gate delay d later (the state decays for d), at the release the tail comes on first and the loads d later (it grows for d), which cancel to first order (section Freeze and restart, trial D) |
 | preset of stages 1 to 3 (since issue 33) | MPSP (nfet_01v8 W 0.42, gate ENB) on the load top tp; MPSN on tn: a pfet_01v8 W 0.42 with gate EN in stages 2 and 3, an nfet_01v8 W 0.42 with gate ENB in stage 1 | while EN is low their load switches are open and the presets hold, through the loads, stage 1's outputs at VSS and stage 2's and 3's OUTP at VSS and OUTN at VDD: the pairs of stages 2 to 4 rest with their INP gate at VSS, so no tail charges through both devices, and at the enable each stage starts in the state that INP under INN gives; with INP high or low no current flows through a pair; on the tops, the presets load no output |
-| enable | the stages' MEN (through run), inverter MENP/MENN (enb; W 4 / 2 in the drawn sizing: enb drives the gates of run's NOR, stage 4's frzl NOR, the presets, MHDR and MRST); RF (res_xhigh_po_0p35, 4 squares) from VBN to vbnf, the tails' and the sink's gates, and the MOS capacitor MCD (nfet_01v8, 1440 um2 of gate in the drawn sizing, 720 um2 until the freeze of every stage) on vbnf | EN low: no tail current, stage 4's loads on (its frzl low), stages 1 to 3 preset (above), the comparator draws leakage only; the tails' channel charge, which moves when they switch, goes mostly into MCD, and what reaches VBN and another comparator's tails is low-passed by both RF (until 2026-12-20 the tails' gates were switched between VBN and VSS: design review finding L3) EN is no light logic input: it carries about 108 fF of wiring in `signoff extract`'s netlist of 48b91ba (2026-12-22, its capacitors on EN summed: 31 fF to enb, 27 fF to run, 30 fF to VDD), most of it the track that runs across the cell to the presets of stages 2 and 3, besides the gates of MENP/MENN and the presets; the figures here are for 20 ps EN edges (enable_tr_ns). Drive EN with a sky130_fd_sc_hd__and2_4 or stronger: with a sky130_fd_sc_hd__and2_2 a stop that lands on a handover moves the next edge by more than the restart row allows (issue 37's oscillating stage; no bench of this project has run it) |
+| enable | the stages' MEN (through run), inverter MENP/MENN (enb; W 4 / 2 in the drawn sizing: enb drives the gates of run's NOR, stage 4's frzl NOR, the presets, MHDR and MRST); RF (res_xhigh_po_0p35, 4 squares) from VBN to vbnf, the tails' and the sink's gates, and the MOS capacitor MCD (nfet_01v8, 1440 um2 of gate in the drawn sizing, 720 um2 until the freeze of every stage) on vbnf | EN low: no tail current, stage 4's loads on (its frzl low), stages 1 to 3 preset (above), the comparator draws leakage only; the tails' channel charge, which moves when they switch, goes mostly into MCD, and what reaches VBN and another comparator's tails is low-passed by both RF (until 2026-12-20 the tails' gates were switched between VBN and VSS: design review finding L3) EN is no light logic input: it carries about 108 fF of wiring in `signoff extract`'s netlist of 48b91ba (2026-12-22, its capacitors on EN summed: 31 fF to enb, 27 fF to run, 30 fF to VDD), most of it the track that runs across the cell to the presets of stages 2 and 3, besides the gates of MENP/MENN and the presets; this document's figures are for 20 ps EN edges (enable_tr_ns). Drive EN with a sky130_fd_sc_hd__and2_4 or stronger: with a sky130_fd_sc_hd__and2_2 a stop that lands on a handover moves the next edge by more than the restart row allows (issue 37's oscillating stage; no bench of this project has run it) |
 | output | MCS (gate stage 4's OUTN; pfet_01v8_lvt in the drawn sizing, pfet_01v8 in the hand one), its source through the headers MHDR (gate enb: off while EN is low) and MHDF (gate frzl), with sink MSINK (gate vbt) through its switch MSKR (gate frzlb: off an inverter delay after MHDF at a stop, on that delay after it at a release) and reset MRST (gate enb) into `dec`; inverter MI1P/MI1N (dec to decb), then OUT = NOR(decb, FRZ) (MNP1, MNP2 in series, MNN1, MNN2) | `dec` rises when OUTN drops by about a PMOS threshold, and holds its charge while frozen; OUT follows `dec` while FRZ is low, and stays low while FRZ is high even when a decision had passed stage 4 before FRZ rose: FRZ gates the last gate (until 2026-12-20 a NAND of dec and frzb and an inverter, which let OUT rise inside a stop at f = 0.9: section Freeze and restart); a decision that has begun to raise OUT when FRZ rises leaves a short runt on OUT, which can pass VDD/2; the latch must tolerate it |
 
 OUT rises when INP crosses above INN. The tails mirror the bias cell's
